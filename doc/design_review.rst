@@ -1,0 +1,102 @@
+Design review findings
+======================
+
+We keep here the twelve findings of the design review of the plan, each with the failing case, its fix and the test or run that must catch it. Where the part is not built yet, the row names the planned test and the ``signoff/pending`` row that stands for it until then.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - On s1 the a21oi_2 victim rises in about 300 ps and the inv_2 aggressor falls in about 55 ps. Opposite switching comes to about 432 ps against 223 ps at Miller 2, so the clean s1 already lies outside its bracket. A swapped aggressor polarity reaches the net and path benches alike, so they still agree, and the old sense check passed at 0 ps at the late end of the window.
+     - high
+     - A gated ``direction_errors`` row. Edge directions at the chosen skew are read from the raw file and must match the run label, and a delta above 1 ps must carry the sign of its direction.
+     - Planned: the polarity fault on ``direction_errors`` and unit tests of the direction check for each label and sign. Pending: ``unbuilt:crosstalk:direction_errors``, ``unbuilt:crosstalk:direction_check_tests``, ``unbuilt:faults:polarity``.
+   * - R2
+     - The s1 rising window at 25 C is 0.9 to 1.1 ns wide. Nine coarse points leave a bracket of 224 to 274 ps, and golden section then needs 12 or 13 more runs (21 to 23 in all, 24 on p2), which does not fit a limit of 20.
+     - high
+     - The run limit is computed from the window as 10 + ceil(ln(W/4 / 1 ps) / ln 1.618), at most 30. A point that reaches it is an error named in the report.
+     - Planned: a test one run past the limit, and the s1 crosstalk and path runs at every corner in CI. Pending: ``unbuilt:crosstalk:run_limit_test``, ``unbuilt:crosstalk:skew_search``, ``unbuilt:paths:s1``.
+   * - R3
+     - Two fault entries each for polarity and pF re-ran the whole path bench at five corners. Faults took about 103 core-minutes and CI about 78 minutes on 2 cores.
+     - high
+     - One entry per fault, on the cheapest check it must fail (crosstalk direction row, SPEF read-back row, Ccp row, arcs on a21oi_2). The crosstalk bench is split from the path bench, and faults are budgeted at 25 core-minutes.
+     - Planned: the CI run time recorded with each fault as it is added. Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:pf_as_ff``, ``unbuilt:faults:nc_sign``, ``unbuilt:faults:nmos_length``.
+   * - R4
+     - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
+     - high
+     - The build of each fault selects the CI sample in its copy. The release is recounted at about 400 core-minutes (50 minutes on 8 cores).
+     - Planned: the timed ``make release`` run, recorded in its report. Pending: ``unbuilt:release:make_release``, ``unbuilt:release:report``.
+   * - R5
+     - On p1 with opposite switching the slew at the mux2i_1 input grows from about 240 ps to 440 to 500 ps. The mux2i_1 output transition grows by 41 to 45 ps and the xnor3_1 delay by 17 to 21 ps, none of which an SDF increment carries. The path delta then exceeds the SDF delta by more than 5% of a 150 to 200 ps delta.
+     - high
+     - The net-bench delay ends at the output of the stage after the receiver, with that stage's real load.
+     - Planned: the per-class delta row of the path bench, on s1 in CI and on p1 to p6 at release. Pending: ``unbuilt:crosstalk:delay_past_receiver``, ``unbuilt:paths:delta_per_class``.
+   * - R6
+     - With an offset charge of -1.18 fC the measurement pass does not trip for Ccp from 0.30 to 0.42 fF. A trip at minus Vref is misread by the unsigned formula, 0.54 fF for 0.37 fF (46% high). A failed point outside the usable range also failed the in-range rows of its corner.
+     - medium
+     - Ccp = Cf (Vref/Vdd)(sN/(N - 1/2) - sc/(Nc - 1/2)), with the sign of both trips. An out-of-range point without a trip is listed as "no trip at 4095 cycles", and an in-range one fails.
+     - Planned: unit tests of the formula with an offset of each sign, and the out-of-range integrator point in CI. Pending: ``unbuilt:integrator:ccp_formula``, ``unbuilt:integrator:out_of_range_point``.
+   * - R7
+     - Cf Vref/Vdd is 242.4 fF, so one whole count is worth up to 242.4/(N(N+1)) fF. At 5.5 fF with Nc = 680 that is 0.14 fF (2.5%), and the loosest offset of the plan (Nc = 3N) gives 3.1%, more than the 3% limit.
+     - medium
+     - Counts are taken at the centre of their last interval, and the offset opposes the signal with Nc near 500. N is then 48 at 5.5 fF and the worst error 0.05 fF (0.9%). The error printed from (8) and (9) carries this term.
+     - Planned: a unit test at 5.5 fF with the count at each end of its interval, and the in-range integrator points in CI. Pending: ``unbuilt:integrator:half_count_quantization``, ``unbuilt:integrator:ccp_counter_vs_charge``.
+   * - R8
+     - 8 core-minutes over 20 structure-corners leave 24 s for about 780 cycles, or 31 ms a cycle. At the default 20 ps maximum step a cycle takes at least 300 steps, about 70 s a structure.
+     - medium
+     - The integrator deck sets its maximum step from the clock phase. The bench is budgeted as (N + Nc) times the measured cost of one cycle, and CI runs two lengths in the usable range and one outside.
+     - Planned: the step-halving test and the recorded integrator time. Pending: ``unbuilt:integrator:step_halving``, ``unbuilt:integrator:ci_sample``.
+   * - R9
+     - A 1 ps sweep over the s1 rising window is 898 runs (10 to 20 core-minutes) and had no budget line.
+     - medium
+     - The sweep runs once, on the net bench, for s1 falling at 25 C (about 280 runs, 4 core-minutes), with a budget line of its own.
+     - Planned: that sweep against the adaptive search in CI. Pending: ``unbuilt:crosstalk:exhaustive_sweep``.
+   * - R10
+     - On s1 held low the expected glitch is about 0.33 V and the charge-sharing bound 0.89 V. A halved (0.17 V) or doubled (0.67 V) glitch stays under the bound, and so does one on the wrong edge, because the peak is unsigned. The net and path benches share the stimulus and the peak code.
+     - medium
+     - At one point the signed glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), with tau = Rh (Cc + Cg), Rh from a DC run of the holding driver and tr from the measured aggressor edge. It must agree within 30% and in sign.
+     - Planned: that comparison as a test on s1 held high and held low. Pending: ``unbuilt:crosstalk:ref_glitch_single_pole``.
+   * - R11
+     - The pF-as-fF fault relied on the Miller bracket, where s1 is listed anyway, and on whole paths at Miller 1, which move only 8.6% on the s1 rising edge (517 to 472 ps) and stay inside 10%.
+     - medium
+     - A gated wires-bench row compares OpenSTA ``report_net`` on each coupled net with the wire table within 1%, and the fault names that row.
+     - Planned: the pF fault entry. Pending: ``unbuilt:wires:spef_readback_1pct``, ``unbuilt:faults:pf_as_ff``.
+   * - R12
+     - Yosys ``abc -liberty`` on a library of inv_2, a21oi_2 and buf_8 stopped in an ABC assertion (Nf_ManCutMatch). The release set without a two-input gate fails the same way.
+     - high
+     - nand2_1, the aggressor receiver, is characterized into every library.
+     - ``tests/test_mapping.py`` maps a small design with ``abc -liberty`` on each written library and requires no unmapped cell. nand2_1 is in the cell list of every library in ``signoff/drive_couple.toml``.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised five cases. All of them concern parts that are not built yet, so each outcome is a rule for the part when it is built, held in ``signoff/pending``.
+
+1. **Delay is undefined when the coupled edge crosses 50% more than once.** On s1 at 25 C the aggressor kick on the victim edge is about 0.8 V, so the victim crosses its 50% level three times. A search for the first crossing stops before the kick and reports almost no delta.
+
+   Outcome: the crossing measurement takes an explicit ``which`` argument (first or last), and ``tests/test_measure.py`` checks it on a waveform with three crossings. The benches must take the last crossing in the final direction for opposite switching and the first for same switching. They are not built (``unbuilt:crosstalk:crossing_choice``).
+
+2. **Charge on one side moves the integrator's input common mode.** With the victim line on one summing node only, the input common mode moves by half the differential output, which is 0.5 V when the output reaches the 1 V trip. The victim line's own capacitance Cp (at least 7.7 fF for the 5.5 fF line) is switched between 1.65 V and the displaced summing node each cycle and returns charge against the offset. With Nc = 500 the offset charge is 1.6 fC a cycle, so calibration settles at dV = 0.21 V with the output near 0.42 V and does not trip. The same loss raises N from 48 to about 55 in the measurement pass.
+
+   Outcome: the case holds by reasoning alone. It has not been simulated, because the integrator bench is not built. The bench must place a matched dummy line, with its aggressor grounded, between 1.65 V and the other summing node so that the common-mode charge cancels, and the offset charge must come from a deliberate switch mismatch (``unbuilt:integrator:common_mode_dummy``).
+
+3. **Bracket misses on the pending list block every release.** The plan lists each path outside its Miller bracket in ``signoff/pending``. The CI path s1 is expected outside in both directions (about 430 ps against about 220 ps at Miller 2) for physical reasons, so that list could not empty and no release could pass.
+
+   Outcome: the case holds. The bracket becomes a reported result. Each path outside it is listed in the path report with its delays and its effective Miller factor, the gate is that every path and direction was evaluated, and ``signoff/pending`` keeps only unmet requirements (``unbuilt:paths:bracket_reported``).
+
+4. **Wrong Miller 0 and Miller 2 SPEF files pass every row.** The read-back row checks the wire table, the whole-path rows use Miller 1, and only the bracket reads Miller 0 and 2. Since the bracket is reported and not gated, a Miller 0 or Miller 2 file with the wrong ground capacitance fails nothing.
+
+   Outcome: the case holds. All three path SPEF files are read back in OpenSTA, and the wire capacitance of each coupled net must equal Cg + M x Cc within 1% for M = 0, 1 and 2 (``unbuilt:paths:spef_readback_m012``).
+
+5. **p5 and p6 have no receiver stages.** The net-bench delay ends at the output of the stage after the receiver (finding R5). On p6 the coupled net is driven by buf_8, the last cell of the path, and on p5 it feeds buf_8 with nothing after it, so neither path has the stages that delay needs.
+
+   Outcome: the case holds. Two fixed receiver stages follow buf_8 in every release path, in the Verilog, SPEF and SPICE views, and p5 and p6 are measured through them (``unbuilt:paths:receiver_stages``).
