@@ -7,6 +7,7 @@ drive_couple arc ${cell} ${arc} slew ${slew_ns} ns
 vhigh side_high 0 ${vdd}
 vlow side_low 0 0
 ${instances}
+.option reltol=1e-5 trtol=1
 .tran ${step} ${stop}
 .save ${saves}
 .end

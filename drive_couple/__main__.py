@@ -1,0 +1,5 @@
+import sys
+
+from drive_couple.cli import main
+
+sys.exit(main())

@@ -1,0 +1,437 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from drive_couple.cells.logic import arc_states, pin_sense, state_condition, truth_states
+from drive_couple.spice import measure
+from drive_couple.spice.runner import Job
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+POWER_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
+EDGES = ("rise", "fall")
+KINDS = ("delay", "transition")
+KEY_DIGITS = 9
+
+
+class CharacterizationError(RuntimeError):
+    pass
+
+
+def key(value):
+    return round(float(value), KEY_DIGITS)
+
+
+def subckt_ports(netlist_path, cell):
+    text = Path(netlist_path).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacterizationError(f"{netlist_path}: no subcircuit {cell}")
+    return match.group(1).split()
+
+
+@dataclass
+class Thresholds:
+    delay_in_rise: float
+    delay_in_fall: float
+    delay_out_rise: float
+    delay_out_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_derate: float
+
+    def ramp(self, slew):
+        """Full 0 to 100% time of the straight ramp whose threshold-to-threshold time is the index value."""
+        share = (self.slew_upper_rise - self.slew_lower_rise) / 100.0
+        return slew / self.slew_derate / share
+
+
+@dataclass
+class CellSpec:
+    name: str
+    function: str
+    output: str
+    inputs: list
+    ports: list
+    max_load: float  # pF
+
+
+@dataclass
+class ArcData:
+    state: object
+    points: dict = field(default_factory=dict)  # (slew, load) -> {edge: {figure: value}}
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+    misses: list = field(default_factory=list)  # (edge, kind, slew, load, table, ngspice, allowed)
+
+
+def geometric(low, high, count):
+    return [key(value) for value in np.geomspace(low, high, count)]
+
+
+def midpoints(values):
+    return [key((a + b) / 2) for a, b in zip(values[:-1], values[1:])]
+
+
+# DECKS
+
+def instance_lines(spec, state, loads, index_offset, pulse, vdd):
+    lines = []
+    sides = dict(state.sides)
+    for number, load in enumerate(loads, start=index_offset):
+        nodes = []
+        for port in spec.ports:
+            if port == state.pin:
+                nodes.append(f"in{number}")
+            elif port == spec.output:
+                nodes.append(f"out{number}")
+            elif port in sides:
+                nodes.append("side_high" if sides[port] else "side_low")
+            elif POWER_PINS.get(port) == "supply":
+                nodes.append(f"supply{number}")
+            elif POWER_PINS.get(port) == "ground":
+                nodes.append("0")
+            else:
+                raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
+        lines.append(f"vin{number} in{number} 0 pwl({pulse})")
+        lines.append(f"vdd{number} supply{number} 0 {vdd}")
+        lines.append(f"x{number} {' '.join(nodes)} {spec.name}")
+        lines.append(f"cload{number} out{number} 0 {load:.9g}p")
+    return lines
+
+
+@dataclass
+class Timeline:
+    start: float  # s
+    ramp: float
+    hold: float
+
+    @property
+    def fall_start(self):
+        return self.start + self.ramp + self.hold
+
+    @property
+    def stop(self):
+        # a little past the last window so that its end lies inside the data
+        return self.fall_start + self.ramp + self.hold + 20e-12
+
+    def pulse(self, vdd):
+        points = [
+            (0.0, 0.0), (self.start, 0.0), (self.start + self.ramp, vdd),
+            (self.fall_start, vdd), (self.fall_start + self.ramp, 0.0),
+        ]
+        return " ".join(f"{time:.12g} {level:.6g}" for time, level in points)
+
+    def window(self, edge):
+        begin = self.start if edge == "rise" else self.fall_start
+        return begin, begin + self.ramp + self.hold
+
+
+# The retry takes a five times smaller step and three times the settling time.
+ATTEMPTS = ({"step": 50e-12, "stretch": 1.0}, {"step": 10e-12, "stretch": 3.0})
+
+
+def hold_time(ramp, loads, max_load, stretch):
+    # settling allowance: a fixed part plus one that grows with the heaviest load, since
+    # every cell's largest table load is chosen to give about the same output transition
+    return stretch * (1.5e-9 + 2.0 * ramp + 5e-9 * max(loads) / max_load)
+
+
+def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage, stage):
+    ramp = thresholds.ramp(slew * 1e-9)
+    timelines = [Timeline(50e-12, ramp, hold_time(ramp, loads, spec.max_load, attempt["stretch"]))
+                 for attempt in ATTEMPTS]
+    saves = []
+    for number in range(len(loads)):
+        saves += [f"v(in{number})", f"v(out{number})", f"i(vdd{number})", f"i(vin{number})"]
+    template = Template((DECKS / "arc.sp").read_text())
+    name = f"{spec.name}_{state.label}_s{slew:g}_{stage}".replace(".", "p")
+
+    used = {}
+
+    def deck(attempt):
+        timeline = used["timeline"] = timelines[attempt]
+        lines = instance_lines(spec, state, loads, 0, timeline.pulse(vdd), vdd)
+        return template.substitute(
+            cell=spec.name, arc=state.label, slew_ns=f"{slew:g}", header=header, netlist=netlist,
+            vdd=vdd, instances="\n".join(lines), step=f"{ATTEMPTS[attempt]['step']:.3g}",
+            stop=f"{timeline.stop:.12g}", saves=" ".join(saves),
+        )
+
+    def read(plot):
+        return measure_arc(plot, spec, state, slew, loads, vdd, thresholds, used["timeline"], leakage)
+
+    point = f"{spec.name} {state.label} slew {slew:g} ns loads {', '.join(f'{load:g}' for load in loads)} pF"
+    return Job(name=name, point=point, deck=deck, measure=read, attempts=len(ATTEMPTS))
+
+
+def output_edge(state, input_edge):
+    if state.sense == "positive_unate":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+def settled_state(spec, state, input_edge):
+    values = dict(state.sides)
+    values[state.pin] = 1 if input_edge == "rise" else 0
+    return state_condition({name: values[name] for name in spec.inputs})
+
+
+def measure_arc(plot, spec, state, slew, loads, vdd, thresholds, timeline, leakage):
+    time = plot.vector("time")
+    results = {}
+    for number, load in enumerate(loads):
+        wave_in = plot.vector(f"v(in{number})")
+        wave_out = plot.vector(f"v(out{number})")
+        supply = plot.vector(f"i(vdd{number})")
+        source = plot.vector(f"i(vin{number})")
+        figures = {}
+        for input_edge in EDGES:
+            edge = output_edge(state, input_edge)
+            begin, end = timeline.window(input_edge)
+            inside = (time >= begin) & (time <= end)
+            final = np.interp(end, time, wave_out)
+            rail = vdd if edge == "rise" else 0.0
+            if abs(final - rail) > 0.01 * vdd:
+                raise measure.MeasurementError(
+                    f"load {load:g} pF: output {edge} not settled at {end:.4g} s ({final:.4g} V)")
+            in_level = (thresholds.delay_in_rise if input_edge == "rise" else thresholds.delay_in_fall) / 100 * vdd
+            out_level = (thresholds.delay_out_rise if edge == "rise" else thresholds.delay_out_fall) / 100 * vdd
+            t_in = measure.crossing(time, wave_in, in_level, input_edge, start=begin, stop=end)
+            # a slow input can move the output past its threshold first, so the delay may be negative
+            t_out = measure.crossing(time, wave_out, out_level, edge, start=begin, stop=end)
+            if edge == "rise":
+                lower, upper = thresholds.slew_lower_rise, thresholds.slew_upper_rise
+            else:
+                lower, upper = thresholds.slew_lower_fall, thresholds.slew_upper_fall
+            transition = measure.transition(time[inside], wave_out[inside], vdd, edge, lower, upper) \
+                / thresholds.slew_derate
+            supplied = -measure.charge(time, supply, begin, end) * vdd
+            # leakage comes from the DC run, because trapezoidal ringing on the supply
+            # current makes any single sample of the quiet tail useless
+            energy = supplied - leakage[settled_state(spec, state, input_edge)] * 1e-9 * (end - begin)
+            if edge == "rise":
+                energy -= load * 1e-12 * vdd ** 2
+            input_charge = -measure.charge(time, source, begin, end)
+            if (input_charge > 0) != (input_edge == "rise"):
+                raise measure.MeasurementError(
+                    f"load {load:g} pF: input charge {input_charge:.3g} C has the wrong sign for a {input_edge}")
+            figures[edge] = {
+                "delay": (t_out - t_in) * 1e9,
+                "transition": transition * 1e9,
+                "energy": energy * 1e12,  # pJ
+                "input_charge": abs(input_charge),
+                "input_edge": input_edge,
+            }
+        results[key(load)] = figures
+    return results
+
+
+def leakage_job(spec, header, netlist, vdd, stage):
+    states = truth_states(spec.inputs)
+    lines = []
+    for number, values in enumerate(states):
+        nodes = []
+        for port in spec.ports:
+            if port in values:
+                nodes.append("side_high" if values[port] else "0")
+            elif port == spec.output:
+                nodes.append(f"out{number}")
+            elif POWER_PINS.get(port) == "supply":
+                nodes.append(f"supply{number}")
+            elif POWER_PINS.get(port) == "ground":
+                nodes.append("0")
+            else:
+                raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
+        lines.append(f"vdd{number} supply{number} 0 {vdd}")
+        lines.append(f"x{number} {' '.join(nodes)} {spec.name}")
+    lines.append(f"vhigh side_high 0 {vdd}")
+    template = Template((DECKS / "leakage.sp").read_text())
+    saves = " ".join(f"i(vdd{number})" for number in range(len(states)))
+
+    def deck(attempt):
+        return template.substitute(cell=spec.name, header=header, netlist=netlist,
+                                   instances="\n".join(lines), saves=saves)
+
+    def read(plot):
+        values = []
+        for number, state in enumerate(states):
+            current = plot.vector(f"i(vdd{number})")
+            power = -float(np.real(current[0])) * vdd * 1e9  # nW
+            if not math.isfinite(power) or power <= 0:
+                raise measure.MeasurementError(f"state {state_condition(state)}: leakage {power} nW is not positive")
+            values.append((state_condition(state), power))
+        return values
+
+    return Job(name=f"{spec.name}_leakage_{stage}", point=f"{spec.name} leakage over {len(states)} states",
+               deck=deck, measure=read, attempts=1)
+
+
+# TABLE ACCURACY
+
+def allowed_error(value, percent, floor_ns):
+    return max(abs(value) * percent / 100.0, floor_ns)
+
+
+def interpolate(slews, loads, table, slew, load):
+    """Bilinear interpolation, as OpenSTA does inside a table."""
+    i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
+    j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
+            + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
+
+
+def table(data, edge, figure, slews=None, loads=None):
+    slews = data.slews if slews is None else slews
+    loads = data.loads if loads is None else loads
+    return [[data.points[(s, l)][edge][figure] for l in loads] for s in slews]
+
+
+def between_checks(data, percent, floor_ns):
+    """Errors of the table at the midpoints of every interval, along each axis and at the centres."""
+    slew_mids, load_mids = midpoints(data.slews), midpoints(data.loads)
+    results = []
+    for edge in EDGES:
+        for figure in KINDS:
+            grid = table(data, edge, figure)
+            probes = [(s, l, None, j) for s in data.slews for j, l in enumerate(load_mids)]
+            probes += [(s, l, i, None) for i, s in enumerate(slew_mids) for l in data.loads]
+            probes += [(s, l, i, j) for i, s in enumerate(slew_mids) for j, l in enumerate(load_mids)]
+            for slew, load, slew_interval, load_interval in probes:
+                measured = data.points[(slew, load)][edge][figure]
+                predicted = interpolate(data.slews, data.loads, grid, slew, load)
+                limit = allowed_error(measured, percent, floor_ns)
+                results.append({
+                    "edge": edge, "figure": figure, "slew": slew, "load": load,
+                    "slew_interval": slew_interval, "load_interval": load_interval,
+                    "table": predicted, "ngspice": measured, "error": predicted - measured, "allowed": limit,
+                })
+    return results
+
+
+# CELL
+
+@dataclass
+class Grid:
+    slews: list  # ns
+    loads: int
+    min_load: float  # pF
+    most_points: int
+    rounds: int
+    target_percent: float = 2.5  # refinement aims at half the arc limit
+    target_floor: float = 0.001  # ns
+    limit_percent: float = 5.0
+    limit_floor: float = 0.002  # ns
+
+
+def refine(data, checks, grid):
+    """Add the midpoints of the intervals where a probe misses the refinement target."""
+    slews, loads = set(), set()
+    slew_mids, load_mids = midpoints(data.slews), midpoints(data.loads)
+    for check in checks:
+        if abs(check["error"]) <= allowed_error(check["ngspice"], grid.target_percent, grid.target_floor):
+            continue
+        if check["slew_interval"] is not None:
+            slews.add(slew_mids[check["slew_interval"]])
+        if check["load_interval"] is not None:
+            loads.add(load_mids[check["load_interval"]])
+    new_slews = sorted(set(data.slews) | slews)
+    new_loads = sorted(set(data.loads) | loads)
+    if len(new_slews) > grid.most_points or len(new_loads) > grid.most_points:
+        return False
+    changed = new_slews != data.slews or new_loads != data.loads
+    data.slews, data.loads = new_slews, new_loads
+    return changed
+
+
+def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, log):
+    states = arc_states(spec.function, spec.inputs)
+    arcs = {}
+    for state in states:
+        loads = geometric(grid.min_load, spec.max_load, grid.loads)
+        arcs[state] = ArcData(state, slews=[key(s) for s in grid.slews], loads=loads)
+    leakage = pool.run([leakage_job(spec, header, netlist, vdd, corner)])[0].value
+    by_state = dict(leakage)
+    open_arcs = set(states)
+    for round_number in range(grid.rounds + 1):
+        jobs = []
+        for state in sorted(open_arcs, key=lambda s: s.label):
+            data = arcs[state]
+            need_slews = sorted(set(data.slews) | set(midpoints(data.slews)))
+            need_loads = sorted(set(data.loads) | set(midpoints(data.loads)))
+            for slew in need_slews:
+                missing = [load for load in need_loads if (slew, load) not in data.points]
+                if missing:
+                    jobs.append((state, slew, arc_job(spec, state, slew, missing, header, netlist, vdd,
+                                                       thresholds, by_state, f"{corner}_r{round_number}")))
+        outcomes = pool.run([job for _, _, job in jobs])
+        for (state, slew, _), outcome in zip(jobs, outcomes):
+            for load, figures in outcome.value.items():
+                arcs[state].points[(slew, load)] = figures
+            if outcome.retries:
+                log.append({"job": outcome.job, "point": outcome.point, "retries": outcome.retries})
+        for state in list(open_arcs):
+            data = arcs[state]
+            checks = between_checks(data, grid.target_percent, grid.target_floor)
+            if round_number == grid.rounds or not refine(data, checks, grid):
+                open_arcs.discard(state)
+        if not open_arcs:
+            break
+
+    for state, data in arcs.items():
+        checks = between_checks(data, grid.limit_percent, grid.limit_floor)
+        data.misses = [check for check in checks if abs(check["error"]) > check["allowed"]]
+        data.worst = max(checks, key=lambda check: abs(check["error"]) / check["allowed"])
+
+    return assemble(spec, states, arcs, leakage, vdd)
+
+
+def reference_point(data):
+    """Pin capacitance is read at the grid slew nearest 0.1 ns and the lightest load."""
+    slew = min(data.slews, key=lambda value: abs(value - 0.1))
+    return slew, data.loads[0]
+
+
+def assemble(spec, states, arcs, leakage, vdd):
+    pins = {}
+    for pin in spec.inputs:
+        charges = {"rise": {}, "fall": {}}
+        for state in states:
+            if state.pin != pin:
+                continue
+            data = arcs[state]
+            figures = data.points[reference_point(data)]
+            for edge in EDGES:
+                charges[figures[edge]["input_edge"]][state.label] = figures[edge]["input_charge"] / vdd * 1e12
+        rise = charges["rise"][measure.worst(charges["rise"])]
+        fall = charges["fall"][measure.worst(charges["fall"])]
+        pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall),
+                     "sense": pin_sense(states, pin)}
+
+    groups = []
+    for state in states:
+        data = arcs[state]
+        group = {
+            "related_pin": state.pin, "label": state.label, "sense": state.sense,
+            "when": state.when, "sdf_cond": state.sdf_cond,
+            "slews": data.slews, "loads": data.loads,
+            "cell_rise": table(data, "rise", "delay"), "cell_fall": table(data, "fall", "delay"),
+            "rise_transition": table(data, "rise", "transition"),
+            "fall_transition": table(data, "fall", "transition"),
+            "rise_power": table(data, "rise", "energy"), "fall_power": table(data, "fall", "energy"),
+            "misses": data.misses,
+            "worst_between": data.worst,
+        }
+        groups.append(group)
+    return {
+        "cell": spec.name, "function": spec.function, "output": spec.output, "inputs": spec.inputs,
+        "pins": pins, "groups": groups,
+        "leakage": [{"when": when, "value": value} for when, value in leakage],
+    }

@@ -1,0 +1,176 @@
+import json
+import os
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from datetime import datetime, timezone
+from pathlib import Path
+
+from drive_couple import kit as kitlib
+from drive_couple.cells.characterize import (
+    CellSpec, CharacterizationError, Grid, Thresholds, characterize_cell, subckt_ports,
+)
+from drive_couple.cells.characterize import POWER_PINS
+from drive_couple.liberty import Corner, write_library
+from drive_couple.spice.runner import Pool, clean
+
+ROOT = Path(__file__).resolve().parents[2]
+REFERENCE_CORNER = "tt_025C_1v80"  # the kit header that gives thresholds and units
+
+
+def load_sample(path):
+    with open(path, "rb") as handle:
+        sample = tomllib.load(handle)
+    for name in sample["corners"]:
+        if name not in kitlib.CORNERS:
+            raise CharacterizationError(f"{path}: corner {name} is not one of the project's")
+    return sample
+
+
+def load_cells(path, names, extracted):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)["cell"]
+    specs = []
+    for name in names:
+        if name not in table:
+            raise CharacterizationError(f"{path}: no entry for cell {name}")
+        entry = table[name]
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharacterizationError(f"{netlist}: missing; run signoff extract first")
+        ports = subckt_ports(netlist, name)
+        if entry["output"] not in ports:
+            raise CharacterizationError(f"{netlist}: output {entry['output']} is not a port of {name}")
+        inputs = [port for port in ports if port not in POWER_PINS and port != entry["output"]]
+        specs.append(CellSpec(name, entry["function"], entry["output"], inputs, ports, entry["max_load_pf"]))
+    return specs
+
+
+def thresholds_from(header):
+    return Thresholds(
+        header.input_threshold_pct_rise, header.input_threshold_pct_fall,
+        header.output_threshold_pct_rise, header.output_threshold_pct_fall,
+        header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise,
+        header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall,
+        header.slew_derate_from_library,
+    )
+
+
+def source_revision():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        return "outside a git checkout"
+    return result.stdout.strip()
+
+
+def characterize(sample_path, cells_path, out, extracted, workers=None, only_cells=None, only_corners=None):
+    sample = load_sample(sample_path)
+    names = only_cells or sample["cells"]
+    corners = only_corners or sample["corners"]
+    specs = load_cells(cells_path, names, extracted)
+    paths = kitlib.kit_paths("sky130hd")
+    header = kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER))
+    thresholds = thresholds_from(header)
+    settings = sample["grid"]
+    grid = Grid(settings["slews_ns"], settings["loads"], settings["min_load_pf"],
+                settings["most_points"], settings["rounds"])
+
+    out = Path(out)
+    clean(out / "runs")
+    pool = Pool(out / "runs", workers)
+    started = time.monotonic()
+    tasks = []
+    for corner in corners:
+        temp, vdd = kitlib.CORNERS[corner]
+        folder = out / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        header_path = folder / "header.spice"
+        header_path.write_text(kitlib.corner_header(corner, temp, vdd))
+        for spec in specs:
+            netlist = (Path(extracted) / f"{spec.name}.spice").resolve()
+            tasks.append((corner, spec, header_path.resolve(), netlist, vdd, folder))
+
+    def one(task):
+        corner, spec, header_path, netlist, vdd, folder = task
+        log = []
+        result = characterize_cell(spec, grid, corner, header_path, netlist, vdd, thresholds, pool, log)
+        result["corner"] = corner
+        (folder / f"{spec.name}.json").write_text(json.dumps(result, indent=1))
+        return corner, spec.name
+
+    try:
+        with ThreadPoolExecutor(max_workers=len(tasks)) as outer:
+            list(outer.map(one, tasks))
+    finally:
+        pool.close()
+    summary = {
+        "cells": names, "corners": corners, "runs": pool.runs,
+        "ngspice_cpu_seconds": pool.cpu, "wall_seconds": time.monotonic() - started,
+        "workers": pool.workers, "retries": pool.retries,
+        "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
+    }
+    (out / "run.json").write_text(json.dumps(summary, indent=1))
+    return summary
+
+
+# LIBERTY
+
+def miss_key(cell, corner, group, miss):
+    table = ("cell_" if miss["figure"] == "delay" else "") + miss["edge"] + ("_transition" if miss["figure"] == "transition" else "")
+    return f"arc:{cell}/{corner}/{group['label']}/{table}"
+
+
+def pending_keys(path):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        text = line.strip()
+        if text and not text.startswith("#"):
+            keys.add(text.split()[0])
+    return keys
+
+
+def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
+    sample = load_sample(sample_path)
+    paths = kitlib.kit_paths("sky130hd")
+    header = kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER))
+    areas = {name: kitlib.cell_area(paths.lef, name) for name in sample["cells"]}
+    listed = pending_keys(pending_path)
+    run = json.loads((Path(cells_dir) / "run.json").read_text())
+    lib_dir = Path(lib_dir)
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    misses, unlisted, written = [], [], []
+    for corner in sample["corners"]:
+        temp, vdd = kitlib.CORNERS[corner]
+        cells = []
+        for name in sample["cells"]:
+            path = Path(cells_dir) / corner / f"{name}.json"
+            if not path.is_file():
+                raise CharacterizationError(f"{path}: missing; characterize {name} at {corner} first")
+            cell = json.loads(path.read_text())
+            for group in cell["groups"]:
+                for miss in group["misses"]:
+                    entry = miss_key(name, corner, group, miss)
+                    text = (f"{entry} table {miss['table'] * 1e3:.2f} ps against ngspice "
+                            f"{miss['ngspice'] * 1e3:.2f} ps at slew {miss['slew']:g} ns, "
+                            f"load {miss['load'] * 1e3:g} fF (allowed {miss['allowed'] * 1e3:.2f} ps)")
+                    misses.append(text)
+                    group["left_out"] = True
+                    if entry not in listed:
+                        unlisted.append(text)
+            cells.append(cell)
+        corner_model = Corner(corner, temp, vdd, extrapolated=corner in kitlib.EXTRAPOLATED)
+        provenance = [
+            "Generated by drive_couple (python3 -m drive_couple liberty) from the project's own ngspice runs.",
+            f"Run: characterized {run['date']} from source {run['source']}.",
+        ]
+        target = lib_dir / f"drive_couple__{corner}.lib"
+        write_library(target, f"drive_couple__{corner}", asdict(header), corner_model, cells, areas, provenance)
+        written.append(str(target))
+    (lib_dir / "misses.txt").write_text("".join(line + "\n" for line in misses))
+    if unlisted:
+        raise CharacterizationError(
+            "arcs left out of the library but not listed in " + str(pending_path) + ":\n" + "\n".join(unlisted))
+    return written, misses

@@ -1,0 +1,49 @@
+import argparse
+import json
+import sys
+
+from drive_couple.cells import flow
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="drive-couple")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    cells = commands.add_parser("cells", help="print the cells of the sample, one a line")
+    cells.add_argument("--sample", default="config/sample.toml")
+
+    characterize = commands.add_parser("characterize", help="NLDM tables from ngspice for the sample")
+    characterize.add_argument("--sample", default="config/sample.toml")
+    characterize.add_argument("--cells", default="config/cells.toml")
+    characterize.add_argument("--extracted", default="build/extracted")
+    characterize.add_argument("--out", default="build/cells")
+    characterize.add_argument("--workers", type=int)
+    characterize.add_argument("--only-cell", action="append")
+    characterize.add_argument("--only-corner", action="append")
+
+    liberty = commands.add_parser("liberty", help="write one Liberty library a corner")
+    liberty.add_argument("--sample", default="config/sample.toml")
+    liberty.add_argument("--cells-dir", default="build/cells")
+    liberty.add_argument("--out", default="build/lib")
+    liberty.add_argument("--pending", default="signoff/pending")
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "cells":
+        print("\n".join(flow.load_sample(arguments.sample)["cells"]))
+    elif arguments.command == "characterize":
+        summary = flow.characterize(arguments.sample, arguments.cells, arguments.out, arguments.extracted,
+                                    arguments.workers, arguments.only_cell, arguments.only_corner)
+        print(json.dumps({k: v for k, v in summary.items() if k != "retries"}, indent=1))
+        print(f"retried points: {len(summary['retries'])}")
+    elif arguments.command == "liberty":
+        written, misses = flow.write_liberty(arguments.cells_dir, arguments.out, arguments.sample, arguments.pending)
+        for path in written:
+            print(f"wrote {path}")
+        print(f"arcs left out: {len(misses)}")
+        for line in misses:
+            print("  " + line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
