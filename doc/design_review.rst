@@ -74,7 +74,7 @@ Findings
      - Yosys ``abc -liberty`` on a library of inv_2, a21oi_2 and buf_8 stopped in an ABC assertion (Nf_ManCutMatch). The release set without a two-input gate fails the same way.
      - high
      - nand2_1, the aggressor receiver, is characterized into every library.
-     - ``tests/test_mapping.py`` maps a small design with ``abc -liberty`` on each written library and requires no unmapped cell. nand2_1 is in the cell list of every library in ``signoff/drive_couple.toml``.
+     - ``tests/test_checks.py`` maps a small design with ``abc -liberty`` on each written library and requires no unmapped cell. nand2_1 is in the cell list of every library in ``signoff/drive_couple.toml``.
 
 Second review of the plan
 -------------------------

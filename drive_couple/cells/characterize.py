@@ -67,7 +67,8 @@ class ArcData:
     points: dict = field(default_factory=dict)  # (slew, load) -> {edge: {figure: value}}
     slews: list = field(default_factory=list)
     loads: list = field(default_factory=list)
-    misses: list = field(default_factory=list)  # (edge, kind, slew, load, table, ngspice, allowed)
+    misses: list = field(default_factory=list)  # between-point probes past the arc limit
+    worst: dict = None  # the probe nearest its limit
 
 
 def geometric(low, high, count):
@@ -325,27 +326,34 @@ class Grid:
     min_load: float  # pF
     most_points: int
     rounds: int
-    target_percent: float = 2.5  # refinement aims at half the arc limit
-    target_floor: float = 0.001  # ns
+    target_percent: float = 4.0  # refinement aims inside the arc limit, with a margin
+    target_floor: float = 0.0015  # ns
     limit_percent: float = 5.0
     limit_floor: float = 0.002  # ns
 
 
 def refine(data, checks, grid):
-    """Add the midpoints of the intervals where a probe misses the refinement target."""
-    slews, loads = set(), set()
+    """Add the midpoints of the intervals where a probe misses the refinement target, worst first,
+    up to the point count that an axis may have."""
     slew_mids, load_mids = midpoints(data.slews), midpoints(data.loads)
+    slew_worst, load_worst = {}, {}
     for check in checks:
-        if abs(check["error"]) <= allowed_error(check["ngspice"], grid.target_percent, grid.target_floor):
+        ratio = abs(check["error"]) / allowed_error(check["ngspice"], grid.target_percent, grid.target_floor)
+        if ratio <= 1:
             continue
         if check["slew_interval"] is not None:
-            slews.add(slew_mids[check["slew_interval"]])
+            point = slew_mids[check["slew_interval"]]
+            slew_worst[point] = max(ratio, slew_worst.get(point, 0))
         if check["load_interval"] is not None:
-            loads.add(load_mids[check["load_interval"]])
-    new_slews = sorted(set(data.slews) | slews)
-    new_loads = sorted(set(data.loads) | loads)
-    if len(new_slews) > grid.most_points or len(new_loads) > grid.most_points:
-        return False
+            point = load_mids[check["load_interval"]]
+            load_worst[point] = max(ratio, load_worst.get(point, 0))
+
+    def grow(values, worst):
+        room = grid.most_points - len(values)
+        chosen = sorted(worst, key=lambda point: -worst[point])[:max(room, 0)]
+        return sorted(set(values) | set(chosen))
+
+    new_slews, new_loads = grow(data.slews, slew_worst), grow(data.loads, load_worst)
     changed = new_slews != data.slews or new_loads != data.loads
     data.slews, data.loads = new_slews, new_loads
     return changed

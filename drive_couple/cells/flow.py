@@ -170,6 +170,12 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
         write_library(target, f"drive_couple__{corner}", asdict(header), corner_model, cells, areas, provenance)
         written.append(str(target))
     (lib_dir / "misses.txt").write_text("".join(line + "\n" for line in misses))
+    missed = {line.split()[0] for line in misses}
+    scope = [f"arc:{cell}/{corner}/" for cell in sample["cells"] for corner in sample["corners"]]
+    stale = sorted(key for key in listed if key.startswith(tuple(scope)) and key not in missed)
+    if stale:
+        raise CharacterizationError(
+            f"rows in {pending_path} name arcs that now meet their limit; remove them: " + ", ".join(stale))
     if unlisted:
         raise CharacterizationError(
             "arcs left out of the library but not listed in " + str(pending_path) + ":\n" + "\n".join(unlisted))

@@ -7,7 +7,7 @@ class LogicError(ValueError):
     pass
 
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'*+])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|([!&|^()'*+])|(\S))")
 
 
 def tokenize(text):

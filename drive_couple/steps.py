@@ -1,0 +1,37 @@
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+LEDGER = Path("build/steps.json")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) < 3 or arguments[1] != "--":
+        print("usage: python3 -m drive_couple.steps NAME -- COMMAND ...")
+        return 2
+    name, command = arguments[0], arguments[2:]
+    started, cpu = time.monotonic(), children_cpu()
+    code = subprocess.run(command).returncode
+    entry = {
+        "step": name, "exit": code, "wall_seconds": round(time.monotonic() - started, 2),
+        "cpu_seconds": round(children_cpu() - cpu, 2), "cores": os.cpu_count(),
+    }
+    LEDGER.parent.mkdir(parents=True, exist_ok=True)
+    ledger = json.loads(LEDGER.read_text()) if LEDGER.exists() else []
+    ledger = [row for row in ledger if row["step"] != name] + [entry]
+    LEDGER.write_text(json.dumps(ledger, indent=1))
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
