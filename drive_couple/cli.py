@@ -6,6 +6,10 @@ from drive_couple.cells import flow
 
 
 def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments[:1] == ["report"]:
+        from drive_couple import report
+        return report.main(arguments[1:])
     parser = argparse.ArgumentParser(prog="drive-couple")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -27,7 +31,7 @@ def main(argv=None):
     liberty.add_argument("--out", default="build/lib")
     liberty.add_argument("--pending", default="signoff/pending")
 
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(arguments)
     if arguments.command == "cells":
         print("\n".join(flow.load_sample(arguments.sample)["cells"]))
     elif arguments.command == "characterize":

@@ -81,29 +81,41 @@ def midpoints(values):
 
 # DECKS
 
-def instance_lines(spec, state, loads, index_offset, pulse, vdd):
+def instance_lines(spec, state, loads, timeline, vdd):
+    """Two instances a load, one for each input edge, so that each edge starts from the DC state."""
     lines = []
     sides = dict(state.sides)
-    for number, load in enumerate(loads, start=index_offset):
-        nodes = []
-        for port in spec.ports:
-            if port == state.pin:
-                nodes.append(f"in{number}")
-            elif port == spec.output:
-                nodes.append(f"out{number}")
-            elif port in sides:
-                nodes.append("side_high" if sides[port] else "side_low")
-            elif POWER_PINS.get(port) == "supply":
-                nodes.append(f"supply{number}")
-            elif POWER_PINS.get(port) == "ground":
-                nodes.append("0")
-            else:
-                raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
-        lines.append(f"vin{number} in{number} 0 pwl({pulse})")
-        lines.append(f"vdd{number} supply{number} 0 {vdd}")
-        lines.append(f"x{number} {' '.join(nodes)} {spec.name}")
-        lines.append(f"cload{number} out{number} 0 {load:.9g}p")
+    for number, load in enumerate(loads):
+        for input_edge in EDGES:
+            tag = f"{number}{input_edge[0]}"
+            nodes = []
+            for port in spec.ports:
+                if port == state.pin:
+                    nodes.append(f"in{tag}")
+                elif port == spec.output:
+                    nodes.append(f"out{tag}")
+                elif port in sides:
+                    nodes.append("side_high" if sides[port] else "side_low")
+                elif POWER_PINS.get(port) == "supply":
+                    nodes.append(f"supply{tag}")
+                elif POWER_PINS.get(port) == "ground":
+                    nodes.append("0")
+                else:
+                    raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
+            lines.append(f"vin{tag} in{tag} 0 pwl({timeline.edge(input_edge, vdd)})")
+            lines.append(f"vdd{tag} supply{tag} 0 {vdd}")
+            lines.append(f"x{tag} {' '.join(nodes)} {spec.name}")
+            lines.append(f"cload{tag} out{tag} 0 {load:.9g}p")
     return lines
+
+
+def probes(loads):
+    names = []
+    for number in range(len(loads)):
+        for input_edge in EDGES:
+            tag = f"{number}{input_edge[0]}"
+            names += [f"v(in{tag})", f"v(out{tag})", f"i(vdd{tag})", f"i(vin{tag})"]
+    return names
 
 
 @dataclass
@@ -113,24 +125,18 @@ class Timeline:
     hold: float
 
     @property
-    def fall_start(self):
+    def end(self):
         return self.start + self.ramp + self.hold
 
     @property
     def stop(self):
-        # a little past the last window so that its end lies inside the data
-        return self.fall_start + self.ramp + self.hold + 20e-12
+        # a little past the window so that its end lies inside the data
+        return self.end + 20e-12
 
-    def pulse(self, vdd):
-        points = [
-            (0.0, 0.0), (self.start, 0.0), (self.start + self.ramp, vdd),
-            (self.fall_start, vdd), (self.fall_start + self.ramp, 0.0),
-        ]
+    def edge(self, input_edge, vdd):
+        first, last = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+        points = [(0.0, first), (self.start, first), (self.start + self.ramp, last)]
         return " ".join(f"{time:.12g} {level:.6g}" for time, level in points)
-
-    def window(self, edge):
-        begin = self.start if edge == "rise" else self.fall_start
-        return begin, begin + self.ramp + self.hold
 
 
 # The retry takes a five times smaller step and three times the settling time.
@@ -147,21 +153,16 @@ def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage,
     ramp = thresholds.ramp(slew * 1e-9)
     timelines = [Timeline(50e-12, ramp, hold_time(ramp, loads, spec.max_load, attempt["stretch"]))
                  for attempt in ATTEMPTS]
-    saves = []
-    for number in range(len(loads)):
-        saves += [f"v(in{number})", f"v(out{number})", f"i(vdd{number})", f"i(vin{number})"]
     template = Template((DECKS / "arc.sp").read_text())
     name = f"{spec.name}_{state.label}_s{slew:g}_{stage}".replace(".", "p")
-
     used = {}
 
     def deck(attempt):
         timeline = used["timeline"] = timelines[attempt]
-        lines = instance_lines(spec, state, loads, 0, timeline.pulse(vdd), vdd)
         return template.substitute(
             cell=spec.name, arc=state.label, slew_ns=f"{slew:g}", header=header, netlist=netlist,
-            vdd=vdd, instances="\n".join(lines), step=f"{ATTEMPTS[attempt]['step']:.3g}",
-            stop=f"{timeline.stop:.12g}", saves=" ".join(saves),
+            vdd=vdd, instances="\n".join(instance_lines(spec, state, loads, timeline, vdd)),
+            step=f"{ATTEMPTS[attempt]['step']:.3g}", stop=f"{timeline.stop:.12g}", saves=" ".join(probes(loads)),
         )
 
     def read(plot):
@@ -186,15 +187,16 @@ def settled_state(spec, state, input_edge):
 def measure_arc(plot, spec, state, slew, loads, vdd, thresholds, timeline, leakage):
     time = plot.vector("time")
     results = {}
+    begin, end = timeline.start, timeline.end
     for number, load in enumerate(loads):
-        wave_in = plot.vector(f"v(in{number})")
-        wave_out = plot.vector(f"v(out{number})")
-        supply = plot.vector(f"i(vdd{number})")
-        source = plot.vector(f"i(vin{number})")
         figures = {}
         for input_edge in EDGES:
+            tag = f"{number}{input_edge[0]}"
+            wave_in = plot.vector(f"v(in{tag})")
+            wave_out = plot.vector(f"v(out{tag})")
+            supply = plot.vector(f"i(vdd{tag})")
+            source = plot.vector(f"i(vin{tag})")
             edge = output_edge(state, input_edge)
-            begin, end = timeline.window(input_edge)
             inside = (time >= begin) & (time <= end)
             final = np.interp(end, time, wave_out)
             rail = vdd if edge == "rise" else 0.0
