@@ -79,7 +79,7 @@ Findings
 Second review of the plan
 -------------------------
 
-A second review of the plan raised five cases. All of them concern parts that are not built yet, so each outcome is a rule for the part when it is built, held in ``signoff/pending``.
+A second review of the plan raised five cases, found by reading the plan and nothing simulated. The first touches the simulation core, which is built. The other four concern parts that are not built yet, so each outcome is a rule for the part when it is built, held in ``signoff/pending``.
 
 1. **Delay is undefined when the coupled edge crosses 50% more than once.** On s1 at 25 C the aggressor kick on the victim edge is about 0.8 V, so the victim crosses its 50% level three times. A search for the first crossing stops before the kick and reports almost no delta.
 

@@ -110,9 +110,9 @@ def capacitance_case(first, second):
 
 
 def test_pin_capacitance_takes_the_worst_side_state_in_either_order():
-    assert capacitance_case(5e-15, 2e-15)["rise_capacitance"] == pytest.approx(5e-3, rel=1e-9)
-    assert capacitance_case(2e-15, 5e-15)["rise_capacitance"] == pytest.approx(5e-3, rel=1e-9)
-    assert capacitance_case(2e-15, 5e-15)["fall_capacitance"] == pytest.approx(4.5e-3, rel=1e-9)
+    assert capacitance_case(5e-15, 2e-15)["rise_capacitance"] == pytest.approx(5e-3, rel=1e-9, abs=0)
+    assert capacitance_case(2e-15, 5e-15)["rise_capacitance"] == pytest.approx(5e-3, rel=1e-9, abs=0)
+    assert capacitance_case(2e-15, 5e-15)["fall_capacitance"] == pytest.approx(4.5e-3, rel=1e-9, abs=0)
 
 
 def test_subckt_ports(tmp_path):

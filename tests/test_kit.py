@@ -118,9 +118,9 @@ def test_kit_header(kit_liberty):
         assert getattr(header, f"slew_lower_threshold_pct_{edge}") == 20.0
         assert getattr(header, f"slew_upper_threshold_pct_{edge}") == 80.0
     assert header.time_unit == "1ns"
-    assert header.time_seconds == pytest.approx(1e-9)
+    assert header.time_seconds == pytest.approx(1e-9, rel=1e-9, abs=0)
     assert header.capacitive_load_unit == (1.0, "pf")
-    assert header.capacitance_farads == pytest.approx(1e-12)
+    assert header.capacitance_farads == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.nom_temperature == 25.0
     assert header.nom_voltage == 1.8
     assert header.delay_model == "table_lookup"
@@ -209,11 +209,11 @@ def test_missing_liberty(tmp_path):
 
 
 def test_unit_helpers():
-    assert time_unit_seconds("1ns") == pytest.approx(1e-9)
-    assert time_unit_seconds("10ps") == pytest.approx(1e-11)
-    assert time_unit_seconds("100ps") == pytest.approx(1e-10)
-    assert capacitance_unit_farads((1.0, "pf")) == pytest.approx(1e-12)
-    assert capacitance_unit_farads((1.0, "ff")) == pytest.approx(1e-15)
+    assert time_unit_seconds("1ns") == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert time_unit_seconds("10ps") == pytest.approx(1e-11, rel=1e-9, abs=0)
+    assert time_unit_seconds("100ps") == pytest.approx(1e-10, rel=1e-9, abs=0)
+    assert capacitance_unit_farads((1.0, "pf")) == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert capacitance_unit_farads((1.0, "ff")) == pytest.approx(1e-15, rel=1e-9, abs=0)
 
     for unit in ("1lightyear", "ns1", "", "0ns"):
         with pytest.raises(KitError):
@@ -229,8 +229,8 @@ def test_lef_sizes(paths):
     assert sorted(sizes) == sorted(SAMPLE_CELLS)
     for name, (width, height) in sizes.items():
         assert width > 0, name
-        assert height == pytest.approx(ROW_HEIGHT), name
-        assert cell_area(paths.lef, name) == pytest.approx(width * height)
+        assert height == pytest.approx(ROW_HEIGHT, rel=1e-9, abs=0), name
+        assert cell_area(paths.lef, name) == pytest.approx(width * height, rel=1e-9, abs=0)
 
     assert sizes["sky130_fd_sc_hd__buf_8"][0] > sizes["sky130_fd_sc_hd__inv_2"][0]
 

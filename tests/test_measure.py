@@ -49,8 +49,8 @@ def test_rising_pulse_just_above_half_crosses():
     time, wave = triangle(peak_level)
     expected_rise = 0.5e-9 * HALF / peak_level
     expected_fall = 1e-9 - expected_rise
-    assert crossing(time, wave, HALF, "rise") == pytest.approx(expected_rise, rel=1e-12)
-    assert crossing(time, wave, HALF, "fall") == pytest.approx(expected_fall, rel=1e-12)
+    assert crossing(time, wave, HALF, "rise") == pytest.approx(expected_rise, rel=1e-12, abs=0)
+    assert crossing(time, wave, HALF, "fall") == pytest.approx(expected_fall, rel=1e-12, abs=0)
 
 
 def test_falling_pulse_just_above_half_does_not_cross():
@@ -64,8 +64,8 @@ def test_falling_pulse_just_below_half_crosses():
     depth = 0.501 * VDD
     time, dip = triangle(depth)
     expected_fall = 0.5e-9 * HALF / depth
-    assert crossing(time, VDD - dip, HALF, "fall") == pytest.approx(expected_fall, rel=1e-12)
-    assert crossing(time, VDD - dip, HALF, "rise") == pytest.approx(1e-9 - expected_fall, rel=1e-12)
+    assert crossing(time, VDD - dip, HALF, "fall") == pytest.approx(expected_fall, rel=1e-12, abs=0)
+    assert crossing(time, VDD - dip, HALF, "rise") == pytest.approx(1e-9 - expected_fall, rel=1e-12, abs=0)
 
 
 def test_interpolation_between_uneven_samples():
@@ -73,15 +73,15 @@ def test_interpolation_between_uneven_samples():
     wave = np.array([0.0, 0.2, 1.45, 1.5, 1.8])
     result = crossing(time, wave, HALF, "rise")
     # segment from 10 ps to 35 ps rises 0.05 V per ps
-    assert result == pytest.approx(24.0 * PS, rel=1e-12)
+    assert result == pytest.approx(24.0 * PS, rel=1e-12, abs=0)
     assert time[1] < result < time[2]
 
 
 def test_crossing_in_last_interval():
     time = np.array([0.0, 1.0, 2.0, 3.0]) * PS
-    assert crossing(time, [0.0, 0.0, 0.0, VDD], HALF, "rise") == pytest.approx(2.5 * PS)
-    assert crossing(time, [VDD, VDD, VDD, 0.3], HALF, "fall") == pytest.approx(2.6 * PS)
-    assert crossing([0.0, 1.0], [0.0, VDD], HALF, "rise") == pytest.approx(0.5)
+    assert crossing(time, [0.0, 0.0, 0.0, VDD], HALF, "rise") == pytest.approx(2.5 * PS, rel=1e-9, abs=0)
+    assert crossing(time, [VDD, VDD, VDD, 0.3], HALF, "fall") == pytest.approx(2.6 * PS, rel=1e-9, abs=0)
+    assert crossing([0.0, 1.0], [0.0, VDD], HALF, "rise") == pytest.approx(0.5, rel=1e-9, abs=0)
 
 
 def test_three_crossings_rise_fall_rise():
@@ -96,8 +96,8 @@ def test_three_crossings_rise_fall_rise():
     assert first < fall < last
     assert len(crossings(time, wave, HALF, "rise")) == 2
     assert len(crossings(time, wave, HALF, "fall")) == 1
-    assert crossing(time, wave, HALF, "fall", which="last") == pytest.approx(fall)
-    assert crossing(time, wave, HALF, "rise", start=0.5, stop=2.0) == pytest.approx(last)
+    assert crossing(time, wave, HALF, "fall", which="last") == pytest.approx(fall, rel=1e-9, abs=0)
+    assert crossing(time, wave, HALF, "rise", start=0.5, stop=2.0) == pytest.approx(last, rel=1e-9, abs=0)
     with pytest.raises(MeasurementError):
         crossing(time, wave, HALF, "fall", start=1.1, stop=2.0)
 
@@ -163,9 +163,9 @@ def test_transition_of_linear_ramps():
     time = np.linspace(0.0, 400.0, 401) * PS
     rising = ramp(time, 100 * PS, 200 * PS, "rise")
     falling = ramp(time, 100 * PS, 200 * PS, "fall")
-    assert transition(time, rising, VDD, "rise") == pytest.approx(60 * PS, rel=1e-9)
-    assert transition(time, falling, VDD, "fall") == pytest.approx(60 * PS, rel=1e-9)
-    assert transition(time, rising, VDD, "rise", 10.0, 90.0) == pytest.approx(80 * PS, rel=1e-9)
+    assert transition(time, rising, VDD, "rise") == pytest.approx(60 * PS, rel=1e-9, abs=0)
+    assert transition(time, falling, VDD, "fall") == pytest.approx(60 * PS, rel=1e-9, abs=0)
+    assert transition(time, rising, VDD, "rise", 10.0, 90.0) == pytest.approx(80 * PS, rel=1e-9, abs=0)
     with pytest.raises(MeasurementError):
         transition(time, rising, VDD, "fall")
     with pytest.raises(MeasurementError):
@@ -177,7 +177,7 @@ def test_transition_of_linear_ramps():
 def test_transition_on_uneven_grid():
     time = np.array([0.0, 110.0, 125.0, 170.0, 190.0, 300.0]) * PS
     wave = ramp(time, 100 * PS, 200 * PS, "rise")
-    assert transition(time, wave, VDD, "rise") == pytest.approx(60 * PS, rel=1e-9)
+    assert transition(time, wave, VDD, "rise") == pytest.approx(60 * PS, rel=1e-9, abs=0)
 
 
 def test_transition_last_edge_after_glitch():
@@ -185,7 +185,7 @@ def test_transition_last_edge_after_glitch():
     glitch = ramp(time, 50 * PS, 100 * PS, "rise") - ramp(time, 100 * PS, 150 * PS, "rise")
     edge = ramp(time, 300 * PS, 400 * PS, "rise")
     wave = 0.5 * glitch + edge
-    assert transition(time, wave, VDD, "rise", which="last") == pytest.approx(60 * PS, rel=1e-9)
+    assert transition(time, wave, VDD, "rise", which="last") == pytest.approx(60 * PS, rel=1e-9, abs=0)
     assert transition(time, wave, VDD, "rise", which="first") > 200 * PS
 
 
@@ -193,10 +193,9 @@ def test_delay_of_linear_ramps():
     time = np.linspace(0.0, 400.0, 401) * PS
     input_wave = ramp(time, 100 * PS, 200 * PS, "rise")
     output_wave = ramp(time, 150 * PS, 250 * PS, "fall")
-    assert delay(time, input_wave, output_wave, VDD, "rise", "fall") == pytest.approx(50 * PS, rel=1e-9)
+    assert delay(time, input_wave, output_wave, VDD, "rise", "fall") == pytest.approx(50 * PS, rel=1e-9, abs=0)
     assert delay(time, input_wave, output_wave, VDD, "rise", "fall", output_pct=80.0) == pytest.approx(
-        20 * PS, rel=1e-9
-    )
+        20 * PS, rel=1e-9, abs=0)
     with pytest.raises(MeasurementError) as caught:
         delay(time, input_wave, output_wave, VDD, "rise", "rise")
     assert "output" in str(caught.value)
@@ -226,13 +225,13 @@ def test_peak_of_sampled_parabola():
     top = 0.437e-9
     wave = 1.2 - 3e18 * (time - top) ** 2
     peak_time, peak_value = peak(time, wave)
-    assert peak_time == pytest.approx(top, rel=1e-9)
-    assert peak_value == pytest.approx(1.2, rel=1e-9)
+    assert peak_time == pytest.approx(top, rel=1e-9, abs=0)
+    assert peak_value == pytest.approx(1.2, rel=1e-9, abs=0)
     assert not np.any(time == top)
 
     bottom_time, bottom_value = peak(time, -wave, sense="min")
-    assert bottom_time == pytest.approx(top, rel=1e-9)
-    assert bottom_value == pytest.approx(-1.2, rel=1e-9)
+    assert bottom_time == pytest.approx(top, rel=1e-9, abs=0)
+    assert bottom_value == pytest.approx(-1.2, rel=1e-9, abs=0)
 
 
 def test_peak_of_sampled_cosine():
@@ -241,7 +240,7 @@ def test_peak_of_sampled_cosine():
         wave = 0.25 * np.cos(2 * math.pi * 2.0 * (time - center))
         peak_time, peak_value = peak(time, wave, start=center - 0.2, stop=center + 0.2)
         assert peak_time == pytest.approx(center, abs=2e-5)
-        assert peak_value == pytest.approx(0.25, rel=1e-6)
+        assert peak_value == pytest.approx(0.25, rel=1e-6, abs=0)
         index = np.argmin(np.abs(time - center))
         assert abs(peak_time - center) < abs(time[index] - center)
 
@@ -268,9 +267,9 @@ def test_peak_at_window_edge_returns_sample():
 def test_charge_of_piecewise_linear_current():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
     current = np.array([0.0, 2.0, 2.0, -1.0, 0.0]) * 1e-3
-    assert charge(time, current, 0.5e-9, 3.5e-9) == pytest.approx(2.875e-12, rel=1e-12)
-    assert charge(time, current, 0.0, 4.0e-9) == pytest.approx(3.0e-12, rel=1e-12)
-    assert charge(time, current, 1.25e-9, 1.75e-9) == pytest.approx(1.0e-12, rel=1e-12)
+    assert charge(time, current, 0.5e-9, 3.5e-9) == pytest.approx(2.875e-12, rel=1e-12, abs=0)
+    assert charge(time, current, 0.0, 4.0e-9) == pytest.approx(3.0e-12, rel=1e-12, abs=0)
+    assert charge(time, current, 1.25e-9, 1.75e-9) == pytest.approx(1.0e-12, rel=1e-12, abs=0)
 
 
 def test_charge_window_errors():

@@ -54,7 +54,7 @@ def test_transient_values():
     assert len(time) == 65
     assert all(len(plot.vector(name)) == 65 for name in plot.names)
     assert time[0] == 0.0
-    assert time[-1] == pytest.approx(600e-12, rel=1e-9)
+    assert time[-1] == pytest.approx(600e-12, rel=1e-9, abs=0)
     assert np.all(np.diff(time) > 0)
     assert abs(output[-1] - 1.8) < 1e-3
     assert plot.vector("v(in)")[-1] == pytest.approx(1.8, abs=1e-9)
@@ -89,8 +89,8 @@ def test_ac_plot_is_complex():
     assert np.iscomplexobj(frequency)
     assert output.dtype == np.complex128
     assert len(frequency) == len(output) == 31
-    assert frequency.real[0] == pytest.approx(1e3)
-    assert frequency.real[-1] == pytest.approx(1e9)
+    assert frequency.real[0] == pytest.approx(1e3, rel=1e-9, abs=0)
+    assert frequency.real[-1] == pytest.approx(1e9, rel=1e-9, abs=0)
 
 
 def test_ac_low_frequency_response():

@@ -149,10 +149,10 @@ def hold_time(ramp, loads, max_load, stretch):
     return stretch * (1.5e-9 + 2.0 * ramp + 5e-9 * max(loads) / max_load)
 
 
-def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage, stage):
+def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage, stage, attempts=ATTEMPTS):
     ramp = thresholds.ramp(slew * 1e-9)
     timelines = [Timeline(50e-12, ramp, hold_time(ramp, loads, spec.max_load, attempt["stretch"]))
-                 for attempt in ATTEMPTS]
+                 for attempt in attempts]
     template = Template((DECKS / "arc.sp").read_text())
     name = f"{spec.name}_{state.label}_s{slew:g}_{stage}".replace(".", "p")
     used = {}
@@ -162,14 +162,14 @@ def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage,
         return template.substitute(
             cell=spec.name, arc=state.label, slew_ns=f"{slew:g}", header=header, netlist=netlist,
             vdd=vdd, instances="\n".join(instance_lines(spec, state, loads, timeline, vdd)),
-            step=f"{ATTEMPTS[attempt]['step']:.3g}", stop=f"{timeline.stop:.12g}", saves=" ".join(probes(loads)),
+            step=f"{attempts[attempt]['step']:.3g}", stop=f"{timeline.stop:.12g}", saves=" ".join(probes(loads)),
         )
 
     def read(plot):
         return measure_arc(plot, spec, state, slew, loads, vdd, thresholds, used["timeline"], leakage)
 
     point = f"{spec.name} {state.label} slew {slew:g} ns loads {', '.join(f'{load:g}' for load in loads)} pF"
-    return Job(name=name, point=point, deck=deck, measure=read, attempts=len(ATTEMPTS))
+    return Job(name=name, point=point, deck=deck, measure=read, attempts=len(attempts))
 
 
 def output_edge(state, input_edge):

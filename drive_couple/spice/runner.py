@@ -127,7 +127,7 @@ class Pool:
 
     def __init__(self, stage_dir, workers=None):
         self.stage_dir = Path(stage_dir)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.local = threading.local()
         self.counter = 0
         self.lock = threading.Lock()

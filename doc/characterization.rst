@@ -1,0 +1,43 @@
+Cell characterization
+=====================
+
+We characterize each cell on the netlist that ``signoff extract`` writes for it, which is the kit layout extracted with capacitance by Magic. The device models are the typical ones of ``libs.tech/combined`` with typical resistors and capacitors, loaded by the corner header that ``drive_couple.kit.corner_header`` writes. The kit Liberty of tt_025C_1v80 gives the thresholds and units, and only its header is read.
+
+Decks
+-----
+
+One deck of ``decks/arc.sp`` covers one arc state at one input slew. Each output load has two instances of the cell, one for a rising and one for a falling input, and both start from the DC operating point. A Liberty table assumes a settled start, and a second edge that follows the first after a short hold does not see one. On a21oi_2 at 125 C (A1 falling, A2 high, B1 low), the node between the PMOS stacks had not discharged, and the table came out 3.5% fast against signoff's own run (97.7 ps against 101.2 ps at 130 ps and 1.14 fF, signoff arcs run of 2026-12-19 on source b3652c7).
+
+Every instance has its own supply and input source, so that its energy and input charge are integrated apart. Side inputs are tied to the levels of the arc state. The input is a straight ramp whose 20% to 80% time is the index value, so the full ramp lasts the index value divided by 0.6.
+
+The deck sets ``reltol=1e-5`` and ``trtol=1``, solves with KLU and uses a 50 ps print step. With ngspice's default tolerances and a 20 ps step, the fall transition of inv_2 at 55 ps and 0.5 fF came out at 20.5 ps against 12.7 ps with a 1 ps step. The chosen tolerances gave 12.71 ps, within 0.05 ps of the 1 ps run (exploratory runs of 2026-12-19 on the arc deck of source a0c93fc with uncommitted changes). ``tests/test_step.py`` repeats the comparison on inv_2 in every CI run and requires 0.2 ps.
+
+A run that fails or does not settle within 1% of the rail is retried once with a 10 ps step and three times the settling time, and the retry is recorded in ``build/cells/run.json``. A second failure is an error that names the deck and the point.
+
+Tables and refinement
+---------------------
+
+Tables start on 8 input slews from 10 ps to 1.5 ns and 8 loads spaced geometrically from 0.5 fF to the cell's largest load in ``config/cells.toml``. We simulate the midpoint of every interval along each axis and the centre of every cell of the table, and compare each with the bilinear interpolation that OpenSTA does. The midpoints of intervals that miss 4% or 1.5 ps are added to the index, worst first, up to 13 points an axis and over at most three rounds. The target lies inside the 5% or 2 ps that signoff allows, because signoff probes other points between the grid lines than ours.
+
+After refinement every probe is compared with the limit of 5% or 2 ps. An arc state with a probe past the limit is left out of the written library and must stand in ``signoff/pending`` under ``arc:CELL/CORNER/STATE/TABLE`` with its numbers. ``drive_couple liberty`` fails when such an arc is not listed, and when a listed arc now meets its limit.
+
+Every side state of a multi-input arc gets its own timing group with ``when`` and ``sdf_cond``. For a21oi_2 this gives one state each for A1 and A2 and three for B1.
+
+Capacitance, energy and leakage
+-------------------------------
+
+Input pin capacitance is the charge through the input source over the whole edge divided by the swing. It is read at the grid slew nearest 0.1 ns and the lightest load, and the largest of the side states is written.
+
+Leakage is the DC supply power of each input state, each on its own supply in ``decks/leakage.sp``. The cell figure is the mean of the states.
+
+Internal energy is the supply energy over the edge less the DC leakage of the settled state over the same time. On a rising output the load's C V\ :sup:`2` is taken off as well. We take leakage from the DC run because the trapezoidal rule rings on the supply current in the quiet tail, so that no single sample there gives the leakage.
+
+Corners
+-------
+
+The five corners are tt at 1.80 V and -40, 25, 100, 125 and 150 C. The kit ships tables only at 25 C and 100 C, where signoff's reference check compares the median error against them. At 150 C the device models are extrapolated, and the library says so in a comment and in its ``comment`` attribute.
+
+Measurement choices for the crosstalk benches
+---------------------------------------------
+
+A coupled edge can cross 50% more than once. ``drive_couple.spice.measure.crossing`` therefore takes an explicit direction and a choice of the first or the last crossing, and is tested on a waveform with three crossings. The crosstalk benches, which are not built yet, must take the last crossing in the final direction for opposite switching and the first for same switching (``unbuilt:crosstalk:crossing_choice``).
