@@ -109,7 +109,6 @@ def write_library(path, name, header, corner, cells, areas, provenance):
     out.attribute("nom_temperature", number(corner.temperature))
     out.attribute("nom_voltage", number(corner.voltage))
     out.attribute("default_operating_conditions", corner.name, quoted=True)
-    out.attribute("in_place_swap_mode", "match_footprint")
     out.attribute("default_max_transition", number(max(max(g["slews"]) for c in cells for g in c["groups"])))
     out.attribute("default_input_pin_cap", "0")
     out.attribute("default_output_pin_cap", "0")
