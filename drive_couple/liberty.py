@@ -130,18 +130,14 @@ def write_library(path, name, header, corner, cells, areas, provenance):
 
     # TEMPLATES
     for slews, loads in template_names(cells):
-        out.open(f"lu_table_template (delay_{slews}x{loads})")
-        out.attribute("variable_1", "input_net_transition")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f"index_1 ({row(range(1, slews + 1))});")
-        out.line(f"index_2 ({row(range(1, loads + 1))});")
-        out.close()
-        out.open(f"power_lut_template (energy_{slews}x{loads})")
-        out.attribute("variable_1", "input_transition_time")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f"index_1 ({row(range(1, slews + 1))});")
-        out.line(f"index_2 ({row(range(1, loads + 1))});")
-        out.close()
+        for group, prefix, variable in (("lu_table_template", "delay", "input_net_transition"),
+                                        ("power_lut_template", "energy", "input_transition_time")):
+            out.open(f"{group} ({prefix}_{slews}x{loads})")
+            out.attribute("variable_1", variable)
+            out.attribute("variable_2", "total_output_net_capacitance")
+            out.line(f"index_1 ({row(range(1, slews + 1))});")
+            out.line(f"index_2 ({row(range(1, loads + 1))});")
+            out.close()
 
     for cell in cells:
         write_cell(out, cell, areas[cell["cell"]])

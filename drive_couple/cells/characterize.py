@@ -81,6 +81,21 @@ def midpoints(values):
 
 # DECKS
 
+def instance_nodes(spec, pins, supply):
+    """Nodes of one instance in port order, from a node for every signal pin and the supply node."""
+    nodes = []
+    for port in spec.ports:
+        if port in pins:
+            nodes.append(pins[port])
+        elif POWER_PINS.get(port) == "supply":
+            nodes.append(supply)
+        elif POWER_PINS.get(port) == "ground":
+            nodes.append("0")
+        else:
+            raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
+    return nodes
+
+
 def instance_lines(spec, state, loads, timeline, vdd):
     """Two instances a load, one for each input edge, so that each edge starts from the DC state."""
     lines = []
@@ -88,20 +103,9 @@ def instance_lines(spec, state, loads, timeline, vdd):
     for number, load in enumerate(loads):
         for input_edge in EDGES:
             tag = f"{number}{input_edge[0]}"
-            nodes = []
-            for port in spec.ports:
-                if port == state.pin:
-                    nodes.append(f"in{tag}")
-                elif port == spec.output:
-                    nodes.append(f"out{tag}")
-                elif port in sides:
-                    nodes.append("side_high" if sides[port] else "side_low")
-                elif POWER_PINS.get(port) == "supply":
-                    nodes.append(f"supply{tag}")
-                elif POWER_PINS.get(port) == "ground":
-                    nodes.append("0")
-                else:
-                    raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
+            pins = {name: "side_high" if level else "side_low" for name, level in sides.items()}
+            pins.update({state.pin: f"in{tag}", spec.output: f"out{tag}"})
+            nodes = instance_nodes(spec, pins, f"supply{tag}")
             lines.append(f"vin{tag} in{tag} 0 pwl({timeline.edge(input_edge, vdd)})")
             lines.append(f"vdd{tag} supply{tag} 0 {vdd}")
             lines.append(f"x{tag} {' '.join(nodes)} {spec.name}")
@@ -239,18 +243,9 @@ def leakage_job(spec, header, netlist, vdd, stage):
     states = truth_states(spec.inputs)
     lines = []
     for number, values in enumerate(states):
-        nodes = []
-        for port in spec.ports:
-            if port in values:
-                nodes.append("side_high" if values[port] else "0")
-            elif port == spec.output:
-                nodes.append(f"out{number}")
-            elif POWER_PINS.get(port) == "supply":
-                nodes.append(f"supply{number}")
-            elif POWER_PINS.get(port) == "ground":
-                nodes.append("0")
-            else:
-                raise CharacterizationError(f"{spec.name}: port {port} is neither a pin nor a supply")
+        pins = {name: "side_high" if level else "0" for name, level in values.items()}
+        pins[spec.output] = f"out{number}"
+        nodes = instance_nodes(spec, pins, f"supply{number}")
         lines.append(f"vdd{number} supply{number} 0 {vdd}")
         lines.append(f"x{number} {' '.join(nodes)} {spec.name}")
     lines.append(f"vhigh side_high 0 {vdd}")
