@@ -4,7 +4,7 @@ import pytest
 from scipy.optimize import brentq
 
 from drive_couple import kit
-from drive_couple.cells.characterize import CellSpec, Thresholds, arc_job
+from drive_couple.cells.characterize import CellSpec, Thresholds, arc_job, leakage_job
 from drive_couple.cells.logic import arc_states
 from drive_couple.spice.runner import Pool
 from pathlib import Path
@@ -84,3 +84,43 @@ def test_hand_calculation_tells_a_factor_of_two_and_a_swapped_edge(outcome):
     assert fall != pytest.approx(hand_delay(ramp, tau, SHARE["rise"]) * 1e9, rel=0.01, abs=0)
     capacitance = figures[loads[-1]]["rise"]["input_charge"] / VDD
     assert capacitance != pytest.approx(2 * (CAPACITANCE + loads[-1] * 1e-12), rel=0.01, abs=0)
+
+
+SWITCH_INTERNAL = 5e-15  # F, the stand-in's own output capacitance
+SWITCH_OFF = 1e9  # ohm
+
+
+@pytest.fixture(scope="module")
+def switch_cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("switch")
+    header = folder / "header.spice"
+    header.write_text(kit.corner_header("tt_025C_1v80", 25.0, VDD))
+    netlist = (CASES / "switch_cell.spice").resolve()
+    spec = CellSpec("drive_couple_switch", "!A", "Y", ["A"],
+                    ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], max_load=0.01)
+    pool = Pool(folder / "runs", workers=2)
+    try:
+        leakage = pool.run([leakage_job(spec, header, netlist, VDD, "hand")])[0].value
+        state = arc_states("!A", ["A"])[0]
+        thresholds = Thresholds(50, 50, 50, 50, 20, 80, 20, 80, 1.0)
+        job = arc_job(spec, state, 0.1, [0.002, 0.01], header, netlist, VDD, thresholds, dict(leakage), "hand")
+        return leakage, pool.run([job])[0].value
+    finally:
+        pool.close()
+
+
+def test_leakage_of_each_state(switch_cell):
+    leakage, _ = switch_cell
+    expected = VDD ** 2 / SWITCH_OFF * 1e9  # nW
+    assert dict(leakage) == {"!A": pytest.approx(expected, rel=0.01, abs=0), "A": pytest.approx(expected, rel=0.01, abs=0)}
+
+
+def test_internal_energy_of_each_edge(switch_cell):
+    _, figures = switch_cell
+    for load, edges in figures.items():
+        # the rising output draws (load + cint) VDD^2, and the load's share is taken off
+        assert edges["rise"]["energy"] == pytest.approx(SWITCH_INTERNAL * VDD ** 2 * 1e12, rel=0.01, abs=0), load
+        # the falling output draws nothing from the supply beyond leakage
+        assert abs(edges["fall"]["energy"]) < 0.01 * SWITCH_INTERNAL * VDD ** 2 * 1e12, load
+        assert edges["rise"]["energy"] != pytest.approx((SWITCH_INTERNAL + load * 1e-12) * VDD ** 2 * 1e12,
+                                                        rel=0.01, abs=0)
