@@ -37,6 +37,17 @@ Corners
 
 The five corners are tt at 1.80 V and -40, 25, 100, 125 and 150 C. The kit ships tables only at 25 C and 100 C, where signoff's reference check compares the median error against them. At 150 C the device models are extrapolated, and the library says so in a comment and in its ``comment`` attribute.
 
+Our own checks
+--------------
+
+signoff simulates the delays and slews again and holds them to 5% or 2 ps, but it compares capacitance, leakage and energy only within a factor of 1.35. We hold those to hand calculations within 1% on stand-in cells that go through the same deck, runner and measurement code (``tests/test_hand.py``):
+
+- a ramp into an RC gives the delay, with output thresholds of 30% so that the rising and falling delays differ and a swapped edge shows,
+- the same RC gives the input capacitance by charge,
+- an inverter built from two switches that are never on together gives the internal energy of a rising output (its own 5 fF times VDD\ :sup:`2`) and the leakage of each state (VDD\ :sup:`2` over the off resistance).
+
+``tests/test_checks.py`` maps a small design onto every written library with Yosys ``abc -liberty`` and times inv_2 into nand2_1 in OpenSTA with no warning, and ``make`` runs both on each library it writes.
+
 Measurement choices for the crosstalk benches
 ---------------------------------------------
 
