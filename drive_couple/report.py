@@ -51,6 +51,8 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
     lines = [
         "# CI sample report",
         "",
+        "Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.",
+        "",
         f"Run: characterized {run['date']} from source {run['source']}; "
         f"sign-off and this report from source {source_revision()}, on {run['workers']} cores.",
         "",
