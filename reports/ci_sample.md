@@ -1,8 +1,8 @@
 # CI sample report
 
-Written by `python3 -m drive_couple report` at the end of `make`, in a run of `.ci/run` on a fresh clone pinned to 2 cores with `taskset -c 0,1`. The whole `.ci/run` took 16 minutes 21 seconds of wall time there.
+Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.
 
-Run: characterized 2026-12-19 19:55 UTC from source 35c6adf; sign-off and this report from source 35c6adf, on 2 cores.
+Run: characterized 2026-12-19 20:24 UTC from source 2804c55; sign-off and this report from source 2804c55, on 2 cores.
 
 ## Sample
 
@@ -47,13 +47,14 @@ Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from sig
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| tests | 0.10 | 0.11 |
-| extract | 0.03 | 0.05 |
-| characterize | 15.66 | 31.28 |
+| install | 0.11 | 0.10 |
+| tests | 0.12 | 0.13 |
+| extract | 0.04 | 0.06 |
+| characterize | 18.44 | 36.82 |
 | liberty | 0.01 | 0.01 |
 | map | 0.02 | 0.02 |
 | sta | 0.01 | 0.01 |
-| signoff | 0.36 | 0.65 |
+| signoff | 0.37 | 0.66 |
 
-Characterization ran 1127 ngspice decks, 30.9 core-minutes of ngspice CPU time in 15.66 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
+Characterization ran 1127 ngspice decks, 36.5 core-minutes of ngspice CPU time in 18.43 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
 Retried decks: 0.
