@@ -1,16 +1,19 @@
 # The CI sample from extraction to sign-off. `make` runs it all; `make test` runs the unit tests.
 PYTHON ?= python3
 CONFIG := signoff/drive_couple.toml
-CELLS = $(shell $(PYTHON) -m drive_couple cells)
-LIBS = $(wildcard build/lib/drive_couple__*.lib)
 STEP := $(PYTHON) -m drive_couple.steps
+INSTALLED := build/.installed
 
 .PHONY: all extract characterize liberty check pending signoff report sample test clean
 
 all: signoff report
 
-extract:
-	$(STEP) extract -- signoff extract $(CONFIG) $(CELLS)
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p build && touch $@
+
+extract: $(INSTALLED)
+	$(STEP) extract -- sh -c 'signoff extract $(CONFIG) $$($(PYTHON) -m drive_couple cells)'
 
 characterize: extract
 	$(STEP) characterize -- $(PYTHON) -m drive_couple characterize
@@ -22,7 +25,7 @@ check: liberty
 	$(STEP) map -- sh -c '$(PYTHON) -m drive_couple.checks map build/lib/drive_couple__*.lib'
 	$(STEP) sta -- sh -c '$(PYTHON) -m drive_couple.checks sta build/lib/drive_couple__*.lib'
 
-pending:
+pending: $(INSTALLED)
 	$(PYTHON) -m drive_couple.pending signoff/pending
 
 signoff: check pending
@@ -35,7 +38,7 @@ report:
 sample:
 	cp build/lib/drive_couple__tt_025C_1v80.lib lib/
 
-test:
+test: $(INSTALLED)
 	$(STEP) tests -- $(PYTHON) -m pytest -q
 
 clean:

@@ -7,10 +7,11 @@ drive-couple measures the capacitive coupling between parallel sky130 wires and 
 On a fresh machine, from the repository root:
 
 ```
-python3 -m pip install -e ".[test]"
 make          # the CI sample: extraction, characterization, Liberty, checks, signoff run, report
 make test     # the unit tests, which .ci/run calls
 ```
+
+Both install the package and its Python dependencies (NumPy, SciPy, pytest) with pip on their first run.
 
 `make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, prints the pending list and ends in `signoff run signoff/drive_couple.toml`. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
 
