@@ -144,3 +144,16 @@ def test_sample_and_signoff_list_the_same_cells():
     assert signoff["library"]["cells"] == sample["cells"]
     assert [corner["name"] for corner in signoff["corner"]] == sample["corners"]
     assert "sky130_fd_sc_hd__nand2_1" in sample["cells"]
+
+
+def test_unequal_slew_thresholds_fail():
+    from types import SimpleNamespace
+    header = SimpleNamespace(
+        source="nokit.lib", input_threshold_pct_rise=50, input_threshold_pct_fall=50,
+        output_threshold_pct_rise=50, output_threshold_pct_fall=50,
+        slew_lower_threshold_pct_rise=20, slew_upper_threshold_pct_rise=80,
+        slew_lower_threshold_pct_fall=30, slew_upper_threshold_pct_fall=70, slew_derate_from_library=1.0)
+    with pytest.raises(CharacterizationError, match="slew thresholds"):
+        flow.thresholds_from(header)
+    header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall = 20, 80
+    assert flow.thresholds_from(header).ramp(0.06) == pytest.approx(0.1, rel=1e-12, abs=0)

@@ -87,15 +87,17 @@ def test_library_without_nand2_fails_mapping(source_text, tmp_path):
     assert library.name in str(caught.value)
 
 
-def test_garbled_library_fails_mapping(source_text, tmp_path):
+@pytest.mark.parametrize("check", [map_design, sta_read], ids=["map", "sta"])
+def test_garbled_library_fails(check, source_text, tmp_path):
     with pytest.raises(CheckError) as caught:
-        map_design(garbled(tmp_path, source_text), tmp_path / "work")
+        check(garbled(tmp_path, source_text), tmp_path / "work")
     assert "garbled.lib" in str(caught.value)
 
 
-def test_missing_library_fails_mapping(tmp_path):
+@pytest.mark.parametrize("check", [map_design, sta_read], ids=["map", "sta"])
+def test_missing_library_fails(check, tmp_path):
     with pytest.raises(CheckError, match="not found"):
-        map_design(tmp_path / SAMPLE_NAME, tmp_path / "work")
+        check(tmp_path / SAMPLE_NAME, tmp_path / "work")
 
 
 def test_internal_cells_count_as_unmapped():
@@ -131,17 +133,6 @@ def test_sta_reads_library_and_times_arc(library, tmp_path):
 def test_library_without_nand2_fails_sta(source_text, tmp_path):
     with pytest.raises(CheckError, match="nand2_1"):
         sta_read(without_nand(tmp_path, source_text), tmp_path / "work")
-
-
-def test_garbled_library_fails_sta(source_text, tmp_path):
-    with pytest.raises(CheckError) as caught:
-        sta_read(garbled(tmp_path, source_text), tmp_path / "work")
-    assert "garbled.lib" in str(caught.value)
-
-
-def test_missing_library_fails_sta(tmp_path):
-    with pytest.raises(CheckError, match="not found"):
-        sta_read(tmp_path / SAMPLE_NAME, tmp_path / "work")
 
 
 def test_sta_without_opensta_fails(source_text, tmp_path, monkeypatch):

@@ -286,10 +286,8 @@ def interpolate(slews, loads, table, slew, load):
             + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
 
 
-def table(data, edge, figure, slews=None, loads=None):
-    slews = data.slews if slews is None else slews
-    loads = data.loads if loads is None else loads
-    return [[data.points[(s, l)][edge][figure] for l in loads] for s in slews]
+def table(data, edge, figure):
+    return [[data.points[(slew, load)][edge][figure] for load in data.loads] for slew in data.slews]
 
 
 def between_checks(data, percent, floor_ns):
@@ -356,7 +354,7 @@ def refine(data, checks, grid):
     return changed
 
 
-def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, log):
+def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool):
     states = arc_states(spec.function, spec.inputs)
     arcs = {}
     for state in states:
@@ -380,8 +378,6 @@ def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool
         for (state, slew, _), outcome in zip(jobs, outcomes):
             for load, figures in outcome.value.items():
                 arcs[state].points[(slew, load)] = figures
-            if outcome.retries:
-                log.append({"job": outcome.job, "point": outcome.point, "retries": outcome.retries})
         for state in list(open_arcs):
             data = arcs[state]
             checks = between_checks(data, grid.target_percent, grid.target_floor)

@@ -49,6 +49,11 @@ def load_cells(path, names, extracted):
 
 
 def thresholds_from(header):
+    # one ramp serves both input edges, so the slew thresholds must be the same for both
+    rise = (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    fall = (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    if rise != fall:
+        raise CharacterizationError(f"{header.source}: slew thresholds differ between rise {rise} and fall {fall}")
     return Thresholds(
         header.input_threshold_pct_rise, header.input_threshold_pct_fall,
         header.output_threshold_pct_rise, header.output_threshold_pct_fall,
@@ -95,8 +100,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
 
     def one(task):
         corner, spec, header_path, netlist, vdd, folder = task
-        log = []
-        result = characterize_cell(spec, grid, corner, header_path, netlist, vdd, thresholds, pool, log)
+        result = characterize_cell(spec, grid, corner, header_path, netlist, vdd, thresholds, pool)
         result["corner"] = corner
         (folder / f"{spec.name}.json").write_text(json.dumps(result, indent=1))
         return corner, spec.name
