@@ -113,12 +113,13 @@ def test_mapping_time_out_fails(source_text, tmp_path):
         map_design(library, tmp_path / "work", timeout=0.001)
 
 
-def test_mapping_without_yosys_fails(source_text, tmp_path, monkeypatch):
+@pytest.mark.parametrize("check, tool", [(map_design, "yosys"), (sta_read, "sta")], ids=["map", "sta"])
+def test_missing_tool_fails(check, tool, source_text, tmp_path, monkeypatch):
     library = tmp_path / SAMPLE_NAME
     library.write_text(source_text, encoding="utf-8")
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(CheckError, match="yosys not found"):
-        map_design(library, tmp_path / "work")
+    with pytest.raises(CheckError, match=f"{tool} not found"):
+        check(library, tmp_path / "work")
 
 
 # OPENSTA ARC
@@ -133,14 +134,6 @@ def test_sta_reads_library_and_times_arc(library, tmp_path):
 def test_library_without_nand2_fails_sta(source_text, tmp_path):
     with pytest.raises(CheckError, match="nand2_1"):
         sta_read(without_nand(tmp_path, source_text), tmp_path / "work")
-
-
-def test_sta_without_opensta_fails(source_text, tmp_path, monkeypatch):
-    library = tmp_path / SAMPLE_NAME
-    library.write_text(source_text, encoding="utf-8")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(CheckError, match="sta not found"):
-        sta_read(library, tmp_path / "work")
 
 
 # COMMAND LINE
