@@ -25,6 +25,11 @@ def main(argv=None):
     characterize.add_argument("--only-cell", action="append")
     characterize.add_argument("--only-corner", action="append")
 
+    wires = commands.add_parser("wires", help="draw and extract every line pair of the sweep with Magic")
+    wires.add_argument("--sweep", default="config/wires.toml")
+    wires.add_argument("--out", default="build/wires")
+    wires.add_argument("--workers", type=int)
+
     liberty = commands.add_parser("liberty", help="write one Liberty library a corner")
     liberty.add_argument("--sample", default="config/sample.toml")
     liberty.add_argument("--cells-dir", default="build/cells")
@@ -39,6 +44,17 @@ def main(argv=None):
                                     arguments.workers, arguments.only_cell, arguments.only_corner)
         print(json.dumps({k: v for k, v in summary.items() if k != "retries"}, indent=1))
         print(f"retried points: {len(summary['retries'])}")
+    elif arguments.command == "wires":
+        from drive_couple import kit as kitlib
+        from drive_couple.wires import extraction, sweep
+        try:
+            rows, summary = extraction.extract_sweep(sweep.load_sweep(arguments.sweep), arguments.out,
+                                                     arguments.workers)
+        except (sweep.WireError, kitlib.KitError, OSError) as error:
+            print(f"wires: error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {arguments.out}/table.csv: {len(rows)} structures, "
+              f"{summary['magic_cpu_seconds']:.1f} s of Magic CPU time")
     elif arguments.command == "liberty":
         written, misses = flow.write_liberty(arguments.cells_dir, arguments.out, arguments.sample, arguments.pending)
         for path in written:

@@ -106,10 +106,14 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drive-couple report")
     parser.add_argument("--out", default="reports/ci_sample.md")
+    parser.add_argument("--wires-out", default="reports/wires.md")
     arguments = parser.parse_args(argv)
+    from drive_couple.wires import report as wires_report
+    from drive_couple.wires.sweep import WireError
     try:
         print(write(arguments.out))
-    except (ReportError, KeyError) as error:
+        print(wires_report.write(arguments.wires_out))
+    except (ReportError, WireError, KeyError) as error:
         print(f"report: {error}")
         return 1
     return 0

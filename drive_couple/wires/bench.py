@@ -1,0 +1,165 @@
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from drive_couple import kit as kitlib
+from drive_couple.kit import KitError
+from drive_couple.spef import spef_text
+from drive_couple.spice.measure import MeasurementError, worst
+from drive_couple.spice.runner import Pool, SimulationError
+from drive_couple.wires import readback, resistance, sections
+from drive_couple.wires.extraction import read_table
+from drive_couple.wires.ladder import pi_ladder, spice_subckt
+from drive_couple.wires.sweep import ROLES, WireError, load_sweep
+
+DRIVER = sections.DRIVER
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def setting(value, variable, fallback=None):
+    return value or os.environ.get(variable) or fallback
+
+
+def corner_inputs(corner, out, header, netlist):
+    """The corner header and the inv_2 netlist: signoff's when it runs the bench, else the kit's
+    header written here and the netlist that signoff extract wrote."""
+    temp, vdd = kitlib.CORNERS[corner]
+    if header is None:
+        header = out / "header.spice"
+        header.write_text(kitlib.corner_header(corner, temp, vdd))
+    netlist = Path(netlist or f"build/extracted/{DRIVER}.spice")
+    for path, what in ((Path(header), "corner header"), (netlist, f"{DRIVER} netlist")):
+        if not path.is_file():
+            raise WireError(f"{path}: the {what} is missing")
+    return Path(header).resolve(), netlist.resolve(), vdd
+
+
+def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None,
+              header=None, netlist=None, workers=None):
+    started, cpu = time.monotonic(), cpu_seconds()
+    if corner not in kitlib.CORNERS:
+        raise WireError(f"corner {corner} is not one of the project's")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sweep = load_sweep(sweep_path)
+    caps = read_table(table, sweep)
+    header, netlist, vdd = corner_inputs(corner, out, header, netlist)
+    liberty = Path(liberty or f"build/lib/drive_couple__{corner}.lib")
+    models = kitlib.kit_paths("sky130hd").models
+    references = {resistance.reference_temperature(models, layer.resistor)
+                  for layer in {structure.layer for structure in sweep.structures}}
+    if len(references) != 1:
+        raise WireError(f"the layers' resistor models state different reference temperatures: {sorted(references)}")
+
+    # RESISTANCE
+    pool = Pool(out / "runs", workers)
+    try:
+        job = resistance.resistance_job(sweep.structures, corner, header, references.pop())
+        measured = pool.run([job])[0].value
+        ohms = {structure.name: {role: measured[(structure.name, role)] for role in ROLES}
+                for structure in sweep.structures}
+
+        # LADDER CHECK
+        longest = sweep.longest()
+        ladder = sweep.ladder
+        job = sections.ladder_job(longest, caps, ohms, ladder.sections, corner, header, netlist, vdd,
+                                  ladder.input_slew_ns)
+        delays = pool.run([job])[0].value
+    finally:
+        pool.close()
+    changes = sections.ladder_changes(delays, longest, ladder.sections)
+    worst_change = worst(changes, "max")
+
+    # SPICE AND SPEF VIEWS
+    (out / "spice").mkdir(exist_ok=True)
+    (out / "spef").mkdir(exist_ok=True)
+    spef_files = []
+    for structure in sweep.structures:
+        pair = pi_ladder(structure.name, caps[structure.name], ohms[structure.name], ladder.sections)
+        (out / "spice" / f"{structure.name}.spice").write_text(spice_subckt(pair))
+        path = out / "spef" / f"{structure.name}.spef"
+        path.write_text(spef_text(f"{structure.name}_{corner}", [(pair, readback.placements(structure.name))]))
+        spef_files.append(path)
+
+    # READ BACK
+    reported = readback.read_back(liberty, spef_files, [structure.name for structure in sweep.structures], out)
+    expected = {readback.placements(structure.name)[role].net: caps[structure.name].total_ff(role)
+                for structure in sweep.structures for role in ROLES}
+    errors = readback.readback_errors(expected, reported)
+    worst_net, worst_error = readback.worst_error(errors)
+    read = sum(all(readback.placements(structure.name)[role].net in errors for role in ROLES)
+               for structure in sweep.structures)
+
+    per_um = {}
+    for structure in longest:
+        per_um.setdefault(structure.layer.name, ohms[structure.name]["victim"] / structure.length_um)
+    result = {
+        "corner": corner,
+        "sections": ladder.sections,
+        "ladder_change_pct": changes[worst_change],
+        "ladder_change_worst": worst_change,
+        "ladder_changes_pct": changes,
+        "far_end_delays_ps": {f"{name}/k{count}/{edge}": value * 1e12 for (name, count, edge), value in delays.items()},
+        "readback_error_pct": worst_error,
+        "readback_worst_net": worst_net,
+        "readback_errors_pct": errors,
+        "reported_ff": reported,
+        "structures_read": read,
+        "resistance_ohm": ohms,
+        "resistance_ohm_per_um": per_um,
+        "cpu_seconds": cpu_seconds() - cpu,
+        "wall_seconds": time.monotonic() - started,
+    }
+    (out / "wires.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def figures(result):
+    lines = [
+        f"ladder_sections = {result['sections']}",
+        f"ladder_change_pct = {result['ladder_change_pct']:.6g}",
+        f"readback_error_pct = {result['readback_error_pct']:.6g}",
+        f"structures_read = {result['structures_read']}",
+    ]
+    for layer, value in sorted(result["resistance_ohm_per_um"].items()):
+        lines.append(f"{layer}_resistance_ohm_per_um = {value:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.wires.bench",
+                                     description="wire resistance, ladders, SPEF and OpenSTA read-back at one corner")
+    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/wires/CORNER")
+    parser.add_argument("--table", default="build/wires/table.csv")
+    parser.add_argument("--sweep", default="config/wires.toml")
+    parser.add_argument("--liberty", help="default: build/lib/drive_couple__CORNER.lib")
+    parser.add_argument("--workers", type=int)
+    arguments = parser.parse_args(argv)
+
+    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    if not corner:
+        print("wires: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 2
+    out = setting(arguments.out, "SIGNOFF_DIR", f"build/wires/{corner}")
+    try:
+        result = run_bench(corner, out, arguments.table, arguments.sweep, arguments.liberty,
+                           os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), arguments.workers)
+    except (WireError, SimulationError, MeasurementError, KitError, OSError) as error:
+        print(f"wires: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures(result)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROLES = ("victim", "aggressor")
+
+
+class WireError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str  # met1
+    magic: str  # metal1
+    width_um: float
+    resistor: str  # kit model of the line's resistance
+
+
+@dataclass(frozen=True)
+class Structure:
+    layer: Layer
+    length_um: float
+    spacing_um: float
+
+    @property
+    def name(self):
+        return f"{self.layer.name}_l{self.length_um:g}_s{self.spacing_um:g}".replace(".", "p")
+
+    def edges(self):
+        """Left and right x of the victim and of the aggressor, in um."""
+        width, spacing = self.layer.width_um, self.spacing_um
+        return {
+            "victim": (0.0, width),
+            "aggressor": (width + spacing, 2 * width + spacing),
+        }
+
+
+@dataclass(frozen=True)
+class Ladder:
+    sections: int
+    change_limit_pct: float
+    input_slew_ns: float
+
+
+@dataclass(frozen=True)
+class Sweep:
+    structures: tuple
+    ladder: Ladder
+
+    def by_name(self):
+        return {structure.name: structure for structure in self.structures}
+
+    def longest(self):
+        length = max(structure.length_um for structure in self.structures)
+        return [structure for structure in self.structures if structure.length_um == length]
+
+
+def positive(path, what, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise WireError(f"{path}: {what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def load_sweep(path="config/wires.toml"):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise WireError(f"{path}: cannot read the sweep ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise WireError(f"{path}: {error}") from error
+
+    try:
+        layers = []
+        for name in config["layers"]:
+            entry = config["layer"][name]
+            layers.append(Layer(name, entry["magic"], positive(path, f"{name} width_um", entry["width_um"]),
+                                entry["resistor"]))
+        lengths = [positive(path, "a length", value) for value in config["lengths_um"]]
+        spacings = [positive(path, "a spacing", value) for value in config["spacings_um"]]
+        ladder = config["ladder"]
+        sections = ladder["sections"]
+        if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
+            raise WireError(f"{path}: ladder sections must be a whole number of at least 1, not {sections!r}")
+        settings = Ladder(sections, positive(path, "change_limit_pct", ladder["change_limit_pct"]),
+                          positive(path, "input_slew_ns", ladder["input_slew_ns"]))
+    except KeyError as error:
+        raise WireError(f"{path}: missing key {error}") from None
+
+    structures = tuple(Structure(layer, length, spacing)
+                       for layer in layers for length in lengths for spacing in spacings)
+    names = [structure.name for structure in structures]
+    if len(set(names)) != len(names):
+        raise WireError(f"{path}: structure names repeat")
+    if not structures:
+        raise WireError(f"{path}: the sweep holds no structure")
+    return Sweep(structures, settings)

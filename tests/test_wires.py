@@ -1,0 +1,519 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from drive_couple.spef import Pin, Placement, SpefError, spef_text
+from drive_couple.wires import bench
+from drive_couple.wires.extraction import WireCaps, read_ext2spice, read_table, spice_value, write_table
+from drive_couple.wires.ladder import Node, pi_ladder, spice_subckt
+from drive_couple.wires.readback import parse_report, readback_errors, worst_error
+from drive_couple.wires.sections import ladder_changes
+from drive_couple.wires.sweep import WireError, load_sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP = ROOT / "config" / "wires.toml"
+CASE = ROOT / "tests" / "cases" / "wires" / "met1_l100_s0p14.spice"
+CASE_NAME = "met1_l100_s0p14"
+SPECIFICATION = ROOT / "signoff" / "drive_couple.toml"
+
+
+@pytest.fixture(scope="module")
+def sweep():
+    return load_sweep(SWEEP)
+
+
+@pytest.fixture(scope="module")
+def case_text():
+    return CASE.read_text()
+
+
+def replaced(text, old, new):
+    assert old in text, old
+    return text.replace(old, new)
+
+
+# SWEEP
+
+def test_sweep_structures(sweep):
+    names = [structure.name for structure in sweep.structures]
+    assert len(names) == 56
+    assert len(set(names)) == 56
+    assert CASE_NAME in names
+    assert {structure.layer.name for structure in sweep.structures} == {"met1", "met2"}
+    for structure in sweep.structures:
+        assert structure.layer.width_um == 0.14, structure.name
+
+
+BROKEN_SWEEPS = {
+    "missing key": ('magic = "metal1"\n', ""),
+    "zero length": ("lengths_um = [10,", "lengths_um = [0,"),
+    "negative length": ("lengths_um = [10,", "lengths_um = [-10,"),
+    "zero sections": ("sections = 10", "sections = 0"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_SWEEPS))
+def test_broken_sweep(broken, tmp_path):
+    old, new = BROKEN_SWEEPS[broken]
+    path = tmp_path / "wires.toml"
+    path.write_text(replaced(SWEEP.read_text(), old, new))
+    with pytest.raises(WireError, match=re.escape(str(path))):
+        load_sweep(path)
+
+
+# EXT2SPICE READER
+
+def test_committed_case():
+    caps = read_ext2spice(CASE, CASE_NAME)
+    assert caps.structure == CASE_NAME
+    assert caps.coupling_ff == pytest.approx(11.2821, rel=1e-12, abs=0)
+    assert caps.victim_ground_ff == pytest.approx(4.61539, rel=1e-12, abs=0)
+    assert caps.aggressor_ground_ff == pytest.approx(4.61539, rel=1e-12, abs=0)
+
+
+BROKEN_CASES = {
+    "value dropped": ("C0 aggressor victim 11.2821f", "C0 aggressor victim", "not understood"),
+    "unknown suffix": ("C0 aggressor victim 11.2821f", "C0 aggressor victim 11.2821x", "not understood"),
+    "negative value": ("C1 aggressor VSUBS 4.61539f", "C1 aggressor VSUBS -4.61539f", "not understood"),
+    "not a capacitor": ("C2 victim VSUBS 4.61539f", "R2 victim VSUBS 4.61539", "not understood"),
+    "no coupling": ("C0 aggressor victim 11.2821f\n", "", "no coupling"),
+    "unexpected node": ("C2 victim VSUBS 4.61539f", "C2 victim gnd 4.61539f", "unexpected nodes"),
+    "same node twice": ("C0 aggressor victim 11.2821f", "C0 victim victim 11.2821f", "unexpected nodes"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_CASES))
+def test_broken_case(broken, case_text, tmp_path):
+    old, new, reason = BROKEN_CASES[broken]
+    path = tmp_path / "extracted.spice"
+    path.write_text(replaced(case_text, old, new))
+    with pytest.raises(WireError, match=CASE_NAME) as caught:
+        read_ext2spice(path, CASE_NAME)
+    assert reason in str(caught.value)
+
+
+def test_missing_case(tmp_path):
+    with pytest.raises(WireError, match=CASE_NAME):
+        read_ext2spice(tmp_path / "absent.spice", CASE_NAME)
+
+
+SPICE_VALUES = {
+    "4.61539f": 4.61539e-15,
+    "3a": 3e-18,
+    "2.5p": 2.5e-12,
+    "1.5meg": 1.5e6,
+    "1.5MEG": 1.5e6,
+    "2m": 2e-3,
+    "2M": 2e-3,
+    "1e-15": 1e-15,
+    "1.2E3": 1.2e3,
+    "-2.5e-3": -2.5e-3,
+    ".5": 0.5,
+    "7": 7.0,
+}
+
+
+@pytest.mark.parametrize("text", sorted(SPICE_VALUES))
+def test_spice_value(text):
+    assert spice_value(text) == pytest.approx(SPICE_VALUES[text], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "f", "1x", "1..2", "1e", "nan", "1 f", "--1"])
+def test_spice_value_garbage(text):
+    assert spice_value(text) is None
+
+
+# WIRE TABLE
+
+@pytest.fixture(scope="module")
+def table_rows(sweep):
+    return {structure.name: WireCaps(structure.name, 1.5 + index, 2.25 + index, 3.125 + index)
+            for index, structure in enumerate(sweep.structures)}
+
+
+@pytest.fixture
+def table_path(sweep, table_rows, tmp_path):
+    path = tmp_path / "table.csv"
+    write_table(path, sweep, table_rows)
+    return path
+
+
+def test_table_round_trip(sweep, table_rows, table_path):
+    assert read_table(table_path, sweep) == table_rows
+
+
+def drop_row(lines):
+    return [line for line in lines if not line.startswith(f"{CASE_NAME},")]
+
+
+def repeat_row(lines):
+    return lines + [line for line in lines if line.startswith(f"{CASE_NAME},")]
+
+
+def word_value(lines):
+    return [line.rsplit(",", 1)[0] + ",many" if line.startswith(f"{CASE_NAME},") else line for line in lines]
+
+
+def rename_column(lines):
+    return [lines[0].replace("coupling_ff", "coupling")] + lines[1:]
+
+
+BROKEN_TABLES = {
+    "missing structure": (drop_row, CASE_NAME),
+    "repeated structure": (repeat_row, CASE_NAME),
+    "not a number": (word_value, CASE_NAME),
+    "wrong header": (rename_column, "header"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_TABLES))
+def test_broken_table(broken, sweep, table_path):
+    change, named = BROKEN_TABLES[broken]
+    lines = table_path.read_text().splitlines()
+    table_path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(WireError, match=named):
+        read_table(table_path, sweep)
+
+
+def test_missing_table(sweep, tmp_path):
+    with pytest.raises(WireError, match="none.csv"):
+        read_table(tmp_path / "none.csv", sweep)
+
+
+# LADDER
+
+CAPS = WireCaps(CASE_NAME, 4.5, 5.25, 11.75)
+RESISTANCES = {"victim": 120.0, "aggressor": 135.0}
+
+
+@pytest.mark.parametrize("sections", [1, 2, 10])
+def test_ladder_sums(sections):
+    pair = pi_ladder(CASE_NAME, CAPS, RESISTANCES, sections)
+    for role in ("victim", "aggressor"):
+        assert pair.resistance_ohm(role) == pytest.approx(RESISTANCES[role], rel=1e-12, abs=0)
+        assert pair.ground_ff(role) == pytest.approx(CAPS.ground_ff(role), rel=1e-12, abs=0)
+        assert sum(1 for a, b, _ in pair.resistors if a.role == role and b.role == role) == sections
+    assert pair.coupling_ff() == pytest.approx(CAPS.coupling_ff, rel=1e-12, abs=0)
+    assert len(pair.coupling) == sections + 1
+    for victim, aggressor, _ in pair.coupling:
+        assert (victim.role, aggressor.role) == ("victim", "aggressor")
+        assert victim.index == aggressor.index
+
+
+def test_ladder_end_shares():
+    sections = 10
+    pair = pi_ladder(CASE_NAME, CAPS, RESISTANCES, sections)
+    for role in ("victim", "aggressor"):
+        ground = dict(pair.ground)
+        full = CAPS.ground_ff(role) / sections
+        assert ground[Node(role, 0)] == pytest.approx(full / 2, rel=1e-12, abs=0)
+        assert ground[Node(role, sections)] == pytest.approx(full / 2, rel=1e-12, abs=0)
+        for index in range(1, sections):
+            assert ground[Node(role, index)] == pytest.approx(full, rel=1e-12, abs=0)
+    coupling = {victim.index: value for victim, _, value in pair.coupling}
+    full = CAPS.coupling_ff / sections
+    assert coupling[0] == pytest.approx(full / 2, rel=1e-12, abs=0)
+    assert coupling[sections] == pytest.approx(full / 2, rel=1e-12, abs=0)
+    for index in range(1, sections):
+        assert coupling[index] == pytest.approx(full, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("sections", [0, -1, 2.0, True])
+def test_ladder_bad_sections(sections):
+    with pytest.raises(WireError, match=CASE_NAME):
+        pi_ladder(CASE_NAME, CAPS, RESISTANCES, sections)
+
+
+@pytest.mark.parametrize("ohms", [0.0, -5.0, float("nan")])
+def test_ladder_bad_resistance(ohms):
+    with pytest.raises(WireError, match="aggressor"):
+        pi_ladder(CASE_NAME, CAPS, {"victim": 100.0, "aggressor": ohms}, 10)
+
+
+def test_spice_subckt():
+    sections = 10
+    text = spice_subckt(pi_ladder(CASE_NAME, CAPS, RESISTANCES, sections), "pair")
+    lines = text.splitlines()
+    assert lines[0].split() == [".subckt", "pair", "victim_near", "victim_far", "aggressor_near", "aggressor_far"]
+    assert lines[-1].split() == [".ends", "pair"]
+    resistors = [line.split() for line in lines if line.lower().startswith("r")]
+    for role in ("victim", "aggressor"):
+        own = [words for words in resistors if words[1].startswith(f"{role}_") and words[2].startswith(f"{role}_")]
+        assert len(own) == sections
+        assert sum(float(words[3]) for words in own) == pytest.approx(RESISTANCES[role], rel=1e-8, abs=0)
+    assert len(resistors) == 2 * sections
+
+
+# SPEF
+
+def read_spef(text):
+    """Header lines, then each *D_NET as total, *CONN pins, *CAP rows and *RES rows."""
+    header, nets = [], {}
+    net, section = None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "*D_NET":
+            assert words[1] not in nets, words[1]
+            net = words[1]
+            nets[net] = {"total": float(words[2]), "conn": [], "cap": [], "res": []}
+        elif words[0] == "*END":
+            net, section = None, None
+        elif net is None:
+            header.append(line)
+        elif words[0] in ("*CONN", "*CAP", "*RES"):
+            section = words[0][1:].lower()
+        elif section == "conn":
+            assert words[0] == "*I", line
+            nets[net]["conn"].append(words[1])
+        else:
+            nets[net][section].append((words[1:-1], float(words[-1])))
+    return header, nets
+
+
+PLACED = {
+    role: Placement(f"line_{role}", Pin(f"drive_{role}", "Y", "O", "inv"), Pin(f"receive_{role}", "A", "I", "inv"))
+    for role in ("victim", "aggressor")
+}
+
+
+@pytest.fixture(scope="module")
+def spef():
+    pair = pi_ladder(CASE_NAME, CAPS, RESISTANCES, 10)
+    return pair, read_spef(spef_text("pair", [(pair, PLACED)], date="today"))
+
+
+def test_spef_header(spef):
+    _, (header, _) = spef
+    assert "*C_UNIT 1 FF" in header
+    assert "*R_UNIT 1 OHM" in header
+
+
+def test_spef_totals(spef):
+    pair, (_, nets) = spef
+    assert set(nets) == {"line_victim", "line_aggressor"}
+    for role in ("victim", "aggressor"):
+        net = nets[f"line_{role}"]
+        expected = pair.ground_ff(role) + pair.coupling_ff()
+        assert net["total"] == pytest.approx(expected, rel=1e-8, abs=0)
+        assert sum(value for _, value in net["cap"]) == pytest.approx(expected, rel=1e-8, abs=0)
+        ground = [value for nodes, value in net["cap"] if len(nodes) == 1]
+        assert sum(ground) == pytest.approx(CAPS.ground_ff(role), rel=1e-8, abs=0)
+        assert sum(value for _, value in net["res"]) == pytest.approx(RESISTANCES[role], rel=1e-8, abs=0)
+
+
+def test_spef_coupling_under_both_nets(spef):
+    _, (_, nets) = spef
+    victim = sorted((tuple(nodes), value) for nodes, value in nets["line_victim"]["cap"] if len(nodes) == 2)
+    aggressor = sorted((tuple(reversed(nodes)), value) for nodes, value in nets["line_aggressor"]["cap"]
+                       if len(nodes) == 2)
+    assert len(victim) == 11
+    assert victim == aggressor
+    assert sum(value for _, value in victim) == pytest.approx(CAPS.coupling_ff, rel=1e-8, abs=0)
+
+
+def test_spef_pins_in_conn(spef):
+    _, (_, nets) = spef
+    listed = {pin for net in nets.values() for pin in net["conn"]}
+    for placement in PLACED.values():
+        assert nets[placement.net]["conn"] == [placement.driver.name, placement.load.name]
+    for name, net in nets.items():
+        for nodes, _ in net["cap"] + net["res"]:
+            for node in nodes:
+                owner, _, index = node.rpartition(":")
+                assert node in listed or (owner in nets and index.isdigit()), (name, node)
+
+
+def test_spef_repeated_net():
+    pair = pi_ladder(CASE_NAME, CAPS, RESISTANCES, 10)
+    with pytest.raises(SpefError, match="line_victim"):
+        spef_text("pair", [(pair, PLACED), (pair, PLACED)])
+    clash = dict(PLACED, aggressor=Placement("line_victim", PLACED["aggressor"].driver, PLACED["aggressor"].load))
+    with pytest.raises(SpefError, match="line_victim"):
+        spef_text("pair", [(pair, clash)])
+
+
+# OPENSTA REPORT
+
+REPORT = """\
+Net wire_victim
+ Pin capacitance: 4.70076084-4.70089912
+ Wire capacitance: 15.89748669-15.89748859
+ Total capacitance: 20.59824944-20.59838676
+ Number of drivers: 1
+ Number of loads: 1
+ Number of pins: 2
+
+Driver pins
+ wire_victim_driver/Y output (sky130_fd_sc_hd__inv_2)
+
+Load pins
+ wire_victim_receiver/A input (sky130_fd_sc_hd__inv_2) 4.70076084-4.70089912
+
+Net wire_aggressor
+ Pin capacitance: 4.70076084-4.70089912
+ Wire capacitance: 12.5
+ Total capacitance: 17.20076084-17.20089912
+ Number of drivers: 1
+ Number of loads: 1
+ Number of pins: 2
+
+Driver pins
+ wire_aggressor_driver/Y output (sky130_fd_sc_hd__inv_2)
+
+Load pins
+ wire_aggressor_receiver/A input (sky130_fd_sc_hd__inv_2) 4.70076084-4.70089912
+"""
+
+
+def test_parse_report():
+    assert parse_report(REPORT) == {
+        "wire_victim": (15.89748669, 15.89748859),
+        "wire_aggressor": (12.5, 12.5),
+    }
+
+
+def second_net_block(text):
+    return text[text.index("Net wire_aggressor"):]
+
+
+BROKEN_REPORTS = {
+    "word wire capacitance": (lambda text: replaced(text, "Wire capacitance: 12.5", "Wire capacitance: twelve"),
+                              "not understood"),
+    "wire line dropped": (lambda text: replaced(text, " Wire capacitance: 12.5\n", ""), "wire_aggressor"),
+    "unknown line": (lambda text: replaced(text, " Number of pins: 2\n", " Number of pins: 2\n Slew: 0.1\n"),
+                     "not understood"),
+    "warning": (lambda text: "Warning: line.spef line 12, pin drive/Y not found.\n" + text, "complained"),
+    "repeated net": (lambda text: text + "\n" + second_net_block(text), "twice"),
+    "line before any net": (lambda text: "report_net\n" + text, "before any net"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_REPORTS))
+def test_broken_report(broken):
+    change, reason = BROKEN_REPORTS[broken]
+    with pytest.raises(WireError, match=reason):
+        parse_report(change(REPORT))
+
+
+# READ-BACK ERROR
+
+def spec_row(name):
+    with open(SPECIFICATION, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row["name"] == name]
+    assert len(rows) == 1, f"{SPECIFICATION} holds {len(rows)} rows named {name}"
+    return rows[0]
+
+
+LIMIT_PCT = spec_row("readback_error_pct")["max"]
+EXPECTED_FF = 15.89749
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99])
+def test_readback_error_at_limit(ratio):
+    errors = readback_errors({"net": EXPECTED_FF}, {"net": (EXPECTED_FF * ratio,) * 2})
+    assert errors["net"] == pytest.approx(LIMIT_PCT, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("ratio", [1.0101, 0.9899])
+def test_readback_error_past_limit(ratio):
+    errors = readback_errors({"net": EXPECTED_FF}, {"net": (EXPECTED_FF * ratio,) * 2})
+    assert errors["net"] > LIMIT_PCT
+
+
+@pytest.mark.parametrize("ratio", [1.0099, 0.9901])
+def test_readback_error_inside_limit(ratio):
+    errors = readback_errors({"net": EXPECTED_FF}, {"net": (EXPECTED_FF * ratio,) * 2})
+    assert errors["net"] < LIMIT_PCT
+    assert errors["net"] == pytest.approx(0.99, rel=1e-6, abs=0)
+
+
+def test_readback_error_range():
+    expected = {"low": 10.0, "high": 10.0}
+    reported = {"low": (9.7, 10.1), "high": (9.9, 10.2)}
+    errors = readback_errors(expected, reported)
+    assert errors["low"] == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert errors["high"] == pytest.approx(2.0, rel=1e-9, abs=0)
+
+
+def test_readback_error_missing_net():
+    with pytest.raises(WireError, match="wire_aggressor"):
+        readback_errors({"wire_victim": 1.0, "wire_aggressor": 1.0}, {"wire_victim": (1.0, 1.0)})
+
+
+def test_readback_error_reported_nan():
+    with pytest.raises(WireError, match="wire_victim"):
+        readback_errors({"wire_victim": 10.0}, {"wire_victim": (10.0, float("nan"))})
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_readback_error_bad_expected(value):
+    with pytest.raises(WireError, match="wire_victim"):
+        readback_errors({"wire_victim": value}, {"wire_victim": (1.0, 1.0)})
+
+
+# WORST VALUES
+
+def test_worst_error_order():
+    assert worst_error({"a": 0.25, "b": 0.75}) == ("b", 0.75)
+    assert worst_error({"b": 0.75, "a": 0.25}) == ("b", 0.75)
+
+
+@pytest.fixture(scope="module")
+def longest(sweep):
+    return sweep.longest()[:1]
+
+
+def delays_of(structure, sections, coarse, fine):
+    delays = {}
+    for edge in ("rise", "fall"):
+        delays[(structure.name, sections, edge)] = coarse[edge]
+        delays[(structure.name, 2 * sections, edge)] = fine[edge]
+    return delays
+
+
+def test_ladder_changes(longest):
+    structure = longest[0]
+    above = ladder_changes(delays_of(structure, 10, {"rise": 101e-12, "fall": 100.2e-12},
+                                     {"rise": 100e-12, "fall": 100e-12}), longest, 10)
+    below = ladder_changes(delays_of(structure, 10, {"rise": 99e-12, "fall": 99.8e-12},
+                                     {"rise": 100e-12, "fall": 100e-12}), longest, 10)
+    for changes in (above, below):
+        assert changes[f"{structure.name}/rise"] == pytest.approx(1.0, rel=1e-9, abs=0)
+        assert changes[f"{structure.name}/fall"] == pytest.approx(0.2, rel=1e-9, abs=0)
+        assert worst_error(changes) == worst_error(dict(reversed(changes.items())))
+        assert worst_error(changes)[0] == f"{structure.name}/rise"
+
+
+@pytest.mark.parametrize("fine", [0.0, -1e-12])
+def test_ladder_changes_bad_delay(longest, fine):
+    structure = longest[0]
+    delays = delays_of(structure, 10, {"rise": 100e-12, "fall": 100e-12}, {"rise": 100e-12, "fall": fine})
+    with pytest.raises(WireError, match=structure.name):
+        ladder_changes(delays, longest, 10)
+
+
+# BENCH COMMAND
+
+@pytest.fixture
+def bare_environment(monkeypatch):
+    for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(variable, raising=False)
+    monkeypatch.chdir(ROOT)
+
+
+def test_bench_without_corner(bare_environment, capsys):
+    assert bench.main([]) == 2
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_bench_without_table(bare_environment, capsys, tmp_path):
+    table = tmp_path / "none.csv"
+    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path), "--table", str(table)])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "wires: error:" in error
+    assert str(table) in error
