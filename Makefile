@@ -4,7 +4,7 @@ CONFIG := signoff/drive_couple.toml
 STEP := $(PYTHON) -m drive_couple.steps
 INSTALLED := build/.installed
 
-.PHONY: all extract characterize liberty check pending signoff report sample test clean
+.PHONY: all extract characterize liberty check wires pending signoff report sample test clean
 
 all: signoff report
 
@@ -25,14 +25,18 @@ check: liberty
 	$(STEP) map -- sh -c '$(PYTHON) -m drive_couple.checks map build/lib/drive_couple__*.lib'
 	$(STEP) sta -- sh -c '$(PYTHON) -m drive_couple.checks sta build/lib/drive_couple__*.lib'
 
+# The line pairs of the sweep, drawn and extracted once; the wires bench reads the table at every corner
+wires: $(INSTALLED)
+	$(STEP) wires -- $(PYTHON) -m drive_couple wires
+
 pending: $(INSTALLED)
 	$(PYTHON) -m drive_couple.pending signoff/pending
 
-signoff: check pending
+signoff: check wires pending
 	$(STEP) signoff -- signoff run $(CONFIG)
 
 report:
-	$(PYTHON) -m drive_couple report --out reports/ci_sample.md
+	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md
 
 # Renews the committed sample from the last build
 sample:

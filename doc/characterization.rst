@@ -17,7 +17,7 @@ A run that fails or does not settle within 1% of the rail is retried once with a
 Tables and refinement
 ---------------------
 
-Tables start on 8 input slews from 10 ps to 1.5 ns and 8 loads spaced geometrically from 0.5 fF to the cell's largest load in ``config/cells.toml``. We simulate the midpoint of every interval along each axis and the centre of every cell of the table, and compare each with the bilinear interpolation that OpenSTA does. The midpoints of intervals that miss 4% or 1.5 ps are added to the index, worst first, up to 13 points an axis and over at most three rounds. The target lies inside the 5% or 2 ps that signoff allows, because signoff probes other points between the grid lines than ours.
+Tables start on 7 input slews from 10 ps to 1.5 ns and 7 loads spaced geometrically from 0.5 fF to the cell's largest load in ``config/cells.toml``. We simulate the midpoint of every interval along each axis and the centre of every cell of the table, and compare each with the bilinear interpolation that OpenSTA does. The midpoints of intervals that miss 4% or 1.5 ps are added to the index, worst first, up to 13 points an axis and over at most three rounds. The target lies inside the 5% or 2 ps that signoff allows, because signoff probes other points between the grid lines than ours.
 
 After refinement every probe is compared with the limit of 5% or 2 ps. An arc state with a probe past the limit is left out of the written library and must stand in ``signoff/pending`` under ``arc:CELL/CORNER/STATE/TABLE`` with its numbers. ``drive_couple liberty`` fails when such an arc is not listed, and when a listed arc now meets its limit.
 

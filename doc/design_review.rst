@@ -69,7 +69,7 @@ Findings
      - The pF-as-fF fault relied on the Miller bracket, where s1 is listed anyway, and on whole paths at Miller 1, which move only 8.6% on the s1 rising edge (517 to 472 ps) and stay inside 10%.
      - medium
      - A gated wires-bench row compares OpenSTA ``report_net`` on each coupled net with the wire table within 1%, and the fault names that row.
-     - Planned: the pF fault entry. Pending: ``unbuilt:wires:spef_readback_1pct``, ``unbuilt:faults:pf_as_ff``.
+     - The ``[[fault]]`` entry ``tests/faults/spef_pf_as_ff.patch`` in ``signoff/drive_couple.toml``, which must fail the wires bench's ``readback_error_pct`` row at every corner (``signoff run`` of 2026-12-19 on source 4f24e4b with the uncommitted wires stage: 99.9% at all five corners against the 1% limit).
    * - R12
      - Yosys ``abc -liberty`` on a library of inv_2, a21oi_2 and buf_8 stopped in an ABC assertion (Nf_ManCutMatch). The release set without a two-input gate fails the same way.
      - high
@@ -100,3 +100,24 @@ A second review of the plan raised five cases, found by reading the plan and not
 5. **p5 and p6 have no receiver stages.** The net-bench delay ends at the output of the stage after the receiver (finding R5). On p6 the coupled net is driven by buf_8, the last cell of the path, and on p5 it feeds buf_8 with nothing after it, so neither path has the stages that delay needs.
 
    Outcome: the case holds. Two fixed receiver stages follow buf_8 in every release path, in the Verilog, SPEF and SPICE views, and p5 and p6 are measured through them (``unbuilt:paths:receiver_stages``).
+
+Review of the plan's changes after the first landing
+----------------------------------------------------
+
+A review of the plan's changes after the first landing raised four more findings (D6 to D9), found by reading and hand calculation with nothing simulated. Each is a rule for a part that is not built yet, except D8, which the lock check now covers.
+
+6. **An offset taken from switch mismatch differs between the two integrator passes.** The summing nodes sit about 0.35 V apart between a pass that trips at +1 V and one that trips at -1 V, which moves the switch charge by about half and Ccp by 0.27 fF at 2.26 fF.
+
+   Outcome: not built yet. The offset charge must come from a small fixed capacitor driven by a constant step, with equal switches on both sides, and ideal capacitors of 2.00 and 5.50 fF must read back within 0.05 fF at every corner (``unbuilt:integrator:offset_capacitor``, ``unbuilt:integrator:ideal_capacitors``).
+
+7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
+
+   Outcome: not built yet. The release run must commit the refined indexes and CI must characterize on them without probes (``unbuilt:cells:committed_indexes``). The measured Liberty cost stands as ``budget:ci:liberty_core_minutes``.
+
+8. **The way spec rows join the lock was not stated.** A row put into the project's copy of the lock fails the lock check.
+
+   Outcome: the wires bench landed with its rows in ``signoff/drive_couple.toml``, and the project keeps an equal copy of the lock in ``signoff/drive_couple.limits.toml``, which ``drive_couple.toml`` includes. Every ``signoff run`` checks the copy against the lock.
+
+9. **A cell left out of a library stops the path benches.** A kit median miss at one corner would withdraw inv_2 there, and every crosstalk and path row at that corner would fail on a miss that should only be listed.
+
+   Outcome: not built yet. The net bench takes its input slew from the quiet SPICE path run, and the path benches read which cells were written at each corner (``unbuilt:paths:withdrawn_cell``). The wires bench has the same exposure, because its read-back uses the corner's inv_2, and it is not handled yet.

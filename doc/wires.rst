@@ -1,0 +1,126 @@
+Wires
+=====
+
+The wires stage turns parallel sky130 line pairs into the parasitics that the later benches and OpenSTA use. Magic gives the capacitances once, ngspice gives the resistance of each line at each corner, and one in-memory network per structure and corner is written both as a SPICE subcircuit and as SPEF. OpenSTA then reads every SPEF back, and each coupled net must carry the capacitance that Magic extracted.
+
+Drawing and extraction
+----------------------
+
+``magic/pair.tcl`` draws one structure from its layer, length and spacing. The victim line lies on the left and the aggressor on the right, both at the minimum width of the layer (0.14 um on met1 and met2, as in the kit's technology LEF). Each line carries its own label at both ends. Magic runs in batch with the kit's ``sky130A.magicrc``, ``extract all`` and ``ext2spice cthresh 0``, so that no coupling capacitance is dropped. Every structure gets its own run folder under ``build/wires/magic/`` and the structures run in parallel.
+
+The sweep in ``config/wires.toml`` covers met1 and met2, lengths of 10, 20, 35, 50, 100, 200 and 500 um and spacings of 0.14, 0.28, 0.56 and 1.12 um, which is 56 structures. ``python3 -m drive_couple wires`` (``make wires``) writes the wire table ``build/wires/table.csv`` with each line's capacitance to substrate and the coupling capacitance in fF.
+
+Our reader of the ``ext2spice`` output accepts comments, subcircuit lines and capacitors between the two lines and ``VSUBS``. Any other line, a capacitor to another node, a missing coupling or ground capacitance, a missing file or a failed Magic run is an error that names the structure.
+
+The coupling that Magic extracts is proportional to length. The capacitance to substrate has a small end term, about 0.011 fF a line on both layers. The table below gives the slope of a straight line through the seven lengths (``make`` run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Spacing (um)
+     - Coupling (fF/um)
+     - To substrate (fF/um)
+   * - met1
+     - 0.14
+     - 0.11282
+     - 0.04604
+   * - met1
+     - 0.28
+     - 0.08302
+     - 0.04788
+   * - met1
+     - 0.56
+     - 0.05432
+     - 0.05144
+   * - met1
+     - 1.12
+     - 0.03212
+     - 0.05770
+   * - met2
+     - 0.14
+     - 0.11364
+     - 0.04139
+   * - met2
+     - 0.28
+     - 0.08621
+     - 0.04256
+   * - met2
+     - 0.56
+     - 0.05814
+     - 0.04486
+   * - met2
+     - 1.12
+     - 0.03521
+     - 0.04919
+
+A 100 um met1 pair at 0.14 um comes to 11.28 fF of coupling and 4.62 fF to substrate on each line, as the plan expects.
+
+Resistance at each corner
+-------------------------
+
+Magic's extraction does not depend on the corner, but the resistance does. The wires bench measures it in ngspice at each corner with ``decks/wire_resistance.sp``, one kit resistor a line (``sky130_fd_pr__res_generic_m1`` or ``_m2``) at the drawn width and length, each across its own 1 V source. The kit scales ``w`` and ``l`` by 1 um, and its models narrow the drawn width by 0.039 um (``m1_dw`` and ``m2_dw``), so a 0.14 um line conducts like one of 0.101 um.
+
+The kit states the reference temperature of the metal models as ``tref = 30``. ngspice 45 does not know that parameter. It prints "unrecognized parameter (tref) - ignored" and takes its own nominal temperature of 27 C instead, which put every metal resistance 0.95% high at 30 C and 0.70% high at 150 C in a trial (619.7 and 856.8 ohm for a 500 um met1 line, against 613.9 and 850.8 ohm with the reference at 30 C). The plan's trial figures are those of the ignored ``tref``. The deck therefore sets ``.option tnom`` to the reference temperature read from the kit's model file, and the deck holds no other device, so the option reaches nothing else.
+
+A hand calculation from the sheet resistance, ``dw``, ``tc1``, ``tc2`` and ``tref`` read from the kit's model files checks the 500 um met1 line at 150 C and at 30 C within 0.1% (``tests/test_wires_tools.py``).
+
+.. list-table:: Resistance per micrometre (signoff run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage)
+   :header-rows: 1
+
+   * - Corner
+     - met1 (ohm/um)
+     - met2 (ohm/um)
+   * - tt_n40C_1v80
+     - 0.95638
+     - 0.95169
+   * - tt_025C_1v80
+     - 1.20822
+     - 1.20830
+   * - tt_100C_1v80
+     - 1.50279
+     - 1.49501
+   * - tt_125C_1v80
+     - 1.60193
+     - 1.58834
+   * - tt_150C_1v80
+     - 1.70154
+     - 1.68057
+
+At 150 C met1 is 38.6% above its value at 30 C.
+
+Ladder
+------
+
+Each line is a uniform pi ladder of K sections. The resistance is split into K equal parts, and the capacitance to substrate and the coupling capacitance are split evenly over the K + 1 nodes with half a share at each end. Node i of the victim couples to node i of the aggressor.
+
+The bench checks the ladder at every corner. inv_2 drives each 500 um victim line into an inv_2 with an 80 ps input slew while an inv_2 holds the aggressor line low, and the delay from the driver input at 50% to the far end at 50% must move by less than 0.5% when K doubles. Both input edges of all eight 500 um structures run at K and at 2K in one deck, so that they share one time step. A trial at 150 C gave these worst changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - K
+     - 1
+     - 2
+     - 3
+     - 5
+     - 10
+   * - Worst change (%)
+     - 2.72
+     - 0.68
+     - 0.30
+     - 0.11
+     - 0.027
+
+The smallest K that meets the rule is 3. We keep K = 10, the plan's figure, because the crosstalk benches will drive the same ladders with a fast aggressor edge, which has not been checked at a smaller K. The delay from the driver output to the far end changes about ten times less than the delay from the driver input (0.030% at K = 3), because most of the change is in the load that the driver sees, so the bench holds the delay from the driver input.
+
+SPEF and read-back
+------------------
+
+``drive_couple.spef`` writes IEEE 1481 SPEF with ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` from the same in-memory network as the SPICE subcircuit. A trial on OpenSTA 3.1.0 showed that a coupling capacitance must appear in the ``*CAP`` section of both of its nets, or OpenSTA counts it on one net only, and that every pin of a net must appear in ``*CONN``. The writer lists each coupling capacitance under both nets and both pins of each net.
+
+The read-back design holds all 56 structures, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 112 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
+
+The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the specification's rows bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes the capacitances in pF under the FF unit and must fail the read-back row. In the signoff run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage, the worst read-back error was 3.5e-5% and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 99.9%.
+
+The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back.

@@ -1,6 +1,6 @@
 # drive-couple
 
-drive-couple measures the capacitive coupling between parallel sky130 wires and turns it into timing models that OpenSTA reads. It characterizes the sky130_fd_sc_hd cells of victim paths with ngspice at -40, 25, 100, 125 and 150 C and writes Liberty for them. The coupling benches, the SPEF and SDF writers and the path comparison between OpenSTA and ngspice are planned and listed as unbuilt in `signoff/pending`.
+drive-couple measures the capacitive coupling between parallel sky130 wires and turns it into timing models that OpenSTA reads. It characterizes the sky130_fd_sc_hd cells of victim paths with ngspice at -40, 25, 100, 125 and 150 C and writes Liberty for them. The wires stage draws met1 and met2 line pairs in Magic, measures their resistance at each corner and writes their SPICE ladders and SPEF, which OpenSTA reads back. The integrator and crosstalk benches, the SDF writer and the path comparison between OpenSTA and ngspice are planned and listed as unbuilt in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ make test     # the unit tests, which .ci/run calls
 
 Both install the package and its Python dependencies (NumPy, SciPy, pytest) with pip on their first run.
 
-`make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, prints the pending list and ends in `signoff run signoff/drive_couple.toml`. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
+`make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs of `config/wires.toml` with Magic (`make wires`), prints the pending list and ends in `signoff run signoff/drive_couple.toml`, which runs the wires bench at every corner and the planted faults. It then writes `reports/ci_sample.md` and `reports/wires.md`. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
 
 ## Tools
 
@@ -23,8 +23,8 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 |---|---|
 | `signoff` | sign-off of the written libraries; `signoff extract` writes the extracted cell netlists that are characterized |
 | ngspice | every simulation, in batch mode with one thread a run |
-| Magic | the kit layout extraction inside `signoff extract`, and the wire structures of the planned wires bench |
-| OpenSTA (`sta`) | reading each library and timing a two-cell path |
+| Magic | the line pairs of the wires stage, and the kit layout extraction inside `signoff extract` |
+| OpenSTA (`sta`) | reading each library, timing a two-cell path, and reading the wires SPEF back |
 | Yosys | mapping a small design onto each library with `abc -liberty` |
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -33,11 +33,13 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 
 | path | contents |
 |---|---|
-| `drive_couple/` | Python package: `spice/` (runner, raw reader, measurements), `cells/` (logic, characterizer, flow), `liberty.py`, `kit.py`, `checks.py`, `pending.py`, `report.py` |
+| `drive_couple/` | Python package: `spice/` (runner, raw reader, measurements), `cells/` (logic, characterizer, flow), `wires/` (sweep, Magic extraction, resistance, ladder, read-back, bench, report), `spef.py`, `liberty.py`, `kit.py`, `checks.py`, `pending.py`, `report.py` |
 | `decks/` | SPICE deck templates |
-| `config/` | the cell list and the CI sample |
-| `signoff/` | `drive_couple.toml` and `pending`, the one list of what is unmet or unbuilt |
+| `magic/` | the Magic Tcl template of a line pair |
+| `sta/` | OpenSTA Tcl |
+| `config/` | the cell list, the CI sample and the wire sweep |
+| `signoff/` | `drive_couple.toml`, the copy of the locked `drive_couple.limits.toml` that it includes, and `pending`, the one list of what is unmet or unbuilt |
 | `lib/` | the committed 25 C sample library, with the run that wrote it |
-| `reports/` | the short report of the CI sample run |
+| `reports/` | the short reports of the CI sample run and of the wires stage |
 | `doc/` | engineering notes and the design review table |
-| `tests/` | unit tests, `cases/` (inputs the project writes) |
+| `tests/` | unit tests, `cases/` (inputs the project writes), `faults/` (planted faults for signoff) |
