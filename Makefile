@@ -25,7 +25,7 @@ check: liberty
 	$(STEP) map -- sh -c '$(PYTHON) -m drive_couple.checks map build/lib/drive_couple__*.lib'
 	$(STEP) sta -- sh -c '$(PYTHON) -m drive_couple.checks sta build/lib/drive_couple__*.lib'
 
-# The line pairs of the sweep, drawn and extracted once; the wires bench reads the table at every corner
+# Magic extracts the line pairs once, and the wires bench reads their table at every corner
 wires: $(INSTALLED)
 	$(STEP) wires -- $(PYTHON) -m drive_couple wires
 

@@ -54,14 +54,14 @@ The coupling that Magic extracts is proportional to length. The capacitance to s
      - 0.03521
      - 0.04919
 
-A 100 um met1 pair at 0.14 um comes to 11.28 fF of coupling and 4.62 fF to substrate on each line, as the plan expects.
+A 100 um met1 pair at 0.14 um comes to 11.28 fF of coupling and 4.62 fF to substrate on each line, the figures that the drive-couple architecture gives in its section Wires.
 
 Resistance at each corner
 -------------------------
 
 Magic's extraction does not depend on the corner, but the resistance does. The wires bench measures it in ngspice at each corner with ``decks/wire_resistance.sp``, one kit resistor a line (``sky130_fd_pr__res_generic_m1`` or ``_m2``) at the drawn width and length, each across its own 1 V source. The kit scales ``w`` and ``l`` by 1 um, and its models narrow the drawn width by 0.039 um (``m1_dw`` and ``m2_dw``), so a 0.14 um line conducts like one of 0.101 um.
 
-The kit states the reference temperature of the metal models as ``tref = 30``. ngspice 45 does not know that parameter. It prints "unrecognized parameter (tref) - ignored" and takes its own nominal temperature of 27 C instead, which put every metal resistance 0.95% high at 30 C and 0.70% high at 150 C in a trial (619.7 and 856.8 ohm for a 500 um met1 line, against 613.9 and 850.8 ohm with the reference at 30 C). The plan's trial figures are those of the ignored ``tref``. The deck therefore sets ``.option tnom`` to the reference temperature read from the kit's model file, and the deck holds no other device, so the option reaches nothing else.
+The kit states the reference temperature of the metal models as ``tref = 30``. ngspice 45 does not know that parameter. It prints "unrecognized parameter (tref) - ignored" and takes its own nominal temperature of 27 C instead, which put every metal resistance 0.95% high at 30 C and 0.70% high at 150 C in a trial (619.7 and 856.8 ohm for a 500 um met1 line, against 613.9 and 850.8 ohm with the reference at 30 C). The trial figures in the section Wires of the drive-couple architecture are those of the ignored ``tref``. The deck therefore sets ``.option tnom`` to the reference temperature read from the kit's model file, and the deck holds no other device, so the option reaches nothing else.
 
 A hand calculation from the sheet resistance, ``dw``, ``tc1``, ``tc2`` and ``tref`` read from the kit's model files checks the 500 um met1 line at 150 C and at 30 C within 0.1% (``tests/test_wires_tools.py``).
 
@@ -112,7 +112,7 @@ The bench checks the ladder at every corner. inv_2 drives each 500 um victim lin
      - 0.11
      - 0.027
 
-The smallest K that meets the rule is 3. We keep K = 10, the plan's figure, because the crosstalk benches will drive the same ladders with a fast aggressor edge, which has not been checked at a smaller K. The delay from the driver output to the far end changes about ten times less than the delay from the driver input (0.030% at K = 3), because most of the change is in the load that the driver sees, so the bench holds the delay from the driver input.
+The smallest K that meets the rule is 3. We keep K = 10, the figure of the architecture's section Wires, because the crosstalk benches will drive the same ladders with a fast aggressor edge, which has not been checked at a smaller K. The delay from the driver output to the far end changes about ten times less than the delay from the driver input (0.030% at K = 3), because most of the change is in the load that the driver sees, so the bench holds the delay from the driver input.
 
 SPEF and read-back
 ------------------
@@ -121,6 +121,6 @@ SPEF and read-back
 
 The read-back design holds all 56 structures, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 112 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
 
-The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the specification's rows bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes the capacitances in pF under the FF unit and must fail the read-back row. In the signoff run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage, the worst read-back error was 3.5e-5% and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 99.9%.
+The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the project's spec rows in ``signoff/drive_couple.toml`` bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the signoff run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage, the worst read-back error was 3.5e-5% and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 99.9%.
 
-The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back.
+The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back. This case is not handled yet and stands in ``signoff/pending`` as ``unbuilt:wires:withdrawn_cell``.

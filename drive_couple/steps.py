@@ -24,7 +24,7 @@ def main(argv=None):
     code = subprocess.run(command).returncode
     entry = {
         "step": name, "exit": code, "wall_seconds": round(time.monotonic() - started, 2),
-        "cpu_seconds": round(children_cpu() - cpu, 2), "cores": os.cpu_count(),
+        "cpu_seconds": round(children_cpu() - cpu, 2), "cores": len(os.sched_getaffinity(0)),
     }
     LEDGER.parent.mkdir(parents=True, exist_ok=True)
     ledger = json.loads(LEDGER.read_text()) if LEDGER.exists() else []

@@ -1,5 +1,3 @@
-# One line pair, drawn and extracted in batch. The caller sets cell, layer,
-# length, victim and aggressor (left and right x in um) before sourcing this.
 drc off
 snap internal
 load $cell -silent

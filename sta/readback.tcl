@@ -1,5 +1,3 @@
-# Reads the wire SPEF files of one corner back into OpenSTA and reports each
-# coupled net. The caller sets liberty, netlist, top, spef_files and nets.
 read_liberty $liberty
 read_verilog $netlist
 link_design $top

@@ -8,8 +8,9 @@ from drive_couple.spef import Pin, Placement, SpefError, spef_text
 from drive_couple.wires import bench
 from drive_couple.wires.extraction import WireCaps, read_ext2spice, read_table, spice_value, write_table
 from drive_couple.wires.ladder import Node, pi_ladder, spice_subckt
-from drive_couple.wires.readback import parse_report, readback_errors, worst_error
+from drive_couple.wires.readback import parse_report, placements, readback_errors, structures_read, worst_error
 from drive_couple.wires.sections import ladder_changes
+from drive_couple.wires.resistance import reference_temperature
 from drive_couple.wires.sweep import WireError, load_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,7 +161,22 @@ def rename_column(lines):
     return [lines[0].replace("coupling_ff", "coupling")] + lines[1:]
 
 
+def zero_coupling(lines):
+    return [line.rsplit(",", 1)[0] + ",0" if line.startswith(f"{CASE_NAME},") else line for line in lines]
+
+
+def wrong_layer(lines):
+    return [line.replace(f"{CASE_NAME},met1,", f"{CASE_NAME},met2,") for line in lines]
+
+
+def wrong_length(lines):
+    return [line.replace(f"{CASE_NAME},met1,100,", f"{CASE_NAME},met1,200,") for line in lines]
+
+
 BROKEN_TABLES = {
+    "zero coupling": (zero_coupling, CASE_NAME),
+    "wrong layer": (wrong_layer, CASE_NAME),
+    "wrong length": (wrong_length, CASE_NAME),
     "missing structure": (drop_row, CASE_NAME),
     "repeated structure": (repeat_row, CASE_NAME),
     "not a number": (word_value, CASE_NAME),
@@ -517,3 +533,80 @@ def test_bench_without_table(bare_environment, capsys, tmp_path):
     error = capsys.readouterr().err
     assert "wires: error:" in error
     assert str(table) in error
+
+
+def test_bench_without_header(bare_environment, capsys, monkeypatch, tmp_path, table_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
+    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path), "--table", str(table_path)])
+    assert code == 1
+    assert "absent_header.spice" in capsys.readouterr().err
+
+
+def test_bench_without_netlist(bare_environment, capsys, monkeypatch, tmp_path, table_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_cells.spice"))
+    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path), "--table", str(table_path)])
+    assert code == 1
+    assert "absent_cells.spice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("variable, value", [("SIGNOFF_TEMP", "100"), ("SIGNOFF_VDD", "1.62")])
+def test_bench_corner_disagrees(bare_environment, capsys, monkeypatch, tmp_path, table_path, variable, value):
+    monkeypatch.setenv(variable, value)
+    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path), "--table", str(table_path)])
+    assert code == 1
+    assert variable in capsys.readouterr().err
+
+
+# LADDER AND COUNT LIMITS
+
+def test_ladder_change_near_limit(longest):
+    structure = longest[0]
+    limit = spec_row("ladder_change_pct")["max"]
+    fine = {"rise": 200e-12, "fall": 300e-12}
+    past = {edge: value * (1 + limit / 100 * 1.01) for edge, value in fine.items()}
+    inside = {edge: value * (1 - limit / 100 * 0.99) for edge, value in fine.items()}
+    assert max(ladder_changes(delays_of(structure, 10, past, fine), longest, 10).values()) > limit
+    assert max(ladder_changes(delays_of(structure, 10, inside, fine), longest, 10).values()) < limit
+
+
+def test_structures_read_short_of_limit(sweep):
+    least = spec_row("structures_read")["min"]
+    names = [structure.name for structure in sweep.structures]
+    reported = {placements(name)[role].net: (1.0, 1.0) for name in names for role in ("victim", "aggressor")}
+    assert structures_read(names, reported) == least
+    del reported[placements(names[-1])["aggressor"].net]
+    assert structures_read(names, reported) == least - 1
+    assert structures_read(names[:-1], reported) == least - 1
+
+
+# KIT REFERENCE TEMPERATURE
+
+MODEL_TEXT = """\
+.model sky130_fd_pr__res_generic_m1 r tc1 = 1e-3 rsh = 0.1 tref = 30
+.model sky130_fd_pr__res_generic_m2 r tc1 = 1e-3 rsh = 0.1 tnom = 25 tref = 30
+.model sky130_fd_pr__res_generic_m3 r tc1 = 1e-3 rsh = 0.1
+"""
+
+
+@pytest.fixture
+def models(tmp_path):
+    path = tmp_path / "continuous" / "models_resistors.spice"
+    path.parent.mkdir()
+    path.write_text(MODEL_TEXT)
+    return tmp_path
+
+
+def test_reference_temperature(models):
+    assert reference_temperature(models, "sky130_fd_pr__res_generic_m1") == 30.0
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__res_generic_m2", "sky130_fd_pr__res_generic_m3",
+                                   "sky130_fd_pr__res_generic_m4"])
+def test_reference_temperature_unclear(models, model):
+    with pytest.raises(WireError, match=model):
+        reference_temperature(models, model)
+
+
+def test_reference_temperature_without_models(tmp_path):
+    with pytest.raises(WireError, match="models_resistors.spice"):
+        reference_temperature(tmp_path, "sky130_fd_pr__res_generic_m1")

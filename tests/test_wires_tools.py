@@ -6,8 +6,8 @@ import pytest
 from drive_couple.kit import corner_header, kit_paths
 from drive_couple.spef import spef_text
 from drive_couple.spice.runner import Pool
-from drive_couple.wires import readback
-from drive_couple.wires.extraction import extract_structure, read_ext2spice
+from drive_couple.wires import bench, readback
+from drive_couple.wires.extraction import extract_structure, read_ext2spice, write_table
 from drive_couple.wires.ladder import pi_ladder
 from drive_couple.wires.resistance import reference_temperature, resistance_job
 from drive_couple.wires.sweep import Layer, Structure, WireError, load_sweep
@@ -218,3 +218,28 @@ def test_magic_unknown_layer(unknown_layer):
 def test_magic_unknown_layer_reason(unknown_layer):
     _, message = unknown_layer
     assert "nolayer" in message
+
+
+# BENCH ON A FAILED SIMULATION
+
+def test_bench_fails_with_ngspice(monkeypatch, capsys, tmp_path):
+    sweep_path = tmp_path / "wires.toml"
+    sweep_path.write_text((ROOT / "config" / "wires.toml").read_text()
+                          .replace('layers = ["met1", "met2"]', 'layers = ["met1"]')
+                          .replace("lengths_um = [10, 20, 35, 50, 100, 200, 500]", "lengths_um = [100]")
+                          .replace("spacings_um = [0.14, 0.28, 0.56, 1.12]", "spacings_um = [0.14]"))
+    table = tmp_path / "table.csv"
+    single = load_sweep(sweep_path)
+    write_table(table, single, {CASE_NAME: read_ext2spice(CASE, CASE_NAME)})
+    header = tmp_path / "header.spice"
+    header.write_text(".include /nonexistent/models.spice\n")
+    for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(variable, raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE))
+    monkeypatch.chdir(ROOT)
+    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"), "--table", str(table),
+                       "--sweep", str(sweep_path), "--workers", "1"])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "wires: error:" in error and "wire_resistance_tt_025C_1v80" in error

@@ -45,6 +45,12 @@ class Thresholds:
     slew_upper_fall: float
     slew_derate: float
 
+    def input_pct(self, edge):
+        return self.delay_in_rise if edge == "rise" else self.delay_in_fall
+
+    def output_pct(self, edge):
+        return self.delay_out_rise if edge == "rise" else self.delay_out_fall
+
     def ramp(self, slew):
         """Full 0 to 100% time of the straight ramp whose threshold-to-threshold time is the index value."""
         share = (self.slew_upper_rise - self.slew_lower_rise) / 100.0
@@ -207,8 +213,8 @@ def measure_arc(plot, spec, state, slew, loads, vdd, thresholds, timeline, leaka
             if abs(final - rail) > 0.01 * vdd:
                 raise measure.MeasurementError(
                     f"load {load:g} pF: output {edge} not settled at {end:.4g} s ({final:.4g} V)")
-            in_level = (thresholds.delay_in_rise if input_edge == "rise" else thresholds.delay_in_fall) / 100 * vdd
-            out_level = (thresholds.delay_out_rise if edge == "rise" else thresholds.delay_out_fall) / 100 * vdd
+            in_level = thresholds.input_pct(input_edge) / 100 * vdd
+            out_level = thresholds.output_pct(edge) / 100 * vdd
             t_in = measure.crossing(time, wave_in, in_level, input_edge, start=begin, stop=end)
             # a slow input can move the output past its threshold first, so the delay may be negative
             t_out = measure.crossing(time, wave_out, out_level, edge, start=begin, stop=end)

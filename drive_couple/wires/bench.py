@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from drive_couple import kit as kitlib
+from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
 from drive_couple.kit import KitError
 from drive_couple.spef import spef_text
 from drive_couple.spice.measure import MeasurementError, worst
@@ -14,9 +15,7 @@ from drive_couple.spice.runner import Pool, SimulationError
 from drive_couple.wires import readback, resistance, sections
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
-from drive_couple.wires.sweep import ROLES, WireError, load_sweep
-
-DRIVER = sections.DRIVER
+from drive_couple.wires.sweep import DRIVER, ROLES, WireError, load_sweep
 
 
 def cpu_seconds():
@@ -33,6 +32,10 @@ def corner_inputs(corner, out, header, netlist):
     """The corner header and the inv_2 netlist: signoff's when it runs the bench, else the kit's
     header written here and the netlist that signoff extract wrote."""
     temp, vdd = kitlib.CORNERS[corner]
+    for variable, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
+        given = os.environ.get(variable)
+        if given and float(given) != value:
+            raise WireError(f"{variable} = {given} disagrees with corner {corner} ({value:g})")
     if header is None:
         header = out / "header.spice"
         header.write_text(kitlib.corner_header(corner, temp, vdd))
@@ -54,7 +57,9 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     caps = read_table(table, sweep)
     header, netlist, vdd = corner_inputs(corner, out, header, netlist)
     liberty = Path(liberty or f"build/lib/drive_couple__{corner}.lib")
-    models = kitlib.kit_paths("sky130hd").models
+    paths = kitlib.kit_paths("sky130hd")
+    models = paths.models
+    thresholds = thresholds_from(kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER)))
     references = {resistance.reference_temperature(models, layer.resistor)
                   for layer in {structure.layer for structure in sweep.structures}}
     if len(references) != 1:
@@ -72,7 +77,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         longest = sweep.longest()
         ladder = sweep.ladder
         job = sections.ladder_job(longest, caps, ohms, ladder.sections, corner, header, netlist, vdd,
-                                  ladder.input_slew_ns)
+                                  ladder.input_slew_ns, thresholds)
         delays = pool.run([job])[0].value
     finally:
         pool.close()
@@ -91,13 +96,13 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         spef_files.append(path)
 
     # READ BACK
-    reported = readback.read_back(liberty, spef_files, [structure.name for structure in sweep.structures], out)
+    names = [structure.name for structure in sweep.structures]
+    reported = readback.read_back(liberty, spef_files, names, out)
+    read = readback.structures_read(names, reported)
     expected = {readback.placements(structure.name)[role].net: caps[structure.name].total_ff(role)
                 for structure in sweep.structures for role in ROLES}
     errors = readback.readback_errors(expected, reported)
     worst_net, worst_error = readback.worst_error(errors)
-    read = sum(all(readback.placements(structure.name)[role].net in errors for role in ROLES)
-               for structure in sweep.structures)
 
     per_um = {}
     for structure in longest:

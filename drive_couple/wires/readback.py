@@ -5,11 +5,10 @@ from pathlib import Path
 from drive_couple.checks import CheckError, run_tool, tcl_word
 from drive_couple.spef import Pin, Placement
 from drive_couple.spice.measure import worst
-from drive_couple.wires.sweep import ROLES, WireError
+from drive_couple.wires.sweep import DRIVER, ROLES, WireError
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "readback.tcl"
-CELL = "sky130_fd_sc_hd__inv_2"
 TOP = "wires_readback"
 STA_SECONDS = 120
 
@@ -33,7 +32,8 @@ def placements(structure):
     placed = {}
     for role in ROLES:
         net = f"{structure}_{role}"
-        placed[role] = Placement(net, Pin(f"{net}_driver", "Y", "O", CELL), Pin(f"{net}_receiver", "A", "I", CELL))
+        placed[role] = Placement(net, Pin(f"{net}_driver", "Y", "O", DRIVER),
+                                 Pin(f"{net}_receiver", "A", "I", DRIVER))
     return placed
 
 
@@ -45,8 +45,8 @@ def verilog(structures):
     lines += [f"  output out_{placement.net};" for placement in nets]
     lines += [f"  wire {placement.net};" for placement in nets]
     for placement in nets:
-        lines.append(f"  {CELL} {placement.driver.instance} (.A(in_{placement.net}), .Y({placement.net}));")
-        lines.append(f"  {CELL} {placement.load.instance} (.A({placement.net}), .Y(out_{placement.net}));")
+        lines.append(f"  {DRIVER} {placement.driver.instance} (.A(in_{placement.net}), .Y({placement.net}));")
+        lines.append(f"  {DRIVER} {placement.load.instance} (.A({placement.net}), .Y(out_{placement.net}));")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -95,6 +95,11 @@ def readback_errors(expected, reported):
             raise WireError(f"net {net}: reported capacitance {reported[net]} fF is not a number")
         errors[net] = max(abs(end - value) for end in reported[net]) / value * 100.0
     return errors
+
+
+def structures_read(structures, reported):
+    """Structures whose two nets both came back from OpenSTA."""
+    return sum(all(placements(structure)[role].net in reported for role in ROLES) for structure in structures)
 
 
 def worst_error(errors):

@@ -24,7 +24,7 @@ def per_um(sweep, caps):
         ground = np.array([caps[structure.name].victim_ground_ff for structure in structures])
         coupling_slope, coupling_end = np.polyfit(lengths, coupling, 1)
         ground_slope, ground_end = np.polyfit(lengths, ground, 1)
-        # the intercepts are a few aF, so they are rounded before printing to avoid a bare -0.0000
+        # the coupling intercepts are below 0.1 aF, so they are rounded to avoid printing -0.0000
         rows.append((layer, spacing, coupling_slope, round(coupling_end, 4) + 0.0, ground_slope,
                      round(ground_end, 4) + 0.0))
     return rows
@@ -41,6 +41,8 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
     corners = {corner: load(Path(bench_dir) / corner / "wires.json", f"wires bench at {corner}")
                for corner in kitlib.CORNERS}
     layers = sorted({structure.layer.name for structure in sweep.structures})
+    widths = sorted({structure.layer for structure in sweep.structures}, key=lambda layer: layer.name)
+    lengths = sorted({structure.length_um for structure in sweep.structures})
 
     lines = [
         "# Wires report",
@@ -52,7 +54,8 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
         "",
         "## Capacitance per micrometre",
         "",
-        "Slope and intercept of a straight line through the seven lengths, from Magic (`ext2spice cthresh 0`). "
+        f"Slope and intercept of a straight line through the {len(lengths)} lengths, from Magic "
+        "(`ext2spice cthresh 0`). "
         "Ground is each line's capacitance to substrate.",
         "",
         "| layer | spacing (um) | coupling (fF/um) | coupling at the ends (fF) | ground (fF/um) | ground at the ends (fF) |",
@@ -63,8 +66,9 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
                      f"{ground_end:+.4f} |")
 
     lines += ["", "## Resistance per micrometre", "",
-              "Measured in ngspice on the kit's metal resistor models at the drawn width of 0.14 um, "
-              "with the corner header that signoff gave the bench.", "",
+              "Measured in ngspice on the kit's metal resistor models at the drawn width ("
+              + ", ".join(f"{layer.name} {layer.width_um:g} um" for layer in widths)
+              + "), with the corner header that signoff gave the bench.", "",
               "| corner | " + " | ".join(f"{layer} (ohm/um)" for layer in layers) + " |",
               "|---|" + "---|" * len(layers)]
     for corner, result in corners.items():

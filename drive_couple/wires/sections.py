@@ -5,10 +5,9 @@ from drive_couple.cells.characterize import subckt_ports
 from drive_couple.spice import measure
 from drive_couple.spice.runner import Job
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
-from drive_couple.wires.sweep import WireError
+from drive_couple.wires.sweep import DRIVER, WireError
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
-DRIVER = "sky130_fd_sc_hd__inv_2"
 SUPPLIES = {"VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
 EDGES = ("rise", "fall")
 START = 50e-12
@@ -37,13 +36,12 @@ def tag(structure, sections, edge):
     return f"{structure.name}_k{sections}_{edge[0]}"
 
 
-def ladder_job(structures, caps, resistances, sections, corner, header, netlist, vdd, input_slew_ns,
-               slew_share=0.6):
-    """Far-end delay of each structure's victim line at sections and at twice as many.
-    slew_share is the part of the full input ramp between the slew thresholds."""
+def ladder_job(structures, caps, resistances, sections, corner, header, netlist, vdd, input_slew_ns, thresholds):
+    """Far-end delay of each structure's victim line at sections and at twice as many, with the
+    delay and slew thresholds of the kit's Liberty."""
     ports = subckt_ports(netlist, DRIVER)
     doubled = 2 * sections
-    full = input_slew_ns * 1e-9 / slew_share
+    full = thresholds.ramp(input_slew_ns * 1e-9)
     subckts, instances, saves = [], [], []
     for structure in structures:
         for count in (sections, doubled):
@@ -62,7 +60,7 @@ def ladder_job(structures, caps, resistances, sections, corner, header, netlist,
                     inverter(f"receive_aggressor_{name}", ports,
                              {"A": nodes["aggressor"][1], "Y": f"quiet_{name}"}),
                 ]
-                saves += [f"v(in_{name})", f"v({nodes['victim'][0]})", f"v({nodes['victim'][1]})"]
+                saves += [f"v(in_{name})", f"v({nodes['victim'][1]})"]
     template = Template((DECKS / "wire_ladder.sp").read_text())
 
     def deck(attempt):
@@ -81,7 +79,9 @@ def ladder_job(structures, caps, resistances, sections, corner, header, netlist,
                     out_edge = "fall" if edge == "rise" else "rise"
                     far = plot.vector(f"v(victim_far_{name})")
                     start = plot.vector(f"v(in_{name})")
-                    delays[(structure.name, count, edge)] = measure.delay(time, start, far, vdd, edge, out_edge)
+                    delays[(structure.name, count, edge)] = measure.delay(
+                        time, start, far, vdd, edge, out_edge, input_pct=thresholds.input_pct(edge),
+                        output_pct=thresholds.output_pct(out_edge))
         return delays
 
     return Job(name=f"wire_ladder_{corner}", point=f"ladder of {len(structures)} structures at {sections} and "

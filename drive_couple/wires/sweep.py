@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROLES = ("victim", "aggressor")
+DRIVER = "sky130_fd_sc_hd__inv_2"  # drives and receives each line in the ladder check and the read-back
 
 
 class WireError(RuntimeError):
@@ -40,7 +41,6 @@ class Structure:
 @dataclass(frozen=True)
 class Ladder:
     sections: int
-    change_limit_pct: float
     input_slew_ns: float
 
 
@@ -85,8 +85,7 @@ def load_sweep(path="config/wires.toml"):
         sections = ladder["sections"]
         if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
             raise WireError(f"{path}: ladder sections must be a whole number of at least 1, not {sections!r}")
-        settings = Ladder(sections, positive(path, "change_limit_pct", ladder["change_limit_pct"]),
-                          positive(path, "input_slew_ns", ladder["input_slew_ns"]))
+        settings = Ladder(sections, positive(path, "input_slew_ns", ladder["input_slew_ns"]))
     except KeyError as error:
         raise WireError(f"{path}: missing key {error}") from None
 
