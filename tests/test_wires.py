@@ -9,7 +9,7 @@ from drive_couple.wires import bench
 from drive_couple.wires.extraction import WireCaps, read_ext2spice, read_table, spice_value, write_table
 from drive_couple.wires.ladder import Node, pi_ladder, spice_subckt
 from drive_couple.wires.readback import parse_report, placements, readback_errors, structures_read, worst_error
-from drive_couple.wires.sections import ladder_changes
+from drive_couple.wires.sections import checked_lines, ladder_changes
 from drive_couple.wires.resistance import reference_temperature
 from drive_couple.wires.sweep import WireError, load_sweep
 
@@ -610,3 +610,26 @@ def test_reference_temperature_unclear(models, model):
 def test_reference_temperature_without_models(tmp_path):
     with pytest.raises(WireError, match="models_resistors.spice"):
         reference_temperature(tmp_path, "sky130_fd_pr__res_generic_m1")
+
+
+# LINES OF THE LADDER CHECK
+
+def test_checked_lines_take_the_heaviest(sweep, table_rows):
+    checked = checked_lines(sweep, table_rows)
+    assert [structure.layer.name for structure in checked] == ["met1", "met2"]
+    longest = max(structure.length_um for structure in sweep.structures)
+    for structure in checked:
+        rivals = [other for other in sweep.longest() if other.layer == structure.layer]
+        assert structure.length_um == longest
+        assert table_rows[structure.name].total_ff("victim") == max(
+            table_rows[other.name].total_ff("victim") for other in rivals)
+
+
+def test_checked_lines_in_both_orders(sweep):
+    first, second = [structure for structure in sweep.longest() if structure.layer.name == "met1"][:2]
+    rows = {structure.name: WireCaps(structure.name, 0.5, 0.5, 0.5) for structure in sweep.structures}
+    for heavy, light in ((first, second), (second, first)):
+        rows[heavy.name] = WireCaps(heavy.name, 1.0, 1.0, 2.0)
+        rows[light.name] = WireCaps(light.name, 1.0, 1.0, 1.0)
+        chosen = [structure for structure in checked_lines(sweep, rows) if structure.layer.name == "met1"]
+        assert chosen == [heavy]

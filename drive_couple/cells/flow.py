@@ -64,11 +64,13 @@ def thresholds_from(header):
 
 
 def source_revision():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
+    described = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True)
+    # make rewrites the committed reports, which must not mark the source as changed
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
+                             cwd=ROOT, capture_output=True, text=True)
+    if described.returncode != 0 or changed.returncode != 0:
         return "outside a git checkout"
-    return result.stdout.strip()
+    return described.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def characterize(sample_path, cells_path, out, extracted, workers=None, only_cells=None, only_corners=None):

@@ -74,14 +74,14 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
                 for structure in sweep.structures}
 
         # LADDER CHECK
-        longest = sweep.longest()
+        checked = sections.checked_lines(sweep, caps)
         ladder = sweep.ladder
-        job = sections.ladder_job(longest, caps, ohms, ladder.sections, corner, header, netlist, vdd,
+        job = sections.ladder_job(checked, caps, ohms, ladder.sections, corner, header, netlist, vdd,
                                   ladder.input_slew_ns, thresholds)
         delays = pool.run([job])[0].value
     finally:
         pool.close()
-    changes = sections.ladder_changes(delays, longest, ladder.sections)
+    changes = sections.ladder_changes(delays, checked, ladder.sections)
     worst_change = worst(changes, "max")
 
     # SPICE AND SPEF VIEWS
@@ -105,7 +105,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     worst_net, worst_error = readback.worst_error(errors)
 
     per_um = {}
-    for structure in longest:
+    for structure in checked:
         per_um.setdefault(structure.layer.name, ohms[structure.name]["victim"] / structure.length_um)
     result = {
         "corner": corner,

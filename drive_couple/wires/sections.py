@@ -88,6 +88,17 @@ def ladder_job(structures, caps, resistances, sections, corner, header, netlist,
                f"{doubled} sections at {corner}", deck=deck, measure=read, attempts=1)
 
 
+def checked_lines(sweep, caps):
+    """The longest line pair of each layer with the most capacitance on its victim line. The
+    resistance is the same for a layer and length, so it has that layer's largest RC."""
+    chosen = {}
+    for structure in sweep.longest():
+        best = chosen.get(structure.layer.name)
+        if best is None or caps[structure.name].total_ff("victim") > caps[best.name].total_ff("victim"):
+            chosen[structure.layer.name] = structure
+    return [chosen[name] for name in sorted(chosen)]
+
+
 def ladder_changes(delays, structures, sections):
     """Change of each far-end delay when the sections double, in percent of the finer ladder's delay."""
     changes = {}
