@@ -12,7 +12,7 @@ The sweep in ``config/wires.toml`` covers met1 and met2, lengths of 10, 20, 35, 
 
 Our reader of the ``ext2spice`` output accepts comments, subcircuit lines and capacitors between the two lines and ``VSUBS``. Any other line, a capacitor to another node, a missing coupling or ground capacitance, a missing file or a failed Magic run is an error that names the structure.
 
-The coupling that Magic extracts is proportional to length. The capacitance to substrate has a small end term, about 0.011 fF a line on both layers. The table below gives the slope of a straight line through the seven lengths (``make`` run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage).
+The coupling that Magic extracts is proportional to length. The capacitance to substrate has a small end term, about 0.011 fF a line on both layers. The table below gives the slope of a straight line through the seven lengths (2-core ``.ci/run`` of source 339aaae, whose report is ``reports/wires.md``).
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +61,11 @@ Resistance at each corner
 
 Magic's extraction does not depend on the corner, but the resistance does. The wires bench measures it in ngspice at each corner with ``decks/wire_resistance.sp``, one kit resistor a line (``sky130_fd_pr__res_generic_m1`` or ``_m2``) at the drawn width and length, each across its own 1 V source. The kit scales ``w`` and ``l`` by 1 um, and its models narrow the drawn width by 0.039 um (``m1_dw`` and ``m2_dw``), so a 0.14 um line conducts like one of 0.101 um.
 
-The kit states the reference temperature of the metal models as ``tref = 30``. ngspice 45 does not know that parameter. It prints "unrecognized parameter (tref) - ignored" and takes its own nominal temperature of 27 C instead, which put every metal resistance 0.95% high at 30 C and 0.70% high at 150 C in a trial (619.7 and 856.8 ohm for a 500 um met1 line, against 613.9 and 850.8 ohm with the reference at 30 C). The trial figures in the section Wires of the drive-couple architecture are those of the ignored ``tref``. The deck therefore sets ``.option tnom`` to the reference temperature read from the kit's model file, and the deck holds no other device, so the option reaches nothing else.
+The kit states the reference temperature of the metal models as ``tref = 30``. ngspice 45 does not know that parameter. It prints "unrecognized parameter (tref) - ignored" and takes its own nominal temperature of 27 C instead, which put every metal resistance 0.95% high at 30 C and 0.70% high at 150 C in an exploratory ngspice 45 run of 2026-12-19 on a deck without the option (619.7 and 856.8 ohm for a 500 um met1 line, against 613.9 and 850.8 ohm with the reference at 30 C). The trial figures in the section Wires of the drive-couple architecture are those of the ignored ``tref``. The deck therefore sets ``.option tnom`` to the reference temperature read from the kit's model file, and the deck holds no other device, so the option reaches nothing else.
 
 A hand calculation from the sheet resistance, ``dw``, ``tc1``, ``tc2`` and ``tref`` read from the kit's model files checks the 500 um met1 line at 150 C and at 30 C within 0.1% (``tests/test_wires_tools.py``).
 
-.. list-table:: Resistance per micrometre (signoff run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage)
+.. list-table:: Resistance per micrometre (2-core ``.ci/run`` of source 339aaae)
    :header-rows: 1
 
    * - Corner
@@ -94,7 +94,7 @@ Ladder
 
 Each line is a uniform pi ladder of K sections. The resistance is split into K equal parts, and the capacitance to substrate and the coupling capacitance are split evenly over the K + 1 nodes with half a share at each end. Node i of the victim couples to node i of the aggressor.
 
-The bench checks the ladder at every corner. inv_2 drives each 500 um victim line into an inv_2 with an 80 ps input slew while an inv_2 holds the aggressor line low, and the delay from the driver input at 50% to the far end at 50% must move by less than 0.5% when K doubles. Both input edges of all eight 500 um structures run at K and at 2K in one deck, so that they share one time step. A trial at 150 C gave these worst changes:
+The bench checks the ladder at every corner. inv_2 drives each 500 um victim line into an inv_2 with an 80 ps input slew while an inv_2 holds the aggressor line low, and the delay from the driver input at 50% to the far end at 50% must move by less than 0.5% when K doubles. The check runs on the 500 um line pair with the most capacitance on its victim line in each layer, which is the 0.14 um spacing on both met1 and met2. The resistance is the same for a layer and length, so these lines have the largest RC. Both input edges of both pairs run at K and at 2K in one deck, so that they share one time step. The input ramp and the delay thresholds are those of the kit's Liberty header. A trial script (not committed) ran the deck of source e7b39da, which still held all eight 500 um pairs, at 150 C for several K. The worst change came on met2 at 500 um and 0.14 um with a rising input every time:
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +106,26 @@ The bench checks the ladder at every corner. inv_2 drives each 500 um victim lin
      - 5
      - 10
    * - Worst change (%)
-     - 2.72
-     - 0.68
-     - 0.30
+     - 2.71
+     - 0.69
+     - 0.31
      - 0.11
      - 0.027
 
-The smallest K that meets the rule is 3. We keep K = 10, the figure of the architecture's section Wires, because the crosstalk benches will drive the same ladders with a fast aggressor edge, which has not been checked at a smaller K. The delay from the driver output to the far end changes about ten times less than the delay from the driver input (0.030% at K = 3), because most of the change is in the load that the driver sees, so the bench holds the delay from the driver input.
+The smallest K that meets the rule is 3. We keep K = 10, the figure of the architecture's section Wires, because the crosstalk benches will drive the same ladders with a fast aggressor edge, which has not been checked at a smaller K. In an exploratory run before the first commit (1 ps step), the delay from the driver output to the far end changed about ten times less than the delay from the driver input (0.030% against 0.30% at K = 3), because most of the change is in the load that the driver sees. The bench therefore holds the delay from the driver input.
 
 SPEF and read-back
 ------------------
 
-``drive_couple.spef`` writes IEEE 1481 SPEF with ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` from the same in-memory network as the SPICE subcircuit. A trial on OpenSTA 3.1.0 showed that a coupling capacitance must appear in the ``*CAP`` section of both of its nets, or OpenSTA counts it on one net only, and that every pin of a net must appear in ``*CONN``. The writer lists each coupling capacitance under both nets and both pins of each net.
+``drive_couple.spef`` writes IEEE 1481 SPEF with ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` from the same in-memory network as the SPICE subcircuit. A coupling capacitance must appear in the ``*CAP`` section of both of its nets. In an exploratory run of OpenSTA 3.1.0 on 2026-12-19, a hand-written SPEF of the 100 um met1 pair at 0.14 um that listed the coupling under the victim only gave the aggressor 4.616 fF of wire capacitance against 15.896 fF with the coupling under both nets. The writer lists each coupling capacitance under both nets, and both pins of each net in ``*CONN``.
 
 The read-back design holds all 56 structures, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 112 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
 
-The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the project's spec rows in ``signoff/drive_couple.toml`` bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the signoff run of 2026-12-19 on source 4f24e4b with the uncommitted wires stage, the worst read-back error was 3.5e-5% and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 99.9%.
+The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the project's spec rows in ``signoff/drive_couple.toml`` bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 339aaae the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
 
 The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back. This case is not handled yet and stands in ``signoff/pending`` as ``unbuilt:wires:withdrawn_cell``.
+
+Cost
+----
+
+The 2-core ``.ci/run`` of source 339aaae spent 0.75 core-minutes on the Magic extraction of the 56 structures and 0.19 on the wires bench at the five corners, against the target of 1 core-minute that the drive-couple architecture sets for this step in its section CI and budgets. The pF fault runs the bench again at the five corners inside signoff's faults check, which took 12 s. The bench first checked all eight 500 um pairs and used 0.69 core-minutes at the five corners in the 2-core run of source e7b39da, which took the step to 1.39, so the check now runs on the two pairs with the largest RC.

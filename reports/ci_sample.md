@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.
 
-Run: characterized 2026-12-19 20:24 UTC from source 2804c55; sign-off and this report from source 2804c55, on 2 cores.
+Run: characterized 2026-12-19 23:15 UTC from source 339aaae; sign-off and this report from source 339aaae, on 2 cores.
 
 ## Sample
 
@@ -16,15 +16,15 @@ Corners: tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80, tt_150C_1v80. T
 
 | check | status |
 |---|---|
-| lock | n/a |
+| lock | pass |
 | logic | pass |
 | liberty | pass |
 | arcs | pass |
 | reference | pass |
-| spec | n/a |
+| spec | pass |
 | rebuilt | pass |
 | goals | n/a |
-| faults | n/a |
+| faults | pass |
 
 | figure | value |
 |---|---|
@@ -47,14 +47,15 @@ Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from sig
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| install | 0.11 | 0.10 |
-| tests | 0.12 | 0.13 |
-| extract | 0.04 | 0.06 |
-| characterize | 18.44 | 36.82 |
+| install | 0.18 | 0.17 |
+| tests | 0.26 | 0.26 |
+| extract | 0.07 | 0.10 |
+| characterize | 39.38 | 78.38 |
 | liberty | 0.01 | 0.01 |
-| map | 0.02 | 0.02 |
+| map | 0.03 | 0.03 |
 | sta | 0.01 | 0.01 |
-| signoff | 0.37 | 0.66 |
+| wires | 0.39 | 0.75 |
+| signoff | 0.94 | 1.65 |
 
-Characterization ran 1127 ngspice decks, 36.5 core-minutes of ngspice CPU time in 18.43 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
+Characterization ran 1127 ngspice decks, 77.6 core-minutes of ngspice CPU time in 39.38 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
 Retried decks: 0.
