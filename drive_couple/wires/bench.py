@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from drive_couple import kit as kitlib
+from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
 from drive_couple.kit import KitError
 from drive_couple.spef import spef_text
@@ -159,7 +160,7 @@ def main(argv=None):
     try:
         result = run_bench(corner, out, arguments.table, arguments.sweep, arguments.liberty,
                            os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), arguments.workers)
-    except (WireError, SimulationError, MeasurementError, KitError, OSError) as error:
+    except (WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError) as error:
         print(f"wires: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(figures(result)))

@@ -5,11 +5,11 @@ from string import Template
 
 import numpy as np
 
+from drive_couple.cells.characterize import DECKS
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Job
 from drive_couple.wires.sweep import ROLES, WireError
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
 MODEL_FILE = "continuous/models_resistors.spice"
 MODEL_LINE = re.compile(r"^\.model\s+(\S+)\s+r\b(.*)$", re.IGNORECASE)
 REFERENCE = re.compile(r"\b(?:tref|tnom)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)

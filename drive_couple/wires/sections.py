@@ -1,35 +1,18 @@
-from pathlib import Path
 from string import Template
 
-from drive_couple.cells.characterize import subckt_ports
+from drive_couple.cells.characterize import DECKS, EDGES, CellSpec, Timeline, instance_nodes, subckt_ports
 from drive_couple.spice import measure
 from drive_couple.spice.runner import Job
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import DRIVER, WireError
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
-SUPPLIES = {"VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
-EDGES = ("rise", "fall")
 START = 50e-12
 STEP = 10e-12  # 5 and 20 ps moved the worst change at 150 C by under 0.001 points against 1 ps
 STOP = 1.5e-9
 
 
-def inverter(name, ports, pins):
-    nodes = []
-    for port in ports:
-        if port in pins:
-            nodes.append(pins[port])
-        elif port in SUPPLIES:
-            nodes.append(SUPPLIES[port])
-        else:
-            raise WireError(f"{DRIVER}: port {port} is neither a pin nor a supply")
-    return f"x{name} {' '.join(nodes)} {DRIVER}"
-
-
-def ramp(edge, vdd, full):
-    first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    return f"pwl(0 {first:g} {START:.6g} {first:g} {START + full:.6g} {last:g})"
+def inverter(name, cell, pins):
+    return f"x{name} {' '.join(instance_nodes(cell, pins, 'supply'))} {DRIVER}"
 
 
 def tag(structure, sections, edge):
@@ -39,9 +22,9 @@ def tag(structure, sections, edge):
 def ladder_job(structures, caps, resistances, sections, corner, header, netlist, vdd, input_slew_ns, thresholds):
     """Far-end delay of each structure's victim line at sections and at twice as many, with the
     delay and slew thresholds of the kit's Liberty."""
-    ports = subckt_ports(netlist, DRIVER)
+    cell = CellSpec(DRIVER, "!A", "Y", ["A"], subckt_ports(netlist, DRIVER), None)
     doubled = 2 * sections
-    full = thresholds.ramp(input_slew_ns * 1e-9)
+    timeline = Timeline(START, thresholds.ramp(input_slew_ns * 1e-9), 0.0)
     subckts, instances, saves = [], [], []
     for structure in structures:
         for count in (sections, doubled):
@@ -51,14 +34,13 @@ def ladder_job(structures, caps, resistances, sections, corner, header, netlist,
                 name = tag(structure, count, edge)
                 nodes = {role: (f"{role}_near_{name}", f"{role}_far_{name}") for role in ("victim", "aggressor")}
                 instances += [
-                    f"vin_{name} in_{name} 0 {ramp(edge, vdd, full)}",
-                    inverter(f"drive_victim_{name}", ports, {"A": f"in_{name}", "Y": nodes["victim"][0]}),
-                    inverter(f"hold_aggressor_{name}", ports, {"A": "supply", "Y": nodes["aggressor"][0]}),
+                    f"vin_{name} in_{name} 0 pwl({timeline.edge(edge, vdd)})",
+                    inverter(f"drive_victim_{name}", cell, {"A": f"in_{name}", "Y": nodes["victim"][0]}),
+                    inverter(f"hold_aggressor_{name}", cell, {"A": "supply", "Y": nodes["aggressor"][0]}),
                     f"xline_{name} {nodes['victim'][0]} {nodes['victim'][1]} "
                     f"{nodes['aggressor'][0]} {nodes['aggressor'][1]} {structure.name}_k{count}",
-                    inverter(f"receive_victim_{name}", ports, {"A": nodes["victim"][1], "Y": f"out_{name}"}),
-                    inverter(f"receive_aggressor_{name}", ports,
-                             {"A": nodes["aggressor"][1], "Y": f"quiet_{name}"}),
+                    inverter(f"receive_victim_{name}", cell, {"A": nodes["victim"][1], "Y": f"out_{name}"}),
+                    inverter(f"receive_aggressor_{name}", cell, {"A": nodes["aggressor"][1], "Y": f"quiet_{name}"}),
                 ]
                 saves += [f"v(in_{name})", f"v({nodes['victim'][1]})"]
     template = Template((DECKS / "wire_ladder.sp").read_text())
