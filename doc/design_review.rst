@@ -29,7 +29,7 @@ Findings
      - Two fault entries each for polarity and pF re-ran the whole path bench at five corners. Faults took about 103 core-minutes and CI about 78 minutes on 2 cores.
      - high
      - One entry per fault, on the cheapest check it must fail (crosstalk direction row, SPEF read-back row, Ccp row, arcs on a21oi_2). The crosstalk bench is split from the path bench, and faults are budgeted at 25 core-minutes.
-     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 339aaae. Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nc_sign``, ``unbuilt:faults:nmos_length``.
+     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 131a48d. Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nc_sign``, ``unbuilt:faults:nmos_length``.
    * - R4
      - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
      - high
@@ -69,7 +69,7 @@ Findings
      - The pF-as-fF fault relied on the Miller bracket, where s1 is listed anyway, and on whole paths at Miller 1, which move only 8.6% on the s1 rising edge (517 to 472 ps) and stay inside 10%.
      - medium
      - A gated wires-bench row compares OpenSTA ``report_net`` on each coupled net with the wire table within 1%, and the fault names that row.
-     - The ``[[fault]]`` entry ``tests/faults/spef_pf_as_ff.patch`` in ``signoff/drive_couple.toml``, which must fail the wires bench's ``readback_error_pct`` row at every corner (2-core ``.ci/run`` of source 339aaae: 73.2% at all five corners against the 1% limit).
+     - The ``[[fault]]`` entry ``tests/faults/spef_pf_as_ff.patch`` in ``signoff/drive_couple.toml``, which must fail the wires bench's ``readback_error_pct`` row at every corner (2-core ``.ci/run`` of source 131a48d: 73.2% at all five corners against the 1% limit).
    * - R12
      - Yosys ``abc -liberty`` on a library of inv_2, a21oi_2 and buf_8 stopped in an ABC assertion (Nf_ManCutMatch). The release set without a two-input gate fails the same way.
      - high

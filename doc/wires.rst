@@ -12,7 +12,7 @@ The sweep in ``config/wires.toml`` covers met1 and met2, lengths of 10, 20, 35, 
 
 Our reader of the ``ext2spice`` output accepts comments, subcircuit lines and capacitors between the two lines and ``VSUBS``. Any other line, a capacitor to another node, a missing coupling or ground capacitance, a missing file or a failed Magic run is an error that names the structure.
 
-The coupling that Magic extracts is proportional to length. The capacitance to substrate has a small end term, about 0.011 fF a line on both layers. The table below gives the slope of a straight line through the seven lengths (2-core ``.ci/run`` of source 339aaae, whose report is ``reports/wires.md``).
+The coupling that Magic extracts is proportional to length. The capacitance to substrate has a small end term, about 0.011 fF a line on both layers. The table below gives the slope of a straight line through the seven lengths (2-core ``.ci/run`` of source 131a48d, whose report is ``reports/wires.md``).
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The kit states the reference temperature of the metal models as ``tref = 30``. n
 
 A hand calculation from the sheet resistance, ``dw``, ``tc1``, ``tc2`` and ``tref`` read from the kit's model files checks the 500 um met1 line at 150 C and at 30 C within 0.1% (``tests/test_wires_tools.py``).
 
-.. list-table:: Resistance per micrometre (2-core ``.ci/run`` of source 339aaae)
+.. list-table:: Resistance per micrometre (2-core ``.ci/run`` of source 131a48d)
    :header-rows: 1
 
    * - Corner
@@ -87,7 +87,7 @@ A hand calculation from the sheet resistance, ``dw``, ``tc1``, ``tc2`` and ``tre
      - 1.70154
      - 1.68057
 
-At 150 C met1 is 38.6% above its value at 30 C.
+By the kit's tc1 and tc2 for met1, a line at 150 C is 38.6% above its value at 30 C (1 + tc1 dT + tc2 dT\ :sup:`2` with dT = 120 K).
 
 Ladder
 ------
@@ -121,11 +121,11 @@ SPEF and read-back
 
 The read-back design holds all 56 structures, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 112 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
 
-The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the project's spec rows in ``signoff/drive_couple.toml`` bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 339aaae the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
+The bench prints ``readback_error_pct`` (the worst net), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the project's spec rows in ``signoff/drive_couple.toml`` bound the first three at 1%, 0.5% and 56. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 131a48d the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
 
 The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back. This case is not handled yet and stands in ``signoff/pending`` as ``unbuilt:wires:withdrawn_cell``.
 
 Cost
 ----
 
-The 2-core ``.ci/run`` of source 339aaae spent 0.75 core-minutes on the Magic extraction of the 56 structures and 0.19 on the wires bench at the five corners, against the target of 1 core-minute that the drive-couple architecture sets for this step in its section CI and budgets. The pF fault runs the bench again at the five corners inside signoff's faults check, which took 12 s. The bench first checked all eight 500 um pairs and used 0.69 core-minutes at the five corners in the 2-core run of source e7b39da, which took the step to 1.39, so the check now runs on the two pairs with the largest RC.
+The 2-core ``.ci/run`` of source 131a48d spent 0.79 core-minutes on the Magic extraction of the 56 structures and 0.20 on the wires bench at the five corners, against the target of 1 core-minute that the drive-couple architecture sets for this step in its section CI and budgets. The pF fault runs the bench again at the five corners inside signoff's faults check, which took 12 s. The bench first checked all eight 500 um pairs and used 0.69 core-minutes at the five corners in the 2-core run of source e7b39da, which took the step to 1.39, so the check now runs on the two pairs with the largest RC.

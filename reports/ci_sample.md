@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.
 
-Run: characterized 2026-12-19 23:15 UTC from source 339aaae; sign-off and this report from source 339aaae, on 2 cores.
+Run: characterized 2026-12-19 23:56 UTC from source 131a48d; sign-off and this report from source 131a48d, on 2 cores.
 
 ## Sample
 
@@ -47,15 +47,15 @@ Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from sig
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| install | 0.18 | 0.17 |
-| tests | 0.26 | 0.26 |
-| extract | 0.07 | 0.10 |
-| characterize | 39.38 | 78.38 |
+| install | 0.20 | 0.18 |
+| tests | 0.25 | 0.25 |
+| extract | 0.06 | 0.09 |
+| characterize | 35.22 | 70.28 |
 | liberty | 0.01 | 0.01 |
 | map | 0.03 | 0.03 |
 | sta | 0.01 | 0.01 |
-| wires | 0.39 | 0.75 |
-| signoff | 0.94 | 1.65 |
+| wires | 0.42 | 0.79 |
+| signoff | 0.97 | 1.69 |
 
-Characterization ran 1127 ngspice decks, 77.6 core-minutes of ngspice CPU time in 39.38 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
+Characterization ran 1127 ngspice decks, 69.6 core-minutes of ngspice CPU time in 35.22 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
 Retried decks: 0.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source 339aaae, 56 structures on 2 cores.
+Run: source 131a48d, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -45,7 +45,7 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 structures (make wires) | 0.39 | 0.75 |
-| wires bench, 5 corners (inside signoff run) | 0.26 | 0.19 |
+| Magic extraction, 56 structures (make wires) | 0.42 | 0.79 |
+| wires bench, 5 corners (inside signoff run) | 0.25 | 0.20 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.73 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.77 core-minutes of its own CPU time.
