@@ -4,7 +4,8 @@ CONFIG := signoff/drive_couple.toml
 STEP := $(PYTHON) -m drive_couple.steps
 INSTALLED := build/.installed
 
-.PHONY: all extract characterize liberty check wires pending signoff report sample test clean
+.PHONY: all extract characterize liberty check wires pending signoff report sample test clean \
+	release release-extract release-characterize release-liberty release-check release-indexes
 
 all: signoff report
 
@@ -37,6 +38,38 @@ signoff: check wires pending
 
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md
+
+# THE RELEASE
+# The nine cells at the five corners, refined between grid points. It writes the
+# refined indexes to config/indexes.toml, which CI characterizes the sample on,
+# and fails when the committed file lacked points that the release needs.
+RELEASE := signoff/drive_couple_release.toml
+RELEASE_STEP := $(PYTHON) -m drive_couple.steps --ledger build/release/steps.json
+
+release-extract: $(INSTALLED)
+	$(RELEASE_STEP) extract -- sh -c 'signoff extract $(RELEASE) $$($(PYTHON) -m drive_couple cells --sample config/release.toml) --to build/release/extracted'
+
+# The characterization is the costly part (hours on 8 cores), so it is a file target:
+# a later make release after a change to the pending list starts from its results.
+release-characterize: build/release/cells/run.json
+
+build/release/cells/run.json: config/release.toml config/cells.toml
+	$(MAKE) release-extract
+	$(RELEASE_STEP) characterize -- $(PYTHON) -m drive_couple characterize --sample config/release.toml --extracted build/release/extracted --out build/release/cells
+
+release-liberty: release-characterize
+	$(RELEASE_STEP) liberty -- $(PYTHON) -m drive_couple liberty --sample config/release.toml --cells-dir build/release/cells --out build/release/lib
+
+release-check: release-liberty
+	$(RELEASE_STEP) map -- sh -c '$(PYTHON) -m drive_couple.checks map build/release/lib/drive_couple__*.lib'
+	$(RELEASE_STEP) sta -- sh -c '$(PYTHON) -m drive_couple.checks sta build/release/lib/drive_couple__*.lib'
+
+release-indexes: release-characterize
+	$(RELEASE_STEP) indexes -- $(PYTHON) -m drive_couple indexes --release config/release.toml --cells-dir build/release/cells --out config/indexes.toml
+
+release: release-check release-indexes pending
+	$(RELEASE_STEP) signoff -- signoff run $(RELEASE)
+	$(PYTHON) -m drive_couple report --release --out reports/release.md
 
 # Renews the committed sample from the last build
 sample:

@@ -25,6 +25,11 @@ def main(argv=None):
     characterize.add_argument("--only-cell", action="append")
     characterize.add_argument("--only-corner", action="append")
 
+    refined = commands.add_parser("indexes", help="write the refined indexes of a release run to the committed file")
+    refined.add_argument("--release", default="config/release.toml")
+    refined.add_argument("--cells-dir", default="build/release/cells")
+    refined.add_argument("--out", default="config/indexes.toml")
+
     wires = commands.add_parser("wires", help="draw and extract every line pair of the sweep with Magic")
     wires.add_argument("--sweep", default="config/wires.toml")
     wires.add_argument("--out", default="build/wires")
@@ -44,6 +49,20 @@ def main(argv=None):
                                     arguments.workers, arguments.only_cell, arguments.only_corner)
         print(json.dumps({k: v for k, v in summary.items() if k != "retries"}, indent=1))
         print(f"retried points: {len(summary['retries'])}")
+    elif arguments.command == "indexes":
+        from drive_couple.cells import indexes
+        try:
+            existed, missing = indexes.write(arguments.cells_dir, flow.load_sample(arguments.release), arguments.out)
+        except (flow.CharacterizationError, OSError, KeyError) as error:
+            print(f"indexes: error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {arguments.out}" + ("" if existed else " (there was no committed file before)"))
+        for corner, cell, label, axis, points in missing:
+            print(f"  {corner} {cell} {label} {axis}: lacked {', '.join(f'{value:g}' for value in points)}")
+        if missing:
+            print(f"indexes: the committed {arguments.out} lacked {len(missing)} index axes that the release needs, "
+                  "so CI characterized on tables coarser than the release; commit the new file", file=sys.stderr)
+            return 1
     elif arguments.command == "wires":
         from drive_couple import kit as kitlib
         from drive_couple.wires import extraction, sweep

@@ -179,14 +179,22 @@ def write_cell(out, cell, area):
         out.attribute("max_transition", number(max(g["slews"][-1] for g in cell["groups"] if g["related_pin"] == pin)))
         out.close()
 
-    groups = [group for group in cell["groups"] if not group.get("left_out")]
-    out.open(f'pin ("{cell["output"]}")')
+    for output in cell["outputs"]:
+        write_output(out, output, [group for group in cell["groups"] if group["output"] == output["pin"]])
+    out.close()
+
+
+def write_output(out, output, characterized):
+    if not characterized:
+        raise LibertyError(f'output {output["pin"]} has no characterized arc')
+    groups = [group for group in characterized if not group.get("left_out")]
+    out.open(f'pin ("{output["pin"]}")')
     out.attribute("direction", "output")
-    out.attribute("function", cell["function"], quoted=True)
+    out.attribute("function", output["function"], quoted=True)
     out.attribute("related_power_pin", "VPWR", quoted=True)
     out.attribute("related_ground_pin", "VGND", quoted=True)
     out.attribute("power_down_function", "(!VPWR + VGND)", quoted=True)
-    out.attribute("max_capacitance", number(min(g["loads"][-1] for g in cell["groups"])))
+    out.attribute("max_capacitance", number(min(g["loads"][-1] for g in characterized)))
     for group in groups:
         shape = f'{len(group["slews"])}x{len(group["loads"])}'
         out.open("internal_power ()")
@@ -208,5 +216,4 @@ def write_cell(out, cell, area):
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             out.table(kind, f"delay_{shape}", group["slews"], group["loads"], group[kind])
         out.close()
-    out.close()
     out.close()

@@ -2,7 +2,7 @@ import pytest
 
 from drive_couple.cells import flow
 from drive_couple.cells.characterize import (
-    ArcData, CharacterizationError, Grid, assemble, between_checks, interpolate, refine, subckt_ports,
+    ArcData, CellSpec, CharacterizationError, Grid, assemble, between_checks, interpolate, refine, subckt_ports,
 )
 from drive_couple.cells.logic import arc_states
 from drive_couple.liberty import Corner, LibertyError, write_library
@@ -104,9 +104,8 @@ def capacitance_case(first, second):
         }
         arcs[state] = data
 
-    class Spec:
-        name, function, output, inputs = "a21oi", "!((A1&A2)|B1)", "Y", ["A1", "A2", "B1"]
-    return assemble(Spec, states, arcs, [("!A1", 1.0)], 1.8)["pins"]["B1"]
+    spec = CellSpec("a21oi", {"Y": "!((A1&A2)|B1)"}, ["A1", "A2", "B1"], ["A1", "A2", "B1", "Y"], 0.16)
+    return assemble(spec, states, arcs, [("!A1", 1.0)], 1.8)["pins"]["B1"]
 
 
 def test_pin_capacitance_takes_the_worst_side_state_in_either_order():

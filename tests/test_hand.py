@@ -37,7 +37,7 @@ def outcome(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand")
     header = folder / "header.spice"
     header.write_text(kit.corner_header("tt_025C_1v80", 25.0, VDD))
-    spec = CellSpec("drive_couple_rc", "A", "Y", ["A"],
+    spec = CellSpec("drive_couple_rc", {"Y": "A"}, ["A"],
                     ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], max_load=0.01)
     state = arc_states("A", ["A"])[0]
     thresholds = Thresholds(50, 50, 30, 30, 20, 80, 20, 80, 1.0)
@@ -96,7 +96,7 @@ def switch_cell(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(kit.corner_header("tt_025C_1v80", 25.0, VDD))
     netlist = (CASES / "switch_cell.spice").resolve()
-    spec = CellSpec("drive_couple_switch", "!A", "Y", ["A"],
+    spec = CellSpec("drive_couple_switch", {"Y": "!A"}, ["A"],
                     ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], max_load=0.01)
     pool = Pool(folder / "runs", workers=2)
     try:

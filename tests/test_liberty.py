@@ -24,12 +24,12 @@ HEADER = {
 def group(label="A", when="", misses=()):
     tables = {kind: [[0.01, 0.02], [0.03, 0.05]] for kind in (
         "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    return {"related_pin": "A", "label": label, "sense": "negative_unate", "when": when,
+    return {"related_pin": "A", "output": "Y", "label": label, "sense": "negative_unate", "when": when,
             "sdf_cond": "", "slews": SLEWS, "loads": LOADS, "misses": list(misses), **tables}
 
 
 def cell(groups):
-    return {"cell": CELL, "function": "!A", "output": "Y", "inputs": ["A"],
+    return {"cell": CELL, "outputs": [{"pin": "Y", "function": "!A"}], "inputs": ["A"],
             "pins": {"A": {"capacitance": 0.0046, "rise_capacitance": 0.0046, "fall_capacitance": 0.0045}},
             "groups": groups, "leakage": [{"when": "!A", "value": 0.01}, {"when": "A", "value": 0.02}]}
 

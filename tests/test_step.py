@@ -28,7 +28,7 @@ def run(folder, netlist, attempts):
     folder.mkdir()
     header = folder / "header.spice"
     header.write_text(kit.corner_header("tt_025C_1v80", 25.0, 1.8))
-    spec = CellSpec(CELL, "!A", "Y", ["A"], characterize.subckt_ports(netlist, CELL), max_load=0.16)
+    spec = CellSpec(CELL, {"Y": "!A"}, ["A"], characterize.subckt_ports(netlist, CELL), max_load=0.16)
     state = arc_states("!A", ["A"])[0]
     thresholds = Thresholds(50, 50, 50, 50, 20, 80, 20, 80, 1.0)
     job = arc_job(spec, state, 0.025, [LOAD], header, netlist.resolve(), 1.8, thresholds,

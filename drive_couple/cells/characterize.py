@@ -6,7 +6,7 @@ from string import Template
 
 import numpy as np
 
-from drive_couple.cells.logic import arc_states, pin_sense, state_condition, truth_states
+from drive_couple.cells.logic import arc_states, state_condition, truth_states
 from drive_couple.spice import measure
 from drive_couple.spice.runner import Job
 
@@ -60,11 +60,24 @@ class Thresholds:
 @dataclass
 class CellSpec:
     name: str
-    function: str
-    output: str
+    outputs: dict  # output pin -> Liberty function, in port order
     inputs: list
     ports: list
     max_load: float  # pF
+
+    def measured(self, state):
+        """The output that an arc state drives: its own, or the cell's only one."""
+        if state.output:
+            return state.output
+        if len(self.outputs) != 1:
+            raise CharacterizationError(f"{self.name}: arc {state.label} names no output of {sorted(self.outputs)}")
+        return next(iter(self.outputs))
+
+    def states(self):
+        """Arc states of every output; a cell with more than one output names it in each state."""
+        named = len(self.outputs) > 1
+        return [state for output, function in self.outputs.items()
+                for state in arc_states(function, self.inputs, output if named else "")]
 
 
 @dataclass
@@ -103,14 +116,17 @@ def instance_nodes(spec, pins, supply):
 
 
 def instance_lines(spec, state, loads, timeline, vdd):
-    """Two instances a load, one for each input edge, so that each edge starts from the DC state."""
+    """Two instances a load, one for each input edge, so that each edge starts from the DC state.
+    An output that the arc does not drive is left open."""
     lines = []
     sides = dict(state.sides)
+    measured = spec.measured(state)
     for number, load in enumerate(loads):
         for input_edge in EDGES:
             tag = f"{number}{input_edge[0]}"
             pins = {name: "side_high" if level else "side_low" for name, level in sides.items()}
-            pins.update({state.pin: f"in{tag}", spec.output: f"out{tag}"})
+            pins.update({output: f"open{tag}_{output}" for output in spec.outputs})
+            pins.update({state.pin: f"in{tag}", measured: f"out{tag}"})
             nodes = instance_nodes(spec, pins, f"supply{tag}")
             lines.append(f"vin{tag} in{tag} 0 pwl({timeline.edge(input_edge, vdd)})")
             lines.append(f"vdd{tag} supply{tag} 0 {vdd}")
@@ -250,7 +266,7 @@ def leakage_job(spec, header, netlist, vdd, stage):
     lines = []
     for number, values in enumerate(states):
         pins = {name: "side_high" if level else "0" for name, level in values.items()}
-        pins[spec.output] = f"out{number}"
+        pins.update({output: f"out{number}_{output}" for output in spec.outputs})
         nodes = instance_nodes(spec, pins, f"supply{number}")
         lines.append(f"vdd{number} supply{number} 0 {vdd}")
         lines.append(f"x{number} {' '.join(nodes)} {spec.name}")
@@ -360,14 +376,44 @@ def refine(data, checks, grid):
     return changed
 
 
-def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool):
-    states = arc_states(spec.function, spec.inputs)
+def committed_index(index, spec, state):
+    """Slews and loads of one arc state from the committed indexes of a corner."""
+    entry = index.get(spec.name, {}).get(state.label)
+    if entry is None:
+        raise CharacterizationError(f"the committed indexes have no entry for {spec.name} arc {state.label}")
+    slews, loads = [key(value) for value in entry["slews_ns"]], [key(value) for value in entry["loads_pf"]]
+    for axis, values in (("slews_ns", slews), ("loads_pf", loads)):
+        if len(values) < 2 or any(b <= a for a, b in zip(values[:-1], values[1:])) or values[0] <= 0:
+            raise CharacterizationError(
+                f"the committed index {axis} of {spec.name} arc {state.label} is not rising and positive: {values}")
+    return slews, loads
+
+
+def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index=None):
+    """Tables of every arc state. With the release's committed index of the corner, the cell is
+    simulated at its grid points alone; without it the grid is refined by probing between points."""
+    states = spec.states()
     arcs = {}
     for state in states:
-        loads = geometric(grid.min_load, spec.max_load, grid.loads)
-        arcs[state] = ArcData(state, slews=[key(s) for s in grid.slews], loads=loads)
+        if index is None:
+            slews, loads = [key(s) for s in grid.slews], geometric(grid.min_load, spec.max_load, grid.loads)
+        else:
+            slews, loads = committed_index(index, spec, state)
+        arcs[state] = ArcData(state, slews=slews, loads=loads)
     leakage = pool.run([leakage_job(spec, header, netlist, vdd, corner)])[0].value
     by_state = dict(leakage)
+    if index is not None:
+        jobs = [(state, slew, arc_job(spec, state, slew, arcs[state].loads, header, netlist, vdd, thresholds,
+                                      by_state, f"{corner}_index"))
+                for state in sorted(states, key=lambda s: s.label) for slew in arcs[state].slews]
+        for (state, slew, _), outcome in zip(jobs, pool.run([job for _, _, job in jobs])):
+            for load, figures in outcome.value.items():
+                arcs[state].points[(slew, load)] = figures
+        for state in states:
+            # an arc that the release left out stays out, under the release's numbers
+            arcs[state].misses = list(index[spec.name][state.label].get("release_misses", []))
+        return assemble(spec, states, arcs, leakage, vdd)
+
     open_arcs = set(states)
     for round_number in range(grid.rounds + 1):
         jobs = []
@@ -419,14 +465,13 @@ def assemble(spec, states, arcs, leakage, vdd):
                 charges[figures[edge]["input_edge"]][state.label] = figures[edge]["input_charge"] / vdd * 1e12
         rise = charges["rise"][measure.worst(charges["rise"])]
         fall = charges["fall"][measure.worst(charges["fall"])]
-        pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall),
-                     "sense": pin_sense(states, pin)}
+        pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
 
     groups = []
     for state in states:
         data = arcs[state]
         group = {
-            "related_pin": state.pin, "label": state.label, "sense": state.sense,
+            "related_pin": state.pin, "output": spec.measured(state), "label": state.label, "sense": state.sense,
             "when": state.when, "sdf_cond": state.sdf_cond,
             "slews": data.slews, "loads": data.loads,
             "cell_rise": table(data, "rise", "delay"), "cell_fall": table(data, "fall", "delay"),
@@ -438,7 +483,8 @@ def assemble(spec, states, arcs, leakage, vdd):
         }
         groups.append(group)
     return {
-        "cell": spec.name, "function": spec.function, "output": spec.output, "inputs": spec.inputs,
+        "cell": spec.name, "outputs": [{"pin": pin, "function": function} for pin, function in spec.outputs.items()],
+        "inputs": spec.inputs, "probed": any(data.worst is not None for data in arcs.values()),
         "pins": pins, "groups": groups,
         "leakage": [{"when": when, "value": value} for when, value in leakage],
     }

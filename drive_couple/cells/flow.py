@@ -13,6 +13,7 @@ from drive_couple.cells.characterize import (
     CellSpec, CharacterizationError, Grid, Thresholds, characterize_cell, subckt_ports,
 )
 from drive_couple.cells.characterize import POWER_PINS
+from drive_couple.cells import indexes
 from drive_couple.liberty import Corner, write_library
 from drive_couple.spice.runner import Pool, clean
 
@@ -37,14 +38,19 @@ def load_cells(path, names, extracted):
         if name not in table:
             raise CharacterizationError(f"{path}: no entry for cell {name}")
         entry = table[name]
+        outputs = entry.get("outputs")
+        if not isinstance(outputs, dict) or not outputs:
+            raise CharacterizationError(f"{path}: cell {name} names no outputs with their functions")
         netlist = Path(extracted) / f"{name}.spice"
         if not netlist.is_file():
             raise CharacterizationError(f"{netlist}: missing; run signoff extract first")
         ports = subckt_ports(netlist, name)
-        if entry["output"] not in ports:
-            raise CharacterizationError(f"{netlist}: output {entry['output']} is not a port of {name}")
-        inputs = [port for port in ports if port not in POWER_PINS and port != entry["output"]]
-        specs.append(CellSpec(name, entry["function"], entry["output"], inputs, ports, entry["max_load_pf"]))
+        for output in outputs:
+            if output not in ports:
+                raise CharacterizationError(f"{netlist}: output {output} is not a port of {name}")
+        inputs = [port for port in ports if port not in POWER_PINS and port not in outputs]
+        ordered = {port: outputs[port] for port in ports if port in outputs}
+        specs.append(CellSpec(name, ordered, inputs, ports, entry["max_load_pf"]))
     return specs
 
 
@@ -81,9 +87,16 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     paths = kitlib.kit_paths("sky130hd")
     header = kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER))
     thresholds = thresholds_from(header)
-    settings = sample["grid"]
-    grid = Grid(settings["slews_ns"], settings["loads"], settings["min_load_pf"],
-                settings["most_points"], settings["rounds"])
+    grid, table = None, None
+    if "indexes" in sample:
+        # the release refined these indexes; no point between them is simulated here
+        table = indexes.read(sample["indexes"])
+    elif "grid" in sample:
+        settings = sample["grid"]
+        grid = Grid(settings["slews_ns"], settings["loads"], settings["min_load_pf"],
+                    settings["most_points"], settings["rounds"])
+    else:
+        raise CharacterizationError(f"{sample_path}: names neither committed indexes nor a grid to refine")
 
     out = Path(out)
     clean(out / "runs")
@@ -102,7 +115,8 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
 
     def one(task):
         corner, spec, header_path, netlist, vdd, folder = task
-        result = characterize_cell(spec, grid, corner, header_path, netlist, vdd, thresholds, pool)
+        index = None if table is None else indexes.corner_index(table, corner, sample["indexes"])
+        result = characterize_cell(spec, grid, corner, header_path, netlist, vdd, thresholds, pool, index)
         result["corner"] = corner
         (folder / f"{spec.name}.json").write_text(json.dumps(result, indent=1))
         return corner, spec.name
@@ -115,11 +129,22 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     summary = {
         "cells": names, "corners": corners, "runs": pool.runs,
         "ngspice_cpu_seconds": pool.cpu, "wall_seconds": time.monotonic() - started,
-        "workers": pool.workers, "retries": pool.retries,
+        "workers": pool.workers, "retries": pool.retries, "points": pool_points(out, corners, names),
+        "indexes": sample.get("indexes", "refined in this run"),
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
     }
     (out / "run.json").write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def pool_points(out, corners, names):
+    """Table points written, over every arc state of every cell and corner."""
+    count = 0
+    for corner in corners:
+        for name in names:
+            result = json.loads((Path(out) / corner / f"{name}.json").read_text())
+            count += sum(len(group["slews"]) * len(group["loads"]) for group in result["groups"])
+    return count
 
 
 # LIBERTY

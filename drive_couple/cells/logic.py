@@ -120,12 +120,14 @@ class ArcState:
     pin: str  # switching input
     sides: tuple  # ((pin, level), ...) in input order
     sense: str  # positive_unate or negative_unate for this state
+    output: str = ""  # named only for a cell with more than one output
 
     @property
     def label(self):
+        head = f"{self.pin}-{self.output}" if self.output else self.pin
         if not self.sides:
-            return self.pin
-        return self.pin + "_" + "".join(f"{name}{level}" for name, level in self.sides)
+            return head
+        return head + "_" + "".join(f"{name}{level}" for name, level in self.sides)
 
     @property
     def when(self):
@@ -136,8 +138,9 @@ class ArcState:
         return " && ".join(f"{name} == 1'b{level}" for name, level in self.sides)
 
 
-def arc_states(function, inputs):
-    """Every side state in which the input moves the output, with the sense in that state."""
+def arc_states(function, inputs, output=""):
+    """Every side state in which the input moves the output, with the sense in that state.
+    A cell with more than one output names the output, which then appears in each label."""
     tree = Parser(function).parse()
     unknown = pins_of(tree) - set(inputs)
     if unknown:
@@ -152,12 +155,12 @@ def arc_states(function, inputs):
             if low == high:
                 continue
             sense = "positive_unate" if high else "negative_unate"
-            states.append(ArcState(pin, tuple(zip(others, levels)), sense))
+            states.append(ArcState(pin, tuple(zip(others, levels)), sense, output))
     return states
 
 
-def pin_sense(states, pin):
-    senses = {state.sense for state in states if state.pin == pin}
+def pin_sense(states, pin, output=""):
+    senses = {state.sense for state in states if state.pin == pin and state.output == output}
     if not senses:
         raise LogicError(f"pin {pin} never moves the output")
     return senses.pop() if len(senses) == 1 else "non_unate"

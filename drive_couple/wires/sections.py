@@ -22,7 +22,7 @@ def tag(structure, sections, edge):
 def ladder_job(structures, caps, resistances, sections, corner, header, netlist, vdd, input_slew_ns, thresholds):
     """Far-end delay of each structure's victim line at sections and at twice as many, with the
     delay and slew thresholds of the kit's Liberty."""
-    cell = CellSpec(DRIVER, "!A", "Y", ["A"], subckt_ports(netlist, DRIVER), None)
+    cell = CellSpec(DRIVER, {"Y": "!A"}, ["A"], subckt_ports(netlist, DRIVER), None)
     doubled = 2 * sections
     timeline = Timeline(START, thresholds.ramp(input_slew_ns * 1e-9), 0.0)
     subckts, instances, saves = [], [], []
