@@ -389,9 +389,29 @@ def committed_index(index, spec, state):
     return slews, loads
 
 
+class Ledger:
+    """ngspice decks and CPU seconds of one cell, from the outcomes of its jobs."""
+
+    def __init__(self, pool):
+        self.pool, self.decks, self.seconds = pool, 0, 0.0
+
+    def run(self, jobs):
+        outcomes = self.pool.run(jobs)
+        self.decks += len(outcomes)
+        self.seconds += sum(outcome.seconds for outcome in outcomes)
+        return outcomes
+
+
 def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index=None):
     """Tables of every arc state. With the release's committed index of the corner, the cell is
     simulated at its grid points alone; without it the grid is refined by probing between points."""
+    pool = Ledger(pool)
+    result = tables_of_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index)
+    result["cost"] = {"decks": pool.decks, "ngspice_cpu_seconds": pool.seconds}
+    return result
+
+
+def tables_of_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index):
     states = spec.states()
     arcs = {}
     for state in states:
@@ -483,6 +503,7 @@ def assemble(spec, states, arcs, leakage, vdd):
         }
         groups.append(group)
     return {
+        "simulated_points": sum(len(data.points) for data in arcs.values()),
         "cell": spec.name, "outputs": [{"pin": pin, "function": function} for pin, function in spec.outputs.items()],
         "inputs": spec.inputs, "probed": any(data.worst is not None for data in arcs.values()),
         "pins": pins, "groups": groups,
