@@ -14,14 +14,30 @@ The deck sets ``reltol=1e-5`` and ``trtol=1``, solves with KLU and uses a 50 ps 
 
 A run that fails or does not settle within 1% of the rail is retried once with a 10 ps step and three times the settling time, and the retry is recorded in ``build/cells/run.json``. A second failure is an error that names the deck and the point.
 
-Tables and refinement
----------------------
+The release and the committed indexes
+-------------------------------------
+
+The refinement below runs in the release (``make release``, ``config/release.toml``), which characterizes the nine cells at the five corners. ``python3 -m drive_couple indexes`` then writes the refined index of every arc state of each cell and corner to ``config/indexes.toml``, a generated file whose first lines name its generator and the release run. It also copies there each probe past the limit of an arc that the release left out, so that CI leaves the same arcs out under the same numbers.
+
+CI characterizes the sample on those indexes: it simulates the grid points alone, with no probe between them, and signoff's arcs check still simulates a point between grid points on every table. An arc state that the committed file lacks is an error, not a fall-back to the base grid. The release fails when the committed file lacked a point that the release needs, or listed other release misses, because CI then characterized on tables other than the release's; the new file is written all the same and must be committed.
+
+Refinement
+----------
 
 Tables start on 7 input slews from 10 ps to 1.5 ns and 7 loads spaced geometrically from 0.5 fF to the cell's largest load in ``config/cells.toml``. We simulate the midpoint of every interval along each axis and the centre of every cell of the table, and compare each with the bilinear interpolation that OpenSTA does. The midpoints of intervals that miss 4% or 1.5 ps are added to the index, worst first, up to 13 points an axis and over at most three rounds. The target lies inside the 5% or 2 ps that signoff allows, because signoff probes other points between the grid lines than ours.
 
 After refinement every probe is compared with the limit of 5% or 2 ps. An arc state with a probe past the limit is left out of the written library and must stand in ``signoff/pending`` under ``arc:CELL/CORNER/STATE/TABLE`` with its numbers. ``drive_couple liberty`` fails when such an arc is not listed, and when a listed arc now meets its limit.
 
 Every side state of a multi-input arc gets its own timing group with ``when`` and ``sdf_cond``. For a21oi_2 this gives one state each for A1 and A2 and three for B1.
+
+Non-unate pins, inverted inputs and several outputs
+---------------------------------------------------
+
+The arc states come from the Liberty function of each output in ``config/cells.toml``. For every input and every level of the other inputs, the function is evaluated with the input low and high; where the output moves, that side state is an arc state, and its sense (positive or negative unate) is the sense in that state. A non-unate pin is therefore written as one timing group per state, each with the sense it has there: the select pin S of mux2i_1 has two states, positive unate with A0 high and A1 low and negative unate the other way round, and each input of xnor3_1 has four states, two of each sense. Inverted inputs need nothing special: o2bb2ai_4's A1_N and A2_N are pins like any other, and its function ``!(!(A1_N&A2_N)&(B1|B2))`` gives three states for each of its four inputs.
+
+A cell with more than one output lists each output and its function. fa_2 gives COUT six states (two for each input, where the other two inputs differ) and SUM twelve (four for each input), 18 in all. The label of a state of such a cell names its output (``A-COUT_B0CIN1``), and the library gets one output pin group for each output, with its own function, timing and internal power groups and a ``max_capacitance`` from its own tables. In a deck the output that the state drives carries the load, and the other output of each instance is left open on a node of its own.
+
+The release, with nine cells, has 58 arc states at each corner: 9 from the sample's four cells, 6 from mux2i_1, 12 from xnor3_1, 18 from fa_2, 12 from o2bb2ai_4 and 1 from buf_4.
 
 Capacitance, energy and leakage
 -------------------------------

@@ -53,15 +53,20 @@ def main(argv=None):
         from drive_couple.cells import indexes
         try:
             existed, missing = indexes.write(arguments.cells_dir, flow.load_sample(arguments.release), arguments.out)
-        except (flow.CharacterizationError, OSError, KeyError) as error:
+        except (flow.CharacterizationError, OSError, KeyError, ValueError) as error:
             print(f"indexes: error: {error}", file=sys.stderr)
             return 1
         print(f"wrote {arguments.out}" + ("" if existed else " (there was no committed file before)"))
         for corner, cell, label, axis, points in missing:
-            print(f"  {corner} {cell} {label} {axis}: lacked {', '.join(f'{value:g}' for value in points)}")
+            if axis == "release_misses":
+                print(f"  {corner} {cell} {label}: the committed file gave {points[0]} release misses, "
+                      f"the release {points[1]}")
+            else:
+                print(f"  {corner} {cell} {label} {axis}: lacked {', '.join(f'{value:g}' for value in points)}")
         if missing:
-            print(f"indexes: the committed {arguments.out} lacked {len(missing)} index axes that the release needs, "
-                  "so CI characterized on tables coarser than the release; commit the new file", file=sys.stderr)
+            print(f"indexes: the committed {arguments.out} lacked {len(missing)} index axes or misses that the "
+                  "release needs, so CI characterized on tables other than the release's; commit the new file",
+                  file=sys.stderr)
             return 1
     elif arguments.command == "wires":
         from drive_couple import kit as kitlib

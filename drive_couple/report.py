@@ -17,7 +17,10 @@ def load(path, what):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: missing, so the report has no {what}")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not readable as JSON ({error}), so the report has no {what}") from error
 
 
 def worst_arcs(report):
@@ -33,7 +36,10 @@ def worst_arcs(report):
             raise ReportError(f"arc item {name!r} does not name a cell and a corner")
         corner = parts[1]
         simulated = item["ngspice_ps"]
-        simulated = max(simulated, key=abs) if isinstance(simulated, list) else simulated
+        if isinstance(simulated, list):
+            if not simulated:
+                raise ReportError(f"arc item {name!r} has an empty list of ngspice values")
+            simulated = max(simulated, key=abs)
         error = item["table_ps"] - simulated
         allowed = max(abs(simulated) * ARC_PERCENT / 100, ARC_PS)
         share = abs(error) / allowed
@@ -42,6 +48,65 @@ def worst_arcs(report):
     if not worst:
         raise ReportError("signoff's arcs check lists no compared delay or slew")
     return worst
+
+
+ONE_POINT_SECONDS = 0.34  # one a21oi_2 transient alone in a deck, the plan's measurement
+LIBERTY_TARGET_CORE_MINUTES = 20.0  # the plan's target for the sample's Liberty step on 2 cores
+EXTRAPOLATED = "tt_150C_1v80"
+
+
+def medians(report):
+    figures = {key: value for key, value in report["figures"].items() if key.startswith("kit_median_error")}
+    lines = []
+    for corner in ("tt_025C_1v80", "tt_100C_1v80"):
+        key = f"kit_median_error_{corner}_extracted_pct"
+        if key not in figures:
+            raise ReportError(f"the sign-off report has no kit median for {corner}")
+        lines.append(f"| kit median error at {corner} | {figures[key]:.2f}% (limit 10%) |")
+    return lines
+
+
+def worst_lines(report):
+    lines = ["| corner | arc | table (ps) | ngspice (ps) | error (ps) | share of limit |", "|---|---|---|---|---|---|"]
+    for corner, (share, name, table, simulated, error) in sorted(worst_arcs(report).items()):
+        flag = " (extrapolates the device models)" if corner == EXTRAPOLATED else ""
+        lines.append(f"| {corner}{flag} | {name} | {table:.2f} | {simulated:.2f} | {error:+.2f} | {share:.2f} |")
+    return lines
+
+
+def ledger_lines(ledger):
+    lines = ["| step | wall (min) | CPU (core-min) |", "|---|---|---|"]
+    for row in ledger:
+        lines.append(f"| {row['step']} | {row['wall_seconds'] / 60:.2f} | {row['cpu_seconds'] / 60:.2f} |")
+    return lines
+
+
+def step(ledger, name, steps):
+    for row in ledger:
+        if row["step"] == name:
+            return row
+    raise ReportError(f"{steps}: no {name} step")
+
+
+def per_point(run):
+    if not run.get("points") or run["points"] <= 0:
+        raise ReportError("the characterization run records no written table points")
+    return run["ngspice_cpu_seconds"] / run["points"]
+
+
+def run_lines(run):
+    if run["ngspice_cpu_seconds"] <= 0:
+        raise ReportError("the characterization run records no ngspice CPU time")
+    spread = run["wall_seconds"] / (run["ngspice_cpu_seconds"] / run["workers"])
+    return [
+        f"Characterization ran {run['runs']} ngspice decks, {run['ngspice_cpu_seconds'] / 60:.1f} core-minutes "
+        f"of ngspice CPU time in {run['wall_seconds'] / 60:.2f} minutes of wall time. "
+        f"The ratio of wall time to the summed ngspice CPU time over {run['workers']} cores is {spread:.2f}.",
+        f"It wrote {run['points']} table points: {per_point(run):.3f} s of ngspice CPU time per written point, "
+        f"against {ONE_POINT_SECONDS} s for one a21oi_2 transient alone in a deck in the plan's measurement "
+        "(a written point is one slew and load, with both input edges).",
+        f"Retried decks: {len(run['retries'])}.",
+    ]
 
 
 def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple", steps="build/steps.json"):
@@ -71,33 +136,121 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
     ]
     for name, check in report["checks"].items():
         lines.append(f"| {name} | {check['status']} |")
-    lines += ["", "| figure | value |", "|---|---|"]
-    medians = {key: value for key, value in report["figures"].items() if key.startswith("kit_median_error")}
-    for corner in ("tt_025C_1v80", "tt_100C_1v80"):
-        key = f"kit_median_error_{corner}_extracted_pct"
-        if key not in medians:
-            raise ReportError(f"the sign-off report has no kit median for {corner}")
-        lines.append(f"| kit median error at {corner} | {medians[key]:.2f}% (limit 10%) |")
+    lines += ["", "| figure | value |", "|---|---|"] + medians(report)
 
     lines += ["", "## Worst arc per corner", "",
-              "Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from signoff's arcs check.", "",
-              "| corner | arc | table (ps) | ngspice (ps) | error (ps) | share of limit |", "|---|---|---|---|---|---|"]
-    for corner, (share, name, table, simulated, error) in sorted(worst_arcs(report).items()):
-        lines.append(f"| {corner} | {name} | {table:.2f} | {simulated:.2f} | {error:+.2f} | {share:.2f} |")
+              "Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from signoff's arcs check.", ""]
+    lines += worst_lines(report)
 
-    lines += ["", "## Cost", "",
-              "| step | wall (min) | CPU (core-min) |", "|---|---|---|"]
-    for row in ledger:
-        lines.append(f"| {row['step']} | {row['wall_seconds'] / 60:.2f} | {row['cpu_seconds'] / 60:.2f} |")
-    spread = run["wall_seconds"] / (run["ngspice_cpu_seconds"] / run["workers"])
-    lines += [
+    # the comparison is made on the figure as printed, so that the sentence never contradicts itself
+    liberty = round(sum(step(ledger, name, steps)["cpu_seconds"] for name in ("characterize", "liberty")) / 60, 2)
+    verdict = "meets" if liberty <= LIBERTY_TARGET_CORE_MINUTES else "misses"
+    lines += ["", "## Cost", ""] + ledger_lines(ledger) + [""] + run_lines(run) + [
         "",
-        f"Characterization ran {run['runs']} ngspice decks, {run['ngspice_cpu_seconds'] / 60:.1f} core-minutes "
-        f"of ngspice CPU time in {run['wall_seconds'] / 60:.2f} minutes of wall time. "
-        f"The ratio of wall time to the summed ngspice CPU time over {run['workers']} cores is {spread:.2f}.",
-        f"Retried decks: {len(run['retries'])}.",
+        f"The Liberty step (characterize and liberty) took {liberty:.2f} core-minutes on "
+        f"{step(ledger, 'characterize', steps)['cores']} cores, against the plan's target of "
+        f"{LIBERTY_TARGET_CORE_MINUTES:.0f}: it {verdict} the target. The sample was characterized on "
+        f"{run.get('indexes', 'an unnamed index')}.",
         "",
     ]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+    return "\n".join(lines)
+
+
+def corner_counts(cells_dir, cells, corner):
+    """Cells, arc states, states written and timing arcs written at one corner, and the states
+    left out, from the characterizer's results (a state with a miss is left out of the library)."""
+    states = written = 0
+    arcs, left_out = set(), []
+    for cell in cells:
+        result = load(Path(cells_dir) / corner / f"{cell}.json", f"results of {cell} at {corner}")
+        for group in result["groups"]:
+            states += 1
+            if group["misses"]:
+                left_out.append(f"{cell}/{group['label']}")
+                continue
+            written += 1
+            arcs.add((cell, group["related_pin"], group["output"]))
+    return states, written, len(arcs), left_out
+
+
+def cell_costs(cells_dir, cells, corners):
+    rows = []
+    for cell in cells:
+        seconds = decks = simulated = points = states = 0
+        for corner in corners:
+            result = load(Path(cells_dir) / corner / f"{cell}.json", f"results of {cell} at {corner}")
+            if "cost" not in result:
+                raise ReportError(f"{cells_dir}/{corner}/{cell}.json: records no cost")
+            seconds += result["cost"]["ngspice_cpu_seconds"]
+            decks += result["cost"]["decks"]
+            simulated += result["simulated_points"]
+            points += sum(len(group["slews"]) * len(group["loads"]) for group in result["groups"])
+            states += len(result["groups"])
+        rows.append((cell, states, decks, simulated, points, seconds))
+    return rows
+
+
+def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signoff/drive_couple-release",
+                  steps="build/release/steps.json"):
+    run = load(Path(cells_dir) / "run.json", "characterization run")
+    report = load(Path(signoff_dir) / "report.json", "sign-off verdict")
+    ledger = load(steps, "step times")
+    lines = [
+        "# Release report",
+        "",
+        "Written by `python3 -m drive_couple report --release` at the end of `make release`, "
+        "from the build of the run named below.",
+        "",
+        f"Run: characterized {run['date']} from source {run['source']}, refined between grid points; "
+        f"sign-off and this report from source {source_revision()}, on {run['workers']} cores.",
+        "",
+        "Cells: " + ", ".join(run["cells"]) + ".",
+        "",
+        f"Corners: {', '.join(run['corners'])}. The {EXTRAPOLATED} corner lies beyond the temperature range "
+        "of the device models, so its tables extrapolate them.",
+        "",
+        "## Sign-off",
+        "",
+        f"`signoff run signoff/drive_couple_release.toml` verdict: SIGNOFF {report['verdict']}.",
+        "",
+        "| check | status |",
+        "|---|---|",
+    ]
+    for name, check in report["checks"].items():
+        lines.append(f"| {name} | {check['status']} |")
+    lines += ["", "| figure | value |", "|---|---|"] + medians(report)
+
+    lines += ["", "## States and arcs per corner", "",
+              "An arc state is one related pin, output and side state, written as one timing group with "
+              "`when` and `sdf_cond`. A timing arc is one related pin and output of a cell.", "",
+              "| corner | cells | arc states | states written | timing arcs written | states left out |",
+              "|---|---|---|---|---|---|"]
+    left = []
+    for corner in run["corners"]:
+        states, written, arcs, left_out = corner_counts(cells_dir, run["cells"], corner)
+        flag = " (extrapolates the device models)" if corner == EXTRAPOLATED else ""
+        lines.append(f"| {corner}{flag} | {len(run['cells'])} | {states} | {written} | {arcs} | {len(left_out)} |")
+        left += [f"{corner}: {name}" for name in left_out]
+    lines += [""] + ([f"Left out and listed in `signoff/pending`: {', '.join(left)}."] if left
+                     else ["No arc state was left out."])
+
+    lines += ["", "## Worst arc per corner", "",
+              "Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from signoff's arcs check.", ""]
+    lines += worst_lines(report)
+
+    lines += ["", "## Cost per cell", "",
+              f"Over the {len(run['corners'])} corners. A simulated point is one slew and load, grid points and probes between "
+              "them alike; a written point is one of the tables' grid points.", "",
+              "| cell | arc states | decks | simulated points | written points | ngspice CPU (core-min) "
+              "| s per written point |", "|---|---|---|---|---|---|---|"]
+    for cell, states, decks, simulated, points, seconds in cell_costs(cells_dir, run["cells"], run["corners"]):
+        if points <= 0:
+            raise ReportError(f"{cells_dir}: {cell} has no written table point")
+        lines.append(f"| {cell} | {states} | {decks} | {simulated} | {points} | {seconds / 60:.1f} "
+                     f"| {seconds / points:.3f} |")
+    lines += ["", "## Steps", ""] + ledger_lines(ledger) + [""] + run_lines(run) + [""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
     return "\n".join(lines)
@@ -107,13 +260,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="drive-couple report")
     parser.add_argument("--out", default="reports/ci_sample.md")
     parser.add_argument("--wires-out", default="reports/wires.md")
+    parser.add_argument("--release", action="store_true", help="write the release report to --out instead")
     arguments = parser.parse_args(argv)
     from drive_couple.wires import report as wires_report
     from drive_couple.wires.sweep import WireError
     try:
+        if arguments.release:
+            print(write_release(arguments.out))
+            return 0
         print(write(arguments.out))
         print(wires_report.write(arguments.wires_out))
-    except (ReportError, WireError, KeyError) as error:
+    except (ReportError, WireError, KeyError, ValueError) as error:
         print(f"report: {error}")
         return 1
     return 0

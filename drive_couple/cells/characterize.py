@@ -68,6 +68,9 @@ class CellSpec:
     def measured(self, state):
         """The output that an arc state drives: its own, or the cell's only one."""
         if state.output:
+            if state.output not in self.outputs:
+                raise CharacterizationError(f"{self.name}: arc {state.label} names {state.output}, "
+                                            f"which is not an output of {sorted(self.outputs)}")
             return state.output
         if len(self.outputs) != 1:
             raise CharacterizationError(f"{self.name}: arc {state.label} names no output of {sorted(self.outputs)}")

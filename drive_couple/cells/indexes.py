@@ -2,6 +2,7 @@
 characterizes the sample at the grid points alone."""
 
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -23,15 +24,27 @@ def read(path):
     except tomllib.TOMLDecodeError as error:
         raise CharacterizationError(f"{path}: not readable as TOML: {error}") from error
     for corner, cells in table.items():
+        if not isinstance(cells, dict):
+            raise CharacterizationError(f"{path}: corner {corner} is not a table of cells")
         for cell, arcs in cells.items():
+            if not isinstance(arcs, dict):
+                raise CharacterizationError(f"{path}: {corner} {cell} is not a table of arcs")
             for label, entry in arcs.items():
-                if not {"loads_pf", "slews_ns"} <= set(entry) <= {"loads_pf", "slews_ns", "release_misses"}:
-                    raise CharacterizationError(
-                        f"{path}: {corner} {cell} {label} must give slews_ns and loads_pf, and gives {sorted(entry)}")
+                where = f"{path}: {corner} {cell} {label}"
+                if not isinstance(entry, dict) or \
+                        not {"loads_pf", "slews_ns"} <= set(entry) <= {"loads_pf", "slews_ns", "release_misses"}:
+                    raise CharacterizationError(f"{where} must give slews_ns and loads_pf, and gives {entry!r}")
+                for axis in ("slews_ns", "loads_pf"):
+                    if not isinstance(entry[axis], list) or not all(finite(value) for value in entry[axis]):
+                        raise CharacterizationError(f"{where}: {axis} is not a list of numbers: {entry[axis]!r}")
                 for miss in entry.get("release_misses", []):
-                    if set(miss) != MISS_FIELDS:
-                        raise CharacterizationError(f"{path}: {corner} {cell} {label}: a release miss gives {sorted(miss)}")
+                    if not isinstance(miss, dict) or set(miss) != MISS_FIELDS:
+                        raise CharacterizationError(f"{where}: a release miss gives {miss!r}")
     return table
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def corner_index(table, corner, path="the committed indexes"):
@@ -63,7 +76,9 @@ def from_run(cells_dir, cells, corners):
 
 def lacking(committed, released):
     """Each (corner, cell, arc, axis, points) where the committed indexes miss points that the
-    release needs. An arc missing from the committed file lacks all of its points."""
+    release needs. An arc missing from the committed file lacks all of its points. An arc whose
+    release misses differ from the committed ones is listed under the axis release_misses,
+    because CI leaves out what the committed file says."""
     found = []
     for corner, cells in released.items():
         for cell, arcs in cells.items():
@@ -74,11 +89,19 @@ def lacking(committed, released):
                     missing = [value for value in entry[axis] if key(value) not in have]
                     if missing:
                         found.append((corner, cell, label, axis, missing))
+                if miss_keys(held.get("release_misses", [])) != miss_keys(entry.get("release_misses", [])):
+                    found.append((corner, cell, label, "release_misses",
+                                  [len(held.get("release_misses", [])), len(entry.get("release_misses", []))]))
     return found
 
 
+def miss_keys(misses):
+    return sorted((miss["edge"], miss["figure"], key(miss["slew"]), key(miss["load"])) for miss in misses)
+
+
 def number_list(values):
-    return "[" + ", ".join(f"{value:.9g}" for value in values) + "]"
+    # key() keeps nine decimals, so twelve significant digits hold every key below 1000
+    return "[" + ", ".join(f"{value:.12g}" for value in values) + "]"
 
 
 def text(table, run):
@@ -99,7 +122,7 @@ def text(table, run):
                     lines.append("release_misses = [")
                     for miss in entry["release_misses"]:
                         fields = ", ".join(f'{name} = "{miss[name]}"' if isinstance(miss[name], str)
-                                           else f"{name} = {miss[name]:.9g}" for name in sorted(miss))
+                                           else f"{name} = {miss[name]:.12g}" for name in sorted(miss))
                         lines.append(f"  {{ {fields} }},")
                     lines.append("]")
     return "\n".join(lines) + "\n"
