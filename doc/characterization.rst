@@ -37,6 +37,8 @@ The arc states come from the Liberty function of each output in ``config/cells.t
 
 A cell with more than one output lists each output and its function. fa_2 gives COUT six states (two for each input, where the other two inputs differ) and SUM twelve (four for each input), 18 in all. The label of a state of such a cell names its output (``A-COUT_B0CIN1``), and the library gets one output pin group for each output, with its own function, timing and internal power groups and a ``max_capacitance`` from its own tables. In a deck the output that the state drives carries the load, and the other output of each instance is left open on a node of its own.
 
+Where one input edge moves both outputs of fa_2 (A rising with B high and CIN low moves COUT up and SUM down), the internal power group of each output holds the whole energy of that edge, less the CV\ :sup:`2` of its own load. This is how signoff's arcs check measures it: on a trial library of fa_2 at 25 C, its energy item for COUT from A with B high and CIN low read 82.1 fJ from our tables against 81.64 fJ in its own run (``signoff run --only logic,liberty,arcs`` on a 3 by 3 grid written without leaving arcs out, 2026-12-20, source d2c1b6f). A power tool that adds the groups of both outputs for one input edge therefore counts that edge's internal energy twice. We have not split it, because the split would no longer agree with signoff's measurement; a power report on a design with fa_2 reads high by up to that amount.
+
 The release, with nine cells, has 58 arc states at each corner: 9 from the sample's four cells, 6 from mux2i_1, 12 from xnor3_1, 18 from fa_2, 12 from o2bb2ai_4 and 1 from buf_4.
 
 Capacitance, energy and leakage

@@ -66,6 +66,13 @@ def medians(report):
     return lines
 
 
+def signoff_lines(report, command):
+    lines = ["## Sign-off", "", f"`{command}` verdict: SIGNOFF {report['verdict']}.", "",
+             "| check | status |", "|---|---|"]
+    lines += [f"| {name} | {check['status']} |" for name, check in report["checks"].items()]
+    return lines + ["", "| figure | value |", "|---|---|"] + medians(report)
+
+
 def worst_lines(report):
     lines = ["| corner | arc | table (ps) | ngspice (ps) | error (ps) | share of limit |", "|---|---|---|---|---|---|"]
     for corner, (share, name, table, simulated, error) in sorted(worst_arcs(report).items()):
@@ -127,16 +134,7 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
         "",
         "Corners: " + ", ".join(run["corners"]) + ". The tt_150C_1v80 corner extrapolates the device models.",
         "",
-        "## Sign-off",
-        "",
-        f"`signoff run` verdict: SIGNOFF {report['verdict']}.",
-        "",
-        "| check | status |",
-        "|---|---|",
-    ]
-    for name, check in report["checks"].items():
-        lines.append(f"| {name} | {check['status']} |")
-    lines += ["", "| figure | value |", "|---|---|"] + medians(report)
+    ] + signoff_lines(report, "signoff run")
 
     lines += ["", "## Worst arc per corner", "",
               "Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from signoff's arcs check.", ""]
@@ -211,16 +209,7 @@ def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signo
         f"Corners: {', '.join(run['corners'])}. The {EXTRAPOLATED} corner lies beyond the temperature range "
         "of the device models, so its tables extrapolate them.",
         "",
-        "## Sign-off",
-        "",
-        f"`signoff run signoff/drive_couple_release.toml` verdict: SIGNOFF {report['verdict']}.",
-        "",
-        "| check | status |",
-        "|---|---|",
-    ]
-    for name, check in report["checks"].items():
-        lines.append(f"| {name} | {check['status']} |")
-    lines += ["", "| figure | value |", "|---|---|"] + medians(report)
+    ] + signoff_lines(report, "signoff run signoff/drive_couple_release.toml")
 
     lines += ["", "## States and arcs per corner", "",
               "An arc state is one related pin, output and side state, written as one timing group with "

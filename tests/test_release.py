@@ -18,6 +18,8 @@ from drive_couple.cells.logic import ArcState, arc_states
 from drive_couple.checks import STA_COMPLAINT, run_tool, tcl_word
 from drive_couple.liberty import Corner, LibertyError, write_library
 
+from test_liberty import HEADER  # the kit header fields of the Liberty tests
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 FA2 = "sky130_fd_sc_hd__fa_2"
@@ -25,15 +27,6 @@ FA2_PORTS = ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
 FA2_OUTPUTS = {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 SHARED_NODES = {"0", "side_high", "side_low"}
-HEADER = {
-    "time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW",
-    "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1.0, "pf"),
-    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-    "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-    "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
-    "slew_derate_from_library": 1.0,
-}
 MISS = {"edge": "fall", "figure": "delay", "slew": 0.055, "load": 0.0055,
         "table": 0.0300, "ngspice": 0.0270, "allowed": 0.002}
 
@@ -476,6 +469,15 @@ def test_committed_index_without_an_arc_fails_before_any_run():
     del index[FA2]["B-SUM_A0CIN1"]
     pool = FakePool(fa2_spec(), fa2_index())
     with pytest.raises(CharacterizationError, match=f"no entry for {FA2} arc B-SUM_A0CIN1"):
+        characterize_on(index, pool)
+    assert pool.runs == []
+
+
+def test_committed_index_with_an_arc_the_cell_lacks_fails_before_any_run():
+    index = fa2_index()
+    index[FA2]["A-COUT_B1CIN1"] = dict(index[FA2]["B-SUM_A0CIN1"])
+    pool = FakePool(fa2_spec(), fa2_index())
+    with pytest.raises(CharacterizationError, match=f"name arcs that {FA2} does not have: A-COUT_B1CIN1"):
         characterize_on(index, pool)
     assert pool.runs == []
 

@@ -416,6 +416,11 @@ def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool
 
 def tables_of_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index):
     states = spec.states()
+    if index is not None:
+        stale = sorted(set(index.get(spec.name, {})) - {state.label for state in states})
+        if stale:
+            raise CharacterizationError(f"the committed indexes name arcs that {spec.name} does not have: "
+                                        + ", ".join(stale))
     arcs = {}
     for state in states:
         if index is None:
