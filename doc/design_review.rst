@@ -112,7 +112,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 
-   Outcome: not built yet. The release run must commit the refined indexes and CI must characterize on them without probes (``unbuilt:cells:committed_indexes``). The measured Liberty cost stands as ``budget:ci:liberty_core_minutes``.
+   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. RESULT_OF_FINAL_RUN
 
 8. **The way spec rows join the lock was not stated.** A row put into the project's copy of the lock fails the lock check.
 
