@@ -19,7 +19,7 @@ The release and the committed indexes
 
 The refinement below runs in the release (``make release``, ``config/release.toml``), which characterizes the nine cells at the five corners. ``python3 -m drive_couple indexes`` then writes the refined index of every arc state of each cell and corner to ``config/indexes.toml``, a generated file whose first lines name its generator and the release run. It also copies there each probe past the limit of an arc that the release left out, so that CI leaves the same arcs out under the same numbers.
 
-CI characterizes the sample on those indexes: it simulates the grid points alone, with no probe between them, and signoff's arcs check still simulates a point between grid points on every table. An arc state that the committed file lacks is an error, not a fall-back to the base grid. The release fails when the committed file lacked a point that the release needs, or listed other release misses, because CI then characterized on tables other than the release's; the new file is written all the same and must be committed.
+CI characterizes the sample on those indexes: it simulates the grid points alone, with no probe between them, and signoff's arcs check still simulates a point between grid points on every table. An arc state that the committed file lacks is an error, not a fall-back to the base grid. The release fails when a committed index lacked a point that the release needs, or listed other release misses, because CI then characterized on tables other than the release's; the new file is written all the same and must be committed. An arc that the committed file did not hold at all is only counted, because CI fails on such an arc of the sample rather than characterize it on a coarser grid.
 
 Refinement
 ----------

@@ -52,11 +52,11 @@ def main(argv=None):
     elif arguments.command == "indexes":
         from drive_couple.cells import indexes
         try:
-            existed, missing = indexes.write(arguments.cells_dir, flow.load_sample(arguments.release), arguments.out)
+            new, missing = indexes.write(arguments.cells_dir, flow.load_sample(arguments.release), arguments.out)
         except (flow.CharacterizationError, OSError, KeyError, ValueError) as error:
             print(f"indexes: error: {error}", file=sys.stderr)
             return 1
-        print(f"wrote {arguments.out}" + ("" if existed else " (there was no committed file before)"))
+        print(f"wrote {arguments.out}; arcs it did not hold before: {len(new)}")
         for corner, cell, label, axis, points in missing:
             if axis == "release_misses":
                 print(f"  {corner} {cell} {label}: the committed file gave {points[0]} release misses, "

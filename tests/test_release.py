@@ -293,16 +293,16 @@ def test_lacking_one_load_in_either_order():
     assert indexes.lacking(fine, coarse) == []
 
 
-def test_lacking_a_whole_arc():
+def test_a_whole_arc_is_added_not_lacking():
+    # an arc that the committed file does not hold is no coarser index: CI fails on it instead
     released = arc([0.01, 0.1], [0.001, 0.16])
     released[CORNER][FA2]["B-COUT_A1CIN0"] = {"slews_ns": [0.02, 0.2], "loads_pf": [0.002, 0.16]}
     committed = arc([0.01, 0.1], [0.001, 0.16])
-    assert indexes.lacking(committed, released) == [
-        (CORNER, FA2, "B-COUT_A1CIN0", "slews_ns", [0.02, 0.2]),
-        (CORNER, FA2, "B-COUT_A1CIN0", "loads_pf", [0.002, 0.16]),
-    ]
-    assert indexes.lacking(released, committed) == []
-    assert len(indexes.lacking({}, released)) == 4
+    assert indexes.lacking(committed, released) == []
+    assert indexes.added(committed, released) == [(CORNER, FA2, "B-COUT_A1CIN0")]
+    assert indexes.lacking(released, committed) == [] and indexes.added(released, committed) == []
+    assert indexes.lacking({}, released) == []
+    assert indexes.added({}, released) == [(CORNER, FA2, LABEL), (CORNER, FA2, "B-COUT_A1CIN0")]
 
 
 # RELEASE RESULTS
@@ -356,11 +356,11 @@ def test_indexes_command_writes_and_reports_what_the_committed_file_lacked(tmp_p
     out = tmp_path / "indexes.toml"
     arguments = ["indexes", "--release", str(release), "--cells-dir", str(cells_dir), "--out", str(out)]
     assert cli.main(arguments) == 0
-    assert "there was no committed file before" in capsys.readouterr().out
+    assert "arcs it did not hold before: 2" in capsys.readouterr().out
     assert indexes.read(out)[CORNER][FA2]["CIN-SUM_A1B1"]["release_misses"] == [MISS]
 
     assert cli.main(arguments) == 0
-    assert "no committed file" not in capsys.readouterr().out
+    assert "arcs it did not hold before: 0" in capsys.readouterr().out
 
     out.write_text(out.read_text().replace("slews_ns = [0.01, 0.1]", "slews_ns = [0.01, 0.2]", 1))
     assert cli.main(arguments) == 1

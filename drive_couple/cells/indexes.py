@@ -74,16 +74,25 @@ def from_run(cells_dir, cells, corners):
     return table
 
 
+def added(committed, released):
+    """Each (corner, cell, arc) of the release that the committed file does not hold at all. CI
+    characterizes no such arc, since it fails on an arc that the committed file lacks."""
+    return [(corner, cell, label) for corner, cells in released.items() for cell, arcs in cells.items()
+            for label in arcs if label not in committed.get(corner, {}).get(cell, {})]
+
+
 def lacking(committed, released):
-    """Each (corner, cell, arc, axis, points) where the committed indexes miss points that the
-    release needs. An arc missing from the committed file lacks all of its points. An arc whose
-    release misses differ from the committed ones is listed under the axis release_misses,
-    because CI leaves out what the committed file says."""
+    """Each (corner, cell, arc, axis, points) where a committed index misses points that the
+    release needs. An arc whose release misses differ from the committed ones is listed under the
+    axis release_misses, because CI leaves out what the committed file says. Arcs that the
+    committed file does not hold are added(), not lacking."""
     found = []
     for corner, cells in released.items():
         for cell, arcs in cells.items():
             for label, entry in arcs.items():
-                held = committed.get(corner, {}).get(cell, {}).get(label, {})
+                if label not in committed.get(corner, {}).get(cell, {}):
+                    continue
+                held = committed[corner][cell][label]
                 for axis in ("slews_ns", "loads_pf"):
                     have = {key(value) for value in held.get(axis, [])}
                     missing = [value for value in entry[axis] if key(value) not in have]
@@ -130,11 +139,12 @@ def text(table, run):
 
 
 def write(cells_dir, release, out):
-    """Writes the release's indexes over the committed file and returns what the committed file lacked."""
+    """Writes the release's indexes over the committed file, and returns the arcs that it did not
+    hold and those whose committed index lacked points or other release misses."""
     run = json.loads((Path(cells_dir) / "run.json").read_text())
     released = from_run(cells_dir, release["cells"], release["corners"])
     out = Path(out)
-    committed = read(out) if out.exists() else None
-    missing = lacking(committed, released) if committed is not None else []
+    committed = read(out) if out.exists() else {}
+    missing, new = lacking(committed, released), added(committed, released)
     out.write_text(text(released, run))
-    return committed is not None, missing
+    return new, missing
