@@ -112,7 +112,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 
-   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. RESULT_OF_FINAL_RUN
+   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. The 2-core CI run of 31da60d, on the committed indexes of a refined run of the sample's four cells on the release's grid (entries equal to those of the trial), took 21.03 core-minutes in its Liberty step and ended in SIGNOFF PASS, with the release characterization again on the other six cores. The target of 20 is not met, so ``budget:ci:liberty_core_minutes`` stands with these numbers.
 
 8. **The way spec rows join the lock was not stated.** A row put into the project's copy of the lock fails the lock check.
 

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.
 
-Run: characterized 2026-12-19 23:56 UTC from source 131a48d; sign-off and this report from source 131a48d, on 2 cores.
+Run: characterized 2026-12-20 01:58 UTC from source 31da60d; sign-off and this report from source 31da60d, on 2 cores.
 
 ## Sample
 
@@ -28,8 +28,8 @@ Corners: tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80, tt_150C_1v80. T
 
 | figure | value |
 |---|---|
-| kit median error at tt_025C_1v80 | 7.50% (limit 10%) |
-| kit median error at tt_100C_1v80 | 7.11% (limit 10%) |
+| kit median error at tt_025C_1v80 | 7.49% (limit 10%) |
+| kit median error at tt_100C_1v80 | 7.09% (limit 10%) |
 
 ## Worst arc per corner
 
@@ -38,24 +38,27 @@ Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from sig
 | corner | arc | table (ps) | ngspice (ps) | error (ps) | share of limit |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1/tt_025C_1v80/delay/A-Y@B/fall/between | 58.70 | 60.64 | -1.94 | 0.64 |
-| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1/tt_100C_1v80/slew/A-Y@B/fall/between | 55.93 | 54.39 | +1.54 | 0.57 |
-| tt_125C_1v80 | sky130_fd_sc_hd__nand2_1/tt_125C_1v80/slew/A-Y@B/rise/between | 214.93 | 222.13 | -7.20 | 0.65 |
-| tt_150C_1v80 | sky130_fd_sc_hd__nand2_1/tt_150C_1v80/delay/A-Y@B/fall/between | 173.64 | 178.13 | -4.50 | 0.51 |
+| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1/tt_100C_1v80/slew/A-Y@B/fall/between | 55.90 | 54.39 | +1.51 | 0.55 |
+| tt_125C_1v80 | sky130_fd_sc_hd__nand2_1/tt_125C_1v80/slew/A-Y@B/rise/between | 214.91 | 222.13 | -7.22 | 0.65 |
+| tt_150C_1v80 (extrapolates the device models) | sky130_fd_sc_hd__nand2_1/tt_150C_1v80/delay/A-Y@B/fall/between | 173.61 | 178.13 | -4.52 | 0.51 |
 | tt_n40C_1v80 | sky130_fd_sc_hd__nand2_1/tt_n40C_1v80/delay/B-Y@A/fall/between | 105.95 | 109.39 | -3.44 | 0.63 |
 
 ## Cost
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| install | 0.20 | 0.18 |
-| tests | 0.25 | 0.25 |
-| extract | 0.06 | 0.09 |
-| characterize | 35.22 | 70.28 |
+| install | 0.17 | 0.16 |
+| tests | 0.28 | 0.27 |
+| extract | 0.07 | 0.09 |
+| characterize | 11.35 | 21.02 |
 | liberty | 0.01 | 0.01 |
 | map | 0.03 | 0.03 |
 | sta | 0.01 | 0.01 |
-| wires | 0.42 | 0.79 |
-| signoff | 0.97 | 1.69 |
+| wires | 0.42 | 0.72 |
+| signoff | 1.09 | 1.60 |
 
-Characterization ran 1127 ngspice decks, 69.6 core-minutes of ngspice CPU time in 35.22 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
+Characterization ran 427 ngspice decks, 20.8 core-minutes of ngspice CPU time in 11.34 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.09.
+It wrote 4246 table points: 0.294 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
 Retried decks: 0.
+
+The Liberty step (characterize and liberty) took 21.03 core-minutes on 2 cores, against the plan's target of 20: it misses the target. The sample was characterized on config/indexes.toml.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source 131a48d, 56 structures on 2 cores.
+Run: source 31da60d, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -37,15 +37,15 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 |---|---|---|---|---|---|---|
 | tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 56 |
 | tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 3.52e-05 | met2_l10_s0p14_victim | 56 |
-| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 3.52e-05 | met2_l10_s0p14_victim | 56 |
-| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 3.52e-05 | met2_l10_s0p14_victim | 56 |
+| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 56 |
+| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 56 |
 | tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 56 |
 
 ## Cost
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 structures (make wires) | 0.42 | 0.79 |
-| wires bench, 5 corners (inside signoff run) | 0.25 | 0.20 |
+| Magic extraction, 56 structures (make wires) | 0.42 | 0.72 |
+| wires bench, 5 corners (inside signoff run) | 0.30 | 0.20 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.77 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.71 core-minutes of its own CPU time.
