@@ -112,7 +112,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 
-   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. The 2-core CI run of 31da60d, on the committed indexes of a refined run of the sample's four cells on the release's grid (entries equal to those of the trial), took 21.03 core-minutes in its Liberty step and ended in SIGNOFF PASS, with the release characterization again on the other six cores. The target of 20 is not met, so ``budget:ci:liberty_core_minutes`` stands with these numbers.
+   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. The 2-core CI run of 31da60d, on the committed indexes of a refined run of the sample's four cells on the release's grid (entries equal to those of the trial), took 21.03 core-minutes in its Liberty step, with the release characterization again on the other six cores. The 2-core CI run of ec4e79d, on the indexes of the first release run (whose entries for the four cells are the same) and with the rest of the machine idle, took 17.32 core-minutes (0.242 s of ngspice CPU time for each of 4246 written points) and 10.5 minutes of wall time for the whole of ``.ci/run``, and ended in SIGNOFF PASS with the kit medians at 7.49% and 7.09% (``reports/ci_sample.md``). The target of 20 is met, and ``budget:ci:liberty_core_minutes`` is gone from the pending list. The release itself, nine cells refined at five corners, took 789.3 core-minutes of ngspice CPU time (release run of a771844, ``reports/release.md``), about twice the plan's 400 for a release that is to include the paths too; ``unbuilt:release:make_release`` records it.
 
 8. **The way spec rows join the lock was not stated.** A row put into the project's copy of the lock fails the lock check.
 

@@ -129,7 +129,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     summary = {
         "cells": names, "corners": corners, "runs": pool.runs,
         "ngspice_cpu_seconds": pool.cpu, "wall_seconds": time.monotonic() - started,
-        "workers": pool.workers, "retries": pool.retries, "points": pool_points(out, corners, names),
+        "workers": pool.workers, "retries": pool.retries, "points": written_points(out, corners, names),
         "indexes": sample.get("indexes", "refined in this run"),
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
     }
@@ -137,7 +137,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     return summary
 
 
-def pool_points(out, corners, names):
+def written_points(out, corners, names):
     """Table points written, over every arc state of every cell and corner."""
     count = 0
     for corner in corners:

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source 31da60d, 56 structures on 2 cores.
+Run: source ec4e79d, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -45,7 +45,7 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 structures (make wires) | 0.42 | 0.72 |
-| wires bench, 5 corners (inside signoff run) | 0.30 | 0.20 |
+| Magic extraction, 56 structures (make wires) | 0.36 | 0.69 |
+| wires bench, 5 corners (inside signoff run) | 0.22 | 0.17 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.71 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.67 core-minutes of its own CPU time.
