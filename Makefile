@@ -42,14 +42,15 @@ report:
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the
 # refined indexes to config/indexes.toml, which CI characterizes the sample on,
-# and fails when the committed file lacked points that the release needs.
+# and fails when a committed index lacked points that the release needs.
 RELEASE := signoff/drive_couple_release.toml
 RELEASE_STEP := $(PYTHON) -m drive_couple.steps --ledger build/release/steps.json
 
 release-extract: $(INSTALLED)
 	$(RELEASE_STEP) extract -- sh -c 'signoff extract $(RELEASE) $$($(PYTHON) -m drive_couple cells --sample config/release.toml) --to build/release/extracted'
 
-# The characterization is the costly part (hours on 8 cores), so it is a file target:
+# The characterization is the costly part (122 minutes on 7 workers in the first
+# release run, reports/release.md), so it is a file target:
 # a later make release after a change to the pending list starts from its results.
 release-characterize: build/release/cells/run.json
 

@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+from drive_couple import kit as kitlib
 from drive_couple.cells.flow import source_revision
 
 ARC_PERCENT = 5.0
@@ -52,7 +53,6 @@ def worst_arcs(report):
 
 ONE_POINT_SECONDS = 0.34  # one a21oi_2 transient alone in a deck, the plan's measurement
 LIBERTY_TARGET_CORE_MINUTES = 20.0  # the plan's target for the sample's Liberty step on 2 cores
-EXTRAPOLATED = "tt_150C_1v80"
 
 
 def medians(report):
@@ -76,7 +76,7 @@ def signoff_lines(report, command):
 def worst_lines(report):
     lines = ["| corner | arc | table (ps) | ngspice (ps) | error (ps) | share of limit |", "|---|---|---|---|---|---|"]
     for corner, (share, name, table, simulated, error) in sorted(worst_arcs(report).items()):
-        flag = " (extrapolates the device models)" if corner == EXTRAPOLATED else ""
+        flag = " (extrapolates the device models)" if corner in kitlib.EXTRAPOLATED else ""
         lines.append(f"| {corner}{flag} | {name} | {table:.2f} | {simulated:.2f} | {error:+.2f} | {share:.2f} |")
     return lines
 
@@ -132,7 +132,8 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
         "",
         "Cells: " + ", ".join(run["cells"]) + ".",
         "",
-        "Corners: " + ", ".join(run["corners"]) + ". The tt_150C_1v80 corner extrapolates the device models.",
+        "Corners: " + ", ".join(run["corners"]) + f". The {', '.join(sorted(kitlib.EXTRAPOLATED))} corner "
+        "extrapolates the device models.",
         "",
     ] + signoff_lines(report, "signoff run")
 
@@ -206,8 +207,8 @@ def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signo
         "",
         "Cells: " + ", ".join(run["cells"]) + ".",
         "",
-        f"Corners: {', '.join(run['corners'])}. The {EXTRAPOLATED} corner lies beyond the temperature range "
-        "of the device models, so its tables extrapolate them.",
+        f"Corners: {', '.join(run['corners'])}. The {', '.join(sorted(kitlib.EXTRAPOLATED))} corner lies beyond "
+        "the temperature range of the device models, so its tables extrapolate them.",
         "",
     ] + signoff_lines(report, "signoff run signoff/drive_couple_release.toml")
 
@@ -219,7 +220,7 @@ def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signo
     left = []
     for corner in run["corners"]:
         states, written, arcs, left_out = corner_counts(cells_dir, run["cells"], corner)
-        flag = " (extrapolates the device models)" if corner == EXTRAPOLATED else ""
+        flag = " (extrapolates the device models)" if corner in kitlib.EXTRAPOLATED else ""
         lines.append(f"| {corner}{flag} | {len(run['cells'])} | {states} | {written} | {arcs} | {len(left_out)} |")
         left += [f"{corner}: {name}" for name in left_out]
     lines += [""] + ([f"Left out and listed in `signoff/pending`: {', '.join(left)}."] if left

@@ -83,36 +83,23 @@ def test_worst_arcs_share_of_5_percent_or_2_ps(simulated, error, share):
     assert worst[ROOM][4] == pytest.approx(error)
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_worst_arcs_larger_share_wins_in_either_order(reverse):
-    items = [arc(103.0, 100.0, label="A1_A20B10"), arc(104.0, 100.0, label="A2_A10B10")]
-    worst = report.worst_arcs(signoff(items[::-1] if reverse else items))
-    assert worst[ROOM][1] == items[1]["name"]
-    assert worst[ROOM][0] == pytest.approx(0.8)
+# each case: two items, the one that must win, and the figure (share or error) that it must show
+PICKS = {
+    "larger share": ((103.0, 100.0), (104.0, 100.0), 1, 0, 0.8),
+    "negative error by magnitude": ((103.0, 100.0), (96.0, 100.0), 1, 4, -4.0),
+    "2 ps floor keeps a 30 ps item below a 100 ps item": ((31.9, 30.0), (104.9, 100.0), 1, 0, 0.98),
+    "30 ps item just past 2 ps beats a 100 ps item": ((32.01, 30.0), (104.9, 100.0), 0, 0, 1.005),
+}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_worst_arcs_negative_error_counts_by_magnitude_in_either_order(reverse):
-    items = [arc(103.0, 100.0, label="A1_A20B10"), arc(96.0, 100.0, label="A2_A10B10")]
+@pytest.mark.parametrize("case", list(PICKS))
+def test_worst_arcs_picks_the_nearest_its_limit_in_either_order(case, reverse):
+    first, second, winner, field, figure = PICKS[case]
+    items = [arc(*first, label="A1_A20B10"), arc(*second, label="A2_A10B10")]
     worst = report.worst_arcs(signoff(items[::-1] if reverse else items))
-    assert worst[ROOM][1] == items[1]["name"]
-    assert worst[ROOM][4] == pytest.approx(-4.0)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_worst_arcs_2_ps_floor_keeps_30_ps_item_below_100_ps_item(reverse):
-    items = [arc(31.9, 30.0, label="A1_A20B10"), arc(104.9, 100.0, label="A2_A10B10")]
-    worst = report.worst_arcs(signoff(items[::-1] if reverse else items))
-    assert worst[ROOM][1] == items[1]["name"]
-    assert worst[ROOM][0] == pytest.approx(0.98)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_worst_arcs_30_ps_item_just_past_2_ps_beats_100_ps_item(reverse):
-    items = [arc(32.01, 30.0, label="A1_A20B10"), arc(104.9, 100.0, label="A2_A10B10")]
-    worst = report.worst_arcs(signoff(items[::-1] if reverse else items))
-    assert worst[ROOM][1] == items[0]["name"]
-    assert worst[ROOM][0] == pytest.approx(1.005)
+    assert worst[ROOM][1] == items[winner]["name"]
+    assert worst[ROOM][field] == pytest.approx(figure)
 
 
 def test_worst_arcs_one_row_per_corner():
