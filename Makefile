@@ -37,7 +37,7 @@ signoff: check wires pending
 	$(STEP) signoff -- signoff run $(CONFIG)
 
 report:
-	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md
+	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md
 
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the

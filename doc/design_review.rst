@@ -29,7 +29,7 @@ Findings
      - Two fault entries each for polarity and pF re-ran the whole path bench at five corners. Faults took about 103 core-minutes and CI about 78 minutes on 2 cores.
      - high
      - One entry per fault, on the cheapest check it must fail (crosstalk direction row, SPEF read-back row, Ccp row, arcs on a21oi_2). The crosstalk bench is split from the path bench, and faults are budgeted at 25 core-minutes.
-     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 131a48d. Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nc_sign``, ``unbuilt:faults:nmos_length``.
+     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 131a48d. The Nc fault has one entry, on the integrator bench's ``ccp_error_share`` row (2-core ``.ci/run`` of source CIRUN). Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nmos_length``.
    * - R4
      - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
      - high
@@ -44,17 +44,17 @@ Findings
      - With an offset charge of -1.18 fC the measurement pass does not trip for Ccp from 0.30 to 0.42 fF. A trip at minus Vref is misread by the unsigned formula, 0.54 fF for 0.37 fF (46% high). A failed point outside the usable range also failed the in-range rows of its corner.
      - medium
      - Ccp = Cf (Vref/Vdd)(sN/(N - 1/2) - sc/(Nc - 1/2)), with the sign of both trips. An out-of-range point without a trip is listed as "no trip at 4095 cycles", and an in-range one fails.
-     - Planned: unit tests of the formula with an offset of each sign, and the out-of-range integrator point in CI. Pending: ``unbuilt:integrator:ccp_formula``, ``unbuilt:integrator:out_of_range_point``.
+     - ``tests/test_integrator.py`` runs the formula on counts of its own with an offset that aids the signal, one that opposes it, and one that makes the measurement pass trip at minus Vref, where the unsigned form misses. The integrator bench in CI runs met1_l50_s0p14 (5.64 fF) outside the range at every corner and reports it apart from the gated points (``reports/integrator.md``).
    * - R7
      - Cf Vref/Vdd is 242.4 fF, so one whole count is worth up to 242.4/(N(N+1)) fF. At 5.5 fF with Nc = 680 that is 0.14 fF (2.5%), and the loosest offset of the plan (Nc = 3N) gives 3.1%, more than the 3% limit.
      - medium
      - Counts are taken at the centre of their last interval, and the offset opposes the signal with Nc near 500. N is then 48 at 5.5 fF and the worst error 0.05 fF (0.9%). The error printed from (8) and (9) carries this term.
-     - Planned: a unit test at 5.5 fF with the count at each end of its interval, and the in-range integrator points in CI. Pending: ``unbuilt:integrator:half_count_quantization``, ``unbuilt:integrator:ccp_counter_vs_charge``.
+     - ``tests/test_integrator.py`` evaluates the formula at N = 48 and Nc = 500 with each true crossing at either end of its interval (worst 0.055 fF). The bench's in-range points in CI stay within 0.22 of their limit at every corner, and their errors follow the quantization that (9) predicts (``reports/integrator.md``, CI run of source CIRUN).
    * - R8
      - 8 core-minutes over 20 structure-corners leave 24 s for about 780 cycles, or 31 ms a cycle. At the default 20 ps maximum step a cycle takes at least 300 steps, about 70 s a structure.
      - medium
      - The integrator deck sets its maximum step from the clock phase. The bench is budgeted as (N + Nc) times the measured cost of one cycle, and CI runs two lengths in the usable range and one outside.
-     - Planned: the step-halving test and the recorded integrator time. Pending: ``unbuilt:integrator:step_halving``, ``unbuilt:integrator:ci_sample``.
+     - The deck's maximum step is the phase over 20 (0.5 ns), and the transient stops 1 ns after the counter stops. ``tests/test_integrator.py`` halves the step on the 5.50 fF ideal point and the count does not move. The cost per cycle and the bench's core-minutes are recorded in ``reports/integrator.md`` (CI run of source CIRUN).
    * - R9
      - A 1 ps sweep over the s1 rising window is 898 runs (10 to 20 core-minutes) and had no budget line.
      - medium
@@ -79,7 +79,7 @@ Findings
 Second review of the plan
 -------------------------
 
-A second review of the plan raised five cases, found by reading the plan and nothing simulated. The first touches the simulation core, which is built. The other four concern parts that are not built yet, so each outcome is a rule for the part when it is built, held in ``signoff/pending``.
+A second review of the plan raised five cases, found by reading the plan and nothing simulated. The first touches the simulation core and the second the integrator bench, and both are built. The other three concern parts that are not built yet, so each outcome is a rule for the part when it is built, held in ``signoff/pending``.
 
 1. **Delay is undefined when the coupled edge crosses 50% more than once.** On s1 at 25 C the aggressor kick on the victim edge is about 0.8 V, so the victim crosses its 50% level three times. A search for the first crossing stops before the kick and reports almost no delta.
 
@@ -87,7 +87,31 @@ A second review of the plan raised five cases, found by reading the plan and not
 
 2. **Charge on one side moves the integrator's input common mode.** With the victim line on one summing node only, the input common mode moves by half the differential output, which is 0.5 V when the output reaches the 1 V trip. The victim line's own capacitance Cp (at least 7.7 fF for the 5.5 fF line) is switched between 1.65 V and the displaced summing node each cycle and returns charge against the offset. With Nc = 500 the offset charge is 1.6 fC a cycle, so calibration settles at dV = 0.21 V with the output near 0.42 V and does not trip. The same loss raises N from 48 to about 55 in the measurement pass.
 
-   Outcome: the case holds by reasoning alone. It has not been simulated, because the integrator bench is not built. The bench must place a matched dummy line, with its aggressor grounded, between 1.65 V and the other summing node so that the common-mode charge cancels, and the offset charge must come from a deliberate switch mismatch (``unbuilt:integrator:common_mode_dummy``).
+   Outcome: built. The bench switches a matched dummy line pair, with its aggressor grounded, and a matching 0.49 fF capacitor onto the other summing node, and the offset comes from a fixed capacitor instead of a switch mismatch (item 6, ``doc/integrator.rst``). The 5.50 fF ideal point was run at 25 C once without the dummy and once with it (``python3 -m drive_couple.integrator.bench --point ideal_5p50``, with and without ``--without-dummy``, source NODUMMY):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - N
+        - Nc
+        - Counter Ccp (fF)
+        - Error (fF)
+        - Summing node, measure / calibrate (V)
+      * - without the dummy
+        - 54
+        - 890
+        - 4.804
+        - -0.696
+        - 1.889 / 1.549
+      * - with the dummy
+        - 49
+        - 499
+        - 5.485
+        - -0.015
+        - 1.856 / 1.584
+
+   The measurement count rose from 49 to 54, close to the case's 48 to about 55. Calibration did trip, after 890 cycles instead of about 500, so the case's claim that it never trips does not hold in this circuit. Its count is still far enough off to read 0.70 fF low, fourteen times the 0.05 fF that the ideal points are allowed.
 
 3. **Bracket misses on the pending list block every release.** The plan lists each path outside its Miller bracket in ``signoff/pending``. The CI path s1 is expected outside in both directions (about 430 ps against about 220 ps at Miller 2) for physical reasons, so that list could not empty and no release could pass.
 
@@ -104,11 +128,11 @@ A second review of the plan raised five cases, found by reading the plan and not
 Review of the plan's changes after the first landing
 ----------------------------------------------------
 
-A review of the plan's changes after the first landing raised four more findings (D6 to D9), found by reading and hand calculation with nothing simulated. Each is a rule for a part that is not built yet, except D8, which the lock check now covers.
+A review of the plan's changes after the first landing raised four more findings (D6 to D9), found by reading and hand calculation with nothing simulated. Each was a rule for a part that was not built yet. D6 is now built, D7 is met and D8 is covered by the lock check.
 
 6. **An offset taken from switch mismatch differs between the two integrator passes.** The summing nodes sit about 0.35 V apart between a pass that trips at +1 V and one that trips at -1 V, which moves the switch charge by about half and Ccp by 0.27 fF at 2.26 fF.
 
-   Outcome: not built yet. The offset charge must come from a small fixed capacitor driven by a constant step, with equal switches on both sides, and ideal capacitors of 2.00 and 5.50 fF must read back within 0.05 fF at every corner (``unbuilt:integrator:offset_capacitor``, ``unbuilt:integrator:ideal_capacitors``).
+   Outcome: built. The offset comes from a 0.49 fF capacitor on the victim's side, driven by a step against the coupling, and the four switches are equal. The 2.00 and 5.50 fF ideal capacitors read back as 1.998 and 5.485 fF at every corner (errors of 0.0023 and 0.0153 fF against 0.05), with the victim's summing node at 1.81 to 1.86 V on average in the measurement passes and 1.56 to 1.59 V in calibration (``reports/integrator.md``, CI run of source CIRUN). An offset taken from a switch mismatch was not simulated.
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 

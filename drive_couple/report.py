@@ -250,9 +250,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="drive-couple report")
     parser.add_argument("--out", default="reports/ci_sample.md")
     parser.add_argument("--wires-out", default="reports/wires.md")
+    parser.add_argument("--integrator-out", default="reports/integrator.md")
     parser.add_argument("--release", action="store_true", help="write the release report to --out instead")
     arguments = parser.parse_args(argv)
     from drive_couple.wires import report as wires_report
+    from drive_couple.integrator import report as integrator_report
+    from drive_couple.integrator.circuit import IntegratorError
     from drive_couple.wires.sweep import WireError
     try:
         if arguments.release:
@@ -260,7 +263,8 @@ def main(argv=None):
             return 0
         print(write(arguments.out))
         print(wires_report.write(arguments.wires_out))
-    except (ReportError, WireError, KeyError, ValueError) as error:
+        print(integrator_report.write(arguments.integrator_out))
+    except (ReportError, WireError, IntegratorError, KeyError, ValueError) as error:
         print(f"report: {error}")
         return 1
     return 0

@@ -45,6 +45,7 @@ class Job:
     deck: Callable[[int], str]  # deck text for an attempt: 0 first, 1 the retry
     measure: Callable[[Any], Any]  # reads the plot, returns figures
     attempts: int = 2
+    writes_raw: bool = False  # a .control block writes {name}.raw itself, where ngspice's -r would delete it
 
 
 @dataclass
@@ -83,7 +84,7 @@ def simulate(job, folder, attempt):
         raw_path.unlink()
     with open(log_path, "w") as log:
         process = subprocess.Popen(
-            ["ngspice", "-b", "-r", raw_path.name, deck_path.name],
+            ["ngspice", "-b"] + ([] if job.writes_raw else ["-r", raw_path.name]) + [deck_path.name],
             cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
         )
         # wait4 gives this child's own CPU time, which os.times cannot across threads

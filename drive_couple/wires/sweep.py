@@ -63,15 +63,19 @@ def positive(path, what, value):
     return float(value)
 
 
-def load_sweep(path="config/wires.toml"):
-    path = Path(path)
+def read_toml(path, what, error_type=WireError):
     try:
         with open(path, "rb") as handle:
-            config = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
-        raise WireError(f"{path}: cannot read the sweep ({error.strerror})") from error
+        raise error_type(f"{path}: cannot read the {what} ({error.strerror})") from error
     except tomllib.TOMLDecodeError as error:
-        raise WireError(f"{path}: {error}") from error
+        raise error_type(f"{path}: {error}") from error
+
+
+def load_sweep(path="config/wires.toml"):
+    path = Path(path)
+    config = read_toml(path, "sweep")
 
     try:
         layers = []

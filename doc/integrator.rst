@@ -1,0 +1,139 @@
+Integrator bench
+================
+
+The integrator bench measures the coupling capacitance of a line pair the way the on-chip circuit of "A Circuit Technique for Accurately Measuring Coupling Capacitance" (Sections III and IV) does. A clock on the aggressor line couples charge into a switched-capacitor integrator, a comparator stops a counter when the integrator output reaches the reference, and a second pass with the aggressor grounded calibrates out the offset. We simulate the whole circuit in ngspice and derive Ccp from the two counts, then hold it to a direct charge measurement on the same line pair netlist.
+
+Circuit
+-------
+
+The deck is ``decks/integrator.sp``, filled in by ``drive_couple/integrator/circuit.py`` from ``config/integrator.toml``. It runs on its own 3.3 V supply at the corner's temperature, with the corner header that signoff hands the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Model
+   * - Supply, common mode, reference
+     - 3.3 V, 1.65 V, 1.0 V differential
+   * - Feedback capacitors
+     - 800 fF on each side
+   * - Op-amp
+     - behavioural and fully differential: gain 10^4, one pole at 100 kHz (1 GHz gain-bandwidth), 1 mV input offset, outputs clamped to 0 and 3.3 V with their common mode held at 1.65 V
+   * - Switches
+     - transmission gates of ``sky130_fd_pr__nfet_g5v0d10v5`` (1 um / 0.5 um) and ``pfet_g5v0d10v5`` (2 um / 0.5 um) at 3.3 V, four equal gates
+   * - Comparator
+     - behavioural, sampled at the end of each integrate phase, one XSPICE JK latch for each polarity, both armed in both passes
+   * - Counter
+     - a 12-bit XSPICE ripple counter of toggle flip-flops, clocked by the sample clock until a latch trips or the count reaches 4095
+   * - Offset
+     - a 0.49 fF capacitor from the victim line to a step that falls while the line sits on the summing node, so it opposes the coupling
+   * - Dummy
+     - a second copy of the line pair with its aggressor grounded, and a matching 0.49 fF capacitor to ground, on the other summing node
+
+The victim line and the offset capacitor are switched between 1.65 V and the positive summing node, and the dummy pair between 1.65 V and the negative one. Charge Q on the positive node moves the differential output by Q/Cf.
+
+Timing
+~~~~~~
+
+The clock period is 20 ns. All times below are within a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Signal
+     - On
+     - Note
+   * - phi1 (integrate)
+     - 0.5 to 9.7 ns
+     - 0.2 ns edges
+   * - phi2 (back to 1.65 V)
+     - 10.5 to 19.7 ns
+     - starts on at time 0, so that the lines have a DC path
+   * - aggressor and offset step
+     - edges at 2.0 and 12.0 ns
+     - 0.5 ns edges, aggressor rising while the victim is on the summing node
+   * - sample
+     - rises at 9.0 ns
+     - before phi1 opens
+   * - reset
+     - cycle 0
+     - ideal switches across both feedback capacitors open at 20 ns
+
+Cycle 0 resets the feedback capacitors, and the counter counts the samples from cycle 1 on. The transient stops 1 ns after the counter stops, through ngspice's ``stop when``, so a pass costs its own count of cycles. The deck sets its maximum time step to the phase over 20 (0.5 ns). Halving it does not move the count of the 5.50 fF ideal point (``tests/test_integrator.py``).
+
+ngspice prints "Too many iterations without convergence" when ``stop when`` ends a transient. The reader does not trust the log for the end of a pass: it requires the ``done`` signal high at the last point, and a run that ends without it fails.
+
+Reading the counts
+~~~~~~~~~~~~~~~~~~
+
+N, Nc and the signs of the trips are read from the raw file by ``read_count``, never by ``.measure``. The twelve counter bits and both latches must sit at a logic level at the last point. The count must equal the number of samples up to the first time the latch is set, which catches a counter that miscounts. A pass without a trip must have run the counter to 4095. The aggressor must have swung the full 3.3 V in the measurement pass and stayed quiet in calibration.
+
+Deriving Ccp
+------------
+
+Per cycle the differential output moves by (Ccp Vdd + e) / Cf in the measurement pass and by e / Cf in calibration, where e is the offset charge of a cycle (the switches, the op-amp offset and the offset capacitor). This is (2) of Section IV with the offset terms gathered into e. A pass trips after the whole count in which the output first passes plus or minus Vref, so (5) and (6) become
+
+    Ccp Vdd + e = sN Cf Vref / N        e = sc Cf Vref / Nc
+
+with sN and sc the signs of the two trips. Subtracting gives
+
+    Ccp = Cf (Vref / Vdd) (sN / N - sc / Nc)
+
+The comparator samples once a cycle, so the true crossing lies anywhere in the last interval (N - 1, N]. We take the count at the centre of that interval, N - 1/2, and likewise Nc - 1/2, which halves the worst quantization error:
+
+    Ccp = Cf (Vref / Vdd) (sN / (N - 1/2) - sc / (Nc - 1/2))
+
+Cf Vref / Vdd is 242.4 fF. With the paper's counts (N = 102, Nc = 680, both trips positive and whole counts) the form gives 2.0202 fF, the paper's 2.02 fF. Printed equation (7), Cf Nc N / (Nc + N) Vref / Vdd, does not follow from (5) and (6). Their solution holds the reciprocal counts 1/N and 1/Nc, so Ccp is proportional to (Nc - N) / (N Nc), while (7) multiplies Cf by a count and gives 21,502 fF for the same counts. The paper's calculated code of 91 for 2 fF is not reproduced either: without offset the count is Vref Cf / (Ccp Vdd) = 121.2. The slope of (10) is 8.25 mV a cycle at 2 fF. Equation (4) puts Ccp in the offset term where (2) has Cp; our e follows (2) and is the same in both passes. ``tests/test_integrator.py`` recomputes each of these figures.
+
+Sign of the offset
+~~~~~~~~~~~~~~~~~~
+
+The paper's offset aids the signal, and a large one would make N small and the quantization error large. Ours opposes it: the offset capacitor puts -1.6 fC a cycle on the node, so calibration trips at minus Vref after about 500 cycles and the measurement pass at plus Vref after about 160 cycles at 2 fF and 48 at 5.5 fF. An opposing offset larger than the coupling makes the measurement pass trip at minus Vref as well, and a nearly equal one makes it never trip. The signed formula covers each case, and the tests run it with an offset of each sign.
+
+Quantization and the error of (9)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One count is worth about 242.4 / N^2 fF. At 5.5 fF (N = 48, Nc = 500) the worst quantization error, with each true crossing at either end of its last interval, is 0.055 fF, against 0.14 fF for whole counts with the paper's Nc = 680. The bench prints the error predicted by (9) of Section V beside each measured error. In our form (9) reads Ccp D / (Vdd + D), where D is the difference of the per-cycle noise of the two passes referred to the line's swing. We set the noise to the count quantization, half a count in each pass with opposing signs, which gives D = (|q_N| / Ccp) / (2 (N - 1/2)) + (|e| / Ccp) / (2 (Nc - 1/2)), with q_N the charge of a measurement cycle.
+
+Direct charge reference
+-----------------------
+
+``decks/coupling_charge.sp`` holds the victim line's near end at 1.65 V with a source and ramps the aggressor's near end from 0 to 3.3 V in 0.5 ns. The source current is integrated from the start of the ramp until it has fallen for the last time below 0.1% of its peak, and Ccp is that charge over 3.3 V. The deck runs on the same line pair subcircuit as the integrator. A negative charge, which a swapped edge would give, is kept with its sign. It falls outside the usable range, so the point no longer counts among the in-range points. Magic's coupling capacitance from the wire table is printed beside both.
+
+Line pairs and the usable range
+-------------------------------
+
+The line pairs are those of the wires stage: the same Magic capacitances, the resistance that the kit's metal resistor models give at the corner, and the same ten-section pi ladder (``doc/wires.rst``). Section VI of the paper calls 2 to 5.5 fF usable at a 1 V reference. The report turns the range into line lengths per layer and spacing with the coupling per micrometre of the wire table. At 0.14 um spacing it is 17.7 to 48.7 um on met1 and 17.6 to 48.4 um on met2.
+
+A point gates when its charge Ccp lies in the usable range. There the counter Ccp must match the charge Ccp within 3% or 0.1 fF, whichever is larger, and a pass that does not trip within 4095 cycles is a failed run. A point outside the range is measured and reported, and a pass there without a trip is listed as no trip at 4095 cycles. Two ideal capacitors of 2.00 and 5.50 fF, with 0.9 fF and 2.2 fF to ground on the victim and aggressor, check the integrator alone and must read back within 0.05 fF.
+
+The CI sample is met1 at 0.14 um spacing and 20, 35 and 50 um (2.26, 3.95 and 5.64 fF), the last above the range, with the two ideal points, at all five corners.
+
+The bench
+---------
+
+``python3 -m drive_couple.integrator.bench`` is the ``integrator`` bench of ``signoff/drive_couple.toml``. signoff runs it at each corner with ``$SIGNOFF_HEADER``. It prints these figures, which spec rows bound:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Row
+     - Meaning
+   * - ``ccp_error_share``
+     - at most 1
+     - worst in-range error as a share of its limit
+   * - ``in_range_points``
+     - at least 2
+     - line pairs in the usable range
+   * - ``failed_trips``
+     - at most 0
+     - in-range and ideal points with a pass that did not trip
+   * - ``ideal_error_ff``
+     - at most 0.05
+     - worst error of the two ideal capacitors
+
+It also prints, for every point, the trip signs and counts, counter, charge and Magic Ccp, the error, the error predicted by (9) and the mean voltage of the victim's summing node in each pass. The planted fault ``tests/faults/ccp_nc_added.patch`` adds the calibration term instead of subtracting it and must fail ``ccp_error_share``.

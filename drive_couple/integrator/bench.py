@@ -1,0 +1,224 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from drive_couple import kit as kitlib
+from drive_couple.cells.characterize import CharacterizationError
+from drive_couple.integrator import circuit, formula
+from drive_couple.integrator.circuit import IntegratorError
+from drive_couple.kit import KitError
+from drive_couple.spice.measure import MeasurementError
+from drive_couple.spice.runner import Pool, SimulationError
+from drive_couple.wires import resistance
+from drive_couple.wires.bench import cpu_seconds, setting
+from drive_couple.wires.extraction import read_table
+from drive_couple.wires.ladder import pi_ladder, spice_subckt
+from drive_couple.wires.sweep import WireError, load_sweep
+
+ERRORS = (IntegratorError, WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError)
+
+
+def corner_header(corner, out, header):
+    """signoff's corner header when it runs the bench, else the kit's written here."""
+    temp, vdd = kitlib.CORNERS[corner]
+    given = os.environ.get("SIGNOFF_TEMP")
+    if given and float(given) != temp:
+        raise IntegratorError(f"SIGNOFF_TEMP = {given} disagrees with corner {corner} ({temp:g})")
+    if header is None:
+        header = out / "header.spice"
+        header.write_text(kitlib.corner_header(corner, temp, vdd))
+    if not Path(header).is_file():
+        raise IntegratorError(f"{header}: the corner header is missing")
+    return Path(header).resolve()
+
+
+def line_points(settings, sweep, caps, names, corner, header, pool):
+    """The sample's line pairs as the wires stage writes them at this corner."""
+    structures = sweep.by_name()
+    unknown = [name for name in names if name not in structures]
+    if unknown:
+        raise IntegratorError(f"sample structures not in the wire sweep: {', '.join(unknown)}")
+    chosen = [structures[name] for name in names]
+    references = {resistance.reference_temperature(kitlib.kit_paths("sky130hd").models, structure.layer.resistor)
+                  for structure in chosen}
+    if len(references) != 1:
+        raise IntegratorError(f"the layers' resistor models state different reference temperatures: "
+                              f"{sorted(references)}")
+    job = resistance.resistance_job(chosen, corner, header, references.pop())
+    measured = pool.run([job])[0].value
+    points = []
+    for structure in chosen:
+        ohms = {role: measured[(structure.name, role)] for role in ("victim", "aggressor")}
+        pair = pi_ladder(structure.name, caps[structure.name], ohms, sweep.ladder.sections)
+        points.append(circuit.line_point(structure.name, spice_subckt(pair), caps[structure.name].coupling_ff,
+                                         pair.coupling_ff()))
+    return points
+
+
+def evaluate(settings, point, measure, calibrate, charge_ff):
+    """One point's counter Ccp, its errors and whether it gates."""
+    usable = formula.in_range(point.nominal_ff if point.ideal else charge_ff, settings.usable_ff)
+    row = {
+        "point": point.name,
+        "ideal": point.ideal,
+        "nominal_ff": point.nominal_ff,
+        "magic_ff": point.magic_ff,
+        "charge_ff": charge_ff,
+        "in_range": usable,
+        "count": measure.count,
+        "sign": measure.sign,
+        "calibration_count": calibrate.count,
+        "calibration_sign": calibrate.sign,
+        "measure_mean_sum_v": measure.mean_sum_v,
+        "calibrate_mean_sum_v": calibrate.mean_sum_v,
+        "counter_ff": None,
+    }
+    if not (measure.tripped and calibrate.tripped):
+        return row
+    scale = settings.scale_ff
+    counter = formula.ccp_ff(scale, measure.count, measure.sign, calibrate.count, calibrate.sign)
+    reference = point.nominal_ff if point.ideal else charge_ff
+    row.update({
+        "counter_ff": counter,
+        "error_ff": counter - reference,
+        "error_pct": (counter - reference) / reference * 100,
+        "limit_share": formula.limit_share(counter, reference),
+        "quantization_ff": formula.quantization_error_ff(scale, measure.count, measure.sign, calibrate.count,
+                                                         calibrate.sign),
+        "predicted_ff": formula.predicted_error_ff(scale, settings.supply_v, counter, measure.count, measure.sign,
+                                                   calibrate.count, calibrate.sign) if counter > 0 else None,
+    })
+    return row
+
+
+def summarize(rows):
+    """The bench's figures. An in-range point without a trip in either pass is a failed run."""
+    lines = [row for row in rows if not row["ideal"]]
+    gated = [row for row in lines if row["in_range"]]
+    ideal = [row for row in rows if row["ideal"]]
+    failed = [row["point"] for row in gated + ideal if row["counter_ff"] is None]
+    summary = {
+        "in_range_points": len(gated),
+        "failed_trips": len(failed),
+        "failed_points": failed,
+        "out_of_range": [row["point"] for row in lines if not row["in_range"]],
+    }
+    shares = {row["point"]: row["limit_share"] for row in gated if row["counter_ff"] is not None}
+    if shares:
+        summary["ccp_worst_point"], summary["ccp_error_share"] = formula.worst_share(shares)
+    ideal_errors = {row["point"]: abs(row["error_ff"]) for row in ideal if row["counter_ff"] is not None}
+    if ideal and len(ideal_errors) == len(ideal):
+        worst = max(ideal_errors, key=ideal_errors.get)
+        summary["ideal_worst_point"], summary["ideal_error_ff"] = worst, ideal_errors[worst]
+    return summary
+
+
+def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wires.toml",
+              settings_path="config/integrator.toml", header=None, workers=None, dummy=True, only=None):
+    started, cpu = time.monotonic(), cpu_seconds()
+    if corner not in kitlib.CORNERS:
+        raise IntegratorError(f"corner {corner} is not one of the project's")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    settings = circuit.load_settings(settings_path)
+    header = corner_header(corner, out, header)
+
+    pool = Pool(out / "runs", workers)
+    try:
+        points = [circuit.ideal_point(settings, value) for value in settings.ideal_ff]
+        names = list(settings.sample)
+        if names:
+            sweep = load_sweep(sweep_path)
+            caps = read_table(table, sweep)
+            points += line_points(settings, sweep, caps, names, corner, header, pool)
+        if only is not None:
+            points = [point for point in points if point.name in only]
+            if not points:
+                raise IntegratorError(f"no point named {', '.join(only)}")
+        jobs = []
+        for point in points:
+            jobs += [circuit.pass_job(settings, point, mode, corner, header, dummy=dummy) for mode in circuit.PASSES]
+            jobs.append(circuit.charge_job(settings, point, corner, header))
+        outcomes = pool.run(jobs)
+    finally:
+        pool.close()
+
+    rows, cycles = [], 0
+    for number, point in enumerate(points):
+        measure, calibrate, charge = (outcome.value for outcome in outcomes[3 * number:3 * number + 3])
+        rows.append(evaluate(settings, point, measure, calibrate, charge))
+        cycles += sum(count.count or settings.count_limit for count in (measure, calibrate))
+    pass_seconds = sum(outcome.seconds for outcome in outcomes
+                       if outcome.job.startswith("integrator_"))
+    result = {
+        "corner": corner,
+        "dummy": dummy,
+        "points": rows,
+        **summarize(rows),
+        "cycles": cycles,
+        "seconds_per_cycle": pass_seconds / cycles if cycles else None,
+        "ngspice_cpu_seconds": pool.cpu,
+        "cpu_seconds": cpu_seconds() - cpu,
+        "wall_seconds": time.monotonic() - started,
+    }
+    (out / "integrator.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def figures(result):
+    lines = []
+    for key in ("ccp_error_share", "in_range_points", "failed_trips", "ideal_error_ff"):
+        if key in result:
+            value = result[key]
+            lines.append(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    for row in result["points"]:
+        name = row["point"]
+        # a trip sign of 0 is no trip within the counter's limit
+        lines.append(f"{name}_measure_trip = {row['sign']}")
+        lines.append(f"{name}_calibrate_trip = {row['calibration_sign']}")
+        for key in ("count", "calibration_count"):
+            if row[key] is not None:
+                lines.append(f"{name}_{key} = {row[key]}")
+        for key in ("counter_ff", "charge_ff", "magic_ff", "error_ff", "predicted_ff", "measure_mean_sum_v",
+                    "calibrate_mean_sum_v"):
+            if row.get(key) is not None:
+                lines.append(f"{name}_{key} = {row[key]:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.integrator.bench",
+                                     description="counter Ccp of the switched-capacitor integrator against "
+                                                 "the direct charge at one corner")
+    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/integrator/CORNER")
+    parser.add_argument("--table", default="build/wires/table.csv")
+    parser.add_argument("--sweep", default="config/wires.toml")
+    parser.add_argument("--settings", default="config/integrator.toml")
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--point", action="append", help="run only this point")
+    parser.add_argument("--without-dummy", action="store_true",
+                        help="leave out the dummy line pair, to record the common-mode failure it prevents")
+    arguments = parser.parse_args(argv)
+
+    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    if not corner:
+        print("integrator: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 2
+    out = setting(arguments.out, "SIGNOFF_DIR", f"build/integrator/{corner}")
+    try:
+        result = run_bench(corner, out, arguments.table, arguments.sweep, arguments.settings,
+                           os.environ.get("SIGNOFF_HEADER"), arguments.workers, not arguments.without_dummy,
+                           arguments.point)
+    except ERRORS as error:
+        print(f"integrator: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures(result)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

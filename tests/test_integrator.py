@@ -1,0 +1,433 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drive_couple import kit
+from drive_couple.integrator import bench, circuit, formula
+from drive_couple.integrator.circuit import IntegratorError
+from drive_couple.spice.measure import MeasurementError
+from drive_couple.spice.raw import Plot, RawFileError, read_single
+from drive_couple.spice.runner import Pool
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "config" / "integrator.toml"
+CORNER = "tt_025C_1v80"
+FEEDBACK_FF, REFERENCE_V, SUPPLY_V = 800.0, 1.0, 3.3
+SCALE_FF = FEEDBACK_FF * REFERENCE_V / SUPPLY_V
+STEPS = 20  # samples a period in the synthetic passes
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return circuit.load_settings(CONFIG)
+
+
+# THE PAPER'S FIGURES
+
+PAPER = {
+    "ccp of Section VI": (lambda: formula.paper_ccp_ff(SCALE_FF, 102, 680), 2.0202, 1e-3),
+    "printed equation 7": (lambda: formula.printed_equation_7_ff(800, 1, 3.3, 102, 680), 21502, 1),
+    "code at 2 fF": (lambda: formula.expected_code(800, 1, 3.3, 2), 121.2, 0.05),
+    "slope at 2 fF": (lambda: formula.slope_mv(2, 800, 3.3), 8.25, 1e-9),
+}
+
+
+@pytest.mark.parametrize("name", PAPER)
+def test_paper_figures(name):
+    figure, expected, tolerance = PAPER[name]
+    assert abs(figure() - expected) <= tolerance
+
+
+def test_expected_code_differs_from_the_printed_91():
+    # Vref Cf / (Ccp Vdd) at 1 V, 800 fF, 2 fF and 3.3 V is 121, so the printed code of 91 does not follow
+    assert formula.expected_code(800, 1, 3.3, 2) - 91 > 30
+
+
+# SIGNED FORMULA AND OFFSET
+
+def counted_pass(charge_fc):
+    """Count and trip sign of a pass that puts charge_fc on the summing node every cycle."""
+    crossing = FEEDBACK_FF * REFERENCE_V / abs(charge_fc)
+    return math.ceil(crossing), 1 if charge_fc > 0 else -1
+
+
+OFFSETS = {
+    "aiding": (3.0, 1.6, (1, 1), False),
+    "opposing": (3.0, -1.6, (1, -1), True),
+    "strong opposing": (0.8, -3.9, (-1, -1), True),
+}
+
+
+@pytest.mark.parametrize("case", OFFSETS)
+def test_signed_formula_removes_the_offset(case):
+    coupling_ff, offset_fc, signs, unsigned_misses = OFFSETS[case]
+    count, sign = counted_pass(coupling_ff * SUPPLY_V + offset_fc)
+    calibration_count, calibration_sign = counted_pass(offset_fc)
+    assert (sign, calibration_sign) == signs
+
+    counter = formula.ccp_ff(SCALE_FF, count, sign, calibration_count, calibration_sign)
+    bound = formula.quantization_error_ff(SCALE_FF, count, sign, calibration_count, calibration_sign)
+    assert abs(counter - coupling_ff) <= bound
+
+    unsigned = SCALE_FF * (1 / (count - 0.5) - 1 / (calibration_count - 0.5))
+    if unsigned_misses:
+        assert abs(unsigned - coupling_ff) > max(0.5, 10 * bound)
+    else:
+        assert unsigned == pytest.approx(counter)
+
+
+# QUANTIZATION
+
+def test_quantization_at_5p5_ff():
+    count, calibration_count = 48, 500
+
+    def signed(crossing, calibration):
+        return SCALE_FF * (1 / crossing + 1 / calibration)
+
+    ends = [(crossing, calibration) for crossing in (count - 1, count)
+            for calibration in (calibration_count - 1, calibration_count)]
+    centre = signed(count - 0.5, calibration_count - 0.5)
+    worst = max(abs(signed(*end) - centre) for end in ends)
+    assert 0.045 < worst < 0.06
+    assert formula.ccp_ff(SCALE_FF, count, 1, calibration_count, -1) == pytest.approx(centre)
+    assert formula.quantization_error_ff(SCALE_FF, count, 1, calibration_count, -1) == pytest.approx(worst)
+
+    whole = max(abs(signed(*end) - signed(count, calibration_count)) for end in ends)
+    assert 1.8 < whole / worst < 2.2
+
+
+def test_predicted_error_follows_quantization():
+    def predicted(count):
+        counter = formula.ccp_ff(SCALE_FF, count, 1, 500, -1)
+        return formula.predicted_error_ff(SCALE_FF, SUPPLY_V, counter, count, 1, 500, -1)
+
+    quantization = formula.quantization_error_ff(SCALE_FF, 48, 1, 500, -1)
+    assert predicted(48) == pytest.approx(quantization, rel=0.1)
+    errors = [predicted(count) for count in (400, 200, 100, 48, 24, 12)]
+    assert all(later > earlier for earlier, later in zip(errors, errors[1:]))
+
+
+# LIMITS
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("reference_ff, error_ff, over", [
+    (5.0, 0.1501, True),
+    (5.0, 0.1499, False),
+    (2.0, 0.1001, True),
+    (2.0, 0.0999, False),
+])
+def test_limit_share_edges(reference_ff, error_ff, over, sign):
+    share = formula.limit_share(reference_ff + sign * error_ff, reference_ff)
+    assert (share > 1) == over
+    assert share == pytest.approx(error_ff / max(0.03 * reference_ff, 0.1), rel=1e-6)
+
+
+@pytest.mark.parametrize("counter_ff, reference_ff", [(None, 2.0), (2.0, None), (math.nan, 2.0), (2.0, math.nan)])
+def test_limit_share_needs_numbers(counter_ff, reference_ff):
+    with pytest.raises(MeasurementError):
+        formula.limit_share(counter_ff, reference_ff)
+
+
+@pytest.mark.parametrize("shares", [{"low": 0.4, "high": 0.9}, {"high": 0.9, "low": 0.4}])
+def test_worst_share_picks_the_larger(shares):
+    assert formula.worst_share(shares) == ("high", 0.9)
+
+
+def test_worst_share_of_nothing_raises():
+    with pytest.raises(MeasurementError):
+        formula.worst_share({})
+
+
+# READING A PASS
+
+def pass_plot(clock, count, trip_sample=None, trip="trip_high", levels=None, drop=None):
+    """A pass whose comparator samples on a grid of STEPS points a period, stopping soon after
+    its last sample."""
+    step = clock.period / STEPS
+    last = round(clock.first_sample / step) + STEPS * ((trip_sample or count) - 1)
+    time = np.arange(last + 4) * step
+    final = {f"q{bit}": (count >> bit) & 1 for bit in range(circuit.BITS)}
+    final.update(trip_high=0, trip_low=0, done=1)
+    if trip_sample:
+        final[trip] = 1
+    final.update(levels or {})
+
+    # the trips latch one step after the sample and done follows them
+    waves = {"time": time}
+    for name, level in final.items():
+        wave = np.zeros(len(time))
+        wave[last + {"trip_high": 1, "trip_low": 1, "done": 2}.get(name, 0):] = level
+        waves[f"v(a_{name})"] = wave
+    phase = np.arange(len(time)) % STEPS
+    waves["v(sum_p)"] = np.where(time < 0.5 * clock.period, 1.8, 1.65)
+    waves["v(sum_n)"] = np.full(len(time), 1.65)
+    waves["v(aggressor)"] = np.where((phase >= 2) & (phase < 12), SUPPLY_V, 0.0)
+
+    waves.pop(drop, None)
+    names = list(waves)
+    units = ["time"] + ["voltage"] * (len(names) - 1)
+    return Plot(Path("pass.raw"), "synthetic pass", "", "Transient Analysis", "real", names, units, waves)
+
+
+@pytest.mark.parametrize("trip, sign", [("trip_high", 1), ("trip_low", -1)])
+def test_read_count_of_a_trip(settings, trip, sign):
+    clock = circuit.timing(settings)
+    result = circuit.read_count(pass_plot(clock, 49, 49, trip), clock, settings.count_limit)
+    assert (result.count, result.sign, result.tripped) == (49, sign, True)
+    assert clock.first_sample + 48 * clock.period < result.trip_time < clock.first_sample + 49 * clock.period
+    # the reset cycle at 1.8 V is left out of the mean
+    assert result.mean_sum_v == pytest.approx(1.65)
+    assert result.aggressor_swing_v == pytest.approx(SUPPLY_V)
+
+
+BROKEN_PASSES = {
+    "counter behind the trip": (dict(count=47, trip_sample=49), "counter reads 47"),
+    "both polarities": (dict(count=49, trip_sample=49, levels={"trip_low": 1}), "both"),
+    "run ended early": (dict(count=49, trip_sample=49, levels={"done": 0}), "before the counter stopped"),
+    "garbled bit": (dict(count=49, trip_sample=49, levels={"q2": 0.5}), "no logic level"),
+    "no trip short of the limit": (dict(count=300), "short of its limit"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN_PASSES)
+def test_read_count_refuses_a_broken_pass(settings, case):
+    options, message = BROKEN_PASSES[case]
+    clock = circuit.timing(settings)
+    with pytest.raises(MeasurementError, match=message):
+        circuit.read_count(pass_plot(clock, **options), clock, settings.count_limit)
+
+
+def test_read_count_at_the_limit_without_a_trip(settings):
+    clock = circuit.timing(settings)
+    result = circuit.read_count(pass_plot(clock, 4095), clock, settings.count_limit)
+    assert (result.count, result.sign, result.trip_time, result.tripped) == (None, 0, None, False)
+
+
+def test_read_count_without_a_bit(settings):
+    clock = circuit.timing(settings)
+    with pytest.raises(RawFileError, match="a_q3"):
+        circuit.read_count(pass_plot(clock, 49, 49, drop="v(a_q3)"), clock, settings.count_limit)
+
+
+# RAW FILES
+
+def raw_bytes(plot):
+    lines = ["Title: synthetic pass", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(plot.names)}", f"No. Points: {len(plot.vector('time'))}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{unit}" for index, (name, unit) in enumerate(zip(plot.names, plot.units))]
+    table = np.column_stack([plot.vectors[name] for name in plot.names]).astype("<f8")
+    return ("\n".join(lines) + "\nBinary:\n").encode("ascii") + table.tobytes()
+
+
+DAMAGE = {
+    "garbled": (lambda data: data.replace(b"No. Points:", b"No. Pints:"), "garbled"),
+    "cut": (lambda data: data[:-100], "truncated"),
+}
+
+
+def test_raw_file_of_a_pass_reads_back(settings, tmp_path):
+    clock = circuit.timing(settings)
+    path = tmp_path / "pass.raw"
+    path.write_bytes(raw_bytes(pass_plot(clock, 49, 49, "trip_low")))
+    result = circuit.read_count(read_single(path), clock, settings.count_limit)
+    assert (result.count, result.sign) == (49, -1)
+
+
+@pytest.mark.parametrize("case", DAMAGE)
+def test_damaged_raw_file_fails(settings, tmp_path, case):
+    damage, message = DAMAGE[case]
+    path = tmp_path / f"{case}.raw"
+    path.write_bytes(damage(raw_bytes(pass_plot(circuit.timing(settings), 49, 49))))
+    with pytest.raises(RawFileError, match=message):
+        read_single(path)
+
+
+# DIRECT CHARGE
+
+def exponential_current(charge_c, settled_taus, tau=0.2e-9, ramp=0.5e-9):
+    """Charge spread as an exponential from the end of an aggressor ramp that starts at ramp."""
+    begin = 2 * ramp
+    time = np.linspace(0, begin + settled_taus * tau, 200001)
+    current = np.where(time >= begin, charge_c / tau * np.exp(-np.maximum(time - begin, 0) / tau), 0.0)
+    return time, current, ramp
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_charge_of_an_exponential_current(settings, sign):
+    time, current, start = exponential_current(5.5e-15 * SUPPLY_V, 12)
+    value = circuit.coupling_from_charge(time, sign * current, start, SUPPLY_V, settings.settle_fraction)
+    assert value == pytest.approx(sign * 5.5, rel=0.005)
+    # a swapped edge draws the charge the other way and gives a negative Ccp
+    assert (value < 0) == (sign < 0)
+
+
+def test_charge_needs_a_settled_current(settings):
+    time, current, start = exponential_current(5.5e-15 * SUPPLY_V, 3)
+    with pytest.raises(MeasurementError, match="did not settle"):
+        circuit.coupling_from_charge(time, current, start, SUPPLY_V, settings.settle_fraction)
+    with pytest.raises(MeasurementError, match="no current"):
+        circuit.coupling_from_charge(time, np.zeros(len(time)), start, SUPPLY_V, settings.settle_fraction)
+
+
+# SETTINGS
+
+def test_committed_settings(settings):
+    assert settings.scale_ff == pytest.approx(SCALE_FF)
+    assert settings.count_limit == 2 ** 12 - 1
+    assert settings.usable_ff == (2.0, 5.5)
+    assert settings.ideal_ff == (2.0, 5.5)
+
+
+SETTING_VARIANTS = {
+    "missing key": ("reltol = 1e-3\n", "", "missing key"),
+    "count limit": ("count_limit = 4095", "count_limit = 4096", "count_limit"),
+    "usable order": ("usable_ff = [2.0, 5.5]", "usable_ff = [5.5, 2.0]", "usable_ff"),
+}
+
+
+@pytest.mark.parametrize("case", SETTING_VARIANTS)
+def test_bad_settings_raise(tmp_path, case):
+    old, new, message = SETTING_VARIANTS[case]
+    text = CONFIG.read_text()
+    assert old in text
+    path = tmp_path / "integrator.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(IntegratorError, match=message):
+        circuit.load_settings(path)
+
+
+def test_missing_settings_file_raises(tmp_path):
+    with pytest.raises(IntegratorError, match="cannot read"):
+        circuit.load_settings(tmp_path / "absent.toml")
+
+
+# DECKS
+
+def deck_lines(settings, mode, **options):
+    point = circuit.ideal_point(settings, 5.5)
+    return circuit.pass_deck(settings, point, mode, CORNER, "header.spice", "pass.raw", **options).splitlines()
+
+
+def tran_words(lines):
+    return [float(word) for word in next(line for line in lines if line.startswith("tran ")).split()[1:]]
+
+
+def test_aggressor_of_each_pass(settings):
+    calibrate = deck_lines(settings, "calibrate")
+    measure = deck_lines(settings, "measure")
+    assert "vaggressor aggressor 0 0" in calibrate
+    assert "vaggressor aggressor 0 0" not in measure
+    assert any(line.startswith("vaggressor aggressor 0 pulse(0 3.3 ") for line in measure)
+
+
+def test_deck_without_dummy(settings):
+    assert any(line.startswith("xdummy ") for line in deck_lines(settings, "measure"))
+    assert not any(line.startswith("xdummy") for line in deck_lines(settings, "measure", dummy=False))
+
+
+def test_unknown_pass_raises(settings):
+    with pytest.raises(IntegratorError, match="idle"):
+        deck_lines(settings, "idle")
+
+
+def test_halving_halves_the_max_step(settings):
+    step, stop, start, limit = tran_words(deck_lines(settings, "measure"))
+    # a phase is half the period
+    phase = settings.period_ns * 1e-9 / 2
+    assert step == limit == pytest.approx(phase / settings.steps_per_phase)
+    assert stop == pytest.approx(settings.period_ns * 1e-9 * (settings.count_limit + 2))
+    halved = tran_words(deck_lines(settings, "measure", halving=1))
+    assert halved == pytest.approx([step / 2, stop, start, limit / 2])
+
+
+# BENCH FIGURES
+
+def tripped(count, sign):
+    return circuit.Count(count, sign, 1e-6, 1.65, SUPPLY_V)
+
+
+NO_TRIP = circuit.Count(None, 0, None, 1.65, SUPPLY_V)
+
+
+def line_row(settings, name, charge_ff, measure, calibrate=tripped(500, -1)):
+    point = circuit.line_point(name, f".subckt {name} a b c d\n.ends {name}\n", 1.02 * charge_ff, charge_ff)
+    return bench.evaluate(settings, point, measure, calibrate, charge_ff)
+
+
+def expected_share(count, calibration_count, reference_ff):
+    counter = SCALE_FF * (1 / (count - 0.5) + 1 / (calibration_count - 0.5))
+    return abs(counter - reference_ff) / max(0.03 * reference_ff, 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_of_line_points(settings, order):
+    rows = [
+        line_row(settings, "near", 3.0, tripped(97, 1)),
+        line_row(settings, "far", 3.9, tripped(69, 1)),
+        line_row(settings, "silent", 4.0, NO_TRIP),
+        line_row(settings, "wide", 8.0, NO_TRIP),
+    ][::order]
+    summary = bench.summarize(rows)
+    assert summary["in_range_points"] == 3
+    assert (summary["failed_trips"], summary["failed_points"]) == (1, ["silent"])
+    assert summary["out_of_range"] == ["wide"]
+
+    assert expected_share(69, 500, 3.9) > expected_share(97, 500, 3.0)
+    assert summary["ccp_worst_point"] == "far"
+    assert summary["ccp_error_share"] == pytest.approx(expected_share(69, 500, 3.9))
+
+
+def test_summary_without_an_in_range_trip(settings):
+    rows = [line_row(settings, "silent", 4.0, NO_TRIP), line_row(settings, "wide", 8.0, tripped(30, 1))]
+    summary = bench.summarize(rows)
+    assert "ccp_error_share" not in summary
+    assert (summary["in_range_points"], summary["failed_trips"]) == (1, 1)
+
+
+def test_figures_lines(settings):
+    ideal = bench.evaluate(settings, circuit.ideal_point(settings, 5.5), tripped(49, 1), tripped(499, -1), 5.49)
+    rows = [ideal, line_row(settings, "near", 3.0, tripped(97, 1)), line_row(settings, "silent", 4.0, NO_TRIP)]
+    lines = bench.figures({"points": rows, **bench.summarize(rows)})
+    assert all(re.fullmatch(r"\w+ = \S+", text) for text in lines)
+
+    ideal_error = abs(SCALE_FF * (1 / 48.5 + 1 / 498.5) - 5.5)
+    assert f"ideal_error_ff = {ideal_error:.6g}" in lines
+    assert {"in_range_points = 2", "failed_trips = 1", "ideal_5p50_count = 49", "ideal_5p50_measure_trip = 1",
+            "silent_measure_trip = 0", "silent_calibrate_trip = -1", "silent_calibration_count = 500"} <= set(lines)
+    assert not any(text.startswith(("silent_count ", "silent_counter_ff ")) for text in lines)
+
+
+# SIMULATION
+
+def test_step_halving_keeps_the_count(settings, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(kit.corner_header(CORNER, 25.0, 1.8))
+    point = circuit.ideal_point(settings, 5.5)
+    pool = Pool(tmp_path / "runs", workers=2)
+    try:
+        outcomes = pool.run([circuit.pass_job(settings, point, "measure", CORNER, header, halving=halving)
+                             for halving in (0, 1)])
+    finally:
+        pool.close()
+
+    counts = [outcome.value for outcome in outcomes]
+    assert counts[0].count == counts[1].count
+    assert [count.sign for count in counts] == [1, 1]
+    # the ideal integrator trips on the first cycle past Cf Vref over the net charge of a cycle
+    net_fc = (5.5 - settings.offset_ff) * SUPPLY_V
+    assert counts[0].count == math.ceil(FEEDBACK_FF * REFERENCE_V / net_fc)
+
+
+# COMMAND LINE
+
+def test_main_exit_codes(monkeypatch, tmp_path, capsys):
+    for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    assert bench.main([]) == 2
+    assert bench.main(["--corner", "nokit_corner", "--out", str(tmp_path / "bench")]) == 1
+    assert "nokit_corner" in capsys.readouterr().err
+    assert not (tmp_path / "bench").exists()
