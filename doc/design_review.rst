@@ -29,7 +29,7 @@ Findings
      - Two fault entries each for polarity and pF re-ran the whole path bench at five corners. Faults took about 103 core-minutes and CI about 78 minutes on 2 cores.
      - high
      - One entry per fault, on the cheapest check it must fail (crosstalk direction row, SPEF read-back row, Ccp row, arcs on a21oi_2). The crosstalk bench is split from the path bench, and faults are budgeted at 25 core-minutes.
-     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 131a48d. The Nc fault has one entry, on the integrator bench's ``ccp_error_share`` row (2-core ``.ci/run`` of source CIRUN). Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nmos_length``.
+     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 131a48d. The Nc fault has one entry, on the integrator bench's ``ccp_error_share`` row (2-core ``.ci/run`` of source cd76ae1). Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nmos_length``.
    * - R4
      - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
      - high
@@ -49,12 +49,12 @@ Findings
      - Cf Vref/Vdd is 242.4 fF, so one whole count is worth up to 242.4/(N(N+1)) fF. At 5.5 fF with Nc = 680 that is 0.14 fF (2.5%), and the loosest offset of the plan (Nc = 3N) gives 3.1%, more than the 3% limit.
      - medium
      - Counts are taken at the centre of their last interval, and the offset opposes the signal with Nc near 500. N is then 48 at 5.5 fF and the worst error 0.05 fF (0.9%). The error printed from (8) and (9) carries this term.
-     - ``tests/test_integrator.py`` evaluates the formula at N = 48 and Nc = 500 with each true crossing at either end of its interval (worst 0.055 fF). The bench's in-range points in CI stay within 0.22 of their limit at every corner, and their errors follow the quantization that (9) predicts (``reports/integrator.md``, CI run of source CIRUN).
+     - ``tests/test_integrator.py`` evaluates the formula at N = 48 and Nc = 500 with each true crossing at either end of its interval (worst 0.055 fF). The bench's in-range points in CI stay within 0.22 of their limit at every corner, and their errors follow the quantization that (9) predicts (``reports/integrator.md``, CI run of source cd76ae1).
    * - R8
      - 8 core-minutes over 20 structure-corners leave 24 s for about 780 cycles, or 31 ms a cycle. At the default 20 ps maximum step a cycle takes at least 300 steps, about 70 s a structure.
      - medium
      - The integrator deck sets its maximum step from the clock phase. The bench is budgeted as (N + Nc) times the measured cost of one cycle, and CI runs two lengths in the usable range and one outside.
-     - The deck's maximum step is the phase over 20 (0.5 ns), and the transient stops 1 ns after the counter stops. ``tests/test_integrator.py`` halves the step on the 5.50 fF ideal point and the count does not move. The cost per cycle and the bench's core-minutes are recorded in ``reports/integrator.md`` (CI run of source CIRUN).
+     - The deck's maximum step is the phase over 20 (0.5 ns), and the transient stops 1 ns after the counter stops. ``tests/test_integrator.py`` halves the step on the 5.50 fF ideal point and the count does not move. The cost per cycle and the bench's core-minutes are recorded in ``reports/integrator.md`` (CI run of source cd76ae1).
    * - R9
      - A 1 ps sweep over the s1 rising window is 898 runs (10 to 20 core-minutes) and had no budget line.
      - medium
@@ -87,7 +87,7 @@ A second review of the plan raised five cases, found by reading the plan and not
 
 2. **Charge on one side moves the integrator's input common mode.** With the victim line on one summing node only, the input common mode moves by half the differential output, which is 0.5 V when the output reaches the 1 V trip. The victim line's own capacitance Cp (at least 7.7 fF for the 5.5 fF line) is switched between 1.65 V and the displaced summing node each cycle and returns charge against the offset. With Nc = 500 the offset charge is 1.6 fC a cycle, so calibration settles at dV = 0.21 V with the output near 0.42 V and does not trip. The same loss raises N from 48 to about 55 in the measurement pass.
 
-   Outcome: built. The bench switches a matched dummy line pair, with its aggressor grounded, and a matching 0.49 fF capacitor onto the other summing node, and the offset comes from a fixed capacitor instead of a switch mismatch (item 6, ``doc/integrator.rst``). The 5.50 fF ideal point was run at 25 C once without the dummy and once with it (``python3 -m drive_couple.integrator.bench --point ideal_5p50``, with and without ``--without-dummy``, source NODUMMY):
+   Outcome: built. The bench switches a matched dummy line pair, with its aggressor grounded, and a matching 0.49 fF capacitor onto the other summing node, and the offset comes from a fixed capacitor instead of a switch mismatch (item 6, ``doc/integrator.rst``). The 5.50 fF ideal point was run at 25 C once without the dummy and once with it (``python3 -m drive_couple.integrator.bench --point ideal_5p50``, with and without ``--without-dummy``, source cd76ae1):
 
    .. list-table::
       :header-rows: 1
@@ -132,7 +132,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 6. **An offset taken from switch mismatch differs between the two integrator passes.** The summing nodes sit about 0.35 V apart between a pass that trips at +1 V and one that trips at -1 V, which moves the switch charge by about half and Ccp by 0.27 fF at 2.26 fF.
 
-   Outcome: built. The offset comes from a 0.49 fF capacitor on the victim's side, driven by a step against the coupling, and the four switches are equal. The 2.00 and 5.50 fF ideal capacitors read back as 1.998 and 5.485 fF at every corner (errors of 0.0023 and 0.0153 fF against 0.05), with the victim's summing node at 1.81 to 1.86 V on average in the measurement passes and 1.56 to 1.59 V in calibration (``reports/integrator.md``, CI run of source CIRUN). An offset taken from a switch mismatch was not simulated.
+   Outcome: built. The offset comes from a 0.49 fF capacitor on the victim's side, driven by a step against the coupling, and the four switches are equal. The 2.00 and 5.50 fF ideal capacitors read back as 1.998 and 5.485 fF at every corner (errors of 0.0023 and 0.0153 fF against 0.05), with the victim's summing node at 1.81 to 1.86 V on average in the measurement passes and 1.56 to 1.59 V in calibration (``reports/integrator.md``, CI run of source cd76ae1). An offset taken from a switch mismatch was not simulated.
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 

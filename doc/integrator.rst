@@ -137,3 +137,107 @@ The bench
      - worst error of the two ideal capacitors
 
 It also prints, for every point, the trip signs and counts, counter, charge and Magic Ccp, the error, the error predicted by (9) and the mean voltage of the victim's summing node in each pass. The planted fault ``tests/faults/ccp_nc_added.patch`` adds the calibration term instead of subtracting it and must fail ``ccp_error_share``.
+
+Results
+-------
+
+These are the figures of the integrator bench in the 2-core ``.ci/run`` of source cd76ae1 (``reports/integrator.md``), which ended in SIGNOFF PASS. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF and the summing-node means by at most 2 mV between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - N
+     - Nc
+     - Counter Ccp (fF)
+     - Charge Ccp (fF)
+     - Error (fF)
+     - Predicted by (9) (fF)
+     - Share of limit
+   * - ideal 2.00 fF
+     - 161
+     - -498
+     - 1.998
+     - 2.000
+     - -0.0023
+     - 0.0052
+     - (0.05 fF limit)
+   * - ideal 5.50 fF
+     - 49
+     - -499
+     - 5.485
+     - 5.500
+     - -0.0153
+     - 0.0515
+     - (0.05 fF limit)
+   * - met1_l20_s0p14
+     - 137
+     - -498
+     - 2.263
+     - 2.256
+     - 0.0068
+     - 0.0070
+     - 0.07
+   * - met1_l35_s0p14
+     - 70
+     - -499
+     - 3.974
+     - 3.949
+     - 0.0257
+     - 0.0254
+     - 0.22
+   * - met1_l50_s0p14 (outside)
+     - 47
+     - -500
+     - 5.699
+     - 5.641
+     - 0.0577
+     - 0.0560
+     - not gated
+
+A minus sign on Nc marks the trip at minus the reference. Magic's coupling is 2.256, 3.949 and 5.641 fF for the three line pairs, equal to the charge Ccp to 0.1 aF, because the ladder holds exactly Magic's capacitances. The line pairs' errors lie close to the worst quantization error that (9) predicts, so the count quantization sets them. The victim's summing node averaged 1.81 to 1.86 V in the measurement passes and 1.56 to 1.59 V in calibration.
+
+With the patch ``tests/faults/ccp_nc_added.patch`` the worst share was 9.68 at every corner, and signoff's faults check caught it on ``ccp_error_share``.
+
+Outside the CI sample, a bench run at 25 C on source cd76ae1, with a settings file that named five other line pairs, gave these errors. None was committed as a sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line pair
+     - N
+     - Counter Ccp (fF)
+     - Charge Ccp (fF)
+     - Error (fF)
+   * - met1_l10_s0p14 (below the range)
+     - 379
+     - 1.128
+     - 1.128
+     - -0.0005
+   * - met2_l20_s0p14
+     - 136
+     - 2.276
+     - 2.273
+     - 0.0037
+   * - met1_l50_s0p28
+     - 67
+     - 4.132
+     - 4.151
+     - -0.0192
+   * - met1_l100_s1p12
+     - 89
+     - 3.225
+     - 3.212
+     - 0.0129
+   * - met2_l100_s0p14 (above the range)
+     - 23
+     - 11.258
+     - 11.364
+     - -0.1058
+
+The simulated circuit stays accurate outside the paper's range. Its upper end is set here by the count quantization alone, which grows as 242.4 / N^2 fF, because the deck carries none of the random noise that Section V analyses. Its lower end is set by the offset. A coupling near 0.49 fF would leave the measurement pass with almost no charge a cycle and no trip within 4095 cycles, which we reason from the formula and did not simulate.
+
+Cost
+~~~~
+
+In the same CI run the bench took 6.24 core-minutes of ngspice CPU time at the five corners for 14,790 cycles (25.3 ms a cycle, including the charge and resistance runs), against the plan's 8. A pass costs its own count of cycles, so a corner costs about (N + Nc) summed over its five points, 2958 cycles. The Nc fault ran the bench again at the five corners inside signoff's faults check, which took 212 s in all with the pF fault.

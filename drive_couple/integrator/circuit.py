@@ -94,7 +94,7 @@ def load_settings(path="config/integrator.toml"):
             reltol=number(path, "reltol", config["reltol"]),
             gain=number(path, "opamp gain", config["opamp"]["gain"]),
             pole_hz=number(path, "opamp pole_hz", config["opamp"]["pole_hz"]),
-            input_offset_mv=float(config["opamp"]["input_offset_mv"]),
+            input_offset_mv=number(path, "opamp input_offset_mv", config["opamp"]["input_offset_mv"], -math.inf),
             nfet_w_um=number(path, "switch nfet_w_um", config["switch"]["nfet_w_um"]),
             pfet_w_um=number(path, "switch pfet_w_um", config["switch"]["pfet_w_um"]),
             switch_l_um=number(path, "switch l_um", config["switch"]["l_um"]),
@@ -239,7 +239,8 @@ def pass_deck(settings, point, mode, corner, header, raw, halving=0, dummy=True)
     return template.substitute(
         point=point.name, mode=mode, corner=corner, header=header, pairs=point.text.rstrip("\n"),
         supply=f"{supply:g}", common_mode=f"{settings.common_mode_v:g}", reference=f"{settings.reference_v:g}",
-        phi1_on=f"{clock.phi1_on:.6g}", phi2_off=f"{clock.phi2_off:.6g}", phi2_low=f"{clock.phi2_low:.6g}", edge=f"{clock.edge:.6g}",
+        phi1_on=f"{clock.phi1_on:.6g}", phi2_off=f"{clock.phi2_off:.6g}", phi2_low=f"{clock.phi2_low:.6g}",
+        edge=f"{clock.edge:.6g}",
         phase_width=f"{clock.phase_width:.6g}", period=f"{clock.period:.6g}",
         reset_off=f"{clock.period:.6g}", reset_done=f"{clock.period + clock.edge:.6g}",
         sample_at=f"{clock.first_sample:.6g}", aggressor=aggressor, drive_at=f"{clock.drive_at:.6g}",
@@ -323,8 +324,9 @@ def pass_job(settings, point, mode, corner, header, halving=0, dummy=True):
     def measure(plot):
         result = read_count(plot, clock, settings.count_limit)
         quiet = mode == "calibrate"
-        if quiet and result.aggressor_swing_v > 1e-3 or not quiet and result.aggressor_swing_v < 0.99 * settings.supply_v:
-            raise MeasurementError(f"the aggressor swung {result.aggressor_swing_v:.6g} V in the {mode} pass")
+        swing = result.aggressor_swing_v
+        if (quiet and swing > 1e-3) or (not quiet and swing < 0.99 * settings.supply_v):
+            raise MeasurementError(f"the aggressor swung {swing:.6g} V in the {mode} pass")
         return result
 
     return Job(name=name, point=f"{point.name} {mode} pass at {corner}", deck=deck, measure=measure, attempts=1,
