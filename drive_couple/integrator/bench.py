@@ -13,26 +13,12 @@ from drive_couple.kit import KitError
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Pool, SimulationError
 from drive_couple.wires import resistance
-from drive_couple.wires.bench import cpu_seconds, setting
+from drive_couple.wires.bench import corner_header, cpu_seconds, setting
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import WireError, load_sweep
 
 ERRORS = (IntegratorError, WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError)
-
-
-def corner_header(corner, out, header):
-    """signoff's corner header when it runs the bench, else the kit's written here."""
-    temp, vdd = kitlib.CORNERS[corner]
-    given = os.environ.get("SIGNOFF_TEMP")
-    if given and float(given) != temp:
-        raise IntegratorError(f"SIGNOFF_TEMP = {given} disagrees with corner {corner} ({temp:g})")
-    if header is None:
-        header = out / "header.spice"
-        header.write_text(kitlib.corner_header(corner, temp, vdd))
-    if not Path(header).is_file():
-        raise IntegratorError(f"{header}: the corner header is missing")
-    return Path(header).resolve()
 
 
 def line_points(settings, sweep, caps, names, corner, header, pool):
@@ -42,17 +28,10 @@ def line_points(settings, sweep, caps, names, corner, header, pool):
     if unknown:
         raise IntegratorError(f"sample structures not in the wire sweep: {', '.join(unknown)}")
     chosen = [structures[name] for name in names]
-    references = {resistance.reference_temperature(kitlib.kit_paths("sky130hd").models, structure.layer.resistor)
-                  for structure in chosen}
-    if len(references) != 1:
-        raise IntegratorError(f"the layers' resistor models state different reference temperatures: "
-                              f"{sorted(references)}")
-    job = resistance.resistance_job(chosen, corner, header, references.pop())
-    measured = pool.run([job])[0].value
+    ohms = resistance.measure_lines(chosen, corner, header, kitlib.kit_paths("sky130hd").models, pool)
     points = []
     for structure in chosen:
-        ohms = {role: measured[(structure.name, role)] for role in ("victim", "aggressor")}
-        pair = pi_ladder(structure.name, caps[structure.name], ohms, sweep.ladder.sections)
+        pair = pi_ladder(structure.name, caps[structure.name], ohms[structure.name], sweep.ladder.sections)
         points.append(circuit.line_point(structure.name, spice_subckt(pair), caps[structure.name].coupling_ff,
                                          pair.coupling_ff()))
     return points
@@ -111,8 +90,7 @@ def summarize(rows):
         summary["ccp_worst_point"], summary["ccp_error_share"] = formula.worst_share(shares)
     ideal_errors = {row["point"]: abs(row["error_ff"]) for row in ideal if row["counter_ff"] is not None}
     if ideal and len(ideal_errors) == len(ideal):
-        worst = max(ideal_errors, key=ideal_errors.get)
-        summary["ideal_worst_point"], summary["ideal_error_ff"] = worst, ideal_errors[worst]
+        summary["ideal_worst_point"], summary["ideal_error_ff"] = formula.worst_share(ideal_errors)
     return summary
 
 
@@ -124,7 +102,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     settings = circuit.load_settings(settings_path)
-    header = corner_header(corner, out, header)
+    header = corner_header(corner, out, header, IntegratorError)
 
     pool = Pool(out / "runs", workers)
     try:

@@ -29,22 +29,29 @@ def setting(value, variable, fallback=None):
     return value or os.environ.get(variable) or fallback
 
 
-def corner_inputs(corner, out, header, netlist):
-    """The corner header and the inv_2 netlist: signoff's when it runs the bench, else the kit's
-    header written here and the netlist that signoff extract wrote."""
+def corner_header(corner, out, header, error_type=WireError):
+    """signoff's corner header when it runs a bench, else the kit's written here."""
     temp, vdd = kitlib.CORNERS[corner]
     for variable, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
         given = os.environ.get(variable)
         if given and float(given) != value:
-            raise WireError(f"{variable} = {given} disagrees with corner {corner} ({value:g})")
+            raise error_type(f"{variable} = {given} disagrees with corner {corner} ({value:g})")
     if header is None:
-        header = out / "header.spice"
+        header = Path(out) / "header.spice"
         header.write_text(kitlib.corner_header(corner, temp, vdd))
+    if not Path(header).is_file():
+        raise error_type(f"{header}: the corner header is missing")
+    return Path(header).resolve()
+
+
+def corner_inputs(corner, out, header, netlist):
+    """The corner header and the inv_2 netlist, which signoff extract wrote when signoff does not
+    hand the bench its own."""
+    header = corner_header(corner, out, header)
     netlist = Path(netlist or f"build/extracted/{DRIVER}.spice")
-    for path, what in ((Path(header), "corner header"), (netlist, f"{DRIVER} netlist")):
-        if not path.is_file():
-            raise WireError(f"{path}: the {what} is missing")
-    return Path(header).resolve(), netlist.resolve(), vdd
+    if not netlist.is_file():
+        raise WireError(f"{netlist}: the {DRIVER} netlist is missing")
+    return header, netlist.resolve(), kitlib.CORNERS[corner][1]
 
 
 def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None,
@@ -59,20 +66,12 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     header, netlist, vdd = corner_inputs(corner, out, header, netlist)
     liberty = Path(liberty or f"build/lib/drive_couple__{corner}.lib")
     paths = kitlib.kit_paths("sky130hd")
-    models = paths.models
     thresholds = thresholds_from(kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER)))
-    references = {resistance.reference_temperature(models, layer.resistor)
-                  for layer in {structure.layer for structure in sweep.structures}}
-    if len(references) != 1:
-        raise WireError(f"the layers' resistor models state different reference temperatures: {sorted(references)}")
 
     # RESISTANCE
     pool = Pool(out / "runs", workers)
     try:
-        job = resistance.resistance_job(sweep.structures, corner, header, references.pop())
-        measured = pool.run([job])[0].value
-        ohms = {structure.name: {role: measured[(structure.name, role)] for role in ROLES}
-                for structure in sweep.structures}
+        ohms = resistance.measure_lines(sweep.structures, corner, header, paths.models, pool)
 
         # LADDER CHECK
         checked = sections.checked_lines(sweep, caps)

@@ -66,3 +66,13 @@ def resistance_job(structures, corner, header, tnom):
 
     return Job(name=f"wire_resistance_{corner}", point=f"wire resistance of {len(structures)} structures at {corner}",
                deck=deck, measure=read, attempts=1)
+
+
+def measure_lines(structures, corner, header, models, pool):
+    """Resistance of both lines of every structure at the corner, as {structure: {role: ohm}}."""
+    references = {reference_temperature(models, layer.resistor)
+                  for layer in {structure.layer for structure in structures}}
+    if len(references) != 1:
+        raise WireError(f"the layers' resistor models state different reference temperatures: {sorted(references)}")
+    measured = pool.run([resistance_job(structures, corner, header, references.pop())])[0].value
+    return {structure.name: {role: measured[(structure.name, role)] for role in ROLES} for structure in structures}
