@@ -5,8 +5,22 @@ foreach spef $spef_files {
     read_spef $spef
 }
 
-# report_net prints in these units, whatever the library's
-set_cmd_units -capacitance fF
+# the reports print in these units, whatever the library's
+set_cmd_units -capacitance fF -time ps
+
+# Every input port ramps with the ladder check's input slew, so that each
+# driver's output ramp, and with it the wire delay, is defined.
+set_input_transition $input_transition_ps [all_inputs]
+
+sta::report_line "### annotation"
+report_parasitic_annotation -report_unannotated
+
+sta::report_line "### nets"
 foreach net $nets {
     report_net -digits 8 $net
+}
+
+sta::report_line "### wire delays"
+foreach {driver load} $delay_pins {
+    report_edges -from [get_pins $driver] -to [get_pins $load] -digits 6
 }

@@ -8,7 +8,9 @@ from drive_couple.spef import Pin, Placement, SpefError, spef_text
 from drive_couple.wires import bench
 from drive_couple.wires.extraction import WireCaps, read_ext2spice, read_table, spice_value, write_table
 from drive_couple.wires.ladder import Node, pi_ladder, spice_subckt
-from drive_couple.wires.readback import parse_report, placements, readback_errors, structures_read, worst_error
+from drive_couple.wires.readback import (annotated_nets, delay_errors, elmore_ps, parse_annotation, parse_edges,
+                                         parse_report, pin_capacitance_ff, placements, readback_errors,
+                                         split_sections, structures_read, worst_delay, worst_error)
 from drive_couple.wires.sections import checked_lines, ladder_changes
 from drive_couple.wires.resistance import reference_temperature
 from drive_couple.wires.sweep import WireError, load_sweep
@@ -18,6 +20,7 @@ SWEEP = ROOT / "config" / "wires.toml"
 CASE = ROOT / "tests" / "cases" / "wires" / "met1_l100_s0p14.spice"
 CASE_NAME = "met1_l100_s0p14"
 SPECIFICATION = ROOT / "signoff" / "drive_couple.toml"
+LIBERTY = ROOT / "lib" / "drive_couple__tt_025C_1v80.lib"
 
 
 @pytest.fixture(scope="module")
@@ -418,9 +421,13 @@ def test_broken_report(broken):
 # READ-BACK ERROR
 
 def spec_row(name):
+    """The one spec row named name, in the project's configuration or in the locked file that it includes."""
     with open(SPECIFICATION, "rb") as handle:
-        rows = [row for row in tomllib.load(handle).get("spec", []) if row["name"] == name]
-    assert len(rows) == 1, f"{SPECIFICATION} holds {len(rows)} rows named {name}"
+        configuration = tomllib.load(handle)
+    with open(ROOT / configuration["include"], "rb") as handle:
+        locked = tomllib.load(handle)
+    rows = [row for source in (configuration, locked) for row in source.get("spec", []) if row["name"] == name]
+    assert len(rows) == 1, f"{SPECIFICATION} and its include hold {len(rows)} rows named {name}"
     return rows[0]
 
 
@@ -572,11 +579,11 @@ def test_ladder_change_near_limit(longest):
 def test_structures_read_short_of_limit(sweep):
     least = spec_row("structures_read")["min"]
     names = [structure.name for structure in sweep.structures]
-    reported = {placements(name)[role].net: (1.0, 1.0) for name in names for role in ("victim", "aggressor")}
-    assert structures_read(names, reported) == least
-    del reported[placements(names[-1])["aggressor"].net]
-    assert structures_read(names, reported) == least - 1
-    assert structures_read(names[:-1], reported) == least - 1
+    annotated = {placements(name)[role].net for name in names for role in ("victim", "aggressor")}
+    assert structures_read(names, annotated) == least
+    annotated.remove(placements(names[-1])["aggressor"].net)
+    assert structures_read(names, annotated) == least - 1
+    assert structures_read(names[:-1], annotated) == least - 1
 
 
 # KIT REFERENCE TEMPERATURE
@@ -633,3 +640,233 @@ def test_checked_lines_in_both_orders(sweep):
         rows[light.name] = WireCaps(light.name, 1.0, 1.0, 1.0)
         chosen = [structure for structure in checked_lines(sweep, rows) if structure.layer.name == "met1"]
         assert chosen == [heavy]
+
+
+# ANNOTATION REPORT
+
+ANNOTATION = f"""\
+Found 4 unannotated drivers.
+ in_{CASE_NAME}_aggressor
+ in_{CASE_NAME}_victim
+ {CASE_NAME}_aggressor_receiver/Y
+ {CASE_NAME}_victim_receiver/Y
+Found 0 partially unannotated drivers.
+"""
+VICTIM_DRIVER = f"{CASE_NAME}_victim_driver/Y"
+
+
+def annotated_of(text):
+    return annotated_nets([CASE_NAME], *parse_annotation(text))
+
+
+def test_annotation_both_nets():
+    assert annotated_of(ANNOTATION) == {f"{CASE_NAME}_victim", f"{CASE_NAME}_aggressor"}
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Found 4 unannotated drivers.\n", f"Found 5 unannotated drivers.\n {VICTIM_DRIVER}\n"),
+    lambda text: text.replace("Found 0 partially unannotated drivers.\n",
+                              f"Found 1 partially unannotated drivers.\n {VICTIM_DRIVER}\n  {CASE_NAME}_victim_receiver/A\n"),
+])
+def test_annotation_victim_left_out(change):
+    assert annotated_of(change(ANNOTATION)) == {f"{CASE_NAME}_aggressor"}
+
+
+BROKEN_ANNOTATIONS = {
+    "count off": (lambda text: text.replace("Found 4", "Found 3"), "counts 3"),
+    "partial count dropped": (lambda text: text.replace("Found 0 partially unannotated drivers.\n", ""), "count"),
+    "unknown line": (lambda text: text + "Found no drivers.\n", "not understood"),
+    "load under a bare driver": (lambda text: text.replace("Y\nFound 0", "Y\n  somewhere/A\nFound 0"), "not understood"),
+    "foreign driver": (lambda text: text.replace("Found 4", "Found 5").replace("Found 0", " other/Y\nFound 0"),
+                       "outside the design"),
+    "port left out": (lambda text: text.replace("Found 4", "Found 3").replace(f" in_{CASE_NAME}_victim\n", ""),
+                      f"in_{CASE_NAME}_victim"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_ANNOTATIONS))
+def test_broken_annotation(broken):
+    change, reason = BROKEN_ANNOTATIONS[broken]
+    with pytest.raises(WireError, match=reason):
+        annotated_of(change(ANNOTATION))
+
+
+# OPENSTA OUTPUT SECTIONS
+
+def test_sections():
+    reports = split_sections("\n### annotation\nA\n### nets\nB\n### wire delays\nC\n")
+    assert reports == {"annotation": "A", "nets": "B", "wire delays": "C"}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("### annotation\n### nets\n", "wire delays"),
+    ("stray\n### annotation\n### nets\n### wire delays\n", "before any report"),
+    ("### annotation\n### nets\n### nets\n### wire delays\n", "unexpected section"),
+    ("### annotation\nWarning: read.spef line 3, pin a/Y not found.\n### nets\n### wire delays\n", "complained"),
+])
+def test_broken_sections(text, reason):
+    with pytest.raises(WireError, match=reason):
+        split_sections(text)
+
+
+# WIRE DELAY REPORT
+
+EDGES_REPORT = """\
+met1_l500_s0p14_victim_driver/Y -> met1_l500_s0p14_victim_receiver/A wire
+  ^ -> ^ 37.332241:37.332241
+  v -> v 36.106216:36.106216
+"""
+EDGE_PINS = ("met1_l500_s0p14_victim_driver/Y", "met1_l500_s0p14_victim_receiver/A")
+
+
+def test_parse_edges():
+    assert parse_edges(EDGES_REPORT) == {EDGE_PINS: {"rise": (37.332241, 37.332241), "fall": (36.106216, 36.106216)}}
+
+
+BROKEN_EDGES = {
+    "word delay": (lambda text: text.replace("36.106216:36", "late:36"), "not understood"),
+    "fall dropped": (lambda text: text.replace("  v -> v 36.106216:36.106216\n", ""), "both edges"),
+    "rise twice": (lambda text: text + "  ^ -> ^ 1.0:1.0\n", "twice"),
+    "edge changes": (lambda text: text.replace("^ -> ^", "^ -> v"), "not understood"),
+    "edge before pins": (lambda text: "  ^ -> ^ 1.0:1.0\n" + text, "not understood"),
+    "pins twice": (lambda text: text + text, "twice"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_EDGES))
+def test_broken_edges(broken):
+    change, reason = BROKEN_EDGES[broken]
+    with pytest.raises(WireError, match=reason):
+        parse_edges(change(EDGES_REPORT))
+
+
+# ELMORE DELAY
+
+def test_elmore_by_hand():
+    # 850 ohm x (80 fF / 2 + 4.7 fF) = 37995 ohm fF = 37.995 ps
+    assert elmore_ps(850.0, 80.0, 4.7) == pytest.approx(37.995, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("sections", [1, 3, 10])
+def test_elmore_of_written_ladder(sections):
+    pin_ff = 4.7
+    pair = pi_ladder(CASE_NAME, CAPS, RESISTANCES, sections)
+    node_ff = {node.index: value for node, value in pair.ground if node.role == "victim"}
+    for victim, _, value in pair.coupling:
+        node_ff[victim.index] += value
+    node_ff[sections] += pin_ff
+    total = 0.0
+    for near, far, ohms in pair.resistors:
+        if near.role == "victim":
+            total += ohms * sum(value for index, value in node_ff.items() if index >= far.index)
+    expected = elmore_ps(RESISTANCES["victim"], CAPS.total_ff("victim"), pin_ff)
+    assert total * 1e-3 == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+DELAY_CAPS = {"met1_l500_s0p14": WireCaps("met1_l500_s0p14", 23.3, 23.3, 56.4),
+              "met2_l500_s0p14": WireCaps("met2_l500_s0p14", 21.0, 21.0, 56.8)}
+DELAY_OHMS = {"met1_l500_s0p14": {"victim": 850.8, "aggressor": 850.8},
+              "met2_l500_s0p14": {"victim": 840.3, "aggressor": 840.3}}
+PIN_FF = {"rise": 4.700761, "fall": 4.700899}
+
+
+@pytest.fixture(scope="module")
+def delay_lines(sweep):
+    return [sweep.by_name()[name] for name in DELAY_CAPS]
+
+
+def scaled_delays(factors):
+    """Wire delays at the Elmore delay of each line and edge, times factors[(line, edge)] where given."""
+    delays = {}
+    for name, caps in DELAY_CAPS.items():
+        for edge, pin_ff in PIN_FF.items():
+            value = elmore_ps(DELAY_OHMS[name]["victim"], caps.total_ff("victim"), pin_ff) * factors.get((name, edge), 1)
+            delays[(name, edge)] = (value, value)
+    return delays
+
+
+def delay_rows(delay_lines, delays, pin_ff=PIN_FF):
+    return delay_errors(delay_lines, DELAY_CAPS, DELAY_OHMS, pin_ff, delays)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [-0.1, 0.1])
+def test_delay_error_near_limit(delay_lines, sign, offset):
+    limit = spec_row("readback_delay_pct")["max"]
+    factor = 1 + sign * (limit + offset) / 100
+    name, error = worst_delay(delay_rows(delay_lines, scaled_delays({("met2_l500_s0p14", "fall"): factor})))
+    assert name == "met2_l500_s0p14/fall"
+    assert error == pytest.approx(limit + offset, rel=1e-9, abs=0)
+    assert (error > limit) == (offset > 0)
+
+
+def test_worst_delay_in_both_orders(delay_lines):
+    first, second = ("met1_l500_s0p14", "rise"), ("met2_l500_s0p14", "fall")
+    for heavy, light in ((first, second), (second, first)):
+        rows = delay_rows(delay_lines, scaled_delays({heavy: 1.03, light: 0.99}))
+        for ordered in (rows, dict(reversed(rows.items()))):
+            assert worst_delay(ordered) == ("/".join(heavy), pytest.approx(3.0, rel=1e-9, abs=0))
+
+
+def test_delay_error_takes_farther_end(delay_lines):
+    delays = scaled_delays({})
+    low, _ = delays[("met1_l500_s0p14", "rise")]
+    delays[("met1_l500_s0p14", "rise")] = (low * 0.99, low * 1.015)
+    row = delay_rows(delay_lines, delays)["met1_l500_s0p14/rise"]
+    assert row["opensta_ps"] == low * 1.015
+    assert row["error_pct"] == pytest.approx(1.5, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("key", [("met1_l500_s0p14", "fall"), ("met2_l500_s0p14", "rise")])
+def test_delay_missing(delay_lines, key):
+    delays = scaled_delays({})
+    del delays[key]
+    with pytest.raises(WireError, match="/".join(key)):
+        delay_rows(delay_lines, delays)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), float("inf")])
+def test_delay_not_positive(delay_lines, value):
+    delays = scaled_delays({})
+    delays[("met2_l500_s0p14", "rise")] = (value, 30.0)
+    with pytest.raises(WireError, match="met2_l500_s0p14/rise"):
+        delay_rows(delay_lines, delays)
+
+
+def test_delay_without_pin_capacitance(delay_lines):
+    with pytest.raises(WireError, match="pin capacitance"):
+        delay_rows(delay_lines, scaled_delays({}), {"rise": PIN_FF["rise"]})
+
+
+# RECEIVER PIN CAPACITANCE
+
+INV_A = "      capacitance : 0.004700899;\n      rise_capacitance : 0.004700761;\n      fall_capacitance : 0.004700899;\n"
+
+
+def test_pin_capacitance():
+    assert pin_capacitance_ff(LIBERTY, "sky130_fd_sc_hd__inv_2", "A") == {
+        "rise": pytest.approx(4.700761, rel=1e-9, abs=0), "fall": pytest.approx(4.700899, rel=1e-9, abs=0)}
+
+
+def test_pin_capacitance_without_edges(tmp_path):
+    path = tmp_path / "inv.lib"
+    path.write_text(replaced(LIBERTY.read_text(), INV_A, "      capacitance : 0.0047;\n"))
+    assert pin_capacitance_ff(path, "sky130_fd_sc_hd__inv_2", "A") == {
+        "rise": pytest.approx(4.7, rel=1e-9, abs=0), "fall": pytest.approx(4.7, rel=1e-9, abs=0)}
+
+
+@pytest.mark.parametrize("new, reason", [
+    ("", "no capacitance"),
+    ("      capacitance : small;\n", "small"),
+    ("      capacitance : 0.0047;\n      capacitance : 0.0047;\n", "twice"),
+])
+def test_pin_capacitance_broken(tmp_path, new, reason):
+    path = tmp_path / "inv.lib"
+    path.write_text(replaced(LIBERTY.read_text(), INV_A, new))
+    with pytest.raises(WireError, match=reason):
+        pin_capacitance_ff(path, "sky130_fd_sc_hd__inv_2", "A")
+
+
+def test_pin_capacitance_of_absent_pin():
+    with pytest.raises(WireError, match="pin groups named B"):
+        pin_capacitance_ff(LIBERTY, "sky130_fd_sc_hd__inv_2", "B")

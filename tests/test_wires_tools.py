@@ -4,16 +4,16 @@ from pathlib import Path
 import pytest
 
 from drive_couple.kit import corner_header, kit_paths
-from drive_couple.spef import spef_text
 from drive_couple.spice.runner import Pool
 from drive_couple.wires import bench, readback
 from drive_couple.wires.extraction import extract_structure, read_ext2spice, write_table
-from drive_couple.wires.ladder import pi_ladder
 from drive_couple.wires.resistance import reference_temperature, resistance_job
-from drive_couple.wires.sweep import Layer, Structure, WireError, load_sweep
+from drive_couple.wires.sweep import DRIVER, Layer, Structure, WireError, load_sweep
+from test_wires import read_spef, spec_row
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "wires" / "met1_l100_s0p14.spice"
+CASE_SPEF = ROOT / "tests" / "cases" / "wires" / "met1_l100_s0p14.spef"
 CASE_NAME = "met1_l100_s0p14"
 LIBERTY = ROOT / "lib" / "drive_couple__tt_025C_1v80.lib"
 CORNER_FACTOR = 1  # as the corner header sets it
@@ -122,65 +122,95 @@ def test_met1_resistance_at_reference(met1_line, tmp_path):
 
 # SPEF READ BACK
 
-def in_picofarads(text):
-    """The same SPEF with every capacitance written in pF under the FF unit."""
-    lines, section = [], None
+def scaled(text, section, factor):
+    """The same SPEF with the value of every row under section (*CAP or *RES) times factor, and under
+    *CAP each net's total as well."""
+    lines, current = [], None
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "*D_NET":
-            line = f"{words[0]} {words[1]} {float(words[2]) * 1e-3:.9g}"
+        if words and words[0] == "*D_NET" and section == "*CAP":
+            line = f"{words[0]} {words[1]} {float(words[2]) * factor:.9g}"
         elif words and words[0].startswith("*"):
-            section = words[0]
-        elif section == "*CAP" and words:
-            line = " ".join(words[:-1] + [f"{float(words[-1]) * 1e-3:.9g}"])
+            current = words[0]
+        elif current == section and words:
+            line = " ".join(words[:-1] + [f"{float(words[-1]) * factor:.9g}"])
         lines.append(line)
     return "\n".join(lines)
 
 
 @pytest.fixture(scope="module")
 def case_spef():
-    caps = read_ext2spice(CASE, CASE_NAME)
-    pair = pi_ladder(CASE_NAME, caps, {"victim": 100.0, "aggressor": 100.0}, 10)
-    return caps, spef_text(CASE_NAME, [(pair, readback.placements(CASE_NAME))])
+    return read_ext2spice(CASE, CASE_NAME), CASE_SPEF.read_text()
 
 
 def expected_nets(caps):
     return {placement.net: caps.total_ff(role) for role, placement in readback.placements(CASE_NAME).items()}
 
 
-def test_readback_of_case(case_spef, tmp_path):
+def read_case(sweep, folder, text=None, lines=(CASE_NAME,)):
+    spef_files = []
+    if text is not None:
+        spef_files.append(folder / f"{CASE_NAME}.spef")
+        spef_files[0].write_text(text)
+    return readback.read_back(LIBERTY, spef_files, [CASE_NAME], folder, list(lines), sweep.ladder.input_slew_ns)
+
+
+def test_readback_of_case(sweep, case_spef, tmp_path):
     caps, text = case_spef
-    spef = tmp_path / f"{CASE_NAME}.spef"
-    spef.write_text(text)
-    reported = readback.read_back(LIBERTY, [spef], [CASE_NAME], tmp_path)
+    back = read_case(sweep, tmp_path, text)
     expected = expected_nets(caps)
-    assert set(reported) == set(expected)
+    assert set(back.wires) == set(expected)
+    assert back.annotated == set(expected)
+    assert readback.structures_read([CASE_NAME], back.annotated) == 1
     for net, value in expected.items():
         assert value == pytest.approx(4.61539 + 11.2821, rel=1e-12, abs=0)
-        for end in reported[net]:
+        for end in back.wires[net]:
             assert end == pytest.approx(value, rel=1e-4, abs=0), net
 
 
-def test_readback_of_picofarads(case_spef, tmp_path):
+def test_readback_of_picofarads(sweep, case_spef, tmp_path):
     caps, text = case_spef
-    spef = tmp_path / f"{CASE_NAME}.spef"
-    spef.write_text(in_picofarads(text))
-    reported = readback.read_back(LIBERTY, [spef], [CASE_NAME], tmp_path)
+    back = read_case(sweep, tmp_path, scaled(text, "*CAP", 1e-3))
     expected = expected_nets(caps)
     for net, value in expected.items():
-        for end in reported[net]:
+        for end in back.wires[net]:
             assert end == pytest.approx(value / 1000, rel=1e-4, abs=0), net
-    _, error = readback.worst_error(readback.readback_errors(expected, reported))
+    _, error = readback.worst_error(readback.readback_errors(expected, back.wires))
     assert error > 99.0
 
 
-def test_readback_without_spef(monkeypatch, tmp_path):
+def test_readback_without_spef_counts_nothing(sweep, tmp_path):
+    back = read_case(sweep, tmp_path, lines=())
+    assert back.annotated == set()
+    assert readback.structures_read([CASE_NAME], back.annotated) == 0
+
+
+def test_readback_of_missing_spef(sweep, monkeypatch, tmp_path):
     started = []
     monkeypatch.setattr(readback, "run_tool", lambda *arguments, **options: started.append(arguments))
     missing = tmp_path / "absent.spef"
     with pytest.raises(WireError, match="absent.spef"):
-        readback.read_back(LIBERTY, [missing], [CASE_NAME], tmp_path)
+        readback.read_back(LIBERTY, [missing], [CASE_NAME], tmp_path, [CASE_NAME], sweep.ladder.input_slew_ns)
     assert started == []
+
+
+# WIRE DELAY READ BACK
+
+def delay_check(sweep, case_spef, folder, text):
+    caps, committed = case_spef
+    back = read_case(sweep, folder, text)
+    ohms = {CASE_NAME: {"victim": sum(value for _, value in read_spef(committed)[1][f"{CASE_NAME}_victim"]["res"])}}
+    pin_ff = readback.pin_capacitance_ff(LIBERTY, DRIVER, "A")
+    rows = readback.delay_errors([sweep.by_name()[CASE_NAME]], {CASE_NAME: caps}, ohms, pin_ff, back.delays)
+    return readback.worst_delay(rows)[1]
+
+
+def test_wire_delay_of_case(sweep, case_spef, tmp_path):
+    assert delay_check(sweep, case_spef, tmp_path, case_spef[1]) < spec_row("readback_delay_pct")["max"]
+
+
+def test_wire_delay_of_doubled_resistance(sweep, case_spef, tmp_path):
+    assert delay_check(sweep, case_spef, tmp_path, scaled(case_spef[1], "*RES", 2)) > 50
 
 
 # MAGIC

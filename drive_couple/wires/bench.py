@@ -97,12 +97,16 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 
     # READ BACK
     names = [structure.name for structure in sweep.structures]
-    reported = readback.read_back(liberty, spef_files, names, out)
-    read = readback.structures_read(names, reported)
+    back = readback.read_back(liberty, spef_files, names, out, [structure.name for structure in checked],
+                              ladder.input_slew_ns)
+    read = readback.structures_read(names, back.annotated)
     expected = {readback.placements(structure.name)[role].net: caps[structure.name].total_ff(role)
                 for structure in sweep.structures for role in ROLES}
-    errors = readback.readback_errors(expected, reported)
+    errors = readback.readback_errors(expected, back.wires)
     worst_net, worst_error = readback.worst_error(errors)
+    pin_ff = readback.pin_capacitance_ff(liberty, DRIVER, "A")
+    wire_delays = readback.delay_errors(checked, caps, ohms, pin_ff, back.delays)
+    worst_delay, worst_delay_error = readback.worst_delay(wire_delays)
 
     per_um = {}
     for structure in checked:
@@ -117,7 +121,11 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         "readback_error_pct": worst_error,
         "readback_worst_net": worst_net,
         "readback_errors_pct": errors,
-        "reported_ff": reported,
+        "reported_ff": back.wires,
+        "readback_delay_pct": worst_delay_error,
+        "readback_delay_worst": worst_delay,
+        "readback_delays": wire_delays,
+        "receiver_pin_ff": pin_ff,
         "structures_read": read,
         "resistance_ohm": ohms,
         "resistance_ohm_per_um": per_um,
@@ -133,6 +141,7 @@ def figures(result):
         f"ladder_sections = {result['sections']}",
         f"ladder_change_pct = {result['ladder_change_pct']:.6g}",
         f"readback_error_pct = {result['readback_error_pct']:.6g}",
+        f"readback_delay_pct = {result['readback_delay_pct']:.6g}",
         f"structures_read = {result['structures_read']}",
     ]
     for layer, value in sorted(result["resistance_ohm_per_um"].items()):

@@ -1,7 +1,10 @@
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
+from drive_couple import kit as kitlib
+from drive_couple.cells.characterize import EDGES
 from drive_couple.checks import CheckError, run_tool, tcl_word
 from drive_couple.spef import Pin, Placement
 from drive_couple.spice.measure import worst
@@ -25,6 +28,26 @@ KNOWN_LINES = [re.compile(pattern) for pattern in (
     rf"^ \S+ (?:input|output) \(\S+\)(?: {RANGE})?$",
 )]
 COMPLAINT = re.compile(r"^\s*(?:warning|error)\b", re.IGNORECASE)
+
+SECTIONS = ("annotation", "nets", "wire delays")  # as sta/readback.tcl heads its reports
+SECTION_LINE = re.compile(r"^### (.+)$")
+FOUND_LINE = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+DRIVER_LINE = re.compile(r"^ (\S+)$")
+LOAD_LINE = re.compile(r"^  (\S+)$")
+EDGE_HEAD = re.compile(r"^(\S+) -> (\S+) wire$")
+EDGE_LINE = re.compile(rf"^  ([\^v]) -> ([\^v]) ({NUMBER}):({NUMBER})$")
+EDGE_SIGNS = {"^": "rise", "v": "fall"}
+
+
+@dataclass
+class Readback:
+    wires: dict  # net: (least, greatest) wire capacitance in fF
+    annotated: set  # nets whose driver OpenSTA annotated in full
+    delays: dict  # (structure, edge at the receiver input): (least, greatest) victim wire delay in ps
+
+
+def pin_path(pin):
+    return f"{pin.instance}/{pin.pin}"
 
 
 def placements(structure):
@@ -81,6 +104,102 @@ def parse_report(text):
     return wires
 
 
+def complaints(text):
+    for number, line in enumerate(text.splitlines(), start=1):
+        if COMPLAINT.match(line):
+            raise WireError(f"OpenSTA complained on line {number}: {line.strip()}")
+
+
+def split_sections(text):
+    """The text of each report that sta/readback.tcl heads with a section line."""
+    complaints(text)
+    found, name = {}, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        heading = SECTION_LINE.match(line)
+        if heading:
+            name = heading.group(1)
+            if name not in SECTIONS or name in found:
+                raise WireError(f"output line {number}: unexpected section {name!r}")
+            found[name] = []
+        elif name is None:
+            if line.strip():
+                raise WireError(f"output line {number} comes before any report: {line!r}")
+        else:
+            found[name].append(line)
+    missing = [name for name in SECTIONS if name not in found]
+    if missing:
+        raise WireError(f"OpenSTA printed no {', '.join(missing)} report")
+    return {name: "\n".join(lines) for name, lines in found.items()}
+
+
+def parse_annotation(text):
+    """Driver pins that report_parasitic_annotation lists as unannotated and as partially
+    unannotated; each count must match the pins listed under it."""
+    lists = {}
+    kind = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        found = FOUND_LINE.match(line)
+        if found:
+            kind = found.group(2)
+            if kind in lists or (kind == "partially unannotated") != ("unannotated" in lists):
+                raise WireError(f"annotation line {number} out of order: {line!r}")
+            lists[kind] = (int(found.group(1)), [])
+            continue
+        driver, load = DRIVER_LINE.match(line), LOAD_LINE.match(line)
+        if driver and kind is not None:
+            lists[kind][1].append(driver.group(1))
+        elif load and kind == "partially unannotated" and lists[kind][1]:
+            continue
+        elif line.strip():
+            raise WireError(f"annotation line {number} not understood: {line!r}")
+    if len(lists) != 2:
+        raise WireError("the annotation report lacks its unannotated or partially unannotated count")
+    for kind, (count, pins) in lists.items():
+        if count != len(pins) or len(set(pins)) != count:
+            raise WireError(f"the annotation report counts {count} {kind} drivers and lists {len(pins)}")
+    return set(lists["unannotated"][1]), set(lists["partially unannotated"][1])
+
+
+def annotated_nets(structures, unannotated, partial):
+    """Coupled nets whose driver OpenSTA annotated in full. The input ports and the receiver outputs
+    carry no parasitics, so the report must list each of them, else it fails."""
+    nets = [placements(structure)[role] for structure in structures for role in ROLES]
+    bare = {f"in_{placement.net}" for placement in nets} | {f"{placement.load.instance}/Y" for placement in nets}
+    drivers = {pin_path(placement.driver): placement.net for placement in nets}
+    unknown = sorted((unannotated | partial) - bare - set(drivers))
+    if unknown:
+        raise WireError(f"the annotation report names a driver outside the design: {', '.join(unknown[:3])}")
+    unlisted = sorted(bare - unannotated)
+    if unlisted:
+        raise WireError(f"the annotation report does not list {', '.join(unlisted[:3])}, which has no parasitics")
+    return {net for pin, net in drivers.items() if pin not in unannotated | partial}
+
+
+def parse_edges(text):
+    """Wire delay in ps of each rising and falling edge in OpenSTA's report_edges output, as the
+    min and the max value that it prints, by (driver pin, load pin)."""
+    delays = {}
+    pins = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        head, edge = EDGE_HEAD.match(line), EDGE_LINE.match(line)
+        if head:
+            pins = head.groups()
+            if pins in delays:
+                raise WireError(f"edge line {number}: {pins[0]} to {pins[1]} is reported twice")
+            delays[pins] = {}
+        elif edge and pins is not None and edge.group(1) == edge.group(2):
+            name = EDGE_SIGNS[edge.group(1)]
+            if name in delays[pins]:
+                raise WireError(f"edge line {number}: the {name} edge is reported twice")
+            delays[pins][name] = (float(edge.group(3)), float(edge.group(4)))
+        elif line.strip():
+            raise WireError(f"edge line {number} not understood: {line!r}")
+    for (driver, load), edges in delays.items():
+        if set(edges) != set(EDGES):
+            raise WireError(f"no wire delay of both edges from {driver} to {load}")
+    return delays
+
+
 def readback_errors(expected, reported):
     """Error of each net's reported wire capacitance against the expected one, in percent,
     taking whichever end of the reported range lies farther off."""
@@ -97,9 +216,9 @@ def readback_errors(expected, reported):
     return errors
 
 
-def structures_read(structures, reported):
-    """Structures whose two nets both came back from OpenSTA."""
-    return sum(all(placements(structure)[role].net in reported for role in ROLES) for structure in structures)
+def structures_read(structures, annotated):
+    """Structures whose two nets OpenSTA both annotated."""
+    return sum(all(placements(structure)[role].net in annotated for role in ROLES) for structure in structures)
 
 
 def worst_error(errors):
@@ -107,9 +226,9 @@ def worst_error(errors):
     return net, errors[net]
 
 
-def read_back(liberty, spef_files, structures, folder, seconds=STA_SECONDS):
-    """Runs OpenSTA on the read-back design with every SPEF file and returns the wire
-    capacitance of each net in fF."""
+def read_back(liberty, spef_files, structures, folder, lines, input_slew_ns, seconds=STA_SECONDS):
+    """Runs OpenSTA on the read-back design with every SPEF file and reads back the wire
+    capacitance of each net, the nets annotated and the victim wire delay of the structures named in lines."""
     folder = Path(folder)
     liberty = Path(liberty)
     if not liberty.is_file():
@@ -120,6 +239,8 @@ def read_back(liberty, spef_files, structures, folder, seconds=STA_SECONDS):
     netlist = folder / f"{TOP}.v"
     netlist.write_text(verilog(structures))
     nets = [placements(structure)[role].net for structure in structures for role in ROLES]
+    victims = {structure: placements(structure)["victim"] for structure in lines}
+    pins = [pin_path(pin) for placement in victims.values() for pin in (placement.driver, placement.load)]
     script = folder / "readback.tcl"
     script.write_text("\n".join([
         f"set liberty {tcl_word(str(liberty.resolve()))}",
@@ -127,6 +248,8 @@ def read_back(liberty, spef_files, structures, folder, seconds=STA_SECONDS):
         f"set top {TOP}",
         "set spef_files [list " + " ".join(tcl_word(str(Path(path).resolve())) for path in spef_files) + "]",
         "set nets [list " + " ".join(nets) + "]",
+        "set delay_pins [list " + " ".join(pins) + "]",
+        f"set input_transition_ps {input_slew_ns * 1e3:.9g}",
         f"source {tcl_word(str(SCRIPT))}",
         "",
     ]))
@@ -137,4 +260,92 @@ def read_back(liberty, spef_files, structures, folder, seconds=STA_SECONDS):
     (folder / "readback.log").write_text(output)
     if status != 0:
         raise WireError(f"OpenSTA exited with status {status}, see {folder / 'readback.log'}")
-    return parse_report(output)
+    reports = split_sections(output)
+    edges = parse_edges(reports["wire delays"])
+    delays = {}
+    for structure, placement in victims.items():
+        found = edges.get((pin_path(placement.driver), pin_path(placement.load)))
+        if found is None:
+            raise WireError(f"OpenSTA reported no wire delay on the victim of {structure}")
+        delays.update({(structure, edge): found[edge] for edge in EDGES})
+    return Readback(parse_report(reports["nets"]), annotated_nets(structures, *parse_annotation(reports["annotation"])),
+                    delays)
+
+
+# ELMORE DELAY
+
+def elmore_ps(ohms, wire_ff, pin_ff):
+    """Elmore delay in ps from the near end of a uniform RC line to a load pin at its far end,
+    R C / 2 + R Cpin, which a uniform pi ladder gives at any number of sections."""
+    return ohms * (wire_ff / 2 + pin_ff) * 1e-3
+
+
+def delay_errors(lines, caps, ohms, pin_ff, delays):
+    """OpenSTA's victim wire delay of each line and edge against the Elmore delay of its ladder
+    into the receiver's pin capacitance of that edge, with the error in percent of the Elmore delay,
+    taking whichever end of the reported range lies farther off."""
+    rows = {}
+    for structure in lines:
+        for edge in EDGES:
+            name = f"{structure.name}/{edge}"
+            if (structure.name, edge) not in delays:
+                raise WireError(f"{name}: OpenSTA reported no wire delay")
+            if edge not in pin_ff:
+                raise WireError(f"{name}: no receiver pin capacitance")
+            elmore = elmore_ps(ohms[structure.name]["victim"], caps[structure.name].total_ff("victim"), pin_ff[edge])
+            if not (math.isfinite(elmore) and elmore > 0):
+                raise WireError(f"{name}: Elmore delay {elmore} ps is not a positive number")
+            ends = delays[(structure.name, edge)]
+            if not all(math.isfinite(end) and end > 0 for end in ends):
+                raise WireError(f"{name}: OpenSTA wire delay {ends} ps is not a positive number")
+            farther = max(ends, key=lambda end: abs(end - elmore))
+            rows[name] = {"opensta_ps": farther, "elmore_ps": elmore,
+                          "error_pct": abs(farther - elmore) / elmore * 100.0}
+    return rows
+
+
+def worst_delay(rows):
+    name = worst({name: row["error_pct"] for name, row in rows.items()}, "max")
+    return name, rows[name]["error_pct"]
+
+
+# RECEIVER PIN CAPACITANCE
+
+def group_body(text, kind, name, where):
+    """The text inside the one group kind (name) of text, without its braces."""
+    opening = re.compile(rf'(?<![\w.]){kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{')
+    found = list(opening.finditer(text))
+    if len(found) != 1:
+        raise WireError(f"{where} holds {len(found)} {kind} groups named {name}")
+    depth = 1
+    for token in re.finditer(r'"[^"]*"|[{}]', text[found[0].end():]):
+        depth += {"{": 1, "}": -1}.get(token.group(0), 0)
+        if depth == 0:
+            return text[found[0].end():found[0].end() + token.start()]
+    raise WireError(f"{where}: {kind} {name} is not closed")
+
+
+def pin_capacitance_ff(liberty, cell, pin):
+    """Capacitance of an input pin in fF for a rising and for a falling input: rise_capacitance
+    and fall_capacitance where the Liberty gives them, else capacitance."""
+    scale = kitlib.read_liberty_header(liberty).capacitance_farads * 1e15
+    text = re.sub(r"/\*.*?\*/", " ", Path(liberty).read_text(), flags=re.DOTALL)
+    body = group_body(group_body(text, "cell", cell, liberty), "pin", pin, f"{liberty} cell {cell}")
+    while re.search(r"\{[^{}]*\}", body):
+        body = re.sub(r"\{[^{}]*\}", ";", body)
+    values = {}
+    for attribute, value in re.findall(r"(?m)^\s*(capacitance|rise_capacitance|fall_capacitance)\s*:\s*([^;]*);",
+                                       body):
+        number = kitlib.parse_number(value.strip())
+        if attribute in values:
+            raise WireError(f"{liberty}: {cell} pin {pin} gives {attribute} twice")
+        if number is None or number <= 0:
+            raise WireError(f"{liberty}: {cell} pin {pin} gives {attribute} as {value.strip()!r}")
+        values[attribute] = number * scale
+    capacitance = {}
+    for edge in EDGES:
+        found = values.get(f"{edge}_capacitance", values.get("capacitance"))
+        if found is None:
+            raise WireError(f"{liberty}: {cell} pin {pin} gives no capacitance for a {edge} input")
+        capacitance[edge] = found
+    return capacitance

@@ -76,12 +76,14 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
         lines.append(f"| {corner} | {values} |")
 
     lines += ["", "## Ladder and read-back", "",
-              "| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | structures read |",
-              "|---|---|---|---|---|---|---|"]
+              "| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | "
+              "worst wire delay error (%) | at | structures read |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner, result in corners.items():
         lines.append(f"| {corner} | {result['sections']} | {result['ladder_change_pct']:.4f} | "
                      f"{result['ladder_change_worst']} | {result['readback_error_pct']:.2e} | "
-                     f"{result['readback_worst_net']} | {result['structures_read']} |")
+                     f"{result['readback_worst_net']} | {result['readback_delay_pct']:.2f} | "
+                     f"{result['readback_delay_worst']} | {result['structures_read']} |")
 
     bench_cpu = sum(result["cpu_seconds"] for result in corners.values())
     lines += ["", "## Cost", "",
