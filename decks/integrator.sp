@@ -4,6 +4,7 @@ drive_couple integrator ${point} ${mode} pass at ${corner}
 * capacitor switch onto the positive summing node, the dummy line pair and its
 * matching capacitor onto the negative one. Cycle 0 resets the feedback
 * capacitors, and the comparator samples at the end of every integrate phase.
+* A mismatch case widens one switch and leaves out both offset capacitors.
 .include ${header}
 ${pairs}
 vsup sup 0 ${supply}
@@ -23,19 +24,23 @@ vsample sample 0 pulse(0 1 ${sample_at} ${edge} ${edge} ${edge} ${period})
 ${aggressor}
 voffset offset_drive 0 pulse(${supply} 0 ${drive_at} ${drive_edge} ${drive_edge} ${drive_width} ${period})
 xvictim victim_line victim_far aggressor aggressor_far ${pair}
-coffset victim_line offset_drive ${offset_ff}f
+${offset}
 ${dummy}
-xs1 victim_line sum_p phi1 phi1b sup switch
-xs2 victim_line cm phi2 phi2b sup switch
-xs3 dummy_line sum_n phi1 phi1b sup switch
-xs4 dummy_line cm phi2 phi2b sup switch
-.subckt switch a b on off sup
-xn a on b 0 sky130_fd_pr__nfet_g5v0d10v5 w=${nfet_w} l=${switch_l}
-xp a off b sup sky130_fd_pr__pfet_g5v0d10v5 w=${pfet_w} l=${switch_l}
+xs1 victim_line sum_p phi1 phi1b sup switch ${s1_widths}
+xs2 victim_line cm phi2 phi2b sup switch ${s2_widths}
+xs3 dummy_line sum_n phi1 phi1b sup switch ${s3_widths}
+xs4 dummy_line cm phi2 phi2b sup switch ${s4_widths}
+.subckt switch a b on off sup nfet_w=1 pfet_w=2
+xn a on b 0 sky130_fd_pr__nfet_g5v0d10v5 w={nfet_w} l=${switch_l}
+xp a off b sup sky130_fd_pr__pfet_g5v0d10v5 w={pfet_w} l=${switch_l}
 .ends switch
 
 * OP-AMP
 * One pole, outputs clamped to the rails and their common mode held exactly.
+* Equal currents into both summing nodes hold the input common mode as well,
+* which leaves the differential output untouched.
+gcm_p sum_p 0 value={${input_cm_s}*((v(sum_p)+v(sum_n))/2-${common_mode})}
+gcm_n sum_n 0 value={${input_cm_s}*((v(sum_p)+v(sum_n))/2-${common_mode})}
 gopamp 0 pole value={${gain}/1k*(v(sum_p)-v(sum_n)+${input_offset})}
 rpole pole 0 1k
 cpole pole 0 ${pole_c}
@@ -69,6 +74,11 @@ adone counting done inverter
 .model tff d_tff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 adac [${digital}] [${analog}] dac
 .model dac dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+
+* With the input common-mode loop, a deck with one switch widened found its
+* operating point only by source stepping, so the op-amp's nodes start from
+* where the reset holds them.
+.nodeset v(sum_p)=${common_mode} v(sum_n)=${common_mode} v(out_p)=${common_mode} v(out_n)=${common_mode} v(pole)=0
 
 .option reltol=${reltol} klu
 .control

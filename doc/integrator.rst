@@ -19,7 +19,7 @@ The deck is ``decks/integrator.sp``, filled in by ``drive_couple/integrator/circ
    * - Feedback capacitors
      - 800 fF on each side
    * - Op-amp
-     - behavioural and fully differential: gain 10^4, one pole at 100 kHz (1 GHz gain-bandwidth), 1 mV input offset, outputs clamped to 0 and 3.3 V with their common mode held at 1.65 V
+     - behavioural and fully differential: gain 10^4, one pole at 100 kHz (1 GHz gain-bandwidth), 1 mV input offset, outputs clamped to 0 and 3.3 V with their common mode held at 1.65 V, and the input common mode held at 1.65 V by equal currents of 1 mS times its error into both summing nodes
    * - Switches
      - transmission gates of ``sky130_fd_pr__nfet_g5v0d10v5`` (1 um / 0.5 um) and ``pfet_g5v0d10v5`` (2 um / 0.5 um) at 3.3 V, four equal gates
    * - Comparator
@@ -32,6 +32,15 @@ The deck is ``decks/integrator.sp``, filled in by ``drive_couple/integrator/circ
      - a second copy of the line pair with its aggressor grounded, and a matching 0.49 fF capacitor to ground, on the other summing node
 
 The victim line and the offset capacitor are switched between 1.65 V and the positive summing node, and the dummy pair between 1.65 V and the negative one. Charge Q on the positive node moves the differential output by Q/Cf.
+
+Input common mode
+~~~~~~~~~~~~~~~~~
+
+The paper holds the victim at the common mode in both phases. An op-amp that holds only its output common mode does not: charge on one summing node moves both summing nodes by half the differential output, so the first built bench (source cd76ae1) had its summing nodes at 1.81 to 1.86 V in the measurement pass and 1.56 to 1.59 V in calibration. The switches then saw a different overdrive in each pass, and an offset that comes from the switches no longer cancels (finding D10 of the design review). The behavioural op-amp therefore also holds its input common mode. Two equal currents, 1 mS times the error of the summing nodes' mean from 1.65 V, flow out of both nodes. They put equal charge on both feedback capacitors, so the differential output and the counts are untouched.
+
+With this loop, a deck with one switch widened found its operating point only by source stepping, which the runner refuses as a failed run. The deck therefore starts the summing nodes and the op-amp outputs from 1.65 V with ``.nodeset``, where the reset holds them, and every deck reaches its operating point directly.
+
+The bench prints the farthest either summing node lies from 1.65 V after the reset cycle, in either pass, over the points that the Ccp row gates (line pairs in the usable range and the ideal capacitors). It must stay within 20 mV. The excursion grows with the charge of an aggressor edge, mostly during the 0.5 ns edge itself, so points outside the range print theirs in the report and are not gated (finding D13).
 
 Timing
 ~~~~~~
@@ -109,7 +118,7 @@ The line pairs are those of the wires stage: the same Magic capacitances, the re
 
 A point gates when its charge Ccp lies in the usable range. There the counter Ccp must match the charge Ccp within 3% or 0.1 fF, whichever is larger, and a pass that does not trip within 4095 cycles is a failed run. A point outside the range is measured and reported, and a pass there without a trip is listed as no trip at 4095 cycles. Two ideal capacitors of 2.00 and 5.50 fF, with 0.9 fF and 2.2 fF to ground on the victim and aggressor, check the integrator alone and must read back within 0.05 fF.
 
-The CI sample is met1 at 0.14 um spacing and 20, 35 and 50 um (2.26, 3.95 and 5.64 fF), the last above the range, with the two ideal points, at all five corners.
+The CI sample is met1 at 0.14 um spacing and 20, 35 and 50 um (2.26, 3.95 and 5.64 fF by Magic), the last above the range, and met1 100 um at 0.56 um (5.43 fF), near the top of the range where the count quantization is worst (finding D12), with the two ideal points, at all five corners.
 
 The bench
 ---------
@@ -135,8 +144,18 @@ The bench
    * - ``ideal_error_ff``
      - at most 0.05
      - worst error of the two ideal capacitors
+   * - ``sum_node_excursion_mv``
+     - at most 20
+     - worst excursion of either summing node from 1.65 V, gated points only
 
-It also prints, for every point, the trip signs and counts, counter, charge and Magic Ccp, the error, the error predicted by (9) and the mean voltage of the victim's summing node in each pass. The planted fault ``tests/faults/ccp_nc_added.patch`` adds the calibration term instead of subtracting it and must fail ``ccp_error_share``.
+It also prints, for every point, the trip signs and counts, counter, charge and Magic Ccp, the error, the error predicted by (9), the mean voltage of the victim's summing node and the summing-node excursion in each pass. The planted fault ``tests/faults/ccp_nc_added.patch`` adds the calibration term instead of subtracting it and must fail ``ccp_error_share``.
+
+Mismatch cases
+--------------
+
+A fixed offset capacitor gives the same offset in both passes by construction, so the sized-offset points cannot show that calibration removes a real offset. Four mismatch cases do. Each leaves out the offset capacitor and the dummy's matching capacitor and widens one device of the switch between a line and its summing node (``xs1`` on the victim side, ``xs3`` on the dummy side): the NMOS from 1 to 2.25 um or the PMOS from 2 to 4.2 um. The offset then comes from the switches alone, and it depends on the voltage of the summing node in each pass.
+
+The cases run on met1 35 um at 0.14 um (3.95 fF) as the bench ``integrator_mismatch`` (``python3 -m drive_couple.integrator.mismatch``), apart from the ``integrator`` bench so that the Nc fault does not run them again (finding D16). It prints ``mismatch_error_share``, the worst share of the four cases of the 3% or 0.1 fF limit, with each case's counts, counter and charge Ccp and share. Its row is a stretch row, printed and gating nothing, at 25 C and 150 C, because the CI budget holds 4 core-minutes for the cases. The release is to run them at every corner. A case that misses stays in the bench and is listed in ``signoff/pending`` by name with its numbers.
 
 Results
 -------

@@ -12,10 +12,12 @@ from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.raw import Plot, RawFileError, read_single
 from drive_couple.spice.runner import Pool
 
+from test_wires import spec_row  # the one row of a name in the configuration or the file it includes
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config" / "integrator.toml"
 CORNER = "tt_025C_1v80"
-FEEDBACK_FF, REFERENCE_V, SUPPLY_V = 800.0, 1.0, 3.3
+FEEDBACK_FF, REFERENCE_V, SUPPLY_V, COMMON_MODE_V = 800.0, 1.0, 3.3, 1.65
 SCALE_FF = FEEDBACK_FF * REFERENCE_V / SUPPLY_V
 STEPS = 20  # samples a period in the synthetic passes
 
@@ -143,9 +145,9 @@ def test_worst_share_of_nothing_raises():
 
 # READING A PASS
 
-def pass_plot(clock, count, trip_sample=None, trip="trip_high", levels=None, drop=None):
+def pass_plot(clock, count, trip_sample=None, trip="trip_high", levels=None, drop=None, strays=None):
     """A pass whose comparator samples on a grid of STEPS points a period, stopping soon after
-    its last sample."""
+    its last sample. Strays move one sample of a vector, given as periods from the start and volts."""
     step = clock.period / STEPS
     last = round(clock.first_sample / step) + STEPS * ((trip_sample or count) - 1)
     time = np.arange(last + 4) * step
@@ -165,6 +167,8 @@ def pass_plot(clock, count, trip_sample=None, trip="trip_high", levels=None, dro
     waves["v(sum_p)"] = np.where(time < 0.5 * clock.period, 1.8, 1.65)
     waves["v(sum_n)"] = np.full(len(time), 1.65)
     waves["v(aggressor)"] = np.where((phase >= 2) & (phase < 12), SUPPLY_V, 0.0)
+    for name, (periods, volts) in (strays or {}).items():
+        waves[name][round(periods * STEPS)] += volts
 
     waves.pop(drop, None)
     names = list(waves)
@@ -175,12 +179,13 @@ def pass_plot(clock, count, trip_sample=None, trip="trip_high", levels=None, dro
 @pytest.mark.parametrize("trip, sign", [("trip_high", 1), ("trip_low", -1)])
 def test_read_count_of_a_trip(settings, trip, sign):
     clock = circuit.timing(settings)
-    result = circuit.read_count(pass_plot(clock, 49, 49, trip), clock, settings.count_limit)
+    result = circuit.read_count(pass_plot(clock, 49, 49, trip), clock, settings.count_limit, COMMON_MODE_V)
     assert (result.count, result.sign, result.tripped) == (49, sign, True)
     assert clock.first_sample + 48 * clock.period < result.trip_time < clock.first_sample + 49 * clock.period
     # the reset cycle at 1.8 V is left out of the mean
     assert result.mean_sum_v == pytest.approx(1.65)
     assert result.aggressor_swing_v == pytest.approx(SUPPLY_V)
+    assert result.excursion_v == pytest.approx(0, abs=1e-12)
 
 
 BROKEN_PASSES = {
@@ -189,6 +194,7 @@ BROKEN_PASSES = {
     "run ended early": (dict(count=49, trip_sample=49, levels={"done": 0}), "before the counter stopped"),
     "garbled bit": (dict(count=49, trip_sample=49, levels={"q2": 0.5}), "no logic level"),
     "no trip short of the limit": (dict(count=300), "short of its limit"),
+    "garbled summing node": (dict(count=49, trip_sample=49, strays={"v(sum_n)": (2.5, math.nan)}), "NaN"),
 }
 
 
@@ -197,19 +203,37 @@ def test_read_count_refuses_a_broken_pass(settings, case):
     options, message = BROKEN_PASSES[case]
     clock = circuit.timing(settings)
     with pytest.raises(MeasurementError, match=message):
-        circuit.read_count(pass_plot(clock, **options), clock, settings.count_limit)
+        circuit.read_count(pass_plot(clock, **options), clock, settings.count_limit, COMMON_MODE_V)
 
 
 def test_read_count_at_the_limit_without_a_trip(settings):
     clock = circuit.timing(settings)
-    result = circuit.read_count(pass_plot(clock, 4095), clock, settings.count_limit)
+    result = circuit.read_count(pass_plot(clock, 4095), clock, settings.count_limit, COMMON_MODE_V)
     assert (result.count, result.sign, result.trip_time, result.tripped) == (None, 0, None, False)
 
 
-def test_read_count_without_a_bit(settings):
+@pytest.mark.parametrize("vector", ["v(a_q3)", "v(sum_p)", "v(sum_n)"])
+def test_read_count_without_a_vector(settings, vector):
     clock = circuit.timing(settings)
-    with pytest.raises(RawFileError, match="a_q3"):
-        circuit.read_count(pass_plot(clock, 49, 49, drop="v(a_q3)"), clock, settings.count_limit)
+    with pytest.raises(RawFileError, match=re.escape(vector)):
+        circuit.read_count(pass_plot(clock, 49, 49, drop=vector), clock, settings.count_limit, COMMON_MODE_V)
+
+
+EXCURSIONS = {
+    "negative node further": ({"v(sum_n)": (3.5, -0.012), "v(sum_p)": (2.5, 0.007)}, 0.012),
+    "positive node further": ({"v(sum_p)": (2.5, 0.012), "v(sum_n)": (3.5, -0.007)}, 0.012),
+    "stray late in the reset cycle": ({"v(sum_n)": (0.95, 0.3)}, 0.0),
+    "stray early in the first cycle": ({"v(sum_n)": (1.05, 0.3)}, 0.3),
+}
+
+
+@pytest.mark.parametrize("case", EXCURSIONS)
+def test_read_count_excursion(settings, case):
+    strays, expected = EXCURSIONS[case]
+    clock = circuit.timing(settings)
+    result = circuit.read_count(pass_plot(clock, 49, 49, strays=strays), clock, settings.count_limit,
+                                COMMON_MODE_V)
+    assert result.excursion_v == pytest.approx(expected, abs=1e-12)
 
 
 # RAW FILES
@@ -233,7 +257,7 @@ def test_raw_file_of_a_pass_reads_back(settings, tmp_path):
     clock = circuit.timing(settings)
     path = tmp_path / "pass.raw"
     path.write_bytes(raw_bytes(pass_plot(clock, 49, 49, "trip_low")))
-    result = circuit.read_count(read_single(path), clock, settings.count_limit)
+    result = circuit.read_count(read_single(path), clock, settings.count_limit, COMMON_MODE_V)
     assert (result.count, result.sign) == (49, -1)
 
 
@@ -280,24 +304,52 @@ def test_committed_settings(settings):
     assert settings.count_limit == 2 ** 12 - 1
     assert settings.usable_ff == (2.0, 5.5)
     assert settings.ideal_ff == (2.0, 5.5)
+    assert settings.input_cm_ms == 1.0
+    assert settings.mismatch_structure == "met1_l35_s0p14"
+    assert [(case.name, case.switch, case.width_um) for case in settings.mismatch_cases] == [
+        ("victim_nfet", "s1", 2.25), ("victim_pfet", "s1", 4.2), ("dummy_nfet", "s3", 2.25), ("dummy_pfet", "s3", 4.2)]
 
 
+def variant_settings(tmp_path, old, new):
+    text = CONFIG.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "integrator.toml"
+    path.write_text(text.replace(old, new))
+    return circuit.load_settings(path)
+
+
+CASES_LINE = "cases = { victim_nfet = 2.25, victim_pfet = 4.2, dummy_nfet = 2.25, dummy_pfet = 4.2 }"
 SETTING_VARIANTS = {
     "missing key": ("reltol = 1e-3\n", "", "missing key"),
     "count limit": ("count_limit = 4095", "count_limit = 4096", "count_limit"),
     "usable order": ("usable_ff = [2.0, 5.5]", "usable_ff = [5.5, 2.0]", "usable_ff"),
+    "missing common-mode conductance": ("input_cm_ms = 1", "", "missing key 'input_cm_ms'"),
+    "common-mode conductance of zero": ("input_cm_ms = 1", "input_cm_ms = 0", "input_cm_ms"),
+    "missing mismatch structure": ('structure = "met1_l35_s0p14"', "", "missing key 'structure'"),
+    "unnamed mismatch structure": ('structure = "met1_l35_s0p14"', 'structure = ""', "mismatch structure"),
+    "missing mismatch cases": (CASES_LINE, "", "missing key 'cases'"),
+    "empty mismatch cases": (CASES_LINE, "cases = {}", "mismatch cases"),
+    "unknown side": ("victim_nfet = 2.25", "nokit_nfet = 2.25", "nokit_nfet"),
+    "unknown device": ("victim_pfet = 4.2", "victim_bjt = 4.2", "victim_bjt"),
+    "width of zero": ("dummy_nfet = 2.25", "dummy_nfet = 0", "dummy_nfet"),
+    "negative width": ("dummy_nfet = 2.25", "dummy_nfet = -2.25", "dummy_nfet"),
+    "width as text": ("dummy_pfet = 4.2", 'dummy_pfet = "4.2"', "dummy_pfet"),
 }
 
 
 @pytest.mark.parametrize("case", SETTING_VARIANTS)
 def test_bad_settings_raise(tmp_path, case):
     old, new, message = SETTING_VARIANTS[case]
-    text = CONFIG.read_text()
-    assert old in text
-    path = tmp_path / "integrator.toml"
-    path.write_text(text.replace(old, new))
     with pytest.raises(IntegratorError, match=message):
-        circuit.load_settings(path)
+        variant_settings(tmp_path, old, new)
+
+
+@pytest.mark.parametrize("old, new, read", [
+    ("input_cm_ms = 1", "input_cm_ms = 0.001", lambda settings: settings.input_cm_ms),
+    ("dummy_nfet = 2.25", "dummy_nfet = 0.001", lambda settings: settings.mismatch_cases[2].width_um),
+])
+def test_small_positive_settings_load(tmp_path, old, new, read):
+    assert read(variant_settings(tmp_path, old, new)) == 0.001
 
 
 def test_missing_settings_file_raises(tmp_path):
@@ -329,6 +381,51 @@ def test_deck_without_dummy(settings):
     assert not any(line.startswith("xdummy") for line in deck_lines(settings, "measure", dummy=False))
 
 
+def switch_widths(lines):
+    """Device widths of each switch instance, by instance."""
+    return {words[0]: {key: float(value) for key, value in (word.split("=") for word in words if "=" in word)}
+            for words in (line.split() for line in lines if line.startswith("xs"))}
+
+
+WIDENED = {None: None, "victim_nfet": "xs1", "victim_pfet": "xs1", "dummy_nfet": "xs3", "dummy_pfet": "xs3"}
+
+
+@pytest.mark.parametrize("name", WIDENED)
+def test_mismatch_widens_one_switch_and_drops_the_offsets(settings, name):
+    case = next((case for case in settings.mismatch_cases if case.name == name), None)
+    lines = deck_lines(settings, "measure", mismatch=case)
+    expected = {instance: {"nfet_w": settings.nfet_w_um, "pfet_w": settings.pfet_w_um}
+                for instance in ("xs1", "xs2", "xs3", "xs4")}
+    if case:
+        expected[WIDENED[name]][f"{case.device}_w"] = case.width_um
+    assert switch_widths(lines) == expected
+    offsets = [line.split()[0] for line in lines if line.startswith(("coffset ", "cdummy_offset "))]
+    assert offsets == ([] if case else ["coffset", "cdummy_offset"])
+
+
+DECK_VARIANTS = {
+    "measure": ("measure", {}),
+    "calibrate": ("calibrate", {}),
+    "without dummy": ("measure", {"dummy": False}),
+    "mismatch measure": ("measure", {"mismatch": circuit.Mismatch("victim", "nfet", 2.25)}),
+    "mismatch calibrate": ("calibrate", {"mismatch": circuit.Mismatch("dummy", "pfet", 4.2)}),
+}
+
+
+@pytest.mark.parametrize("case", DECK_VARIANTS)
+def test_every_deck_holds_the_input_common_mode(settings, case):
+    mode, options = DECK_VARIANTS[case]
+    lines = deck_lines(settings, mode, **options)
+    sources = {line.split()[0]: line.split(maxsplit=3)[1:] for line in lines if line.startswith("gcm_")}
+    assert sources.keys() == {"gcm_p", "gcm_n"}
+    assert [sources["gcm_p"][:2], sources["gcm_n"][:2]] == [["sum_p", "0"], ["sum_n", "0"]]
+    assert sources["gcm_p"][2] == sources["gcm_n"][2]
+    assert sources["gcm_p"][2].startswith(f"value={{{settings.input_cm_ms * 1e-3:g}*")
+    nodeset = [line.split() for line in lines if line.startswith(".nodeset ")]
+    assert len(nodeset) == 1
+    assert {"v(sum_p)=1.65", "v(sum_n)=1.65", "v(out_p)=1.65", "v(out_n)=1.65"} <= set(nodeset[0])
+
+
 def test_unknown_pass_raises(settings):
     with pytest.raises(IntegratorError, match="idle"):
         deck_lines(settings, "idle")
@@ -346,11 +443,11 @@ def test_halving_halves_the_max_step(settings):
 
 # BENCH FIGURES
 
-def tripped(count, sign):
-    return circuit.Count(count, sign, 1e-6, 1.65, SUPPLY_V)
+def tripped(count, sign, excursion_mv=5.0):
+    return circuit.Count(count, sign, 1e-6, 1.65, SUPPLY_V, excursion_mv * 1e-3)
 
 
-NO_TRIP = circuit.Count(None, 0, None, 1.65, SUPPLY_V)
+NO_TRIP = circuit.Count(None, 0, None, 1.65, SUPPLY_V, 5e-3)
 
 
 def line_row(settings, name, charge_ff, measure, calibrate=tripped(500, -1)):
@@ -396,16 +493,67 @@ def test_figures_lines(settings):
 
     ideal_error = abs(SCALE_FF * (1 / 48.5 + 1 / 498.5) - 5.5)
     assert f"ideal_error_ff = {ideal_error:.6g}" in lines
+    assert {"sum_node_excursion_mv = 5", "near_measure_excursion_mv = 5",
+            "near_calibrate_excursion_mv = 5"} <= set(lines)
     assert {"in_range_points = 2", "failed_trips = 1", "ideal_5p50_count = 49", "ideal_5p50_measure_trip = 1",
             "silent_measure_trip = 0", "silent_calibrate_trip = -1", "silent_calibration_count = 500"} <= set(lines)
     assert not any(text.startswith(("silent_count ", "silent_counter_ff ")) for text in lines)
 
 
+# SUMMING-NODE EXCURSION
+
+EXCURSION_LIMIT_MV = spec_row("sum_node_excursion_mv")["max"]
+
+
+def excursion_row(settings, name, charge_ff, measure_mv, calibrate_mv):
+    """A line pair, or the 5.5 fF ideal capacitors without a charge, with these excursions in its passes."""
+    measure, calibrate = tripped(97, 1, measure_mv), tripped(500, -1, calibrate_mv)
+    if charge_ff is None:
+        return bench.evaluate(settings, circuit.ideal_point(settings, 5.5), measure, calibrate, 5.49)
+    return line_row(settings, name, charge_ff, measure, calibrate)
+
+
+@pytest.mark.parametrize("margin_mv", [0.01, -0.01])
+@pytest.mark.parametrize("mode", circuit.PASSES)
+def test_excursion_at_the_row_limit(settings, margin_mv, mode):
+    excursions = {"measure": 1.0, "calibrate": 1.0, mode: EXCURSION_LIMIT_MV + margin_mv}
+    summary = bench.summarize([excursion_row(settings, "near", 3.0, excursions["measure"], excursions["calibrate"])])
+    assert summary["sum_node_excursion_mv"] == pytest.approx(EXCURSION_LIMIT_MV + margin_mv)
+    assert (summary["sum_node_excursion_mv"] > EXCURSION_LIMIT_MV) == (margin_mv > 0)
+
+
+EXCURSION_PICKS = {
+    "measure pass of the far point": ([("near", 3.0, 4, 1), ("far", 3.9, 9, 2)], "far", 9),
+    "calibrate pass of the far point": ([("near", 3.0, 4, 1), ("far", 3.9, 2, 9)], "far", 9),
+    "ideal capacitors": ([("near", 3.0, 4, 1), ("ideal", None, 2, 12)], "ideal_5p50", 12),
+    "line pair past the range": ([("near", 3.0, 4, 1), ("wide", 8.0, 30, 30)], "near", 4),
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("case", EXCURSION_PICKS)
+def test_excursion_worst_point(settings, case, order):
+    points, worst_point, worst_mv = EXCURSION_PICKS[case]
+    summary = bench.summarize([excursion_row(settings, *point) for point in points][::order])
+    assert summary["excursion_worst_point"] == worst_point
+    assert summary["sum_node_excursion_mv"] == pytest.approx(worst_mv)
+
+
+def test_excursion_without_a_gated_point(settings):
+    summary = bench.summarize([excursion_row(settings, "wide", 8.0, 30, 30)])
+    assert not {"excursion_worst_point", "sum_node_excursion_mv"} & summary.keys()
+
+
 # SIMULATION
 
-def test_step_halving_keeps_the_count(settings, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(kit.corner_header(CORNER, 25.0, 1.8))
+@pytest.fixture(scope="module")
+def header(tmp_path_factory):
+    path = tmp_path_factory.mktemp("kit") / "header.spice"
+    path.write_text(kit.corner_header(CORNER, 25.0, 1.8))
+    return path
+
+
+def test_step_halving_keeps_the_count(settings, header, tmp_path):
     point = circuit.ideal_point(settings, 5.5)
     pool = Pool(tmp_path / "runs", workers=2)
     try:
@@ -422,12 +570,28 @@ def test_step_halving_keeps_the_count(settings, tmp_path):
     assert counts[0].count == math.ceil(FEEDBACK_FF * REFERENCE_V / net_fc)
 
 
+def test_mismatch_pass_starts_without_stepping(settings, header, tmp_path):
+    # Without the nodeset this case's operating point failed gmin stepping and needed source stepping.
+    case = next(case for case in settings.mismatch_cases if case.name == "victim_nfet")
+    pool = Pool(tmp_path / "runs", workers=1)
+    try:
+        outcome, = pool.run([circuit.pass_job(settings, circuit.ideal_point(settings, 5.5), "measure", CORNER,
+                                              header, mismatch=case)])
+    finally:
+        pool.close()
+
+    log = (tmp_path / "runs" / "worker0" / f"{outcome.job}.log").read_text()
+    assert not re.search("stepping", log, re.IGNORECASE)
+    assert outcome.value.tripped
+    assert outcome.value.excursion_v * 1e3 < EXCURSION_LIMIT_MV
+
+
 # COMMAND LINE
 
 def test_main_exit_codes(monkeypatch, tmp_path, capsys):
     for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_TEMP"):
         monkeypatch.delenv(variable, raising=False)
     assert bench.main([]) == 2
-    assert bench.main(["--corner", "nokit_corner", "--out", str(tmp_path / "bench")]) == 1
-    assert "nokit_corner" in capsys.readouterr().err
+    assert bench.main(["--corner", "nokit", "--out", str(tmp_path / "bench")]) == 1
+    assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "bench").exists()

@@ -53,6 +53,8 @@ def evaluate(settings, point, measure, calibrate, charge_ff):
         "calibration_sign": calibrate.sign,
         "measure_mean_sum_v": measure.mean_sum_v,
         "calibrate_mean_sum_v": calibrate.mean_sum_v,
+        "measure_excursion_mv": measure.excursion_v * 1e3,
+        "calibrate_excursion_mv": calibrate.excursion_v * 1e3,
         "counter_ff": None,
     }
     if not (measure.tripped and calibrate.tripped):
@@ -91,6 +93,10 @@ def summarize(rows):
     ideal_errors = {row["point"]: abs(row["error_ff"]) for row in ideal if row["counter_ff"] is not None}
     if ideal and len(ideal_errors) == len(ideal):
         summary["ideal_worst_point"], summary["ideal_error_ff"] = formula.worst_share(ideal_errors)
+    excursions = {row["point"]: max(row["measure_excursion_mv"], row["calibrate_excursion_mv"])
+                  for row in gated + ideal}
+    if excursions:
+        summary["excursion_worst_point"], summary["sum_node_excursion_mv"] = formula.worst_share(excursions)
     return summary
 
 
@@ -148,54 +154,63 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 
 def figures(result):
     lines = []
-    for key in ("ccp_error_share", "in_range_points", "failed_trips", "ideal_error_ff"):
+    for key in ("ccp_error_share", "in_range_points", "failed_trips", "ideal_error_ff", "sum_node_excursion_mv"):
         if key in result:
             value = result[key]
             lines.append(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     for row in result["points"]:
-        name = row["point"]
-        # a trip sign of 0 is no trip within the counter's limit
-        lines.append(f"{name}_measure_trip = {row['sign']}")
-        lines.append(f"{name}_calibrate_trip = {row['calibration_sign']}")
-        for key in ("count", "calibration_count"):
-            if row[key] is not None:
-                lines.append(f"{name}_{key} = {row[key]}")
-        for key in ("counter_ff", "charge_ff", "magic_ff", "error_ff", "predicted_ff", "measure_mean_sum_v",
-                    "calibrate_mean_sum_v"):
-            if row.get(key) is not None:
-                lines.append(f"{name}_{key} = {row[key]:.6g}")
+        lines += row_lines(row["point"], row, ("counter_ff", "charge_ff", "magic_ff", "error_ff", "predicted_ff",
+                                                "measure_mean_sum_v", "calibrate_mean_sum_v", "measure_excursion_mv",
+                                                "calibrate_excursion_mv"))
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.integrator.bench",
-                                     description="counter Ccp of the switched-capacitor integrator against "
-                                                 "the direct charge at one corner")
+def row_lines(name, row, keys):
+    """The trips and counts of one point or case, and those of its figures that it has."""
+    # a trip sign of 0 is no trip within the counter's limit
+    lines = [f"{name}_measure_trip = {row['sign']}", f"{name}_calibrate_trip = {row['calibration_sign']}"]
+    lines += [f"{name}_{key} = {row[key]}" for key in ("count", "calibration_count") if row[key] is not None]
+    lines += [f"{name}_{key} = {row[key]:.6g}" for key in keys if row.get(key) is not None]
+    return lines
+
+
+def bench_parser(module, description, folder):
+    parser = argparse.ArgumentParser(prog=f"python3 -m drive_couple.integrator.{module}", description=description)
     parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
-    parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/integrator/CORNER")
+    parser.add_argument("--out", help=f"work folder, default: $SIGNOFF_DIR, else build/{folder}/CORNER")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--settings", default="config/integrator.toml")
     parser.add_argument("--workers", type=int)
+    return parser
+
+
+def serve(name, arguments, folder, run, lines):
+    """Runs a bench at the corner given or signoff's, prints its figures and returns the exit status."""
+    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    if not corner:
+        print(f"{name}: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 2
+    out = setting(arguments.out, "SIGNOFF_DIR", f"build/{folder}/{corner}")
+    try:
+        result = run(corner, out)
+    except ERRORS as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines(result)))
+    return 0
+
+
+def main(argv=None):
+    parser = bench_parser("bench", "counter Ccp of the switched-capacitor integrator against the direct charge at "
+                                   "one corner", "integrator")
     parser.add_argument("--point", action="append", help="run only this point")
     parser.add_argument("--without-dummy", action="store_true",
                         help="leave out the dummy line pair, to record the common-mode failure it prevents")
     arguments = parser.parse_args(argv)
-
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
-    if not corner:
-        print("integrator: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
-        return 2
-    out = setting(arguments.out, "SIGNOFF_DIR", f"build/integrator/{corner}")
-    try:
-        result = run_bench(corner, out, arguments.table, arguments.sweep, arguments.settings,
-                           os.environ.get("SIGNOFF_HEADER"), arguments.workers, not arguments.without_dummy,
-                           arguments.point)
-    except ERRORS as error:
-        print(f"integrator: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(figures(result)))
-    return 0
+    return serve("integrator", arguments, "integrator", lambda corner, out: run_bench(
+        corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
+        arguments.workers, not arguments.without_dummy, arguments.point), figures)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ from drive_couple.wires.sweep import read_toml
 
 BITS = 12
 PASSES = ("measure", "calibrate")
+SWITCHES = {"victim": "s1", "dummy": "s3"}  # the switch of each side onto its summing node
+DEVICES = ("nfet", "pfet")
 SIGNS = {"trip_high": 1, "trip_low": -1}
 LEVEL_TOLERANCE = 0.05  # a saved logic level further than this from 0 or 1 is garbled
 
@@ -37,6 +39,7 @@ class Settings:
     gain: float
     pole_hz: float
     input_offset_mv: float
+    input_cm_ms: float
     nfet_w_um: float
     pfet_w_um: float
     switch_l_um: float
@@ -46,6 +49,8 @@ class Settings:
     ramp_ns: float
     settle_fraction: float
     sample: tuple
+    mismatch_structure: str
+    mismatch_cases: tuple
 
     @property
     def scale_ff(self):
@@ -57,6 +62,42 @@ def number(path, what, value, low=0.0):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= low:
         raise IntegratorError(f"{path}: {what} must be a number above {low:g}, not {value!r}")
     return float(value)
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """One switch onto a summing node widened, with both offset capacitors left out."""
+
+    side: str  # victim or dummy
+    device: str  # nfet or pfet
+    width_um: float
+
+    @property
+    def name(self):
+        return f"{self.side}_{self.device}"
+
+    @property
+    def switch(self):
+        return SWITCHES[self.side]
+
+
+def mismatch_structure(path, name):
+    if not isinstance(name, str) or not name:
+        raise IntegratorError(f"{path}: the mismatch structure must be a name, not {name!r}")
+    return name
+
+
+def mismatch_cases(path, table):
+    if not isinstance(table, dict) or not table:
+        raise IntegratorError(f"{path}: mismatch cases must be a table of SIDE_DEVICE = width in um")
+    cases = []
+    for name, width in table.items():
+        side, _, device = name.partition("_")
+        if side not in SWITCHES or device not in DEVICES:
+            raise IntegratorError(f"{path}: mismatch case {name} must be one of "
+                                  f"{', '.join(f'{s}_{d}' for s in SWITCHES for d in DEVICES)}")
+        cases.append(Mismatch(side, device, number(path, f"mismatch {name} width", width)))
+    return tuple(cases)
 
 
 def load_settings(path="config/integrator.toml"):
@@ -95,6 +136,7 @@ def load_settings(path="config/integrator.toml"):
             gain=number(path, "opamp gain", config["opamp"]["gain"]),
             pole_hz=number(path, "opamp pole_hz", config["opamp"]["pole_hz"]),
             input_offset_mv=number(path, "opamp input_offset_mv", config["opamp"]["input_offset_mv"], -math.inf),
+            input_cm_ms=number(path, "opamp input_cm_ms", config["opamp"]["input_cm_ms"]),
             nfet_w_um=number(path, "switch nfet_w_um", config["switch"]["nfet_w_um"]),
             pfet_w_um=number(path, "switch pfet_w_um", config["switch"]["pfet_w_um"]),
             switch_l_um=number(path, "switch l_um", config["switch"]["l_um"]),
@@ -105,6 +147,8 @@ def load_settings(path="config/integrator.toml"):
             ramp_ns=number(path, "charge ramp_ns", config["charge"]["ramp_ns"]),
             settle_fraction=number(path, "charge settle_fraction", config["charge"]["settle_fraction"]),
             sample=sample,
+            mismatch_structure=mismatch_structure(path, config["mismatch"]["structure"]),
+            mismatch_cases=mismatch_cases(path, config["mismatch"]["cases"]),
         )
     except KeyError as error:
         raise IntegratorError(f"{path}: missing key {error}") from None
@@ -219,7 +263,14 @@ def counter_lines():
     return "\n".join(lines)
 
 
-def pass_deck(settings, point, mode, corner, header, raw, halving=0, dummy=True):
+def switch_widths(settings, mismatch, switch):
+    widths = {"nfet": settings.nfet_w_um, "pfet": settings.pfet_w_um}
+    if mismatch is not None and mismatch.switch == switch:
+        widths[mismatch.device] = mismatch.width_um
+    return f"nfet_w={widths['nfet']:g} pfet_w={widths['pfet']:g}"
+
+
+def pass_deck(settings, point, mode, corner, header, raw, halving=0, dummy=True, mismatch=None):
     if mode not in PASSES:
         raise IntegratorError(f"pass must be one of {', '.join(PASSES)}, not {mode!r}")
     clock = timing(settings, halving)
@@ -229,9 +280,15 @@ def pass_deck(settings, point, mode, corner, header, raw, halving=0, dummy=True)
                      f"{clock.drive_edge:.6g} {clock.drive_width:.6g} {clock.period:.6g})")
     else:
         aggressor = "vaggressor aggressor 0 0"
+    offset = mismatch is None
+    if offset:
+        offset_line = f"coffset victim_line offset_drive {settings.offset_ff:.9g}f"
+    else:
+        offset_line = "* no offset capacitor"
     if dummy:
-        dummy_lines = (f"xdummy dummy_line dummy_far 0 dummy_aggressor_far {point.subckt}\n"
-                       f"cdummy_offset dummy_line 0 {settings.offset_ff:.9g}f")
+        dummy_lines = f"xdummy dummy_line dummy_far 0 dummy_aggressor_far {point.subckt}"
+        if offset:
+            dummy_lines += f"\ncdummy_offset dummy_line 0 {settings.offset_ff:.9g}f"
     else:
         dummy_lines = "* no dummy line pair"
     digital, saves = saved_vectors()
@@ -245,9 +302,10 @@ def pass_deck(settings, point, mode, corner, header, raw, halving=0, dummy=True)
         reset_off=f"{clock.period:.6g}", reset_done=f"{clock.period + clock.edge:.6g}",
         sample_at=f"{clock.first_sample:.6g}", aggressor=aggressor, drive_at=f"{clock.drive_at:.6g}",
         drive_edge=f"{clock.drive_edge:.6g}", drive_width=f"{clock.drive_width:.6g}",
-        pair=point.subckt, offset_ff=f"{settings.offset_ff:.9g}", dummy=dummy_lines,
-        nfet_w=f"{settings.nfet_w_um:g}", pfet_w=f"{settings.pfet_w_um:g}", switch_l=f"{settings.switch_l_um:g}",
+        pair=point.subckt, offset=offset_line, dummy=dummy_lines, switch_l=f"{settings.switch_l_um:g}",
+        **{f"s{number}_widths": switch_widths(settings, mismatch, f"s{number}") for number in range(1, 5)},
         gain=f"{settings.gain:g}", input_offset=f"{settings.input_offset_mv * 1e-3:.6g}",
+        input_cm_s=f"{settings.input_cm_ms * 1e-3:.6g}",
         pole_c=f"{1 / (2 * math.pi * settings.pole_hz * 1e3):.6g}", feedback_ff=f"{settings.feedback_ff:g}",
         counter=counter_lines(), digital=" ".join(digital), analog=" ".join(f"a_{name}" for name in digital),
         reltol=f"{settings.reltol:g}", saves=" ".join(saves), max_step=f"{clock.max_step:.6g}",
@@ -264,6 +322,7 @@ class Count:
     trip_time: float | None  # s
     mean_sum_v: float  # time average of the victim's summing node after the reset
     aggressor_swing_v: float
+    excursion_v: float  # farthest either summing node lies from the common mode after the reset
 
     @property
     def tripped(self):
@@ -277,13 +336,15 @@ def logic_level(plot, name, index=-1):
     return int(round(value))
 
 
-def read_count(plot, clock, limit):
-    """The count, the sign of the trip and the summing-node mean of one pass, from the raw file.
-    The counter is checked against the trip time, and a run must end at its trip or at the limit."""
+def read_count(plot, clock, limit, common_mode):
+    """The count, the sign of the trip and the summing-node mean and excursion of one pass, from
+    the raw file. The counter is checked against the trip time, and a run must end at its trip or
+    at the limit."""
     time = np.real(plot.vector("time"))
     sum_p = np.real(plot.vector("v(sum_p)"))
+    sum_n = np.real(plot.vector("v(sum_n)"))
     aggressor = np.real(plot.vector("v(aggressor)"))
-    time, sum_p, aggressor = check_waves(time, sum_p, aggressor)
+    time, sum_p, sum_n, aggressor = check_waves(time, sum_p, sum_n, aggressor)
     count = sum(logic_level(plot, f"q{bit}") << bit for bit in range(BITS))
     trips = {name: logic_level(plot, name) for name in SIGNS}
     # the run stops as done passes half way, 1 ns after the counter and the latches settled
@@ -309,28 +370,30 @@ def read_count(plot, clock, limit):
     after = time >= clock.period
     mean = float(np.trapezoid(sum_p[after], time[after]) / (time[after][-1] - time[after][0]))
     swing = float(aggressor[after].max() - aggressor[after].min())
-    return Count(count if sign else None, sign, trip_time, mean, swing)
+    excursion = float(max(np.abs(sum_p[after] - common_mode).max(), np.abs(sum_n[after] - common_mode).max()))
+    return Count(count if sign else None, sign, trip_time, mean, swing, excursion)
 
 
-def pass_job(settings, point, mode, corner, header, halving=0, dummy=True):
+def pass_job(settings, point, mode, corner, header, halving=0, dummy=True, mismatch=None):
     clock = timing(settings, halving)
     name = f"integrator_{point.name}_{mode}_{corner}" + (f"_h{halving}" if halving else "") + \
-        ("" if dummy else "_no_dummy")
+        ("" if dummy else "_no_dummy") + (f"_{mismatch.name}" if mismatch else "")
     raw = f"{name}.raw"
+    case = f" with the {mismatch.name} switch widened" if mismatch else ""
 
     def deck(attempt):
-        return pass_deck(settings, point, mode, corner, header, raw, halving, dummy)
+        return pass_deck(settings, point, mode, corner, header, raw, halving, dummy, mismatch)
 
     def measure(plot):
-        result = read_count(plot, clock, settings.count_limit)
+        result = read_count(plot, clock, settings.count_limit, settings.common_mode_v)
         quiet = mode == "calibrate"
         swing = result.aggressor_swing_v
         if (quiet and swing > 1e-3) or (not quiet and swing < 0.99 * settings.supply_v):
             raise MeasurementError(f"the aggressor swung {swing:.6g} V in the {mode} pass")
         return result
 
-    return Job(name=name, point=f"{point.name} {mode} pass at {corner}", deck=deck, measure=measure, attempts=1,
-               writes_raw=True)
+    return Job(name=name, point=f"{point.name} {mode} pass at {corner}{case}", deck=deck, measure=measure,
+               attempts=1, writes_raw=True)
 
 
 # DIRECT CHARGE

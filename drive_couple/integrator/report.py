@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 from drive_couple import kit as kitlib
@@ -9,7 +10,11 @@ from drive_couple.wires.report import per_um
 from drive_couple.wires.sweep import load_sweep
 
 BENCH_DIR = "build/signoff/drive_couple/spec/integrator"
-TARGET_CORE_MINUTES = 8
+MISMATCH_DIR = "build/signoff/drive_couple/spec/integrator_mismatch"
+MISMATCH_ROW = "mismatch_error_share"
+CONFIG = "signoff/drive_couple.toml"
+TARGET_CORE_MINUTES = 9
+MISMATCH_TARGET_CORE_MINUTES = 4
 
 
 def value(number, digits=3):
@@ -35,13 +40,71 @@ def usable_lengths(sweep, caps, usable_ff):
     return rows
 
 
+def corner_title(corner):
+    title = f"### {corner}"
+    if corner in kitlib.EXTRAPOLATED:
+        title += " (extrapolates the device models)"
+    return title
+
+
+def mismatch_lines(results):
+    """The mismatch cases at each corner that ran them, in the kit's order of corners."""
+    lines = ["## Mismatch cases", "",
+             "Each case widens one switch onto a summing node and leaves out both offset capacitors, so the "
+             "offset comes from the switches alone and differs between the passes. The row is a stretch row "
+             "at these corners, and a case that misses is listed in `signoff/pending`.", ""]
+    for corner, result in results.items():
+        lines += [corner_title(corner), "",
+                  f"Line pair {result['structure']}.", "",
+                  "| case | width (um) | N | Nc | counter Ccp (fF) | charge Ccp (fF) | error (fF) | share of limit |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for row in result["cases"]:
+            lines.append(
+                f"| {row['case']} | {row['width_um']:g} | {count(row, 'count', 'sign')} | "
+                f"{count(row, 'calibration_count', 'calibration_sign')} | {value(row['counter_ff'])} | "
+                f"{row['charge_ff']:.3f} | {value(row.get('error_ff'), 4)} | {value(row.get('limit_share'), 2)} |")
+        share = result.get("mismatch_error_share")
+        if share is None:
+            lines += ["", f"{result['mismatch_failed_trips']} of {len(result['cases'])} cases did not trip in "
+                          "both passes, so no worst share is given.", ""]
+        else:
+            lines += ["", f"Worst share {share:.3f} ({result['mismatch_worst_case']}). Every case tripped in "
+                          "both passes.", ""]
+    return lines
+
+
+def cost_row(name, results):
+    cycles = sum(result["cycles"] for result in results.values())
+    if cycles == 0:
+        raise ReportError(f"the {name} bench ran no cycle")
+    cpu = sum(result["ngspice_cpu_seconds"] for result in results.values())
+    wall = sum(result["wall_seconds"] for result in results.values())
+    return (f"| {name} | {len(results)} | {cycles} | {cpu / 60:.2f} | {cpu / cycles * 1e3:.1f} | "
+            f"{wall / 60:.2f} |")
+
+
+def mismatch_corners(config):
+    """The corners of the mismatch row in the sign-off configuration, in the kit's order."""
+    with open(config, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == MISMATCH_ROW]
+    if len(rows) != 1:
+        raise ReportError(f"{config}: {len(rows)} rows named {MISMATCH_ROW}, not one")
+    corners = rows[0].get("corners", list(kitlib.CORNERS))
+    unknown = [corner for corner in corners if corner not in kitlib.CORNERS]
+    if unknown or not corners:
+        raise ReportError(f"{config}: row {MISMATCH_ROW} names no corner or unknown ones: {', '.join(unknown)}")
+    return [corner for corner in kitlib.CORNERS if corner in corners]
+
+
 def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", table="build/wires/table.csv",
-          sweep_path="config/wires.toml"):
+          sweep_path="config/wires.toml", mismatch_dir=MISMATCH_DIR, config=CONFIG):
     settings = circuit.load_settings(settings_path)
     sweep = load_sweep(sweep_path)
     caps = read_table(table, sweep)
     corners = {corner: load(Path(bench_dir) / corner / "integrator.json", f"integrator bench at {corner}")
                for corner in kitlib.CORNERS}
+    mismatch = {corner: load(Path(mismatch_dir) / corner / "mismatch.json", f"mismatch bench at {corner}")
+                for corner in mismatch_corners(config)}
     low, high = settings.usable_ff
     lines = [
         "# Integrator report",
@@ -56,7 +119,9 @@ def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", tabl
         "",
         "Counts are given with the sign of their trip. Counter Ccp uses both counts at the centres of their "
         "last interval. The error is counter Ccp less charge Ccp (the capacitor's value for an ideal point), "
-        "and the predicted error is (9) of Section V with the count quantization as its noise term.",
+        "and the predicted error is (9) of Section V with the count quantization as its noise term. "
+        "The excursion is the farthest either summing node lay from the common mode after the reset cycle, "
+        "in the measurement and the calibration pass.",
         "",
         "## Usable range in micrometres",
         "",
@@ -67,14 +132,13 @@ def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", tabl
         lines.append(f"| {layer} | {spacing:g} | {slope:.5f} | {shortest:.1f} | {longest:.1f} | "
                      f"{', '.join(f'{length:g}' for length in inside) or 'none'} |")
     lines.append("")
+    lines += ["## Line pairs and ideal capacitors", ""]
     for corner, result in corners.items():
-        title = f"## {corner}"
-        if corner in kitlib.EXTRAPOLATED:
-            title += " (extrapolates the device models)"
-        lines += [title, "",
+        lines += [corner_title(corner), "",
                   "| point | N | Nc | counter Ccp (fF) | charge Ccp (fF) | Magic Ccp (fF) | error (fF) | "
-                  "predicted (fF) | share of limit | summing node, measure / calibrate (V) |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
+                  "predicted (fF) | share of limit | summing node mean, measure / calibrate (V) | "
+                  "excursion, measure / calibrate (mV) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in result["points"]:
             share = row.get("limit_share")
             gated = row["ideal"] or row["in_range"]
@@ -86,26 +150,27 @@ def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", tabl
                 f"{count(row, 'calibration_count', 'calibration_sign')} | {value(row['counter_ff'])} | "
                 f"{row['charge_ff']:.3f} | {magic} | {value(row.get('error_ff'), 4)} | "
                 f"{value(row.get('predicted_ff'), 4)} | {share_text} | "
-                f"{row['measure_mean_sum_v']:.3f} / {row['calibrate_mean_sum_v']:.3f} |")
+                f"{row['measure_mean_sum_v']:.4f} / {row['calibrate_mean_sum_v']:.4f} | "
+                f"{row['measure_excursion_mv']:.2f} / {row['calibrate_excursion_mv']:.2f} |")
         worst = result.get("ccp_worst_point", "none")
         share = result.get("ccp_error_share")
         lines += ["",
                   f"Worst in-range share {value(share, 3)} ({worst}), {result['in_range_points']} points in range, "
                   f"{result['failed_trips']} failed trips, ideal-capacitor error "
-                  f"{value(result.get('ideal_error_ff'), 4)} fF. Points outside the range: "
+                  f"{value(result.get('ideal_error_ff'), 4)} fF, worst summing-node excursion "
+                  f"{value(result.get('sum_node_excursion_mv'), 2)} mV ({result.get('excursion_worst_point', 'none')}) "
+                  f"over the gated points. Points outside the range: "
                   f"{', '.join(result['out_of_range']) or 'none'}.", ""]
 
-    cycles = sum(result["cycles"] for result in corners.values())
-    if cycles == 0:
-        raise ReportError(f"{bench_dir}: the integrator bench ran no cycle")
-    cpu = sum(result["ngspice_cpu_seconds"] for result in corners.values())
-    wall = sum(result["wall_seconds"] for result in corners.values())
+    lines += mismatch_lines(mismatch)
     lines += ["## Cost", "",
-              "| corners | cycles | ngspice CPU (core-min) | ms a cycle | wall (min) |", "|---|---|---|---|---|",
-              f"| {len(corners)} | {cycles} | {cpu / 60:.2f} | {cpu / cycles * 1e3:.1f} | {wall / 60:.2f} |",
+              "| bench | corners | cycles | ngspice CPU (core-min) | ms a cycle | wall (min) |",
+              "|---|---|---|---|---|---|",
+              cost_row("integrator", corners), cost_row("integrator_mismatch", mismatch),
               "",
-              f"The plan's target for the bench is {TARGET_CORE_MINUTES} core-minutes. The cost per cycle "
-              "includes the direct charge runs and the resistance run.",
+              f"The plan's targets are {TARGET_CORE_MINUTES} core-minutes for the integrator bench and "
+              f"{MISMATCH_TARGET_CORE_MINUTES} for the mismatch cases. The cost per cycle includes the direct "
+              "charge runs and the resistance runs.",
               ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
