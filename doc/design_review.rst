@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here the twelve findings of the design review of the plan, each with the failing case, its fix and the test or run that must catch it. Where the part is not built yet, the row names the planned test and the ``signoff/pending`` row that stands for it until then.
+We keep here the findings of the design review of the plan and of its later rounds, each with the failing case, its fix and the test or run that must catch it. Where the part is not built yet, the row names the planned test and the ``signoff/pending`` row that stands for it until then.
 
 Findings
 --------
@@ -132,7 +132,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 6. **An offset taken from switch mismatch differs between the two integrator passes.** The summing nodes sit about 0.35 V apart between a pass that trips at +1 V and one that trips at -1 V, which moves the switch charge by about half and Ccp by 0.27 fF at 2.26 fF.
 
-   Outcome: built. The offset comes from a 0.49 fF capacitor on the victim's side, driven by a step against the coupling, and the four switches are equal. The 2.00 and 5.50 fF ideal capacitors read back as 1.998 and 5.485 fF at every corner (errors of 0.0023 and 0.0153 fF against 0.05), with the victim's summing node at 1.81 to 1.86 V on average in the measurement passes and 1.56 to 1.59 V in calibration (``reports/integrator.md``, CI run of source cd76ae1). An offset taken from a switch mismatch was not simulated.
+   Outcome: built. The offset comes from a 0.49 fF capacitor on the victim's side, driven by a step against the coupling, and the four switches are equal. The 2.00 and 5.50 fF ideal capacitors read back as 1.998 and 5.485 fF at every corner (errors of 0.0023 and 0.0153 fF against 0.05), with the victim's summing node at 1.81 to 1.86 V on average in the measurement passes and 1.56 to 1.59 V in calibration (``reports/integrator.md``, CI run of source cd76ae1). Those summing-node figures are from before the input common-mode loop of D10. An offset taken from a switch mismatch is now simulated by the mismatch cases of D10.
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 
@@ -145,3 +145,58 @@ A review of the plan's changes after the first landing raised four more findings
 9. **A cell left out of a library stops the path benches.** A kit median miss at one corner would withdraw inv_2 there, and every crosstalk and path row at that corner would fail on a miss that should only be listed.
 
    Outcome: not built yet. The net bench takes its input slew from the quiet SPICE path run, and the path benches read which cells were written at each corner (``unbuilt:paths:withdrawn_cell``). The wires bench has the same exposure, because its read-back uses the corner's inv_2, and it is not handled yet.
+
+Review of the built wires and integrator benches
+------------------------------------------------
+
+A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D13 and D16 are built. D14, D15 and D17 concern the matrix and path benches, which are not built yet, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D10
+     - The integrator held only its output common mode, so its summing nodes sat at 1.81 to 1.86 V in the measurement pass and 1.56 to 1.59 V in calibration. With the offset capacitor removed and one switch widened, the offset differs between the passes, and in a copy of the first bench two of four such cases missed the 3% or 0.1 fF limit. The fixed offset capacitor passes by construction.
+     - high
+     - The behavioural op-amp also holds its input common mode at 1.65 V with equal currents into both summing nodes. The bench gates the worst summing-node excursion at 20 mV, and four mismatch cases (NMOS or PMOS widened on either side, offset capacitors removed) form the ``integrator_mismatch`` bench.
+     - The ``sum_node_excursion_mv`` row of the integrator bench at every corner and the ``mismatch_error_share`` stretch row at 25 C and 150 C, with the cases in ``reports/integrator.md`` (2-core ``.ci/run`` of source 9d8b103: worst excursion 9.77 mV, on the 5.50 fF ideal capacitor at -40 C, and mismatch worst shares of 0.395 at 25 C and 0.365 at 150 C). ``tests/test_integrator.py`` checks the excursion reader and the row just past 20 mV, and runs a mismatch deck that must reach its operating point without gmin or source stepping. Runs with the loop in effect off are in ``doc/integrator.rst``, Input common mode.
+   * - D11
+     - Every ``*RES`` value of a SPEF multiplied by 1000 passed every wires row while OpenSTA's delay through a 500 um line went from 239 ps to 18,249 ps. A structure whose SPEF was not read still counted in ``structures_read``.
+     - high
+     - OpenSTA's wire delay on the checked 500 um line of each layer must equal the Elmore delay of its ladder within 2% (row ``readback_delay_pct``), and a structure counts as read only when OpenSTA annotated both nets.
+     - ``tests/test_wires_tools.py`` reads a committed SPEF back in OpenSTA with its ``*RES`` values doubled (99.4% error) and with no SPEF (no structure read). The row misses on the falling edge at every corner (2.31 to 3.34% against 2% in the 2-core ``.ci/run`` of source 9d8b103, with the rising edge at 0.55 to 1.36%), because OpenSTA's default delay calculator puts its wire delay below the Elmore delay (``doc/wires.rst``, Resistance read-back). The miss stands in ``signoff/pending`` as ``drive_couple:spec:readback_delay_pct``, so a wrong ``*RES`` is printed but not gated until the row is settled.
+   * - D12
+     - Nothing in the integrator's CI sample lay between 3.95 and 5.5 fF, where the count quantization is worst.
+     - medium
+     - met1 100 um at 0.56 um (5.43 fF by Magic) joins the CI sample.
+     - The integrator bench in CI at every corner (2-core ``.ci/run`` of source 9d8b103: 5.483 fF by the counter against 5.432 fF by charge, 0.31 of the limit, at every corner).
+   * - D13
+     - The excursion grows with the charge of an aggressor edge, so a 500 um pair outside the usable range would fail a summing-node row that covered every point.
+     - high
+     - The row covers the points that the Ccp row gates (line pairs in the usable range and the ideal capacitors), after the reset cycle. Other points print their excursion in the report.
+     - ``tests/test_integrator.py`` gives an out-of-range pair a larger excursion, which must not set the figure. In CI met1 50 um at 0.14 um lies outside the range and prints its excursion ungated (9.72 to 9.94 mV in the 2-core ``.ci/run`` of source 9d8b103).
+   * - D14
+     - The seventh matrix structure equals A + B + C - D - E + G for any linear network, so an error shared by all seven charge runs passes its 1% row.
+     - high
+     - The matrix entries are also gated against Magic's direct three-line extraction within 1%.
+     - Not built. Pending: ``unbuilt:matrix:bench``, ``unbuilt:matrix:seventh_structure``, ``unbuilt:matrix:ref_magic_three_line``.
+   * - D15
+     - The sweep holds no 150, 300 or 400 um pair and no isolated line, so p3, p4, p5 and every other path net have no row in the wire table.
+     - high
+     - Those pairs and an isolated 10 um met1 line are extracted in Magic as path structures and read back like the sweep.
+     - Not built. Pending: ``unbuilt:paths:path_structures``.
+   * - D16
+     - The new line pair and the mismatch cases would push the integrator past its budget, and the Nc fault would run the cases again.
+     - medium
+     - The cases form their own bench with a stretch row at 25 C and 150 C in CI and at every corner in the release.
+     - The costs of both benches against the plan's 9 and 4 core-minutes in ``reports/integrator.md`` (2-core ``.ci/run`` of source 9d8b103: 7.19 and 1.57 core-minutes). The Nc fault names ``spec:ccp_error_share`` of the ``integrator`` bench alone. The release's mismatch run is pending in ``unbuilt:release:integrator_sweep``.
+   * - D17
+     - A kit median miss that withdraws inv_2 at one corner would stop the wires read-back and the path STA rows there, and a pending key on a spec row covers all five corners.
+     - medium
+     - A withdrawn cell's table stays in ``build/`` and the benches time it from there, so every row prints at every corner with the Liberty miss named beside it.
+     - Not built. Pending: ``unbuilt:paths:withdrawn_cell``, ``unbuilt:wires:withdrawn_cell``.

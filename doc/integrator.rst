@@ -36,7 +36,7 @@ The victim line and the offset capacitor are switched between 1.65 V and the pos
 Input common mode
 ~~~~~~~~~~~~~~~~~
 
-The paper holds the victim at the common mode in both phases. An op-amp that holds only its output common mode does not: charge on one summing node moves both summing nodes by half the differential output, so the first built bench (source cd76ae1) had its summing nodes at 1.81 to 1.86 V in the measurement pass and 1.56 to 1.59 V in calibration. The switches then saw a different overdrive in each pass, and an offset that comes from the switches no longer cancels (finding D10 of the design review). The behavioural op-amp therefore also holds its input common mode. Two equal currents, 1 mS times the error of the summing nodes' mean from 1.65 V, flow out of both nodes. They put equal charge on both feedback capacitors, so the differential output and the counts are untouched.
+The paper holds the victim at the common mode in both phases. An op-amp that holds only its output common mode does not, because charge on one summing node moves both summing nodes by half the differential output. The first built bench (source cd76ae1) had its summing nodes at 1.81 to 1.86 V in the measurement pass and 1.56 to 1.59 V in calibration. The switches then saw a different overdrive in each pass, and an offset that comes from the switches no longer cancels (finding D10 of the design review). The behavioural op-amp therefore also holds its input common mode. Two equal currents, 1 mS times the error of the summing nodes' mean from 1.65 V, flow out of both nodes. They put equal charge on both feedback capacitors, so the differential output and the counts are untouched.
 
 With this loop, a deck with one switch widened found its operating point only by source stepping, which the runner refuses as a failed run. The deck therefore starts the summing nodes and the op-amp outputs from 1.65 V with ``.nodeset``, where the reset holds them, and every deck reaches its operating point directly.
 
@@ -160,7 +160,7 @@ The cases run on met1 35 um at 0.14 um (3.95 fF) as the bench ``integrator_misma
 Results
 -------
 
-These are the figures of the integrator bench in the 2-core ``.ci/run`` of source cd76ae1 (``reports/integrator.md``), which ended in SIGNOFF PASS. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF and the summing-node means by at most 2 mV between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
+These are the figures of the integrator bench in the 2-core ``.ci/run`` of source 9d8b103 (``reports/integrator.md``). Its sign-off ended in SIGNOFF OPEN only on the wires row ``readback_delay_pct`` (``doc/wires.rst``), and every integrator row passed at every corner. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,7 @@ These are the figures of the integrator bench in the 2-core ``.ci/run`` of sourc
      - Error (fF)
      - Predicted by (9) (fF)
      - Share of limit
+     - Excursion (mV)
    * - ideal 2.00 fF
      - 161
      - -498
@@ -181,6 +182,7 @@ These are the figures of the integrator bench in the 2-core ``.ci/run`` of sourc
      - -0.0023
      - 0.0052
      - (0.05 fF limit)
+     - 2.61 to 2.69
    * - ideal 5.50 fF
      - 49
      - -499
@@ -189,6 +191,7 @@ These are the figures of the integrator bench in the 2-core ``.ci/run`` of sourc
      - -0.0153
      - 0.0515
      - (0.05 fF limit)
+     - 9.55 to 9.77
    * - met1_l20_s0p14
      - 137
      - -498
@@ -197,6 +200,7 @@ These are the figures of the integrator bench in the 2-core ``.ci/run`` of sourc
      - 0.0068
      - 0.0070
      - 0.07
+     - 3.12 to 3.22
    * - met1_l35_s0p14
      - 70
      - -499
@@ -205,6 +209,16 @@ These are the figures of the integrator bench in the 2-core ``.ci/run`` of sourc
      - 0.0257
      - 0.0254
      - 0.22
+     - 6.50 to 6.66
+   * - met1_l100_s0p56
+     - 49
+     - -501
+     - 5.483
+     - 5.432
+     - 0.0507
+     - 0.0515
+     - 0.31
+     - 9.07 to 9.35
    * - met1_l50_s0p14 (outside)
      - 47
      - -500
@@ -213,10 +227,90 @@ These are the figures of the integrator bench in the 2-core ``.ci/run`` of sourc
      - 0.0577
      - 0.0560
      - not gated
+     - 9.72 to 9.94 (not gated)
 
-A minus sign on Nc marks the trip at minus the reference. Magic's coupling is 2.256, 3.949 and 5.641 fF for the three line pairs, equal to the charge Ccp to 0.1 aF, because the ladder holds exactly Magic's capacitances. The line pairs' errors lie close to the worst quantization error that (9) predicts, so the count quantization sets them. The victim's summing node averaged 1.81 to 1.86 V in the measurement passes and 1.56 to 1.59 V in calibration.
+A minus sign on Nc marks the trip at minus the reference. The excursion is the larger of the two passes, over the five corners, and the measurement pass set it on every point. Magic's coupling is 2.256, 3.949, 5.432 and 5.641 fF for the four line pairs, equal to the charge Ccp to 0.1 aF, because the ladder holds exactly Magic's capacitances. The line pairs' errors lie close to the worst quantization error that (9) predicts, so the count quantization sets them. met1_l100_s0p56 near the top of the range has the largest share, 0.31, as the quantization leads one to expect. The summing nodes averaged 1.6497 to 1.6500 V in the measurement passes and 1.6494 V in calibration.
 
 With the patch ``tests/faults/ccp_nc_added.patch`` the worst share was 9.68 at every corner, and signoff's faults check caught it on ``ccp_error_share``.
+
+The mismatch cases in the same run (met1_l35_s0p14, charge Ccp 3.949 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - N, Nc at 25 C
+     - Error at 25 C (fF)
+     - Share at 25 C
+     - N, Nc at 150 C
+     - Error at 150 C (fF)
+     - Share at 150 C
+   * - victim_nfet
+     - 54, 453
+     - 0.0468
+     - 0.40
+     - 54, 437
+     - 0.0272
+     - 0.23
+   * - victim_pfet
+     - 72, -431
+     - 0.0049
+     - 0.04
+     - 73, -393
+     - 0.0127
+     - 0.11
+   * - dummy_nfet
+     - 71, -459
+     - 0.0187
+     - 0.16
+     - 72, -443
+     - -0.0103
+     - 0.09
+   * - dummy_pfet
+     - 54, 426
+     - 0.0128
+     - 0.11
+     - 53, 388
+     - 0.0433
+     - 0.37
+
+Every case tripped in both passes and met the limit, so none stands in ``signoff/pending``. A widened switch on the victim side puts its extra charge on the positive summing node and one on the dummy side on the negative node, so the calibration trip changes sign with the device (NMOS and PMOS inject charge of opposite sign) and with the side.
+
+What the loop changed
+~~~~~~~~~~~~~~~~~~~~~
+
+We ran both benches at tt_025C_1v80 on source 9d8b103 once more with a settings file outside the repository that sets ``input_cm_ms`` to 1e-9 (1 nS, which leaves the loop in effect off and keeps everything else, the ``.nodeset`` included). The sized-offset points gave the same counts and counter Ccp to the digits shown, with or without the loop. Without it the summing nodes averaged 1.81 to 1.86 V in the measurement passes and 1.56 to 1.60 V in calibration, as in the first built bench, and the worst excursion over the gated points was 371 mV (5.50 fF ideal point) against 9.68 mV with the loop. Two mismatch cases then missed the limit, as in the review's copy of the first bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case at 25 C
+     - Error without the loop (fF)
+     - Share
+     - Error with the loop (fF)
+     - Share
+   * - victim_nfet
+     - -0.0180
+     - 0.15
+     - 0.0468
+     - 0.40
+   * - victim_pfet
+     - -0.1319
+     - 1.11
+     - 0.0049
+     - 0.04
+   * - dummy_nfet
+     - 0.0503
+     - 0.42
+     - 0.0187
+     - 0.16
+   * - dummy_pfet
+     - 0.1424
+     - 1.20
+     - 0.0128
+     - 0.11
+
+With the loop the summing nodes see the same voltage in both passes, so the switch charge is the same in both and calibration removes it. The victim-side NMOS case is the one whose error grew, from 0.15 to 0.40 of the limit, and it stays within the limit.
 
 Outside the CI sample, a bench run at 25 C on source cd76ae1, with a settings file that named five other line pairs, gave these errors. None was committed as a sample.
 
@@ -259,4 +353,4 @@ The simulated circuit stays accurate outside the paper's range. Its upper end is
 Cost
 ~~~~
 
-In the same CI run the bench took 6.24 core-minutes of ngspice CPU time at the five corners for 14,790 cycles (25.3 ms a cycle, including the charge and resistance runs), against the plan's 8. A pass costs its own count of cycles, so a corner costs about (N + Nc) summed over its five points, 2958 cycles. The Nc fault ran the bench again at the five corners inside signoff's faults check, which took 212 s in all with the pF fault.
+In the same CI run the integrator bench took 7.19 core-minutes of ngspice CPU time at the five corners for 17,540 cycles (24.6 ms a cycle, including the charge and resistance runs), against the plan's 9, and the mismatch bench 1.57 core-minutes at two corners for 3933 cycles, against the plan's 4. A pass costs its own count of cycles, so a corner of the integrator bench costs about (N + Nc) summed over its six points, 3508 cycles. The first built bench, with five points, took 6.24 core-minutes in the CI run of source cd76ae1. The Nc fault ran the integrator bench again at the five corners inside signoff's faults check, which took 222 s in all with the pF fault, and it does not run the mismatch bench.

@@ -136,7 +136,7 @@ OpenSTA's wire delay lies below the Elmore delay. Its default delay calculator, 
 
 We checked this with a trial script (not committed). It integrates the ramp, Rd, the pi model and the pole numerically, with the driver parameters that OpenSTA's ``dmp_ceff`` debug output gives for met1 at 150 C, and gets 36.71 ps falling and 37.46 ps rising, against OpenSTA's 36.71 and 37.47 ps. A plain ramp of the driver's Liberty slew (192 ps falling and 380 ps rising between 20% and 80%) through one pole of the Elmore time constant comes out only 0.54% (falling) and 0.01% (rising) below the Elmore delay, so the shape of the driver waveform and not its slew accounts for the gap.
 
-The bench run of source 9fc62cc with this change in the working tree gave these figures at tt_150C_1v80:
+The 2-core ``.ci/run`` of source 9d8b103 (``reports/wires.md``) gave these figures at tt_150C_1v80, the same to the digits shown as a bench run of source 9fc62cc with the change in its working tree:
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The bench run of source 9fc62cc with this change in the working tree gave these 
      - 36.707
      - 3.29
 
-The same runs at the other corners gave a worst error of 0.55, 0.79, 1.11 and 1.23% on the rising edge and 2.32, 2.73, 3.13 and 3.24% on the falling edge at -40, 25, 100 and 125 C. The falling edge misses the 2% row at every corner, so ``readback_delay_pct`` fails, and the miss stands in ``signoff/pending`` with its numbers until the next review of the specification settles the row's limit or its figure. The limit is not widened here, and no slower input ramp was tried to meet it. While the row stands there, a wrong ``*RES`` is printed but not gated.
+The same run at the other corners gave a worst error of 0.55, 0.79, 1.11 and 1.23% on the rising edge and 2.32, 2.73, 3.13 and 3.24% on the falling edge at -40, 25, 100 and 125 C. The falling edge misses the 2% row at every corner, so ``readback_delay_pct`` fails, and the miss stands in ``signoff/pending`` with its numbers until the next review of the specification settles the row's limit or its figure. The limit is not widened here, and no slower input ramp was tried to meet it. While the row stands there, a wrong ``*RES`` is printed but not gated.
 
 Cost
 ----

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.
 
-Run: characterized 2026-12-20 02:42 UTC from source ec4e79d; sign-off and this report from source ec4e79d, on 2 cores.
+Run: characterized 2026-12-20 08:52 UTC from source 9d8b103; sign-off and this report from source 9d8b103, on 2 cores.
 
 ## Sample
 
@@ -12,7 +12,7 @@ Corners: tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80, tt_150C_1v80. T
 
 ## Sign-off
 
-`signoff run` verdict: SIGNOFF PASS.
+`signoff run` verdict: SIGNOFF OPEN.
 
 | check | status |
 |---|---|
@@ -21,7 +21,7 @@ Corners: tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80, tt_150C_1v80. T
 | liberty | pass |
 | arcs | pass |
 | reference | pass |
-| spec | pass |
+| spec | open |
 | rebuilt | pass |
 | goals | n/a |
 | faults | pass |
@@ -47,18 +47,18 @@ Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from sig
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| install | 0.18 | 0.17 |
-| tests | 0.26 | 0.26 |
-| extract | 0.06 | 0.09 |
-| characterize | 8.69 | 17.30 |
-| liberty | 0.01 | 0.02 |
+| install | 0.19 | 0.16 |
+| tests | 0.37 | 0.38 |
+| extract | 0.06 | 0.08 |
+| characterize | 8.76 | 17.39 |
+| liberty | 0.01 | 0.01 |
 | map | 0.03 | 0.03 |
 | sta | 0.01 | 0.01 |
-| wires | 0.36 | 0.69 |
-| signoff | 0.84 | 1.48 |
+| wires | 0.41 | 0.76 |
+| signoff | 8.90 | 17.30 |
 
-Characterization ran 427 ngspice decks, 17.1 core-minutes of ngspice CPU time in 8.68 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
-It wrote 4246 table points: 0.242 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
+Characterization ran 427 ngspice decks, 17.2 core-minutes of ngspice CPU time in 8.75 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.02.
+It wrote 4246 table points: 0.243 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
 Retried decks: 0.
 
-The Liberty step (characterize and liberty) took 17.32 core-minutes on 2 cores, against the plan's target of 20: it meets the target. The sample was characterized on config/indexes.toml.
+The Liberty step (characterize and liberty) took 17.41 core-minutes on 2 cores, against the plan's target of 20: it meets the target. The sample was characterized on config/indexes.toml.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source ec4e79d, 56 structures on 2 cores.
+Run: source 9d8b103, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -33,19 +33,19 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 ## Ladder and read-back
 
-| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | structures read |
-|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 56 |
-| tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 3.52e-05 | met2_l10_s0p14_victim | 56 |
-| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 56 |
-| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 56 |
-| tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 56 |
+| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | worst wire delay error (%) | at | structures read |
+|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 2.32 | met1_l500_s0p14/fall | 56 |
+| tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 3.52e-05 | met2_l10_s0p14_victim | 2.73 | met2_l500_s0p14/fall | 56 |
+| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.13 | met1_l500_s0p14/fall | 56 |
+| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.24 | met1_l500_s0p14/fall | 56 |
+| tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.34 | met1_l500_s0p14/fall | 56 |
 
 ## Cost
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 structures (make wires) | 0.36 | 0.69 |
-| wires bench, 5 corners (inside signoff run) | 0.22 | 0.17 |
+| Magic extraction, 56 structures (make wires) | 0.41 | 0.76 |
+| wires bench, 5 corners (inside signoff run) | 0.24 | 0.19 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.67 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.75 core-minutes of its own CPU time.
