@@ -40,7 +40,7 @@ The paper holds the victim at the common mode in both phases. An op-amp that hol
 
 With this loop, a deck with one switch widened found its operating point only by source stepping, which the runner refuses as a failed run. The deck therefore starts the summing nodes and the op-amp outputs from 1.65 V with ``.nodeset``, where the reset holds them, and every deck reaches its operating point directly.
 
-The bench prints the farthest either summing node lies from 1.65 V after the reset cycle, in either pass, over the points that the Ccp row gates (line pairs in the usable range and the ideal capacitors). It must stay within 20 mV. The excursion grows with the charge of an aggressor edge, mostly during the 0.5 ns edge itself, so points outside the range print theirs in the report and are not gated (finding D13).
+The bench prints the farthest either summing node lies from 1.65 V after the reset cycle, in either pass, over the points that the Ccp row gates (line pairs in the usable range and the ideal capacitors). It must stay within 20 mV. The excursion grows with the charge of an aggressor edge, mostly during the 0.5 ns edge itself, so points outside the range print theirs in the report and are not gated (finding D13). The raw file holds every time point of the transient, so the edge is resolved. Halving the maximum step once and twice moved the excursion of the 5.50 fF ideal point's measurement pass from 9.678 mV to 9.681 and 9.675 mV, with the same count (runs of source a0a4d1e at tt_025C_1v80).
 
 Timing
 ~~~~~~
