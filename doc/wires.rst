@@ -130,11 +130,11 @@ Resistance read-back
 
 The capacitance rows do not see the resistance, so the bench also compares OpenSTA's wire delay with the Elmore delay of the ladder. The comparison runs on the lines of the ladder check (500 um at 0.14 um on met1 and met2). OpenSTA reports the delay of the victim net from the inv_2 driver pin Y to the receiver pin A with ``report_edges``, for a rising and a falling receiver input (``report_dcalc`` prints nothing for a net arc in OpenSTA 3.1.0). Every input port of the read-back design ramps with the ladder check's input slew of 80 ps, so that the driver ramps are defined.
 
-For a uniform pi ladder of K sections the Elmore delay to the far end is R C / 2 + R Cpin at any K. R is the victim's measured resistance at the corner, C its ground plus coupling capacitance (OpenSTA grounds the coupling capacitance at factor 1), and Cpin the receiver's ``rise_capacitance`` or ``fall_capacitance`` of pin A in the corner's Liberty (``capacitance`` where the edge has none). A unit test sums resistor times downstream capacitance over the ladder that the bench writes at K = 1, 3 and 10 and gets the same value. The error is \|OpenSTA - Elmore\| / Elmore, and the spec row ``readback_delay_pct`` allows 2% on the worst line and edge. On the committed SPEF of the 100 um met1 pair at 0.14 um (``tests/test_wires_tools.py``, 25 C sample Liberty) the error is 0.32%, and 99.4% once every ``*RES`` value is doubled. A bench run at tt_150C_1v80 with the SPEF writer's resistances multiplied by 1000 in memory gave 69,562%.
+For a uniform pi ladder of K sections the Elmore delay to the far end is R C / 2 + R Cpin at any K. R is the victim's measured resistance at the corner, C its ground plus coupling capacitance (OpenSTA grounds the coupling capacitance at factor 1), and Cpin the receiver's ``rise_capacitance`` or ``fall_capacitance`` of pin A in the corner's Liberty (``capacitance`` where the edge has none). A unit test sums resistor times downstream capacitance over the ladder that the bench writes at K = 1, 3 and 10 and gets the same value. The error is \|OpenSTA - Elmore\| / Elmore, and the spec row ``readback_delay_pct`` allows 2% on the worst line and edge. On the committed SPEF of the 100 um met1 pair at 0.14 um (``tests/test_wires_tools.py``, 25 C sample Liberty) the error is 0.32%, and 99.4% once every ``*RES`` value is doubled. A trial bench run at tt_150C_1v80 on source 9fc62cc, with the change in its working tree and the SPEF writer's resistances multiplied by 1000 in memory, gave 69,562%.
 
-OpenSTA's wire delay lies below the Elmore delay. Its default delay calculator, ``dmp_ceff_elmore``, reduces each driver's network to a pi model and keeps the Elmore time constant of each load pin. OpenSTA's debug output gave 38 and 36.7 ps for the two receiver pins at 150 C, the same as our Elmore delays to the digits it prints, so the resistance and capacitance come back as written. The driver is modelled as a saturated voltage ramp behind a resistance Rd, fitted to the Liberty tables at an effective capacitance (the method of "Performance Computation for Precharacterized CMOS Gates with RC Loads"), and the driver pin waveform is the response of that source into the pi model. The load pin waveform is the driver pin waveform through a single pole at the Elmore time constant, and the wire delay is the time between the two 50% crossings. A single pole delays a straight ramp by its full time constant. The driver pin waveform is still steepening when it crosses 50%, because its load has not yet caught up with the source ramp, so the pole delays it by less. The falling output of inv_2 has the lower Rd and the shorter ramp, bends faster and comes out further below the Elmore delay.
+OpenSTA's wire delay lies below the Elmore delay. Its default delay calculator, ``dmp_ceff_elmore``, reduces each driver's network to a pi model and keeps the Elmore time constant of each load pin. In trial runs on source 9fc62cc with the change in its working tree, OpenSTA's debug output gave 38 and 36.7 ps for the two receiver pins at 150 C, the same as our Elmore delays to the digits it prints, so the resistance and capacitance come back as written. The driver is modelled as a saturated voltage ramp behind a resistance Rd, fitted to the Liberty tables at an effective capacitance (the method of "Performance Computation for Precharacterized CMOS Gates with RC Loads"), and the driver pin waveform is the response of that source into the pi model. The load pin waveform is the driver pin waveform through a single pole at the Elmore time constant, and the wire delay is the time between the two 50% crossings. A single pole delays a straight ramp that is long against its time constant by that time constant. The driver pin waveform is still steepening when it crosses 50%, because its load has not yet caught up with the source ramp, so the pole delays it by less. The falling output of inv_2 has the lower Rd and the shorter ramp, bends faster and comes out further below the Elmore delay.
 
-We checked this with a trial script (not committed). It integrates the ramp, Rd, the pi model and the pole numerically, with the driver parameters that OpenSTA's ``dmp_ceff`` debug output gives for met1 at 150 C, and gets 36.71 ps falling and 37.46 ps rising, against OpenSTA's 36.71 and 37.47 ps. A plain ramp of the driver's Liberty slew (192 ps falling and 380 ps rising between 20% and 80%) through one pole of the Elmore time constant comes out only 0.54% (falling) and 0.01% (rising) below the Elmore delay, so the shape of the driver waveform and not its slew accounts for the gap.
+We checked this with a trial script (not committed) on the same trial runs. It integrates the ramp, Rd, the pi model and the pole numerically, with the driver parameters that OpenSTA's ``dmp_ceff`` debug output gives for met1 at 150 C, and gets 36.71 ps falling and 37.46 ps rising, against OpenSTA's 36.71 and 37.47 ps. A plain ramp of the driver's Liberty slew (192 ps falling and 380 ps rising between 20% and 80%) through one pole of the Elmore time constant comes out only 0.54% (falling) and 0.01% (rising) below the Elmore delay, so the shape of the driver waveform and not its slew accounts for the gap.
 
 The 2-core ``.ci/run`` of source 9d8b103 (``reports/wires.md``) gave these figures at tt_150C_1v80, the same to the digits shown as a bench run of source 9fc62cc with the change in its working tree:
 
