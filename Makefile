@@ -4,10 +4,10 @@ CONFIG := signoff/drive_couple.toml
 STEP := $(PYTHON) -m drive_couple.steps
 INSTALLED := build/.installed
 
-.PHONY: all extract characterize liberty check wires pending signoff report sample test clean \
+.PHONY: all extract characterize liberty check wires pending signoff references report sample test clean \
 	release release-extract release-characterize release-liberty release-check release-indexes
 
-all: signoff report
+all: signoff references report
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -26,7 +26,8 @@ check: liberty
 	$(STEP) map -- sh -c '$(PYTHON) -m drive_couple.checks map build/lib/drive_couple__*.lib'
 	$(STEP) sta -- sh -c '$(PYTHON) -m drive_couple.checks sta build/lib/drive_couple__*.lib'
 
-# Magic extracts the line pairs once, and the wires bench reads their table at every corner
+# Magic extracts the line pairs and the paths' isolated lines once, and the benches read
+# their tables at every corner
 wires: $(INSTALLED)
 	$(STEP) wires -- $(PYTHON) -m drive_couple wires
 
@@ -36,8 +37,14 @@ pending: $(INSTALLED)
 signoff: check wires pending
 	$(STEP) signoff -- signoff run $(CONFIG)
 
+# The crosstalk bench's second references at 25 C: the exhaustive 1 ps skew sweep
+# against the search, and the glitch against a single pole. A miss fails make.
+references: check wires
+	$(STEP) references -- $(PYTHON) -m drive_couple.crosstalk.references
+
 report:
-	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md
+	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \
+		--crosstalk-out reports/crosstalk.md
 
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the

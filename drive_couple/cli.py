@@ -72,13 +72,13 @@ def main(argv=None):
         from drive_couple import kit as kitlib
         from drive_couple.wires import extraction, sweep
         try:
-            rows, summary = extraction.extract_sweep(sweep.load_sweep(arguments.sweep), arguments.out,
-                                                     arguments.workers)
+            rows, grounds, summary = extraction.extract_sweep(sweep.load_sweep(arguments.sweep), arguments.out,
+                                                              arguments.workers)
         except (sweep.WireError, kitlib.KitError, OSError) as error:
             print(f"wires: error: {error}", file=sys.stderr)
             return 1
-        print(f"wrote {arguments.out}/table.csv: {len(rows)} structures, "
-              f"{summary['magic_cpu_seconds']:.1f} s of Magic CPU time")
+        print(f"wrote {arguments.out}/table.csv: {len(rows)} structures, {arguments.out}/lines.csv: "
+              f"{len(grounds)} isolated lines, {summary['magic_cpu_seconds']:.1f} s of Magic CPU time")
     elif arguments.command == "liberty":
         written, misses = flow.write_liberty(arguments.cells_dir, arguments.out, arguments.sample, arguments.pending)
         for path in written:

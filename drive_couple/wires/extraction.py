@@ -15,6 +15,7 @@ from drive_couple.wires.sweep import ROLES, WireError
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "magic" / "pair.tcl"
+LINE_TEMPLATE = ROOT / "magic" / "line.tcl"
 MAGIC_SECONDS = 120
 SUBSTRATE = "VSUBS"
 
@@ -23,6 +24,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$", re.IGNORECASE)
 FIELDS = ("structure", "layer", "length_um", "spacing_um", "victim_ground_ff", "aggressor_ground_ff", "coupling_ff")
+LINE_FIELDS = ("structure", "layer", "length_um", "ground_ff")
 
 
 @dataclass(frozen=True)
@@ -49,8 +51,8 @@ def spice_value(text):
 
 # EXT2SPICE READER
 
-def read_ext2spice(path, structure):
-    """Capacitances of one line pair, in fF, from the ext2spice output of its structure."""
+def read_capacitors(path, structure, nodes):
+    """Capacitance in fF between each pair of nodes of an ext2spice output, every node one of nodes."""
     path = Path(path)
     if not path.is_file():
         raise WireError(f"{structure}: ext2spice output {path} is missing")
@@ -66,20 +68,32 @@ def read_ext2spice(path, structure):
         value = spice_value(match.group(3)) if match else None
         if value is None or value < 0:
             raise WireError(f"{structure}: {path}:{number}: line not understood: {text!r}")
-        nodes = frozenset((match.group(1), match.group(2)))
-        if len(nodes) != 2 or not nodes <= {*ROLES, SUBSTRATE}:
+        pair = frozenset((match.group(1), match.group(2)))
+        if len(pair) != 2 or not pair <= nodes:
             raise WireError(f"{structure}: {path}:{number}: capacitor between unexpected nodes: {text!r}")
-        totals[nodes] = totals.get(nodes, 0.0) + value * 1e15
+        totals[pair] = totals.get(pair, 0.0) + value * 1e15
+    return totals
 
-    def need(pair, what):
-        value = totals.get(frozenset(pair))
-        if not value:
-            raise WireError(f"{structure}: {path} holds no {what}")
-        return value
 
-    return WireCaps(structure, need(("victim", SUBSTRATE), "victim capacitance to substrate"),
-                    need(("aggressor", SUBSTRATE), "aggressor capacitance to substrate"),
-                    need(ROLES, "coupling capacitance"))
+def need(totals, pair, path, structure, what):
+    value = totals.get(frozenset(pair))
+    if not value:
+        raise WireError(f"{structure}: {path} holds no {what}")
+    return value
+
+
+def read_ext2spice(path, structure):
+    """Capacitances of one line pair, in fF, from the ext2spice output of its structure."""
+    totals = read_capacitors(path, structure, {*ROLES, SUBSTRATE})
+    return WireCaps(structure, need(totals, ("victim", SUBSTRATE), path, structure, "victim capacitance to substrate"),
+                    need(totals, ("aggressor", SUBSTRATE), path, structure, "aggressor capacitance to substrate"),
+                    need(totals, ROLES, path, structure, "coupling capacitance"))
+
+
+def read_line_ext2spice(path, line):
+    """Ground capacitance of one isolated line, in fF, from the ext2spice output of the line."""
+    totals = read_capacitors(path, line, {"victim", SUBSTRATE})
+    return need(totals, ("victim", SUBSTRATE), path, line, "victim capacitance to substrate")
 
 
 # MAGIC
@@ -97,13 +111,35 @@ def magic_prelude(structure):
     ])
 
 
+def line_prelude(line):
+    return "\n".join([
+        f"set cell {line.name}",
+        f"set layer {line.layer.magic}",
+        f"set length {line.length_um:.3f}",
+        f"set width {line.layer.width_um:.3f}",
+        f"source {LINE_TEMPLATE}",
+        "",
+    ])
+
+
 def extract_structure(structure, folder, rcfile, seconds=MAGIC_SECONDS):
+    spice, cpu, wall = run_magic(structure.name, magic_prelude(structure), folder, rcfile, seconds)
+    return read_ext2spice(spice, structure.name), cpu, wall
+
+
+def extract_line(line, folder, rcfile, seconds=MAGIC_SECONDS):
+    spice, cpu, wall = run_magic(line.name, line_prelude(line), folder, rcfile, seconds)
+    return read_line_ext2spice(spice, line.name), cpu, wall
+
+
+def run_magic(name, prelude, folder, rcfile, seconds):
+    """Runs one drawing in a fresh folder; returns its ext2spice output, Magic's CPU time and the wall time."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     script = folder / "run.tcl"
-    script.write_text(magic_prelude(structure))
+    script.write_text(prelude)
     log = folder / "magic.log"
     started = time.monotonic()
     with open(log, "w") as handle:
@@ -112,19 +148,18 @@ def extract_structure(structure, folder, rcfile, seconds=MAGIC_SECONDS):
                                        cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                        stdin=subprocess.DEVNULL, start_new_session=True)
         except OSError as error:
-            raise WireError(f"{structure.name}: cannot start magic ({error})") from error
+            raise WireError(f"{name}: cannot start magic ({error})") from error
         try:
             _, status, usage = wait_child(process, seconds)
         except TimeoutError:
             os.killpg(process.pid, 9)
             process.wait()
-            raise WireError(f"{structure.name}: magic did not finish within {seconds} s, see {log}") from None
+            raise WireError(f"{name}: magic did not finish within {seconds} s, see {log}") from None
     code = os.waitstatus_to_exitcode(status)
     failure = magic_failure(log.read_text(errors="replace"))
     if code != 0 or failure:
-        raise WireError(f"{structure.name}: magic failed ({failure or f'exit code {code}'}), see {log}")
-    caps = read_ext2spice(folder / f"{structure.name}.spice", structure.name)
-    return caps, usage.ru_utime + usage.ru_stime, time.monotonic() - started
+        raise WireError(f"{name}: magic failed ({failure or f'exit code {code}'}), see {log}")
+    return folder / f"{name}.spice", usage.ru_utime + usage.ru_stime, time.monotonic() - started
 
 
 def wait_child(process, seconds):
@@ -152,7 +187,8 @@ def magic_failure(text):
 
 
 def extract_sweep(sweep, out, workers=None):
-    """Draws and extracts every structure of the sweep, one run folder each, and writes the wire table."""
+    """Draws and extracts every structure and isolated line of the sweep, one run folder each, and writes
+    the wire table and the line table."""
     if shutil.which("magic") is None:
         raise WireError("magic is not on PATH")
     rcfile = kitlib.kit_paths("sky130hd").pdk / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -163,15 +199,20 @@ def extract_sweep(sweep, out, workers=None):
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(
-            lambda structure: extract_structure(structure, out / "magic" / structure.name, rcfile),
-            sweep.structures))
+        pairs = [pool.submit(extract_structure, structure, out / "magic" / structure.name, rcfile)
+                 for structure in sweep.structures]
+        isolated = [pool.submit(extract_line, line, out / "magic" / line.name, rcfile) for line in sweep.lines]
+        results = [future.result() for future in pairs]
+        line_results = [future.result() for future in isolated]
     rows = {structure.name: caps for structure, (caps, _, _) in zip(sweep.structures, results)}
+    grounds = {line.name: ground for line, (ground, _, _) in zip(sweep.lines, line_results)}
     write_table(out / "table.csv", sweep, rows)
-    summary = {"structures": len(rows), "magic_cpu_seconds": sum(cpu for _, cpu, _ in results),
+    write_line_table(out / "lines.csv", sweep, grounds)
+    summary = {"structures": len(rows), "lines": len(grounds),
+               "magic_cpu_seconds": sum(cpu for _, cpu, _ in results + line_results),
                "wall_seconds": time.monotonic() - started, "workers": workers}
     (out / "extraction.json").write_text(json.dumps(summary, indent=1))
-    return rows, summary
+    return rows, grounds, summary
 
 
 # WIRE TABLE
@@ -187,37 +228,67 @@ def write_table(path, sweep, rows):
                              f"{caps.aggressor_ground_ff:.6g}", f"{caps.coupling_ff:.6g}"])
 
 
-def read_table(path, sweep):
-    """The wire table, checked against the sweep: every structure once, every value a positive number."""
+def checked_rows(path, what, fields, expected):
+    """Rows of a table as (line number, item, layer, numbers), every name of expected exactly once."""
     path = Path(path)
     if not path.is_file():
-        raise WireError(f"{path}: the wire table is missing; run the wires extraction first")
-    expected = sweep.by_name()
-    rows = {}
+        raise WireError(f"{path}: the {what} is missing; run the wires extraction first")
+    rows, seen = [], set()
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header is None or tuple(header) != FIELDS:
-            raise WireError(f"{path}: header {header} is not {', '.join(FIELDS)}")
+        if header is None or tuple(header) != fields:
+            raise WireError(f"{path}: header {header} is not {', '.join(fields)}")
         for number, row in enumerate(reader, start=2):
-            if len(row) != len(FIELDS):
-                raise WireError(f"{path}:{number}: {len(row)} fields where {len(FIELDS)} are needed")
+            if len(row) != len(fields):
+                raise WireError(f"{path}:{number}: {len(row)} fields where {len(fields)} are needed")
             name = row[0]
             if name not in expected:
                 raise WireError(f"{path}:{number}: structure {name} is not in the sweep")
-            if name in rows:
+            if name in seen:
                 raise WireError(f"{path}:{number}: structure {name} is listed twice")
-            structure = expected[name]
+            seen.add(name)
             try:
                 values = [float(text) for text in row[2:]]
             except ValueError:
                 raise WireError(f"{path}:{number}: {name}: a value is not a number: {row}") from None
-            if row[1] != structure.layer.name or values[0] != structure.length_um or values[1] != structure.spacing_um:
-                raise WireError(f"{path}:{number}: {name}: layer, length or spacing disagree with the sweep")
-            if not all(math.isfinite(value) and value > 0 for value in values[2:]):
-                raise WireError(f"{path}:{number}: {name}: a capacitance is not positive: {row}")
-            rows[name] = WireCaps(name, *values[2:])
-    missing = sorted(set(expected) - set(rows))
+            rows.append((number, expected[name], row[1], values))
+    missing = sorted(set(expected) - seen)
     if missing:
-        raise WireError(f"{path}: structures missing from the wire table: {', '.join(missing)}")
+        raise WireError(f"{path}: structures missing from the {what}: {', '.join(missing)}")
     return rows
+
+
+def read_table(path, sweep):
+    """The wire table, checked against the sweep: every structure once, every value a positive number."""
+    rows = {}
+    for number, structure, layer, values in checked_rows(path, "wire table", FIELDS, sweep.by_name()):
+        if layer != structure.layer.name or values[0] != structure.length_um or values[1] != structure.spacing_um:
+            raise WireError(f"{path}:{number}: {structure.name}: layer, length or spacing disagree with the sweep")
+        if not all(math.isfinite(value) and value > 0 for value in values[2:]):
+            raise WireError(f"{path}:{number}: {structure.name}: a capacitance is not positive: {values[2:]}")
+        rows[structure.name] = WireCaps(structure.name, *values[2:])
+    return rows
+
+
+# LINE TABLE
+
+def write_line_table(path, sweep, grounds):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(LINE_FIELDS)
+        for line in sweep.lines:
+            writer.writerow([line.name, line.layer.name, f"{line.length_um:g}", f"{grounds[line.name]:.6g}"])
+
+
+def read_line_table(path, sweep):
+    """Ground capacitance in fF of every isolated line of the sweep, as {line: fF}, from the line table."""
+    expected = {line.name: line for line in sweep.lines}
+    grounds = {}
+    for number, line, layer, (length, ground) in checked_rows(path, "line table", LINE_FIELDS, expected):
+        if layer != line.layer.name or length != line.length_um:
+            raise WireError(f"{path}:{number}: {line.name}: layer or length disagree with the sweep")
+        if not (math.isfinite(ground) and ground > 0):
+            raise WireError(f"{path}:{number}: {line.name}: ground capacitance {ground} is not positive")
+        grounds[line.name] = ground
+    return grounds

@@ -81,3 +81,58 @@ def spice_subckt(pair, name=None):
         lines.append(f"cc{number} {spice_node(pair, a)} {spice_node(pair, b)} {value:.9g}f")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+# ISOLATED LINE
+
+@dataclass
+class LineLadder:
+    """The RC network of one isolated line at one corner; node 0 is the near end, sections the far end."""
+
+    name: str
+    sections: int
+    resistors: list = field(default_factory=list)  # (index, index, ohm)
+    ground: list = field(default_factory=list)  # (index, fF)
+
+    def ground_ff(self):
+        return sum(value for _, value in self.ground)
+
+    def resistance_ohm(self):
+        return sum(value for _, _, value in self.resistors)
+
+
+def line_ladder(name, ground_ff, ohms, sections):
+    """Uniform pi ladder of an isolated line, split like the pairs' ladders."""
+    if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
+        raise WireError(f"{name}: a ladder needs at least one section, not {sections!r}")
+    if not (math.isfinite(ground_ff) and ground_ff > 0):
+        raise WireError(f"{name}: ground capacitance {ground_ff!r} fF is not a positive number")
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise WireError(f"{name}: resistance {ohms!r} is not a positive number")
+    line = LineLadder(name, sections)
+    for index in range(sections):
+        line.resistors.append((index, index + 1, ohms / sections))
+    for index in range(sections + 1):
+        share = 0.5 if index in (0, sections) else 1.0
+        line.ground.append((index, ground_ff * share / sections))
+    return line
+
+
+def line_node(line, index):
+    if index == 0:
+        return "near"
+    if index == line.sections:
+        return "far"
+    return f"n{index}"
+
+
+def line_subckt(line, name=None):
+    """A subcircuit with the ports near far."""
+    name = name or line.name
+    lines = [f".subckt {name} near far"]
+    for number, (a, b, ohms) in enumerate(line.resistors):
+        lines.append(f"r{number} {line_node(line, a)} {line_node(line, b)} {ohms:.9g}")
+    for number, (index, value) in enumerate(line.ground):
+        lines.append(f"cg{number} {line_node(line, index)} 0 {value:.9g}f")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

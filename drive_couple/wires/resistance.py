@@ -30,22 +30,23 @@ def reference_temperature(models, model):
     raise WireError(f"{path}: no resistor model {model}")
 
 
-def source_name(structure, role):
-    return f"v_{structure.name}_{role}"
+def tag_of(key):
+    return key if isinstance(key, str) else "_".join(key)
 
 
-def resistance_job(structures, corner, header, tnom):
-    """One .op deck with both lines of every structure, each at its drawn width and length
-    (the kit's models scale both by 1 um)."""
+def source_name(key):
+    return f"v_{tag_of(key)}"
+
+
+def resistor_job(items, corner, header, tnom, name, point):
+    """One .op deck with a kit resistor for each (key, layer, length_um) of items, each at its layer's drawn
+    width (the kit's models scale width and length by 1 um), measured as {key: ohm}."""
     lines, saves = [], []
-    for structure in structures:
-        for role in ROLES:
-            node = f"n_{structure.name}_{role}"
-            source = source_name(structure, role)
-            lines.append(f"{source} {node} 0 1")
-            lines.append(f"r_{structure.name}_{role} {node} 0 {structure.layer.resistor} "
-                         f"w={structure.layer.width_um:g} l={structure.length_um:g}")
-            saves.append(f"i({source})")
+    for key, layer, length_um in items:
+        node, source = f"n_{tag_of(key)}", source_name(key)
+        lines.append(f"{source} {node} 0 1")
+        lines.append(f"r_{tag_of(key)} {node} 0 {layer.resistor} w={layer.width_um:g} l={length_um:g}")
+        saves.append(f"i({source})")
     template = Template((DECKS / "wire_resistance.sp").read_text())
 
     def deck(attempt):
@@ -54,25 +55,46 @@ def resistance_job(structures, corner, header, tnom):
 
     def read(plot):
         values = {}
-        for structure in structures:
-            for role in ROLES:
-                current = float(np.real(plot.vector(f"i({source_name(structure, role)})")[0]))
-                # the source current flows into its positive node, so a resistor load draws it negative
-                ohms = -1.0 / current if current else math.inf
-                if not math.isfinite(ohms) or ohms <= 0:
-                    raise MeasurementError(f"{structure.name} {role}: resistance {ohms} ohm is not positive")
-                values[(structure.name, role)] = ohms
+        for key, _, _ in items:
+            current = float(np.real(plot.vector(f"i({source_name(key)})")[0]))
+            # the source current flows into its positive node, so a resistor load draws it negative
+            ohms = -1.0 / current if current else math.inf
+            if not math.isfinite(ohms) or ohms <= 0:
+                raise MeasurementError(f"{tag_of(key)}: resistance {ohms} ohm is not positive")
+            values[key] = ohms
         return values
 
-    return Job(name=f"wire_resistance_{corner}", point=f"wire resistance of {len(structures)} structures at {corner}",
-               deck=deck, measure=read, attempts=1)
+    return Job(name=name, point=point, deck=deck, measure=read, attempts=1)
+
+
+def resistance_job(structures, corner, header, tnom):
+    """Both lines of every structure, measured as {(structure, role): ohm}."""
+    items = [((structure.name, role), structure.layer, structure.length_um)
+             for structure in structures for role in ROLES]
+    return resistor_job(items, corner, header, tnom, f"wire_resistance_{corner}",
+                        f"wire resistance of {len(structures)} structures at {corner}")
+
+
+def common_reference(models, layers):
+    if not layers:
+        raise WireError("no line to measure")
+    references = {reference_temperature(models, layer.resistor) for layer in layers}
+    if len(references) != 1:
+        raise WireError(f"the layers' resistor models state different reference temperatures: {sorted(references)}")
+    return references.pop()
 
 
 def measure_lines(structures, corner, header, models, pool):
     """Resistance of both lines of every structure at the corner, as {structure: {role: ohm}}."""
-    references = {reference_temperature(models, layer.resistor)
-                  for layer in {structure.layer for structure in structures}}
-    if len(references) != 1:
-        raise WireError(f"the layers' resistor models state different reference temperatures: {sorted(references)}")
-    measured = pool.run([resistance_job(structures, corner, header, references.pop())])[0].value
+    tnom = common_reference(models, {structure.layer for structure in structures})
+    measured = pool.run([resistance_job(structures, corner, header, tnom)])[0].value
     return {structure.name: {role: measured[(structure.name, role)] for role in ROLES} for structure in structures}
+
+
+def measure_isolated(lines, corner, header, models, pool):
+    """Resistance of every isolated line at the corner, as {line: ohm}."""
+    tnom = common_reference(models, {line.layer for line in lines})
+    items = [(line.name, line.layer, line.length_um) for line in lines]
+    job = resistor_job(items, corner, header, tnom, f"line_resistance_{corner}",
+                       f"resistance of {len(lines)} isolated lines at {corner}")
+    return pool.run([job])[0].value

@@ -39,6 +39,18 @@ class Structure:
 
 
 @dataclass(frozen=True)
+class Line:
+    """A line with no neighbour, labelled victim at both ends."""
+
+    layer: Layer
+    length_um: float
+
+    @property
+    def name(self):
+        return f"{self.layer.name}_l{self.length_um:g}_isolated".replace(".", "p")
+
+
+@dataclass(frozen=True)
 class Ladder:
     sections: int
     input_slew_ns: float
@@ -48,6 +60,7 @@ class Ladder:
 class Sweep:
     structures: tuple
     ladder: Ladder
+    lines: tuple  # isolated lines, outside the structures
 
     def by_name(self):
         return {structure.name: structure for structure in self.structures}
@@ -73,16 +86,30 @@ def read_toml(path, what, error_type=WireError):
         raise error_type(f"{path}: {error}") from error
 
 
+def read_layer(path, config, name):
+    if not isinstance(name, str) or name not in config["layer"]:
+        raise WireError(f"{path}: layer {name!r} has no [layer.{name}] table")
+    entry = config["layer"][name]
+    return Layer(name, entry["magic"], positive(path, f"{name} width_um", entry["width_um"]), entry["resistor"])
+
+
+def read_lines(path, config):
+    lines = []
+    for number, entry in enumerate(config["line"], start=1):
+        if not isinstance(entry, dict) or set(entry) != {"layer", "length_um"}:
+            raise WireError(f"{path}: [[line]] entry {number} must hold exactly layer and length_um")
+        lines.append(Line(read_layer(path, config, entry["layer"]),
+                          positive(path, f"[[line]] entry {number} length_um", entry["length_um"])))
+    return tuple(lines)
+
+
 def load_sweep(path="config/wires.toml"):
     path = Path(path)
     config = read_toml(path, "sweep")
 
     try:
-        layers = []
-        for name in config["layers"]:
-            entry = config["layer"][name]
-            layers.append(Layer(name, entry["magic"], positive(path, f"{name} width_um", entry["width_um"]),
-                                entry["resistor"]))
+        layers = [read_layer(path, config, name) for name in config["layers"]]
+        lines = read_lines(path, config)
         lengths = [positive(path, "a length", value) for value in config["lengths_um"]]
         spacings = [positive(path, "a spacing", value) for value in config["spacings_um"]]
         ladder = config["ladder"]
@@ -95,9 +122,12 @@ def load_sweep(path="config/wires.toml"):
 
     structures = tuple(Structure(layer, length, spacing)
                        for layer in layers for length in lengths for spacing in spacings)
-    names = [structure.name for structure in structures]
-    if len(set(names)) != len(names):
-        raise WireError(f"{path}: structure names repeat")
+    names = [item.name for item in structures + lines]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise WireError(f"{path}: structure names repeat: {', '.join(repeated)}")
     if not structures:
         raise WireError(f"{path}: the sweep holds no structure")
-    return Sweep(structures, settings)
+    if not lines:
+        raise WireError(f"{path}: the sweep holds no [[line]] entry")
+    return Sweep(structures, settings, lines)

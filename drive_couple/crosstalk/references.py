@@ -1,0 +1,234 @@
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from drive_couple import kit as kitlib
+from drive_couple.cells.characterize import DECKS
+from drive_couple.crosstalk import bench, glitch, netlist, stimulus
+from drive_couple.crosstalk.paths import load_paths
+from drive_couple.spice.measure import MeasurementError
+from drive_couple.spice.runner import Job, Pool
+from drive_couple.wires.bench import corner_header, cpu_seconds
+from drive_couple.wires.readback import pin_capacitance_ff
+
+CORNER = "tt_025C_1v80"
+SWEEP_EDGE = "fall"  # s1 falling has the narrower window, about 280 skews
+SWEEP_SWITCHING = "opposite"
+SWEEP_STEP = 1e-12
+SWEEP_LIMIT_PS = 0.5  # worst delta of the sweep against the search's
+GLITCH_LIMIT = 0.30  # signed glitch against the single-pole ramp response
+TEST_CURRENT = 1e-6
+
+
+class ReferenceError(RuntimeError):
+    pass
+
+
+# EXHAUSTIVE SWEEP
+
+def sweep_skews(window, step=SWEEP_STEP):
+    """Every skew of the window at the step, both ends included."""
+    start, stop = window
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise ReferenceError(f"skew window [{start:.6g}, {stop:.6g}] s is empty")
+    count = int(math.floor((stop - start) / step + 1e-9))
+    return [start + number * step for number in range(count + 1)]
+
+
+def worst(values, sense):
+    """The worst (skew, value) of a list, the earlier on a tie."""
+    if not values:
+        raise ReferenceError("no values to pick the worst from")
+    chosen = values[0]
+    for skew, value in values[1:]:
+        if (value > chosen[1]) if sense == "max" else (value < chosen[1]):
+            chosen = (skew, value)
+    return chosen
+
+
+def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHING):
+    alignment = bench.Alignment(setup, quiet, aggressor, switching)
+    tag = f"{setup.path.name}_{quiet.edge}_{switching}_sweep"
+    skews = sweep_skews(quiet.window_s)
+    outcomes = pool.run([alignment.job(f"{tag}_{number}", skew) for number, skew in enumerate(skews)])
+    swept = [(skew, outcome.value.delay_s - quiet.delay_s) for skew, outcome in zip(skews, outcomes)]
+    sweep_skew, sweep_delta = worst(swept, bench.SENSE[switching])
+    found = bench.skew_search(setup, quiet, aggressor, switching, pool)
+    difference = found["delta_ps"] - sweep_delta * 1e12
+    return {
+        "victim": quiet.edge,
+        "switching": switching,
+        "window_ps": [bound * 1e12 for bound in quiet.window_s],
+        "sweep_runs": len(skews),
+        "sweep_delta_ps": sweep_delta * 1e12,
+        "sweep_skew_ps": sweep_skew * 1e12,
+        "search_delta_ps": found["delta_ps"],
+        "search_skew_ps": found["skew_ps"],
+        "search_runs": found["runs"],
+        "difference_ps": difference,
+        "limit_ps": SWEEP_LIMIT_PS,
+        "passed": abs(difference) <= SWEEP_LIMIT_PS,
+        "swept_ps": [[skew * 1e12, delta * 1e12] for skew, delta in swept],
+    }
+
+
+# GLITCH AGAINST A SINGLE POLE
+
+def holding_job(setup, held):
+    """The coupled net's driver alone, input held, with a small current drawn away from its level."""
+    path, vdd = setup.path, setup.vdd
+    stage = path.chain[path.coupled.stage]
+    level = stimulus.HELD[held]
+    ports = setup.views.ports[stage.cell]
+    pins = netlist.stage_pins(stage, ports, "hold", "out", "driver")
+    current = TEST_CURRENT if held == "high" else -TEST_CURRENT  # a positive current leaves the node
+    netlist_file = next(file for file in setup.views.includes if Path(file).name == f"{stage.cell}.spice")
+    template = Template((DECKS / "holding.sp").read_text())
+
+    def deck(attempt):
+        return template.substitute(cell=stage.cell, held=held, corner=setup.corner, header=setup.header,
+                                   netlist=netlist_file, vdd=f"{vdd:g}",
+                                   hold=stimulus.level(stage.held_input(level), vdd),
+                                   instance=netlist.instance("driver", stage.cell, ports, pins),
+                                   current=f"{current:.6g}")
+
+    def read(plot):
+        out = np.real(plot.vector("v(out)"))
+        if len(out) != 2:
+            raise MeasurementError(f"holding run gave {len(out)} points, not 2")
+        if abs(out[0] - level * vdd) > 0.05 * vdd:
+            raise MeasurementError(f"the driver held {held} sits at {out[0]:.4g} V")
+        ohms = float(abs(out[1] - out[0]) / TEST_CURRENT)
+        if not ohms > 0:
+            raise MeasurementError(f"holding resistance {ohms} ohm is not positive")
+        return ohms
+
+    return Job(name=f"{path.name}_holding_{held}", point=f"{path.name} driver held {held} at {setup.corner}",
+               deck=deck, measure=read, attempts=1)
+
+
+def glitch_against_pole(setup, wire, holds, pool, liberty):
+    path = setup.path
+    receiver = path.chain[path.coupled.stage + 1]
+    pins_ff = pin_capacitance_ff(liberty, receiver.cell, receiver.arc)
+    ohms = dict(zip(bench.HELD, (outcome.value for outcome in pool.run(
+        [holding_job(setup, held) for held in bench.HELD]))))
+    share = (setup.thresholds.slew_upper_rise - setup.thresholds.slew_lower_rise) / 100
+    rows = {}
+    for held in bench.HELD:
+        hold = holds[held]
+        pin_ff = pins_ff[stimulus.glitch_edge(held)]  # the victim moves the way the aggressor pulls it
+        ground_ff = wire["victim_ground_ff"] + pin_ff
+        ramp = hold.aggressor_slew_s / share
+        reference = glitch.signed_reference_v(held, setup.vdd, wire["coupling_ff"] * 1e-15, ground_ff * 1e-15,
+                                              ohms[held], ramp)
+        error, same_sign = glitch.reference_error(hold.glitch_v, reference)
+        error, same_sign, reference = float(error), bool(same_sign), float(reference)
+        rows[held] = {
+            "glitch_mv": hold.glitch_v * 1e3,
+            "reference_mv": reference * 1e3,
+            "error": error,
+            "same_sign": same_sign,
+            "holding_ohm": ohms[held],
+            "ramp_ps": ramp * 1e12,
+            "coupling_ff": wire["coupling_ff"],
+            "ground_ff": ground_ff,
+            "receiver_pin_ff": pin_ff,
+            "tau_ps": ohms[held] * (wire["coupling_ff"] + ground_ff) * 1e-3,
+            "limit": GLITCH_LIMIT,
+            "passed": same_sign and abs(error) <= GLITCH_LIMIT,
+        }
+    return rows
+
+
+# RUN
+
+def run(out, paths_path="config/paths.toml", cells_path="config/cells.toml", extracted="build/extracted",
+        table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None, workers=None):
+    started, cpu = time.monotonic(), cpu_seconds()
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    header = corner_header(CORNER, out, None, ReferenceError)
+    liberty = Path(liberty or f"build/lib/drive_couple__{CORNER}.lib")
+    chosen = [path for path in load_paths(paths_path, cells_path).values() if path.runs == "ci"]
+    if not chosen:
+        raise ReferenceError(f"{paths_path}: no CI path")
+    path = chosen[0]
+
+    pool = Pool(out / "runs", workers)
+    try:
+        setup, wire = bench.prepare(path, CORNER, out, header, pool, extracted, table, sweep_path)
+        transitions = bench.input_transitions(setup, pool)
+        jobs = [bench.quiet_job(setup, SWEEP_EDGE, transitions[SWEEP_EDGE])]
+        jobs += [bench.glitch_job(setup, held) for held in bench.HELD]
+        quiet, *held_runs = (outcome.value for outcome in pool.run(jobs))
+        holds = dict(zip(bench.HELD, held_runs))
+        aggressor = {hold.aggressor_edge: hold for hold in holds.values()}
+        glitches = glitch_against_pole(setup, wire, holds, pool, liberty)
+        swept = sweep_against_search(setup, quiet, aggressor, pool)
+    finally:
+        pool.close()
+    result = {
+        "corner": CORNER,
+        "path": path.name,
+        "sweep": swept,
+        "glitch": glitches,
+        "passed": swept["passed"] and all(row["passed"] for row in glitches.values()),
+        "runs": pool.runs,
+        "ngspice_cpu_seconds": pool.cpu,
+        "cpu_seconds": cpu_seconds() - cpu,
+        "wall_seconds": time.monotonic() - started,
+    }
+    (out / "references.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def lines(result):
+    swept = result["sweep"]
+    text = [f"{result['path']} {result['corner']} victim {swept['victim']} {swept['switching']}: sweep of "
+            f"{swept['sweep_runs']} skews {swept['sweep_delta_ps']:.3f} ps at {swept['sweep_skew_ps']:.1f} ps, "
+            f"search {swept['search_delta_ps']:.3f} ps at {swept['search_skew_ps']:.1f} ps in "
+            f"{swept['search_runs']} runs, difference {swept['difference_ps']:+.3f} ps against "
+            f"{swept['limit_ps']} ps: {'pass' if swept['passed'] else 'FAIL'}"]
+    for held, row in result["glitch"].items():
+        text.append(f"{result['path']} {result['corner']} held {held}: glitch {row['glitch_mv']:+.1f} mV, "
+                    f"single pole {row['reference_mv']:+.1f} mV (Rh {row['holding_ohm']:.0f} ohm, tr "
+                    f"{row['ramp_ps']:.1f} ps, Cc {row['coupling_ff']:.3f} fF, Cg {row['ground_ff']:.3f} fF), "
+                    f"error {row['error'] * 100:+.1f}% against {row['limit'] * 100:.0f}%"
+                    f"{'' if row['same_sign'] else ', wrong sign'}: {'pass' if row['passed'] else 'FAIL'}")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.crosstalk.references",
+                                     description="the crosstalk bench's second references at 25 C: the exhaustive "
+                                                 "1 ps skew sweep against the search, and the glitch against a "
+                                                 "single pole")
+    parser.add_argument("--out", default="build/crosstalk/references")
+    parser.add_argument("--paths", default="config/paths.toml")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--table", default="build/wires/table.csv")
+    parser.add_argument("--liberty")
+    parser.add_argument("--workers", type=int)
+    arguments = parser.parse_args(argv)
+    try:
+        result = run(arguments.out, arguments.paths, extracted=arguments.extracted, table=arguments.table,
+                     liberty=arguments.liberty, workers=arguments.workers)
+    except (ReferenceError, bench.CrosstalkError, *bench.ERRORS) as error:
+        print(f"references: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines(result)))
+    if not result["passed"]:
+        print("references: a second reference of the crosstalk bench missed its limit", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+from pathlib import Path
+
+from drive_couple import kit as kitlib
+from drive_couple.cells.flow import source_revision
+from drive_couple.report import ReportError, load
+
+BENCH_DIR = "build/signoff/drive_couple/spec/crosstalk"
+REFERENCES = "build/crosstalk/references/references.json"
+TARGET_CORE_MINUTES = 8  # the plan's CI budget for the bench at five corners
+SWEEP_TARGET_CORE_MINUTES = 4
+SEARCHES = ("rise_same", "rise_opposite", "fall_same", "fall_opposite")
+
+
+def corner_name(corner):
+    return f"{corner} (extrapolates the device models)" if corner in kitlib.EXTRAPOLATED else corner
+
+
+def search_cell(found):
+    if "limit_error" in found:
+        return "at its limit"
+    return f"{found['delta_ps']:+.1f} / {found['skew_ps']:+.1f} / {found['runs']} of {found['limit']}"
+
+
+def crossing_text(skews):
+    if not skews:
+        return "none"
+    return f"{len(skews)}, from {skews[0]:+.1f} to {skews[-1]:+.1f} ps"
+
+
+def delta_lines(results):
+    lines = ["## Delta delay", "",
+             "Each cell gives the delta (ps), the skew of the aggressor edge at its line's near end from the "
+             "quiet victim edge at the receiver input (ps), and the runs the search took of its limit.", "",
+             "| corner | path | victim | quiet delay (ps) | window (ps) | same switching | opposite switching |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for name, path in result["paths"].items():
+            for edge, quiet in path["quiet"].items():
+                low, high = quiet["window_ps"]
+                lines.append(f"| {corner_name(corner)} | {name} | {edge} | {quiet['delay_ps']:.1f} | "
+                             f"{low:+.1f} to {high:+.1f} | {search_cell(path['searches'][f'{edge}_same'])} | "
+                             f"{search_cell(path['searches'][f'{edge}_opposite'])} |")
+    return lines + [""]
+
+
+def glitch_lines(results):
+    lines = ["## Glitch", "",
+             "The signed peak at the receiver input, from the held level, with the aggressor's edge at its "
+             "line's near end.", "",
+             "| corner | path | held high (mV) | aggressor fall (ps) | held low (mV) | aggressor rise (ps) |",
+             "|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for name, path in result["paths"].items():
+            high, low = path["glitch"]["high"], path["glitch"]["low"]
+            lines.append(f"| {corner_name(corner)} | {name} | {high['glitch_mv']:+.1f} | "
+                         f"{high['aggressor_slew_ps']:.1f} | {low['glitch_mv']:+.1f} | {low['aggressor_slew_ps']:.1f} |")
+    return lines + [""]
+
+
+def check_lines(results):
+    lines = ["## Directions, limits and crossings", "",
+             "Runs of each search whose coupled edge crossed 50% at the receiver input more than once. The "
+             "opposite-switching delay takes the last crossing in the final direction and same switching the "
+             "first.", "",
+             "| corner | path | direction errors | searches at their limit | several crossings, rise opposite | "
+             "several crossings, fall opposite |",
+             "|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for name, path in result["paths"].items():
+            crossings = [crossing_text(path["searches"][key].get("several_crossings_ps", []))
+                         for key in ("rise_opposite", "fall_opposite")]
+            lines.append(f"| {corner_name(corner)} | {name} | {path['direction_errors']} | "
+                         f"{path['searches_at_limit']} | {crossings[0]} | {crossings[1]} |")
+    messages = [f"- {corner} {name}: {message}" for corner, result in results.items()
+                for name, path in result["paths"].items()
+                for message in path["direction_messages"] + path["limit_messages"]]
+    return lines + [""] + (messages + [""] if messages else [])
+
+
+def reference_lines(references):
+    swept = references["sweep"]
+    lines = ["## Second references", "",
+             f"Both run at {references['corner']} on {references['path']}.", "",
+             f"The exhaustive sweep ran {swept['sweep_runs']} skews 1 ps apart over the window of victim "
+             f"{swept['victim']}, {swept['switching']} switching.", "",
+             "| | delta (ps) | skew (ps) | runs |", "|---|---|---|---|",
+             f"| exhaustive sweep | {swept['sweep_delta_ps']:+.3f} | {swept['sweep_skew_ps']:+.1f} | "
+             f"{swept['sweep_runs']} |",
+             f"| adaptive search | {swept['search_delta_ps']:+.3f} | {swept['search_skew_ps']:+.1f} | "
+             f"{swept['search_runs']} |", "",
+             f"The search differs from the sweep by {swept['difference_ps']:+.3f} ps against the limit of "
+             f"{swept['limit_ps']:g} ps: {'pass' if swept['passed'] else 'FAIL'}.", "",
+             "The glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), "
+             "tau = Rh (Cc + Cg). Rh comes from a DC run of the holding driver with 1 uA drawn from its output, "
+             "tr from the aggressor's 20% to 80% time at its line's near end as a full ramp, Cc from Magic, and "
+             "Cg from Magic's ground capacitance of the victim line and the receiver's pin capacitance in the "
+             "corner's library. The driver's own output capacitance is not in Cg.", "",
+             "| held | glitch (mV) | single pole (mV) | error | Rh (ohm) | tr (ps) | Cc (fF) | Cg (fF) | result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for held, row in references["glitch"].items():
+        result = "pass" if row["passed"] else ("FAIL, wrong sign" if not row["same_sign"] else "FAIL")
+        lines.append(f"| {held} | {row['glitch_mv']:+.1f} | {row['reference_mv']:+.1f} | {row['error'] * 100:+.1f}% | "
+                     f"{row['holding_ohm']:.0f} | {row['ramp_ps']:.1f} | {row['coupling_ff']:.3f} | "
+                     f"{row['ground_ff']:.3f} | {result} |")
+    return lines + [f"", f"The limit is {references['glitch']['high']['limit'] * 100:.0f}% with the right sign.", ""]
+
+
+def cost_lines(results, references):
+    bench_cpu = sum(result["cpu_seconds"] for result in results.values()) / 60
+    bench_runs = sum(result["runs"] for result in results.values())
+    sweep_cpu = references["cpu_seconds"] / 60
+    return ["## Cost", "",
+            "| part | runs | CPU (core-min) | plan (core-min) |", "|---|---|---|---|",
+            f"| crosstalk bench, {len(results)} corners (inside signoff run) | {bench_runs} | {bench_cpu:.2f} | "
+            f"{TARGET_CORE_MINUTES} |",
+            f"| second references at {references['corner']} (make references) | {references['runs']} | "
+            f"{sweep_cpu:.2f} | {SWEEP_TARGET_CORE_MINUTES} for the sweep |", "",
+            "CPU time is the bench's own and its ngspice runs', measured in the run named above.", ""]
+
+
+def write(out, bench_dir=BENCH_DIR, references_path=REFERENCES):
+    results = {corner: load(Path(bench_dir) / corner / "crosstalk.json", f"crosstalk bench at {corner}")
+               for corner in kitlib.CORNERS}
+    references = load(references_path, "crosstalk references")
+    for corner, result in results.items():
+        for name, path in result["paths"].items():
+            missing = [key for key in SEARCHES if key not in path["searches"]]
+            if missing:
+                raise ReportError(f"crosstalk bench at {corner}: {name} has no search {', '.join(missing)}")
+    lines = ["# Crosstalk report", "",
+             "Written by `python3 -m drive_couple report` at the end of `make`, from the crosstalk bench that "
+             "`signoff run` ran at each corner and from `make references`.", "",
+             f"Run: source {source_revision()}.", ""]
+    lines += delta_lines(results) + glitch_lines(results) + check_lines(results)
+    lines += reference_lines(references) + cost_lines(results, references)
+    Path(out).write_text("\n".join(lines))
+    return f"wrote {out}"

@@ -1,0 +1,373 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drive_couple.crosstalk import bench, netlist, references, stimulus
+from drive_couple.crosstalk.paths import PathError, load_paths
+from drive_couple.crosstalk.search import SearchLimitError, run_limit
+from drive_couple.kit import corner_header, kit_paths
+from drive_couple.spice.measure import MeasurementError
+from drive_couple.spice.raw import RawFileError, read_single
+from drive_couple.spice.runner import Pool
+from drive_couple.wires.extraction import WireCaps
+from drive_couple.wires.ladder import line_ladder, line_subckt, pi_ladder, spice_subckt
+
+ROOT = Path(__file__).resolve().parent.parent
+PATHS = ROOT / "config" / "paths.toml"
+CELLS = ROOT / "config" / "cells.toml"
+A21OI = "sky130_fd_sc_hd__a21oi_2"
+BUF8 = "sky130_fd_sc_hd__buf_8"
+
+
+@pytest.fixture(scope="module")
+def paths():
+    return load_paths(PATHS, CELLS)
+
+
+# PATHS
+
+def test_s1_is_the_ci_path_of_the_plan(paths):
+    s1 = paths["s1"]
+    assert s1.runs == "ci"
+    assert [stage.cell for stage in s1.chain] == [A21OI, BUF8, A21OI, BUF8, A21OI]
+    assert s1.coupled.stage == 0 and s1.coupled.structure == "met1_l100_s0p14"
+    assert s1.coupled.driver.cell == "sky130_fd_sc_hd__inv_2"
+    assert s1.coupled.receiver.cell == "sky130_fd_sc_hd__nand2_1"
+    assert [stage.inverting for stage in s1.chain] == [True, False, True, False, True]
+
+
+def test_release_paths_move_the_coupled_net_along_the_path(paths):
+    release = [paths[f"p{number}"] for number in range(1, 7)]
+    assert all(path.runs == "release" for path in release)
+    assert [path.coupled.stage for path in release] == [0, 1, 2, 3, 4, 5]
+    assert [path.coupled.structure for path in release] == [
+        "met1_l100_s0p14", "met2_l200_s0p14", "met1_l300_s0p28", "met2_l150_s0p28", "met1_l400_s0p14",
+        "met2_l500_s0p14"]
+    for path in release:
+        assert [stage.cell for stage in path.chain[-2:]] == ["sky130_fd_sc_hd__inv_2"] * 2
+        assert path.chain[path.coupled.stage].cell == path.chain[:6][path.coupled.stage].cell
+
+
+def test_edges_follow_the_inversions(paths):
+    s1 = paths["s1"]
+    assert s1.edge_at(0, "rise") == "fall"
+    assert s1.edge_at(1, "rise") == "fall"
+    assert s1.edge_at(2, "rise") == "rise"
+    assert s1.input_edge_for(0, "rise") == "fall"
+    assert bench.chain_edges(s1, "rise") == ("fall", "fall")
+    assert bench.chain_edges(s1, "fall") == ("rise", "rise")
+
+
+def write_paths(tmp_path, stage, coupled="stage = 1", runs="ci"):
+    text = f"""
+[chain.c]
+input_transition_ns = 0.1
+last_load_ff = 5.0
+nets = {{ layer = "met1", length_um = 10 }}
+stages = [
+    {stage},
+    {{ cell = "{BUF8}", arc = "A", output = "X" }},
+    {{ cell = "{BUF8}", arc = "A", output = "X" }},
+]
+
+[path.x]
+runs = "{runs}"
+chain = "c"
+
+[path.x.coupled]
+{coupled}
+layer = "met1"
+length_um = 100
+spacing_um = 0.14
+input_transition_ns = 0.1
+driver = {{ cell = "sky130_fd_sc_hd__inv_2", arc = "A", output = "Y" }}
+receiver = {{ cell = "sky130_fd_sc_hd__nand2_1", arc = "A", output = "Y", sides = {{ B = 1 }} }}
+"""
+    file = tmp_path / "paths.toml"
+    file.write_text(text)
+    return file
+
+
+GOOD_STAGE = f'{{ cell = "{A21OI}", arc = "A1", output = "Y", sides = {{ A2 = 1, B1 = 0 }} }}'
+
+
+def test_a_written_path_loads(tmp_path):
+    loaded = load_paths(write_paths(tmp_path, GOOD_STAGE), CELLS)
+    assert loaded["x"].chain[0].sides == (("A2", 1), ("B1", 0))
+
+
+@pytest.mark.parametrize("stage, coupled, runs, message", [
+    ('{ cell = "nokit_cell", arc = "A", output = "Y" }', "stage = 1", "ci", "not in the cell table"),
+    (f'{{ cell = "{A21OI}", arc = "C", output = "Y", sides = {{ A2 = 1, B1 = 0 }} }}', "stage = 1", "ci",
+     "not an input"),
+    (f'{{ cell = "{A21OI}", arc = "A1", output = "Y", sides = {{ A2 = 1 }} }}', "stage = 1", "ci", "tie exactly"),
+    (f'{{ cell = "{A21OI}", arc = "A1", output = "Y", sides = {{ A2 = 1, B1 = 1 }} }}', "stage = 1", "ci",
+     "does not move"),
+    (f'{{ cell = "{A21OI}", arc = "A1", output = "Y", sides = {{ A2 = 1, B1 = 2 }} }}', "stage = 1", "ci",
+     "0 or 1"),
+    (f'{{ cell = "{A21OI}", arc = "A1", output = "Q", sides = {{ A2 = 1, B1 = 0 }} }}', "stage = 1", "ci",
+     "not an output"),
+    (GOOD_STAGE, "stage = 2", "ci", "a receiver and a stage after it"),
+    (GOOD_STAGE, "stage = 0", "ci", "stage number"),
+    (GOOD_STAGE, "stage = 1", "nightly", "runs must be"),
+    (GOOD_STAGE, "", "ci", "missing key"),
+])
+def test_bad_paths_fail(tmp_path, stage, coupled, runs, message):
+    with pytest.raises(PathError, match=message):
+        load_paths(write_paths(tmp_path, stage, coupled, runs), CELLS)
+
+
+def test_garbled_and_missing_path_files_fail(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[path.x\nruns = ")
+    with pytest.raises(PathError):
+        load_paths(garbled, CELLS)
+    with pytest.raises(PathError, match="cannot read"):
+        load_paths(tmp_path / "absent.toml", CELLS)
+
+
+# STIMULUS
+
+@pytest.mark.parametrize("victim, switching, expected", [
+    ("rise", "same", "rise"), ("rise", "opposite", "fall"), ("fall", "same", "fall"), ("fall", "opposite", "rise"),
+])
+def test_aggressor_edge_of_each_label(victim, switching, expected):
+    assert stimulus.aggressor_edge(victim, switching) == expected
+
+
+def test_glitch_pulls_away_from_the_held_level():
+    assert stimulus.glitch_edge("high") == "fall"
+    assert stimulus.glitch_edge("low") == "rise"
+
+
+@pytest.mark.parametrize("call", [
+    lambda: stimulus.aggressor_edge("up", "same"),
+    lambda: stimulus.aggressor_edge("rise", "sideways"),
+    lambda: stimulus.glitch_edge("floating"),
+    lambda: stimulus.ramp("rise", 0.0, 1e-10, 1.8),
+    lambda: stimulus.ramp("rise", 1e-10, -1e-10, 1.8),
+    lambda: stimulus.ramp("up", 1e-10, 1e-10, 1.8),
+])
+def test_bad_stimulus_fails(call):
+    with pytest.raises(stimulus.StimulusError):
+        call()
+
+
+def test_ramp_points():
+    assert stimulus.ramp("fall", 1e-10, 2e-10, 1.8) == "pwl(0 1.8 1e-10 1.8 3e-10 0)"
+
+
+def test_polarity_fault_swaps_the_aggressor_edge(tmp_path):
+    patch = ROOT / "tests" / "faults" / "aggressor_polarity.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    shutil.copytree(ROOT / "drive_couple", tmp_path / "drive_couple")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    probe = ("from drive_couple.crosstalk import stimulus;"
+             "print(stimulus.aggressor_edge('rise', 'same'), stimulus.aggressor_edge('rise', 'opposite'))")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["fall", "rise"]
+
+
+# NETLIST
+
+def fake_views(cells):
+    ports = {
+        A21OI: ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        BUF8: ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+        "sky130_fd_sc_hd__inv_2": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "sky130_fd_sc_hd__nand2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    }
+    return netlist.Views({cell: ports[cell] for cell in cells}, (), "pair", "line", "")
+
+
+def test_s1_circuit_from_its_coupled_stage(paths):
+    s1 = paths["s1"]
+    lines = netlist.circuit(s1, fake_views(s1.cells()), 0, "pwl(0 0 1 1)", "0")
+    text = "\n".join(lines)
+    assert "xstage0 vin supply 0 0 0 supply supply n0 sky130_fd_sc_hd__a21oi_2" in text
+    assert "xpair n0 n0f an af pair" in text
+    assert "xstage1 n0f 0 0 supply supply n1 sky130_fd_sc_hd__buf_8" in text
+    assert [line.split()[0] for line in lines if line.startswith("xnet")] == ["xnet1", "xnet2", "xnet3"]
+    assert "cload n4 0 5f" in text
+    assert "xaggressor_driver ain 0 0 supply supply an sky130_fd_sc_hd__inv_2" in text
+    assert "xaggressor_receiver af supply 0 0 supply supply ar sky130_fd_sc_hd__nand2_1" in text
+    assert netlist.probes(s1)["after_receiver"] == "n2"
+    assert netlist.probes(s1)["receiver_input"] == "n0f"
+
+
+def test_an_unused_output_is_left_open():
+    from drive_couple.crosstalk.paths import Stage
+    stage = Stage("sky130_fd_sc_hd__fa_2", "A", "SUM", (("B", 0), ("CIN", 0)), False)
+    ports = ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+    pins = netlist.stage_pins(stage, ports, "in", "out", "t")
+    assert pins == {"B": "0", "CIN": "0", "A": "in", "COUT": "open_t_COUT", "SUM": "out"}
+
+
+def test_a_missing_port_or_netlist_fails(paths):
+    s1 = paths["s1"]
+    with pytest.raises(netlist.NetlistError, match="neither a pin"):
+        netlist.instance("x", A21OI, ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"],
+                         {"A1": "a", "A2": "b", "B1": "c", "Y": "y"})
+    with pytest.raises(netlist.NetlistError, match="not ports"):
+        netlist.instance("x", BUF8, ["A", "VGND", "VNB", "VPB", "VPWR", "X"], {"A": "a", "X": "x", "Q": "q"})
+    with pytest.raises(netlist.NetlistError, match="no netlist"):
+        netlist.circuit(s1, fake_views([A21OI, BUF8]), 0, "0", "0")
+
+
+# SEARCH IN THE BENCH
+
+class FakeOutcome:
+    def __init__(self, value):
+        self.value = value
+
+
+class FakePool:
+    """Answers each skew job with a delay that peaks at a skew, and waves whose edges the test chooses."""
+
+    def __init__(self, delay, victim_wave, aggressor_wave):
+        self.delay, self.victim_wave, self.aggressor_wave = delay, victim_wave, aggressor_wave
+        self.runs = 0
+
+    def run(self, jobs):
+        outcomes = []
+        for job in jobs:
+            skew = float(job.point.split(" at skew ")[1].split(" ps")[0]) * 1e-12
+            self.runs += 1
+            outcomes.append(FakeOutcome(bench.SkewRun(skew, self.delay(skew), 1, self.victim_wave,
+                                                      self.aggressor_wave)))
+        return outcomes
+
+
+def fake_setup(paths):
+    s1 = paths["s1"]
+    thresholds = type("T", (), {"input_pct": lambda self, edge: 50.0, "ramp": lambda self, slew: slew / 0.6})()
+    return bench.Setup(s1, fake_views(s1.cells()), "tt_025C_1v80", Path("header.spice"), 1.8, thresholds)
+
+
+def quiet_rise():
+    return bench.Quiet("rise", 450e-12, 265e-12, 290e-12, (-400e-12, 450e-12), 0.1)
+
+
+def held(edge):
+    return bench.Held("high" if edge == "fall" else "low", 0.0, edge, 60e-12, 50e-12, 0.0)
+
+
+RISE = np.array([0.0, 0.9, 1.8])
+FALL = RISE[::-1].copy()
+
+
+def test_bench_search_finds_the_worst_opposite_delta(paths):
+    pool = FakePool(lambda skew: 450e-12 + 180e-12 - ((skew - 40e-12) * 1e9) ** 2 * 1e-12, RISE, FALL)
+    found = bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
+                              "opposite", pool)
+    assert found["delta_ps"] == pytest.approx(180.0, abs=0.01)
+    assert found["skew_ps"] == pytest.approx(40.0, abs=1.0)
+    assert found["runs"] == run_limit(850e-12) == pool.runs
+    assert found["direction_errors"] == []
+
+
+def test_bench_search_counts_a_swapped_aggressor(paths):
+    pool = FakePool(lambda skew: 450e-12 + 180e-12 - ((skew - 40e-12) * 1e9) ** 2 * 1e-12, RISE, RISE)
+    found = bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
+                              "opposite", pool)
+    assert len(found["direction_errors"]) == 1 and "aggressor" in found["direction_errors"][0]
+
+
+def test_bench_search_one_run_short_names_the_point(paths):
+    pool = FakePool(lambda skew: 300e-12 + ((skew + 190e-12) * 1e9) ** 2 * 1e-12, RISE, RISE)
+    with pytest.raises(SearchLimitError, match="s1 tt_025C_1v80 victim rise same"):
+        bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")}, "same",
+                          pool, limit=run_limit(850e-12) - 1)
+
+
+def test_figures_leave_out_a_search_at_its_limit():
+    result = {"direction_errors": 0, "searches_at_limit": 1, "paths": {"s1": {
+        "quiet": {"rise": {"delay_ps": 450.0, "window_ps": [-400.0, 450.0]}},
+        "searches": {"rise_same": {"limit_error": "s1: limit"},
+                     "rise_opposite": {"delta_ps": 180.0, "skew_ps": 40.0, "runs": 22}},
+        "glitch": {"high": {"glitch_mv": -530.0}}}}}
+    lines = bench.figures(result)
+    assert "searches_at_limit = 1" in lines
+    assert "s1_delta_rise_opposite_ps = 180" in lines
+    assert not any("rise_same" in line for line in lines)
+
+
+def test_settled_refuses_an_unfinished_edge():
+    bench.settled(np.array([0.0, 1.75]), 1.8, 1.8, "out")
+    with pytest.raises(MeasurementError, match="not settled"):
+        bench.settled(np.array([0.0, 1.6]), 1.8, 1.8, "out")
+
+
+# SECOND REFERENCES
+
+def test_sweep_skews_cover_the_window_at_one_ps():
+    skews = references.sweep_skews((-10e-12, 5.5e-12))
+    assert len(skews) == 16 and skews[0] == -10e-12 and skews[-1] == pytest.approx(5e-12)
+    with pytest.raises(references.ReferenceError):
+        references.sweep_skews((5e-12, -5e-12))
+
+
+@pytest.mark.parametrize("values", [[(1.0, 2.0), (2.0, 3.0)], [(2.0, 3.0), (1.0, 2.0)]])
+def test_sweep_worst_in_both_orders(values):
+    assert references.worst(values, "max") == (2.0, 3.0)
+    assert references.worst(values, "min") == (1.0, 2.0)
+
+
+def test_sweep_worst_of_nothing_fails():
+    with pytest.raises(references.ReferenceError):
+        references.worst([], "max")
+
+
+# ONE RUN IN NGSPICE
+
+@pytest.fixture(scope="module")
+def kit_setup(paths, tmp_path_factory):
+    """s1 on the kit's own cell netlists, with round line values, so that no build is needed."""
+    folder = tmp_path_factory.mktemp("crosstalk")
+    kit = kit_paths("sky130hd")
+    cells_file = kit.pdk / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    header = folder / "header.spice"
+    header.write_text(corner_header("tt_025C_1v80", 25, 1.8))
+    s1 = paths["s1"]
+    from drive_couple.cells.characterize import subckt_ports
+    ports = {cell: subckt_ports(cells_file, cell) for cell in s1.cells()}
+    pair = pi_ladder("pair", WireCaps("pair", 4.6, 4.6, 11.3), {"victim": 121.0, "aggressor": 121.0}, 10)
+    line = line_ladder("line", 0.86, 12.1, 10)
+    views = netlist.Views(ports, (str(cells_file),), "pair", "line", spice_subckt(pair, "pair") +
+                          line_subckt(line, "line"))
+    return bench.Setup(s1, views, "tt_025C_1v80", header, 1.8, bench.thresholds()), folder
+
+
+def test_a_quiet_run_and_its_broken_files(kit_setup):
+    setup, folder = kit_setup
+    pool = Pool(folder / "runs", 1)
+    try:
+        quiet = pool.run([bench.quiet_job(setup, "rise", 0.1)])[0].value
+    finally:
+        pool.close()
+    assert 300e-12 < quiet.delay_s < 700e-12
+    assert quiet.window_s[0] < 0 < quiet.window_s[1]
+    assert quiet.window_s[1] - quiet.window_s[0] == pytest.approx(3 * quiet.slew_s, rel=0.05)
+
+    raw = next((folder / "runs").glob("worker*/s1_quiet_rise.raw"))
+    plot = read_single(raw)
+    job = bench.quiet_job(setup, "rise", 0.1)
+    job.deck(0)
+    assert job.measure(plot).delay_s == pytest.approx(quiet.delay_s)
+
+    # a missing vector
+    plot.lookup.pop("v(n2)")
+    with pytest.raises(RawFileError, match="no vector"):
+        job.measure(plot)
+
+    # a cut raw file
+    cut = folder / "cut.raw"
+    cut.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
+    with pytest.raises(RawFileError):
+        read_single(cut)
