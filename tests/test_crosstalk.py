@@ -371,3 +371,71 @@ def test_a_quiet_run_and_its_broken_files(kit_setup):
     cut.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     with pytest.raises(RawFileError):
         read_single(cut)
+
+
+# REPORT
+
+def bench_result(limit_error=False):
+    search = {"delta_ps": 180.0, "skew_ps": 40.0, "runs": 22, "limit": 22, "several_crossings_ps": [45.0, 52.5]}
+    searches = {key: dict(search) for key in ("rise_same", "rise_opposite", "fall_same", "fall_opposite")}
+    if limit_error:
+        searches["rise_same"] = {"victim": "rise", "switching": "same", "limit_error": "s1: at its limit"}
+    quiet = {"delay_ps": 450.0, "window_ps": [-400.0, 450.0]}
+    held = {"glitch_mv": -530.0, "aggressor_slew_ps": 47.0}
+    return {"paths": {"s1": {"quiet": {"rise": quiet, "fall": quiet}, "searches": searches,
+                             "glitch": {"high": held, "low": held}, "direction_errors": 0,
+                             "searches_at_limit": int(limit_error), "direction_messages": [],
+                             "limit_messages": ["s1: at its limit"] if limit_error else []}},
+            "cpu_seconds": 60.0, "runs": 88}
+
+
+def reference_result():
+    row = {"glitch_mv": -530.0, "reference_mv": -600.0, "error": -0.11, "same_sign": True, "holding_ohm": 4175.0,
+           "ramp_ps": 78.7, "coupling_ff": 11.28, "ground_ff": 11.96, "limit": 0.3, "passed": True}
+    return {"corner": "tt_025C_1v80", "path": "s1", "runs": 323, "cpu_seconds": 260.0,
+            "sweep": {"victim": "fall", "switching": "opposite", "sweep_runs": 297, "sweep_cpu_seconds": 250.0,
+                      "sweep_delta_ps": 55.548, "sweep_skew_ps": -52.7, "search_delta_ps": 55.55,
+                      "search_skew_ps": -54.1, "search_runs": 19, "difference_ps": 0.002, "limit_ps": 0.5,
+                      "passed": True},
+            "glitch": {"high": row, "low": row}}
+
+
+def write_results(folder, limit_error=False, corners=None):
+    import json
+    from drive_couple import kit
+    for corner in corners or kit.CORNERS:
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "crosstalk.json").write_text(json.dumps(bench_result(limit_error)))
+    (folder / "references.json").write_text(json.dumps(reference_result()))
+
+
+def test_report_names_the_extrapolated_corner_and_a_search_at_its_limit(tmp_path):
+    from drive_couple.crosstalk import report
+    write_results(tmp_path, limit_error=True)
+    report.write(tmp_path / "crosstalk.md", tmp_path, tmp_path / "references.json")
+    text = (tmp_path / "crosstalk.md").read_text()
+    assert "| tt_150C_1v80 (extrapolates the device models) | s1 | rise |" in text
+    assert "| at its limit | +180.0 / +40.0 / 22 of 22 |" in text
+    assert "- tt_025C_1v80 s1: s1: at its limit" in text
+    assert "| crosstalk bench, 5 corners (inside signoff run) | 440 | 5.00 | 8 |" in text
+
+
+def test_report_fails_on_a_missing_corner_or_a_garbled_file(tmp_path):
+    from drive_couple.crosstalk import report
+    from drive_couple.report import ReportError
+    write_results(tmp_path, corners=["tt_025C_1v80"])
+    with pytest.raises(ReportError, match="missing"):
+        report.write(tmp_path / "crosstalk.md", tmp_path, tmp_path / "references.json")
+    garbled = tmp_path / "garbled"
+    write_results(garbled)
+    (garbled / "tt_n40C_1v80" / "crosstalk.json").write_text("{\"paths\": ")
+    with pytest.raises(ReportError, match="not readable"):
+        report.write(tmp_path / "crosstalk.md", garbled, garbled / "references.json")
+    cut = tmp_path / "cut"
+    write_results(cut)
+    import json
+    result = bench_result()
+    del result["paths"]["s1"]["searches"]["fall_same"]
+    (cut / "tt_100C_1v80" / "crosstalk.json").write_text(json.dumps(result))
+    with pytest.raises(ReportError, match="no search fall_same"):
+        report.write(tmp_path / "crosstalk.md", cut, cut / "references.json")

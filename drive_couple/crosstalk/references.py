@@ -66,6 +66,7 @@ def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHIN
         "switching": switching,
         "window_ps": [bound * 1e12 for bound in quiet.window_s],
         "sweep_runs": len(skews),
+        "sweep_cpu_seconds": sum(outcome.seconds for outcome in outcomes),
         "sweep_delta_ps": sweep_delta * 1e12,
         "sweep_skew_ps": sweep_skew * 1e12,
         "search_delta_ps": found["delta_ps"],

@@ -108,14 +108,19 @@ def reference_lines(references):
 def cost_lines(results, references):
     bench_cpu = sum(result["cpu_seconds"] for result in results.values()) / 60
     bench_runs = sum(result["runs"] for result in results.values())
-    sweep_cpu = references["cpu_seconds"] / 60
+    swept = references["sweep"]
+    other_runs = references["runs"] - swept["sweep_runs"]
     return ["## Cost", "",
             "| part | runs | CPU (core-min) | plan (core-min) |", "|---|---|---|---|",
             f"| crosstalk bench, {len(results)} corners (inside signoff run) | {bench_runs} | {bench_cpu:.2f} | "
             f"{TARGET_CORE_MINUTES} |",
-            f"| second references at {references['corner']} (make references) | {references['runs']} | "
-            f"{sweep_cpu:.2f} | {SWEEP_TARGET_CORE_MINUTES} for the sweep |", "",
-            "CPU time is the bench's own and its ngspice runs', measured in the run named above.", ""]
+            f"| exhaustive sweep at {references['corner']} (ngspice) | {swept['sweep_runs']} | "
+            f"{swept['sweep_cpu_seconds'] / 60:.2f} | {SWEEP_TARGET_CORE_MINUTES} |",
+            f"| all of make references, the sweep included | {references['runs']} | "
+            f"{references['cpu_seconds'] / 60:.2f} | |", "",
+            f"The references' {other_runs} other runs are the quiet, glitch, holding and search runs that the sweep "
+            "and the glitch are set against. CPU time is the bench's own and its ngspice runs', measured in the run "
+            "named above.", ""]
 
 
 def write(out, bench_dir=BENCH_DIR, references_path=REFERENCES):

@@ -88,7 +88,8 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
     bench_cpu = sum(result["cpu_seconds"] for result in corners.values())
     lines += ["", "## Cost", "",
               "| part | wall (min) | CPU (core-min) |", "|---|---|---|",
-              f"| Magic extraction, {len(sweep.structures)} structures (make wires) | "
+              f"| Magic extraction, {len(sweep.structures)} line pairs and {len(sweep.lines)} isolated "
+              f"line{'s' if len(sweep.lines) != 1 else ''} (make wires) | "
               f"{ledger['wires']['wall_seconds'] / 60:.2f} | {ledger['wires']['cpu_seconds'] / 60:.2f} |",
               f"| wires bench, {len(corners)} corners (inside signoff run) | "
               f"{sum(result['wall_seconds'] for result in corners.values()) / 60:.2f} | {bench_cpu / 60:.2f} |",

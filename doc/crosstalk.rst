@@ -1,0 +1,80 @@
+Crosstalk
+=========
+
+The crosstalk bench simulates the coupled net of a victim path in the context it has in the path, and measures how much a switching neighbour moves its delay and how large a glitch it puts on the net when the victim holds still. The results feed the SDF increments of the path step. The bench uses only the extracted cell netlists and the wires stage's ladders, never the Liberty, so a cell that a corner's library leaves out does not stop it.
+
+Paths
+-----
+
+``config/paths.toml`` defines the victim paths. A chain is a list of stages, each a cell used through one sensitized arc, with its other inputs tied to constants. The loader checks every stage against the cell table in ``config/cells.toml``: the arc must be an input, the sides must tie exactly the other inputs, and with those sides the arc must move the output. It derives from the function whether the stage inverts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Runs in
+     - Chain
+     - Coupled net driven by
+     - Pair
+     - Aggressor driver
+   * - s1
+     - CI
+     - a21oi_2, buf_8, a21oi_2, buf_8, a21oi_2
+     - a21oi_2 (stage 1)
+     - met1, 100 um at 0.14 um
+     - inv_2
+   * - p1 to p6
+     - the release
+     - a21oi_2, mux2i_1, xnor3_1, fa_2, o2bb2ai_4, buf_8, then inv_2 and inv_2
+     - stage 1 to stage 6 in turn
+     - the plan's table
+     - inv_2 or buf_4
+
+The arcs are a21oi_2 A1 (A2 = 1, B1 = 0), mux2i_1 A0 (A1 = 0, S = 0), xnor3_1 A (B = 0, C = 0), fa_2 A to SUM (B = 0, CIN = 0), o2bb2ai_4 B1 (A1_N = 0, A2_N = 0, B2 = 0), buf_8 A and inv_2 A. The aggressor line is received by nand2_1 with B tied high. The path's input and the aggressor driver's input are straight ramps of 0.1 ns from 20% to 80% of the supply, and the last output carries 5 fF.
+
+Every net between two stages is an isolated 10 um met1 line. ``magic/line.tcl`` draws it at the layer's minimum width with a label at each end, and ``make wires`` extracts it with the line pairs into ``build/wires/lines.csv`` (0.859 fF to substrate). Its resistance at each corner comes from the kit's resistor model, as for the pairs (12.08 ohm at 25 C). Only s1 runs now. The release paths need the release's extracted cells and the path structures of p3 to p5, which are not built yet.
+
+The path writer
+---------------
+
+``drive_couple/crosstalk/netlist.py`` writes the chain from a chosen stage to the last load. Every stage gets the supply on its power pins, its side inputs on the rails, and an output that the arc does not use left open. The coupled net is the wires stage's pi ladder of the pair at the corner, with its aggressor ends on the aggressor driver's output and the receiver's input, and every other net is the isolated line's ladder. Both ladders have the ten sections of the wires stage. The net bench starts the chain at the coupled stage, and the path bench will start it at the first stage, so both share one writer. The deck template is ``decks/crosstalk.sp``, and the corner header is signoff's ``$SIGNOFF_HEADER`` when signoff runs the bench.
+
+The net bench
+-------------
+
+The victim driver is driven through its path arc by a ramp. Its transition is the path's input transition when the coupled net is the first stage's, as on s1, and otherwise the transition that a quiet run of the whole path gives at the driver's input. The delay runs from the 50% crossing of that ramp to the 50% crossing at the output of the stage after the receiver, so that the change in the receiver's output slew falls inside the measured delta. On s1 that stage is the second a21oi_2, with its real 10 um line and buf_8 after it.
+
+Each corner takes these runs:
+
+1. A quiet run for each victim edge, with the aggressor held. It gives the quiet delay and the victim's 20% and 80% crossings at the receiver input.
+2. A glitch run with the victim held high and the aggressor line falling, and one held low with it rising. Each gives the signed peak at the receiver input and the aggressor's delay from its input to its line's near end.
+3. A skew search for each victim edge and each switching direction.
+
+The skew of a run is the time from the quiet victim edge's 50% crossing at the receiver input to the aggressor's 50% crossing at its line's near end. The aggressor's input ramp is placed by the aggressor delay of the glitch run with the same aggressor edge. The window runs from one quiet slew before the victim's first threshold crossing to one quiet slew after its second, which is three slews wide. Every run starts from the DC state, and a run whose output after the receiver has not settled within 10% of its rail at the stop time fails and is retried with a longer settling time.
+
+Search and crossings
+--------------------
+
+The search scans 9 points evenly over the window, takes the bracket on either side of the best, and narrows it by golden section until it is narrower than 1 ps. Opposite switching maximizes the delay and same switching minimizes it. The run limit is 10 + ceil(ln(W/4 / 1 ps) / ln 1.618), at most 30, and a search that would need another run at its limit is an error naming the path, corner, victim edge and switching. With 9 coarse points, 2 initial golden points and one a step, a search needs exactly this count when the best coarse point lies inside the window, and fewer at its ends. The bench prints the count of searches that met this error as ``searches_at_limit``.
+
+A coupled edge can cross 50% more than once when the aggressor arrives after the victim has passed its middle. Opposite switching takes the last crossing in the final direction and same switching the first, at the output after the receiver. The bench also counts the 50% crossings at the receiver input in every run and reports the skews where there was more than one.
+
+Direction check and planted fault
+---------------------------------
+
+At the skew that each search chooses, the bench reads the victim edge at the receiver input and the aggressor edge at its line's near end from the raw file, from the first and last samples, and compares them with the run's label. A delta larger than 1 ps must also be negative for same switching and positive for opposite. Each mismatch counts in ``direction_errors``. The check has its own small function of the labels (``drive_couple/crosstalk/direction.py``) and does not use the stimulus code that places the aggressor (``drive_couple/crosstalk/stimulus.py``). The planted fault ``tests/faults/aggressor_polarity.patch`` swaps same and opposite in that stimulus and must fail the ``direction_errors`` row.
+
+The glitch on a held victim is signed: negative when the victim is held high and the aggressor falls, positive when it is held low and the aggressor rises.
+
+Figures and rows
+----------------
+
+The bench prints ``direction_errors`` and ``searches_at_limit``, which the spec rows of ``signoff/drive_couple.toml`` bound at 0, and for each path the quiet delay and window of each edge, the four deltas with their skews and run counts, and the two glitches. ``reports/crosstalk.md`` gives them per corner.
+
+Second references
+-----------------
+
+``make references`` runs both at 25 C on s1 and fails ``make`` when either misses.
+
+- The exhaustive sweep runs every skew of the victim falling window 1 ps apart with opposite switching, and its worst delta must agree with the adaptive search within 0.5 ps.
+- The glitch with the victim held high and held low must lie within 30% of the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), tau = Rh (Cc + Cg), and have its sign. Rh comes from a DC run of the holding driver with 1 uA drawn from its output, tr is the aggressor's 20% to 80% time at its line's near end taken as a full ramp, Cc is Magic's coupling and Cg is Magic's ground capacitance of the victim line plus the receiver's pin capacitance from the corner's library. The driver's own output capacitance is left out of Cg.
