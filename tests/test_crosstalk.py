@@ -439,3 +439,20 @@ def test_report_fails_on_a_missing_corner_or_a_garbled_file(tmp_path):
     (cut / "tt_100C_1v80" / "crosstalk.json").write_text(json.dumps(result))
     with pytest.raises(ReportError, match="no search fall_same"):
         report.write(tmp_path / "crosstalk.md", cut, cut / "references.json")
+
+
+def test_a_coupled_net_inside_the_path_takes_its_input_ramp_from_the_quiet_path(kit_setup):
+    import dataclasses
+    setup, folder = kit_setup
+    inner = dataclasses.replace(setup.path, coupled=dataclasses.replace(setup.path.coupled, stage=2))
+    pool = Pool(folder / "inner", 1)
+    try:
+        transitions = bench.input_transitions(dataclasses.replace(setup, path=inner), pool)
+        own = bench.input_transitions(setup, pool)
+    finally:
+        pool.close()
+    assert own == {"rise": 0.1, "fall": 0.1}
+    # buf_8 drives the 10 um line into a21oi_2 much faster than the path's 0.1 ns input ramp
+    assert set(transitions) == {"rise", "fall"}
+    assert all(0.005 < value < 0.08 for value in transitions.values()), transitions
+    assert pool.runs == 2

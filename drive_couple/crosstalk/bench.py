@@ -99,12 +99,11 @@ def views_at(path, corner, header, pool, extracted, table, sweep_path):
 
 # RUNS
 
-def run_job(setup, name, point, first, victim_source, aggressor_source, stops, read):
+def run_job(setup, name, point, first, victim_source, aggressor_source, stops, read, also_saved=()):
     """One transient of the chain from stage first, with a longer settling time on the retry."""
     template = Template((DECKS / "crosstalk.sp").read_text())
     instances = netlist.circuit(setup.path, setup.views, first, victim_source, aggressor_source)
-    saves = " ".join(f"v({node})" for node in sorted(set(netlist.probes(setup.path).values())
-                                                     | {netlist.near(first - 1) if first else netlist.VICTIM_INPUT}))
+    saves = " ".join(f"v({node})" for node in sorted(set(netlist.probes(setup.path).values()) | set(also_saved)))
     used = {}
 
     def deck(attempt):
@@ -332,7 +331,7 @@ def input_transitions(setup, pool):
 
         jobs.append(run_job(setup, f"{path.name}_path_quiet_{edge}", f"{path.name} quiet path, {edge} at the "
                             f"coupled net, at {setup.corner}", 0, stimulus.ramp(first_edge, START, ramp, vdd), "0",
-                            [START + ramp + settle + 2e-9 for settle in SETTLE], read))
+                            [START + ramp + settle + 2e-9 for settle in SETTLE], read, also_saved=[node]))
     return {edge: outcome.value for edge, outcome in zip(EDGES, pool.run(jobs))}
 
 
