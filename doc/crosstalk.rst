@@ -78,3 +78,99 @@ Second references
 
 - The exhaustive sweep runs every skew of the victim falling window 1 ps apart with opposite switching, and its worst delta must agree with the adaptive search within 0.5 ps.
 - The glitch with the victim held high and held low must lie within 30% of the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), tau = Rh (Cc + Cg), and have its sign. Rh comes from a DC run of the holding driver with 1 uA drawn from its output, tr is the aggressor's 20% to 80% time at its line's near end taken as a full ramp, Cc is Magic's coupling and Cg is Magic's ground capacitance of the victim line plus the receiver's pin capacitance from the corner's library. The driver's own output capacitance is left out of Cg.
+
+Results on s1
+-------------
+
+The 2-core ``.ci/run`` of source 0ec4d99 ran the bench at every corner in ``signoff run`` (``reports/crosstalk.md``). The window is three quiet slews of the victim at its receiver input, and each delta is at the skew that its search chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Victim
+     - Quiet delay (ps)
+     - Window (ps)
+     - Same (ps)
+     - Opposite (ps)
+     - Glitch (mV)
+   * - tt_n40C_1v80
+     - rise
+     - 480.3
+     - 943
+     - -177.5
+     - +201.5
+     - -565.2 held high
+   * - tt_n40C_1v80
+     - fall
+     - 380.4
+     - 244
+     - -47.6
+     - +47.0
+     - +140.5 held low
+   * - tt_025C_1v80
+     - rise
+     - 455.3
+     - 881
+     - -156.0
+     - +180.9
+     - -532.4 held high
+   * - tt_025C_1v80
+     - fall
+     - 380.4
+     - 296
+     - -54.6
+     - +55.6
+     - +179.7 held low
+   * - tt_100C_1v80
+     - rise
+     - 435.9
+     - 834
+     - -138.0
+     - +163.7
+     - -498.4 held high
+   * - tt_100C_1v80
+     - fall
+     - 382.2
+     - 361
+     - -62.5
+     - +64.6
+     - +221.2 held low
+   * - tt_125C_1v80
+     - rise
+     - 430.8
+     - 822
+     - -133.2
+     - +159.1
+     - -488.7 held high
+   * - tt_125C_1v80
+     - fall
+     - 382.9
+     - 383
+     - -65.1
+     - +67.3
+     - +233.3 held low
+   * - tt_150C_1v80 (extrapolates the device models)
+     - rise
+     - 426.5
+     - 812
+     - -129.0
+     - +154.9
+     - -479.5 held high
+   * - tt_150C_1v80 (extrapolates the device models)
+     - fall
+     - 383.8
+     - 405
+     - -67.5
+     - +70.1
+     - +244.4 held low
+
+The rising victim (a21oi_2 pulling up through its PMOS stack) is slow, about 290 ps from 20% to 80% at 25 C, while the inv_2 aggressor falls in 47 ps, so the coupled edge of s1 moves by up to 200 ps. The quiet delay falls as the temperature rises, as the kit's own tables of these cells do at 1.8 V, and the rising window narrows with it.
+
+No run had a direction error and no search reached its limit. The rising searches took 22 runs of 22 at every corner and the falling ones 19 or 20. On a copy of source 060b7e3 with ``tests/faults/aggressor_polarity.patch`` the bench at 25 C counted 6 direction errors, and in the CI run signoff's faults check caught the patch on ``direction_errors`` with 5 or 6 errors at every corner.
+
+The rising victim's coupled edge crossed 50% at the receiver input more than once in 2 to 5 runs of each opposite-switching search, all with the aggressor edge 40 to 143 ps after the quiet victim's 50% point. The worst skew lies just before them (38 to 41 ps), where the aggressor holds the victim back before it reaches 50%. The falling victim never crossed twice, and same switching never did.
+
+The second references passed in the same run. The sweep of 297 skews gave a worst opposite delta of 55.548 ps for the falling victim at 25 C, and the search 55.550 ps in 19 runs. The glitch held high was -532.4 mV against -598.5 mV for the single pole (Rh 4175 ohm, tr 78.7 ps), and held low +179.7 mV against +156.0 mV (Rh 1402 ohm, tr 181.8 ps), errors of -11.0% and +15.2% against 30%.
+
+The bench took 5.46 core-minutes over the five corners (446 runs) against the plan's 8, and the sweep 3.89 core-minutes of ngspice against its 4.

@@ -19,12 +19,12 @@ Findings
      - On s1 the a21oi_2 victim rises in about 300 ps and the inv_2 aggressor falls in about 55 ps. Opposite switching comes to about 432 ps against 223 ps at Miller 2, so the clean s1 already lies outside its bracket. A swapped aggressor polarity reaches the net and path benches alike, so they still agree, and the old sense check passed at 0 ps at the late end of the window.
      - high
      - A gated ``direction_errors`` row. Edge directions at the chosen skew are read from the raw file and must match the run label, and a delta above 1 ps must carry the sign of its direction.
-     - Planned: the polarity fault on ``direction_errors`` and unit tests of the direction check for each label and sign. Pending: ``unbuilt:crosstalk:direction_errors``, ``unbuilt:crosstalk:direction_check_tests``, ``unbuilt:faults:polarity``.
+     - The fault ``tests/faults/aggressor_polarity.patch`` on the crosstalk bench's ``direction_errors`` row, and ``tests/test_direction.py`` for each label and sign, with a delta of exactly 1 ps and one just above it. On a copy of source 060b7e3 with the patch, the bench at 25 C counted 6 direction errors: all four searches read the wrong aggressor edge, and both falling searches also had a delta of the wrong sign. The same-switching search of the rising victim ended at the late end of the window with -3.7 ps, which the sign check alone would have passed. In the 2-core ``.ci/run`` of source 0ec4d99 signoff's faults check caught the patch on that row with 5 or 6 errors at every corner, and the clean bench counted none (``reports/crosstalk.md``).
    * - R2
      - The s1 rising window at 25 C is 0.9 to 1.1 ns wide. Nine coarse points leave a bracket of 224 to 274 ps, and golden section then needs 12 or 13 more runs (21 to 23 in all, 24 on p2), which does not fit a limit of 20.
      - high
      - The run limit is computed from the window as 10 + ceil(ln(W/4 / 1 ps) / ln 1.618), at most 30. A point that reaches it is an error named in the report.
-     - Planned: a test one run past the limit, and the s1 crosstalk and path runs at every corner in CI. Pending: ``unbuilt:crosstalk:run_limit_test``, ``unbuilt:crosstalk:skew_search``, ``unbuilt:paths:s1``.
+     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` run a search one run short of what it needs and expect an error naming the point, and check that the limit is met exactly at windows of 100 ps to 1.3 ns. The crosstalk bench on s1 at every corner in CI: the rising window is 812 to 943 ps wide and its searches take 22 of 22 runs, the falling window 244 to 405 ps and 19 or 20 runs (2-core ``.ci/run`` of source 0ec4d99). The path runs of the path bench are pending in ``unbuilt:paths:bench``.
    * - R3
      - Two fault entries each for polarity and pF re-ran the whole path bench at five corners. Faults took about 103 core-minutes and CI about 78 minutes on 2 cores.
      - high
@@ -39,7 +39,7 @@ Findings
      - On p1 with opposite switching the slew at the mux2i_1 input grows from about 240 ps to 440 to 500 ps. The mux2i_1 output transition grows by 41 to 45 ps and the xnor3_1 delay by 17 to 21 ps, none of which an SDF increment carries. The path delta then exceeds the SDF delta by more than 5% of a 150 to 200 ps delta.
      - high
      - The net-bench delay ends at the output of the stage after the receiver, with that stage's real load.
-     - Planned: the per-class delta row of the path bench, on s1 in CI and on p1 to p6 at release. Pending: ``unbuilt:crosstalk:delay_past_receiver``, ``unbuilt:paths:delta_per_class``.
+     - Built in the net bench: its delay runs to the output of the stage after the receiver, with that stage's real line and next stage (``doc/crosstalk.rst``, The net bench). The per-class delta row of the path bench, on s1 in CI and on p1 to p6 at release, is pending in ``unbuilt:paths:delta_per_class``.
    * - R6
      - With an offset charge of -1.18 fC the measurement pass does not trip for Ccp from 0.30 to 0.42 fF. A trip at minus Vref is misread by the unsigned formula, 0.54 fF for 0.37 fF (46% high). A failed point outside the usable range also failed the in-range rows of its corner.
      - medium
@@ -59,12 +59,12 @@ Findings
      - A 1 ps sweep over the s1 rising window is 898 runs (10 to 20 core-minutes) and had no budget line.
      - medium
      - The sweep runs once, on the net bench, for s1 falling at 25 C (about 280 runs, 4 core-minutes), with a budget line of its own.
-     - Planned: that sweep against the adaptive search in CI. Pending: ``unbuilt:crosstalk:exhaustive_sweep``.
+     - ``make references`` in CI runs the sweep on s1 falling with opposite switching at 25 C and fails ``make`` when its worst delta and the search's differ by more than 0.5 ps. In the 2-core ``.ci/run`` of source 0ec4d99 it ran 297 skews, and the search's 55.550 ps in 19 runs lay 0.002 ps from the sweep's 55.548 ps. Its cost is in ``reports/crosstalk.md``.
    * - R10
      - On s1 held low the expected glitch is about 0.33 V and the charge-sharing bound 0.89 V. A halved (0.17 V) or doubled (0.67 V) glitch stays under the bound, and so does one on the wrong edge, because the peak is unsigned. The net and path benches share the stimulus and the peak code.
      - medium
      - At one point the signed glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), with tau = Rh (Cc + Cg), Rh from a DC run of the holding driver and tr from the measured aggressor edge. It must agree within 30% and in sign.
-     - Planned: that comparison as a test on s1 held high and held low. Pending: ``unbuilt:crosstalk:ref_glitch_single_pole``.
+     - ``make references`` in CI on s1 at 25 C, held high and held low, and fails ``make`` on a miss. In the 2-core ``.ci/run`` of source 0ec4d99 the glitch held high was -532.4 mV against -598.5 mV for the single pole (-11.0%) and held low +179.7 mV against +156.0 mV (+15.2%). ``tests/test_glitch.py`` checks the formula by hand at one point, at both of its limits and in sign.
    * - R11
      - The pF-as-fF fault relied on the Miller bracket, where s1 is listed anyway, and on whole paths at Miller 1, which move only 8.6% on the s1 rising edge (517 to 472 ps) and stay inside 10%.
      - medium
@@ -83,7 +83,7 @@ A second review of the plan raised five cases, found by reading the plan and not
 
 1. **Delay is undefined when the coupled edge crosses 50% more than once.** On s1 at 25 C the aggressor kick on the victim edge is about 0.8 V, so the victim crosses its 50% level three times. A search for the first crossing stops before the kick and reports almost no delta.
 
-   Outcome: the crossing measurement takes an explicit ``which`` argument (first or last), and ``tests/test_measure.py`` checks it on a waveform with three crossings. The benches must take the last crossing in the final direction for opposite switching and the first for same switching. They are not built (``unbuilt:crosstalk:crossing_choice``).
+   Outcome: built in the crosstalk bench. The crossing measurement takes an explicit ``which`` argument (first or last), and ``tests/test_measure.py`` checks it on a waveform with three crossings. The net bench takes the last crossing in the final direction for opposite switching and the first for same switching. On s1 the rising victim crossed 50% at its receiver input more than once in 2 to 5 runs of its opposite-switching search at each corner, with the aggressor 40 to 143 ps after the quiet victim's 50% point, just later than the worst skew of 38 to 41 ps (2-core ``.ci/run`` of source 0ec4d99, ``reports/crosstalk.md``). The path bench, which must take the same choice, is pending in ``unbuilt:paths:bench``.
 
 2. **Charge on one side moves the integrator's input common mode.** With the victim line on one summing node only, the input common mode moves by half the differential output, which is 0.5 V when the output reaches the 1 V trip. The victim line's own capacitance Cp (at least 7.7 fF for the 5.5 fF line) is switched between 1.65 V and the displaced summing node each cycle and returns charge against the offset. With Nc = 500 the offset charge is 1.6 fC a cycle, so calibration settles at dV = 0.21 V with the output near 0.42 V and does not trip. The same loss raises N from 48 to about 55 in the measurement pass.
 
@@ -144,12 +144,12 @@ A review of the plan's changes after the first landing raised four more findings
 
 9. **A cell left out of a library stops the path benches.** A kit median miss at one corner would withdraw inv_2 there, and every crosstalk and path row at that corner would fail on a miss that should only be listed.
 
-   Outcome: not built yet. The net bench takes its input slew from the quiet SPICE path run, and the path benches read which cells were written at each corner (``unbuilt:paths:withdrawn_cell``). The wires bench has the same exposure, because its read-back uses the corner's inv_2, and it is not handled yet.
+   Outcome: in part. The net bench reads no Liberty: it takes its input ramp from the path's input transition where the coupled net is the first stage's, as on s1, and otherwise from a quiet SPICE run of the path, which ``tests/test_crosstalk.py`` runs on s1 with its coupled net moved to the third stage. The path benches must still read which cells were written at each corner (``unbuilt:paths:withdrawn_cell``). The wires bench has the same exposure, because its read-back uses the corner's inv_2, and it is not handled yet.
 
 Review of the built wires and integrator benches
 ------------------------------------------------
 
-A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D13 and D16 are built. D14, D15 and D17 concern the matrix and path benches, which are not built yet, and stand in ``signoff/pending``.
+A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D13 and D16 are built, and D15 in part (its isolated line). D14, D17 and the rest of D15 concern the matrix and path benches, which are not built yet, and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - The sweep holds no 150, 300 or 400 um pair and no isolated line, so p3, p4, p5 and every other path net have no row in the wire table.
      - high
      - Those pairs and an isolated 10 um met1 line are extracted in Magic as path structures and read back like the sweep.
-     - Not built. Pending: ``unbuilt:paths:path_structures``.
+     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate), and the crosstalk bench builds every other net of s1 from it. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 and the read-back of the isolated line are pending in ``unbuilt:paths:path_structures``.
    * - D16
      - The new line pair and the mismatch cases would push the integrator past its budget, and the Nc fault would run the cases again.
      - medium
