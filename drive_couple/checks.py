@@ -1,4 +1,3 @@
-import argparse
 import json
 import os
 import re
@@ -9,6 +8,8 @@ import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from drive_couple import commands
 
 YOSYS_SECONDS = 60
 STA_SECONDS = 60
@@ -257,11 +258,13 @@ def describe_sta(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.checks")
-    commands = parser.add_subparsers(dest="command", required=True)
-    mapping = commands.add_parser("map", help="map a small design onto each library with Yosys and ABC")
+    parser = commands.Parser(prog="python3 -m drive_couple.checks", command="checks")
+    subcommands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+    mapping = subcommands.add_parser("map", command="checks", help="map a small design onto each library with "
+                                                                   "Yosys and ABC")
     mapping.add_argument("libraries", nargs="+", metavar="LIB")
-    timing = commands.add_parser("sta", help="read each library in OpenSTA and time inv_2 into nand2_1")
+    timing = subcommands.add_parser("sta", command="checks", help="read each library in OpenSTA and time inv_2 "
+                                                                  "into nand2_1")
     timing.add_argument("libraries", nargs="+", metavar="LIB")
     arguments = parser.parse_args(argv)
 
@@ -271,8 +274,7 @@ def main(argv=None):
             try:
                 result = check(library, workdir)
             except CheckError as error:
-                print(f"error: {error}", file=sys.stderr)
-                return 1
+                return commands.fail("checks", error)
         print(f"{library}: {describe(result)}")
     return 0
 

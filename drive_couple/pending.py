@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from drive_couple import commands
+
 # Accuracy gates never stand on the pending list: signoff's arcs and reference checks,
 # and the spec rows for Ccp, whole paths, delta delay and glitch.
 GATE_CHECKS = {"arcs", "reference"}
@@ -17,8 +19,12 @@ def read_pending(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: the pending list is missing")
+    try:
+        content = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: cannot read the pending list ({error})") from error
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(content.splitlines(), start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -45,20 +51,19 @@ def gate_rows(rows, name="drive_couple"):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    path = arguments[0] if arguments else "signoff/pending"
+    parser = commands.Parser(prog="python3 -m drive_couple.pending", command="pending")
+    parser.add_argument("path", nargs="?", default="signoff/pending")
+    path = parser.parse_args(argv).path
     try:
         rows = read_pending(path)
     except PendingError as error:
-        print(f"pending: {error}")
-        return 1
+        return commands.fail("pending", error)
     print(f"signoff/pending: {len(rows)} rows")
     for key, reason in rows:
         print(f"  {key}  {reason}")
     offending = gate_rows(rows)
     if offending:
-        print("pending: accuracy gates may not stand on the list: " + ", ".join(offending))
-        return 1
+        return commands.fail("pending", f"{path}: accuracy gates may not stand on the list: {', '.join(offending)}")
     return 0
 
 

@@ -1,8 +1,8 @@
-import argparse
 import json
 import sys
 from pathlib import Path
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.flow import source_revision
 
@@ -247,7 +247,7 @@ def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signo
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="drive-couple report")
+    parser = commands.Parser(prog="python3 -m drive_couple report")
     parser.add_argument("--out", default="reports/ci_sample.md")
     parser.add_argument("--wires-out", default="reports/wires.md")
     parser.add_argument("--integrator-out", default="reports/integrator.md")
@@ -267,9 +267,10 @@ def main(argv=None):
         print(wires_report.write(arguments.wires_out))
         print(integrator_report.write(arguments.integrator_out))
         print(crosstalk_report.write(arguments.crosstalk_out))
-    except (ReportError, WireError, IntegratorError, KeyError, ValueError) as error:
-        print(f"report: {error}")
-        return 1
+    except (ReportError, WireError, IntegratorError, ValueError, OSError) as error:
+        return commands.fail("report", error)
+    except KeyError as error:
+        return commands.fail("report", f"a result the report reads gives no {error.args[0]!r}")
     return 0
 
 

@@ -592,6 +592,6 @@ def test_main_exit_codes(monkeypatch, tmp_path, capsys):
     for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_TEMP"):
         monkeypatch.delenv(variable, raising=False)
     assert bench.main([]) == 2
-    assert bench.main(["--corner", "nokit", "--out", str(tmp_path / "bench")]) == 1
+    assert bench.main(["--corner", "nokit", "--out", str(tmp_path / "bench")]) == 2
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "bench").exists()

@@ -78,7 +78,7 @@ def test_main_without_corner(bare_environment, capsys):
 
 
 def test_main_with_an_unknown_corner(bare_environment, capsys, tmp_path):
-    assert mismatch.main(["--corner", "nokit", "--out", str(tmp_path / "bench")]) == 1
+    assert mismatch.main(["--corner", "nokit", "--out", str(tmp_path / "bench")]) == 2
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1
     assert "integrator_mismatch: error:" in error[0] and "nokit" in error[0]

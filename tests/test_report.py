@@ -334,7 +334,7 @@ def test_write_release_without_signoff_report_fails(tmp_path):
 def test_main_release_without_run_prints_error(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert report.main(["--release", "--out", str(tmp_path / "release.md")]) == 1
-    assert "build/release/cells/run.json: missing, so the report has no characterization run" in capsys.readouterr().out
+    assert "build/release/cells/run.json: missing, so the report has no characterization run" in capsys.readouterr().err
 
 
 def test_run_lines_without_cpu_time_fail():

@@ -9,6 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from drive_couple import kit as kitlib
+from drive_couple.commands import UnknownName
 from drive_couple.cells.characterize import (
     CellSpec, CharacterizationError, Grid, Thresholds, characterize_cell, subckt_ports,
 )
@@ -21,18 +22,41 @@ ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_CORNER = "tt_025C_1v80"  # the kit header that gives thresholds and units
 
 
+def read_toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise CharacterizationError(f"{path}: the {what} is missing") from None
+    except OSError as error:
+        raise CharacterizationError(f"{path}: cannot read the {what} ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterizationError(f"{path}: the {what} is not readable as TOML ({error})") from error
+
+
 def load_sample(path):
-    with open(path, "rb") as handle:
-        sample = tomllib.load(handle)
+    sample = read_toml(path, "sample")
+    for key in ("cells", "corners"):
+        names = sample.get(key)
+        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+            raise CharacterizationError(f"{path}: {key} must be a list of names")
     for name in sample["corners"]:
         if name not in kitlib.CORNERS:
             raise CharacterizationError(f"{path}: corner {name} is not one of the project's")
     return sample
 
 
+def cell_table(path):
+    table = read_toml(path, "cell table").get("cell")
+    if not isinstance(table, dict):
+        raise CharacterizationError(f"{path}: the cell table has no [cell.NAME] entries")
+    return table
+
+
 def load_cells(path, names, extracted):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)["cell"]
+    table = cell_table(path)
+    if not Path(extracted).is_dir():
+        raise CharacterizationError(f"{extracted}: the extracted netlists are missing; run signoff extract first")
     specs = []
     for name in names:
         if name not in table:
@@ -41,6 +65,8 @@ def load_cells(path, names, extracted):
         outputs = entry.get("outputs")
         if not isinstance(outputs, dict) or not outputs:
             raise CharacterizationError(f"{path}: cell {name} names no outputs with their functions")
+        if "max_load_pf" not in entry:
+            raise CharacterizationError(f"{path}: cell {name} gives no max_load_pf")
         netlist = Path(extracted) / f"{name}.spice"
         if not netlist.is_file():
             raise CharacterizationError(f"{netlist}: missing; run signoff extract first")
@@ -81,6 +107,13 @@ def source_revision():
 
 def characterize(sample_path, cells_path, out, extracted, workers=None, only_cells=None, only_corners=None):
     sample = load_sample(sample_path)
+    for corner in only_corners or []:
+        if corner not in kitlib.CORNERS:
+            raise UnknownName(f"corner {corner} is not one of the project's")
+    known = cell_table(cells_path)
+    for name in only_cells or []:
+        if name not in known:
+            raise UnknownName(f"cell {name} has no entry in {cells_path}")
     names = only_cells or sample["cells"]
     corners = only_corners or sample["corners"]
     specs = load_cells(cells_path, names, extracted)
@@ -91,14 +124,24 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     if "indexes" in sample:
         # the release refined these indexes; no point between them is simulated here
         table = indexes.read(sample["indexes"])
+        for corner in corners:
+            index = indexes.corner_index(table, corner, sample["indexes"])
+            for spec in specs:
+                if spec.name not in index:
+                    raise CharacterizationError(f"{sample['indexes']}: no index for {spec.name} at {corner}")
     elif "grid" in sample:
         settings = sample["grid"]
-        grid = Grid(settings["slews_ns"], settings["loads"], settings["min_load_pf"],
-                    settings["most_points"], settings["rounds"])
+        try:
+            grid = Grid(settings["slews_ns"], settings["loads"], settings["min_load_pf"],
+                        settings["most_points"], settings["rounds"])
+        except KeyError as error:
+            raise CharacterizationError(f"{sample_path}: the grid gives no {error.args[0]}") from None
     else:
         raise CharacterizationError(f"{sample_path}: names neither committed indexes nor a grid to refine")
 
+    # run.json marks a finished run, so it goes before any result is rewritten and comes back last
     out = Path(out)
+    (out / "run.json").unlink(missing_ok=True)
     clean(out / "runs")
     pool = Pool(out / "runs", workers)
     started = time.monotonic()
@@ -155,6 +198,8 @@ def miss_key(cell, corner, group, miss):
 
 
 def pending_keys(path):
+    if not Path(path).is_file():
+        raise CharacterizationError(f"{path}: the pending list is missing")
     keys = set()
     for line in Path(path).read_text().splitlines():
         text = line.strip()
@@ -163,44 +208,75 @@ def pending_keys(path):
     return keys
 
 
+def read_result(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterizationError(f"{path}: the {what} is not readable as JSON ({error})") from error
+
+
+def characterized(cells_dir, sample):
+    """The run record and every cell's results at every corner of the sample, by corner."""
+    cells_dir = Path(cells_dir)
+    if not cells_dir.is_dir():
+        raise CharacterizationError(f"{cells_dir}: no characterization run there; run characterize first")
+    if not (cells_dir / "run.json").is_file():
+        raise CharacterizationError(f"{cells_dir / 'run.json'}: missing, so the characterization run did not "
+                                    "finish; run characterize again")
+    run = read_result(cells_dir / "run.json", "run record")
+    for key in ("date", "source"):
+        if key not in run:
+            raise CharacterizationError(f"{cells_dir / 'run.json'}: the run record gives no {key}")
+    results = {}
+    for corner in sample["corners"]:
+        results[corner] = []
+        for name in sample["cells"]:
+            path = cells_dir / corner / f"{name}.json"
+            if not path.is_file():
+                raise CharacterizationError(f"{path}: missing; characterize {name} at {corner} first")
+            results[corner].append(read_result(path, f"result of {name} at {corner}"))
+    return run, results
+
+
 def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
     sample = load_sample(sample_path)
+    run, results = characterized(cells_dir, sample)
+    listed = pending_keys(pending_path)
     paths = kitlib.kit_paths("sky130hd")
     header = kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER))
     areas = {name: kitlib.cell_area(paths.lef, name) for name in sample["cells"]}
-    listed = pending_keys(pending_path)
-    run = json.loads((Path(cells_dir) / "run.json").read_text())
     lib_dir = Path(lib_dir)
     lib_dir.mkdir(parents=True, exist_ok=True)
+    targets = [lib_dir / f"drive_couple__{corner}.lib" for corner in sample["corners"]] + [lib_dir / "misses.txt"]
     misses, unlisted, written = [], [], []
-    for corner in sample["corners"]:
-        temp, vdd = kitlib.CORNERS[corner]
-        cells = []
-        for name in sample["cells"]:
-            path = Path(cells_dir) / corner / f"{name}.json"
-            if not path.is_file():
-                raise CharacterizationError(f"{path}: missing; characterize {name} at {corner} first")
-            cell = json.loads(path.read_text())
-            for group in cell["groups"]:
-                for miss in group["misses"]:
-                    entry = miss_key(name, corner, group, miss)
-                    text = (f"{entry} table {miss['table'] * 1e3:.2f} ps against ngspice "
-                            f"{miss['ngspice'] * 1e3:.2f} ps at slew {miss['slew']:g} ns, "
-                            f"load {miss['load'] * 1e3:g} fF (allowed {miss['allowed'] * 1e3:.2f} ps)")
-                    misses.append(text)
-                    group["left_out"] = True
-                    if entry not in listed:
-                        unlisted.append(text)
-            cells.append(cell)
-        corner_model = Corner(corner, temp, vdd, extrapolated=corner in kitlib.EXTRAPOLATED)
-        provenance = [
-            "Generated by drive_couple (python3 -m drive_couple liberty) from the project's own ngspice runs.",
-            f"Run: characterized {run['date']} from source {run['source']}.",
-        ]
-        target = lib_dir / f"drive_couple__{corner}.lib"
-        write_library(target, f"drive_couple__{corner}", asdict(header), corner_model, cells, areas, provenance)
-        written.append(str(target))
-    (lib_dir / "misses.txt").write_text("".join(line + "\n" for line in misses))
+    try:
+        for corner, cells in results.items():
+            temp, vdd = kitlib.CORNERS[corner]
+            for name, cell in zip(sample["cells"], cells):
+                for group in cell["groups"]:
+                    for miss in group["misses"]:
+                        entry = miss_key(name, corner, group, miss)
+                        text = (f"{entry} table {miss['table'] * 1e3:.2f} ps against ngspice "
+                                f"{miss['ngspice'] * 1e3:.2f} ps at slew {miss['slew']:g} ns, "
+                                f"load {miss['load'] * 1e3:g} fF (allowed {miss['allowed'] * 1e3:.2f} ps)")
+                        misses.append(text)
+                        group["left_out"] = True
+                        if entry not in listed:
+                            unlisted.append(text)
+            corner_model = Corner(corner, temp, vdd, extrapolated=corner in kitlib.EXTRAPOLATED)
+            provenance = [
+                "Generated by drive_couple (python3 -m drive_couple liberty) from the project's own ngspice runs.",
+                f"Run: characterized {run['date']} from source {run['source']}.",
+            ]
+            target = lib_dir / f"drive_couple__{corner}.lib"
+            write_library(target, f"drive_couple__{corner}", asdict(header), corner_model, cells, areas, provenance)
+            written.append(str(target))
+        (lib_dir / "misses.txt").write_text("".join(line + "\n" for line in misses))
+    except BaseException:
+        # a set of libraries that stopped part way must not pass for a finished one
+        for target in targets:
+            target.unlink(missing_ok=True)
+        raise
     missed = {line.split()[0] for line in misses}
     scope = [f"arc:{cell}/{corner}/" for cell in sample["cells"] for corner in sample["corners"]]
     stale = sorted(key for key in listed if key.startswith(tuple(scope)) and key not in missed)

@@ -1,4 +1,3 @@
-import argparse
 import json
 import os
 import sys
@@ -10,6 +9,7 @@ from string import Template
 
 import numpy as np
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import DECKS, CharacterizationError, subckt_ports
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
@@ -440,10 +440,25 @@ def figures(result):
     return lines
 
 
+def check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs="ci"):
+    """The paths, the netlists of their cells and the wire tables, read before any run."""
+    chosen = [path for path in load_paths(paths_path, cells_path).values() if path.runs == runs]
+    if not chosen:
+        raise CrosstalkError(f"{paths_path}: no path runs in {runs}")
+    if not Path(extracted).is_dir():
+        raise commands.MissingInput(f"{extracted}: the extracted netlists are missing; run signoff extract first")
+    for path in chosen:
+        for cell in path.cells():
+            commands.present(Path(extracted) / f"{cell}.spice", f"{cell} netlist", "; run signoff extract first")
+    sweep = load_sweep(sweep_path)
+    read_table(table, sweep)
+    read_line_table(Path(table).with_name("lines.csv"), sweep)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.crosstalk.bench",
-                                     description="delta delay and glitch of each CI path's coupled net at one "
-                                                 "corner, with the adaptive skew search")
+    parser = commands.Parser(prog="python3 -m drive_couple.crosstalk.bench", command="crosstalk",
+                             description="delta delay and glitch of each CI path's coupled net at one "
+                                         "corner, with the adaptive skew search")
     parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
     parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/crosstalk/CORNER")
     parser.add_argument("--paths", default="config/paths.toml")
@@ -451,20 +466,22 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
-    parser.add_argument("--workers", type=int)
+    parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
 
     corner = setting(arguments.corner, "SIGNOFF_CORNER")
     if not corner:
-        print("crosstalk: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
-        return 2
+        return commands.fail("crosstalk", "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
     out = setting(arguments.out, "SIGNOFF_DIR", f"build/crosstalk/{corner}")
     try:
+        commands.known_corner(corner)
+        check_inputs(arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep)
         result = run_bench(corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table,
                            arguments.sweep, os.environ.get("SIGNOFF_HEADER"), arguments.workers)
-    except (CrosstalkError, *ERRORS) as error:
-        print(f"crosstalk: error: {error}", file=sys.stderr)
-        return 1
+    except commands.UnknownName as error:
+        return commands.fail("crosstalk", error, commands.WRONG_ARGUMENT)
+    except (CrosstalkError, commands.MissingInput, *ERRORS) as error:
+        return commands.fail("crosstalk", error)
     for name, value in result["paths"].items():
         for message in value["limit_messages"] + value["direction_messages"]:
             print(f"crosstalk: {name}: {message}", file=sys.stderr)

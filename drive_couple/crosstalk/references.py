@@ -1,4 +1,3 @@
-import argparse
 import json
 import math
 import sys
@@ -8,6 +7,7 @@ from string import Template
 
 import numpy as np
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import DECKS
 from drive_couple.crosstalk import bench, glitch, netlist, stimulus
@@ -207,23 +207,26 @@ def lines(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.crosstalk.references",
-                                     description="the crosstalk bench's second references at 25 C: the exhaustive "
-                                                 "1 ps skew sweep against the search, and the glitch against a "
-                                                 "single pole")
+    parser = commands.Parser(prog="python3 -m drive_couple.crosstalk.references", command="references",
+                             description="the crosstalk bench's second references at 25 C: the exhaustive "
+                                         "1 ps skew sweep against the search, and the glitch against a "
+                                         "single pole")
     parser.add_argument("--out", default="build/crosstalk/references")
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--liberty")
-    parser.add_argument("--workers", type=int)
+    parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     try:
+        bench.check_inputs(arguments.paths, "config/cells.toml", arguments.extracted, arguments.table,
+                           "config/wires.toml")
+        commands.present(arguments.liberty or f"build/lib/drive_couple__{CORNER}.lib", "Liberty library",
+                         "; run make liberty first")
         result = run(arguments.out, arguments.paths, extracted=arguments.extracted, table=arguments.table,
                      liberty=arguments.liberty, workers=arguments.workers)
-    except (ReferenceError, bench.CrosstalkError, *bench.ERRORS) as error:
-        print(f"references: error: {error}", file=sys.stderr)
-        return 1
+    except (ReferenceError, bench.CrosstalkError, commands.MissingInput, *bench.ERRORS) as error:
+        return commands.fail("references", error)
     print("\n".join(lines(result)))
     if not result["passed"]:
         print("references: a second reference of the crosstalk bench missed its limit", file=sys.stderr)

@@ -1,10 +1,10 @@
-import argparse
 import json
 import os
 import sys
 import time
 from pathlib import Path
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.integrator import circuit, formula
@@ -174,43 +174,59 @@ def row_lines(name, row, keys):
     return lines
 
 
-def bench_parser(module, description, folder):
-    parser = argparse.ArgumentParser(prog=f"python3 -m drive_couple.integrator.{module}", description=description)
+def bench_parser(module, command, description, folder):
+    parser = commands.Parser(prog=f"python3 -m drive_couple.integrator.{module}", command=command,
+                             description=description)
     parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
     parser.add_argument("--out", help=f"work folder, default: $SIGNOFF_DIR, else build/{folder}/CORNER")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--settings", default="config/integrator.toml")
-    parser.add_argument("--workers", type=int)
+    parser.add_argument("--workers", type=commands.workers)
     return parser
 
 
-def serve(name, arguments, folder, run, lines):
-    """Runs a bench at the corner given or signoff's, prints its figures and returns the exit status."""
+def check_inputs(arguments, points=None):
+    """The settings, the points asked for and the wire table, read before any run."""
+    settings = circuit.load_settings(arguments.settings)
+    if points:
+        known = [circuit.ideal_point(settings, value).name for value in settings.ideal_ff] + list(settings.sample)
+        unknown = [name for name in points if name not in known]
+        if unknown:
+            raise commands.UnknownName(f"no point named {', '.join(unknown)}; the points are {', '.join(known)}")
+    read_table(arguments.table, load_sweep(arguments.sweep))
+
+
+def serve(name, arguments, folder, run, lines, check):
+    """Runs a bench at the corner given or signoff's once check has read its inputs, prints its figures
+    and returns the exit status."""
     corner = setting(arguments.corner, "SIGNOFF_CORNER")
     if not corner:
-        print(f"{name}: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
-        return 2
+        return commands.fail(name, "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
     out = setting(arguments.out, "SIGNOFF_DIR", f"build/{folder}/{corner}")
     try:
+        commands.known_corner(corner)
+        check()
         result = run(corner, out)
+    except commands.UnknownName as error:
+        return commands.fail(name, error, commands.WRONG_ARGUMENT)
     except ERRORS as error:
-        print(f"{name}: error: {error}", file=sys.stderr)
-        return 1
+        return commands.fail(name, error)
     print("\n".join(lines(result)))
     return 0
 
 
 def main(argv=None):
-    parser = bench_parser("bench", "counter Ccp of the switched-capacitor integrator against the direct charge at "
-                                   "one corner", "integrator")
+    parser = bench_parser("bench", "integrator", "counter Ccp of the switched-capacitor integrator against the "
+                                                 "direct charge at one corner", "integrator")
     parser.add_argument("--point", action="append", help="run only this point")
     parser.add_argument("--without-dummy", action="store_true",
                         help="leave out the dummy line pair, to record the common-mode failure it prevents")
     arguments = parser.parse_args(argv)
     return serve("integrator", arguments, "integrator", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
-        arguments.workers, not arguments.without_dummy, arguments.point), figures)
+        arguments.workers, not arguments.without_dummy, arguments.point), figures,
+        lambda: check_inputs(arguments, arguments.point))
 
 
 if __name__ == "__main__":

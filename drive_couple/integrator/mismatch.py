@@ -6,7 +6,7 @@ from pathlib import Path
 
 from drive_couple import kit as kitlib
 from drive_couple.integrator import circuit, formula
-from drive_couple.integrator.bench import bench_parser, evaluate, line_points, row_lines, serve
+from drive_couple.integrator.bench import bench_parser, check_inputs, evaluate, line_points, row_lines, serve
 from drive_couple.integrator.circuit import IntegratorError
 from drive_couple.spice.runner import Pool
 from drive_couple.wires.bench import corner_header, cpu_seconds
@@ -82,12 +82,12 @@ def figures(result):
 
 
 def main(argv=None):
-    arguments = bench_parser("mismatch", "counter Ccp of the integrator with one switch widened and no offset "
-                                         "capacitor, against the direct charge at one corner",
+    arguments = bench_parser("mismatch", "integrator_mismatch", "counter Ccp of the integrator with one switch "
+                             "widened and no offset capacitor, against the direct charge at one corner",
                              "integrator_mismatch").parse_args(argv)
     return serve("integrator_mismatch", arguments, "integrator_mismatch", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
-        arguments.workers), figures)
+        arguments.workers), figures, lambda: check_inputs(arguments))
 
 
 if __name__ == "__main__":

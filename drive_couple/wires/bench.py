@@ -1,4 +1,3 @@
-import argparse
 import json
 import os
 import resource
@@ -6,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
@@ -34,7 +34,13 @@ def corner_header(corner, out, header, error_type=WireError):
     temp, vdd = kitlib.CORNERS[corner]
     for variable, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
         given = os.environ.get(variable)
-        if given and float(given) != value:
+        if not given:
+            continue
+        try:
+            number = float(given)
+        except ValueError:
+            raise error_type(f"{variable} = {given} is not a number") from None
+        if number != value:
             raise error_type(f"{variable} = {given} disagrees with corner {corner} ({value:g})")
     if header is None:
         header = Path(out) / "header.spice"
@@ -150,27 +156,29 @@ def figures(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drive_couple.wires.bench",
-                                     description="wire resistance, ladders, SPEF and OpenSTA read-back at one corner")
+    parser = commands.Parser(prog="python3 -m drive_couple.wires.bench", command="wires",
+                             description="wire resistance, ladders, SPEF and OpenSTA read-back at one corner")
     parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
     parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/wires/CORNER")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--liberty", help="default: build/lib/drive_couple__CORNER.lib")
-    parser.add_argument("--workers", type=int)
+    parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
 
     corner = setting(arguments.corner, "SIGNOFF_CORNER")
     if not corner:
-        print("wires: error: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
-        return 2
+        return commands.fail("wires", "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
     out = setting(arguments.out, "SIGNOFF_DIR", f"build/wires/{corner}")
     try:
+        commands.known_corner(corner)
+        read_table(arguments.table, load_sweep(arguments.sweep))
         result = run_bench(corner, out, arguments.table, arguments.sweep, arguments.liberty,
                            os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), arguments.workers)
+    except commands.UnknownName as error:
+        return commands.fail("wires", error, commands.WRONG_ARGUMENT)
     except (WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError) as error:
-        print(f"wires: error: {error}", file=sys.stderr)
-        return 1
+        return commands.fail("wires", error)
     print("\n".join(figures(result)))
     return 0
 
