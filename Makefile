@@ -44,7 +44,7 @@ references: check wires
 
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \
-		--crosstalk-out reports/crosstalk.md
+		--crosstalk-out reports/crosstalk.md --paths-out reports/paths.md
 
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the

@@ -252,11 +252,13 @@ def main(argv=None):
     parser.add_argument("--wires-out", default="reports/wires.md")
     parser.add_argument("--integrator-out", default="reports/integrator.md")
     parser.add_argument("--crosstalk-out", default="reports/crosstalk.md")
+    parser.add_argument("--paths-out", default="reports/paths.md")
     parser.add_argument("--release", action="store_true", help="write the release report to --out instead")
     arguments = parser.parse_args(argv)
     from drive_couple.wires import report as wires_report
     from drive_couple.integrator import report as integrator_report
     from drive_couple.crosstalk import report as crosstalk_report
+    from drive_couple.paths import report as paths_report
     from drive_couple.integrator.circuit import IntegratorError
     from drive_couple.wires.sweep import WireError
     try:
@@ -267,6 +269,7 @@ def main(argv=None):
         print(wires_report.write(arguments.wires_out))
         print(integrator_report.write(arguments.integrator_out))
         print(crosstalk_report.write(arguments.crosstalk_out))
+        print(paths_report.write(arguments.paths_out))
     except (ReportError, WireError, IntegratorError, ValueError, OSError) as error:
         return commands.fail("report", error)
     except KeyError as error:

@@ -120,3 +120,26 @@ def spef_text(design, placed, date=None):
             lines += d_net(pair, role, placements)
     return "\n".join(lines)
 
+
+
+def line_net(line, placement):
+    """One *D_NET of an isolated line's ladder (a LineLadder), its ends on the placement's pins."""
+
+    def name(index):
+        if index == 0:
+            return placement.driver.name
+        if index == line.sections:
+            return placement.load.name
+        return f"{placement.net}:{index}"
+
+    lines = [f"*D_NET {placement.net} {cap_text(line.ground_ff())}", "*CONN"]
+    for pin in (placement.driver, placement.load):
+        lines.append(f"*I {pin.name} {pin.direction} *D {pin.cell}")
+    lines.append("*CAP")
+    for number, (index, value) in enumerate(line.ground, start=1):
+        lines.append(f"{number} {name(index)} {cap_text(value)}")
+    lines.append("*RES")
+    for number, (a, b, ohm) in enumerate(line.resistors, start=1):
+        lines.append(f"{number} {name(a)} {name(b)} {res_text(ohm)}")
+    lines += ["*END", ""]
+    return lines

@@ -94,7 +94,7 @@ def views_at(path, corner, header, pool, extracted, table, sweep_path):
     wire = {"structure": name, "line": line.name, "coupling_ff": caps[name].coupling_ff,
             "victim_ground_ff": caps[name].victim_ground_ff, "line_ground_ff": line_caps[line.name],
             "victim_ohm": pair_ohms["victim"], "aggressor_ohm": pair_ohms["aggressor"], "line_ohm": line_ohms}
-    return views, wire
+    return views, wire, (pair, single)
 
 
 # RUNS
@@ -126,27 +126,64 @@ def final_level(edge, vdd):
     return vdd if edge == "rise" else 0.0
 
 
-def chain_edges(path, victim_edge):
-    """The edges of the coupled stage's input, its receiver's output and the stage after."""
+@dataclass(frozen=True)
+class Span:
+    """The chain from the input of stage first to the output of stage end, over which a delay runs."""
+
+    first: int
+    end: int
+    tag: str  # in the names of its runs
+
+    def end_node(self):
+        return netlist.near(self.end)
+
+
+def net_span(path):
+    """The coupled net's driver to the output of the stage after its receiver."""
+    return Span(path.coupled.stage, path.coupled.stage + 2, "")
+
+
+def path_span(path):
+    return Span(0, len(path.chain) - 1, "path_")
+
+
+def chain_edges(path, victim_edge, span=None):
+    """The edges at the input of the span's first stage and at the output of its last, for a victim edge."""
+    span = span or net_span(path)
     coupled = path.coupled.stage
-    after_receiver = path.chain[coupled + 1].out_edge(victim_edge)
-    return path.input_edge_for(coupled, victim_edge), path.chain[coupled + 2].out_edge(after_receiver)
+    edge = path.input_edge_for(coupled, victim_edge)
+    for stage in reversed(path.chain[span.first:coupled]):
+        edge = stage.in_edge(edge)
+    out = victim_edge
+    for stage in path.chain[coupled + 1:span.end + 1]:
+        out = stage.out_edge(out)
+    return edge, out
+
+
+def held_input(path, held, span=None):
+    """The level at the span's input that holds the coupled net high or low."""
+    span = span or net_span(path)
+    level = stimulus.HELD[held]
+    for stage in reversed(path.chain[span.first:path.coupled.stage + 1]):
+        level = stage.held_input(level)
+    return level
 
 
 @dataclass
 class Quiet:
     edge: str
-    delay_s: float  # victim input to the output of the stage after the receiver
+    delay_s: float  # the span's input to its output
     receiver_50_s: float  # the coupled edge at the receiver input, after the victim input crossing
     slew_s: float
     window_s: tuple  # of the aggressor's skew, about receiver_50_s
     input_transition_ns: float
 
 
-def quiet_job(setup, edge, transition_ns):
+def quiet_job(setup, edge, transition_ns, span=None):
     path, thresholds, vdd = setup.path, setup.thresholds, setup.vdd
-    probes = netlist.probes(path)
-    in_edge, after_edge = chain_edges(path, edge)
+    span = span or net_span(path)
+    probes = {**netlist.probes(path), "end": span.end_node()}
+    in_edge, after_edge = chain_edges(path, edge, span)
     ramp = setup.ramp(transition_ns)
     stops = [START + ramp + settle + 1e-9 for settle in SETTLE]
 
@@ -154,9 +191,9 @@ def quiet_job(setup, edge, transition_ns):
         time = plot.vector("time")
         wave = {key: plot.vector(f"v({node})") for key, node in probes.items()}
         t_in = measure.crossing(time, wave["input"], vdd * thresholds.input_pct(in_edge) / 100, in_edge)
-        after = measure.crossing(time, wave["after_receiver"], vdd * thresholds.output_pct(after_edge) / 100,
+        after = measure.crossing(time, wave["end"], vdd * thresholds.output_pct(after_edge) / 100,
                                  after_edge, "first", start=t_in)
-        settled(wave["after_receiver"], final_level(after_edge, vdd), vdd, "the output after the receiver")
+        settled(wave["end"], final_level(after_edge, vdd), vdd, f"the output of stage {span.end + 1}")
         receiver = wave["receiver_input"]
         t50 = measure.crossing(time, receiver, vdd * thresholds.output_pct(edge) / 100, edge, "first", start=t_in)
         lower = vdd * thresholds.slew_lower_rise / 100
@@ -169,8 +206,8 @@ def quiet_job(setup, edge, transition_ns):
         return Quiet(edge, after - t_in, t50 - t_in, slew, window, transition_ns)
 
     victim = stimulus.ramp(in_edge, START, ramp, vdd)
-    return run_job(setup, f"{path.name}_quiet_{edge}", f"{path.name} quiet victim {edge} at {setup.corner}",
-                   path.coupled.stage, victim, "0", stops, read)
+    return run_job(setup, f"{path.name}_{span.tag}quiet_{edge}", f"{path.name} {span.tag}quiet victim {edge} at "
+                   f"{setup.corner}", span.first, victim, "0", stops, read, also_saved=[span.end_node()])
 
 
 @dataclass
@@ -183,10 +220,10 @@ class Held:
     receiver_ground_v: float  # the held level before the aggressor moves
 
 
-def glitch_job(setup, held):
+def glitch_job(setup, held, span=None):
     path, thresholds, vdd = setup.path, setup.thresholds, setup.vdd
+    span = span or net_span(path)
     probes = netlist.probes(path)
-    coupled = path.chain[path.coupled.stage]
     line_edge = stimulus.glitch_edge(held)
     driver = path.coupled.driver
     in_edge = driver.in_edge(line_edge)
@@ -205,10 +242,10 @@ def glitch_job(setup, held):
                                   thresholds.slew_upper_rise) / thresholds.slew_derate
         return Held(held, glitch.glitch_v(time, receiver, held), line_edge, t_near - t_in, slew, float(receiver[0]))
 
-    victim = stimulus.level(coupled.held_input(stimulus.HELD[held]), vdd)
+    victim = stimulus.level(held_input(path, held, span), vdd)
     aggressor = stimulus.ramp(in_edge, START, ramp, vdd)
-    return run_job(setup, f"{path.name}_held_{held}", f"{path.name} victim held {held} at {setup.corner}",
-                   path.coupled.stage, victim, aggressor, stops, read)
+    return run_job(setup, f"{path.name}_{span.tag}held_{held}", f"{path.name} {span.tag}victim held {held} at "
+                   f"{setup.corner}", span.first, victim, aggressor, stops, read)
 
 
 @dataclass
@@ -224,11 +261,12 @@ class Alignment:
     """Places the aggressor edge at a skew from the quiet victim edge at the receiver input, for one
     victim edge and switching direction."""
 
-    def __init__(self, setup, quiet, aggressor, switching):
+    def __init__(self, setup, quiet, aggressor, switching, span=None):
         self.setup, self.quiet, self.switching = setup, quiet, switching
+        self.span = span or net_span(setup.path)
         self.line_edge = stimulus.aggressor_edge(quiet.edge, switching)
         self.aggressor = aggressor[self.line_edge]
-        self.in_edge, self.after_edge = chain_edges(setup.path, quiet.edge)
+        self.in_edge, self.after_edge = chain_edges(setup.path, quiet.edge, self.span)
         self.victim_ramp = setup.ramp(quiet.input_transition_ns)
         self.aggressor_ramp = setup.ramp(setup.path.coupled.input_transition_ns)
         self.aggressor_in_edge = setup.path.coupled.driver.in_edge(self.line_edge)
@@ -245,7 +283,7 @@ class Alignment:
     def job(self, name, skew):
         setup, quiet = self.setup, self.quiet
         thresholds, vdd = setup.thresholds, setup.vdd
-        probes = netlist.probes(setup.path)
+        probes = {**netlist.probes(setup.path), "end": self.span.end_node()}
         which = WHICH[self.switching]
         start = self.aggressor_start(skew)
         last_edge = max(self.victim_start + self.victim_crossing + quiet.delay_s, start + self.aggressor_ramp)
@@ -255,25 +293,25 @@ class Alignment:
             time = plot.vector("time")
             wave = {key: plot.vector(f"v({node})") for key, node in probes.items()}
             t_in = measure.crossing(time, wave["input"], vdd * thresholds.input_pct(self.in_edge) / 100, self.in_edge)
-            after = measure.crossing(time, wave["after_receiver"],
-                                     vdd * thresholds.output_pct(self.after_edge) / 100, self.after_edge, which,
-                                     start=t_in)
-            settled(wave["after_receiver"], final_level(self.after_edge, vdd), vdd, "the output after the receiver")
+            after = measure.crossing(time, wave["end"], vdd * thresholds.output_pct(self.after_edge) / 100,
+                                     self.after_edge, which, start=t_in)
+            settled(wave["end"], final_level(self.after_edge, vdd), vdd, f"the output of stage {self.span.end + 1}")
             receiver = wave["receiver_input"]
             count = len(measure.crossings(time, receiver, vdd * thresholds.output_pct(quiet.edge) / 100, quiet.edge))
             return SkewRun(skew, after - t_in, count, receiver, wave["aggressor_near"])
 
         victim = stimulus.ramp(self.in_edge, self.victim_start, self.victim_ramp, vdd)
         aggressor = stimulus.ramp(self.aggressor_in_edge, start, self.aggressor_ramp, vdd)
-        point = (f"{setup.path.name} victim {quiet.edge} {self.switching} at skew {skew * 1e12:.3f} ps "
-                 f"at {setup.corner}")
-        return run_job(setup, name, point, setup.path.coupled.stage, victim, aggressor, stops, read)
+        point = (f"{setup.path.name} {self.span.tag}victim {quiet.edge} {self.switching} at skew "
+                 f"{skew * 1e12:.3f} ps at {setup.corner}")
+        return run_job(setup, name, point, self.span.first, victim, aggressor, stops, read,
+                       also_saved=[self.span.end_node()])
 
 
-def skew_search(setup, quiet, aggressor, switching, pool, limit=None):
+def skew_search(setup, quiet, aggressor, switching, pool, limit=None, span=None):
     """The adaptive search over the skew window for one victim edge and switching direction."""
-    alignment = Alignment(setup, quiet, aggressor, switching)
-    tag = f"{setup.path.name}_{quiet.edge}_{switching}"
+    alignment = Alignment(setup, quiet, aggressor, switching, span)
+    tag = f"{setup.path.name}_{alignment.span.tag}{quiet.edge}_{switching}"
     runs = {}
 
     def evaluate(skews):
@@ -283,7 +321,7 @@ def skew_search(setup, quiet, aggressor, switching, pool, limit=None):
             runs[skew] = outcome.value
         return [outcome.value.delay_s for outcome in outcomes]
 
-    point = f"{setup.path.name} {setup.corner} victim {quiet.edge} {switching}"
+    point = f"{setup.path.name} {setup.corner} {alignment.span.tag.replace('_', ' ')}victim {quiet.edge} {switching}"
     found = search.search(evaluate, quiet.window_s[0], quiet.window_s[1], SENSE[switching], point, limit)
     chosen = runs[found.best_skew_s]
     delta = chosen.delay_s - quiet.delay_s
@@ -329,16 +367,20 @@ def input_transitions(setup, pool):
                                       thresholds.slew_lower_rise, thresholds.slew_upper_rise)
             return slew / thresholds.slew_derate * 1e9
 
-        jobs.append(run_job(setup, f"{path.name}_path_quiet_{edge}", f"{path.name} quiet path, {edge} at the "
+        jobs.append(run_job(setup, f"{path.name}_input_quiet_{edge}", f"{path.name} quiet path, {edge} at the "
                             f"coupled net, at {setup.corner}", 0, stimulus.ramp(first_edge, START, ramp, vdd), "0",
                             [START + ramp + settle + 2e-9 for settle in SETTLE], read, also_saved=[node]))
     return {edge: outcome.value for edge, outcome in zip(EDGES, pool.run(jobs))}
 
 
 def net_bench(setup, pool, limit=None):
-    transitions = input_transitions(setup, pool)
-    jobs = [quiet_job(setup, edge, transitions[edge]) for edge in EDGES]
-    jobs += [glitch_job(setup, held) for held in HELD]
+    return coupled_runs(setup, pool, net_span(setup.path), input_transitions(setup, pool), limit)
+
+
+def coupled_runs(setup, pool, span, transitions, limit=None):
+    """Quiet runs, glitch runs and the four skew searches over a span of the path."""
+    jobs = [quiet_job(setup, edge, transitions[edge], span) for edge in EDGES]
+    jobs += [glitch_job(setup, held, span) for held in HELD]
     outcomes = [outcome.value for outcome in pool.run(jobs)]
     quiet = dict(zip(EDGES, outcomes[:2]))
     holds = dict(zip(HELD, outcomes[2:]))
@@ -350,7 +392,7 @@ def net_bench(setup, pool, limit=None):
     def one(case):
         edge, switching = case
         try:
-            return skew_search(setup, quiet[edge], aggressor, switching, pool, limit)
+            return skew_search(setup, quiet[edge], aggressor, switching, pool, limit, span)
         except search.SearchLimitError as error:
             return {"victim": edge, "switching": switching, "limit_error": str(error)}
 
@@ -383,8 +425,9 @@ def thresholds():
 
 
 def prepare(path, corner, out, header, pool, extracted, table, sweep_path):
-    views, wire = views_at(path, corner, header, pool, extracted, table, sweep_path)
-    return Setup(path, views, corner, header, kitlib.CORNERS[corner][1], thresholds()), wire
+    """The path's setup at the corner, the wire figures of its coupled pair, and the ladders of its nets."""
+    views, wire, ladders = views_at(path, corner, header, pool, extracted, table, sweep_path)
+    return Setup(path, views, corner, header, kitlib.CORNERS[corner][1], thresholds()), wire, ladders
 
 
 def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/cells.toml",
@@ -404,7 +447,7 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
     results = {}
     try:
         for path in chosen:
-            setup, wire = prepare(path, corner, out, header, pool, extracted, table, sweep_path)
+            setup, wire, _ = prepare(path, corner, out, header, pool, extracted, table, sweep_path)
             results[path.name] = {"wire": wire, **net_bench(setup, pool)}
     finally:
         pool.close()

@@ -10,6 +10,7 @@ import numpy as np
 from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import DECKS
+from drive_couple.cells.flow import timing_library
 from drive_couple.crosstalk import bench, glitch, netlist, stimulus
 from drive_couple.crosstalk.paths import load_paths
 from drive_couple.spice.measure import MeasurementError
@@ -114,9 +115,10 @@ def holding_job(setup, held):
                deck=deck, measure=read, attempts=1)
 
 
-def glitch_against_pole(setup, wire, holds, pool, liberty):
+def glitch_against_pole(setup, wire, holds, pool, liberty, folder, cells_dir="build/cells"):
     path = setup.path
     receiver = path.chain[path.coupled.stage + 1]
+    liberty, _ = timing_library(liberty, setup.corner, [receiver.cell], cells_dir, Path(folder) / "timing.lib")
     pins_ff = pin_capacitance_ff(liberty, receiver.cell, receiver.arc)
     ohms = dict(zip(bench.HELD, (outcome.value for outcome in pool.run(
         [holding_job(setup, held) for held in bench.HELD]))))
@@ -164,14 +166,14 @@ def run(out, paths_path="config/paths.toml", cells_path="config/cells.toml", ext
 
     pool = Pool(out / "runs", workers)
     try:
-        setup, wire = bench.prepare(path, CORNER, out, header, pool, extracted, table, sweep_path)
+        setup, wire, _ = bench.prepare(path, CORNER, out, header, pool, extracted, table, sweep_path)
         transitions = bench.input_transitions(setup, pool)
         jobs = [bench.quiet_job(setup, SWEEP_EDGE, transitions[SWEEP_EDGE])]
         jobs += [bench.glitch_job(setup, held) for held in bench.HELD]
         quiet, *held_runs = (outcome.value for outcome in pool.run(jobs))
         holds = dict(zip(bench.HELD, held_runs))
         aggressor = {hold.aggressor_edge: hold for hold in holds.values()}
-        glitches = glitch_against_pole(setup, wire, holds, pool, liberty)
+        glitches = glitch_against_pole(setup, wire, holds, pool, liberty, out)
         swept = sweep_against_search(setup, quiet, aggressor, pool)
     finally:
         pool.close()

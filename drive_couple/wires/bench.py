@@ -8,7 +8,7 @@ from pathlib import Path
 from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import CharacterizationError
-from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
+from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from, timing_library
 from drive_couple.kit import KitError
 from drive_couple.spef import spef_text
 from drive_couple.spice.measure import MeasurementError, worst
@@ -61,7 +61,7 @@ def corner_inputs(corner, out, header, netlist):
 
 
 def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None,
-              header=None, netlist=None, workers=None):
+              header=None, netlist=None, workers=None, cells_dir="build/cells"):
     started, cpu = time.monotonic(), cpu_seconds()
     if corner not in kitlib.CORNERS:
         raise WireError(f"corner {corner} is not one of the project's")
@@ -102,6 +102,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         spef_files.append(path)
 
     # READ BACK
+    # a library that leaves the receiver out is stood in for by its characterized table
+    liberty, withdrawn = timing_library(liberty, corner, [DRIVER], cells_dir, out / "timing.lib")
     names = [structure.name for structure in sweep.structures]
     back = readback.read_back(liberty, spef_files, names, out, [structure.name for structure in checked],
                               ladder.input_slew_ns)
@@ -133,6 +135,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         "readback_delays": wire_delays,
         "receiver_pin_ff": pin_ff,
         "structures_read": read,
+        "liberty_misses": withdrawn,
         "resistance_ohm": ohms,
         "resistance_ohm_per_um": per_um,
         "cpu_seconds": cpu_seconds() - cpu,
@@ -149,6 +152,7 @@ def figures(result):
         f"readback_error_pct = {result['readback_error_pct']:.6g}",
         f"readback_delay_pct = {result['readback_delay_pct']:.6g}",
         f"structures_read = {result['structures_read']}",
+        f"liberty_misses = {len(result['liberty_misses'])}",
     ]
     for layer, value in sorted(result["resistance_ohm_per_um"].items()):
         lines.append(f"{layer}_resistance_ohm_per_um = {value:.6g}")
@@ -179,6 +183,9 @@ def main(argv=None):
         return commands.fail("wires", error, commands.WRONG_ARGUMENT)
     except (WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError) as error:
         return commands.fail("wires", error)
+    for miss in result["liberty_misses"]:
+        print(f"wires: read back through the characterized table in place of the library's, for {miss}",
+              file=sys.stderr)
     print("\n".join(figures(result)))
     return 0
 
