@@ -163,7 +163,7 @@ def path_result(limit=False):
     return {"paths": {"s1": {"rows": rows, "net": net_result(), "whole": whole_result(limit),
                              "coupled_stage": {"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "A1"},
                              "readback": {"worst_pct": 3.5e-05, "worst_net": "n1", "worst_form": "coupling"},
-                             "sdf_increment_error_ps": 0.0001, "bracket_misses": misses,
+                             "sdf_increment_error_ps": 0.0001, "bracket_misses": misses, "liberty_misses": [],
                              "bracket_unevaluated": int(limit)}},
             "cpu_seconds": 120.0, "runs": 174}
 

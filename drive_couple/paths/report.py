@@ -63,7 +63,7 @@ def delta_lines(results):
 def check_lines(results):
     lines = ["## Glitches, read-back and the SDF", "",
              "| corner | path | net glitch high / low (mV) | path glitch high / low (mV) | worst SPEF read-back "
-             "error | SDF increment error (ps) |", "|---|---|---|---|---|---|"]
+             "error | SDF increment error (ps) | timed from characterized tables |", "|---|---|---|---|---|---|---|"]
     for corner, result in results.items():
         for name, path in result["paths"].items():
             net, whole = path["net"]["glitch"], path["whole"]["glitch"]
@@ -71,7 +71,8 @@ def check_lines(results):
             lines.append(f"| {corner_name(corner)} | {name} | {net['high']['glitch_mv']:+.1f} / "
                          f"{net['low']['glitch_mv']:+.1f} | {whole['high']['glitch_mv']:+.1f} / "
                          f"{whole['low']['glitch_mv']:+.1f} | {readback['worst_pct']:.2g}% ({readback['worst_net']}, "
-                         f"{readback['worst_form']}) | {path['sdf_increment_error_ps']:.2g} |")
+                         f"{readback['worst_form']}) | {path['sdf_increment_error_ps']:.2g} | "
+                         f"{', '.join(path['liberty_misses']) or 'none'} |")
     return lines + [""]
 
 

@@ -1,6 +1,6 @@
 # drive-couple
 
-drive-couple measures the capacitive coupling between parallel sky130 wires and turns it into timing models that OpenSTA reads. It characterizes the sky130_fd_sc_hd cells of victim paths with ngspice at -40, 25, 100, 125 and 150 C and writes Liberty for them. The wires stage draws met1 and met2 line pairs in Magic, measures their resistance at each corner and writes their SPICE ladders and SPEF, which OpenSTA reads back. The integrator bench measures the coupling of line pairs with a switched-capacitor integrator in ngspice and checks it against a direct charge run. The crosstalk bench simulates the coupled net of the CI path s1 in its path context and searches the skew of a switching neighbour for the worst delta delay, and measures the glitch on a held victim. The SDF writer and the path comparison between OpenSTA and ngspice are planned and listed as unbuilt in `signoff/pending`.
+drive-couple measures the capacitive coupling between parallel sky130 wires and turns it into timing models that OpenSTA reads. It characterizes the sky130_fd_sc_hd cells of victim paths with ngspice at -40, 25, 100, 125 and 150 C and writes Liberty for them. The wires stage draws met1 and met2 line pairs in Magic, measures their resistance at each corner and writes their SPICE ladders and SPEF, which OpenSTA reads back. The integrator bench measures the coupling of line pairs with a switched-capacitor integrator in ngspice and checks it against a direct charge run. The crosstalk bench simulates the coupled net of the CI path s1 in its path context and searches the skew of a switching neighbour for the worst delta delay, and measures the glitch on a held victim. The path bench writes the Verilog, SPEF at Miller factors 0, 1 and 2 and SDF increments of s1, times it in OpenSTA and sets it against the same path in ngspice, quiet and with its neighbour at the worst skew. The release paths p1 to p6 are planned and listed as unbuilt in `signoff/pending`.
 
 ## Commands
 
@@ -14,7 +14,7 @@ make release  # the nine cells of the release, refined between grid points, and 
 
 Both install the package and its Python dependencies (NumPy, SciPy, pytest) with pip on their first run.
 
-`make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs and the paths' isolated line of `config/wires.toml` with Magic (`make wires`), prints the pending list and runs `signoff run signoff/drive_couple.toml`, which runs the wires, integrator and crosstalk benches at every corner, the integrator's mismatch cases at 25 C and 150 C, and the planted faults. `make references` then sets the crosstalk bench against its second references at 25 C (an exhaustive 1 ps skew sweep and a single-pole glitch), and fails `make` on a miss. It then writes `reports/ci_sample.md`, `reports/wires.md`, `reports/integrator.md` and `reports/crosstalk.md`. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
+`make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs and the paths' isolated line of `config/wires.toml` with Magic (`make wires`), prints the pending list and runs `signoff run signoff/drive_couple.toml`, which runs the wires, integrator, crosstalk and path benches at every corner, the integrator's mismatch cases at 25 C and 150 C, and the planted faults. `make references` then sets the crosstalk bench against its second references at 25 C (an exhaustive 1 ps skew sweep and a single-pole glitch), and fails `make` on a miss. It then writes `reports/ci_sample.md`, `reports/wires.md`, `reports/integrator.md`, `reports/crosstalk.md` and `reports/paths.md`, and prints the paths outside their Miller bracket. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
 
 CI characterizes the sample at the grid points of `config/indexes.toml` alone, a generated file that `make release` writes. `make release` characterizes the nine cells of `config/release.toml` (the sample's four, mux2i_1, xnor3_1, fa_2, o2bb2ai_4 and buf_4) at the five corners, probing every midpoint and cell centre of every table and refining the index where a probe misses. It writes `build/release/lib/`, maps and reads each library as `make` does, writes the refined indexes over `config/indexes.toml`, and ends in `signoff run signoff/drive_couple_release.toml` and `reports/release.md`. It fails when a committed index lacked points that the release needed; commit the new file then, and run CI again. Its characterization took 122 minutes on 7 workers in the first release run (`reports/release.md`) and is kept in `build/release/cells/run.json`, so a later `make release` (after a change to the pending list, say) starts from it.
 
@@ -27,7 +27,7 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 | `signoff` | sign-off of the written libraries; `signoff extract` writes the extracted cell netlists that are characterized |
 | ngspice | every simulation, in batch mode with one thread a run |
 | Magic | the line pairs of the wires stage, and the kit layout extraction inside `signoff extract` |
-| OpenSTA (`sta`) | reading each library, timing a two-cell path, and reading the wires SPEF back |
+| OpenSTA (`sta`) | reading each library, timing a two-cell path, reading the wires and path SPEF back, and timing each path with its SDF |
 | Yosys | mapping a small design onto each library with `abc -liberty` |
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -36,13 +36,13 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 
 | path | contents |
 |---|---|
-| `drive_couple/` | Python package: `spice/` (runner, raw reader, measurements), `cells/` (logic, characterizer, committed indexes, flow), `wires/` (sweep, Magic extraction, resistance, ladder, read-back, bench, report), `integrator/` (deck, Ccp formula, bench, mismatch cases, report), `crosstalk/` (paths, path writer, stimulus, skew search, direction check, glitch, bench, second references, report), `spef.py`, `liberty.py`, `kit.py`, `checks.py`, `pending.py`, `report.py` |
+| `drive_couple/` | Python package: `spice/` (runner, raw reader, measurements), `cells/` (logic, characterizer, committed indexes, flow), `wires/` (sweep, Magic extraction, resistance, ladder, read-back, bench, report), `integrator/` (deck, Ccp formula, bench, mismatch cases, report), `crosstalk/` (paths, path writer, stimulus, skew search, direction check, glitch, bench, second references, report), `paths/` (Verilog and SPEF views, OpenSTA timing, bench, report), `spef.py`, `sdf.py`, `liberty.py`, `kit.py`, `checks.py`, `pending.py`, `report.py` |
 | `decks/` | SPICE deck templates |
 | `magic/` | the Magic Tcl templates of a line pair and of an isolated line |
 | `sta/` | OpenSTA Tcl |
 | `config/` | the cell list, the CI sample, the release, the release's refined indexes (generated), the wire sweep, the integrator's circuit and sample, and the victim paths |
 | `signoff/` | `drive_couple.toml` (the CI sample), `drive_couple_release.toml` (the release), the copy of the locked `drive_couple.limits.toml` that it includes, and `pending`, the one list of what is unmet or unbuilt |
 | `lib/` | the committed 25 C sample library, with the run that wrote it |
-| `reports/` | the short reports of the CI sample run, the release run, the wires stage, the integrator bench and the crosstalk bench |
+| `reports/` | the short reports of the CI sample run, the release run, the wires stage, the integrator bench, the crosstalk bench and the path bench |
 | `doc/` | engineering notes and the design review table |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `faults/` (planted faults for signoff) |
