@@ -5,6 +5,7 @@ STEP := $(PYTHON) -m drive_couple.steps
 INSTALLED := build/.installed
 
 .PHONY: all extract characterize liberty check wires pending signoff references report sample test clean \
+	fault-nmos-length \
 	release release-extract release-characterize release-liberty release-check release-indexes
 
 all: signoff references report
@@ -41,6 +42,13 @@ signoff: check wires pending
 # against the search, and the glitch against a single pole. A miss fails make.
 references: check wires
 	$(STEP) references -- $(PYTHON) -m drive_couple.crosstalk.references
+
+# The build of the NMOS-length fault in signoff's copy of the project: a21oi_2
+# characterized again at 25 C, with the other corners' tables kept, and the
+# libraries written anew
+fault-nmos-length:
+	$(PYTHON) -m drive_couple characterize --only-cell sky130_fd_sc_hd__a21oi_2 --only-corner tt_025C_1v80
+	$(PYTHON) -m drive_couple liberty
 
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \

@@ -152,9 +152,38 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
         f"{run.get('indexes', 'an unnamed index')}.",
         "",
     ]
+    lines += fault_lines(report, Path(signoff_dir) / "faults")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
     return "\n".join(lines)
+
+
+FAULT_TARGETS = {"aggressor_polarity": 8, "spef_pf_as_ff": 1, "ccp_nc_added": 8, "nmos_length": 4}  # core-minutes
+
+
+def fault_lines(report, folder):
+    """Each planted fault's result and wall time in signoff's faults check: its build, where it has one,
+    and the run of the check it must fail."""
+    checks = report["checks"]
+    if "faults" not in checks:
+        raise ReportError("the sign-off report has no faults check")
+    lines = ["## Planted faults", "",
+             "Wall time of each fault's build and of its run of the check it must fail, from signoff's logs. "
+             "The faults run side by side on the run's cores, so their wall times overlap and are not "
+             f"core-minutes. The whole faults check took {checks['faults']['seconds'] / 60:.2f} minutes of wall "
+             "time.", "",
+             "| fault | result | build (min) | run (min) | plan (core-min) |", "|---|---|---|---|---|"]
+    for item in checks["faults"]["items"]:
+        name = item["name"]
+        run = load(Path(folder) / name / "run" / "report.json", f"run of fault {name}")
+        seconds = sum(check["seconds"] for check in run["checks"].values())
+        build = Path(folder) / name / "build.log"
+        built = "none"
+        if build.is_file():
+            built = f"{(build.stat().st_mtime - Path(f'{build}.cmd').stat().st_mtime) / 60:.2f}"
+        lines.append(f"| {name} | {item['status']}: {item['text']} | {built} | {seconds / 60:.2f} | "
+                     f"{FAULT_TARGETS.get(name, 'none')} |")
+    return lines + [""]
 
 
 def corner_counts(cells_dir, cells, corner):

@@ -1,6 +1,3 @@
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -159,19 +156,6 @@ def test_bad_stimulus_fails(call):
 
 def test_ramp_points():
     assert stimulus.ramp("fall", 1e-10, 2e-10, 1.8) == "pwl(0 1.8 1e-10 1.8 3e-10 0)"
-
-
-def test_polarity_fault_swaps_the_aggressor_edge(tmp_path):
-    patch = ROOT / "tests" / "faults" / "aggressor_polarity.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0]
-    shutil.copytree(ROOT / "drive_couple", tmp_path / "drive_couple")
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    probe = ("from drive_couple.crosstalk import stimulus;"
-             "print(stimulus.aggressor_edge('rise', 'same'), stimulus.aggressor_edge('rise', 'opposite'))")
-    result = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["fall", "rise"]
 
 
 # NETLIST

@@ -21,7 +21,9 @@ def signoff(items, verdict="PASS", figures=None):
     if figures is None:
         figures = {f"kit_median_error_{ROOM}_extracted_pct": 7.5, f"kit_median_error_{HOT}_extracted_pct": 7.11}
     return {"verdict": verdict,
-            "checks": {"logic": {"status": "pass", "items": []}, "arcs": {"status": "pass", "items": items}},
+            "checks": {"logic": {"status": "pass", "items": []}, "arcs": {"status": "pass", "items": items},
+                       "faults": {"status": "pass", "seconds": 120.0, "items": [
+                           {"name": "nmos_length", "status": "pass", "text": "caught by arcs"}]}},
             "figures": figures}
 
 
@@ -57,6 +59,9 @@ def build(tmp_path, run, results, checks, steps):
     for (corner, cell), value in results.items():
         dump(cells / corner / f"{cell}.json", value)
     dump(tmp_path / "signoff" / "report.json", checks)
+    for item in checks["checks"].get("faults", {}).get("items", []):
+        dump(tmp_path / "signoff" / "faults" / item["name"] / "run" / "report.json",
+             {"checks": {"arcs": {"seconds": 90.0}}})
     dump(tmp_path / "steps.json", steps)
     return {"cells_dir": cells, "signoff_dir": tmp_path / "signoff", "steps": tmp_path / "steps.json"}
 
@@ -342,3 +347,30 @@ def test_run_lines_without_cpu_time_fail():
     run["ngspice_cpu_seconds"] = 0.0
     with pytest.raises(ReportError, match="records no ngspice CPU time"):
         report.run_lines(run)
+
+
+# PLANTED FAULTS
+
+def test_fault_lines_give_each_faults_build_and_run(tmp_path):
+    import os
+    paths = sample(tmp_path, ledger())
+    folder = paths["signoff_dir"] / "faults" / "nmos_length"
+    (folder / "build.log.cmd").write_text("make fault-nmos-length")
+    (folder / "build.log").write_text("done")
+    os.utime(folder / "build.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "build.log", (1090.0, 1090.0))
+    text = report.write(tmp_path / "ci_sample.md", **paths)
+    assert "| nmos_length | pass: caught by arcs | 1.50 | 1.50 | 4 |" in text
+    assert "The whole faults check took 2.00 minutes of wall time." in text
+
+
+def test_fault_lines_fail_without_the_faults_check_or_a_faults_run(tmp_path):
+    paths = sample(tmp_path, ledger())
+    (paths["signoff_dir"] / "faults" / "nmos_length" / "run" / "report.json").unlink()
+    with pytest.raises(report.ReportError, match="run of fault nmos_length"):
+        report.write(tmp_path / "ci_sample.md", **paths)
+    checks = json.loads((paths["signoff_dir"] / "report.json").read_text())
+    del checks["checks"]["faults"]
+    (paths["signoff_dir"] / "report.json").write_text(json.dumps(checks))
+    with pytest.raises(report.ReportError, match="no faults check"):
+        report.write(tmp_path / "ci_sample.md", **paths)

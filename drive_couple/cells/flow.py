@@ -106,6 +106,19 @@ def source_revision():
     return described.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
+def prepare_netlist(spec, extracted, out):
+    """The netlist that the characterizer simulates: the cell's extracted subcircuit, copied into the
+    run so that the run keeps what it simulated."""
+    source = Path(extracted) / f"{spec.name}.spice"
+    text = source.read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(spec.name)}\s", text, re.MULTILINE | re.IGNORECASE):
+        raise CharacterizationError(f"{source}: no subcircuit {spec.name}")
+    target = Path(out) / "netlists" / f"{spec.name}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target.resolve()
+
+
 def characterize(sample_path, cells_path, out, extracted, workers=None, only_cells=None, only_corners=None):
     sample = load_sample(sample_path)
     for corner in only_corners or []:
@@ -144,6 +157,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     out = Path(out)
     (out / "run.json").unlink(missing_ok=True)
     clean(out / "runs")
+    netlists = {spec.name: prepare_netlist(spec, extracted, out) for spec in specs}
     pool = Pool(out / "runs", workers)
     started = time.monotonic()
     tasks = []
@@ -154,8 +168,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
         header_path = folder / "header.spice"
         header_path.write_text(kitlib.corner_header(corner, temp, vdd))
         for spec in specs:
-            netlist = (Path(extracted) / f"{spec.name}.spice").resolve()
-            tasks.append((corner, spec, header_path.resolve(), netlist, vdd, folder))
+            tasks.append((corner, spec, header_path.resolve(), netlists[spec.name], vdd, folder))
 
     def one(task):
         corner, spec, header_path, netlist, vdd, folder = task
