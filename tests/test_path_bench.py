@@ -149,6 +149,12 @@ def test_a_search_at_its_limit_leaves_its_bracket_unevaluated(s1):
 
 # REPORT
 
+@pytest.fixture(autouse=True)
+def in_tmp_path(tmp_path, monkeypatch):
+    # report.write draws its histograms in build/reports, which would otherwise be the checkout's
+    monkeypatch.chdir(tmp_path)
+
+
 def path_result(limit=False):
     rows = bench.compare(load_paths(ROOT / "config" / "paths.toml", ROOT / "config" / "cells.toml")["s1"],
                          net_result(), whole_result(limit),

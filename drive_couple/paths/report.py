@@ -3,6 +3,7 @@ from pathlib import Path
 from drive_couple import kit as kitlib
 from drive_couple.cells.flow import source_revision
 from drive_couple.crosstalk.report import corner_name
+from drive_couple.paths import histograms
 from drive_couple.report import ReportError, load
 
 BENCH_DIR = "build/signoff/drive_couple/spec/paths"
@@ -109,7 +110,7 @@ def cost_lines(results):
             f"bench's that give the SDF included), against the plan's {TARGET_CORE_MINUTES}.", ""]
 
 
-def write(out, bench_dir=BENCH_DIR):
+def write(out, bench_dir=BENCH_DIR, png_dir="build/reports"):
     results = {corner: load(Path(bench_dir) / corner / "paths.json", f"path bench at {corner}")
                for corner in kitlib.CORNERS}
     try:
@@ -117,9 +118,10 @@ def write(out, bench_dir=BENCH_DIR):
                  "Written by `python3 -m drive_couple report` at the end of `make`, from the path bench that "
                  "`signoff run` ran at each corner.", "",
                  f"Run: source {source_revision()}.", ""]
-        lines += delay_lines(results) + delta_lines(results) + check_lines(results) + bracket_lines(results)
-        lines += cost_lines(results)
+        lines += delay_lines(results) + delta_lines(results) + histograms.text_lines(results, png_dir)
+        lines += check_lines(results) + bracket_lines(results) + cost_lines(results)
+        figures = histograms.write_pngs(results, png_dir)
     except KeyError as error:
         raise ReportError(f"a path bench result lacks {error}") from None
     Path(out).write_text("\n".join(lines))
-    return "\n".join(bracket_lines(results)) + f"wrote {out}"
+    return "\n".join(bracket_lines(results)) + f"wrote {out}\ndrew the histograms of {len(figures)} corners in {png_dir}"
