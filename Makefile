@@ -52,7 +52,8 @@ fault-nmos-length:
 
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \
-		--crosstalk-out reports/crosstalk.md --paths-out reports/paths.md
+		--crosstalk-out reports/crosstalk.md --paths-out reports/paths.md --matrix-out reports/matrix.md \
+		--analytic-out reports/analytic.md
 
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the

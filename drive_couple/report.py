@@ -24,6 +24,19 @@ def load(path, what):
         raise ReportError(f"{path}: not readable as JSON ({error}), so the report has no {what}") from error
 
 
+def single_run(bench_dir, name):
+    """The result file of a bench that signoff runs once, in bench_dir or in the one folder below it,
+    which signoff names after a corner even for a bench that no corner bears on."""
+    bench_dir = Path(bench_dir)
+    direct = bench_dir / name
+    if direct.is_file():
+        return direct
+    found = sorted(bench_dir.glob(f"*/{name}"))
+    if len(found) > 1:
+        raise ReportError(f"{bench_dir}: {len(found)} {name} files, so the bench's run is not known")
+    return found[0] if found else direct
+
+
 def worst_arcs(report):
     """The arc item of each corner that comes nearest its limit of 5% or 2 ps."""
     items = report["checks"]["arcs"].get("items") or []
@@ -282,13 +295,19 @@ def main(argv=None):
     parser.add_argument("--integrator-out", default="reports/integrator.md")
     parser.add_argument("--crosstalk-out", default="reports/crosstalk.md")
     parser.add_argument("--paths-out", default="reports/paths.md")
+    parser.add_argument("--matrix-out", default="reports/matrix.md")
+    parser.add_argument("--analytic-out", default="reports/analytic.md")
     parser.add_argument("--release", action="store_true", help="write the release report to --out instead")
     arguments = parser.parse_args(argv)
     from drive_couple.wires import report as wires_report
     from drive_couple.integrator import report as integrator_report
     from drive_couple.crosstalk import report as crosstalk_report
     from drive_couple.paths import report as paths_report
+    from drive_couple.matrix import report as matrix_report
+    from drive_couple.analytic import report as analytic_report
+    from drive_couple.analytic.stack import StackError
     from drive_couple.integrator.circuit import IntegratorError
+    from drive_couple.matrix.system import MatrixError
     from drive_couple.wires.sweep import WireError
     try:
         if arguments.release:
@@ -299,7 +318,9 @@ def main(argv=None):
         print(integrator_report.write(arguments.integrator_out))
         print(crosstalk_report.write(arguments.crosstalk_out))
         print(paths_report.write(arguments.paths_out))
-    except (ReportError, WireError, IntegratorError, ValueError, OSError) as error:
+        print(matrix_report.write(arguments.matrix_out))
+        print(analytic_report.write(arguments.analytic_out))
+    except (ReportError, WireError, IntegratorError, MatrixError, StackError, ValueError, OSError) as error:
         return commands.fail("report", error)
     except KeyError as error:
         return commands.fail("report", f"a result the report reads gives no {error.args[0]!r}")
