@@ -1,15 +1,13 @@
 import json
 import os
 import re
-import shutil
-import signal
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from drive_couple import commands
+from drive_couple.tools import CheckError, run_tool, tcl_word
 
 YOSYS_SECONDS = 60
 STA_SECONDS = 60
@@ -57,10 +55,6 @@ STA_COMPLAINT = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
 ARRIVAL_LINE = re.compile(r"^\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s+data arrival time\s*$", re.MULTILINE)
 
 
-class CheckError(RuntimeError):
-    pass
-
-
 @dataclass
 class MapResult:
     library: Path
@@ -104,32 +98,6 @@ def library_cells(library):
 
 def unmapped(counts, names):
     return sorted(kind for kind in counts if kind.startswith("$") or kind not in names)
-
-
-def tcl_word(text):
-    return re.sub(r"([\\$\[\]{}\";\s])", r"\\\1", text)
-
-
-def run_tool(command, workdir, seconds, library, environment=None):
-    tool = command[0]
-    if shutil.which(tool, path=(environment or os.environ).get("PATH")) is None:
-        raise CheckError(f"{library}: {tool} not found on PATH")
-
-    # Start the tool in a session of its own and kill the whole group on a
-    # time-out, because yosys-abc would otherwise keep the pipe open.
-    try:
-        process = subprocess.Popen(command, cwd=workdir, env=environment, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace",
-                                   start_new_session=True)
-    except OSError as error:
-        raise CheckError(f"{library}: cannot start {tool} ({error})") from error
-    try:
-        output, _ = process.communicate(timeout=seconds)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        raise CheckError(f"{library}: {tool} timed out after {seconds} s") from None
-    return process.returncode, output
 
 
 def first_match(pattern, text):

@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 from datetime import datetime, timezone
 
-from drive_couple.wires.sweep import ROLES
-
 VERSION = "0.1.0"
+ROLES = ("victim", "aggressor")  # the lines of a coupled pair, in the order their nets are written
 
 
 class SpefError(ValueError):

@@ -7,7 +7,7 @@ import pytest
 
 from drive_couple.analytic import bench, formulas, report
 from drive_couple.analytic.stack import LayerStack, Number, StackError, load_settings, read_stack, technology_file
-from drive_couple.report import ReportError
+from drive_couple.reporting import ReportError
 from drive_couple.wires.extraction import FIELDS, read_table
 from drive_couple.wires.sweep import load_sweep
 

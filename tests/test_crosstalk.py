@@ -406,7 +406,7 @@ def test_report_names_the_extrapolated_corner_and_a_search_at_its_limit(tmp_path
 
 def test_report_fails_on_a_missing_corner_or_a_garbled_file(tmp_path):
     from drive_couple.crosstalk import report
-    from drive_couple.report import ReportError
+    from drive_couple.reporting import ReportError
     write_results(tmp_path, corners=["tt_025C_1v80"])
     with pytest.raises(ReportError, match="missing"):
         report.write(tmp_path / "crosstalk.md", tmp_path, tmp_path / "references.json")

@@ -5,7 +5,7 @@ import pytest
 from drive_couple import kit
 from drive_couple.paths import histograms, report
 from drive_couple.paths.histograms import DELTA_SHARE, PATH_ERROR
-from drive_couple.report import ReportError
+from drive_couple.reporting import ReportError
 from test_path_bench import path_result, write_path_results
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"

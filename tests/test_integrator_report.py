@@ -1,7 +1,7 @@
 import pytest
 
 from drive_couple.integrator import report
-from drive_couple.report import ReportError
+from drive_couple.reporting import ReportError
 
 ROOM = "tt_025C_1v80"
 HOT = "tt_150C_1v80"

@@ -6,7 +6,7 @@ import pytest
 
 from drive_couple.matrix import bench, charge, lines, report, system
 from drive_couple.matrix.system import ENTRIES, PAIRS, SEVENTH, SOLVED, STRUCTURES
-from drive_couple.report import ReportError
+from drive_couple.reporting import ReportError
 from drive_couple.wires.sweep import WireError
 
 ROOT = Path(__file__).resolve().parent.parent

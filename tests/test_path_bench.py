@@ -205,7 +205,7 @@ def test_report_marks_a_search_at_its_limit(tmp_path):
 
 def test_report_fails_on_a_missing_corner_or_a_garbled_result(tmp_path):
     from drive_couple.paths import report
-    from drive_couple.report import ReportError
+    from drive_couple.reporting import ReportError
     write_path_results(tmp_path, corners=["tt_025C_1v80"])
     with pytest.raises(ReportError, match="missing"):
         report.write(tmp_path / "paths.md", tmp_path)

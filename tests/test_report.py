@@ -2,8 +2,9 @@ import json
 
 import pytest
 
-from drive_couple import report
-from drive_couple.report import ReportError
+from drive_couple.cells import report
+from drive_couple.report import main
+from drive_couple.reporting import ReportError
 
 A21OI = "sky130_fd_sc_hd__a21oi_2"
 FA2 = "sky130_fd_sc_hd__fa_2"
@@ -338,7 +339,7 @@ def test_write_release_without_signoff_report_fails(tmp_path):
 
 def test_main_release_without_run_prints_error(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    assert report.main(["--release", "--out", str(tmp_path / "release.md")]) == 1
+    assert main(["--release", "--out", str(tmp_path / "release.md")]) == 1
     assert "build/release/cells/run.json: missing, so the report has no characterization run" in capsys.readouterr().err
 
 

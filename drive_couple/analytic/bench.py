@@ -6,8 +6,8 @@ from pathlib import Path
 from drive_couple import commands
 from drive_couple.analytic import formulas
 from drive_couple.analytic.stack import CONFIG, StackError, load_settings, read_stack, technology_file
+from drive_couple.benches import figure_line, setting
 from drive_couple.kit import KitError
-from drive_couple.wires.bench import setting
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.sweep import WireError, load_sweep
 
@@ -111,12 +111,12 @@ def run_bench(out, table="build/wires/table.csv", sweep_path="config/wires.toml"
 
 
 def figures(result):
-    lines = [f"structures = {len(result['structures'])}"]
+    lines = [figure_line("structures", len(result["structures"]))]
     for layer, record in result["stack"].items():
-        lines.append(f"{layer}_relative_permittivity = {record['relative_permittivity']:.6g}")
+        lines.append(figure_line(f"{layer}_relative_permittivity", record["relative_permittivity"]))
     for name, row in result["summary"].items():
-        lines.append(f"{name}_median_error_pct = {row['median_error_pct']:.6g}")
-        lines.append(f"{name}_worst_error_pct = {row['worst_error_pct']:.6g}")
+        lines.append(figure_line(f"{name}_median_error_pct", row["median_error_pct"]))
+        lines.append(figure_line(f"{name}_worst_error_pct", row["worst_error_pct"]))
     return lines
 
 

@@ -3,8 +3,7 @@ from pathlib import Path
 
 from drive_couple.analytic import formulas
 from drive_couple.analytic.bench import error_table
-from drive_couple.cells.flow import source_revision
-from drive_couple.report import ReportError, load, single_run
+from drive_couple.reporting import ReportError, load, single_run, source_revision
 
 BENCH_DIR = "build/signoff/drive_couple/spec/analytic"
 PAPER = "Characterization of On-chip Interconnections and Capacitive Coupling Effect on CMOS Operational Amplifier"

@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import subprocess
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,9 +16,9 @@ from drive_couple.cells.characterize import (
 from drive_couple.cells.characterize import POWER_PINS
 from drive_couple.cells import indexes
 from drive_couple.liberty import Corner, write_library
+from drive_couple.reporting import source_revision
 from drive_couple.spice.runner import Pool, clean
 
-ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_CORNER = "tt_025C_1v80"  # the kit header that gives thresholds and units
 
 
@@ -94,16 +93,6 @@ def thresholds_from(header):
         header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall,
         header.slew_derate_from_library,
     )
-
-
-def source_revision():
-    described = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True)
-    # make rewrites the committed reports, which must not mark the source as changed
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
-                             cwd=ROOT, capture_output=True, text=True)
-    if described.returncode != 0 or changed.returncode != 0:
-        return "outside a git checkout"
-    return described.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def prepare_netlist(spec, extracted, out):

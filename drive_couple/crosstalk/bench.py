@@ -11,6 +11,7 @@ import numpy as np
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
+from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.characterize import DECKS, CharacterizationError, subckt_ports
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
 from drive_couple.crosstalk import direction, glitch, netlist, search, stimulus
@@ -20,7 +21,6 @@ from drive_couple.spice import measure
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Job, Pool, SimulationError
 from drive_couple.wires import resistance
-from drive_couple.wires.bench import corner_header, cpu_seconds, setting
 from drive_couple.wires.extraction import read_line_table, read_table
 from drive_couple.wires.ladder import line_ladder, line_subckt, pi_ladder, spice_subckt
 from drive_couple.wires.sweep import WireError, load_sweep
@@ -467,19 +467,19 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
 
 
 def figures(result):
-    lines = [f"direction_errors = {result['direction_errors']}", f"searches_at_limit = {result['searches_at_limit']}"]
+    lines = [figure_line(key, result[key]) for key in ("direction_errors", "searches_at_limit")]
     for name, value in result["paths"].items():
         for edge, quiet in value["quiet"].items():
-            lines.append(f"{name}_quiet_delay_{edge}_ps = {quiet['delay_ps']:.6g}")
-            lines.append(f"{name}_window_{edge}_ps = {quiet['window_ps'][1] - quiet['window_ps'][0]:.6g}")
+            lines.append(figure_line(f"{name}_quiet_delay_{edge}_ps", quiet["delay_ps"]))
+            lines.append(figure_line(f"{name}_window_{edge}_ps", quiet["window_ps"][1] - quiet["window_ps"][0]))
         for key, found in value["searches"].items():
             if "limit_error" in found:
                 continue
-            lines.append(f"{name}_delta_{key}_ps = {found['delta_ps']:.6g}")
-            lines.append(f"{name}_skew_{key}_ps = {found['skew_ps']:.6g}")
-            lines.append(f"{name}_runs_{key} = {found['runs']}")
+            lines.append(figure_line(f"{name}_delta_{key}_ps", found["delta_ps"]))
+            lines.append(figure_line(f"{name}_skew_{key}_ps", found["skew_ps"]))
+            lines.append(figure_line(f"{name}_runs_{key}", found["runs"]))
         for held, hold in value["glitch"].items():
-            lines.append(f"{name}_glitch_{held}_mv = {hold['glitch_mv']:.6g}")
+            lines.append(figure_line(f"{name}_glitch_{held}_mv", hold["glitch_mv"]))
     return lines
 
 
@@ -498,12 +498,15 @@ def check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs="ci"
     read_line_table(Path(table).with_name("lines.csv"), sweep)
 
 
+def notes(result):
+    return [f"{name}: {message}" for name, value in result["paths"].items()
+            for message in value["limit_messages"] + value["direction_messages"]]
+
+
 def main(argv=None):
-    parser = commands.Parser(prog="python3 -m drive_couple.crosstalk.bench", command="crosstalk",
-                             description="delta delay and glitch of each CI path's coupled net at one "
-                                         "corner, with the adaptive skew search")
-    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
-    parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/crosstalk/CORNER")
+    parser = corner_parser("python3 -m drive_couple.crosstalk.bench", "crosstalk",
+                           "delta delay and glitch of each CI path's coupled net at one corner, with the adaptive "
+                           "skew search", "crosstalk")
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--cells", default="config/cells.toml")
     parser.add_argument("--extracted", default="build/extracted")
@@ -511,25 +514,12 @@ def main(argv=None):
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
-
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
-    if not corner:
-        return commands.fail("crosstalk", "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
-    out = setting(arguments.out, "SIGNOFF_DIR", f"build/crosstalk/{corner}")
-    try:
-        commands.known_corner(corner)
-        check_inputs(arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep)
-        result = run_bench(corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table,
-                           arguments.sweep, os.environ.get("SIGNOFF_HEADER"), arguments.workers)
-    except commands.UnknownName as error:
-        return commands.fail("crosstalk", error, commands.WRONG_ARGUMENT)
-    except (CrosstalkError, commands.MissingInput, *ERRORS) as error:
-        return commands.fail("crosstalk", error)
-    for name, value in result["paths"].items():
-        for message in value["limit_messages"] + value["direction_messages"]:
-            print(f"crosstalk: {name}: {message}", file=sys.stderr)
-    print("\n".join(figures(result)))
-    return 0
+    return serve("crosstalk", arguments, "crosstalk", lambda corner, out: run_bench(
+        corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
+        os.environ.get("SIGNOFF_HEADER"), arguments.workers), figures,
+        lambda corner: check_inputs(arguments.paths, arguments.cells, arguments.extracted, arguments.table,
+                                    arguments.sweep),
+        (CrosstalkError, commands.MissingInput, *ERRORS), notes)
 
 
 if __name__ == "__main__":

@@ -8,14 +8,13 @@ from string import Template
 import numpy as np
 
 from drive_couple import commands
-from drive_couple import kit as kitlib
+from drive_couple.benches import corner_header, cpu_seconds
 from drive_couple.cells.characterize import DECKS
 from drive_couple.cells.flow import timing_library
 from drive_couple.crosstalk import bench, glitch, netlist, stimulus
 from drive_couple.crosstalk.paths import load_paths
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Job, Pool
-from drive_couple.wires.bench import corner_header, cpu_seconds
 from drive_couple.wires.readback import pin_capacitance_ff
 
 CORNER = "tt_025C_1v80"

@@ -1,18 +1,13 @@
 from pathlib import Path
 
 from drive_couple import kit as kitlib
-from drive_couple.cells.flow import source_revision
-from drive_couple.report import ReportError, load
+from drive_couple.reporting import ReportError, corner_name, load, source_revision
 
 BENCH_DIR = "build/signoff/drive_couple/spec/crosstalk"
 REFERENCES = "build/crosstalk/references/references.json"
 TARGET_CORE_MINUTES = 8  # the plan's CI budget for the bench at five corners
 SWEEP_TARGET_CORE_MINUTES = 4
 SEARCHES = ("rise_same", "rise_opposite", "fall_same", "fall_opposite")
-
-
-def corner_name(corner):
-    return f"{corner} (extrapolates the device models)" if corner in kitlib.EXTRAPOLATED else corner
 
 
 def search_cell(found):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
+from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.integrator import circuit, formula
 from drive_couple.integrator.circuit import IntegratorError
@@ -13,7 +14,6 @@ from drive_couple.kit import KitError
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Pool, SimulationError
 from drive_couple.wires import resistance
-from drive_couple.wires.bench import corner_header, cpu_seconds, setting
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import WireError, load_sweep
@@ -153,11 +153,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 
 
 def figures(result):
-    lines = []
-    for key in ("ccp_error_share", "in_range_points", "failed_trips", "ideal_error_ff", "sum_node_excursion_mv"):
-        if key in result:
-            value = result[key]
-            lines.append(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    keys = ("ccp_error_share", "in_range_points", "failed_trips", "ideal_error_ff", "sum_node_excursion_mv")
+    lines = [figure_line(key, result[key]) for key in keys if key in result]
     for row in result["points"]:
         lines += row_lines(row["point"], row, ("counter_ff", "charge_ff", "magic_ff", "error_ff", "predicted_ff",
                                                 "measure_mean_sum_v", "calibrate_mean_sum_v", "measure_excursion_mv",
@@ -168,17 +165,15 @@ def figures(result):
 def row_lines(name, row, keys):
     """The trips and counts of one point or case, and those of its figures that it has."""
     # a trip sign of 0 is no trip within the counter's limit
-    lines = [f"{name}_measure_trip = {row['sign']}", f"{name}_calibrate_trip = {row['calibration_sign']}"]
-    lines += [f"{name}_{key} = {row[key]}" for key in ("count", "calibration_count") if row[key] is not None]
-    lines += [f"{name}_{key} = {row[key]:.6g}" for key in keys if row.get(key) is not None]
+    lines = [figure_line(f"{name}_measure_trip", row["sign"]),
+             figure_line(f"{name}_calibrate_trip", row["calibration_sign"])]
+    lines += [figure_line(f"{name}_{key}", row[key]) for key in ("count", "calibration_count") if row[key] is not None]
+    lines += [figure_line(f"{name}_{key}", row[key]) for key in keys if row.get(key) is not None]
     return lines
 
 
 def bench_parser(module, command, description, folder):
-    parser = commands.Parser(prog=f"python3 -m drive_couple.integrator.{module}", command=command,
-                             description=description)
-    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
-    parser.add_argument("--out", help=f"work folder, default: $SIGNOFF_DIR, else build/{folder}/CORNER")
+    parser = corner_parser(f"python3 -m drive_couple.integrator.{module}", command, description, folder)
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--settings", default="config/integrator.toml")
@@ -197,25 +192,6 @@ def check_inputs(arguments, points=None):
     read_table(arguments.table, load_sweep(arguments.sweep))
 
 
-def serve(name, arguments, folder, run, lines, check):
-    """Runs a bench at the corner given or signoff's once check has read its inputs, prints its figures
-    and returns the exit status."""
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
-    if not corner:
-        return commands.fail(name, "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
-    out = setting(arguments.out, "SIGNOFF_DIR", f"build/{folder}/{corner}")
-    try:
-        commands.known_corner(corner)
-        check()
-        result = run(corner, out)
-    except commands.UnknownName as error:
-        return commands.fail(name, error, commands.WRONG_ARGUMENT)
-    except ERRORS as error:
-        return commands.fail(name, error)
-    print("\n".join(lines(result)))
-    return 0
-
-
 def main(argv=None):
     parser = bench_parser("bench", "integrator", "counter Ccp of the switched-capacitor integrator against the "
                                                  "direct charge at one corner", "integrator")
@@ -226,7 +202,7 @@ def main(argv=None):
     return serve("integrator", arguments, "integrator", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
         arguments.workers, not arguments.without_dummy, arguments.point), figures,
-        lambda: check_inputs(arguments, arguments.point))
+        lambda corner: check_inputs(arguments, arguments.point), ERRORS)
 
 
 if __name__ == "__main__":

@@ -5,11 +5,11 @@ import time
 from pathlib import Path
 
 from drive_couple import kit as kitlib
+from drive_couple.benches import corner_header, cpu_seconds, figure_line, serve
 from drive_couple.integrator import circuit, formula
-from drive_couple.integrator.bench import bench_parser, check_inputs, evaluate, line_points, row_lines, serve
+from drive_couple.integrator.bench import ERRORS, bench_parser, check_inputs, evaluate, line_points, row_lines
 from drive_couple.integrator.circuit import IntegratorError
 from drive_couple.spice.runner import Pool
-from drive_couple.wires.bench import corner_header, cpu_seconds
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.sweep import load_sweep
 
@@ -74,8 +74,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 def figures(result):
     lines = []
     if "mismatch_error_share" in result:
-        lines.append(f"mismatch_error_share = {result['mismatch_error_share']:.6g}")
-    lines.append(f"mismatch_failed_trips = {result['mismatch_failed_trips']}")
+        lines.append(figure_line("mismatch_error_share", result["mismatch_error_share"]))
+    lines.append(figure_line("mismatch_failed_trips", result["mismatch_failed_trips"]))
     for row in result["cases"]:
         lines += row_lines(row["case"], row, ("counter_ff", "charge_ff", "error_ff", "limit_share"))
     return lines
@@ -87,7 +87,7 @@ def main(argv=None):
                              "integrator_mismatch").parse_args(argv)
     return serve("integrator_mismatch", arguments, "integrator_mismatch", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
-        arguments.workers), figures, lambda: check_inputs(arguments))
+        arguments.workers), figures, lambda corner: check_inputs(arguments), ERRORS)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,8 @@ import tomllib
 from pathlib import Path
 
 from drive_couple import kit as kitlib
-from drive_couple.cells.flow import source_revision
 from drive_couple.integrator import circuit, formula
-from drive_couple.report import ReportError, load
+from drive_couple.reporting import ReportError, corner_name, load, source_revision
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.report import per_um
 from drive_couple.wires.sweep import load_sweep
@@ -41,10 +40,7 @@ def usable_lengths(sweep, caps, usable_ff):
 
 
 def corner_title(corner):
-    title = f"### {corner}"
-    if corner in kitlib.EXTRAPOLATED:
-        title += " (extrapolates the device models)"
-    return title
+    return f"### {corner_name(corner)}"
 
 
 def mismatch_lines(results):

@@ -4,12 +4,12 @@ import time
 from pathlib import Path
 
 from drive_couple import commands
+from drive_couple.benches import cpu_seconds, figure_line, setting
 from drive_couple.kit import KitError
 from drive_couple.matrix import charge, lines, system
 from drive_couple.matrix.system import ENTRIES, SEVENTH, STRUCTURES, MatrixError
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Pool, SimulationError
-from drive_couple.wires.bench import cpu_seconds, setting
 from drive_couple.wires.sweep import WireError
 
 ERRORS = (MatrixError, WireError, SimulationError, MeasurementError, KitError, OSError)
@@ -106,10 +106,9 @@ def run_bench(out, config_path="config/matrix.toml", sweep_path="config/wires.to
 
 
 def figures(result):
-    printed = [f"seventh_error_pct = {result['seventh_error_pct']:.6g}",
-               f"entry_error_pct = {result['entry_error_pct']:.6g}"]
+    printed = [figure_line(key, result[key]) for key in ("seventh_error_pct", "entry_error_pct")]
     for name, layer in result["layers"].items():
-        printed += [f"{name}_{entry}_ff = {layer['entries_ff'][entry]:.6g}" for entry in ENTRIES]
+        printed += [figure_line(f"{name}_{entry}_ff", layer["entries_ff"][entry]) for entry in ENTRIES]
     return printed
 
 

@@ -1,9 +1,8 @@
 import math
 from pathlib import Path
 
-from drive_couple.cells.flow import source_revision
 from drive_couple.matrix.system import ENTRIES, SEVENTH, STRUCTURES
-from drive_couple.report import ReportError, load, single_run
+from drive_couple.reporting import ReportError, load, single_run, source_revision
 
 BENCH_DIR = "build/signoff/drive_couple/spec/matrix"
 TARGET_CORE_MINUTES = 2  # the plan's CI budget for the matrix and analytic benches together

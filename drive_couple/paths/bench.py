@@ -6,6 +6,7 @@ from pathlib import Path
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
+from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.flow import timing_library
 from drive_couple.crosstalk import bench as crosstalk
 from drive_couple.crosstalk.paths import EDGES, load_paths
@@ -14,7 +15,6 @@ from drive_couple.paths.timing import TimingError
 from drive_couple.paths.views import ViewError
 from drive_couple.sdf import Increment, SdfError, sdf_text
 from drive_couple.spice.runner import Pool
-from drive_couple.wires.bench import corner_header, cpu_seconds, setting
 
 PATH_LIMIT_PCT = 10.0  # STA against SPICE, of the SPICE path delay
 DELTA_LIMIT_PCT = 5.0  # SDF delta against the SPICE path delta, or DELTA_FLOOR_PS if larger
@@ -282,42 +282,46 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
 
 
 def figures(result):
-    lines = [f"liberty_misses = {len(result['liberty_misses'])}"]
-    for figure in FIGURES:
-        if figure in result:
-            value = result[figure]
-            lines.append(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    lines = [figure_line("liberty_misses", len(result["liberty_misses"]))]
+    lines += [figure_line(figure, result[figure]) for figure in FIGURES if figure in result]
     for name, value in result["paths"].items():
         for edge, row in value["rows"].items():
-            lines.append(f"{name}_spice_quiet_{edge}_ps = {row['spice_quiet_ps']:.6g}")
+            lines.append(figure_line(f"{name}_spice_quiet_{edge}_ps", row["spice_quiet_ps"]))
             for factor, sta_ps in row["sta_miller_ps"].items():
-                lines.append(f"{name}_sta_miller{factor}_{edge}_ps = {sta_ps:.6g}")
+                lines.append(figure_line(f"{name}_sta_miller{factor}_{edge}_ps", sta_ps))
             for switching in SWITCHINGS:
                 case = row[switching]
                 if "limit_error" in case:
                     continue
                 for key in ("spice_ps", "sta_sdf_ps", "path_delta_ps", "sdf_delta_ps", "effective_miller"):
-                    lines.append(f"{name}_{key.removesuffix('_ps')}_{edge}_{switching}"
-                                 f"{'_ps' if key.endswith('_ps') else ''} = {case[key]:.6g}")
+                    lines.append(figure_line(f"{name}_{key.removesuffix('_ps')}_{edge}_{switching}"
+                                             f"{'_ps' if key.endswith('_ps') else ''}", case[key]))
         for miss in value["bracket_misses"]:
-            lines.append(f"{name}_bracket_miss_{miss['victim']}_{miss['switching']}_effective_miller = "
-                         f"{miss['effective_miller']:.6g}")
+            lines.append(figure_line(f"{name}_bracket_miss_{miss['victim']}_{miss['switching']}_effective_miller",
+                                     miss["effective_miller"]))
     return lines
 
 
 def check_inputs(corner, liberty, paths_path, cells_path, extracted, table, sweep_path):
-    commands.known_corner(corner)
     commands.present(liberty or f"build/lib/drive_couple__{corner}.lib", "Liberty library",
                      "; run make liberty first")
     crosstalk.check_inputs(paths_path, cells_path, extracted, table, sweep_path)
 
 
+def notes(result):
+    lines = [f"{name}: {message}" for name, value in result["paths"].items() for part in ("net", "whole")
+             for message in value[part]["limit_messages"] + value[part]["direction_messages"]]
+    lines += [f"timed from the characterized table in place of the library's, for {miss}"
+              for miss in result["liberty_misses"]]
+    if result.get("missing"):
+        lines.append(f"figures that a path could not give: {', '.join(result['missing'])}")
+    return lines
+
+
 def main(argv=None):
-    parser = commands.Parser(prog="python3 -m drive_couple.paths.bench", command="paths",
-                             description="each CI path in OpenSTA at Miller 0, 1 and 2 and with its SDF, against "
-                                         "ngspice quiet and with its aggressor at the worst skew, at one corner")
-    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
-    parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/paths/CORNER")
+    parser = corner_parser("python3 -m drive_couple.paths.bench", "paths",
+                           "each CI path in OpenSTA at Miller 0, 1 and 2 and with its SDF, against ngspice quiet and "
+                           "with its aggressor at the worst skew, at one corner", "paths")
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--cells", default="config/cells.toml")
     parser.add_argument("--extracted", default="build/extracted")
@@ -328,31 +332,12 @@ def main(argv=None):
                                                                    "or arc that the library leaves out")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
-
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
-    if not corner:
-        return commands.fail("paths", "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
-    out = setting(arguments.out, "SIGNOFF_DIR", f"build/paths/{corner}")
-    try:
-        check_inputs(corner, arguments.liberty, arguments.paths, arguments.cells, arguments.extracted,
-                     arguments.table, arguments.sweep)
-        result = run_bench(corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table,
-                           arguments.sweep, arguments.liberty, os.environ.get("SIGNOFF_HEADER"), arguments.workers,
-                           cells_dir=arguments.cells_dir)
-    except commands.UnknownName as error:
-        return commands.fail("paths", error, commands.WRONG_ARGUMENT)
-    except (PathBenchError, *ERRORS) as error:
-        return commands.fail("paths", error)
-    for name, value in result["paths"].items():
-        for part in ("net", "whole"):
-            for message in value[part]["limit_messages"] + value[part]["direction_messages"]:
-                print(f"paths: {name}: {message}", file=sys.stderr)
-    for miss in result["liberty_misses"]:
-        print(f"paths: timed from the characterized table in place of the library's, for {miss}", file=sys.stderr)
-    if result.get("missing"):
-        print(f"paths: figures that a path could not give: {', '.join(result['missing'])}", file=sys.stderr)
-    print("\n".join(figures(result)))
-    return 0
+    return serve("paths", arguments, "paths", lambda corner, out: run_bench(
+        corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
+        arguments.liberty, os.environ.get("SIGNOFF_HEADER"), arguments.workers, cells_dir=arguments.cells_dir),
+        figures, lambda corner: check_inputs(corner, arguments.liberty, arguments.paths, arguments.cells,
+                                             arguments.extracted, arguments.table, arguments.sweep),
+        (PathBenchError, *ERRORS), notes)
 
 
 if __name__ == "__main__":

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import matplotlib
 
-from drive_couple.crosstalk.report import corner_name
 from drive_couple.paths.bench import PATH_LIMIT_PCT, SWITCHINGS
-from drive_couple.report import ReportError
+from drive_couple.reporting import ReportError, corner_name
 
 
 # BINS

@@ -1,10 +1,8 @@
 from pathlib import Path
 
 from drive_couple import kit as kitlib
-from drive_couple.cells.flow import source_revision
-from drive_couple.crosstalk.report import corner_name
 from drive_couple.paths import histograms
-from drive_couple.report import ReportError, load
+from drive_couple.reporting import ReportError, corner_name, load, source_revision
 
 BENCH_DIR = "build/signoff/drive_couple/spec/paths"
 TARGET_CORE_MINUTES = 11  # the plan's CI budget for the path bench at five corners

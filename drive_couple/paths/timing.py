@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from drive_couple import kit as kitlib
-from drive_couple.checks import CheckError, run_tool, tcl_word
+from drive_couple.tools import CheckError, run_tool, tcl_word
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "path.tcl"

@@ -2,10 +2,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from drive_couple.checks import CheckError, run_tool, tcl_word
 from drive_couple.crosstalk.netlist import AGGRESSOR_INPUT, AGGRESSOR_NEAR, VICTIM_INPUT, near
 from drive_couple.spef import Pin, Placement, d_net, header, line_net
 from drive_couple.spice.measure import MeasurementError, worst
+from drive_couple.tools import CheckError, run_tool, tcl_word
 from drive_couple.wires import readback
 from drive_couple.wires.ladder import CoupledPair
 from drive_couple.wires.sweep import ROLES, WireError, read_toml

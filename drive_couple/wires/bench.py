@@ -1,12 +1,12 @@
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
+from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from, timing_library
 from drive_couple.kit import KitError
@@ -18,42 +18,13 @@ from drive_couple.wires.extraction import read_table
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import DRIVER, ROLES, WireError, load_sweep
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def setting(value, variable, fallback=None):
-    return value or os.environ.get(variable) or fallback
-
-
-def corner_header(corner, out, header, error_type=WireError):
-    """signoff's corner header when it runs a bench, else the kit's written here."""
-    temp, vdd = kitlib.CORNERS[corner]
-    for variable, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
-        given = os.environ.get(variable)
-        if not given:
-            continue
-        try:
-            number = float(given)
-        except ValueError:
-            raise error_type(f"{variable} = {given} is not a number") from None
-        if number != value:
-            raise error_type(f"{variable} = {given} disagrees with corner {corner} ({value:g})")
-    if header is None:
-        header = Path(out) / "header.spice"
-        header.write_text(kitlib.corner_header(corner, temp, vdd))
-    if not Path(header).is_file():
-        raise error_type(f"{header}: the corner header is missing")
-    return Path(header).resolve()
+ERRORS = (WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError)
 
 
 def corner_inputs(corner, out, header, netlist):
     """The corner header and the inv_2 netlist, which signoff extract wrote when signoff does not
     hand the bench its own."""
-    header = corner_header(corner, out, header)
+    header = corner_header(corner, out, header, WireError)
     netlist = Path(netlist or f"build/extracted/{DRIVER}.spice")
     if not netlist.is_file():
         raise WireError(f"{netlist}: the {DRIVER} netlist is missing")
@@ -146,48 +117,32 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 
 
 def figures(result):
-    lines = [
-        f"ladder_sections = {result['sections']}",
-        f"ladder_change_pct = {result['ladder_change_pct']:.6g}",
-        f"readback_error_pct = {result['readback_error_pct']:.6g}",
-        f"readback_delay_pct = {result['readback_delay_pct']:.6g}",
-        f"structures_read = {result['structures_read']}",
-        f"liberty_misses = {len(result['liberty_misses'])}",
-    ]
+    lines = [figure_line("ladder_sections", result["sections"])]
+    lines += [figure_line(key, result[key])
+              for key in ("ladder_change_pct", "readback_error_pct", "readback_delay_pct", "structures_read")]
+    lines.append(figure_line("liberty_misses", len(result["liberty_misses"])))
     for layer, value in sorted(result["resistance_ohm_per_um"].items()):
-        lines.append(f"{layer}_resistance_ohm_per_um = {value:.6g}")
+        lines.append(figure_line(f"{layer}_resistance_ohm_per_um", value))
     return lines
 
 
+def notes(result):
+    return [f"read back through the characterized table in place of the library's, for {miss}"
+            for miss in result["liberty_misses"]]
+
+
 def main(argv=None):
-    parser = commands.Parser(prog="python3 -m drive_couple.wires.bench", command="wires",
-                             description="wire resistance, ladders, SPEF and OpenSTA read-back at one corner")
-    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
-    parser.add_argument("--out", help="work folder, default: $SIGNOFF_DIR, else build/wires/CORNER")
+    parser = corner_parser("python3 -m drive_couple.wires.bench", "wires",
+                           "wire resistance, ladders, SPEF and OpenSTA read-back at one corner", "wires")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--liberty", help="default: build/lib/drive_couple__CORNER.lib")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
-
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
-    if not corner:
-        return commands.fail("wires", "no corner given and SIGNOFF_CORNER is not set", commands.WRONG_ARGUMENT)
-    out = setting(arguments.out, "SIGNOFF_DIR", f"build/wires/{corner}")
-    try:
-        commands.known_corner(corner)
-        read_table(arguments.table, load_sweep(arguments.sweep))
-        result = run_bench(corner, out, arguments.table, arguments.sweep, arguments.liberty,
-                           os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), arguments.workers)
-    except commands.UnknownName as error:
-        return commands.fail("wires", error, commands.WRONG_ARGUMENT)
-    except (WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError) as error:
-        return commands.fail("wires", error)
-    for miss in result["liberty_misses"]:
-        print(f"wires: read back through the characterized table in place of the library's, for {miss}",
-              file=sys.stderr)
-    print("\n".join(figures(result)))
-    return 0
+    return serve("wires", arguments, "wires", lambda corner, out: run_bench(
+        corner, out, arguments.table, arguments.sweep, arguments.liberty, os.environ.get("SIGNOFF_HEADER"),
+        os.environ.get("SIGNOFF_NETLIST"), arguments.workers), figures,
+        lambda corner: read_table(arguments.table, load_sweep(arguments.sweep)), ERRORS, notes)
 
 
 if __name__ == "__main__":

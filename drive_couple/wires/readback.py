@@ -5,9 +5,9 @@ from pathlib import Path
 
 from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import EDGES
-from drive_couple.checks import CheckError, run_tool, tcl_word
 from drive_couple.spef import Pin, Placement
 from drive_couple.spice.measure import worst
+from drive_couple.tools import CheckError, run_tool, tcl_word
 from drive_couple.wires.sweep import DRIVER, ROLES, WireError
 
 ROOT = Path(__file__).resolve().parents[2]

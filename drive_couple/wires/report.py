@@ -3,8 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from drive_couple import kit as kitlib
-from drive_couple.cells.flow import source_revision
-from drive_couple.report import ReportError, load
+from drive_couple.reporting import ReportError, load, source_revision
 from drive_couple.wires.extraction import read_table
 from drive_couple.wires.sweep import WireError, load_sweep
 

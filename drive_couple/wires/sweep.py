@@ -3,7 +3,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROLES = ("victim", "aggressor")
+from drive_couple.spef import ROLES
+
 DRIVER = "sky130_fd_sc_hd__inv_2"  # drives and receives each line in the ladder check and the read-back
 
 

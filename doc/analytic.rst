@@ -1,0 +1,56 @@
+Analytic estimate
+=================
+
+The analytic bench is the one estimate of line capacitance in drive-couple that does not come from Magic's field solution. It evaluates formulas (1) to (5) of Section II of "Characterization of On-chip Interconnections and Capacitive Coupling Effect on CMOS Operational Amplifier" on the kit's metal stack and sets them against Magic's wire table over the whole sweep. The errors are reported and not gated.
+
+Formulas
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Formula
+     - Term
+     - Used for
+   * - (1)
+     - face to face between the line and the ground plane, eps W L / d
+     - ground
+   * - (2)
+     - face to face between two lines, eps t L / s
+     - coupling
+   * - (3)
+     - fringe from the sidewall to the ground plane
+     - ground, at both sidewalls
+   * - (4)
+     - fringe between two lines, eps L / pi ln((s + 2 W) / s)
+     - coupling
+   * - (5)
+     - edge-to-edge fringe at the line's ends
+     - ground, at both ends
+
+The paper's d, the distance to the wide metal below the line, is taken as the line's height above the substrate, which is the ground plane here. Formula (3) is printed with the spacing s in the logarithm's denominator, and the conformal-mapping paper that Section II cites for it has the height there. The bench evaluates it both ways and reports them side by side. Formula (5) is printed with the width W where (3) has the length, so it does not grow with the line, and it is used as printed. Section II gives no count of fringes, so the ground takes (3) at both sidewalls and (5) at both ends.
+
+Stack
+-----
+
+The bench reads every number of the stack at run time from the extract section of the kit's Magic technology file (``libs.tech/magic/sky130A.tech``, style ``ngspice``, default variant), and ``config/analytic.toml`` names the lines it uses and holds no value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Height of its bottom (um)
+     - Thickness (um)
+     - Plate capacitance (aF/um^2)
+   * - met1
+     - 1.3761
+     - 0.36
+     - 25.78
+   * - met2
+     - 2.0061
+     - 0.36
+     - 17.5
+
+The kit states no permittivity for the dielectric around its metals. The only one it prints is that of the gate oxide in the device models, which is not this dielectric. The bench therefore uses the permittivity that Magic's own plate capacitance implies at the layer's height (eps = C h), 4.007 for met1 and 3.965 for met2 relative to vacuum. Formula (1) then reproduces Magic's area term by construction, and the ground errors are those of the fringe terms alone. The plan's wording, a permittivity from the kit's stack, cannot be met as written.
+
+A hand evaluation of (2) at one geometry (w = 0.14 um, t = 0.36 um, s = 0.14 um, h = 1.0 um, a relative permittivity of 4.0 and 100 um, 9.107 fF) is the bench's second reference, in ``tests/test_analytic.py``.

@@ -1,6 +1,6 @@
 # drive-couple
 
-drive-couple measures the capacitive coupling between parallel sky130 wires and turns it into timing models that OpenSTA reads. It characterizes the sky130_fd_sc_hd cells of victim paths with ngspice at -40, 25, 100, 125 and 150 C and writes Liberty for them. The wires stage draws met1 and met2 line pairs in Magic, measures their resistance at each corner and writes their SPICE ladders and SPEF, which OpenSTA reads back. The integrator bench measures the coupling of line pairs with a switched-capacitor integrator in ngspice and checks it against a direct charge run. The crosstalk bench simulates the coupled net of the CI path s1 in its path context and searches the skew of a switching neighbour for the worst delta delay, and measures the glitch on a held victim. The path bench writes the Verilog, SPEF at Miller factors 0, 1 and 2 and SDF increments of s1, times it in OpenSTA and sets it against the same path in ngspice, quiet and with its neighbour at the worst skew. The release paths p1 to p6 are planned and listed as unbuilt in `signoff/pending`.
+drive-couple measures the capacitive coupling between parallel sky130 wires and turns it into timing models that OpenSTA reads. It characterizes the sky130_fd_sc_hd cells of victim paths with ngspice at -40, 25, 100, 125 and 150 C and writes Liberty for them. The wires stage draws met1 and met2 line pairs in Magic, measures their resistance at each corner and writes their SPICE ladders and SPEF, which OpenSTA reads back. The integrator bench measures the coupling of line pairs with a switched-capacitor integrator in ngspice and checks it against a direct charge run. The crosstalk bench simulates the coupled net of the CI path s1 in its path context and searches the skew of a switching neighbour for the worst delta delay, and measures the glitch on a held victim. The path bench writes the Verilog, SPEF at Miller factors 0, 1 and 2 and SDF increments of s1, times it in OpenSTA and sets it against the same path in ngspice, quiet and with its neighbour at the worst skew. The matrix bench measures the capacitance matrix of three Magic lines from seven structures by charge, and the analytic bench sets the face-to-face and fringing formulas of the op-amp coupling paper against Magic's table. The release paths p1 to p6 are planned and listed as unbuilt in `signoff/pending`.
 
 ## Commands
 
@@ -12,9 +12,9 @@ make test     # the unit tests, which .ci/run calls
 make release  # the nine cells of the release, refined between grid points, and signoff run on them
 ```
 
-Both install the package and its Python dependencies (NumPy, SciPy, pytest) with pip on their first run.
+Both install the package and its Python dependencies (NumPy, SciPy, matplotlib, pytest) with pip on their first run.
 
-`make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs and the paths' isolated line of `config/wires.toml` with Magic (`make wires`), prints the pending list and runs `signoff run signoff/drive_couple.toml`, which runs the wires, integrator, crosstalk and path benches at every corner, the integrator's mismatch cases at 25 C and 150 C, and the planted faults. `make references` then sets the crosstalk bench against its second references at 25 C (an exhaustive 1 ps skew sweep and a single-pole glitch), and fails `make` on a miss. It then writes `reports/ci_sample.md`, `reports/wires.md`, `reports/integrator.md`, `reports/crosstalk.md` and `reports/paths.md`, and prints the paths outside their Miller bracket. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
+`make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs and the paths' isolated line of `config/wires.toml` with Magic (`make wires`), prints the pending list and runs `signoff run signoff/drive_couple.toml`, which runs the wires, integrator, crosstalk and path benches at every corner, the matrix and analytic benches once, the integrator's mismatch cases at 25 C and 150 C, and the planted faults. `make references` then sets the crosstalk bench against its second references at 25 C (an exhaustive 1 ps skew sweep and a single-pole glitch), and fails `make` on a miss. It then writes `reports/ci_sample.md`, `reports/wires.md`, `reports/integrator.md`, `reports/crosstalk.md`, `reports/paths.md`, `reports/matrix.md` and `reports/analytic.md`, draws the path error histograms into `build/reports/`, and prints the paths outside their Miller bracket. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
 
 CI characterizes the sample at the grid points of `config/indexes.toml` alone, a generated file that `make release` writes. `make release` characterizes the nine cells of `config/release.toml` (the sample's four, mux2i_1, xnor3_1, fa_2, o2bb2ai_4 and buf_4) at the five corners, probing every midpoint and cell centre of every table and refining the index where a probe misses. It writes `build/release/lib/`, maps and reads each library as `make` does, writes the refined indexes over `config/indexes.toml`, and ends in `signoff run signoff/drive_couple_release.toml` and `reports/release.md`. It fails when a committed index lacked points that the release needed; commit the new file then, and run CI again. Its characterization took 122 minutes on 7 workers in the first release run (`reports/release.md`) and is kept in `build/release/cells/run.json`, so a later `make release` (after a change to the pending list, say) starts from it.
 
@@ -36,13 +36,13 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 
 | path | contents |
 |---|---|
-| `drive_couple/` | Python package: `spice/` (runner, raw reader, measurements), `cells/` (logic, characterizer, committed indexes, flow), `wires/` (sweep, Magic extraction, resistance, ladder, read-back, bench, report), `integrator/` (deck, Ccp formula, bench, mismatch cases, report), `crosstalk/` (paths, path writer, stimulus, skew search, direction check, glitch, bench, second references, report), `paths/` (Verilog and SPEF views, OpenSTA timing, bench, report), `spef.py`, `sdf.py`, `liberty.py`, `kit.py`, `checks.py`, `pending.py`, `report.py` |
+| `drive_couple/` | Python package: the base modules (`kit.py`, `commands.py`, `liberty.py`, `spef.py`, `sdf.py`, `tools.py`, `spice/` with the runner, raw reader and measurements, `reporting.py` and `benches.py`, the helpers that every report and every bench share), then one folder a stage: `cells/` (logic, characterizer, committed indexes, flow, the CI sample's report), `wires/` (sweep, Magic extraction, resistance, ladder, read-back, bench, report), `integrator/` (deck, Ccp formula, bench, mismatch cases, report), `crosstalk/` (paths, path writer, stimulus, skew search, direction check, glitch, bench, second references, report), `paths/` (Verilog and SPEF views, OpenSTA timing, bench, histograms, report), `matrix/` and `analytic/` (bench and report each), and above them the commands `cli.py`, `report.py`, `checks.py`, `pending.py` and `steps.py`. `tests/test_layers.py` holds the order: no module imports a higher one, and none imports in a circle |
 | `decks/` | SPICE deck templates |
-| `magic/` | the Magic Tcl templates of a line pair and of an isolated line |
+| `magic/` | the Magic Tcl templates of a line pair, an isolated line and three lines |
 | `sta/` | OpenSTA Tcl |
-| `config/` | the cell list, the CI sample, the release, the release's refined indexes (generated), the wire sweep, the integrator's circuit and sample, and the victim paths |
+| `config/` | the cell list, the CI sample, the release, the release's refined indexes (generated), the wire sweep, the integrator's circuit and sample, the victim paths, the three-line matrix and the analytic stack's sources |
 | `signoff/` | `drive_couple.toml` (the CI sample), `drive_couple_release.toml` (the release), the copy of the locked `drive_couple.limits.toml` that it includes, and `pending`, the one list of what is unmet or unbuilt |
 | `lib/` | the committed 25 C sample library, with the run that wrote it |
-| `reports/` | the short reports of the CI sample run, the release run, the wires stage, the integrator bench, the crosstalk bench and the path bench |
+| `reports/` | the short reports of the CI sample run, the release run, the wires stage, the integrator bench, the crosstalk bench, the path bench, the matrix bench and the analytic bench |
 | `doc/` | engineering notes and the design review table |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `faults/` (planted faults for signoff) |
