@@ -33,3 +33,35 @@ def run_tool(command, workdir, seconds, library, environment=None):
         process.communicate()
         raise CheckError(f"{library}: {tool} timed out after {seconds} s") from None
     return process.returncode, output
+
+
+# OPENSTA REPORTS
+
+COMPLAINT = re.compile(r"^\s*(?:warning|error)\b", re.IGNORECASE)
+SECTION_LINE = re.compile(r"^### (.+)$")
+
+
+def split_sections(text, sections, error_type):
+    """The text of each report that a Tcl script heads with a "### name" line, in the sections
+    named; a warning or error line from OpenSTA, text before the first report, an unknown or
+    repeated section and a missing one fail."""
+    for number, line in enumerate(text.splitlines(), start=1):
+        if COMPLAINT.match(line):
+            raise error_type(f"OpenSTA complained on line {number}: {line.strip()}")
+    found, name = {}, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        heading = SECTION_LINE.match(line)
+        if heading:
+            name = heading.group(1)
+            if name not in sections or name in found:
+                raise error_type(f"output line {number}: unexpected section {name!r}")
+            found[name] = []
+        elif name is None:
+            if line.strip():
+                raise error_type(f"output line {number} comes before any report: {line!r}")
+        else:
+            found[name].append(line)
+    missing = [name for name in sections if name not in found]
+    if missing:
+        raise error_type(f"OpenSTA printed no {', '.join(missing)} report")
+    return {name: "\n".join(lines) for name, lines in found.items()}

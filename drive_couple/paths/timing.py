@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from drive_couple import kit as kitlib
+from drive_couple import tools
 from drive_couple.tools import CheckError, run_tool, tcl_word
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,8 +19,7 @@ SLEW_THRESHOLDS = (20.0, 80.0)  # percent, for the input transition as given
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 EDGE_SIGNS = {"^": "rise", "v": "fall"}
-COMPLAINT = re.compile(r"^\s*(?:warning|error)\b", re.IGNORECASE)
-SECTION_LINE = re.compile(r"^### (.+)$")
+COMPLAINT = tools.COMPLAINT
 START_LINE = re.compile(r"^Startpoint: (\S+) \((.+)\)$")
 END_LINE = re.compile(r"^Endpoint: (\S+) \((.+)\)$")
 GROUP_LINE = re.compile(r"^Path Group: unconstrained$")
@@ -67,28 +67,8 @@ def path_name(path_delay, edge, source=SOURCE, sink=SINK):
 # REPORT PARSING
 
 def split_sections(text):
-    """The text of each report that sta/path.tcl heads with a section line; any warning or
-    error line from OpenSTA fails."""
-    for number, line in enumerate(text.splitlines(), start=1):
-        if COMPLAINT.match(line):
-            raise TimingError(f"OpenSTA complained on line {number}: {line.strip()}")
-    found, name = {}, None
-    for number, line in enumerate(text.splitlines(), start=1):
-        heading = SECTION_LINE.match(line)
-        if heading:
-            name = heading.group(1)
-            if name not in SECTIONS or name in found:
-                raise TimingError(f"output line {number}: unexpected section {name!r}")
-            found[name] = []
-        elif name is None:
-            if line.strip():
-                raise TimingError(f"output line {number} comes before any report: {line!r}")
-        else:
-            found[name].append(line)
-    missing = [name for name in SECTIONS if name not in found]
-    if missing:
-        raise TimingError(f"OpenSTA printed no {', '.join(missing)} report")
-    return {name: "\n".join(lines) for name, lines in found.items()}
+    """The text of each report that sta/path.tcl heads with a section line."""
+    return tools.split_sections(text, SECTIONS, TimingError)
 
 
 class PathReader:

@@ -5,6 +5,7 @@ from pathlib import Path
 from drive_couple.crosstalk.netlist import AGGRESSOR_INPUT, AGGRESSOR_NEAR, VICTIM_INPUT, near
 from drive_couple.spef import Pin, Placement, d_net, header, line_net
 from drive_couple.spice.measure import MeasurementError, worst
+from drive_couple import tools
 from drive_couple.tools import CheckError, run_tool, tcl_word
 from drive_couple.wires import readback
 from drive_couple.wires.ladder import CoupledPair
@@ -161,24 +162,7 @@ class PathReadback:
 
 def split_reports(text):
     """The text of each report that sta/path_readback.tcl heads with a section line."""
-    readback.complaints(text)
-    found, name = {}, None
-    for number, line in enumerate(text.splitlines(), start=1):
-        heading = readback.SECTION_LINE.match(line)
-        if heading:
-            name = heading.group(1)
-            if name not in SECTIONS or name in found:
-                raise ViewError(f"output line {number}: unexpected section {name!r}")
-            found[name] = []
-        elif name is None:
-            if line.strip():
-                raise ViewError(f"output line {number} comes before any report: {line!r}")
-        else:
-            found[name].append(line)
-    missing = [name for name in SECTIONS if name not in found]
-    if missing:
-        raise ViewError(f"OpenSTA printed no {', '.join(missing)} report")
-    return {name: "\n".join(lines) for name, lines in found.items()}
+    return tools.split_sections(text, SECTIONS, ViewError)
 
 
 def net_drivers(text):

@@ -7,6 +7,7 @@ from drive_couple import kit as kitlib
 from drive_couple.cells.characterize import EDGES
 from drive_couple.spef import Pin, Placement
 from drive_couple.spice.measure import worst
+from drive_couple import tools
 from drive_couple.tools import CheckError, run_tool, tcl_word
 from drive_couple.wires.sweep import DRIVER, ROLES, WireError
 
@@ -27,10 +28,9 @@ KNOWN_LINES = [re.compile(pattern) for pattern in (
     r"^(?:Driver|Load) pins$",
     rf"^ \S+ (?:input|output) \(\S+\)(?: {RANGE})?$",
 )]
-COMPLAINT = re.compile(r"^\s*(?:warning|error)\b", re.IGNORECASE)
+COMPLAINT = tools.COMPLAINT
 
 SECTIONS = ("annotation", "nets", "wire delays")  # as sta/readback.tcl heads its reports
-SECTION_LINE = re.compile(r"^### (.+)$")
 FOUND_LINE = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 DRIVER_LINE = re.compile(r"^ (\S+)$")
 LOAD_LINE = re.compile(r"^  (\S+)$")
@@ -104,32 +104,9 @@ def parse_report(text):
     return wires
 
 
-def complaints(text):
-    for number, line in enumerate(text.splitlines(), start=1):
-        if COMPLAINT.match(line):
-            raise WireError(f"OpenSTA complained on line {number}: {line.strip()}")
-
-
 def split_sections(text):
     """The text of each report that sta/readback.tcl heads with a section line."""
-    complaints(text)
-    found, name = {}, None
-    for number, line in enumerate(text.splitlines(), start=1):
-        heading = SECTION_LINE.match(line)
-        if heading:
-            name = heading.group(1)
-            if name not in SECTIONS or name in found:
-                raise WireError(f"output line {number}: unexpected section {name!r}")
-            found[name] = []
-        elif name is None:
-            if line.strip():
-                raise WireError(f"output line {number} comes before any report: {line!r}")
-        else:
-            found[name].append(line)
-    missing = [name for name in SECTIONS if name not in found]
-    if missing:
-        raise WireError(f"OpenSTA printed no {', '.join(missing)} report")
-    return {name: "\n".join(lines) for name, lines in found.items()}
+    return tools.split_sections(text, SECTIONS, WireError)
 
 
 def parse_annotation(text):
