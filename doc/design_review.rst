@@ -64,7 +64,7 @@ Findings
      - On s1 held low the expected glitch is about 0.33 V and the charge-sharing bound 0.89 V. A halved (0.17 V) or doubled (0.67 V) glitch stays under the bound, and so does one on the wrong edge, because the peak is unsigned. The net and path benches share the stimulus and the peak code.
      - medium
      - At one point the signed glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), with tau = Rh (Cc + Cg), Rh from a DC run of the holding driver and tr from the measured aggressor edge. It must agree within 30% and in sign.
-     - ``make references`` in CI on s1 at 25 C, held high and held low, and fails ``make`` on a miss. In the 2-core ``.ci/run`` of source 0ec4d99 the glitch held high was -532.4 mV against -598.5 mV for the single pole (-11.0%) and held low +179.7 mV against +156.0 mV (+15.2%). ``tests/test_glitch.py`` checks the formula by hand at one point, at both of its limits and in sign.
+     - ``make references`` in CI on s1 at 25 C, held high and held low, and fails ``make`` on a miss. In the 2-core ``.ci/run`` of source 0ec4d99 the glitch held high was -532.4 mV against -598.5 mV for the single pole (-11.0%) and held low +179.7 mV against +156.0 mV (+15.2%). ``tests/test_glitch.py`` checks the formula against a worked evaluation at one point, at both of its limits and in sign.
    * - R11
      - The pF-as-fF fault relied on the Miller bracket, where s1 is listed anyway, and on whole paths at Miller 1, which move only 8.6% on the s1 rising edge (517 to 472 ps) and stay inside 10%.
      - medium

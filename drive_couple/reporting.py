@@ -21,17 +21,53 @@ def load(path, what):
         raise ReportError(f"{path}: not readable as JSON ({error}), so the report has no {what}") from error
 
 
-def single_run(bench_dir, name):
-    """The result file of a bench that signoff runs once, in bench_dir or in the one folder below it,
-    which signoff names after a corner even for a bench that no corner bears on."""
+COST_KEYS = frozenset({"cpu_seconds", "ngspice_cpu_seconds", "magic_cpu_seconds", "wall_seconds"})
+
+
+def single_run(bench_dir, name, what, relative=1e-9, absolute=1e-9):
+    """The result of a bench that no corner bears on, from bench_dir or the folders below it. signoff
+    runs such a command once in a folder named after each corner, so every run is read, their
+    figures must agree within a relative tolerance or an absolute one in their own unit (a figure
+    near zero differs by rounding alone), their costs and file paths aside, and the first is
+    returned with the count of runs and their summed cost."""
     bench_dir = Path(bench_dir)
-    direct = bench_dir / name
-    if direct.is_file():
-        return direct
-    found = sorted(bench_dir.glob(f"*/{name}"))
-    if len(found) > 1:
-        raise ReportError(f"{bench_dir}: {len(found)} {name} files, so the bench's run is not known")
-    return found[0] if found else direct
+    found = [bench_dir / name] if (bench_dir / name).is_file() else sorted(bench_dir.glob(f"*/{name}"))
+    if not found:
+        raise ReportError(f"{bench_dir}: no {name}, so the report has no {what}")
+    results = [load(path, what) for path in found]
+    for path, result in zip(found[1:], results[1:]):
+        difference = disagreement(results[0], result, relative, absolute)
+        if difference:
+            raise ReportError(f"{path}: {difference} differs from {found[0]}, so the {what} is not known")
+    cost = {key: sum(result[key] for result in results) for key in COST_KEYS if key in results[0]}
+    return {**results[0], **cost, "runs_by_signoff": len(results)}, found[0]
+
+
+def disagreement(first, second, relative, absolute, where=""):
+    """Where two results differ, or None; numbers within the relative tolerance agree."""
+    if isinstance(first, dict) and isinstance(second, dict):
+        for key in sorted(set(first) | set(second)):
+            if key in COST_KEYS or (isinstance(first.get(key), str) and isinstance(second.get(key), str)
+                                    and "/" in first[key]):
+                continue
+            if key not in first or key not in second:
+                return f"{where}/{key}"
+            found = disagreement(first[key], second[key], relative, absolute, f"{where}/{key}")
+            if found:
+                return found
+        return None
+    if isinstance(first, list) and isinstance(second, list):
+        if len(first) != len(second):
+            return where
+        for index, (a, b) in enumerate(zip(first, second)):
+            found = disagreement(a, b, relative, absolute, f"{where}[{index}]")
+            if found:
+                return found
+        return None
+    if isinstance(first, (int, float)) and isinstance(second, (int, float)) and not isinstance(first, bool):
+        close = abs(first - second) <= max(relative * max(abs(first), abs(second)), absolute)
+        return None if close else where
+    return None if first == second else where
 
 
 def source_revision():

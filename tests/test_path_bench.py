@@ -170,6 +170,7 @@ def path_result(limit=False):
                              "coupled_stage": {"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "A1"},
                              "readback": {"worst_pct": 3.5e-05, "worst_net": "n1", "worst_form": "coupling"},
                              "sdf_increment_error_ps": 0.0001, "bracket_misses": misses, "liberty_misses": [],
+                             "net_bench_source": "the path bench's own runs",
                              "bracket_unevaluated": int(limit)}},
             "cpu_seconds": 120.0, "runs": 174}
 
@@ -236,3 +237,25 @@ def test_command_refuses_an_unknown_corner_and_a_missing_library(tmp_path):
     assert result.returncode == 1 and len(result.stderr.splitlines()) == 1
     assert "build/lib/drive_couple__tt_025C_1v80.lib" in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+# THE NET BENCH OF THE SAME SIGNOFF RUN
+
+def test_net_bench_from_the_crosstalk_bench_of_the_same_signoff_run(tmp_path, monkeypatch):
+    import json
+    spec = tmp_path / "spec"
+    (spec / "paths" / "tt_025C_1v80").mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "paths" / "tt_025C_1v80"))
+    assert bench.finished_net_bench("tt_025C_1v80", "s1") is None
+    (spec / "crosstalk" / "tt_025C_1v80").mkdir(parents=True)
+    found = spec / "crosstalk" / "tt_025C_1v80" / "crosstalk.json"
+    found.write_text(json.dumps({"corner": "tt_025C_1v80", "paths": {"s1": net_result()}}))
+    net, source = bench.finished_net_bench("tt_025C_1v80", "s1")
+    assert net == net_result() and source == str(found)
+    with pytest.raises(bench.PathBenchError, match="no net bench of p1"):
+        bench.finished_net_bench("tt_025C_1v80", "p1")
+    found.write_text('{"corner": ')
+    with pytest.raises(bench.PathBenchError, match="not readable"):
+        bench.finished_net_bench("tt_025C_1v80", "s1")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.finished_net_bench("tt_025C_1v80", "s1") is None

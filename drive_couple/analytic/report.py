@@ -113,11 +113,12 @@ def summary_lines(result):
 
 
 def write(out, bench_dir=BENCH_DIR):
-    path = single_run(bench_dir, "analytic.json")
-    result = checked(load(path, "analytic estimate"), path)
+    result, path = single_run(bench_dir, "analytic.json", "analytic estimate")
+    result = checked(result, path)
     lines = ["# Analytic report", "",
-             "Written by `python3 -m drive_couple report` from the analytic bench, which `signoff run` runs once "
-             "because no corner bears on it.", "",
+             "Written by `python3 -m drive_couple report` from the analytic bench. No corner bears on it, and "
+             f"`signoff run` ran it in the folder of each corner ({result['runs_by_signoff']} runs, whose "
+             "figures agree within 1e-9, relative or in their own unit).", "",
              f"Run: source {source_revision()}.", ""]
     lines += stack_lines(result) + formula_lines(result) + summary_lines(result)
     Path(out).parent.mkdir(parents=True, exist_ok=True)

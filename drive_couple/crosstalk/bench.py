@@ -462,7 +462,10 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
         "cpu_seconds": cpu_seconds() - cpu,
         "wall_seconds": time.monotonic() - started,
     }
-    (out / "crosstalk.json").write_text(json.dumps(result, indent=1))
+    # written whole and then renamed, because the path bench may read it while signoff runs both
+    partial = out / "crosstalk.json.partial"
+    partial.write_text(json.dumps(result, indent=1))
+    os.replace(partial, out / "crosstalk.json")
     return result
 
 

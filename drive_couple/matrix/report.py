@@ -118,10 +118,12 @@ def seventh_lines(result):
 
 
 def cost_lines(result):
+    count = result.get("runs_by_signoff", 1)
     return ["## Cost", "",
+            f"Over the bench's {count} runs in signoff together.", "",
             "| part | runs | CPU (s) |", "|---|---|---|",
-            f"| Magic | {len(result['layers'])} | {result['magic_cpu_seconds']:.2f} |",
-            f"| ngspice | {result['runs']} | {result['ngspice_cpu_seconds']:.2f} |",
+            f"| Magic | {len(result['layers']) * count} | {result['magic_cpu_seconds']:.2f} |",
+            f"| ngspice | {result['runs'] * count} | {result['ngspice_cpu_seconds']:.2f} |",
             f"| whole bench | | {result['cpu_seconds']:.2f} |", "",
             f"The bench took {result['wall_seconds']:.1f} s of wall time on {result['workers']} workers and "
             f"{result['cpu_seconds'] / 60:.3f} core-minutes, against the plan's {TARGET_CORE_MINUTES} for the "
@@ -129,13 +131,13 @@ def cost_lines(result):
 
 
 def write(out, bench_dir=BENCH_DIR):
-    path = single_run(bench_dir, "matrix.json")
-    result = load(path, "matrix bench")
+    result, path = single_run(bench_dir, "matrix.json", "matrix bench")
     check(path, result)
     first = next(iter(result["layers"].values()))
     lines = ["# Capacitance matrix report", "",
-             "Written by `python3 -m drive_couple report` from the matrix bench, which `signoff run` runs once "
-             "because no corner bears on it.", "",
+             "Written by `python3 -m drive_couple report` from the matrix bench. No corner bears on it, and "
+             f"`signoff run` ran it in the folder of each corner ({result['runs_by_signoff']} runs, whose figures "
+             "agree within 1e-9, relative or in their own unit).", "",
              f"Run: source {source_revision()}, bench result {path}.", "",
              f"Three parallel lines of minimum width ({first['width_um']:g} um), {first['length_um']:g} um long "
              f"and {first['spacing_um']:g} um apart, are drawn and extracted in Magic on "

@@ -203,6 +203,26 @@ def summarize(path, rows, net, whole, readback):
     return summary
 
 
+def finished_net_bench(corner, name):
+    """The net bench of a path at this corner as the crosstalk bench of the same signoff run left it,
+    or None where there is none yet. signoff runs each bench at each corner in a folder of its own
+    under one spec folder, which it empties at the start of a run, so a result found there is this
+    run's."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    found = Path(folder).resolve().parent.parent / "crosstalk" / corner / "crosstalk.json"
+    if not found.is_file():
+        return None
+    try:
+        result = json.loads(found.read_text())
+    except json.JSONDecodeError as error:
+        raise PathBenchError(f"{found}: not readable as JSON ({error})") from error
+    if result.get("corner") != corner or name not in result.get("paths", {}):
+        raise PathBenchError(f"{found}: holds no net bench of {name} at {corner}")
+    return result["paths"][name], str(found)
+
+
 def path_bench(setup, ladders, liberty, folder, pool, cells_dir="build/cells"):
     path = setup.path
     pair, line = ladders
@@ -210,7 +230,9 @@ def path_bench(setup, ladders, liberty, folder, pool, cells_dir="build/cells"):
     liberty, withdrawn = timing_library(liberty, setup.corner, path.cells(), cells_dir, folder / "timing.lib")
 
     # SPICE
-    net = crosstalk.net_bench(setup, pool)
+    # the SDF comes from the net bench, which the crosstalk bench of this signoff run may have run already
+    finished = finished_net_bench(setup.corner, path.name)
+    net, net_source = finished if finished else (crosstalk.net_bench(setup, pool), "the path bench's own runs")
     whole = crosstalk.coupled_runs(setup, pool, crosstalk.path_span(path),
                                    {edge: path.input_transition_ns for edge in EDGES})
 
@@ -232,7 +254,7 @@ def path_bench(setup, ladders, liberty, folder, pool, cells_dir="build/cells"):
     rows = compare(path, net, whole, runs, increment)
     sdf_error, sdf_worst = sdf_reference(path, runs, increment)
     coupled = path.chain[path.coupled.stage]
-    return {"liberty_misses": withdrawn, "sdf_increment_error_ps": sdf_error, "sdf_increment_worst": sdf_worst,
+    return {"liberty_misses": withdrawn, "net_bench_source": net_source, "sdf_increment_error_ps": sdf_error, "sdf_increment_worst": sdf_worst,
             "coupled_stage": {"cell": coupled.cell, "arc": coupled.arc},"net": net, "whole": whole, "readback": readback, "rows": rows,
             "increment": {"driver": increment.driver, "load": increment.load, "rise": increment.rise,
                           "fall": increment.fall},

@@ -103,9 +103,13 @@ def bracket_lines(results):
 def cost_lines(results):
     cpu = sum(result["cpu_seconds"] for result in results.values()) / 60
     runs = sum(result["runs"] for result in results.values())
+    sources = [path["net_bench_source"] for result in results.values() for path in result["paths"].values()]
+    own = sum(source == "the path bench's own runs" for source in sources)
     return ["## Cost", "",
-            f"The bench took {cpu:.2f} core-minutes over {len(results)} corners ({runs} ngspice runs, the net "
-            f"bench's that give the SDF included), against the plan's {TARGET_CORE_MINUTES}.", ""]
+            f"The bench took {cpu:.2f} core-minutes over {len(results)} corners ({runs} ngspice runs), against "
+            f"the plan's {TARGET_CORE_MINUTES}. The net bench that gives the SDF increments was taken from the "
+            f"crosstalk bench of the same signoff run for {len(sources) - own} of {len(sources)} paths at their "
+            f"corners and run by the path bench itself, at its own cost, for {own}.", ""]
 
 
 def write(out, bench_dir=BENCH_DIR, png_dir="build/reports"):
