@@ -54,3 +54,32 @@ The bench reads every number of the stack at run time from the extract section o
 The kit states no permittivity for the dielectric around its metals. The only one it prints is that of the gate oxide in the device models, which is not this dielectric. The bench therefore uses the permittivity that Magic's own plate capacitance implies at the layer's height (eps = C h), 4.007 for met1 and 3.965 for met2 relative to vacuum. Formula (1) then reproduces Magic's area term by construction, and the ground errors are those of the fringe terms alone. The plan's wording, a permittivity from the kit's stack, cannot be met as written.
 
 A hand evaluation of (2) at one geometry (w = 0.14 um, t = 0.36 um, s = 0.14 um, h = 1.0 um, a relative permittivity of 4.0 and 100 um, 9.107 fF) is the bench's second reference, in ``tests/test_analytic.py``.
+
+Results
+-------
+
+In the 2-core ``.ci/run`` of source 812ad21 (``reports/analytic.md``), over the 56 line pairs of the sweep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Median error
+     - Worst error
+   * - ground, (1) alone
+     - -94.0%
+     - -95.1%
+   * - ground, (1) + (3) as printed + (5)
+     - +1.4%
+     - +76.3%
+   * - ground, (1) + (3) with the height + (5)
+     - -68.1%
+     - -72.8%
+   * - coupling, (2) alone
+     - -52.8%
+     - -68.0%
+   * - coupling, (2) + (4)
+     - -44.1%
+     - -60.9%
+
+The lines are narrower than they are thick (0.14 um against 0.36 um) and sit well above the substrate, so the plate term (1) is a few percent of the ground capacitance and the fringes carry the rest. Formula (3) as printed grows as the spacing shrinks and overshoots by up to 76% at 0.14 um, and with the height it misses by about two thirds everywhere. The coupling formulas come within 8 to 10% at 0.14 um and fall short by up to 61% at 1.12 um. None of the formulas is a substitute for Magic on these layers, which is why they are reported and not gated.

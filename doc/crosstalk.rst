@@ -173,4 +173,4 @@ The rising victim's coupled edge crossed 50% at the receiver input more than onc
 
 The second references passed in the same run. The sweep of 297 skews gave a worst opposite delta of 55.548 ps for the falling victim at 25 C, and the search 55.550 ps in 19 runs. The glitch held high was -532.4 mV against -598.5 mV for the single pole (Rh 4175 ohm, tr 78.7 ps), and held low +179.7 mV against +156.0 mV (Rh 1402 ohm, tr 181.8 ps), errors of -11.0% and +15.2% against 30%.
 
-The bench took 5.46 core-minutes over the five corners (446 runs) against the plan's 8, and the sweep 3.89 core-minutes of ngspice against its 4.
+The bench took 5.46 core-minutes over the five corners (446 runs) against the plan's 8, and the sweep 3.89 core-minutes of ngspice against its 4. The same sweep took 4.57 core-minutes in the 2-core ``.ci/run`` of source 812ad21 (``reports/crosstalk.md``), over its budget, with its 297 runs unchanged; the difference between the two runs is the machine's speed, and the sweep is not shortened to meet the budget, since its runs are the check.

@@ -24,12 +24,12 @@ Findings
      - The s1 rising window at 25 C is 0.9 to 1.1 ns wide. Nine coarse points leave a bracket of 224 to 274 ps, and golden section then needs 12 or 13 more runs (21 to 23 in all, 24 on p2), which does not fit a limit of 20.
      - high
      - The run limit is computed from the window as 10 + ceil(ln(W/4 / 1 ps) / ln 1.618), at most 30. A point that reaches it is an error named in the report.
-     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` run a search one run short of what it needs and expect an error naming the point, and check that the limit is met exactly at windows of 100 ps to 1.3 ns. The crosstalk bench on s1 at every corner in CI: the rising window is 812 to 943 ps wide and its searches take 22 of 22 runs, the falling window 244 to 405 ps and 19 or 20 runs (2-core ``.ci/run`` of source 0ec4d99). The path runs of the path bench are pending in ``unbuilt:paths:bench``.
+     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` run a search one run short of what it needs and expect an error naming the point, and check that the limit is met exactly at windows of 100 ps to 1.3 ns. The crosstalk bench on s1 at every corner in CI: the rising window is 812 to 943 ps wide and its searches take 22 of 22 runs, the falling window 244 to 405 ps and 19 or 20 runs (2-core ``.ci/run`` of source 0ec4d99). The path bench's searches on the whole of s1 took the same counts at every corner with none at its limit (2-core ``.ci/run`` of source 812ad21, ``reports/paths.md``).
    * - R3
      - Two fault entries each for polarity and pF re-ran the whole path bench at five corners. Faults took about 103 core-minutes and CI about 78 minutes on 2 cores.
      - high
      - One entry per fault, on the cheapest check it must fail (crosstalk direction row, SPEF read-back row, Ccp row, arcs on a21oi_2). The crosstalk bench is split from the path bench, and faults are budgeted at 25 core-minutes.
-     - The CI run time recorded with each fault as it is added. The pF fault has one entry, on the wires bench's read-back row, and took 12 s of signoff's faults check in the 2-core ``.ci/run`` of source 131a48d. The Nc fault has one entry, on the integrator bench's ``ccp_error_share`` row (2-core ``.ci/run`` of source cd76ae1). Pending: ``unbuilt:faults:polarity``, ``unbuilt:faults:nmos_length``.
+     - The CI run time recorded with each fault as it is added, in ``reports/ci_sample.md``. Each of the four faults has one entry, on the cheapest check it must fail: the pF fault on the wires bench's read-back row, the Nc fault on the integrator's ``ccp_error_share``, the polarity fault on the crosstalk bench's ``direction_errors`` and the NMOS-length fault on signoff's arcs item of a21oi_2's falling A1 delay at 25 C, after a build that characterizes a21oi_2 again at that corner alone. All four were caught in the 2-core ``.ci/run`` of source 812ad21, where the whole faults check took the wall time given in that report.
    * - R4
      - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
      - high
@@ -39,7 +39,7 @@ Findings
      - On p1 with opposite switching the slew at the mux2i_1 input grows from about 240 ps to 440 to 500 ps. The mux2i_1 output transition grows by 41 to 45 ps and the xnor3_1 delay by 17 to 21 ps, none of which an SDF increment carries. The path delta then exceeds the SDF delta by more than 5% of a 150 to 200 ps delta.
      - high
      - The net-bench delay ends at the output of the stage after the receiver, with that stage's real load.
-     - Built in the net bench: its delay runs to the output of the stage after the receiver, with that stage's real line and next stage (``doc/crosstalk.rst``, The net bench). The per-class delta row of the path bench, on s1 in CI and on p1 to p6 at release, is pending in ``unbuilt:paths:delta_per_class``.
+     - Built in the net bench: its delay runs to the output of the stage after the receiver, with that stage's real line and next stage (``doc/crosstalk.rst``, The net bench). The per-class delta row ``delta_class_share`` of the path bench sets the net bench's delta against the SPICE path delta on s1 in CI; its worst share was 0.044 of the 5% or 3 ps limit over the five corners (2-core ``.ci/run`` of source 812ad21, ``reports/paths.md``). p1 to p6 wait for the release (``unbuilt:paths:p1`` to ``p6``).
    * - R6
      - With an offset charge of -1.18 fC the measurement pass does not trip for Ccp from 0.30 to 0.42 fF. A trip at minus Vref is misread by the unsigned formula, 0.54 fF for 0.37 fF (46% high). A failed point outside the usable range also failed the in-range rows of its corner.
      - medium
@@ -79,11 +79,11 @@ Findings
 Second review of the plan
 -------------------------
 
-A second review of the plan raised five cases, found by reading the plan and nothing simulated. The first touches the simulation core and the second the integrator bench, and both are built. The other three concern parts that are not built yet, so each outcome is a rule for the part when it is built, held in ``signoff/pending``.
+A second review of the plan raised five cases, found by reading the plan and nothing simulated. The first touches the simulation core and the second the integrator bench, the third and fourth the path bench, and all four are built. The fifth concerns the release paths, which are not built yet, so its outcome is a rule for them, held in ``signoff/pending``.
 
 1. **Delay is undefined when the coupled edge crosses 50% more than once.** On s1 at 25 C the aggressor kick on the victim edge is about 0.8 V, so the victim crosses its 50% level three times. A search for the first crossing stops before the kick and reports almost no delta.
 
-   Outcome: built in the crosstalk bench. The crossing measurement takes an explicit ``which`` argument (first or last), and ``tests/test_measure.py`` checks it on a waveform with three crossings. The net bench takes the last crossing in the final direction for opposite switching and the first for same switching. On s1 the rising victim crossed 50% at its receiver input more than once in 2 to 5 runs of its opposite-switching search at each corner, with the aggressor 40 to 143 ps after the quiet victim's 50% point, just later than the worst skew of 38 to 41 ps (2-core ``.ci/run`` of source 0ec4d99, ``reports/crosstalk.md``). The path bench, which must take the same choice, is pending in ``unbuilt:paths:bench``.
+   Outcome: built in the crosstalk bench. The crossing measurement takes an explicit ``which`` argument (first or last), and ``tests/test_measure.py`` checks it on a waveform with three crossings. The net bench takes the last crossing in the final direction for opposite switching and the first for same switching. On s1 the rising victim crossed 50% at its receiver input more than once in 2 to 5 runs of its opposite-switching search at each corner, with the aggressor 40 to 143 ps after the quiet victim's 50% point, just later than the worst skew of 38 to 41 ps (2-core ``.ci/run`` of source 0ec4d99, ``reports/crosstalk.md``). The path bench takes the same choice through the same search code, with the delay at the path's output.
 
 2. **Charge on one side moves the integrator's input common mode.** With the victim line on one summing node only, the input common mode moves by half the differential output, which is 0.5 V when the output reaches the 1 V trip. The victim line's own capacitance Cp (at least 7.7 fF for the 5.5 fF line) is switched between 1.65 V and the displaced summing node each cycle and returns charge against the offset. With Nc = 500 the offset charge is 1.6 fC a cycle, so calibration settles at dV = 0.21 V with the output near 0.42 V and does not trip. The same loss raises N from 48 to about 55 in the measurement pass.
 
@@ -115,11 +115,11 @@ A second review of the plan raised five cases, found by reading the plan and not
 
 3. **Bracket misses on the pending list block every release.** The plan lists each path outside its Miller bracket in ``signoff/pending``. The CI path s1 is expected outside in both directions (about 430 ps against about 220 ps at Miller 2) for physical reasons, so that list could not empty and no release could pass.
 
-   Outcome: the case holds. The bracket becomes a reported result. Each path outside it is listed in the path report with its delays and its effective Miller factor, the gate is that every path and direction was evaluated, and ``signoff/pending`` keeps only unmet requirements (``unbuilt:paths:bracket_reported``).
+   Outcome: built. The bracket is a reported result. Each path and direction outside it is listed in ``reports/paths.md`` with its delays and its effective Miller factor, ``make`` prints that list, and the row ``bracket_unevaluated`` gates that every path and direction was evaluated. In the 2-core ``.ci/run`` of source 812ad21, 19 of the 20 directions of s1 over the five corners lay outside their bracket (effective Miller factors of 2.13 to 2.71 for opposite switching and -0.47 to -0.03 for same switching), and the falling victim with same switching at -40 C lay just inside.
 
 4. **Wrong Miller 0 and Miller 2 SPEF files pass every row.** The read-back row checks the wire table, the whole-path rows use Miller 1, and only the bracket reads Miller 0 and 2. Since the bracket is reported and not gated, a Miller 0 or Miller 2 file with the wrong ground capacitance fails nothing.
 
-   Outcome: the case holds. All three path SPEF files are read back in OpenSTA, and the wire capacitance of each coupled net must equal Cg + M x Cc within 1% for M = 0, 1 and 2 (``unbuilt:paths:spef_readback_m012``).
+   Outcome: built. All three path SPEF files and the one with coupling are read back in OpenSTA, and the wire capacitance of every net must equal Cg + M x Cc within 1% for M = 0, 1 and 2 (row ``miller_readback_pct``). ``tests/test_path_views.py`` writes the Miller 1 file under the Miller 2 name and shows that the row fails. The worst read-back error was under 1e-4% at every corner (2-core ``.ci/run`` of source 812ad21).
 
 5. **p5 and p6 have no receiver stages.** The net-bench delay ends at the output of the stage after the receiver (finding R5). On p6 the coupled net is driven by buf_8, the last cell of the path, and on p5 it feeds buf_8 with nothing after it, so neither path has the stages that delay needs.
 
@@ -128,7 +128,7 @@ A second review of the plan raised five cases, found by reading the plan and not
 Review of the plan's changes after the first landing
 ----------------------------------------------------
 
-A review of the plan's changes after the first landing raised four more findings (D6 to D9), found by reading and hand calculation with nothing simulated. Each was a rule for a part that was not built yet. D6 is now built, D7 is met and D8 is covered by the lock check.
+A review of the plan's changes after the first landing raised four more findings (D6 to D9), found by reading and hand calculation with nothing simulated. Each was a rule for a part that was not built yet. D6 and D9 are now built, D7 is met and D8 is covered by the lock check.
 
 6. **An offset taken from switch mismatch differs between the two integrator passes.** The summing nodes sit about 0.35 V apart between a pass that trips at +1 V and one that trips at -1 V, which moves the switch charge by about half and Ccp by 0.27 fF at 2.26 fF.
 
@@ -144,12 +144,12 @@ A review of the plan's changes after the first landing raised four more findings
 
 9. **A cell left out of a library stops the path benches.** A kit median miss at one corner would withdraw inv_2 there, and every crosstalk and path row at that corner would fail on a miss that should only be listed.
 
-   Outcome: in part. The net bench reads no Liberty: it takes its input ramp from the path's input transition where the coupled net is the first stage's, as on s1, and otherwise from a quiet SPICE run of the path, which ``tests/test_crosstalk.py`` runs on s1 with its coupled net moved to the third stage. The path benches must still read which cells were written at each corner (``unbuilt:paths:withdrawn_cell``). The wires bench has the same exposure, because its read-back uses the corner's inv_2, and it is not handled yet.
+   Outcome: built. The net bench reads no Liberty: it takes its input ramp from the path's input transition where the coupled net is the first stage's, as on s1, and otherwise from a quiet SPICE run of the path, which ``tests/test_crosstalk.py`` runs on s1 with its coupled net moved to the third stage. The wires and path benches and the crosstalk bench's glitch reference read which cells and arcs the corner's library holds, and time a missing one from its characterized table (D17).
 
 Review of the built wires and integrator benches
 ------------------------------------------------
 
-A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D13 and D16 are built, and D15 in part (its isolated line). D14, D17 and the rest of D15 concern the matrix and path benches, which are not built yet, and stand in ``signoff/pending``.
+A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D14, D16 and D17 are built, and D15 in part (its isolated line). The rest of D15, the pairs of the release paths p3 to p5, stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +184,12 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - The seventh matrix structure equals A + B + C - D - E + G for any linear network, so an error shared by all seven charge runs passes its 1% row.
      - high
      - The matrix entries are also gated against Magic's direct three-line extraction within 1%.
-     - Not built. Pending: ``unbuilt:matrix:bench``, ``unbuilt:matrix:seventh_structure``, ``unbuilt:matrix:ref_magic_three_line``.
+     - The rows ``seventh_error_pct`` and ``entry_error_pct`` of the matrix bench (``doc/matrix.rst``). ``tests/test_matrix.py`` puts a 2% error into one structure, which fails the seventh row, and into all seven, which passes it and fails the entry row, and recomputes the determinant 8 and condition number 5.83. In the 2-core ``.ci/run`` of source 812ad21 the seventh structure agreed within 9e-7% and the worst entry within 0.0042% (``reports/matrix.md``). Magic gives no capacitance between the outer lines at 0.14 um, so C13 is set against the smaller total of its two lines.
    * - D15
      - The sweep holds no 150, 300 or 400 um pair and no isolated line, so p3, p4, p5 and every other path net have no row in the wire table.
      - high
      - Those pairs and an isolated 10 um met1 line are extracted in Magic as path structures and read back like the sweep.
-     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate), and the crosstalk bench builds every other net of s1 from it. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 and the read-back of the isolated line are pending in ``unbuilt:paths:path_structures``.
+     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are pending in ``unbuilt:paths:path_structures``.
    * - D16
      - The new line pair and the mismatch cases would push the integrator past its budget, and the Nc fault would run the cases again.
      - medium
@@ -199,4 +199,4 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - A kit median miss that withdraws inv_2 at one corner would stop the wires read-back and the path STA rows there, and a pending key on a spec row covers all five corners.
      - medium
      - A withdrawn cell's table stays in ``build/`` and the benches time it from there, so every row prints at every corner with the Liberty miss named beside it.
-     - Not built. Pending: ``unbuilt:paths:withdrawn_cell``, ``unbuilt:wires:withdrawn_cell``.
+     - ``timing_library`` in ``drive_couple/cells/flow.py``, used by the wires and path benches. ``tests/test_timing_library.py`` takes inv_2 out of the 25 C library and times it from its characterized table, which gives the arrival of the written library, and shows that a left-out arc, a missing table, a missing list of left-out arcs and a garbled one are handled. No cell or arc was left out at any corner in the CI run, so the benches printed ``liberty_misses = 0``.

@@ -55,3 +55,8 @@ Two rows gate the bench:
 - ``entry_error_pct``: every entry against Magic's direct extraction of the same three lines, within 1%. This catches an error shared by all seven runs, such as a factor of 2 or a pF and fF slip (Design review of the plan, D14), and a 2% error in all seven fails it.
 
 Magic extracts no capacitance between the outer lines at this spacing: it couples each line to its nearest neighbour only, so line 2 shields line 1 from line 3, and the measured C13 is zero within the charge integration's rounding. An entry that Magic does not give is therefore set against the smaller total capacitance of its two lines (for C13, structure A of Magic's netlist) instead of its own value, and the bench and its report say so.
+
+Results
+-------
+
+In the 2-core ``.ci/run`` of source 812ad21 (``reports/matrix.md``) the seventh structure agreed with its prediction within 8.9e-7% on both layers, and the worst entry was met2 C23 at 0.0042% from Magic's value, against 1% for both. The 0.0042% is a common offset of the charge integration at ngspice's first time step after the ramp, the same on every entry. On met1 the matrix is C11 = C33 = 4.616 fF, C12 = C23 = 11.283 fF and C22 = 0.745 fF, so the middle line keeps only a sixth of an outer line's capacitance to the substrate. signoff ran the bench in the folder of each of the five corners, with results that agree within 1e-9, and the five runs together took 0.12 core-minutes against the plan's 2 for the matrix and analytic benches.

@@ -83,3 +83,69 @@ A cell left out of a library
 ----------------------------
 
 The written library of a corner leaves out a cell or an arc whose table misses its limit. The wires and path benches (and the glitch reference of the crosstalk bench) then time the cells they need from a library of just those cells with every arc, written from their characterized tables in ``build/cells`` (``timing_library`` in ``drive_couple/cells/flow.py``). Every row still prints at every corner, and the bench prints ``liberty_misses`` and names each miss on standard error. The shipped library still leaves the cell out. ``tests/test_timing_library.py`` times inv_2 through such a library on a 25 C library that lacks it, and the arrival equals that of the written library of the same run.
+
+Error histograms
+----------------
+
+``reports/paths.md`` counts, for each corner, the error of OpenSTA against ngspice over every path, victim edge and condition (quiet at Miller 1, opposite switching with the SDF max, same switching with the SDF min) in percent of the SPICE path delay, and the share of its limit that each victim arc class's delta error takes. ``make`` also draws both histograms of each corner with matplotlib into ``build/reports/paths_CORNER.png``, which are not committed (``drive_couple/paths/histograms.py``).
+
+The bins are fixed so that corners and runs compare: 1% wide from -10% to +10% with one bin for anything beyond either end, and 0.1 of the limit wide from 0 to 1 with one bin above 1. A value exactly on an edge is counted in the bin nearer zero, so a value at its limit counts inside it, as the rows do. The tables list the bins that hold a value. A corner with no timed path says so. Every table and row at 150 C says that the corner extrapolates the device models.
+
+To read them: a path model that tracks SPICE puts every count in the two bins around zero and every delta in the first bin. A count in an outer bin is a path or class that misses its row, and the row fails CI. A spread that grows with temperature points at the cell tables of the hot corners, and one that differs between same and opposite switching points at the SDF.
+
+Results on s1
+-------------
+
+The 2-core ``.ci/run`` of source 812ad21 ran the bench at every corner in ``signoff run`` (``reports/paths.md``). Delays are from the path input to its output in ps, and errors are of the SPICE delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Victim
+     - SPICE quiet
+     - STA M1
+     - Quiet error
+     - Same error
+     - Opposite error
+   * - tt_n40C_1v80
+     - fall / rise
+     - 528.1 / 710.9
+     - 524.9 / 714.0
+     - -0.62% / +0.43%
+     - -0.69% / +0.59%
+     - -0.55% / +0.31%
+   * - tt_025C_1v80
+     - fall / rise
+     - 533.4 / 676.2
+     - 530.0 / 678.3
+     - -0.65% / +0.31%
+     - -0.74% / +0.36%
+     - -0.60% / +0.21%
+   * - tt_100C_1v80
+     - fall / rise
+     - 542.6 / 648.4
+     - 540.5 / 650.5
+     - -0.38% / +0.32%
+     - -0.44% / +0.38%
+     - -0.35% / +0.24%
+   * - tt_125C_1v80
+     - fall / rise
+     - 545.8 / 640.8
+     - 544.5 / 642.9
+     - -0.23% / +0.34%
+     - -0.29% / +0.42%
+     - -0.21% / +0.27%
+   * - tt_150C_1v80 (extrapolates the device models)
+     - fall / rise
+     - 549.3 / 634.1
+     - 548.6 / 636.4
+     - -0.12% / +0.36%
+     - -0.14% / +0.47%
+     - -0.11% / +0.29%
+
+Every timed path lies within 0.75% of SPICE, far inside the 10% rows. The Liberty tables carry the cells and the ladders carry the wires, so STA at Miller 1 and SPICE with a held aggressor see the same circuit. With the SDF, STA follows SPICE with a switching neighbour as closely, because the net bench's delta is measured on the same chain past the receiver: on s1 the net bench and the path share every stage, and the SDF delta and the SPICE path delta differed by at most 0.044 of their 5% or 3 ps limit. The glitch of the net bench and of the path are equal on s1, for the same reason, and the rows' worst SPEF read-back error and SDF increment error were under 1e-4% and 1e-4 ps.
+
+The Miller bracket does not hold for s1, as the plan expected. Opposite switching needs an effective Miller factor of 2.13 to 2.71 and same switching one of -0.47 to -0.03, because the inv_2 aggressor edge (47 ps falling at 25 C) is several times faster than the a21oi_2 victim's (about 290 ps rising). 19 of the 20 path directions lie outside their bracket, and the falling victim with same switching at -40 C lies just inside it. Grounded coupling at a Miller factor of 2 is therefore not a worst case for this path, and the SDF increments are what carry the neighbour into STA.
+
+The bench took 5.69 core-minutes over the five corners against the plan's 11. It took the net bench that gives the SDF from the crosstalk bench of the same signoff run at all five corners, and runs it itself only where that result is not there yet.

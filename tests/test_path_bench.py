@@ -259,3 +259,15 @@ def test_net_bench_from_the_crosstalk_bench_of_the_same_signoff_run(tmp_path, mo
         bench.finished_net_bench("tt_025C_1v80", "s1")
     monkeypatch.delenv("SIGNOFF_DIR")
     assert bench.finished_net_bench("tt_025C_1v80", "s1") is None
+
+
+@pytest.mark.parametrize("path_high, inside", [(-530.0 + 24.9, True), (-530.0 - 25.1, False)])
+def test_glitch_difference_just_inside_and_just_past_25_mv(s1, path_high, inside):
+    whole = whole_result()
+    whole["glitch"]["high"]["glitch_mv"] = path_high
+    whole["glitch"]["low"]["glitch_mv"] = 180.0
+    runs = sta({0: (600.0, 660.0), 1: (620.0, 690.0), 2: (640.0, 720.0)}, sdf_max=(676.0, 870.0),
+               sdf_min=(565.0, 540.0))
+    rows = bench.compare(s1, net_result(), whole, runs, bench.increments(s1, net_result()))
+    summary = bench.summarize(s1, rows, net_result(), whole, {"worst_pct": 0.2})
+    assert (summary["glitch_difference_mv"] <= 25.0) is inside

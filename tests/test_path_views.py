@@ -252,3 +252,15 @@ def test_unparsed_output_fails(design, readbacks, monkeypatch, tmp_path, before,
     monkeypatch.setattr(views, "run_tool", lambda *arguments, **options: (0, changed))
     with pytest.raises(ViewError, match=message):
         read(folder, folder / spef_name(1), out=tmp_path)
+
+
+@pytest.mark.parametrize("scale, inside", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_one_net_just_inside_and_just_past_one_percent(paths, scale, inside):
+    path = paths["s1"]
+    reported = {form: {net: (value, value) for net, value in views.expected_wires(path, PAIR, LINE, form).items()}
+                for form in FORMS}
+    least, greatest = reported[2]["n0"]
+    reported[2]["n0"] = (least * scale, greatest * scale)
+    form, net, error = views.worst_miller_error(views.miller_errors(path, PAIR, LINE, reported))
+    assert (form, net) == (2, "n0")
+    assert (error <= LIMIT_PCT) is inside

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.
 
-Run: characterized 2026-12-20 08:52 UTC from source 9d8b103; sign-off and this report from source 9d8b103, on 2 cores.
+Run: characterized 2026-12-20 12:05 UTC from source 812ad21; sign-off and this report from source 812ad21, on 2 cores.
 
 ## Sample
 
@@ -47,18 +47,30 @@ Each row is the compared delay or slew nearest its limit of 5% or 2 ps, from sig
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| install | 0.19 | 0.16 |
-| tests | 0.37 | 0.38 |
-| extract | 0.06 | 0.08 |
-| characterize | 8.76 | 17.39 |
+| install | 0.19 | 0.18 |
+| tests | 1.11 | 1.22 |
+| extract | 0.05 | 0.08 |
+| characterize | 8.62 | 17.14 |
 | liberty | 0.01 | 0.01 |
 | map | 0.03 | 0.03 |
 | sta | 0.01 | 0.01 |
-| wires | 0.41 | 0.76 |
-| signoff | 8.90 | 17.30 |
+| wires | 0.41 | 0.78 |
+| signoff | 20.41 | 40.48 |
+| references | 2.57 | 4.96 |
 
-Characterization ran 427 ngspice decks, 17.2 core-minutes of ngspice CPU time in 8.75 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.02.
-It wrote 4246 table points: 0.243 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
+Characterization ran 427 ngspice decks, 17.0 core-minutes of ngspice CPU time in 8.61 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 2 cores is 1.01.
+It wrote 4246 table points: 0.240 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
 Retried decks: 0.
 
-The Liberty step (characterize and liberty) took 17.41 core-minutes on 2 cores, against the plan's target of 20: it meets the target. The sample was characterized on config/indexes.toml.
+The Liberty step (characterize and liberty) took 17.15 core-minutes on 2 cores, against the plan's target of 20: it meets the target. The sample was characterized on config/indexes.toml.
+
+## Planted faults
+
+Wall time of each fault's build and of its run of the check it must fail, from signoff's logs. The faults run side by side on the run's cores, so their wall times overlap and are not core-minutes. The whole faults check took 8.55 minutes of wall time.
+
+| fault | result | build (min) | run (min) | plan (core-min) |
+|---|---|---|---|---|
+| spef_pf_as_ff | pass: caught by spec:readback_error_pct: 73.2195 % (at most 1) at tt_n40C_1v80; 5 values from 73.219 to 73.219, 5 outside | none | 0.36 | 1 |
+| nmos_length | pass: caught by arcs:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/delay/A1-Y@A2&!B1/fall: the table gives 257.4 ps at slew 1150 ps (a straight ramp), load 8.944 fF; ngspice 187.4 ps (+37.4%, allowed 9.37 ps) from A1=0 A2=1 B1=0 | 2.49 | 0.45 | 4 |
+| ccp_nc_added | pass: caught by spec:ccp_error_share: 9.67731 (at most 1) at tt_n40C_1v80; 5 values from 9.677 to 9.6773, 5 outside | none | 6.79 | 8 |
+| aggressor_polarity | pass: caught by spec:direction_errors: 6 (at most 0) at tt_n40C_1v80; 5 values from 5 to 6, 5 outside | none | 5.47 | 8 |

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source 9d8b103, 56 structures on 2 cores.
+Run: source 812ad21, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -45,7 +45,7 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 structures (make wires) | 0.41 | 0.76 |
-| wires bench, 5 corners (inside signoff run) | 0.24 | 0.19 |
+| Magic extraction, 56 line pairs and 1 isolated line (make wires) | 0.41 | 0.78 |
+| wires bench, 5 corners (inside signoff run) | 0.22 | 0.18 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.75 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.77 core-minutes of its own CPU time.
