@@ -11,7 +11,7 @@ def write(folder, corner, result):
 
 
 def result(entry=4.61558, cpu=1.5, netlist="a"):
-    return {"entries_ff": {"c11": entry}, "cpu_seconds": cpu, "wall_seconds": 2.0, "netlist": f"/work/{netlist}/x.spice"}
+    return {"entries_ff": {"c11": entry}, "cpu_seconds": cpu, "wall_seconds": 2.0, "netlist": f"build/{netlist}/x.spice"}
 
 
 def test_runs_in_every_corner_folder_agree_and_their_costs_add(tmp_path):

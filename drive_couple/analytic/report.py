@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 from drive_couple.analytic import formulas
@@ -51,9 +52,18 @@ def checked(result, path):
     return result
 
 
+def kit_relative(text):
+    """A path of the kit as $PDK_ROOT/..., so that the report names no folder of one machine."""
+    root = os.environ.get("PDK_ROOT")
+    if root and text.startswith(root.rstrip("/") + "/"):
+        return "$PDK_ROOT/" + text[len(root.rstrip("/")) + 1:]
+    return text
+
+
 def stack_lines(result):
     lines = ["## Stack", "",
-             f"The stack is read at run time from the extract section of `{result['technology']}`, style "
+             f"The stack is read at run time from the extract section of `{kit_relative(result['technology'])}`, "
+             "style "
              f"{result['style']} and variant ({result['variant']}), the one the wires extraction "
              "uses. Heights are those of each layer's bottom above the substrate surface, which is the ground "
              "plane of the formulas.", "",
@@ -63,7 +73,8 @@ def stack_lines(result):
     for layer, record in result["stack"].items():
         lines.append(f"| {layer} | {record['height_um']:g} | {record['thickness_um']:g} | "
                      f"{record['area_af_per_um2']:g} | {record['relative_permittivity']:.4f} | "
-                     f"{record['sources']['height_um']} | {record['sources']['area_af_per_um2']} |")
+                     f"{kit_relative(record['sources']['height_um'])} | "
+                     f"{kit_relative(record['sources']['area_af_per_um2'])} |")
     return lines + [
         "",
         "The kit states no permittivity for the dielectric around its metals. The only one it prints is the gate "

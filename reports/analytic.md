@@ -6,12 +6,12 @@ Run: source 812ad21.
 
 ## Stack
 
-The stack is read at run time from the extract section of `/opt/pdk/sky130A/libs.tech/magic/sky130A.tech`, style ngspice and variant (), the one the wires extraction uses. Heights are those of each layer's bottom above the substrate surface, which is the ground plane of the formulas.
+The stack is read at run time from the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, style ngspice and variant (), the one the wires extraction uses. Heights are those of each layer's bottom above the substrate surface, which is the ground plane of the formulas.
 
 | layer | height h (um) | thickness t (um) | plate to substrate (aF/um2) | relative permittivity | height and thickness from | plate from |
 |---|---|---|---|---|---|---|
-| met1 | 1.3761 | 0.36 | 25.78 | 4.0067 | /opt/pdk/sky130A/libs.tech/magic/sky130A.tech:4925 | /opt/pdk/sky130A/libs.tech/magic/sky130A.tech:5192 |
-| met2 | 2.0061 | 0.36 | 17.5 | 3.9650 | /opt/pdk/sky130A/libs.tech/magic/sky130A.tech:4928 | /opt/pdk/sky130A/libs.tech/magic/sky130A.tech:5214 |
+| met1 | 1.3761 | 0.36 | 25.78 | 4.0067 | $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech:4925 | $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech:5192 |
+| met2 | 2.0061 | 0.36 | 17.5 | 3.9650 | $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech:4928 | $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech:5214 |
 
 The kit states no permittivity for the dielectric around its metals. The only one it prints is the gate oxide's, in the device models. We take the permittivity that Magic's plate capacitance implies at each layer's height (eps = C h), so formula (1) equals Magic's area term by construction and the ground errors below are those of the fringe terms.
 
