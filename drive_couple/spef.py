@@ -120,7 +120,6 @@ def spef_text(design, placed, date=None):
     return "\n".join(lines)
 
 
-
 def line_net(line, placement):
     """One *D_NET of an isolated line's ladder (a LineLadder), its ends on the placement's pins."""
 

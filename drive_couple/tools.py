@@ -3,6 +3,7 @@ import re
 import shutil
 import signal
 import subprocess
+from pathlib import Path
 
 
 class CheckError(RuntimeError):
@@ -65,3 +66,27 @@ def split_sections(text, sections, error_type):
     if missing:
         raise error_type(f"OpenSTA printed no {', '.join(missing)} report")
     return {name: "\n".join(lines) for name, lines in found.items()}
+
+
+def run_sta(settings, script, folder, stem, seconds, library, error_type):
+    """Runs OpenSTA on a Tcl script after setting its variables, (name, Tcl text) pairs, keeps the
+    script and its output as STEM.tcl and STEM.log in folder, and returns the output. A tool that
+    can't run, a time-out and a non-zero exit fail with error_type."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"set {name} {value}" for name, value in settings] + [f"source {tcl_word(str(script))}", ""]
+    (folder / f"{stem}.tcl").write_text("\n".join(lines))
+    try:
+        status, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", f"{stem}.tcl"], folder, seconds, library)
+    except CheckError as error:
+        raise error_type(str(error)) from error
+    log = folder / f"{stem}.log"
+    log.write_text(output)
+    if status != 0:
+        complaint = next((line.strip() for line in output.splitlines() if COMPLAINT.match(line)), "no message")
+        raise error_type(f"OpenSTA exited with status {status} ({complaint}), see {log}")
+    return output
+
+
+def tcl_list(paths):
+    return "[list" + "".join(f" {tcl_word(str(Path(path).resolve()))}" for path in paths) + "]"

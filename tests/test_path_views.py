@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from drive_couple import tools
+
 from drive_couple.crosstalk.paths import load_paths
 from drive_couple.paths import views
 from drive_couple.paths.views import COUPLING, FACTORS, FORMS, ViewError
@@ -212,7 +214,7 @@ def test_worst_pick_of_nothing_fails():
 def test_missing_spef_fails(design, monkeypatch):
     _, folder = design
     started = []
-    monkeypatch.setattr(views, "run_tool", lambda *arguments, **options: started.append(arguments))
+    monkeypatch.setattr(tools, "run_tool", lambda *arguments, **options: started.append(arguments))
     with pytest.raises(ViewError, match="absent.spef"):
         read(folder, folder / "absent.spef")
     assert started == []
@@ -249,7 +251,7 @@ def test_unparsed_output_fails(design, readbacks, monkeypatch, tmp_path, before,
     output = (folder / f"{Path(spef_name(1)).stem}_readback.log").read_text()
     assert before in output
     changed = output.replace(before, after, 1)
-    monkeypatch.setattr(views, "run_tool", lambda *arguments, **options: (0, changed))
+    monkeypatch.setattr(tools, "run_tool", lambda *arguments, **options: (0, changed))
     with pytest.raises(ViewError, match=message):
         read(folder, folder / spef_name(1), out=tmp_path)
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from drive_couple import tools
+
 from drive_couple.paths import timing
 from drive_couple.paths.timing import TimingError, parse_output, path_timing
 from drive_couple.sdf import Increment, SdfError, sdf_text
@@ -156,7 +158,7 @@ def test_garbled_sdf_fails(design):
 def test_missing_sdf_fails(design, monkeypatch):
     folder, files = design
     started = []
-    monkeypatch.setattr(timing, "run_tool", lambda *arguments, **options: started.append(arguments))
+    monkeypatch.setattr(tools, "run_tool", lambda *arguments, **options: started.append(arguments))
     with pytest.raises(TimingError, match="absent.sdf"):
         path_timing(LIBERTY, files["netlist"], TOP, folder / "absent", INPUT_TRANSITION_PS, OUTPUT_LOAD_FF,
                     sdf=folder / "absent.sdf")

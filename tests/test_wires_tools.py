@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from drive_couple import tools
 from drive_couple.kit import corner_header, kit_paths
 from drive_couple.spice.runner import Pool
 from drive_couple.wires import bench, readback
@@ -187,7 +188,7 @@ def test_readback_without_spef_counts_nothing(sweep, tmp_path):
 
 def test_readback_of_missing_spef(sweep, monkeypatch, tmp_path):
     started = []
-    monkeypatch.setattr(readback, "run_tool", lambda *arguments, **options: started.append(arguments))
+    monkeypatch.setattr(tools, "run_tool", lambda *arguments, **options: started.append(arguments))
     missing = tmp_path / "absent.spef"
     with pytest.raises(WireError, match="absent.spef"):
         readback.read_back(LIBERTY, [missing], [CASE_NAME], tmp_path, [CASE_NAME], sweep.ladder.input_slew_ns)

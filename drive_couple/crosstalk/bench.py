@@ -506,15 +506,20 @@ def notes(result):
             for message in value["limit_messages"] + value["direction_messages"]]
 
 
-def main(argv=None):
-    parser = corner_parser("python3 -m drive_couple.crosstalk.bench", "crosstalk",
-                           "delta delay and glitch of each CI path's coupled net at one corner, with the adaptive "
-                           "skew search", "crosstalk")
+def path_inputs(parser):
+    """The options that name a path's inputs: its configuration, cells, netlists and wire tables."""
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--cells", default="config/cells.toml")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
+
+
+def main(argv=None):
+    parser = corner_parser("python3 -m drive_couple.crosstalk.bench", "crosstalk",
+                           "delta delay and glitch of each CI path's coupled net at one corner, with the adaptive "
+                           "skew search", "crosstalk")
+    path_inputs(parser)
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     return serve("crosstalk", arguments, "crosstalk", lambda corner, out: run_bench(

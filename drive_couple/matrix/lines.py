@@ -1,13 +1,11 @@
 import math
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from drive_couple import kit as kitlib
 from drive_couple.matrix.system import ENTRIES, LINES, PAIRS, MatrixError
-from drive_couple.wires.extraction import MAGIC_SECONDS, SUBSTRATE, read_capacitors, run_magic
+from drive_couple.wires.extraction import MAGIC_SECONDS, SUBSTRATE, magic_rcfile, read_capacitors, run_magic
 from drive_couple.wires.sweep import Layer, WireError, read_layer, read_toml
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -124,11 +122,7 @@ def extract(layout, folder, rcfile, seconds=MAGIC_SECONDS):
 def extract_all(layouts, out, workers=None):
     """Draws and extracts the three lines on every layer, one run folder each; returns the extractions
     by layer and Magic's CPU seconds."""
-    if shutil.which("magic") is None:
-        raise WireError("magic is not on PATH")
-    rcfile = kitlib.kit_paths("sky130hd").pdk / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise WireError(f"{rcfile}: the kit's Magic start-up file is missing")
+    rcfile = magic_rcfile()
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(extract, layout, Path(out) / "magic" / layout.name, rcfile) for layout in layouts]

@@ -344,11 +344,7 @@ def main(argv=None):
     parser = corner_parser("python3 -m drive_couple.paths.bench", "paths",
                            "each CI path in OpenSTA at Miller 0, 1 and 2 and with its SDF, against ngspice quiet and "
                            "with its aggressor at the worst skew, at one corner", "paths")
-    parser.add_argument("--paths", default="config/paths.toml")
-    parser.add_argument("--cells", default="config/cells.toml")
-    parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--table", default="build/wires/table.csv")
-    parser.add_argument("--sweep", default="config/wires.toml")
+    crosstalk.path_inputs(parser)
     parser.add_argument("--liberty", help="default: build/lib/drive_couple__CORNER.lib")
     parser.add_argument("--cells-dir", default="build/cells", help="the characterized tables that stand in for a cell "
                                                                    "or arc that the library leaves out")

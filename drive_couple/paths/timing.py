@@ -5,7 +5,7 @@ from pathlib import Path
 
 from drive_couple import kit as kitlib
 from drive_couple import tools
-from drive_couple.tools import CheckError, run_tool, tcl_word
+from drive_couple.tools import tcl_word
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "path.tcl"
@@ -19,7 +19,6 @@ SLEW_THRESHOLDS = (20.0, 80.0)  # percent, for the input transition as given
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 EDGE_SIGNS = {"^": "rise", "v": "fall"}
-COMPLAINT = tools.COMPLAINT
 START_LINE = re.compile(r"^Startpoint: (\S+) \((.+)\)$")
 END_LINE = re.compile(r"^Endpoint: (\S+) \((.+)\)$")
 GROUP_LINE = re.compile(r"^Path Group: unconstrained$")
@@ -195,36 +194,18 @@ def path_timing(liberty, netlist, top, folder, input_transition_ps, output_load_
             raise TimingError(f"{name} {value!r} is not a finite value of zero or more")
     check_thresholds(liberty)
 
-    def tcl_path(path):
-        return tcl_word(str(Path(path).resolve()))
-
-    def tcl_list(path):
-        return "[list" + ("" if path is None else f" {tcl_path(path)}") + "]"
-
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "path.tcl"
-    script.write_text("\n".join([
-        f"set liberty {tcl_path(liberty)}",
-        f"set netlist {tcl_path(netlist)}",
-        f"set top {tcl_word(top)}",
-        f"set spef_files {tcl_list(spef)}",
-        f"set sdf_files {tcl_list(sdf)}",
-        f"set input_transition_ps {input_transition_ps:.9g}",
-        f"set output_load_ff {output_load_ff:.9g}",
-        f"set source {tcl_word(source)}",
-        f"set sink {tcl_word(sink)}",
-        f"source {tcl_word(str(SCRIPT))}",
-        "",
-    ]))
-    try:
-        status, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], folder, seconds, liberty)
-    except CheckError as error:
-        raise TimingError(str(error)) from error
+    output = tools.run_sta([
+        ("liberty", tcl_word(str(Path(liberty).resolve()))),
+        ("netlist", tcl_word(str(Path(netlist).resolve()))),
+        ("top", tcl_word(top)),
+        ("spef_files", tools.tcl_list([] if spef is None else [spef])),
+        ("sdf_files", tools.tcl_list([] if sdf is None else [sdf])),
+        ("input_transition_ps", f"{input_transition_ps:.9g}"),
+        ("output_load_ff", f"{output_load_ff:.9g}"),
+        ("source", tcl_word(source)),
+        ("sink", tcl_word(sink)),
+    ], SCRIPT, folder, "path", seconds, liberty, TimingError)
     log = folder / "path.log"
-    log.write_text(output)
-    if status != 0:
-        complaint = next((line.strip() for line in output.splitlines() if COMPLAINT.match(line)), "no message")
-        raise TimingError(f"OpenSTA exited with status {status} ({complaint}), see {log}")
     try:
         return parse_output(output, source, sink)
     except TimingError as error:

@@ -6,7 +6,7 @@ from drive_couple.crosstalk.netlist import AGGRESSOR_INPUT, AGGRESSOR_NEAR, VICT
 from drive_couple.spef import Pin, Placement, d_net, header, line_net
 from drive_couple.spice.measure import MeasurementError, worst
 from drive_couple import tools
-from drive_couple.tools import CheckError, run_tool, tcl_word
+from drive_couple.tools import tcl_word
 from drive_couple.wires import readback
 from drive_couple.wires.ladder import CoupledPair
 from drive_couple.wires.sweep import ROLES, WireError, read_toml
@@ -193,25 +193,14 @@ def read_back(liberty, verilog_file, spef_file, top, nets, folder, seconds=readb
         raise ViewError(f"the top {top!r} and the nets {list(nets)} must be plain names")
 
     stem = f"{Path(spef_file).stem if spef_file is not None else top}_readback"
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / f"{stem}.tcl"
-    script.write_text("\n".join([
-        f"set liberty {tcl_word(str(liberty.resolve()))}",
-        f"set netlist {tcl_word(str(verilog_file.resolve()))}",
-        f"set top {top}",
-        "set spef " + (tcl_word(str(Path(spef_file).resolve())) if spef_file is not None else '""'),
-        "set nets [list " + " ".join(nets) + "]",
-        f"source {tcl_word(str(SCRIPT))}",
-        "",
-    ]))
-    try:
-        status, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], folder, seconds, liberty)
-    except CheckError as error:
-        raise ViewError(str(error)) from error
-    log = folder / f"{stem}.log"
-    log.write_text(output)
-    if status != 0:
-        raise ViewError(f"OpenSTA exited with status {status}, see {log}")
+    output = tools.run_sta([
+        ("liberty", tcl_word(str(liberty.resolve()))),
+        ("netlist", tcl_word(str(verilog_file.resolve()))),
+        ("top", top),
+        ("spef", tcl_word(str(Path(spef_file).resolve())) if spef_file is not None else '""'),
+        ("nets", "[list " + " ".join(nets) + "]"),
+    ], SCRIPT, folder, stem, seconds, liberty, ViewError)
+    log = Path(folder) / f"{stem}.log"
 
     try:
         reports = split_reports(output)

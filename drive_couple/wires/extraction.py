@@ -186,14 +186,20 @@ def magic_failure(text):
     return None
 
 
-def extract_sweep(sweep, out, workers=None):
-    """Draws and extracts every structure and isolated line of the sweep, one run folder each, and writes
-    the wire table and the line table."""
+def magic_rcfile():
+    """The kit's Magic start-up file, once Magic is known to be on PATH."""
     if shutil.which("magic") is None:
         raise WireError("magic is not on PATH")
     rcfile = kitlib.kit_paths("sky130hd").pdk / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rcfile.is_file():
         raise WireError(f"{rcfile}: the kit's Magic start-up file is missing")
+    return rcfile
+
+
+def extract_sweep(sweep, out, workers=None):
+    """Draws and extracts every structure and isolated line of the sweep, one run folder each, and writes
+    the wire table and the line table."""
+    rcfile = magic_rcfile()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     workers = workers or len(os.sched_getaffinity(0))

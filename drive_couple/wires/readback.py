@@ -8,7 +8,7 @@ from drive_couple.cells.characterize import EDGES
 from drive_couple.spef import Pin, Placement
 from drive_couple.spice.measure import worst
 from drive_couple import tools
-from drive_couple.tools import CheckError, run_tool, tcl_word
+from drive_couple.tools import tcl_word
 from drive_couple.wires.sweep import DRIVER, ROLES, WireError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -218,25 +218,15 @@ def read_back(liberty, spef_files, structures, folder, lines, input_slew_ns, sec
     nets = [placements(structure)[role].net for structure in structures for role in ROLES]
     victims = {structure: placements(structure)["victim"] for structure in lines}
     pins = [pin_path(pin) for placement in victims.values() for pin in (placement.driver, placement.load)]
-    script = folder / "readback.tcl"
-    script.write_text("\n".join([
-        f"set liberty {tcl_word(str(liberty.resolve()))}",
-        f"set netlist {tcl_word(netlist.name)}",
-        f"set top {TOP}",
-        "set spef_files [list " + " ".join(tcl_word(str(Path(path).resolve())) for path in spef_files) + "]",
-        "set nets [list " + " ".join(nets) + "]",
-        "set delay_pins [list " + " ".join(pins) + "]",
-        f"set input_transition_ps {input_slew_ns * 1e3:.9g}",
-        f"source {tcl_word(str(SCRIPT))}",
-        "",
-    ]))
-    try:
-        status, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], folder, seconds, liberty)
-    except CheckError as error:
-        raise WireError(str(error)) from error
-    (folder / "readback.log").write_text(output)
-    if status != 0:
-        raise WireError(f"OpenSTA exited with status {status}, see {folder / 'readback.log'}")
+    output = tools.run_sta([
+        ("liberty", tcl_word(str(liberty.resolve()))),
+        ("netlist", tcl_word(netlist.name)),
+        ("top", TOP),
+        ("spef_files", tools.tcl_list(spef_files)),
+        ("nets", "[list " + " ".join(nets) + "]"),
+        ("delay_pins", "[list " + " ".join(pins) + "]"),
+        ("input_transition_ps", f"{input_slew_ns * 1e3:.9g}"),
+    ], SCRIPT, folder, "readback", seconds, liberty, WireError)
     reports = split_sections(output)
     edges = parse_edges(reports["wire delays"])
     delays = {}
