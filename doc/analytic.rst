@@ -51,7 +51,7 @@ The bench reads every number of the stack at run time from the extract section o
      - 0.36
      - 17.5
 
-The kit states no permittivity for the dielectric around its metals. The only one it prints is that of the gate oxide in the device models, which is not this dielectric. The bench therefore uses the permittivity that Magic's own plate capacitance implies at the layer's height (eps = C h), 4.007 for met1 and 3.965 for met2 relative to vacuum. Formula (1) then reproduces Magic's area term by construction, and the ground errors are those of the fringe terms alone. The plan's wording, a permittivity from the kit's stack, cannot be met as written.
+The kit states no permittivity for the dielectric around its metals. The only one it prints is that of the gate oxide in the device models, which is not this dielectric. The bench therefore uses the permittivity that Magic's own plate capacitance implies at the layer's height (eps = C h), 4.007 for met1 and 3.965 for met2 relative to vacuum in the 2-core ``.ci/run`` of source 812ad21 (``reports/analytic.md``). Formula (1) then reproduces Magic's area term by construction, and the ground errors are those of the fringe terms alone. The plan's wording, a permittivity from the kit's stack, cannot be met as written.
 
 A hand evaluation of (2) at one geometry (w = 0.14 um, t = 0.36 um, s = 0.14 um, h = 1.0 um, a relative permittivity of 4.0 and 100 um, 9.107 fF) is the bench's second reference, in ``tests/test_analytic.py``.
 

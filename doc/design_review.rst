@@ -189,7 +189,7 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - The sweep holds no 150, 300 or 400 um pair and no isolated line, so p3, p4, p5 and every other path net have no row in the wire table.
      - high
      - Those pairs and an isolated 10 um met1 line are extracted in Magic as path structures and read back like the sweep.
-     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are pending in ``unbuilt:paths:path_structures``.
+     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are pending in ``unbuilt:paths:path_structures``.
    * - D16
      - The new line pair and the mismatch cases would push the integrator past its budget, and the Nc fault would run the cases again.
      - medium
