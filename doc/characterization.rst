@@ -6,13 +6,17 @@ We characterize each cell on the netlist that ``signoff extract`` writes for it,
 Decks
 -----
 
-One deck of ``decks/arc.sp`` covers one arc state at one input slew. Each output load has two instances of the cell, one for a rising and one for a falling input, and both start from the DC operating point. A Liberty table assumes a settled start, and a second edge that follows the first after a short hold does not see one. On a21oi_2 at 125 C (A1 falling, A2 high, B1 low), the node between the PMOS stacks had not discharged, and the table came out 3.5% fast against signoff's own run (97.7 ps against 101.2 ps at 130 ps and 1.14 fF, signoff arcs run of 2026-12-19 on source b3652c7).
+One ngspice session of ``decks/arc_session.sp`` covers one arc state at every input slew of its index. ngspice reads and expands the circuit once, and between transients the session alters the input sources (``alter @vin0r[pwl]``) to the next slew's ramp. Each transient writes its own raw file, which the project's raw reader reads. Each output load has two instances of the cell, one for a rising and one for a falling input, and both start from the DC operating point. A Liberty table assumes a settled start, and a second edge that follows the first after a short hold does not see one. On a21oi_2 at 125 C (A1 falling, A2 high, B1 low), the node between the PMOS stacks had not discharged, and the table came out 3.5% fast against signoff's own run (97.7 ps against 101.2 ps at 130 ps and 1.14 fF, signoff arcs run of 2026-12-19 on source b3652c7).
 
 Every instance has its own supply and input source, so that its energy and input charge are integrated apart. Side inputs are tied to the levels of the arc state. The input is a straight ramp whose 20% to 80% time is the index value, so the full ramp lasts the index value divided by 0.6.
 
 The deck sets ``reltol=1e-5`` and ``trtol=1``, solves with KLU and uses a 50 ps print step. With ngspice's default tolerances and a 20 ps step, the fall transition of inv_2 at 55 ps and 0.5 fF came out at 20.5 ps against 12.7 ps with a 1 ps step. The chosen tolerances gave 12.71 ps, within 0.05 ps of the 1 ps run (exploratory runs of 2026-12-19 on the arc deck of source a0c93fc with uncommitted changes). ``tests/test_step.py`` repeats the comparison on inv_2 in every CI run and requires 0.2 ps.
 
-A run that fails or does not settle within 1% of the rail is retried once with a 10 ps step and three times the settling time, and the retry is recorded in ``build/cells/run.json``. A second failure is an error that names the deck and the point.
+Slews run in rising order. The first transient of a session runs for 1.5 ns, two ramps and 5 ns times the load over the cell's largest load after its ramp ends. Each later stop comes from the settle time of the slew before. After each transient ngspice finds the last sample at which any output lies more than 1% of the supply from its final rail, and the next hold after the ramp is 1.25 times that time, counted from the end of the earlier ramp. A slower ramp leaves its output less to do once the ramp has ended. On a21oi_2's A1 state at 25 C, the outputs settled 4.43, 4.27 and 3.78 ns after the end of the ramps of 0.01, 0.4 and 1.5 ns slew, and the fixed allowance had run the last transient to 14.07 ns against a settle at 6.33 ns (exploratory runs of 2026-12-20 on the decks of source 6fc5ace).
+
+Every measurement checks that each output lies within 1% of its rail at the end of the window, the settle check. A slew whose transient fails, or whose output has not settled at its stop, is run again alone in ``decks/arc.sp``, first with the fixed allowance and then with a 10 ps step and three times that allowance. The retry is recorded in ``build/cells/run.json``, and a second failure is an error that names the cell, arc state, slew and loads. The session's log must say which slew failed, so ngspice runs with unbuffered output, and each slew's transient lies between two marks in the log. The end mark carries the stop, and the slew's raw file must reach it. An error outside every slew (a circuit that cannot be read) fails the whole session.
+
+``tests/test_sessions.py`` runs every arc state of a21oi_2 at 25 C on the committed indexes in sessions, and then each slew in a deck of its own at the stop that its session took. The tables must agree within 1e-9 relative, and in the first runs they were bit-identical. The same file checks each later stop of a session on an RC stand-in against the hand-calculated settle time of a ramp into an RC.
 
 The release and the committed indexes
 -------------------------------------

@@ -415,8 +415,13 @@ class FakePool:
 
     def answer(self, job):
         if "_leakage_" in job.name:
-            return SimpleNamespace(value=[("!A&!B&!CIN", 1.5), ("A&B&CIN", 2.5)], seconds=self.seconds)
-        cell, label, slew, loads = POINT.match(job.point).groups()
+            return SimpleNamespace(value=[("!A&!B&!CIN", 1.5), ("A&B&CIN", 2.5)], seconds=self.seconds, processes=1)
+        # a session answers each of its slews, in the order of its parts
+        return SimpleNamespace(value=[self.part(part.point) for part in job.parts], seconds=self.seconds,
+                               processes=1)
+
+    def part(self, point):
+        cell, label, slew, loads = POINT.match(point).groups()
         state, entry = self.states[label], self.index[cell][label]
         slew = next(value for value in entry["slews_ns"] if f"{value:g}" == slew)
         assert loads == ", ".join(f"{load:g}" for load in entry["loads_pf"])
@@ -428,7 +433,7 @@ class FakePool:
                     "delay": slew + load, "transition": 2 * slew + load, "energy": load,
                     "input_charge": 1.8e-15, "input_edge": input_edge,
                 } for input_edge in ("rise", "fall")}
-        return SimpleNamespace(value=value, seconds=self.seconds)
+        return value
 
 
 THRESHOLDS = Thresholds(50, 50, 50, 50, 20, 80, 20, 80, 1.0)
@@ -447,7 +452,8 @@ def test_committed_index_simulates_the_grid_points_alone():
             for slew in entry["slews_ns"] for load in entry["loads_pf"]}
     assert len(pool.simulated) == len(grid) == 6 * 6 + 12 * 6
     assert set(pool.simulated) == grid
-    assert [len(names) for names in pool.runs] == [1, 6 * 2 + 12 * 3]
+    # one session for each of the 18 arc states
+    assert [len(names) for names in pool.runs] == [1, 6 + 12]
     assert result["simulated_points"] == len(grid)
     assert result["probed"] is False
 
@@ -460,7 +466,7 @@ def test_committed_index_simulates_the_grid_points_alone():
     assert groups["A-COUT_B0CIN1"]["cell_rise"] == [[0.01 + load for load in [0.001, 0.02, 0.16]],
                                                    [0.1 + load for load in [0.001, 0.02, 0.16]]]
 
-    assert result["cost"] == {"decks": 1 + 6 * 2 + 12 * 3, "ngspice_cpu_seconds": 0.25 * (1 + 6 * 2 + 12 * 3)}
+    assert result["cost"] == {"runs": 1 + 6 + 12, "sessions": 6 + 12, "ngspice_cpu_seconds": 0.25 * (1 + 6 + 12)}
     assert result["outputs"] == [{"pin": "COUT", "function": FA2_OUTPUTS["COUT"]},
                                  {"pin": "SUM", "function": FA2_OUTPUTS["SUM"]}]
 
@@ -483,16 +489,16 @@ def test_committed_index_with_an_arc_the_cell_lacks_fails_before_any_run():
     assert pool.runs == []
 
 
-def test_ledger_adds_decks_and_seconds_over_runs():
+def test_ledger_adds_runs_sessions_and_seconds_over_calls():
     class Pool:
         def run(self, jobs):
-            return [SimpleNamespace(value=None, seconds=seconds) for seconds in jobs]
+            return [SimpleNamespace(value=None, seconds=job[0], processes=job[1]) for job in jobs]
 
     ledger = Ledger(Pool())
-    ledger.run([0.5, 0.25])
+    ledger.run([(0.5, 1), (0.25, 3)])
     ledger.run([])
-    ledger.run([1.0])
-    assert (ledger.decks, ledger.seconds) == (3, 1.75)
+    ledger.run([(1.0, 1)])
+    assert (ledger.runs, ledger.sessions, ledger.seconds) == (5, 0, 1.75)
 
 
 # LIBERTY WITH TWO OUTPUTS

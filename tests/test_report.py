@@ -34,11 +34,11 @@ def group(pin, output, label, slews=3, loads=4, misses=()):
 
 
 def result(groups, decks=10, seconds=30.0, simulated=20):
-    return {"groups": groups, "cost": {"decks": decks, "ngspice_cpu_seconds": seconds}, "simulated_points": simulated}
+    return {"groups": groups, "cost": {"runs": decks, "sessions": decks, "ngspice_cpu_seconds": seconds}, "simulated_points": simulated}
 
 
 def run_record(cells, corners, points=48, seconds=120.0):
-    return {"cells": cells, "corners": corners, "runs": 40, "ngspice_cpu_seconds": seconds, "wall_seconds": 70.0,
+    return {"cells": cells, "corners": corners, "runs": 40, "sessions": 36, "ngspice_cpu_seconds": seconds, "wall_seconds": 70.0,
             "workers": 2, "retries": [], "date": "2026-12-19 21:39 UTC", "source": "4f24e4b",
             "points": points, "indexes": "config/indexes.json"}
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from drive_couple.cells.logic import arc_states, state_condition, truth_states
 from drive_couple.spice import measure
-from drive_couple.spice.runner import Job
+from drive_couple.spice.runner import Job, Part, Session, part_marks
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 POWER_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
@@ -147,6 +147,10 @@ def probes(loads):
     return names
 
 
+STOP_PAST_END = 20e-12  # s, so that the window's end lies inside the data
+SETTLE_BAND = 0.01  # share of the supply around the final rail that counts as settled
+
+
 @dataclass
 class Timeline:
     start: float  # s
@@ -159,8 +163,7 @@ class Timeline:
 
     @property
     def stop(self):
-        # a little past the window so that its end lies inside the data
-        return self.end + 20e-12
+        return self.end + STOP_PAST_END
 
     def edge(self, input_edge, vdd):
         first, last = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
@@ -178,10 +181,27 @@ def hold_time(ramp, loads, max_load, stretch):
     return stretch * (1.5e-9 + 2.0 * ramp + 5e-9 * max(loads) / max_load)
 
 
-def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage, stage, attempts=ATTEMPTS):
+# A stop after the first slew of a session: the settle time of the slew before, counted from
+# the end of its ramp, with a margin. A slower ramp leaves its output less to do after the
+# ramp ends, and the settle check catches a slew for which that does not hold.
+SETTLE_MARGIN = 1.25
+SETTLE_FLOOR = 100e-12  # s
+START = 50e-12  # s, input ramp start
+
+
+def arc_point(spec, state, slews, loads):
+    slew_text = f"slew {slews[0]:g} ns" if len(slews) == 1 else f"slews {', '.join(f'{s:g}' for s in slews)} ns"
+    return f"{spec.name} {state.label} {slew_text} loads {', '.join(f'{load:g}' for load in loads)} pF"
+
+
+def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage, stage, attempts=ATTEMPTS,
+            hold=None):
+    """One slew in a deck of its own. A given hold (s) replaces the first attempt's."""
     ramp = thresholds.ramp(slew * 1e-9)
-    timelines = [Timeline(50e-12, ramp, hold_time(ramp, loads, spec.max_load, attempt["stretch"]))
+    timelines = [Timeline(START, ramp, hold_time(ramp, loads, spec.max_load, attempt["stretch"]))
                  for attempt in attempts]
+    if hold is not None:
+        timelines[0] = Timeline(START, ramp, hold)
     template = Template((DECKS / "arc.sp").read_text())
     name = f"{spec.name}_{state.label}_s{slew:g}_{stage}".replace(".", "p")
     used = {}
@@ -197,8 +217,92 @@ def arc_job(spec, state, slew, loads, header, netlist, vdd, thresholds, leakage,
     def read(plot):
         return measure_arc(plot, spec, state, slew, loads, vdd, thresholds, used["timeline"], leakage)
 
-    point = f"{spec.name} {state.label} slew {slew:g} ns loads {', '.join(f'{load:g}' for load in loads)} pF"
-    return Job(name=name, point=point, deck=deck, measure=read, attempts=len(attempts))
+    return Job(name=name, point=arc_point(spec, state, [slew], loads), deck=deck, measure=read,
+               attempts=len(attempts))
+
+
+def settle_lines(state, loads, vdd):
+    """ngspice lines that leave in `late` the last sample at which any output lies outside the
+    settle band around its final rail."""
+    lines = []
+    for number in range(len(loads)):
+        for input_edge in EDGES:
+            rail = vdd if output_edge(state, input_edge) == "rise" else 0.0
+            term = f"(abs(v(out{number}{input_edge[0]}) - {rail:g}) gt {SETTLE_BAND * vdd:.6g})"
+            lines.append(f"let band = band + {term}" if lines else f"let band = {term}")
+    lines.append("let late = vecmax(time * (band gt 0))")
+    return lines
+
+
+def session_job(spec, state, slews, loads, header, netlist, vdd, thresholds, leakage, stage, holds=None):
+    """Every slew of one arc state in one ngspice session, in rising order of slew. Without holds
+    (s, one a slew), the first slew takes the settling allowance of a deck of its own and every
+    later stop comes from the settle time of the slew before."""
+    slews = list(slews)
+    if slews != sorted(slews) or len(set(slews)) != len(slews):
+        raise CharacterizationError(f"{spec.name} arc {state.label}: session slews must rise: {slews}")
+    if holds is not None and len(holds) != len(slews):
+        raise CharacterizationError(f"{spec.name} arc {state.label}: {len(holds)} holds for {len(slews)} slews")
+    ramps = [thresholds.ramp(slew * 1e-9) for slew in slews]
+    first = Timeline(START, ramps[0], hold_time(ramps[0], loads, spec.max_load, 1.0))
+    name = f"{spec.name}_{state.label}_{stage}".replace(".", "p")
+    parts = [Part(arc_point(spec, state, [slew], loads), f"{name}_s{slew:g}".replace(".", "p") + ".raw")
+             for slew in slews]
+    saves = " ".join(probes(loads))
+    settle = settle_lines(state, loads, vdd)
+
+    def transients():
+        lines = []
+        for number, (slew, ramp) in enumerate(zip(slews, ramps)):
+            begin, end = part_marks(number, stop="stop")
+            lines.append(begin)
+            timeline = Timeline(START, ramp, 0.0)
+            if number:
+                for line in instance_lines(spec, state, loads, timeline, vdd):
+                    if line.startswith("vin"):
+                        source, _, _, wave = line.split(" ", 3)
+                        lines.append(f"alter @{source}[pwl] = [ {wave[len('pwl('):-1]} ]")
+            if holds is not None:
+                lines.append(f"let stop = {Timeline(START, ramp, holds[number]).stop:.12g}")
+            elif number == 0:
+                lines.append(f"let stop = {first.stop:.12g}")
+            else:
+                lines += [
+                    f"let hold = {SETTLE_MARGIN:g} * (late - {START + ramps[number - 1]:.12g})",
+                    "if hold le 0",
+                    f"let hold = {hold_time(ramp, loads, spec.max_load, 1.0):.12g}",
+                    "end",
+                    f"if hold lt {SETTLE_FLOOR:.6g}",
+                    f"let hold = {SETTLE_FLOOR:.6g}",
+                    "end",
+                    f"let stop = {timeline.stop:.12g} + hold",
+                ]
+            lines.append(f"tran {ATTEMPTS[0]['step']:.3g} $&stop")
+            lines += settle
+            lines.append(f"write {parts[number].raw} {saves}")
+            lines.append(end)
+        return "\n".join(lines)
+
+    def deck():
+        template = Template((DECKS / "arc_session.sp").read_text())
+        return template.substitute(
+            cell=spec.name, arc=state.label, slews_ns=", ".join(f"{slew:g}" for slew in slews), header=header,
+            netlist=netlist, vdd=vdd, instances="\n".join(instance_lines(spec, state, loads, first, vdd)),
+            transients=transients(),
+        )
+
+    def read(number, plot):
+        # the stop that ngspice took, which for a later slew it worked out itself
+        hold = float(plot.vector("time")[-1]) - STOP_PAST_END - START - ramps[number]
+        timeline = Timeline(START, ramps[number], hold)
+        return measure_arc(plot, spec, state, slews[number], loads, vdd, thresholds, timeline, leakage)
+
+    def retry(number):
+        return arc_job(spec, state, slews[number], loads, header, netlist, vdd, thresholds, leakage,
+                       f"{stage}_retry")
+
+    return Session(name=name, point=arc_point(spec, state, slews, loads), deck=deck, parts=parts,
+                   measure=read, retry=retry)
 
 
 def output_edge(state, input_edge):
@@ -229,7 +333,7 @@ def measure_arc(plot, spec, state, slew, loads, vdd, thresholds, timeline, leaka
             inside = (time >= begin) & (time <= end)
             final = np.interp(end, time, wave_out)
             rail = vdd if edge == "rise" else 0.0
-            if abs(final - rail) > 0.01 * vdd:
+            if abs(final - rail) > SETTLE_BAND * vdd:
                 raise measure.MeasurementError(
                     f"load {load:g} pF: output {edge} not settled at {end:.4g} s ({final:.4g} V)")
             in_level = thresholds.input_pct(input_edge) / 100 * vdd
@@ -248,7 +352,9 @@ def measure_arc(plot, spec, state, slew, loads, vdd, thresholds, timeline, leaka
             # current makes any single sample of the quiet tail useless
             energy = supplied - leakage[settled_state(spec, state, input_edge)] * 1e-9 * (end - begin)
             if edge == "rise":
-                energy -= load * 1e-12 * vdd ** 2
+                # the load's share is the charge it took in the window, so that an output that has
+                # not quite reached the rail at the stop does not leave its last charge in the cell
+                energy -= load * 1e-12 * vdd * (final - np.interp(begin, time, wave_out))
             input_charge = -measure.charge(time, source, begin, end)
             if (input_charge > 0) != (input_edge == "rise"):
                 raise measure.MeasurementError(
@@ -393,16 +499,24 @@ def committed_index(index, spec, state):
 
 
 class Ledger:
-    """ngspice decks and CPU seconds of one cell, from the outcomes of its jobs."""
+    """ngspice runs, sessions among them, and CPU seconds of one cell, from the outcomes of its jobs."""
 
     def __init__(self, pool):
-        self.pool, self.decks, self.seconds = pool, 0, 0.0
+        self.pool, self.runs, self.sessions, self.seconds = pool, 0, 0, 0.0
 
     def run(self, jobs):
         outcomes = self.pool.run(jobs)
-        self.decks += len(outcomes)
+        self.runs += sum(outcome.processes for outcome in outcomes)
+        self.sessions += sum(isinstance(job, Session) for job in jobs)
         self.seconds += sum(outcome.seconds for outcome in outcomes)
         return outcomes
+
+
+def store(arcs, jobs, outcomes):
+    for (state, slews, _), outcome in zip(jobs, outcomes):
+        for slew, values in zip(slews, outcome.value):
+            for load, figures in values.items():
+                arcs[state].points[(slew, load)] = figures
 
 
 def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index=None):
@@ -410,7 +524,7 @@ def characterize_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool
     simulated at its grid points alone; without it the grid is refined by probing between points."""
     pool = Ledger(pool)
     result = tables_of_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, index)
-    result["cost"] = {"decks": pool.decks, "ngspice_cpu_seconds": pool.seconds}
+    result["cost"] = {"runs": pool.runs, "sessions": pool.sessions, "ngspice_cpu_seconds": pool.seconds}
     return result
 
 
@@ -431,12 +545,11 @@ def tables_of_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, i
     leakage = pool.run([leakage_job(spec, header, netlist, vdd, corner)])[0].value
     by_state = dict(leakage)
     if index is not None:
-        jobs = [(state, slew, arc_job(spec, state, slew, arcs[state].loads, header, netlist, vdd, thresholds,
-                                      by_state, f"{corner}_index"))
-                for state in sorted(states, key=lambda s: s.label) for slew in arcs[state].slews]
-        for (state, slew, _), outcome in zip(jobs, pool.run([job for _, _, job in jobs])):
-            for load, figures in outcome.value.items():
-                arcs[state].points[(slew, load)] = figures
+        jobs = [(state, arcs[state].slews,
+                 session_job(spec, state, arcs[state].slews, arcs[state].loads, header, netlist, vdd, thresholds,
+                             by_state, f"{corner}_index"))
+                for state in sorted(states, key=lambda s: s.label)]
+        store(arcs, jobs, pool.run([job for _, _, job in jobs]))
         for state in states:
             # an arc that the release left out stays out, under the release's numbers
             arcs[state].misses = list(index[spec.name][state.label].get("release_misses", []))
@@ -449,15 +562,16 @@ def tables_of_cell(spec, grid, corner, header, netlist, vdd, thresholds, pool, i
             data = arcs[state]
             need_slews = sorted(set(data.slews) | set(midpoints(data.slews)))
             need_loads = sorted(set(data.loads) | set(midpoints(data.loads)))
+            # slews that lack the same loads share a session
+            groups = {}
             for slew in need_slews:
-                missing = [load for load in need_loads if (slew, load) not in data.points]
+                missing = tuple(load for load in need_loads if (slew, load) not in data.points)
                 if missing:
-                    jobs.append((state, slew, arc_job(spec, state, slew, missing, header, netlist, vdd,
-                                                       thresholds, by_state, f"{corner}_r{round_number}")))
-        outcomes = pool.run([job for _, _, job in jobs])
-        for (state, slew, _), outcome in zip(jobs, outcomes):
-            for load, figures in outcome.value.items():
-                arcs[state].points[(slew, load)] = figures
+                    groups.setdefault(missing, []).append(slew)
+            for number, (missing, slews) in enumerate(groups.items()):
+                jobs.append((state, slews, session_job(spec, state, slews, list(missing), header, netlist, vdd,
+                                                       thresholds, by_state, f"{corner}_r{round_number}_g{number}")))
+        store(arcs, jobs, pool.run([job for _, _, job in jobs]))
         for state in list(open_arcs):
             data = arcs[state]
             checks = between_checks(data, grid.target_percent, grid.target_floor)

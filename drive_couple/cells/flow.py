@@ -173,7 +173,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     finally:
         pool.close()
     summary = {
-        "cells": names, "corners": corners, "runs": pool.runs,
+        "cells": names, "corners": corners, "runs": pool.processes, "sessions": pool.sessions,
         "ngspice_cpu_seconds": pool.cpu, "wall_seconds": time.monotonic() - started,
         "workers": pool.workers, "retries": pool.retries, "points": written_points(out, corners, names),
         "indexes": sample.get("indexes", "refined in this run"),

@@ -36,6 +36,9 @@ def worst_arcs(report):
 
 ONE_POINT_SECONDS = 0.34  # one a21oi_2 transient alone in a deck, the plan's measurement
 LIBERTY_TARGET_CORE_MINUTES = 20.0  # the plan's target for the sample's Liberty step on 2 cores
+# The Liberty step of the last .ci/run that ran one deck a slew (source 6fc5ace, 2 cores), against
+# which the sessions are measured
+DECK_A_SLEW = {"source": "6fc5ace", "core_minutes": 14.25, "seconds_per_point": 0.199}
 
 
 def medians(report):
@@ -88,13 +91,15 @@ def run_lines(run):
         raise ReportError("the characterization run records no ngspice CPU time")
     spread = run["wall_seconds"] / (run["ngspice_cpu_seconds"] / run["workers"])
     return [
-        f"Characterization ran {run['runs']} ngspice decks, {run['ngspice_cpu_seconds'] / 60:.1f} core-minutes "
+        f"Characterization ran ngspice {run['runs']} times, {run['sessions']} of them sessions that each run every "
+        "slew of one arc state at one corner, and the rest leakage decks and slews run again alone. "
+        f"It took {run['ngspice_cpu_seconds'] / 60:.1f} core-minutes "
         f"of ngspice CPU time in {run['wall_seconds'] / 60:.2f} minutes of wall time. "
         f"The ratio of wall time to the summed ngspice CPU time over {run['workers']} cores is {spread:.2f}.",
         f"It wrote {run['points']} table points: {per_point(run):.3f} s of ngspice CPU time per written point, "
         f"against {ONE_POINT_SECONDS} s for one a21oi_2 transient alone in a deck in the plan's measurement "
         "(a written point is one slew and load, with both input edges).",
-        f"Retried decks: {len(run['retries'])}.",
+        f"Retried runs: {sum(len(entry['retries']) for entry in run['retries'])}.",
     ]
 
 
@@ -132,6 +137,10 @@ def write(out, cells_dir="build/cells", signoff_dir="build/signoff/drive_couple"
         f"{step(ledger, 'characterize', steps)['cores']} cores, against the plan's target of "
         f"{LIBERTY_TARGET_CORE_MINUTES:.0f}: it {verdict} the target. The sample was characterized on "
         f"{run.get('indexes', 'an unnamed index')}.",
+        f"The last `.ci/run` that ran one deck a slew, of source {DECK_A_SLEW['source']} on 2 cores, took "
+        f"{DECK_A_SLEW['core_minutes']:.2f} core-minutes for the Liberty step and "
+        f"{DECK_A_SLEW['seconds_per_point']:.3f} s of ngspice CPU time per written point, against "
+        f"{liberty:.2f} and {per_point(run):.3f} here with one session an arc state.",
         "",
     ]
     lines += fault_lines(report, Path(signoff_dir) / "faults")
@@ -188,17 +197,17 @@ def corner_counts(cells_dir, cells, corner):
 def cell_costs(cells_dir, cells, corners):
     rows = []
     for cell in cells:
-        seconds = decks = simulated = points = states = 0
+        seconds = runs = simulated = points = states = 0
         for corner in corners:
             result = load(Path(cells_dir) / corner / f"{cell}.json", f"results of {cell} at {corner}")
             if "cost" not in result:
                 raise ReportError(f"{cells_dir}/{corner}/{cell}.json: records no cost")
             seconds += result["cost"]["ngspice_cpu_seconds"]
-            decks += result["cost"]["decks"]
+            runs += result["cost"]["runs"]
             simulated += result["simulated_points"]
             points += sum(len(group["slews"]) * len(group["loads"]) for group in result["groups"])
             states += len(result["groups"])
-        rows.append((cell, states, decks, simulated, points, seconds))
+        rows.append((cell, states, runs, simulated, points, seconds))
     return rows
 
 
@@ -244,12 +253,12 @@ def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signo
     lines += ["", "## Cost per cell", "",
               f"Over the {len(run['corners'])} corners. A simulated point is one slew and load, grid points and probes between "
               "them alike; a written point is one of the tables' grid points.", "",
-              "| cell | arc states | decks | simulated points | written points | ngspice CPU (core-min) "
+              "| cell | arc states | ngspice runs | simulated points | written points | ngspice CPU (core-min) "
               "| s per written point |", "|---|---|---|---|---|---|---|"]
-    for cell, states, decks, simulated, points, seconds in cell_costs(cells_dir, run["cells"], run["corners"]):
+    for cell, states, runs, simulated, points, seconds in cell_costs(cells_dir, run["cells"], run["corners"]):
         if points <= 0:
             raise ReportError(f"{cells_dir}: {cell} has no written table point")
-        lines.append(f"| {cell} | {states} | {decks} | {simulated} | {points} | {seconds / 60:.1f} "
+        lines.append(f"| {cell} | {states} | {runs} | {simulated} | {points} | {seconds / 60:.1f} "
                      f"| {seconds / points:.3f} |")
     lines += ["", "## Steps", ""] + ledger_lines(ledger) + [""] + run_lines(run) + [""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)

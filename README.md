@@ -25,7 +25,7 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 | tool | used for |
 |---|---|
 | `signoff` | sign-off of the written libraries; `signoff extract` writes the extracted cell netlists that are characterized |
-| ngspice | every simulation, in batch mode with one thread a run |
+| ngspice | every simulation, in batch mode with one thread a run; the characterizer runs every slew of an arc state in one session, under coreutils' `stdbuf` so that its log keeps each error in place |
 | Magic | the line pairs of the wires stage, and the kit layout extraction inside `signoff extract` |
 | OpenSTA (`sta`) | reading each library, timing a two-cell path, reading the wires and path SPEF back, and timing each path with its SDF |
 | Yosys | mapping a small design onto each library with `abc -liberty` |
@@ -45,4 +45,4 @@ The project needs these tools where they lie on the machine, and `PDK_ROOT` poin
 | `lib/` | the committed 25 C sample library, with the run that wrote it |
 | `reports/` | the short reports of the CI sample run, the release run, the wires stage, the integrator bench, the crosstalk bench, the path bench, the matrix bench and the analytic bench |
 | `doc/` | engineering notes and the design review table |
-| `tests/` | unit tests, `cases/` (inputs the project writes), `faults/` (planted faults for signoff) |
+| `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere, each with its source), `faults/` (planted faults for signoff) |
