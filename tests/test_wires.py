@@ -840,12 +840,12 @@ def test_delay_without_pin_capacitance(delay_lines):
 
 # RECEIVER PIN CAPACITANCE
 
-INV_A = "      capacitance : 0.004700899;\n      rise_capacitance : 0.004700761;\n      fall_capacitance : 0.004700899;\n"
+INV_A = "      capacitance : 0.004706081;\n      rise_capacitance : 0.004705913;\n      fall_capacitance : 0.004706081;\n"
 
 
 def test_pin_capacitance():
     assert pin_capacitance_ff(LIBERTY, "sky130_fd_sc_hd__inv_2", "A") == {
-        "rise": pytest.approx(4.700761, rel=1e-9, abs=0), "fall": pytest.approx(4.700899, rel=1e-9, abs=0)}
+        "rise": pytest.approx(4.705913, rel=1e-9, abs=0), "fall": pytest.approx(4.706081, rel=1e-9, abs=0)}
 
 
 def test_pin_capacitance_without_edges(tmp_path):
