@@ -84,7 +84,8 @@ release-check: release-liberty
 release-indexes: release-characterize
 	$(RELEASE_STEP) indexes -- $(PYTHON) -m drive_couple indexes --release config/release.toml --cells-dir build/release/cells --out config/indexes.toml
 
-release: release-check release-indexes pending
+# The benches read the wires stage's tables, as CI's do
+release: release-check release-indexes wires pending
 	$(RELEASE_STEP) signoff -- signoff run $(RELEASE)
 	$(PYTHON) -m drive_couple report --release --out reports/release.md
 

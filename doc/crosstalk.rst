@@ -32,7 +32,7 @@ Paths
 
 The arcs are a21oi_2 A1 (A2 = 1, B1 = 0), mux2i_1 A0 (A1 = 0, S = 0), xnor3_1 A (B = 0, C = 0), fa_2 A to SUM (B = 0, CIN = 0), o2bb2ai_4 B1 (A1_N = 0, A2_N = 0, B2 = 0), buf_8 A and inv_2 A. The aggressor line is received by nand2_1 with B tied high. The path's input and the aggressor driver's input are straight ramps of 0.1 ns from 20% to 80% of the supply, and the last output carries 5 fF.
 
-Every net between two stages is an isolated 10 um met1 line. ``magic/line.tcl`` draws it at the layer's minimum width with a label at each end, and ``make wires`` extracts it with the line pairs into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). Its resistance at each corner comes from the kit's resistor model, as for the pairs (12.08 ohm at 25 C in the same run). Only s1 runs now. The release paths need the release's extracted cells and the path structures of p3 to p5, which are not built yet.
+Every net between two stages is an isolated 10 um met1 line. ``magic/line.tcl`` draws it at the layer's minimum width with a label at each end, and ``make wires`` extracts it with the line pairs into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). Its resistance at each corner comes from the kit's resistor model, as for the pairs (12.08 ohm at 25 C in the same run). Only s1 runs now. The release paths need the release's extracted cells, which are not built yet. The coupled pairs of p3 to p5 are the path pairs of ``config/wires.toml`` (``doc/wires.rst``, Path pairs).
 
 The path writer
 ---------------
@@ -70,6 +70,8 @@ Figures and rows
 ----------------
 
 The bench prints ``direction_errors`` and ``searches_at_limit``, which the spec rows of ``signoff/drive_couple.toml`` bound at 0, and for each path the quiet delay and window of each edge, the four deltas with their skews and run counts, and the two glitches. ``reports/crosstalk.md`` gives them per corner.
+
+The bench runs the CI paths by default, and p1 to p6 with ``--runs release``. ``signoff/drive_couple_release.toml`` runs it so with ``--extracted build/release/extracted``, on the release's own netlists, and with the same rows.
 
 Second references
 -----------------

@@ -149,7 +149,7 @@ A review of the plan's changes after the first landing raised four more findings
 Review of the built wires and integrator benches
 ------------------------------------------------
 
-A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D14, D16 and D17 are built, and D15 in part (its isolated line). The rest of D15, the pairs of the release paths p3 to p5, stands in ``signoff/pending``.
+A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D17 are built. The release run that exercises the path pairs of D15 on p3 to p5 has not been made yet, and stands in ``signoff/pending`` with the release.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - The sweep holds no 150, 300 or 400 um pair and no isolated line, so p3, p4, p5 and every other path net have no row in the wire table.
      - high
      - Those pairs and an isolated 10 um met1 line are extracted in Magic as path structures and read back like the sweep.
-     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are pending in ``unbuilt:paths:path_structures``.
+     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are ``[[pair]]`` entries of ``config/wires.toml``, extracted by the same Magic template as the sweep into ``build/wires/path_pairs.csv`` and read back by the wires bench at every corner with the sweep (the command of ``make wires`` of 2026-12-20 on source 641a06f with uncommitted changes: coupling 24.9, 12.9 and 45.1 fF, and a worst read-back error of 8.6e-6% on their six nets at 25 C). ``tests/test_lines.py`` refuses a pair that repeats a sweep structure and runs Magic on met2 150 um at 0.28 um, and ``tests/test_crosstalk.py`` prepares p3 to p5 from the tables. The crosstalk and path benches have not run on them yet, because the release run has not been made.
    * - D16
      - The new line pair and the mismatch cases would push the integrator past its budget, and the Nc fault would run the cases again.
      - medium

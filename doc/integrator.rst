@@ -120,10 +120,33 @@ A point gates when its charge Ccp lies in the usable range. There the counter Cc
 
 The CI sample is met1 at 0.14 um spacing and 20, 35 and 50 um (2.26, 3.95 and 5.64 fF by Magic), the last above the range, and met1 100 um at 0.56 um (5.43 fF), near the top of the range where the count quantization is worst (finding D12), with the two ideal points, at all five corners.
 
+The release takes its line pairs from the wire table instead of a list (``--sample release``). Every pair of the sweep whose Magic coupling lies in the usable range runs, which is 14 of the 56 in the current ``build/wires/table.csv``. So do the pairs that ``[release] outside`` names in ``config/integrator.toml``, the nearest below and above the range on each layer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line pair
+     - Magic Ccp (fF)
+     - Side
+   * - met2_l50_s1p12
+     - 1.76
+     - below
+   * - met1_l35_s0p56
+     - 1.90
+     - below
+   * - met1_l50_s0p14
+     - 5.64
+     - above
+   * - met2_l50_s0p14
+     - 5.68
+     - above
+
+The bench fails before any run when a listed pair is not in the sweep or lies in the range by Magic's coupling, or when no pair lies in it. Gating follows the charge Ccp as in CI, so the outside pairs are listed with their counts and summing-node excursion and gate nothing.
+
 The bench
 ---------
 
-``python3 -m drive_couple.integrator.bench`` is the ``integrator`` bench of ``signoff/drive_couple.toml``. signoff runs it at each corner with ``$SIGNOFF_HEADER``. It prints these figures, which spec rows bound:
+``python3 -m drive_couple.integrator.bench`` is the ``integrator`` bench of ``signoff/drive_couple.toml``, and with ``--sample release`` that of ``signoff/drive_couple_release.toml``. signoff runs it at each corner with ``$SIGNOFF_HEADER``. It prints these figures, which spec rows bound:
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +178,7 @@ Mismatch cases
 
 A fixed offset capacitor gives the same offset in both passes by construction, so the sized-offset points cannot show that calibration removes a real offset. Four mismatch cases do. Each leaves out the offset capacitor and the dummy's matching capacitor and widens one device of the switch between a line and its summing node (``xs1`` on the victim side, ``xs3`` on the dummy side): the NMOS from 1 to 2.25 um or the PMOS from 2 to 4.2 um. The offset then comes from the switches alone, and it depends on the voltage of the summing node in each pass.
 
-The cases run on met1 35 um at 0.14 um (3.95 fF) as the bench ``integrator_mismatch`` (``python3 -m drive_couple.integrator.mismatch``), apart from the ``integrator`` bench so that the Nc fault does not run them again (finding D16). It prints ``mismatch_error_share``, the worst share of the four cases of the 3% or 0.1 fF limit, with each case's counts, counter and charge Ccp and share. Its row is a stretch row, printed and gating nothing, at 25 C and 150 C, because the CI budget holds 4 core-minutes for the cases. The release is to run them at every corner. A case that misses stays in the bench and is listed in ``signoff/pending`` by name with its numbers.
+The cases run on met1 35 um at 0.14 um (3.95 fF) as the bench ``integrator_mismatch`` (``python3 -m drive_couple.integrator.mismatch``), apart from the ``integrator`` bench so that the Nc fault does not run them again (finding D16). It prints ``mismatch_error_share``, the worst share of the four cases of the 3% or 0.1 fF limit, with each case's counts, counter and charge Ccp and share. Its row is a stretch row, printed and gating nothing, at 25 C and 150 C, because the CI budget holds 4 core-minutes for the cases. The row in ``signoff/drive_couple_release.toml`` names no corners, so the release runs the cases at all five. A case that misses stays in the bench and is listed in ``signoff/pending`` by name with its numbers.
 
 Results
 -------

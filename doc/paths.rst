@@ -84,6 +84,11 @@ A cell left out of a library
 
 The written library of a corner leaves out a cell or an arc whose table misses its limit. The wires and path benches (and the glitch reference of the crosstalk bench) then time the cells they need from a library of just those cells with every arc, written from their characterized tables in ``build/cells`` (``timing_library`` in ``drive_couple/cells/flow.py``). Every row still prints at every corner, and the bench prints ``liberty_misses`` and names each miss on standard error. The shipped library still leaves the cell out. ``tests/test_timing_library.py`` times inv_2 through such a library on a 25 C library that lacks it, and the arrival equals that of the written library of the same run.
 
+Release paths
+-------------
+
+The bench runs the CI paths by default, and p1 to p6 with ``--runs release``. The release's inputs are given by options: ``--extracted`` for the netlists, ``--liberty`` for the corner's library and ``--cells-dir`` for the tables that stand in for a left-out cell. The ``paths`` bench of ``signoff/drive_couple_release.toml`` points them at ``build/release/extracted``, ``build/release/lib/drive_couple__$SIGNOFF_CORNER.lib`` and ``build/release/cells``, with the same rows as CI. Its net bench comes from the crosstalk bench of the same run, which also runs with ``--runs release``.
+
 Error histograms
 ----------------
 

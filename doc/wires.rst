@@ -56,6 +56,37 @@ The coupling that Magic extracts is proportional to length. The capacitance to s
 
 A 100 um met1 pair at 0.14 um comes to 11.28 fF of coupling and 4.62 fF to substrate on each line, the figures that the drive-couple architecture gives in its section Wires.
 
+Path pairs
+----------
+
+Three release paths couple their nets on line pairs that the sweep does not hold: p3 (met1, 300 um at 0.28 um), p4 (met2, 150 um at 0.28 um) and p5 (met1, 400 um at 0.14 um). They are listed as ``[[pair]]`` entries in ``config/wires.toml``, and ``make wires`` draws them with ``magic/pair.tcl`` and extracts them with the settings of the sweep. Their capacitances go into a table of their own, ``build/wires/path_pairs.csv``, with the columns of the wire table, so that ``build/wires/table.csv`` still holds exactly the 56 structures of the sweep. A path pair whose name repeats a structure of the sweep, another path pair or an isolated line fails the loading of the sweep, and each table is read against the structures it must hold.
+
+.. list-table:: Path pairs (``python3 -m drive_couple wires``, the command of ``make wires``, of 2026-12-20 on source 641a06f with uncommitted changes, 2 cores)
+   :header-rows: 1
+
+   * - Structure
+     - Path
+     - Victim to substrate (fF)
+     - Aggressor to substrate (fF)
+     - Coupling (fF)
+   * - met1_l300_s0p28
+     - p3
+     - 14.376
+     - 14.376
+     - 24.9057
+   * - met2_l150_s0p28
+     - p4
+     - 6.39431
+     - 6.39431
+     - 12.931
+   * - met1_l400_s0p14
+     - p5
+     - 18.4275
+     - 18.4275
+     - 45.1282
+
+The wires bench treats the path pairs like the sweep. It measures their resistance at the corner, writes their ladders and SPEF, and reads them back in OpenSTA in the same design, so their six nets count in ``readback_error_pct``. They are counted apart in ``path_pairs_read``, so that ``structures_read`` and its minimum of 56 still cover the sweep alone. No spec row bounds ``path_pairs_read`` yet. The ladder check stays on the 500 um lines, which have the largest RC. The crosstalk and path benches look up the coupled pair of a path among the structures of the sweep and the path pairs. A wires bench run at tt_025C_1v80 on the same source and tables read back all three path pairs (``path_pairs_read`` 3, ``structures_read`` 56), with a worst error of 8.6e-6% on their nets (3.5e-5% over all 118 nets).
+
 Resistance at each corner
 -------------------------
 
@@ -119,9 +150,9 @@ SPEF and read-back
 
 ``drive_couple.spef`` writes IEEE 1481 SPEF with ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` from the same in-memory network as the SPICE subcircuit. A coupling capacitance must appear in the ``*CAP`` section of both of its nets. In an exploratory run of OpenSTA 3.1.0 on 2026-12-19, a hand-written SPEF of the 100 um met1 pair at 0.14 um that listed the coupling under the victim only gave the aggressor 4.616 fF of wire capacitance against 15.896 fF with the coupling under both nets. The writer lists each coupling capacitance under both nets, and both pins of each net in ``*CONN``.
 
-The read-back design holds all 56 structures, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 112 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
+The read-back design holds the 56 structures and the three path pairs, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 118 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
 
-The bench prints ``readback_error_pct`` (the worst net), ``readback_delay_pct`` (the worst line and edge, see below), ``ladder_change_pct`` (the worst line and edge), ``structures_read`` and ``ladder_sections``, and the project's spec rows bound the first four at 1%, 2%, 0.5% and 56. A structure counts in ``structures_read`` only when OpenSTA annotated both of its nets. The bench reads this from ``report_parasitic_annotation -report_unannotated``, which must list every input port and receiver output of the design (they carry no parasitics) and neither driver of the pair. A read-back without SPEF counts no structure. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 131a48d the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
+The bench prints ``readback_error_pct`` (the worst net), ``readback_delay_pct`` (the worst line and edge, see below), ``ladder_change_pct`` (the worst line and edge), ``structures_read``, ``path_pairs_read`` and ``ladder_sections``, and the project's spec rows bound the first four at 1%, 2%, 0.5% and 56. A structure counts in ``structures_read`` only when OpenSTA annotated both of its nets. The bench reads this from ``report_parasitic_annotation -report_unannotated``, which must list every input port and receiver output of the design (they carry no parasitics) and neither driver of the pair. A read-back without SPEF counts no structure. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 131a48d the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
 
 The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back. This case is not handled yet and stands in ``signoff/pending`` as ``unbuilt:wires:withdrawn_cell``.
 

@@ -101,12 +101,13 @@ def main(argv=None):
     elif arguments.command == "wires":
         from drive_couple.wires import extraction, sweep
         try:
-            rows, grounds, summary = extraction.extract_sweep(sweep.load_sweep(arguments.sweep), arguments.out,
-                                                              arguments.workers)
+            rows, path_rows, grounds, summary = extraction.extract_sweep(sweep.load_sweep(arguments.sweep),
+                                                                         arguments.out, arguments.workers)
         except (sweep.WireError, kitlib.KitError, OSError) as error:
             return fail("wires", error)
-        print(f"wrote {arguments.out}/table.csv: {len(rows)} structures, {arguments.out}/lines.csv: "
-              f"{len(grounds)} isolated lines, {summary['magic_cpu_seconds']:.1f} s of Magic CPU time")
+        print(f"wrote {arguments.out}/table.csv: {len(rows)} structures, {arguments.out}/{extraction.PATH_TABLE}: "
+              f"{len(path_rows)} path pairs, {arguments.out}/lines.csv: {len(grounds)} isolated lines, "
+              f"{summary['magic_cpu_seconds']:.1f} s of Magic CPU time")
     elif arguments.command == "liberty":
         try:
             written, misses = flow.write_liberty(arguments.cells_dir, arguments.out, arguments.sample,

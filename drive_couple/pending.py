@@ -7,7 +7,7 @@ from drive_couple import commands
 # Accuracy gates never stand on the pending list: signoff's arcs and reference checks,
 # and the spec rows for Ccp, whole paths, delta delay and glitch.
 GATE_CHECKS = {"arcs", "reference"}
-GATE_ROWS = re.compile(r"(?i)ccp|whole_path|path_delay|delta|glitch|median|between|unseen")
+GATE_ROWS = re.compile(r"(?i)ccp|whole_path|path_delay|(quiet|opposite|same)_error|delta|glitch|median|between|unseen")
 KEY = re.compile(r"^[A-Za-z0-9_.*/@&!=-]+(:[A-Za-z0-9_.*/@&!=-]+)+$")
 
 
@@ -40,11 +40,12 @@ def read_pending(path):
 
 
 def gate_rows(rows, name="drive_couple"):
-    """Rows that would stand an accuracy gate on the list."""
+    """Rows that would stand an accuracy gate on the list, for the CI sample, the release
+    (drive_couple-release, or drive_couple_release by its file name) or every configuration."""
     offending = []
     for key, reason in rows:
         parts = key.split(":")
-        if parts[0] in (name, "*") and len(parts) >= 2:
+        if parts[0] in (name, f"{name}-release", f"{name}_release", "*") and len(parts) >= 2:
             if parts[1] in GATE_CHECKS or (parts[1] == "spec" and len(parts) > 2 and GATE_ROWS.search(parts[2])):
                 offending.append(key)
     return offending

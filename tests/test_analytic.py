@@ -96,7 +96,8 @@ def made_up_sweep(tmp_path):
     path.write_text('layers = ["met1"]\nlengths_um = [10, 100]\nspacings_um = [0.14, 1.12]\n'
                     '[layer.met1]\nmagic = "metal1"\nwidth_um = 0.14\nresistor = "r"\n'
                     '[ladder]\nsections = 10\ninput_slew_ns = 0.08\n'
-                    '[[line]]\nlayer = "met1"\nlength_um = 10\n')
+                    '[[line]]\nlayer = "met1"\nlength_um = 10\n'
+                    '[[pair]]\nlayer = "met1"\nlength_um = 300\nspacing_um = 0.28\n')
     return path
 
 

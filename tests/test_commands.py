@@ -160,6 +160,19 @@ def test_integrator_bench_missing_table(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_integrator_bench_unknown_sample(tmp_path):
+    result = run("drive_couple.integrator.bench", "--corner", "tt_025C_1v80", "--sample", "nokit", cwd=tmp_path)
+    error_line(result, 2, "integrator", "--sample", "nokit")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_integrator_release_sample_missing_table(tmp_path):
+    result = run("drive_couple.integrator.bench", "--corner", "tt_025C_1v80", "--settings", SETTINGS,
+                 "--sweep", SWEEP, "--sample", "release", "--point", "ideal_2p00", cwd=tmp_path)
+    error_line(result, 1, "integrator", "build/wires/table.csv")
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_mismatch_bench_unknown_corner(tmp_path):
     result = run("drive_couple.integrator.mismatch", "--corner", "nokit", cwd=tmp_path)
     error_line(result, 2, "integrator_mismatch", "nokit")
@@ -195,6 +208,50 @@ def test_crosstalk_bench_missing_netlist(tmp_path):
     result = run("drive_couple.crosstalk.bench", "--corner", "tt_025C_1v80", "--paths", PATHS, "--cells", CELLS,
                  "--sweep", SWEEP, "--extracted", "extracted", cwd=tmp_path)
     error_line(result, 1, "crosstalk", "extracted/sky130_fd_sc_hd__", ".spice")
+
+
+@pytest.mark.parametrize("module, command", [("drive_couple.crosstalk.bench", "crosstalk"),
+                                             ("drive_couple.paths.bench", "paths")])
+def test_path_benches_unknown_runs(tmp_path, module, command):
+    result = run(module, "--corner", "tt_025C_1v80", "--runs", "nokit", cwd=tmp_path)
+    error_line(result, 2, command, "--runs", "nokit")
+    assert list(tmp_path.iterdir()) == []
+
+
+def ci_netlists(tmp_path):
+    """Stand-ins for the four cells of the CI sample, which the release paths do not stop at."""
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell in ("inv_2", "nand2_1", "a21oi_2", "buf_8"):
+        (extracted / f"sky130_fd_sc_hd__{cell}.spice").write_text("")
+    return extracted
+
+
+RELEASE_ONLY = re.compile(r"extracted/sky130_fd_sc_hd__(mux2i_1|xnor3_1|fa_2|o2bb2ai_4|buf_4)\.spice")
+
+
+@pytest.mark.parametrize("runs", ["ci", "release"])
+def test_crosstalk_bench_runs_choose_the_paths(tmp_path, runs):
+    ci_netlists(tmp_path)
+    result = run("drive_couple.crosstalk.bench", "--corner", "tt_025C_1v80", "--paths", PATHS, "--cells", CELLS,
+                 "--sweep", SWEEP, "--extracted", "extracted", "--runs", runs, cwd=tmp_path)
+    line = error_line(result, 1, "crosstalk")
+    if runs == "ci":
+        assert "build/wires/table.csv" in line
+    else:
+        assert RELEASE_ONLY.search(line), line
+
+
+def test_path_bench_release_inputs(tmp_path):
+    ci_netlists(tmp_path)
+    arguments = ["--corner", "tt_025C_1v80", "--paths", PATHS, "--cells", CELLS, "--sweep", SWEEP,
+                 "--extracted", "extracted", "--runs", "release"]
+    result = run("drive_couple.paths.bench", *arguments, "--liberty", "release/lib.lib", cwd=tmp_path)
+    error_line(result, 1, "paths", "release/lib.lib")
+    (tmp_path / "release").mkdir()
+    (tmp_path / "release" / "lib.lib").write_text("")
+    result = run("drive_couple.paths.bench", *arguments, "--liberty", "release/lib.lib", cwd=tmp_path)
+    assert RELEASE_ONLY.search(error_line(result, 1, "paths"))
 
 
 def test_references_missing_paths(tmp_path):

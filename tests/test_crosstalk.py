@@ -10,12 +10,14 @@ from drive_couple.kit import corner_header, kit_paths
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.raw import RawFileError, read_single
 from drive_couple.spice.runner import Pool
-from drive_couple.wires.extraction import WireCaps
+from drive_couple.wires.extraction import PATH_TABLE, WireCaps, write_line_table, write_path_table, write_table
 from drive_couple.wires.ladder import line_ladder, line_subckt, pi_ladder, spice_subckt
+from drive_couple.wires.sweep import load_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = ROOT / "config" / "paths.toml"
 CELLS = ROOT / "config" / "cells.toml"
+SWEEP = ROOT / "config" / "wires.toml"
 A21OI = "sky130_fd_sc_hd__a21oi_2"
 BUF8 = "sky130_fd_sc_hd__buf_8"
 
@@ -326,6 +328,62 @@ def kit_setup(paths, tmp_path_factory):
     views = netlist.Views(ports, (str(cells_file),), "pair", "line", spice_subckt(pair, "pair") +
                           line_subckt(line, "line"))
     return bench.Setup(s1, views, "tt_025C_1v80", header, 1.8, bench.thresholds()), folder
+
+
+@pytest.fixture(scope="module")
+def wire_tables(tmp_path_factory):
+    """Wire, path pair and line tables of the committed sweep with round values, and the kit's cell
+    netlists under each cell's name."""
+    folder = tmp_path_factory.mktemp("tables")
+    sweep = load_sweep(SWEEP)
+    table = folder / "table.csv"
+    write_table(table, sweep, {structure.name: WireCaps(structure.name, 1.5, 1.5, 3.0)
+                               for structure in sweep.structures})
+    write_path_table(table.with_name(PATH_TABLE), sweep,
+                     {pair.name: WireCaps(pair.name, pair.length_um / 20, pair.length_um / 20, pair.length_um / 10)
+                      for pair in sweep.path_pairs})
+    write_line_table(table.with_name("lines.csv"), sweep, {line.name: 0.86 for line in sweep.lines})
+    cells_file = kit_paths("sky130hd").pdk / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    extracted = folder / "extracted"
+    extracted.mkdir()
+    for path in load_paths(PATHS, CELLS).values():
+        for cell in path.cells():
+            if not (extracted / f"{cell}.spice").exists():
+                (extracted / f"{cell}.spice").symlink_to(cells_file)
+    header = folder / "header.spice"
+    header.write_text(corner_header("tt_025C_1v80", 25, 1.8))
+    return folder, table, extracted, header
+
+
+@pytest.mark.parametrize("name", ["p3", "p4", "p5"])
+def test_prepare_takes_the_path_pair(paths, wire_tables, name):
+    folder, table, extracted, header = wire_tables
+    path = paths[name]
+    pool = Pool(folder / name, 1)
+    try:
+        setup, wire, (pair, line) = bench.prepare(path, "tt_025C_1v80", folder, header, pool, extracted, table, SWEEP)
+    finally:
+        pool.close()
+    length = path.coupled.length_um
+    assert pair.structure == wire["structure"] == path.coupled.structure
+    assert wire["coupling_ff"] == pytest.approx(length / 10, rel=1e-6, abs=0)
+    assert pair.coupling_ff() == pytest.approx(length / 10, rel=1e-9, abs=0)
+    assert pair.ground_ff("victim") == pytest.approx(length / 20, rel=1e-9, abs=0)
+    assert wire["victim_ohm"] == pytest.approx(wire["aggressor_ohm"], rel=1e-12, abs=0)
+    # the lines share a layer and width, so the pair's resistance goes with its length
+    if path.coupled.layer == path.net_layer:
+        assert wire["victim_ohm"] / wire["line_ohm"] == pytest.approx(length / path.net_length_um, rel=1e-3, abs=0)
+    assert setup.path is path and line.ground_ff() == pytest.approx(0.86, rel=1e-9, abs=0)
+
+
+def test_prepare_fails_on_a_pair_outside_the_sweep(paths, wire_tables, tmp_path):
+    folder, table, extracted, header = wire_tables
+    entry = "length_um = 300\nspacing_um = 0.28"
+    assert entry in SWEEP.read_text()
+    sweep = tmp_path / "wires.toml"
+    sweep.write_text(SWEEP.read_text().replace(entry, entry.replace("300", "250")))
+    with pytest.raises(bench.CrosstalkError, match="met1_l300_s0p28 is neither a structure nor a"):
+        bench.prepare(paths["p3"], "tt_025C_1v80", folder, header, None, extracted, table, sweep)
 
 
 def test_a_quiet_run_and_its_broken_files(kit_setup):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -11,6 +12,8 @@ from drive_couple.integrator.circuit import IntegratorError
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.raw import Plot, RawFileError, read_single
 from drive_couple.spice.runner import Pool
+from drive_couple.wires.extraction import WireCaps
+from drive_couple.wires.sweep import load_sweep
 
 from test_wires import spec_row  # the one row of a name in the configuration or the file it includes
 
@@ -334,6 +337,11 @@ SETTING_VARIANTS = {
     "width of zero": ("dummy_nfet = 2.25", "dummy_nfet = 0", "dummy_nfet"),
     "negative width": ("dummy_nfet = 2.25", "dummy_nfet = -2.25", "dummy_nfet"),
     "width as text": ("dummy_pfet = 4.2", 'dummy_pfet = "4.2"', "dummy_pfet"),
+    "missing release outside pairs": ("[release]\noutside", "[release]\nelsewhere", "missing key 'outside'"),
+    "no release outside pair": ('outside = ["met1_l35_s0p56", "met2_l50_s1p12", "met1_l50_s0p14", "met2_l50_s0p14"]',
+                                "outside = []", "release outside"),
+    "release outside pair twice": ('outside = ["met1_l35_s0p56", "met2_l50_s1p12",',
+                                   'outside = ["met1_l35_s0p56", "met1_l35_s0p56",', "release outside"),
 }
 
 
@@ -584,6 +592,53 @@ def test_mismatch_pass_starts_without_stepping(settings, header, tmp_path):
     assert not re.search("stepping", log, re.IGNORECASE)
     assert outcome.value.tripped
     assert outcome.value.excursion_v * 1e3 < EXCURSION_LIMIT_MV
+
+
+# THE RELEASE'S LINE PAIRS
+
+SWEEP = load_sweep(ROOT / "config" / "wires.toml")
+
+
+def sweep_caps(**coupling_ff):
+    """Magic's capacitances of every pair of the sweep, 1 fF of coupling unless given."""
+    return {structure.name: WireCaps(structure.name, 1.0, 1.0, coupling_ff.get(structure.name, 1.0))
+            for structure in SWEEP.structures}
+
+
+def release_settings(settings, *outside):
+    return dataclasses.replace(settings, release_outside=outside)
+
+
+def test_committed_release_pairs_lie_in_the_sweep(settings):
+    names = SWEEP.by_name()
+    assert settings.release_outside and all(name in names for name in settings.release_outside)
+
+
+@pytest.mark.parametrize("coupling_ff, inside", [(2.0, True), (1.999, False), (5.5, True), (5.501, False)])
+def test_release_takes_a_pair_by_magic_coupling_at_each_end_of_the_range(settings, coupling_ff, inside):
+    caps = sweep_caps(met1_l20_s0p14=3.0, met2_l35_s0p14=coupling_ff)
+    names = bench.release_structures(release_settings(settings, "met1_l10_s0p14"), SWEEP, caps)
+    expected = ["met1_l20_s0p14", "met2_l35_s0p14"] if inside else ["met1_l20_s0p14"]
+    assert names == expected + ["met1_l10_s0p14"]
+
+
+def test_ci_sample_keeps_its_own_pairs(settings):
+    assert bench.sample_structures(settings, "ci", SWEEP, sweep_caps()) == list(settings.sample)
+
+
+@pytest.mark.parametrize("outside, caps, message", [
+    (("met1_l10_s0p14",), sweep_caps(met1_l10_s0p14=2.0), "in the usable range by Magic's coupling: met1_l10_s0p14"),
+    (("met9_l10_s0p14",), sweep_caps(met1_l20_s0p14=3.0), "not in the wire sweep: met9_l10_s0p14"),
+    (("met1_l10_s0p14",), sweep_caps(), "no line pair of the wire sweep lies in the usable range"),
+])
+def test_release_pairs_that_cannot_be_taken_fail(settings, outside, caps, message):
+    with pytest.raises(IntegratorError, match=message):
+        bench.release_structures(release_settings(settings, *outside), SWEEP, caps)
+
+
+def test_unknown_sample_fails(settings):
+    with pytest.raises(IntegratorError, match="nokit"):
+        bench.sample_structures(settings, "nokit", SWEEP, sweep_caps())
 
 
 # COMMAND LINE

@@ -19,6 +19,9 @@ def test_project_list_reads_and_holds_no_gate():
     "drive_couple:reference", "drive_couple:arcs", "drive_couple:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80",
     "*:reference", "drive_couple:spec:ccp_counter_vs_charge", "drive_couple:spec:glitch_peak",
     "drive_couple:spec:delta_per_class", "drive_couple:spec:whole_path_quiet",
+    "drive_couple:spec:quiet_error_pct", "drive_couple:spec:opposite_error_pct", "drive_couple:spec:same_error_pct",
+    "drive_couple-release:spec:glitch_difference_mv", "drive_couple_release:arcs",
+    "drive_couple-release:spec:delta_class_share",
 ])
 def test_accuracy_gate_rows_are_refused(tmp_path, key):
     path = write(tmp_path, f"{key}  a reason\n")
@@ -29,6 +32,7 @@ def test_accuracy_gate_rows_are_refused(tmp_path, key):
 @pytest.mark.parametrize("key", [
     "unbuilt:paths:p1", "drive_couple:liberty:sky130_fd_sc_hd__buf_8/tt_150C_1v80/present",
     "arc:sky130_fd_sc_hd__inv_2/tt_150C_1v80/A/cell_fall", "drive_couple:spec:direction_errors",
+    "drive_couple-release:spec:readback_delay_pct", "other_project:arcs",
 ])
 def test_other_rows_stand(tmp_path, key):
     path = write(tmp_path, f"# comment\n\n{key}  a reason\n")

@@ -659,3 +659,41 @@ def test_lacking_a_release_miss_in_either_order():
     assert indexes.lacking(plain, missed) == [(CORNER, FA2, LABEL, "release_misses", [0, 1])]
     assert indexes.lacking(missed, plain) == [(CORNER, FA2, LABEL, "release_misses", [1, 0])]
     assert indexes.lacking(missed, missed) == []
+
+
+# THE RELEASE CONFIGURATION
+
+RELEASE_BENCHES = {"wires", "integrator", "integrator_mismatch", "crosstalk", "paths"}
+
+
+def configuration(name):
+    with open(ROOT / "signoff" / name, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_release_holds_the_ci_rows_of_its_benches_at_every_corner():
+    ci, release = configuration("drive_couple.toml"), configuration("drive_couple_release.toml")
+    assert {bench["name"] for bench in release["bench"]} == RELEASE_BENCHES
+    ci_rows = {row["name"]: row for row in ci["spec"] if row["figure"].split(".")[0] in RELEASE_BENCHES}
+    release_rows = {row["name"]: row for row in release["spec"]}
+    assert release_rows.keys() == ci_rows.keys()
+    bounds = ("figure", "min", "max", "stretch", "unit")
+    for name, row in release_rows.items():
+        assert "corners" not in row, name
+        assert {key: row.get(key) for key in bounds} == {key: ci_rows[name].get(key) for key in bounds}, name
+    assert "fault" not in release and "rebuilt" not in release
+
+
+def test_release_benches_take_the_release_runs_and_inputs():
+    benches = configuration("drive_couple_release.toml")["bench"]
+    commands = {bench["name"]: bench["command"].split() for bench in benches}
+    assert ["--sample", "release"] == commands["integrator"][-2:]
+    for name in ("crosstalk", "paths"):
+        words = commands[name]
+        assert words[words.index("--runs") + 1] == "release"
+        assert words[words.index("--extracted") + 1] == "build/release/extracted"
+    paths = commands["paths"]
+    assert paths[paths.index("--cells-dir") + 1] == "build/release/cells"
+    for name in ("wires", "paths"):
+        words = commands[name]
+        assert words[words.index("--liberty") + 1] == "build/release/lib/drive_couple__$SIGNOFF_CORNER.lib"

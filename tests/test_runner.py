@@ -81,3 +81,22 @@ def test_log_failures_are_seen(text):
 
 def test_clean_log_passes():
     assert log_failure("Circuit: drive_couple runner test\nNo. of Data Rows : 210\n") is None
+
+
+def test_progress_prints_a_line_as_each_job_ends(tmp_path, capsys):
+    pool = Pool(tmp_path / "runs", workers=1, progress="characterize")
+    try:
+        pool.run([Job("one", "rc point", lambda attempt: GOOD, final_level)])
+        pool.run([Job("two", "rc point", lambda attempt: GOOD, final_level),
+                  Job("three", "rc point", lambda attempt: GOOD, final_level)])
+    finally:
+        pool.close()
+    lines = capsys.readouterr().err.splitlines()
+    assert [line.split(" deck groups")[0] for line in lines] == [
+        "characterize: 1 of 1", "characterize: 2 of 3", "characterize: 3 of 3"]
+    assert all(line.endswith("core-minutes of ngspice so far") for line in lines)
+
+
+def test_no_progress_lines_without_a_label(tmp_path, capsys):
+    run(tmp_path, Job("quiet", "rc point", lambda attempt: GOOD, final_level))
+    assert capsys.readouterr().err == ""

@@ -6,7 +6,8 @@ import pytest
 
 from drive_couple.spef import Pin, Placement, SpefError, spef_text
 from drive_couple.wires import bench
-from drive_couple.wires.extraction import WireCaps, read_ext2spice, read_table, spice_value, write_table
+from drive_couple.wires.extraction import (PATH_TABLE, WireCaps, read_ext2spice, read_table, spice_value,
+                                           write_path_table, write_table)
 from drive_couple.wires.ladder import Node, pi_ladder, spice_subckt
 from drive_couple.wires.readback import (annotated_nets, delay_errors, elmore_ps, parse_annotation, parse_edges,
                                          parse_report, pin_capacitance_ff, placements, readback_errors,
@@ -141,6 +142,8 @@ def table_rows(sweep):
 def table_path(sweep, table_rows, tmp_path):
     path = tmp_path / "table.csv"
     write_table(path, sweep, table_rows)
+    write_path_table(path.with_name(PATH_TABLE), sweep,
+                     {pair.name: WireCaps(pair.name, 30.5, 31.25, 40.125) for pair in sweep.path_pairs})
     return path
 
 

@@ -7,7 +7,8 @@ from drive_couple import tools
 from drive_couple.kit import corner_header, kit_paths
 from drive_couple.spice.runner import Pool
 from drive_couple.wires import bench, readback
-from drive_couple.wires.extraction import extract_structure, read_ext2spice, write_table
+from drive_couple.wires.extraction import (PATH_TABLE, WireCaps, extract_structure, read_ext2spice,
+                                           write_path_table, write_table)
 from drive_couple.wires.resistance import reference_temperature, resistance_job
 from drive_couple.wires.sweep import DRIVER, Layer, Structure, WireError, load_sweep
 from test_wires import read_spef, spec_row
@@ -261,7 +262,11 @@ def test_bench_fails_with_ngspice(monkeypatch, capsys, tmp_path):
                           .replace("spacings_um = [0.14, 0.28, 0.56, 1.12]", "spacings_um = [0.14]"))
     table = tmp_path / "table.csv"
     single = load_sweep(sweep_path)
-    write_table(table, single, {CASE_NAME: read_ext2spice(CASE, CASE_NAME)})
+    caps = read_ext2spice(CASE, CASE_NAME)
+    write_table(table, single, {CASE_NAME: caps})
+    write_path_table(table.with_name(PATH_TABLE), single,
+                     {pair.name: WireCaps(pair.name, caps.victim_ground_ff, caps.aggressor_ground_ff,
+                                          caps.coupling_ff) for pair in single.path_pairs})
     header = tmp_path / "header.spice"
     header.write_text(".include /nonexistent/models.spice\n")
     for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):

@@ -147,7 +147,7 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     (out / "run.json").unlink(missing_ok=True)
     clean(out / "runs")
     netlists = {spec.name: prepare_netlist(spec, extracted, out) for spec in specs}
-    pool = Pool(out / "runs", workers)
+    pool = Pool(out / "runs", workers, progress="characterize")
     started = time.monotonic()
     tasks = []
     for corner in corners:

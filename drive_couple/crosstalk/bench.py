@@ -15,13 +15,13 @@ from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figu
 from drive_couple.cells.characterize import DECKS, CharacterizationError, subckt_ports
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
 from drive_couple.crosstalk import direction, glitch, netlist, search, stimulus
-from drive_couple.crosstalk.paths import EDGES, PathError, load_paths
+from drive_couple.crosstalk.paths import EDGES, RUNS, PathError, load_paths
 from drive_couple.kit import KitError
 from drive_couple.spice import measure
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Job, Pool, SimulationError
 from drive_couple.wires import resistance
-from drive_couple.wires.extraction import read_line_table, read_table
+from drive_couple.wires.extraction import read_line_table, read_pair_tables
 from drive_couple.wires.ladder import line_ladder, line_subckt, pi_ladder, spice_subckt
 from drive_couple.wires.sweep import WireError, load_sweep
 
@@ -60,13 +60,15 @@ class Setup:
 
 # VIEWS AT THE CORNER
 
-def views_at(path, corner, header, pool, extracted, table, sweep_path):
-    """The cells' netlists and the ladders of the path's nets at this corner, from the wires stage."""
+def path_wires(path, corner, header, pool, table, sweep_path):
+    """The ladders of the path's coupled pair and of its other nets at this corner, from the wires stage,
+    and the figures they were built from. The pair is a structure of the sweep or one of its path pairs."""
     sweep = load_sweep(sweep_path)
-    structures = sweep.by_name()
+    structures = sweep.by_name(path_pairs=True)
     name = path.coupled.structure
     if name not in structures:
-        raise CrosstalkError(f"{path.name}: the coupled pair {name} is not a structure of {sweep_path}")
+        raise CrosstalkError(f"{path.name}: the coupled pair {name} is neither a structure nor a [[pair]] "
+                             f"of {sweep_path}")
     structure = structures[name]
     lines = [line for line in sweep.lines
              if line.layer.name == path.net_layer and line.length_um == path.net_length_um]
@@ -74,7 +76,7 @@ def views_at(path, corner, header, pool, extracted, table, sweep_path):
         raise CrosstalkError(f"{path.name}: no isolated {path.net_layer} line of {path.net_length_um:g} um "
                              f"in {sweep_path}")
     line = lines[0]
-    caps = read_table(table, sweep)
+    caps = read_pair_tables(table, sweep)
     line_caps = read_line_table(Path(table).with_name("lines.csv"), sweep)
 
     models = kitlib.kit_paths("sky130hd").models
@@ -82,6 +84,15 @@ def views_at(path, corner, header, pool, extracted, table, sweep_path):
     line_ohms = resistance.measure_isolated([line], corner, header, models, pool)[line.name]
     pair = pi_ladder(name, caps[name], pair_ohms, sweep.ladder.sections)
     single = line_ladder(line.name, line_caps[line.name], line_ohms, sweep.ladder.sections)
+    wire = {"structure": name, "line": line.name, "coupling_ff": caps[name].coupling_ff,
+            "victim_ground_ff": caps[name].victim_ground_ff, "line_ground_ff": line_caps[line.name],
+            "victim_ohm": pair_ohms["victim"], "aggressor_ohm": pair_ohms["aggressor"], "line_ohm": line_ohms}
+    return pair, single, wire
+
+
+def views_at(path, corner, header, pool, extracted, table, sweep_path):
+    """The cells' netlists and the ladders of the path's nets at this corner, from the wires stage."""
+    pair, single, wire = path_wires(path, corner, header, pool, table, sweep_path)
 
     ports, includes = {}, []
     for cell in path.cells():
@@ -91,9 +102,6 @@ def views_at(path, corner, header, pool, extracted, table, sweep_path):
         ports[cell] = subckt_ports(file, cell)
         includes.append(str(file.resolve()))
     views = netlist.Views(ports, tuple(includes), PAIR, LINE, spice_subckt(pair, PAIR) + line_subckt(single, LINE))
-    wire = {"structure": name, "line": line.name, "coupling_ff": caps[name].coupling_ff,
-            "victim_ground_ff": caps[name].victim_ground_ff, "line_ground_ff": line_caps[line.name],
-            "victim_ohm": pair_ohms["victim"], "aggressor_ohm": pair_ohms["aggressor"], "line_ohm": line_ohms}
     return views, wire, (pair, single)
 
 
@@ -497,7 +505,7 @@ def check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs="ci"
         for cell in path.cells():
             commands.present(Path(extracted) / f"{cell}.spice", f"{cell} netlist", "; run signoff extract first")
     sweep = load_sweep(sweep_path)
-    read_table(table, sweep)
+    read_pair_tables(table, sweep)
     read_line_table(Path(table).with_name("lines.csv"), sweep)
 
 
@@ -507,7 +515,9 @@ def notes(result):
 
 
 def path_inputs(parser):
-    """The options that name a path's inputs: its configuration, cells, netlists and wire tables."""
+    """The options that name the paths that run and their inputs: the configuration, cells, netlists and
+    wire tables."""
+    parser.add_argument("--runs", choices=RUNS, default="ci", help="the CI paths or the release's")
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--cells", default="config/cells.toml")
     parser.add_argument("--extracted", default="build/extracted")
@@ -517,16 +527,16 @@ def path_inputs(parser):
 
 def main(argv=None):
     parser = corner_parser("python3 -m drive_couple.crosstalk.bench", "crosstalk",
-                           "delta delay and glitch of each CI path's coupled net at one corner, with the adaptive "
-                           "skew search", "crosstalk")
+                           "delta delay and glitch of the coupled net of each path of a run at one corner, with the "
+                           "adaptive skew search", "crosstalk")
     path_inputs(parser)
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     return serve("crosstalk", arguments, "crosstalk", lambda corner, out: run_bench(
         corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
-        os.environ.get("SIGNOFF_HEADER"), arguments.workers), figures,
+        os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs), figures,
         lambda corner: check_inputs(arguments.paths, arguments.cells, arguments.extracted, arguments.table,
-                                    arguments.sweep),
+                                    arguments.sweep, arguments.runs),
         (CrosstalkError, commands.MissingInput, *ERRORS), notes)
 
 

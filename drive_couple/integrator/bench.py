@@ -19,6 +19,31 @@ from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import WireError, load_sweep
 
 ERRORS = (IntegratorError, WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError)
+SAMPLES = ("ci", "release")
+
+
+def release_structures(settings, sweep, caps):
+    """Every line pair of the sweep whose Magic coupling lies in the usable range, then the release's
+    pairs outside it, each of which must lie outside by Magic's coupling."""
+    structures = sweep.by_name()
+    unknown = [name for name in settings.release_outside if name not in structures]
+    if unknown:
+        raise IntegratorError(f"release outside structures not in the wire sweep: {', '.join(unknown)}")
+    inside = [structure.name for structure in sweep.structures
+              if formula.in_range(caps[structure.name].coupling_ff, settings.usable_ff)]
+    if not inside:
+        raise IntegratorError("no line pair of the wire sweep lies in the usable range by Magic's coupling")
+    wrong = [name for name in settings.release_outside if name in inside]
+    if wrong:
+        raise IntegratorError(f"release outside structures in the usable range by Magic's coupling: "
+                              f"{', '.join(wrong)}")
+    return inside + list(settings.release_outside)
+
+
+def sample_structures(settings, sample, sweep, caps):
+    if sample not in SAMPLES:
+        raise IntegratorError(f"sample {sample!r} is not one of {', '.join(SAMPLES)}")
+    return release_structures(settings, sweep, caps) if sample == "release" else list(settings.sample)
 
 
 def line_points(settings, sweep, caps, names, corner, header, pool):
@@ -101,7 +126,8 @@ def summarize(rows):
 
 
 def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wires.toml",
-              settings_path="config/integrator.toml", header=None, workers=None, dummy=True, only=None):
+              settings_path="config/integrator.toml", header=None, workers=None, dummy=True, only=None,
+              sample="ci"):
     started, cpu = time.monotonic(), cpu_seconds()
     if corner not in kitlib.CORNERS:
         raise IntegratorError(f"corner {corner} is not one of the project's")
@@ -113,11 +139,10 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     pool = Pool(out / "runs", workers)
     try:
         points = [circuit.ideal_point(settings, value) for value in settings.ideal_ff]
-        names = list(settings.sample)
-        if names:
-            sweep = load_sweep(sweep_path)
-            caps = read_table(table, sweep)
-            points += line_points(settings, sweep, caps, names, corner, header, pool)
+        sweep = load_sweep(sweep_path)
+        caps = read_table(table, sweep)
+        names = sample_structures(settings, sample, sweep, caps)
+        points += line_points(settings, sweep, caps, names, corner, header, pool)
         if only is not None:
             points = [point for point in points if point.name in only]
             if not points:
@@ -139,6 +164,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
                        if outcome.job.startswith("integrator_"))
     result = {
         "corner": corner,
+        "sample": sample,
         "dummy": dummy,
         "points": rows,
         **summarize(rows),
@@ -181,28 +207,36 @@ def bench_parser(module, command, description, folder):
     return parser
 
 
-def check_inputs(arguments, points=None):
-    """The settings, the points asked for and the wire table, read before any run."""
+def check_inputs(arguments, points=None, sample="ci"):
+    """The settings, the points asked for and the wire table, read before any run. The release's
+    line pairs follow from the table, so it is read first there."""
     settings = circuit.load_settings(arguments.settings)
+    sweep = load_sweep(arguments.sweep)
+    caps = read_table(arguments.table, sweep) if sample == "release" else None
+    names = sample_structures(settings, sample, sweep, caps)
     if points:
-        known = [circuit.ideal_point(settings, value).name for value in settings.ideal_ff] + list(settings.sample)
+        known = [circuit.ideal_point(settings, value).name for value in settings.ideal_ff] + names
         unknown = [name for name in points if name not in known]
         if unknown:
             raise commands.UnknownName(f"no point named {', '.join(unknown)}; the points are {', '.join(known)}")
-    read_table(arguments.table, load_sweep(arguments.sweep))
+    if caps is None:
+        read_table(arguments.table, sweep)
 
 
 def main(argv=None):
     parser = bench_parser("bench", "integrator", "counter Ccp of the switched-capacitor integrator against the "
                                                  "direct charge at one corner", "integrator")
+    parser.add_argument("--sample", choices=SAMPLES, default="ci",
+                        help="the CI sample's line pairs, or the release's: every pair in the usable range by "
+                             "Magic's coupling and the outside pairs of [release]")
     parser.add_argument("--point", action="append", help="run only this point")
     parser.add_argument("--without-dummy", action="store_true",
                         help="leave out the dummy line pair, to record the common-mode failure it prevents")
     arguments = parser.parse_args(argv)
     return serve("integrator", arguments, "integrator", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
-        arguments.workers, not arguments.without_dummy, arguments.point), figures,
-        lambda corner: check_inputs(arguments, arguments.point), ERRORS)
+        arguments.workers, not arguments.without_dummy, arguments.point, arguments.sample), figures,
+        lambda corner: check_inputs(arguments, arguments.point, arguments.sample), ERRORS)
 
 
 if __name__ == "__main__":

@@ -49,6 +49,7 @@ class Settings:
     ramp_ns: float
     settle_fraction: float
     sample: tuple
+    release_outside: tuple  # the release's line pairs outside the usable range, by Magic's coupling
     mismatch_structure: str
     mismatch_cases: tuple
 
@@ -100,6 +101,13 @@ def mismatch_cases(path, table):
     return tuple(cases)
 
 
+def structure_names(path, what, names):
+    if (not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names)
+            or len(set(names)) != len(names)):
+        raise IntegratorError(f"{path}: {what} must be distinct names")
+    return tuple(names)
+
+
 def load_settings(path="config/integrator.toml"):
     path = Path(path)
     config = read_toml(path, "integrator settings", IntegratorError)
@@ -115,9 +123,8 @@ def load_settings(path="config/integrator.toml"):
         if len(usable) != 2 or usable[0] >= usable[1]:
             raise IntegratorError(f"{path}: usable_ff must be a low and a higher bound, not {usable!r}")
         ideal = tuple(number(path, "an ideal coupling_ff", value) for value in config["ideal"]["coupling_ff"])
-        sample = tuple(config["sample"]["structures"])
-        if not sample or not all(isinstance(name, str) for name in sample) or len(set(sample)) != len(sample):
-            raise IntegratorError(f"{path}: sample structures must be distinct names")
+        sample = structure_names(path, "sample structures", config["sample"]["structures"])
+        release_outside = structure_names(path, "release outside structures", config["release"]["outside"])
         common = number(path, "common_mode_v", config["common_mode_v"])
         supply = number(path, "supply_v", config["supply_v"])
         if not common < supply:
@@ -147,6 +154,7 @@ def load_settings(path="config/integrator.toml"):
             ramp_ns=number(path, "charge ramp_ns", config["charge"]["ramp_ns"]),
             settle_fraction=number(path, "charge settle_fraction", config["charge"]["settle_fraction"]),
             sample=sample,
+            release_outside=release_outside,
             mismatch_structure=mismatch_structure(path, config["mismatch"]["structure"]),
             mismatch_cases=mismatch_cases(path, config["mismatch"]["cases"]),
         )

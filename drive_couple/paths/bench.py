@@ -324,10 +324,10 @@ def figures(result):
     return lines
 
 
-def check_inputs(corner, liberty, paths_path, cells_path, extracted, table, sweep_path):
+def check_inputs(corner, liberty, paths_path, cells_path, extracted, table, sweep_path, runs="ci"):
     commands.present(liberty or f"build/lib/drive_couple__{corner}.lib", "Liberty library",
                      "; run make liberty first")
-    crosstalk.check_inputs(paths_path, cells_path, extracted, table, sweep_path)
+    crosstalk.check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs)
 
 
 def notes(result):
@@ -342,8 +342,8 @@ def notes(result):
 
 def main(argv=None):
     parser = corner_parser("python3 -m drive_couple.paths.bench", "paths",
-                           "each CI path in OpenSTA at Miller 0, 1 and 2 and with its SDF, against ngspice quiet and "
-                           "with its aggressor at the worst skew, at one corner", "paths")
+                           "each path of a run in OpenSTA at Miller 0, 1 and 2 and with its SDF, against ngspice "
+                           "quiet and with its aggressor at the worst skew, at one corner", "paths")
     crosstalk.path_inputs(parser)
     parser.add_argument("--liberty", help="default: build/lib/drive_couple__CORNER.lib")
     parser.add_argument("--cells-dir", default="build/cells", help="the characterized tables that stand in for a cell "
@@ -352,9 +352,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     return serve("paths", arguments, "paths", lambda corner, out: run_bench(
         corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
-        arguments.liberty, os.environ.get("SIGNOFF_HEADER"), arguments.workers, cells_dir=arguments.cells_dir),
+        arguments.liberty, os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs, arguments.cells_dir),
         figures, lambda corner: check_inputs(corner, arguments.liberty, arguments.paths, arguments.cells,
-                                             arguments.extracted, arguments.table, arguments.sweep),
+                                             arguments.extracted, arguments.table, arguments.sweep, arguments.runs),
         (PathBenchError, *ERRORS), notes)
 
 

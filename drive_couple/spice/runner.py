@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -233,9 +234,12 @@ def execute_session(session, folder):
 class Pool:
     """Runs jobs over a fixed set of workers, each with its own run folder. Callers may share it."""
 
-    def __init__(self, stage_dir, workers=None):
+    def __init__(self, stage_dir, workers=None, progress=None):
         self.stage_dir = Path(stage_dir)
         self.workers = workers or len(os.sched_getaffinity(0))
+        self.progress = progress  # a label: one line on standard error as each job ends
+        self.submitted = self.finished = 0
+        self.finished_cpu = 0.0
         self.local = threading.local()
         self.counter = 0
         self.lock = threading.Lock()
@@ -259,7 +263,9 @@ class Pool:
         names = [job.name for job in jobs]
         if len(set(names)) != len(names):
             raise SimulationError(f"{self.stage_dir}: job names repeat")
-        futures = [self.executor.submit(lambda job=job: run_one(job, self.folder())) for job in jobs]
+        with self.lock:
+            self.submitted += len(jobs)
+        futures = [self.executor.submit(lambda job=job: self.report(run_one(job, self.folder()))) for job in jobs]
         outcomes = [future.result() for future in futures]
         with self.lock:
             self.cpu += sum(outcome.seconds for outcome in outcomes)
@@ -268,6 +274,16 @@ class Pool:
             self.sessions += sum(isinstance(job, Session) for job in jobs)
             self.retries += [{"job": o.job, "point": o.point, "retries": o.retries} for o in outcomes if o.retries]
         return outcomes
+
+    def report(self, outcome):
+        with self.lock:
+            self.finished += 1
+            self.finished_cpu += outcome.seconds
+            if self.progress:
+                # the total grows as callers hand in more jobs, as a refinement round does
+                print(f"{self.progress}: {self.finished} of {self.submitted} deck groups done, "
+                      f"{self.finished_cpu / 60:.1f} core-minutes of ngspice so far", file=sys.stderr, flush=True)
+        return outcome
 
     def close(self):
         self.executor.shutdown(wait=True)

@@ -14,7 +14,7 @@ from drive_couple.spef import spef_text
 from drive_couple.spice.measure import MeasurementError, worst
 from drive_couple.spice.runner import Pool, SimulationError
 from drive_couple.wires import readback, resistance, sections
-from drive_couple.wires.extraction import read_table
+from drive_couple.wires.extraction import read_pair_tables
 from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import DRIVER, ROLES, WireError, load_sweep
 
@@ -31,6 +31,13 @@ def corner_inputs(corner, out, header, netlist):
     return header, netlist.resolve(), kitlib.CORNERS[corner][1]
 
 
+def counts_read(sweep, annotated):
+    """Structures and path pairs whose two nets OpenSTA both annotated. They are counted apart, so
+    that structures_read and its limit keep to the sweep."""
+    return (readback.structures_read([structure.name for structure in sweep.structures], annotated),
+            readback.structures_read([structure.name for structure in sweep.path_pairs], annotated))
+
+
 def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None,
               header=None, netlist=None, workers=None, cells_dir="build/cells"):
     started, cpu = time.monotonic(), cpu_seconds()
@@ -39,7 +46,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     sweep = load_sweep(sweep_path)
-    caps = read_table(table, sweep)
+    caps = read_pair_tables(table, sweep)
+    drawn = sweep.structures + sweep.path_pairs
     header, netlist, vdd = corner_inputs(corner, out, header, netlist)
     liberty = Path(liberty or f"build/lib/drive_couple__{corner}.lib")
     paths = kitlib.kit_paths("sky130hd")
@@ -48,7 +56,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     # RESISTANCE
     pool = Pool(out / "runs", workers)
     try:
-        ohms = resistance.measure_lines(sweep.structures, corner, header, paths.models, pool)
+        ohms = resistance.measure_lines(drawn, corner, header, paths.models, pool)
 
         # LADDER CHECK
         checked = sections.checked_lines(sweep, caps)
@@ -65,7 +73,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     (out / "spice").mkdir(exist_ok=True)
     (out / "spef").mkdir(exist_ok=True)
     spef_files = []
-    for structure in sweep.structures:
+    for structure in drawn:
         pair = pi_ladder(structure.name, caps[structure.name], ohms[structure.name], ladder.sections)
         (out / "spice" / f"{structure.name}.spice").write_text(spice_subckt(pair))
         path = out / "spef" / f"{structure.name}.spef"
@@ -75,12 +83,12 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     # READ BACK
     # a library that leaves the receiver out is stood in for by its characterized table
     liberty, withdrawn = timing_library(liberty, corner, [DRIVER], cells_dir, out / "timing.lib")
-    names = [structure.name for structure in sweep.structures]
+    names = [structure.name for structure in drawn]
     back = readback.read_back(liberty, spef_files, names, out, [structure.name for structure in checked],
                               ladder.input_slew_ns)
-    read = readback.structures_read(names, back.annotated)
+    read, path_read = counts_read(sweep, back.annotated)
     expected = {readback.placements(structure.name)[role].net: caps[structure.name].total_ff(role)
-                for structure in sweep.structures for role in ROLES}
+                for structure in drawn for role in ROLES}
     errors = readback.readback_errors(expected, back.wires)
     worst_net, worst_error = readback.worst_error(errors)
     pin_ff = readback.pin_capacitance_ff(liberty, DRIVER, "A")
@@ -106,6 +114,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         "readback_delays": wire_delays,
         "receiver_pin_ff": pin_ff,
         "structures_read": read,
+        "path_pairs_read": path_read,
+        "path_pairs": len(sweep.path_pairs),
         "liberty_misses": withdrawn,
         "resistance_ohm": ohms,
         "resistance_ohm_per_um": per_um,
@@ -119,7 +129,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 def figures(result):
     lines = [figure_line("ladder_sections", result["sections"])]
     lines += [figure_line(key, result[key])
-              for key in ("ladder_change_pct", "readback_error_pct", "readback_delay_pct", "structures_read")]
+              for key in ("ladder_change_pct", "readback_error_pct", "readback_delay_pct", "structures_read",
+                          "path_pairs_read")]
     lines.append(figure_line("liberty_misses", len(result["liberty_misses"])))
     for layer, value in sorted(result["resistance_ohm_per_um"].items()):
         lines.append(figure_line(f"{layer}_resistance_ohm_per_um", value))
@@ -137,12 +148,14 @@ def main(argv=None):
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--sweep", default="config/wires.toml")
     parser.add_argument("--liberty", help="default: build/lib/drive_couple__CORNER.lib")
+    parser.add_argument("--cells-dir", default="build/cells", help="the characterized tables that stand in for "
+                        "the driver where the library leaves it out")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     return serve("wires", arguments, "wires", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.liberty, os.environ.get("SIGNOFF_HEADER"),
-        os.environ.get("SIGNOFF_NETLIST"), arguments.workers), figures,
-        lambda corner: read_table(arguments.table, load_sweep(arguments.sweep)), ERRORS, notes)
+        os.environ.get("SIGNOFF_NETLIST"), arguments.workers, arguments.cells_dir), figures,
+        lambda corner: read_pair_tables(arguments.table, load_sweep(arguments.sweep)), ERRORS, notes)
 
 
 if __name__ == "__main__":

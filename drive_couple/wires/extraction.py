@@ -25,6 +25,7 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$", re.IGNORECASE)
 FIELDS = ("structure", "layer", "length_um", "spacing_um", "victim_ground_ff", "aggressor_ground_ff", "coupling_ff")
 LINE_FIELDS = ("structure", "layer", "length_um", "ground_ff")
+PATH_TABLE = "path_pairs.csv"  # beside the wire table
 
 
 @dataclass(frozen=True)
@@ -197,41 +198,49 @@ def magic_rcfile():
 
 
 def extract_sweep(sweep, out, workers=None):
-    """Draws and extracts every structure and isolated line of the sweep, one run folder each, and writes
-    the wire table and the line table."""
+    """Draws and extracts every structure, path pair and isolated line of the sweep, one run folder each,
+    and writes the wire table, the path pair table and the line table."""
     rcfile = magic_rcfile()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
+    drawn = sweep.structures + sweep.path_pairs
     with ThreadPoolExecutor(max_workers=workers) as pool:
         pairs = [pool.submit(extract_structure, structure, out / "magic" / structure.name, rcfile)
-                 for structure in sweep.structures]
+                 for structure in drawn]
         isolated = [pool.submit(extract_line, line, out / "magic" / line.name, rcfile) for line in sweep.lines]
         results = [future.result() for future in pairs]
         line_results = [future.result() for future in isolated]
-    rows = {structure.name: caps for structure, (caps, _, _) in zip(sweep.structures, results)}
+    caps = {structure.name: value for structure, (value, _, _) in zip(drawn, results)}
+    rows = {structure.name: caps[structure.name] for structure in sweep.structures}
+    path_rows = {structure.name: caps[structure.name] for structure in sweep.path_pairs}
     grounds = {line.name: ground for line, (ground, _, _) in zip(sweep.lines, line_results)}
     write_table(out / "table.csv", sweep, rows)
+    write_path_table(out / PATH_TABLE, sweep, path_rows)
     write_line_table(out / "lines.csv", sweep, grounds)
-    summary = {"structures": len(rows), "lines": len(grounds),
+    summary = {"structures": len(rows), "path_pairs": len(path_rows), "lines": len(grounds),
                "magic_cpu_seconds": sum(cpu for _, cpu, _ in results + line_results),
                "wall_seconds": time.monotonic() - started, "workers": workers}
     (out / "extraction.json").write_text(json.dumps(summary, indent=1))
-    return rows, grounds, summary
+    return rows, path_rows, grounds, summary
 
 
 # WIRE TABLE
 
-def write_table(path, sweep, rows):
+def write_rows(path, structures, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(FIELDS)
-        for structure in sweep.structures:
+        for structure in structures:
             caps = rows[structure.name]
             writer.writerow([structure.name, structure.layer.name, f"{structure.length_um:g}",
                              f"{structure.spacing_um:g}", f"{caps.victim_ground_ff:.6g}",
                              f"{caps.aggressor_ground_ff:.6g}", f"{caps.coupling_ff:.6g}"])
+
+
+def write_table(path, sweep, rows):
+    write_rows(path, sweep.structures, rows)
 
 
 def checked_rows(path, what, fields, expected):
@@ -250,7 +259,7 @@ def checked_rows(path, what, fields, expected):
                 raise WireError(f"{path}:{number}: {len(row)} fields where {len(fields)} are needed")
             name = row[0]
             if name not in expected:
-                raise WireError(f"{path}:{number}: structure {name} is not in the sweep")
+                raise WireError(f"{path}:{number}: structure {name} is not in the sweep's {what}")
             if name in seen:
                 raise WireError(f"{path}:{number}: structure {name} is listed twice")
             seen.add(name)
@@ -265,16 +274,39 @@ def checked_rows(path, what, fields, expected):
     return rows
 
 
-def read_table(path, sweep):
-    """The wire table, checked against the sweep: every structure once, every value a positive number."""
+def read_rows(path, what, structures):
+    """Capacitances of every structure of structures, once each, every value a positive number."""
     rows = {}
-    for number, structure, layer, values in checked_rows(path, "wire table", FIELDS, sweep.by_name()):
+    expected = {structure.name: structure for structure in structures}
+    for number, structure, layer, values in checked_rows(path, what, FIELDS, expected):
         if layer != structure.layer.name or values[0] != structure.length_um or values[1] != structure.spacing_um:
             raise WireError(f"{path}:{number}: {structure.name}: layer, length or spacing disagree with the sweep")
         if not all(math.isfinite(value) and value > 0 for value in values[2:]):
             raise WireError(f"{path}:{number}: {structure.name}: a capacitance is not positive: {values[2:]}")
         rows[structure.name] = WireCaps(structure.name, *values[2:])
     return rows
+
+
+def read_table(path, sweep):
+    """The wire table, checked against the sweep's structures alone."""
+    return read_rows(path, "wire table", sweep.structures)
+
+
+# PATH PAIR TABLE
+
+def write_path_table(path, sweep, rows):
+    write_rows(path, sweep.path_pairs, rows)
+
+
+def read_path_table(path, sweep):
+    """The path pair table, checked against the sweep's path pairs."""
+    return read_rows(path, "path pair table", sweep.path_pairs)
+
+
+def read_pair_tables(table, sweep):
+    """Capacitances of the sweep's structures from the wire table and of its path pairs from the path
+    pair table in the same folder, as {structure: WireCaps}."""
+    return {**read_table(table, sweep), **read_path_table(Path(table).with_name(PATH_TABLE), sweep)}
 
 
 # LINE TABLE

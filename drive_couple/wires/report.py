@@ -4,7 +4,7 @@ import numpy as np
 
 from drive_couple import kit as kitlib
 from drive_couple.reporting import ReportError, load, source_revision
-from drive_couple.wires.extraction import read_table
+from drive_couple.wires.extraction import PATH_TABLE, read_path_table, read_table
 from drive_couple.wires.sweep import WireError, load_sweep
 
 BENCH_DIR = "build/signoff/drive_couple/spec/wires"
@@ -33,6 +33,7 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
           extraction="build/wires/extraction.json", steps="build/steps.json"):
     sweep = load_sweep(sweep_path)
     caps = read_table(table, sweep)
+    path_caps = read_path_table(Path(table).with_name(PATH_TABLE), sweep)
     magic = load(extraction, "Magic cost")
     ledger = {row["step"]: row for row in load(steps, "step times")}
     if "wires" not in ledger:
@@ -64,6 +65,15 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
         lines.append(f"| {layer} | {spacing:g} | {coupling:.5f} | {coupling_end:+.4f} | {ground:.5f} | "
                      f"{ground_end:+.4f} |")
 
+    lines += ["", "## Path pairs", "",
+              "Line pairs of the release paths that the sweep does not hold, drawn and extracted like the sweep "
+              f"into `{PATH_TABLE}` and read back with it.", "",
+              "| structure | victim ground (fF) | aggressor ground (fF) | coupling (fF) |", "|---|---|---|---|"]
+    for structure in sweep.path_pairs:
+        pair = path_caps[structure.name]
+        lines.append(f"| {structure.name} | {pair.victim_ground_ff:.4f} | {pair.aggressor_ground_ff:.4f} | "
+                     f"{pair.coupling_ff:.4f} |")
+
     lines += ["", "## Resistance per micrometre", "",
               "Measured in ngspice on the kit's metal resistor models at the drawn width ("
               + ", ".join(f"{layer.name} {layer.width_um:g} um" for layer in widths)
@@ -76,18 +86,20 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
 
     lines += ["", "## Ladder and read-back", "",
               "| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | "
-              "worst wire delay error (%) | at | structures read |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "worst wire delay error (%) | at | structures read | path pairs read |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, result in corners.items():
         lines.append(f"| {corner} | {result['sections']} | {result['ladder_change_pct']:.4f} | "
                      f"{result['ladder_change_worst']} | {result['readback_error_pct']:.2e} | "
                      f"{result['readback_worst_net']} | {result['readback_delay_pct']:.2f} | "
-                     f"{result['readback_delay_worst']} | {result['structures_read']} |")
+                     f"{result['readback_delay_worst']} | {result['structures_read']} | "
+                     f"{result['path_pairs_read']} |")
 
     bench_cpu = sum(result["cpu_seconds"] for result in corners.values())
     lines += ["", "## Cost", "",
               "| part | wall (min) | CPU (core-min) |", "|---|---|---|",
-              f"| Magic extraction, {len(sweep.structures)} line pairs and {len(sweep.lines)} isolated "
+              f"| Magic extraction, {len(sweep.structures)} line pairs, {len(sweep.path_pairs)} path pairs and "
+              f"{len(sweep.lines)} isolated "
               f"line{'s' if len(sweep.lines) != 1 else ''} (make wires) | "
               f"{ledger['wires']['wall_seconds'] / 60:.2f} | {ledger['wires']['cpu_seconds'] / 60:.2f} |",
               f"| wires bench, {len(corners)} corners (inside signoff run) | "

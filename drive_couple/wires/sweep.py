@@ -62,9 +62,12 @@ class Sweep:
     structures: tuple
     ladder: Ladder
     lines: tuple  # isolated lines, outside the structures
+    path_pairs: tuple  # line pairs of the release paths, outside the structures
 
-    def by_name(self):
-        return {structure.name: structure for structure in self.structures}
+    def by_name(self, path_pairs=False):
+        """The sweep's structures by name, and the path pairs as well when path_pairs is set."""
+        chosen = self.structures + self.path_pairs if path_pairs else self.structures
+        return {structure.name: structure for structure in chosen}
 
     def longest(self):
         length = max(structure.length_um for structure in self.structures)
@@ -104,6 +107,19 @@ def read_lines(path, config):
     return tuple(lines)
 
 
+def read_path_pairs(path, config):
+    if not isinstance(config["pair"], list):
+        raise WireError(f"{path}: pair must be a list of [[pair]] entries")
+    pairs = []
+    for number, entry in enumerate(config["pair"], start=1):
+        if not isinstance(entry, dict) or set(entry) != {"layer", "length_um", "spacing_um"}:
+            raise WireError(f"{path}: [[pair]] entry {number} must hold exactly layer, length_um and spacing_um")
+        pairs.append(Structure(read_layer(path, config, entry["layer"]),
+                               positive(path, f"[[pair]] entry {number} length_um", entry["length_um"]),
+                               positive(path, f"[[pair]] entry {number} spacing_um", entry["spacing_um"])))
+    return tuple(pairs)
+
+
 def load_sweep(path="config/wires.toml"):
     path = Path(path)
     config = read_toml(path, "sweep")
@@ -111,6 +127,7 @@ def load_sweep(path="config/wires.toml"):
     try:
         layers = [read_layer(path, config, name) for name in config["layers"]]
         lines = read_lines(path, config)
+        path_pairs = read_path_pairs(path, config)
         lengths = [positive(path, "a length", value) for value in config["lengths_um"]]
         spacings = [positive(path, "a spacing", value) for value in config["spacings_um"]]
         ladder = config["ladder"]
@@ -123,7 +140,7 @@ def load_sweep(path="config/wires.toml"):
 
     structures = tuple(Structure(layer, length, spacing)
                        for layer in layers for length in lengths for spacing in spacings)
-    names = [item.name for item in structures + lines]
+    names = [item.name for item in structures + path_pairs + lines]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise WireError(f"{path}: structure names repeat: {', '.join(repeated)}")
@@ -131,4 +148,6 @@ def load_sweep(path="config/wires.toml"):
         raise WireError(f"{path}: the sweep holds no structure")
     if not lines:
         raise WireError(f"{path}: the sweep holds no [[line]] entry")
-    return Sweep(structures, settings, lines)
+    if not path_pairs:
+        raise WireError(f"{path}: the sweep holds no [[pair]] entry")
+    return Sweep(structures, settings, lines, path_pairs)
