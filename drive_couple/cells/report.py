@@ -212,7 +212,8 @@ def cell_costs(cells_dir, cells, corners):
 
 
 def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signoff/drive_couple-release",
-                  steps="build/release/steps.json"):
+                  steps="build/release/steps.json", benches=list):
+    """The release report: the cells, then the lines that benches() gives for the release's benches."""
     run = load(Path(cells_dir) / "run.json", "characterization run")
     report = load(Path(signoff_dir) / "report.json", "sign-off verdict")
     ledger = load(steps, "step times")
@@ -260,6 +261,7 @@ def write_release(out, cells_dir="build/release/cells", signoff_dir="build/signo
             raise ReportError(f"{cells_dir}: {cell} has no written table point")
         lines.append(f"| {cell} | {states} | {runs} | {simulated} | {points} | {seconds / 60:.1f} "
                      f"| {seconds / points:.3f} |")
+    lines += [""] + list(benches())
     lines += ["", "## Steps", ""] + ledger_lines(ledger) + [""] + run_lines(run) + [""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))

@@ -92,33 +92,17 @@ def mismatch_corners(config):
     return [corner for corner in kitlib.CORNERS if corner in corners]
 
 
-def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", table="build/wires/table.csv",
-          sweep_path="config/wires.toml", mismatch_dir=MISMATCH_DIR, config=CONFIG):
-    settings = circuit.load_settings(settings_path)
-    sweep = load_sweep(sweep_path)
-    caps = read_table(table, sweep)
+def results_at(bench_dir, mismatch_dir, config):
     corners = {corner: load(Path(bench_dir) / corner / "integrator.json", f"integrator bench at {corner}")
                for corner in kitlib.CORNERS}
     mismatch = {corner: load(Path(mismatch_dir) / corner / "mismatch.json", f"mismatch bench at {corner}")
                 for corner in mismatch_corners(config)}
-    low, high = settings.usable_ff
+    return corners, mismatch
+
+
+def bench_lines(corners, mismatch, settings, sweep, caps):
+    """The usable range, every point of every corner and the mismatch cases."""
     lines = [
-        "# Integrator report",
-        "",
-        "Written by `python3 -m drive_couple report` at the end of `make`, from the integrator bench that "
-        "`signoff run` ran at each corner.",
-        "",
-        f"Run: source {source_revision()}. Cf = {settings.feedback_ff:g} fF, Vref = {settings.reference_v:g} V, "
-        f"Vdd = {settings.supply_v:g} V, offset capacitor {settings.offset_ff:g} fF, "
-        f"{settings.period_ns:g} ns clock. The usable range is {low:g} to {high:g} fF of charge Ccp, and "
-        f"the limit there is {formula.LIMIT_PCT:g}% or {formula.LIMIT_FF:g} fF, whichever is larger.",
-        "",
-        "Counts are given with the sign of their trip. Counter Ccp uses both counts at the centres of their "
-        "last interval. The error is counter Ccp less charge Ccp (the capacitor's value for an ideal point), "
-        "and the predicted error is (9) of Section V with the count quantization as its noise term. "
-        "The excursion is the farthest either summing node lay from the common mode after the reset cycle, "
-        "in the measurement and the calibration pass.",
-        "",
         "## Usable range in micrometres",
         "",
         "| layer | spacing (um) | coupling (fF/um) | shortest (um) | longest (um) | sweep lengths inside (um) |",
@@ -157,13 +141,48 @@ def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", tabl
                   f"{value(result.get('sum_node_excursion_mv'), 2)} mV ({result.get('excursion_worst_point', 'none')}) "
                   f"over the gated points. Points outside the range: "
                   f"{', '.join(result['out_of_range']) or 'none'}.", ""]
+    return lines + mismatch_lines(mismatch)
 
-    lines += mismatch_lines(mismatch)
-    lines += ["## Cost", "",
-              "| bench | corners | cycles | ngspice CPU (core-min) | ms a cycle | wall (min) |",
-              "|---|---|---|---|---|---|",
-              cost_row("integrator", corners), cost_row("integrator_mismatch", mismatch),
-              "",
+
+def header_lines(settings):
+    low, high = settings.usable_ff
+    return [
+        f"Cf = {settings.feedback_ff:g} fF, Vref = {settings.reference_v:g} V, "
+        f"Vdd = {settings.supply_v:g} V, offset capacitor {settings.offset_ff:g} fF, "
+        f"{settings.period_ns:g} ns clock. The usable range is {low:g} to {high:g} fF of charge Ccp, and "
+        f"the limit there is {formula.LIMIT_PCT:g}% or {formula.LIMIT_FF:g} fF, whichever is larger.",
+        "",
+        "Counts are given with the sign of their trip. Counter Ccp uses both counts at the centres of their "
+        "last interval. The error is counter Ccp less charge Ccp (the capacitor's value for an ideal point), "
+        "and the predicted error is (9) of Section V with the count quantization as its noise term. "
+        "The excursion is the farthest either summing node lay from the common mode after the reset cycle, "
+        "in the measurement and the calibration pass.",
+        "",
+    ]
+
+
+def cost_lines(corners, mismatch):
+    return ["| bench | corners | cycles | ngspice CPU (core-min) | ms a cycle | wall (min) |",
+            "|---|---|---|---|---|---|",
+            cost_row("integrator", corners), cost_row("integrator_mismatch", mismatch), ""]
+
+
+def write(out, bench_dir=BENCH_DIR, settings_path="config/integrator.toml", table="build/wires/table.csv",
+          sweep_path="config/wires.toml", mismatch_dir=MISMATCH_DIR, config=CONFIG):
+    settings = circuit.load_settings(settings_path)
+    sweep = load_sweep(sweep_path)
+    caps = read_table(table, sweep)
+    corners, mismatch = results_at(bench_dir, mismatch_dir, config)
+    lines = [
+        "# Integrator report",
+        "",
+        "Written by `python3 -m drive_couple report` at the end of `make`, from the integrator bench that "
+        "`signoff run` ran at each corner.",
+        "",
+        f"Run: source {source_revision()}. " + header_lines(settings)[0],
+    ] + header_lines(settings)[1:]
+    lines += bench_lines(corners, mismatch, settings, sweep, caps)
+    lines += ["## Cost", ""] + cost_lines(corners, mismatch) + [
               f"The plan's targets are {TARGET_CORE_MINUTES} core-minutes for the integrator bench and "
               f"{MISMATCH_TARGET_CORE_MINUTES} for the mismatch cases. The cost per cycle includes the direct "
               "charge runs and the resistance runs.",
