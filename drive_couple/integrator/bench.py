@@ -136,7 +136,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     settings = circuit.load_settings(settings_path)
     header = corner_header(corner, out, header, IntegratorError)
 
-    pool = Pool(out / "runs", workers)
+    pool = Pool(out / "runs", workers, progress=f"integrator {corner}")
     try:
         points = [circuit.ideal_point(settings, value) for value in settings.ideal_ff]
         sweep = load_sweep(sweep_path)

@@ -36,7 +36,7 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     sweep = load_sweep(sweep_path)
     caps = read_table(table, sweep)
 
-    pool = Pool(out / "runs", workers)
+    pool = Pool(out / "runs", workers, progress=f"integrator_mismatch {corner}")
     try:
         point, = line_points(settings, sweep, caps, [settings.mismatch_structure], corner, header, pool)
         jobs = [circuit.charge_job(settings, point, corner, header)]

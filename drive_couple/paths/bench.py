@@ -280,7 +280,7 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
     if not chosen:
         raise PathBenchError(f"{paths_path}: no path runs in {runs}")
 
-    pool = Pool(out / "runs", workers)
+    pool = Pool(out / "runs", workers, progress=f"paths {corner}")
     results = {}
     try:
         for path in chosen:
