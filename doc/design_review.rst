@@ -136,7 +136,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 7. **The CI budget at the measured Liberty rate is 60 minutes on 2 cores.** The Liberty step measured 36.8 core-minutes, and with every bench at its target CI would need about 120 core-minutes.
 
-   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. The 2-core CI run of 31da60d, on the committed indexes of a refined run of the sample's four cells on the release's grid (entries equal to those of the trial), took 21.03 core-minutes in its Liberty step, with the release characterization again on the other six cores. The 2-core CI run of ec4e79d, on the indexes of the first release run (whose entries for the four cells are the same) and with the rest of the machine idle, took 17.32 core-minutes (0.242 s of ngspice CPU time for each of 4246 written points) and 10.5 minutes of wall time for the whole of ``.ci/run``, and ended in SIGNOFF PASS with the kit medians at 7.49% and 7.09% (``reports/ci_sample.md``). The target of 20 is met, and ``budget:ci:liberty_core_minutes`` is gone from the pending list. The release itself, nine cells refined at five corners, took 789.3 core-minutes of ngspice CPU time (release run of a771844, ``reports/release.md``), about twice the plan's 400 for a release that is to include the paths too; ``unbuilt:release:make_release`` records it.
+   Outcome: built. ``make release`` refines the indexes of the nine cells and writes them to ``config/indexes.toml``, and CI characterizes the sample at those grid points alone (``doc/characterization.rst``, The release and the committed indexes). signoff's arcs check passed every item at every corner on them. In a trial 2-core CI run on indexes taken from the refined CI run of 131a48d (source 61099cf, with the release characterization running on the other six cores), the Liberty step took 22.1 core-minutes for 4246 written points (0.309 s of ngspice CPU time a point), against 70.3 before, and the kit medians moved from 7.50% to 7.49% at 25 C and from 7.11% to 7.09% at 100 C. The 2-core CI run of 31da60d, on the committed indexes of a refined run of the sample's four cells on the release's grid (entries equal to those of the trial), took 21.03 core-minutes in its Liberty step, with the release characterization again on the other six cores. The 2-core CI run of ec4e79d, on the indexes of the first release run (whose entries for the four cells are the same) and with the rest of the machine idle, took 17.32 core-minutes (0.242 s of ngspice CPU time for each of 4246 written points) and 10.5 minutes of wall time for the whole of ``.ci/run``, and ended in SIGNOFF PASS with the kit medians at 7.49% and 7.09% (``reports/ci_sample.md``). The target of 20 is met, and ``budget:ci:liberty_core_minutes`` is gone from the pending list. The release itself, nine cells refined at five corners, took 789.3 core-minutes of ngspice CPU time (release run of a771844, ``reports/release.md``), about twice the plan's 400 for a release that is to include the paths too; ``unbuilt:release:make_release`` records it. Since one ngspice session runs every slew of an arc state, with each later stop taken from the settle time of the slew before (``doc/characterization.rst``, Decks), the Liberty step took 12.48 core-minutes (0.173 s a written point) in the 2-core ``.ci/run`` of source 1b26d23, against 14.25 in that of 6fc5ace. The same change put the unit tests at 6.12 core-minutes in that run, against 1.22 before and the plan's 3 for install and unit tests, because ``tests/test_sessions.py`` runs every arc state of a21oi_2 at 25 C both in sessions and one deck a slew.
 
 8. **The way spec rows join the lock was not stated.** A row put into the project's copy of the lock fails the lock check.
 
@@ -189,7 +189,7 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - The sweep holds no 150, 300 or 400 um pair and no isolated line, so p3, p4, p5 and every other path net have no row in the wire table.
      - high
      - Those pairs and an isolated 10 um met1 line are extracted in Magic as path structures and read back like the sweep.
-     - In part. ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are ``[[pair]]`` entries of ``config/wires.toml``, extracted by the same Magic template as the sweep into ``build/wires/path_pairs.csv`` and read back by the wires bench at every corner with the sweep (the command of ``make wires`` of 2026-12-20 on source 641a06f with uncommitted changes: coupling 24.9, 12.9 and 45.1 fF, and a worst read-back error of 8.6e-6% on their six nets at 25 C). ``tests/test_lines.py`` refuses a pair that repeats a sweep structure and runs Magic on met2 150 um at 0.28 um, and ``tests/test_crosstalk.py`` prepares p3 to p5 from the tables. The crosstalk and path benches have not run on them yet, because the release run has not been made.
+     - ``magic/line.tcl`` draws the isolated 10 um met1 line and ``make wires`` extracts it into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). The crosstalk and path benches build every other net of s1 from it, and the path bench reads it back in OpenSTA with the path's SPEF. ``tests/test_lines.py`` runs Magic on it and reads its table, its ``ext2spice`` output and its resistance. The pairs of p3 to p5 are ``[[pair]]`` entries of ``config/wires.toml``, extracted by the same Magic template as the sweep into ``build/wires/path_pairs.csv`` and read back by the wires bench at every corner with the sweep (the command of ``make wires`` of 2026-12-20 on source 641a06f with uncommitted changes: coupling 24.9, 12.9 and 45.1 fF, and a worst read-back error of 8.6e-6% on their six nets at 25 C). ``tests/test_lines.py`` refuses a pair that repeats a sweep structure and runs Magic on met2 150 um at 0.28 um, and ``tests/test_crosstalk.py`` prepares p3 to p5 from the tables. The crosstalk and path benches have not run on them yet, because the release run has not been made.
    * - D16
      - The new line pair and the mismatch cases would push the integrator past its budget, and the Nc fault would run the cases again.
      - medium
