@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the crosstalk bench that `signoff run` ran at each corner and from `make references`.
 
-Run: source 812ad21.
+Run: source cd099fa.
 
 ## Delta delay
 
@@ -62,7 +62,7 @@ The glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(
 
 | held | glitch (mV) | single pole (mV) | error | Rh (ohm) | tr (ps) | Cc (fF) | Cg (fF) | result |
 |---|---|---|---|---|---|---|---|---|
-| high | -532.4 | -598.5 | -11.0% | 4175 | 78.7 | 11.282 | 11.957 | pass |
+| high | -532.4 | -598.6 | -11.0% | 4175 | 78.7 | 11.282 | 11.956 | pass |
 | low | +179.7 | +156.0 | +15.2% | 1402 | 181.8 | 11.282 | 11.959 | pass |
 
 The limit is 30% with the right sign.
@@ -71,8 +71,8 @@ The limit is 30% with the right sign.
 
 | part | runs | CPU (core-min) | plan (core-min) |
 |---|---|---|---|
-| crosstalk bench, 5 corners (inside signoff run) | 446 | 6.59 | 8 |
-| exhaustive sweep at tt_025C_1v80 (ngspice) | 297 | 4.57 | 4 |
-| all of make references, the sweep included | 323 | 4.94 | |
+| crosstalk bench, 5 corners (inside signoff run) | 446 | 6.29 | 8 |
+| exhaustive sweep at tt_025C_1v80 (ngspice) | 297 | 4.63 | 4 |
+| all of make references, the sweep included | 323 | 5.01 | |
 
 The references' 26 other runs are the quiet, glitch, holding and search runs that the sweep and the glitch are set against. CPU time is the bench's own and its ngspice runs', measured in the run named above.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the path bench that `signoff run` ran at each corner.
 
-Run: source 812ad21.
+Run: source cd099fa.
 
 ## Path delays
 
@@ -10,15 +10,15 @@ Delays from the path input to its output in ps. STA runs at Miller 0, 1 and 2 wi
 
 | corner | path | victim | SPICE quiet | STA M0 | STA M1 | STA M2 | quiet error | SPICE same | STA M1 + SDF min | same error | SPICE opposite | STA M1 + SDF max | opposite error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | s1 | fall | 528.1 | 480.6 | 524.9 | 569.2 | -0.62% | 480.6 | 477.3 | -0.69% | 575.0 | 571.8 | -0.55% |
-| tt_n40C_1v80 | s1 | rise | 710.9 | 591.3 | 714.0 | 832.3 | +0.43% | 533.3 | 536.5 | +0.59% | 912.6 | 915.4 | +0.31% |
+| tt_n40C_1v80 | s1 | fall | 528.1 | 480.7 | 524.9 | 569.3 | -0.61% | 480.6 | 477.4 | -0.68% | 575.0 | 571.9 | -0.54% |
+| tt_n40C_1v80 | s1 | rise | 710.9 | 591.4 | 714.0 | 832.4 | +0.44% | 533.3 | 536.6 | +0.61% | 912.6 | 915.5 | +0.32% |
 | tt_025C_1v80 | s1 | fall | 533.4 | 480.4 | 530.0 | 579.5 | -0.65% | 478.9 | 475.3 | -0.74% | 589.1 | 585.5 | -0.60% |
 | tt_025C_1v80 | s1 | rise | 676.2 | 568.3 | 678.3 | 784.5 | +0.31% | 520.4 | 522.2 | +0.36% | 857.3 | 859.1 | +0.21% |
-| tt_100C_1v80 | s1 | fall | 542.6 | 485.8 | 540.5 | 595.0 | -0.38% | 480.1 | 478.0 | -0.44% | 607.3 | 605.1 | -0.35% |
-| tt_100C_1v80 | s1 | rise | 648.4 | 551.0 | 650.5 | 745.2 | +0.32% | 510.5 | 512.5 | +0.38% | 812.2 | 814.2 | +0.24% |
-| tt_125C_1v80 | s1 | fall | 545.8 | 488.3 | 544.5 | 600.3 | -0.23% | 480.8 | 479.4 | -0.29% | 613.1 | 611.8 | -0.21% |
-| tt_125C_1v80 | s1 | rise | 640.8 | 546.1 | 642.9 | 734.9 | +0.34% | 507.6 | 509.7 | +0.42% | 799.9 | 802.0 | +0.27% |
-| tt_150C_1v80 (extrapolates the device models) | s1 | fall | 549.3 | 491.1 | 548.6 | 605.1 | -0.12% | 481.8 | 481.1 | -0.14% | 619.4 | 618.8 | -0.11% |
+| tt_100C_1v80 | s1 | fall | 542.6 | 485.8 | 540.5 | 595.0 | -0.37% | 480.1 | 478.0 | -0.43% | 607.3 | 605.2 | -0.35% |
+| tt_100C_1v80 | s1 | rise | 648.4 | 551.0 | 650.5 | 745.2 | +0.33% | 510.5 | 512.5 | +0.38% | 812.2 | 814.2 | +0.24% |
+| tt_125C_1v80 | s1 | fall | 545.8 | 488.3 | 544.6 | 600.3 | -0.23% | 480.8 | 479.4 | -0.29% | 613.1 | 611.9 | -0.21% |
+| tt_125C_1v80 | s1 | rise | 640.8 | 546.1 | 643.0 | 735.0 | +0.34% | 507.6 | 509.7 | +0.43% | 799.9 | 802.1 | +0.27% |
+| tt_150C_1v80 (extrapolates the device models) | s1 | fall | 549.3 | 491.1 | 548.7 | 605.2 | -0.12% | 481.8 | 481.1 | -0.14% | 619.4 | 618.8 | -0.10% |
 | tt_150C_1v80 (extrapolates the device models) | s1 | rise | 634.1 | 541.8 | 636.4 | 726.1 | +0.36% | 505.0 | 507.4 | +0.47% | 789.0 | 791.4 | +0.29% |
 
 ## Deltas per victim arc class
@@ -111,40 +111,41 @@ The errors of STA against ngspice over every path, victim edge and condition (qu
 
 | corner | path | net glitch high / low (mV) | path glitch high / low (mV) | worst SPEF read-back error | SDF increment error (ps) | timed from characterized tables |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | s1 | -565.2 / +140.5 | -565.2 / +140.5 | 3.5e-05% (n1, coupling) | 6.5e-05 | none |
-| tt_025C_1v80 | s1 | -532.4 / +179.7 | -532.4 / +179.7 | 3.5e-05% (n1, coupling) | 8.3e-05 | none |
-| tt_100C_1v80 | s1 | -498.4 / +221.2 | -498.4 / +221.2 | 3.5e-05% (n1, coupling) | 6.9e-05 | none |
-| tt_125C_1v80 | s1 | -488.7 / +233.3 | -488.7 / +233.3 | 1.4e-05% (n0, 0) | 6.8e-05 | none |
-| tt_150C_1v80 (extrapolates the device models) | s1 | -479.5 / +244.4 | -479.5 / +244.4 | 9.1e-05% (n2, coupling) | 8.2e-05 | none |
+| tt_n40C_1v80 | s1 | -565.2 / +140.5 | -565.2 / +140.5 | 1.4e-05% (n0, 0) | 6.5e-05 | none |
+| tt_025C_1v80 | s1 | -532.4 / +179.7 | -532.4 / +179.7 | 3.5e-05% (n1, coupling) | 1.9e-05 | none |
+| tt_100C_1v80 | s1 | -498.4 / +221.2 | -498.4 / +221.2 | 9.1e-05% (n2, coupling) | 8.9e-05 | none |
+| tt_125C_1v80 | s1 | -488.7 / +233.3 | -488.7 / +233.3 | 3.5e-05% (n1, coupling) | 6.8e-05 | none |
+| tt_150C_1v80 (extrapolates the device models) | s1 | -479.5 / +244.4 | -479.5 / +244.4 | 3.5e-05% (n1, coupling) | 1.8e-05 | none |
 
 ## Miller bracket
 
 Same switching is set against STA at Miller 0 to 1 and opposite switching against Miller 1 to 2. Each path and direction outside its bracket is listed with the effective Miller factor, the factor on the straight line through the bracket's two STA delays at which STA would give the SPICE delay. The misses are a result of grounded coupling and are not gated.
 
-19 of 20 evaluated path directions lie outside their bracket, and 0 could not be evaluated.
+20 of 20 evaluated path directions lie outside their bracket, and 0 could not be evaluated.
 
 | corner | path | victim | switching | SPICE (ps) | STA bracket (ps) | effective Miller factor |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | s1 | fall | opposite | 575.0 | 524.9 to 569.2 | 2.13 |
-| tt_n40C_1v80 | s1 | rise | same | 533.3 | 591.3 to 714.0 | -0.47 |
-| tt_n40C_1v80 | s1 | rise | opposite | 912.6 | 714.0 to 832.3 | 2.68 |
+| tt_n40C_1v80 | s1 | fall | same | 480.6 | 480.7 to 524.9 | -0.00 |
+| tt_n40C_1v80 | s1 | fall | opposite | 575.0 | 524.9 to 569.3 | 2.13 |
+| tt_n40C_1v80 | s1 | rise | same | 533.3 | 591.4 to 714.0 | -0.47 |
+| tt_n40C_1v80 | s1 | rise | opposite | 912.6 | 714.0 to 832.4 | 2.68 |
 | tt_025C_1v80 | s1 | fall | same | 478.9 | 480.4 to 530.0 | -0.03 |
 | tt_025C_1v80 | s1 | fall | opposite | 589.1 | 530.0 to 579.5 | 2.19 |
 | tt_025C_1v80 | s1 | rise | same | 520.4 | 568.3 to 678.3 | -0.44 |
 | tt_025C_1v80 | s1 | rise | opposite | 857.3 | 678.3 to 784.5 | 2.69 |
 | tt_100C_1v80 | s1 | fall | same | 480.1 | 485.8 to 540.5 | -0.10 |
-| tt_100C_1v80 | s1 | fall | opposite | 607.3 | 540.5 to 595.0 | 2.23 |
+| tt_100C_1v80 | s1 | fall | opposite | 607.3 | 540.5 to 595.0 | 2.22 |
 | tt_100C_1v80 | s1 | rise | same | 510.5 | 551.0 to 650.5 | -0.41 |
 | tt_100C_1v80 | s1 | rise | opposite | 812.2 | 650.5 to 745.2 | 2.71 |
-| tt_125C_1v80 | s1 | fall | same | 480.8 | 488.3 to 544.5 | -0.13 |
-| tt_125C_1v80 | s1 | fall | opposite | 613.1 | 544.5 to 600.3 | 2.23 |
-| tt_125C_1v80 | s1 | rise | same | 507.6 | 546.1 to 642.9 | -0.40 |
-| tt_125C_1v80 | s1 | rise | opposite | 799.9 | 642.9 to 734.9 | 2.71 |
-| tt_150C_1v80 (extrapolates the device models) | s1 | fall | same | 481.8 | 491.1 to 548.6 | -0.16 |
-| tt_150C_1v80 (extrapolates the device models) | s1 | fall | opposite | 619.4 | 548.6 to 605.1 | 2.25 |
+| tt_125C_1v80 | s1 | fall | same | 480.8 | 488.3 to 544.6 | -0.13 |
+| tt_125C_1v80 | s1 | fall | opposite | 613.1 | 544.6 to 600.3 | 2.23 |
+| tt_125C_1v80 | s1 | rise | same | 507.6 | 546.1 to 643.0 | -0.40 |
+| tt_125C_1v80 | s1 | rise | opposite | 799.9 | 643.0 to 735.0 | 2.71 |
+| tt_150C_1v80 (extrapolates the device models) | s1 | fall | same | 481.8 | 491.1 to 548.7 | -0.16 |
+| tt_150C_1v80 (extrapolates the device models) | s1 | fall | opposite | 619.4 | 548.7 to 605.2 | 2.25 |
 | tt_150C_1v80 (extrapolates the device models) | s1 | rise | same | 505.0 | 541.8 to 636.4 | -0.39 |
 | tt_150C_1v80 (extrapolates the device models) | s1 | rise | opposite | 789.0 | 636.4 to 726.1 | 2.70 |
 
 ## Cost
 
-The bench took 5.69 core-minutes over 5 corners (446 ngspice runs), against the plan's 11. The net bench that gives the SDF increments was taken from the crosstalk bench of the same signoff run for 5 of 5 paths at their corners and run by the path bench itself, at its own cost, for 0.
+The bench took 8.02 core-minutes over 5 corners (446 ngspice runs), against the plan's 11. The net bench that gives the SDF increments was taken from the crosstalk bench of the same signoff run for 5 of 5 paths at their corners and run by the path bench itself, at its own cost, for 0.

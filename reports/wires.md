@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source 812ad21, 56 structures on 2 cores.
+Run: source cd099fa, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -19,6 +19,16 @@ Slope and intercept of a straight line through the 7 lengths, from Magic (`ext2s
 | met2 | 0.56 | 0.05814 | +0.0000 | 0.04486 | +0.0106 |
 | met2 | 1.12 | 0.03521 | +0.0000 | 0.04919 | +0.0106 |
 
+## Path pairs
+
+Line pairs of the release paths that the sweep does not hold, drawn and extracted like the sweep into `path_pairs.csv` and read back with it.
+
+| structure | victim ground (fF) | aggressor ground (fF) | coupling (fF) |
+|---|---|---|---|
+| met1_l300_s0p28 | 14.3760 | 14.3760 | 24.9057 |
+| met2_l150_s0p28 | 6.3943 | 6.3943 | 12.9310 |
+| met1_l400_s0p14 | 18.4275 | 18.4275 | 45.1282 |
+
 ## Resistance per micrometre
 
 Measured in ngspice on the kit's metal resistor models at the drawn width (met1 0.14 um, met2 0.14 um), with the corner header that signoff gave the bench.
@@ -33,19 +43,19 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 ## Ladder and read-back
 
-| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | worst wire delay error (%) | at | structures read |
-|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 2.32 | met1_l500_s0p14/fall | 56 |
-| tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 3.52e-05 | met2_l10_s0p14_victim | 2.73 | met2_l500_s0p14/fall | 56 |
-| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.13 | met1_l500_s0p14/fall | 56 |
-| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.24 | met1_l500_s0p14/fall | 56 |
-| tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.34 | met1_l500_s0p14/fall | 56 |
+| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | worst wire delay error (%) | at | structures read | path pairs read |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 2.32 | met1_l500_s0p14/fall | 56 | 3 |
+| tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 2.73 | met2_l500_s0p14/fall | 56 | 3 |
+| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.13 | met1_l500_s0p14/fall | 56 | 3 |
+| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.24 | met1_l500_s0p14/fall | 56 | 3 |
+| tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.34 | met1_l500_s0p14/fall | 56 | 3 |
 
 ## Cost
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 line pairs and 1 isolated line (make wires) | 0.41 | 0.78 |
-| wires bench, 5 corners (inside signoff run) | 0.22 | 0.18 |
+| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.42 | 0.79 |
+| wires bench, 5 corners (inside signoff run) | 0.31 | 0.20 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.77 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.78 core-minutes of its own CPU time.
