@@ -32,7 +32,7 @@ Paths
 
 The arcs are a21oi_2 A1 (A2 = 1, B1 = 0), mux2i_1 A0 (A1 = 0, S = 0), xnor3_1 A (B = 0, C = 0), fa_2 A to SUM (B = 0, CIN = 0), o2bb2ai_4 B1 (A1_N = 0, A2_N = 0, B2 = 0), buf_8 A and inv_2 A. The aggressor line is received by nand2_1 with B tied high. The path's input and the aggressor driver's input are straight ramps of 0.1 ns from 20% to 80% of the supply, and the last output carries 5 fF.
 
-Every net between two stages is an isolated 10 um met1 line. ``magic/line.tcl`` draws it at the layer's minimum width with a label at each end, and ``make wires`` extracts it with the line pairs into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). Its resistance at each corner comes from the kit's resistor model, as for the pairs (12.08 ohm at 25 C in the same run). Only s1 runs now. The release paths need the release's extracted cells, which are not built yet. The coupled pairs of p3 to p5 are the path pairs of ``config/wires.toml`` (``doc/wires.rst``, Path pairs).
+Every net between two stages is an isolated 10 um met1 line. ``magic/line.tcl`` draws it at the layer's minimum width with a label at each end, and ``make wires`` extracts it with the line pairs into ``build/wires/lines.csv`` (0.859 fF to substrate in the 2-core ``.ci/run`` of source 0c8309c). Its resistance at each corner comes from the kit's resistor model, as for the pairs (12.08 ohm at 25 C in the same run). s1 runs in CI and p1 to p6 in the release. The coupled pairs of p3 to p5 are the path pairs of ``config/wires.toml`` (``doc/wires.rst``, Path pairs). On the release's extracted cells the bench ran all six release paths at 25 C in 12.3 core-minutes (550 runs), with no direction error and no search at its limit (``python3 -m drive_couple.crosstalk.bench --runs release`` on 2 cores, exploratory run of 2026-12-20 on source d18878e). The worst deltas came on p2, whose mux2i_1 drives 200 um of met2 beside a buf_4 aggressor: +718 ps opposite and -592 ps same on a 1630 ps rising quiet delay, with a glitch of -957 mV on the net held high.
 
 The path writer
 ---------------
