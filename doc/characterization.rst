@@ -31,7 +31,9 @@ CI characterizes the sample on those indexes: it simulates the grid points alone
 
 The first release run (source a771844, characterized 2026-12-20, ``reports/release.md``) wrote all 58 arc states of the nine cells at each of the five corners, with none left out, and ``signoff run signoff/drive_couple_release.toml`` ended in SIGNOFF PASS: 2630 arcs items, 155 liberty items and 50 logic items passed, and the kit medians were 5.52% at 25 C and 5.27% at 100 C. The worst compared delay or slew came to 0.72 of its limit (mux2i_1, slew of A1 to Y falling with A0 low and S high, at 25 C). Most states of the larger cells kept the 7 by 7 grid: at 25 C, 15 of fa_2's 18 states, 10 of xnor3_1's 12 and 6 of o2bb2ai_4's 12, where a21oi_2's B1 states grew to 11 or 12 slews by 13 loads. The characterization ran 4967 decks, 789.3 core-minutes of ngspice CPU time in 122 minutes of wall time on 7 workers, while other runs of ours used up to two of the machine's eight cores for part of that time. fa_2 and o2bb2ai_4 took 286 and 272 core-minutes of it, at 3.8 and 4.4 s of ngspice CPU time a written point (1.4 s for a21oi_2), because each deck holds 26 instances of a cell with 32 to 40 transistors and with the probes between grid points about three and a half points are simulated for every one written. The plan had budgeted 400 core-minutes for the whole release, paths included.
 
-Its refined indexes of the sample's four cells equal, entry for entry, those of the refined CI run of 131a48d and of a refined run of those four cells alone on the release's grid (source a25981c), which ``config/indexes.toml`` held before the release. CI on them wrote 4246 table points from 427 decks, against 1127 decks and 15,329 simulated points when it refined (the release report's cost table gives the same 15,329 for the four cells).
+The second release characterization (source 641a06f, characterized 2026-12-20, one session an arc state) ran ngspice 473 times, 428 of them sessions, in 555.8 core-minutes of ngspice CPU time and 97.1 minutes of wall time on 6 workers, while a 2-core ``.ci/run`` used the other two cores for most of that time. That is 30% less than the 789.3 core-minutes of the first, one deck a slew. fa_2 and o2bb2ai_4 took 198.0 and 204.9 core-minutes of it (286.3 and 271.6 before), and it wrote 17,454 table points at 1.91 s of ngspice CPU time a point. Its refined indexes gained one point in each of four arc states over those of the first release (a load of xnor3_1's C state with A and B high at 25 C and 100 C, a load of a21oi_2's B1 state with A1 and A2 low at 125 C and the 0.6 ns slew of fa_2's CIN to SUM state with A and B low at 125 C), where a probe between grid points missed the refinement target of 4% or 1.5 ps with the session's figures and had met it with the first release's. ``config/indexes.toml`` now holds them.
+
+The first release's refined indexes of the sample's four cells equal, entry for entry, those of the refined CI run of 131a48d and of a refined run of those four cells alone on the release's grid (source a25981c), which ``config/indexes.toml`` held before the release. CI on them wrote 4246 table points from 427 decks, against 1127 decks and 15,329 simulated points when it refined (the release report's cost table gives the same 15,329 for the four cells).
 
 Refinement
 ----------
