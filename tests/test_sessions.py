@@ -189,8 +189,15 @@ def test_a_transient_that_ends_before_its_stop_fails():
 
 
 def test_split_parts_drops_a_part_that_never_ends():
-    sections, outside = split_parts(log_of("rows", None), 2)
+    sections, outside = split_parts(log_of("rows", None, tail="Error: no memory\n"), 2)
     assert list(sections) == [0]
+    assert "Error: no memory" in outside
+
+
+def test_split_parts_keeps_the_text_around_an_end_mark_without_its_beginning():
+    text = "drive_couple part 0 begin\nrows\ndrive_couple part 0 end\nError: lost\ndrive_couple part 3 end\n"
+    sections, outside = split_parts(text, 1)
+    assert list(sections) == [0] and "Error: lost" in outside
 
 
 def test_split_parts_finds_a_mark_behind_progress_text():

@@ -168,13 +168,13 @@ def split_parts(log_text, count):
         if side == "begin":
             outside.append(log_text[last:match.start()])
             begun[number] = match.end()
+            last = match.end()
         elif number in begun:
             sections[number] = (log_text[begun.pop(number):match.start()], stop)
-        last = match.end()
+            last = match.end()
+    # text after a part that began and never ended, or around an end mark without its
+    # beginning, counts as outside every part, so an error there fails the session
     outside.append(log_text[last:])
-    for number in begun:
-        # a part that began and never ended takes the rest of the log with it
-        sections.pop(number, None)
     return {number: section for number, section in sections.items() if number < count}, "".join(outside)
 
 
