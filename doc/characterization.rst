@@ -16,7 +16,7 @@ Slews run in rising order. The first transient of a session runs for 1.5 ns, two
 
 Every measurement checks that each output lies within 1% of its rail at the end of the window, the settle check. A slew whose transient fails, or whose output has not settled at its stop, is run again alone in ``decks/arc.sp``, first with the fixed allowance and then with a 10 ps step and three times that allowance. The retry is recorded in ``build/cells/run.json``, and a second failure is an error that names the cell, arc state, slew and loads. The session's log must say which slew failed, so ngspice runs with unbuffered output, and each slew's transient lies between two marks in the log. The end mark carries the stop, and the slew's raw file must reach it. An error outside every slew (a circuit that cannot be read) fails the whole session.
 
-Sessions and the stop from the settle time cut the sample's Liberty step from 14.25 core-minutes (0.199 s of ngspice CPU time a written point, 427 decks, in the 2-core ``.ci/run`` of source 6fc5ace) to 12.48 core-minutes (0.173 s a point, 45 sessions and 20 leakage decks, in the 2-core ``.ci/run`` of source 1b26d23, with the release characterization running on the other six cores). Run alone on two cores one after the other, the characterize step took 13.58 core-minutes one deck a slew (source 6fc5ace) and 8.72 and 11.45 with sessions (the characterizer of 558d0af before its commit, exploratory runs of 2026-12-20). Nothing that ngspice ran differed between the last two, so a spread of about 30% between runs is this machine's. In the ``.ci/run`` of 1b26d23 signoff's arcs check passed 480 of 480 items with the same worst arc at each corner as in the run of 812ad21, each within 0.01 of its share of the limit, and the kit medians moved from 7.49% to 7.48% at 25 C and stayed at 7.09% at 100 C.
+Sessions and the stop from the settle time cut the sample's Liberty step from 14.25 core-minutes (0.199 s of ngspice CPU time a written point, 427 decks, in the 2-core ``.ci/run`` of source 6fc5ace) to 12.48 core-minutes (0.173 s a point, 45 sessions and 20 leakage decks, in the 2-core ``.ci/run`` of source 1b26d23, with the release characterization running on the other six cores). In the ``.ci/run`` of 1e32b06, on the indexes that gained a point and with the release's sign-off on the other six cores, it took 14.60 core-minutes (0.203 s a point). Run alone on two cores one after the other, the characterize step took 13.58 core-minutes one deck a slew (source 6fc5ace) and 8.72 and 11.45 with sessions (the characterizer of 558d0af before its commit, exploratory runs of 2026-12-20). Nothing that ngspice ran differed between the last two, so a spread of about 30% between runs is this machine's. In the ``.ci/run`` of 1b26d23 signoff's arcs check passed 480 of 480 items with the same worst arc at each corner as in the run of 812ad21, each within 0.01 of its share of the limit, and the kit medians moved from 7.49% to 7.48% at 25 C and stayed at 7.09% at 100 C.
 
 Against the tables written one deck a slew, the sample's delays moved by at most 0.26 ps, its transitions by at most 0.70 ps (a later stop gives ngspice a larger largest step) and its pin capacitances by at most 0.35%. The first version of the stop changed one figure more. An output at 99.75% of its rail at the stop left part of its load's charge out of the supply's energy, and with the load's full C V\ :sup:`2` taken off, buf_8's internal energy at 0.64 pF came out 4.9 fJ (9%) low. The load's share is now the charge that it took in the window times the supply, and the internal energies moved by at most 0.38 fJ against the tables of decks.
 

@@ -34,7 +34,7 @@ Findings
      - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
      - high
      - The build of each fault selects the CI sample in its copy. The release is recounted at about 400 core-minutes (50 minutes on 8 cores).
-     - The timed ``make release`` run of 2026-12-20 (characterization on source 641a06f, sign-off on 838e6bb, ``reports/release.md``) took 792.8 core-minutes by its steps: 558.9 to characterize the nine cells with one ngspice session an arc state, and 233.6 for ``signoff run``, whose crosstalk, path, integrator and mismatch benches measured 72.1, 126.3, 25.1 and 4.2 core-minutes of their own at the five corners. It runs past the 400 of the plan, and ``budget:release:core_minutes`` records by how much and where.
+     - The timed ``make release`` run of 2026-12-20 (characterization on source 641a06f, sign-off on 1e32b06, ``reports/release.md``) took 775.0 core-minutes by its steps: 558.9 to characterize the nine cells with one ngspice session an arc state, and 215.9 for ``signoff run``, whose crosstalk, path, integrator and mismatch benches measured 75.1, 100.3, 29.6 and 4.8 core-minutes of their own at the five corners. It runs past the 400 of the plan, and ``budget:release:core_minutes`` records by how much and where.
    * - R5
      - On p1 with opposite switching the slew at the mux2i_1 input grows from about 240 ps to 440 to 500 ps. The mux2i_1 output transition grows by 41 to 45 ps and the xnor3_1 delay by 17 to 21 ps, none of which an SDF increment carries. The path delta then exceeds the SDF delta by more than 5% of a 150 to 200 ps delta.
      - high
@@ -123,7 +123,7 @@ A second review of the plan raised five cases, found by reading the plan and not
 
 5. **p5 and p6 have no receiver stages.** The net-bench delay ends at the output of the stage after the receiver (finding R5). On p6 the coupled net is driven by buf_8, the last cell of the path, and on p5 it feeds buf_8 with nothing after it, so neither path has the stages that delay needs.
 
-   Outcome: the case holds. Two fixed receiver stages (inv_2 into inv_2, the last loaded by 5 fF) follow buf_8 in the release chain of ``config/paths.toml``, which the Verilog, SPEF and SPICE views all write, and p5 and p6 are measured through them. In the release run of 2026-12-20 the path bench timed all six paths through them at the five corners, with STA within 2.97% of SPICE quiet, 2.41% with opposite and 2.68% with same switching (worst at -40 C, ``reports/release.md``).
+   Outcome: the case holds. Two fixed receiver stages (inv_2 into inv_2, the last loaded by 5 fF) follow buf_8 in the release chain of ``config/paths.toml``, which the Verilog, SPEF and SPICE views all write, and p5 and p6 are measured through them. In the release runs of 2026-12-20 (sign-off on 838e6bb and on 1e32b06) the path bench timed all six paths through them at the five corners, with STA within 2.97% of SPICE quiet, 2.41% with opposite and 2.68% with same switching (worst at -40 C, ``reports/release.md``).
 
 Review of the plan's changes after the first landing
 ----------------------------------------------------

@@ -89,7 +89,7 @@ Release paths
 
 The bench runs the CI paths by default, and p1 to p6 with ``--runs release``. The release's inputs are given by options: ``--extracted`` for the netlists, ``--liberty`` for the corner's library and ``--cells-dir`` for the tables that stand in for a left-out cell. The ``paths`` bench of ``signoff/drive_couple_release.toml`` points them at ``build/release/extracted``, ``build/release/lib/drive_couple__$SIGNOFF_CORNER.lib`` and ``build/release/cells``, with the same rows as CI. Its net bench comes from the crosstalk bench of the same run, which also runs with ``--runs release``.
 
-In the release run of 2026-12-20 (sign-off on source 838e6bb, ``reports/release.md``) every accuracy row of the bench held on p1 to p6 at all five corners. The worst errors of STA against SPICE came at -40 C: 2.97% quiet, 2.41% with opposite and 2.68% with same switching, against 10%. The worst delta class came to 0.395 of its limit and the worst glitch difference to 2.9 mV. 99 of the 120 path directions lay outside their Miller bracket. The one failed row was ``path_direction_errors`` at -40 C: on p6, a falling victim with opposite switching came out 2.0 to 8.6 ps faster than quiet at every skew of its search, as in the crosstalk bench, and the miss stands in ``signoff/pending``. The bench took 126.3 core-minutes over the five corners. For p1 at four corners and p2 at three it ran the net bench itself, because signoff started it before the crosstalk bench of that corner had written its result.
+In the release runs of 2026-12-20 (sign-off on sources 838e6bb and 1e32b06, which gave the same figures; ``reports/release.md`` is the second) every accuracy row of the bench held on p1 to p6 at all five corners. The worst errors of STA against SPICE came at -40 C: 2.97% quiet, 2.41% with opposite and 2.68% with same switching, against 10%. The worst delta class came to 0.395 of its limit and the worst glitch difference to 2.9 mV. 99 of the 120 path directions lay outside their Miller bracket. The one failed row was ``path_direction_errors`` at -40 C: on p6, a falling victim with opposite switching came out 2.0 to 8.6 ps faster than quiet at every skew of its search, as in the crosstalk bench, and the miss stands in ``signoff/pending``. The bench took 100.3 core-minutes over the five corners in the second run. For p1 at two corners and p2 at one it ran the net bench itself, because signoff started it before the crosstalk bench of that corner had written its result (p1 at four corners and p2 at three in the first, 126.3 core-minutes).
 
 Error histograms
 ----------------

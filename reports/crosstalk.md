@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the crosstalk bench that `signoff run` ran at each corner and from `make references`.
 
-Run: source cd099fa.
+Run: source 1e32b06.
 
 ## Delta delay
 
@@ -71,8 +71,8 @@ The limit is 30% with the right sign.
 
 | part | runs | CPU (core-min) | plan (core-min) |
 |---|---|---|---|
-| crosstalk bench, 5 corners (inside signoff run) | 446 | 6.29 | 8 |
-| exhaustive sweep at tt_025C_1v80 (ngspice) | 297 | 4.63 | 4 |
-| all of make references, the sweep included | 323 | 5.01 | |
+| crosstalk bench, 5 corners (inside signoff run) | 446 | 7.64 | 8 |
+| exhaustive sweep at tt_025C_1v80 (ngspice) | 297 | 3.58 | 4 |
+| all of make references, the sweep included | 323 | 3.86 | |
 
 The references' 26 other runs are the quiet, glitch, holding and search runs that the sweep and the glitch are set against. CPU time is the bench's own and its ngspice runs', measured in the run named above.

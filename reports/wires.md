@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source cd099fa, 56 structures on 2 cores.
+Run: source 1e32b06, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -55,7 +55,7 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.42 | 0.79 |
-| wires bench, 5 corners (inside signoff run) | 0.31 | 0.20 |
+| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.46 | 0.85 |
+| wires bench, 5 corners (inside signoff run) | 0.28 | 0.21 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.78 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.84 core-minutes of its own CPU time.
