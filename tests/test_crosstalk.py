@@ -33,7 +33,7 @@ def test_s1_is_the_ci_path_of_the_plan(paths):
     s1 = paths["s1"]
     assert s1.runs == "ci"
     assert [stage.cell for stage in s1.chain] == [A21OI, BUF8, A21OI, BUF8, A21OI]
-    assert s1.coupled.stage == 0 and s1.coupled.structure == "met1_l100_s0p14"
+    assert s1.coupled.stage == 2 and s1.coupled.structure == "met1_l100_s0p14"
     assert s1.coupled.driver.cell == "sky130_fd_sc_hd__inv_2"
     assert s1.coupled.receiver.cell == "sky130_fd_sc_hd__nand2_1"
     assert [stage.inverting for stage in s1.chain] == [True, False, True, False, True]
@@ -177,14 +177,15 @@ def test_s1_circuit_from_its_coupled_stage(paths):
     lines = netlist.circuit(s1, fake_views(s1.cells()), 0, "pwl(0 0 1 1)", "0")
     text = "\n".join(lines)
     assert "xstage0 vin supply 0 0 0 supply supply n0 sky130_fd_sc_hd__a21oi_2" in text
-    assert "xpair n0 n0f an af pair" in text
-    assert "xstage1 n0f 0 0 supply supply n1 sky130_fd_sc_hd__buf_8" in text
-    assert [line.split()[0] for line in lines if line.startswith("xnet")] == ["xnet1", "xnet2", "xnet3"]
+    assert "xstage2 n1f supply 0 0 0 supply supply n2 sky130_fd_sc_hd__a21oi_2" in text
+    assert "xpair n2 n2f an af pair" in text
+    assert "xstage3 n2f 0 0 supply supply n3 sky130_fd_sc_hd__buf_8" in text
+    assert [line.split()[0] for line in lines if line.startswith("xnet")] == ["xnet0", "xnet1", "xnet3"]
     assert "cload n4 0 5f" in text
     assert "xaggressor_driver ain 0 0 supply supply an sky130_fd_sc_hd__inv_2" in text
     assert "xaggressor_receiver af supply 0 0 supply supply ar sky130_fd_sc_hd__nand2_1" in text
-    assert netlist.probes(s1)["after_receiver"] == "n2"
-    assert netlist.probes(s1)["receiver_input"] == "n0f"
+    assert netlist.probes(s1)["after_receiver"] == "n4"
+    assert netlist.probes(s1)["receiver_input"] == "n2f"
 
 
 def test_an_unused_output_is_left_open():
@@ -486,11 +487,12 @@ def test_report_fails_on_a_missing_corner_or_a_garbled_file(tmp_path):
 def test_a_coupled_net_inside_the_path_takes_its_input_ramp_from_the_quiet_path(kit_setup):
     import dataclasses
     setup, folder = kit_setup
-    inner = dataclasses.replace(setup.path, coupled=dataclasses.replace(setup.path.coupled, stage=2))
+    assert setup.path.coupled.stage == 2
+    first = dataclasses.replace(setup.path, coupled=dataclasses.replace(setup.path.coupled, stage=0))
     pool = Pool(folder / "inner", 1)
     try:
-        transitions = bench.input_transitions(dataclasses.replace(setup, path=inner), pool)
-        own = bench.input_transitions(setup, pool)
+        transitions = bench.input_transitions(setup, pool)
+        own = bench.input_transitions(dataclasses.replace(setup, path=first), pool)
     finally:
         pool.close()
     assert own == {"rise": 0.1, "fall": 0.1}

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -8,9 +9,28 @@ from drive_couple.paths import bench
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def coupled_first(path):
+    """The path with its coupled net moved to the output of its first stage, where the comparison
+    cases below put it (an input falling makes the coupled net rise)."""
+    return dataclasses.replace(path, coupled=dataclasses.replace(path.coupled, stage=0))
+
+
+def ci_path():
+    return load_paths(ROOT / "config" / "paths.toml", ROOT / "config" / "cells.toml")["s1"]
+
+
 @pytest.fixture(scope="module")
 def s1():
-    return load_paths(ROOT / "config" / "paths.toml", ROOT / "config" / "cells.toml")["s1"]
+    return coupled_first(ci_path())
+
+
+def test_s1_couples_behind_two_stages():
+    path = ci_path()
+    assert path.coupled.stage == 2
+    # a21oi_2, buf_8 and a21oi_2 invert twice up to the coupled net
+    assert bench.victim_edge(path, "rise") == "rise" and bench.victim_edge(path, "fall") == "fall"
+    increment = bench.increments(path, net_result())
+    assert increment.driver == "stage2/Y" and increment.load == "stage3/A"
 
 
 # LIMITS
@@ -156,12 +176,11 @@ def in_tmp_path(tmp_path, monkeypatch):
 
 
 def path_result(limit=False):
-    rows = bench.compare(load_paths(ROOT / "config" / "paths.toml", ROOT / "config" / "cells.toml")["s1"],
-                         net_result(), whole_result(limit),
+    path = coupled_first(ci_path())
+    rows = bench.compare(path, net_result(), whole_result(limit),
                          sta({0: (600.0, 660.0), 1: (620.0, 690.0), 2: (640.0, 720.0)}, sdf_max=(676.0, 870.0),
                              sdf_min=(565.0, 540.0)),
-                         bench.increments(load_paths(ROOT / "config" / "paths.toml",
-                                                     ROOT / "config" / "cells.toml")["s1"], net_result()))
+                         bench.increments(path, net_result()))
     for row in rows.values():
         row["sta_miller_ps"] = {str(key): value for key, value in row["sta_miller_ps"].items()}
     misses = [{"victim": edge, "switching": switching, **row[switching]} for edge, row in rows.items()

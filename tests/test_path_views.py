@@ -88,33 +88,34 @@ def coupling_by_node(net):
 def test_spef_totals_equal_ladders(paths):
     nets = spef_nets(paths["s1"])
     assert list(nets) == NETS
-    for name in ("n1", "n2", "n3"):
+    for name in ("n0", "n1", "n3"):
         assert totals(nets[name]) == pytest.approx((LINE.ground_ff(), LINE.resistance_ohm()), rel=1e-9, abs=0)
         assert nets[name]["total"] == pytest.approx(LINE.ground_ff(), rel=1e-9, abs=0)
-    for name, role in (("n0", "victim"), ("an", "aggressor")):
+    for name, role in (("n2", "victim"), ("an", "aggressor")):
         expected = (PAIR.ground_ff(role) + PAIR.coupling_ff(), PAIR.resistance_ohm(role))
         assert totals(nets[name]) == pytest.approx(expected, rel=1e-9, abs=0)
     assert nets["n0"]["conn"] == ["stage0:Y", "stage1:A"]
     assert nets["n1"]["conn"] == ["stage1:X", "stage2:A1"]
+    assert nets["n2"]["conn"] == ["stage2:Y", "stage3:A"]
     assert nets["n3"]["conn"] == ["stage3:X", "stage4:A1"]
     assert nets["an"]["conn"] == ["aggressor_driver:Y", "aggressor_receiver:A"]
 
 
 def test_spef_coupling_under_both_nets(paths):
     nets = spef_nets(paths["s1"])
-    victim = [(tuple(names), value) for names, value in nets["n0"]["cap"] if len(names) == 2]
+    victim = [(tuple(names), value) for names, value in nets["n2"]["cap"] if len(names) == 2]
     aggressor = [(tuple(reversed(names)), value) for names, value in nets["an"]["cap"] if len(names) == 2]
     assert len(victim) == PAIR.sections + 1
     assert victim == aggressor
     assert sum(value for _, value in victim) == pytest.approx(CAPS.coupling_ff, rel=1e-9, abs=0)
-    for name in ("n1", "n2", "n3"):
+    for name in ("n0", "n1", "n3"):
         assert all(len(names) == 1 for names, _ in nets[name]["cap"])
 
 
 @pytest.mark.parametrize("miller", FACTORS)
 def test_spef_moves_coupling_to_ground(paths, miller):
     coupled, moved = spef_nets(paths["s1"]), spef_nets(paths["s1"], miller)
-    for name, role in (("n0", "victim"), ("an", "aggressor")):
+    for name, role in (("n2", "victim"), ("an", "aggressor")):
         assert all(len(names) == 1 for names, _ in moved[name]["cap"])
         assert totals(moved[name])[0] == pytest.approx(PAIR.ground_ff(role) + miller * CAPS.coupling_ff,
                                                        rel=1e-9, abs=0)
@@ -122,7 +123,7 @@ def test_spef_moves_coupling_to_ground(paths, miller):
         expected = {node: value + miller * coupling[node] for node, value in ground.items()}
         assert ground_by_node(moved[name]) == pytest.approx(expected, rel=1e-9, abs=0)
         assert moved[name]["res"] == coupled[name]["res"]
-    for name in ("n1", "n2", "n3"):
+    for name in ("n0", "n1", "n3"):
         assert moved[name] == coupled[name]
 
 
@@ -183,7 +184,7 @@ def test_swapped_factors_fail(design, readbacks, tmp_path):
     reported = {form: back.wires for form, back in readbacks.items()}
     reported[2] = read(tmp_path, swapped).wires
     form, net, error = views.worst_miller_error(views.miller_errors(path, PAIR, LINE, reported))
-    assert form == 2 and net in ("n0", "an")
+    assert form == 2 and net in ("n2", "an")
     assert error > LIMIT_PCT
 
 
@@ -261,8 +262,8 @@ def test_one_net_just_inside_and_just_past_one_percent(paths, scale, inside):
     path = paths["s1"]
     reported = {form: {net: (value, value) for net, value in views.expected_wires(path, PAIR, LINE, form).items()}
                 for form in FORMS}
-    least, greatest = reported[2]["n0"]
-    reported[2]["n0"] = (least * scale, greatest * scale)
+    least, greatest = reported[2]["n2"]
+    reported[2]["n2"] = (least * scale, greatest * scale)
     form, net, error = views.worst_miller_error(views.miller_errors(path, PAIR, LINE, reported))
-    assert (form, net) == (2, "n0")
+    assert (form, net) == (2, "n2")
     assert (error <= LIMIT_PCT) is inside
