@@ -215,10 +215,12 @@ class FakeOutcome:
 
 
 class FakePool:
-    """Answers each skew job with a delay that peaks at a skew, and waves whose edges the test chooses."""
+    """Answers each skew job with a delay that peaks at a skew, and waves whose edges the test chooses.
+    The receiver input moves by the span's delta unless the test gives it a delta of its own."""
 
-    def __init__(self, delay, victim_wave, aggressor_wave):
+    def __init__(self, delay, victim_wave, aggressor_wave, receiver_delta=None):
         self.delay, self.victim_wave, self.aggressor_wave = delay, victim_wave, aggressor_wave
+        self.receiver_delta = receiver_delta or (lambda skew: self.delay(skew) - quiet_rise().delay_s)
         self.runs = 0
 
     def run(self, jobs):
@@ -226,8 +228,9 @@ class FakePool:
         for job in jobs:
             skew = float(job.point.split(" at skew ")[1].split(" ps")[0]) * 1e-12
             self.runs += 1
+            receiver = quiet_rise().receiver_50_s + self.receiver_delta(skew)
             outcomes.append(FakeOutcome(bench.SkewRun(skew, self.delay(skew), 1, self.victim_wave,
-                                                      self.aggressor_wave)))
+                                                      self.aggressor_wave, receiver, skew + 3e-12)))
         return outcomes
 
 
@@ -257,6 +260,32 @@ def test_bench_search_finds_the_worst_opposite_delta(paths):
     assert found["skew_ps"] == pytest.approx(40.0, abs=1.0)
     assert found["runs"] == run_limit(850e-12) == pool.runs
     assert found["direction_errors"] == []
+
+
+def test_bench_search_reports_the_receiver_delta_and_the_aggressor_offset(paths):
+    pool = FakePool(lambda skew: 450e-12 + 180e-12 - ((skew - 40e-12) * 1e9) ** 2 * 1e-12, RISE, FALL,
+                    lambda skew: 20e-12)
+    found = bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
+                              "opposite", pool)
+    assert found["receiver_delta_ps"] == pytest.approx(20.0)
+    assert found["aggressor_offset_ps"] == pytest.approx(found["skew_ps"] + 3.0, abs=0.01)
+    assert len(found["aggressor_offsets_ps"]) == found["runs"]
+
+
+@pytest.mark.parametrize("span_ps, receiver_ps, errors", [
+    (-2.1, 7.0, 0),  # p6 at -40 C: slower at the receiver input, faster two stages later
+    (5.0, -4.0, 1),  # a faster receiver input under opposite switching is a wrong sign
+    (-2.1, 0.5, 0),  # within the search resolution
+])
+def test_the_sign_rule_reads_the_receiver_input_not_the_span(paths, span_ps, receiver_ps, errors):
+    pool = FakePool(lambda skew: 450e-12 + span_ps * 1e-12 - ((skew - 40e-12) * 1e9) ** 2 * 1e-15, RISE, FALL,
+                    lambda skew: receiver_ps * 1e-12)
+    found = bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
+                              "opposite", pool)
+    assert found["delta_ps"] == pytest.approx(span_ps, abs=0.01)
+    assert len(found["direction_errors"]) == errors
+    if errors:
+        assert "negative" in found["direction_errors"][0]
 
 
 def test_bench_search_counts_a_swapped_aggressor(paths):

@@ -263,6 +263,20 @@ class SkewRun:
     receiver_crossings: int  # 50% crossings of the coupled edge at the receiver input
     victim_wave: np.ndarray  # the receiver input
     aggressor_wave: np.ndarray  # the aggressor line's near end
+    receiver_50_s: float  # the counted crossing at the receiver input, after the victim input crossing
+    aggressor_offset_s: float  # the aggressor's first 50% crossing at its near end less the quiet victim edge
+
+
+def receiver_delta(quiet, run):
+    """The change of the victim's 50% crossing at the receiver input against the quiet run."""
+    return run.receiver_50_s - quiet.receiver_50_s
+
+
+def direction_messages(quiet, switching, run, vdd):
+    """The direction check of a run: its edges against the label, and the sign of the change at the
+    receiver input. The span's delta may take the other sign two stages later, so it is not checked."""
+    return direction.check_run(quiet.edge, switching, run.victim_wave, run.aggressor_wave,
+                               receiver_delta(quiet, run), vdd)
 
 
 class Alignment:
@@ -305,8 +319,13 @@ class Alignment:
                                      self.after_edge, which, start=t_in)
             settled(wave["end"], final_level(self.after_edge, vdd), vdd, f"the output of stage {self.span.end + 1}")
             receiver = wave["receiver_input"]
-            count = len(measure.crossings(time, receiver, vdd * thresholds.output_pct(quiet.edge) / 100, quiet.edge))
-            return SkewRun(skew, after - t_in, count, receiver, wave["aggressor_near"])
+            level = vdd * thresholds.output_pct(quiet.edge) / 100
+            count = len(measure.crossings(time, receiver, level, quiet.edge))
+            t_receiver = measure.crossing(time, receiver, level, quiet.edge, which, start=t_in)
+            t_aggressor = measure.crossing(time, wave["aggressor_near"],
+                                           vdd * thresholds.output_pct(self.line_edge) / 100, self.line_edge)
+            return SkewRun(skew, after - t_in, count, receiver, wave["aggressor_near"], t_receiver - t_in,
+                           t_aggressor - t_in - quiet.receiver_50_s)
 
         victim = stimulus.ramp(self.in_edge, self.victim_start, self.victim_ramp, vdd)
         aggressor = stimulus.ramp(self.aggressor_in_edge, start, self.aggressor_ramp, vdd)
@@ -333,14 +352,16 @@ def skew_search(setup, quiet, aggressor, switching, pool, limit=None, span=None)
     found = search.search(evaluate, quiet.window_s[0], quiet.window_s[1], SENSE[switching], point, limit)
     chosen = runs[found.best_skew_s]
     delta = chosen.delay_s - quiet.delay_s
-    errors = direction.check_run(quiet.edge, switching, chosen.victim_wave, chosen.aggressor_wave, delta,
-                                 setup.vdd)
+    errors = direction_messages(quiet, switching, chosen, setup.vdd)
     return {
         "victim": quiet.edge,
         "switching": switching,
         "delta_ps": delta * 1e12,
         "delay_ps": chosen.delay_s * 1e12,
+        "receiver_delta_ps": receiver_delta(quiet, chosen) * 1e12,
         "skew_ps": found.best_skew_s * 1e12,
+        "aggressor_offset_ps": chosen.aggressor_offset_s * 1e12,
+        "aggressor_offsets_ps": [[skew * 1e12, run.aggressor_offset_s * 1e12] for skew, run in sorted(runs.items())],
         "runs": found.runs,
         "limit": found.limit,
         "at_window_edge": found.at_window_edge,
