@@ -21,6 +21,17 @@ foreach net $nets {
 }
 
 sta::report_line "### wire delays"
-foreach {driver load} $delay_pins {
+foreach {driver load} $victim_pins {
     report_edges -from [get_pins $driver] -to [get_pins $load] -digits 6
+}
+
+# find_elmore returns 0 until the delays are calculated and where a net has no
+# parasitics, and it returns seconds whatever the command units.
+sta::find_delays
+sta::report_line "### elmore"
+foreach {driver load} $victim_pins {
+    foreach edge {rise fall} {
+        set constant [sta::find_elmore [get_pins $driver] [get_pins $load] $edge max]
+        sta::report_line "$driver -> $load $edge $constant"
+    }
 }

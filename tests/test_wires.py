@@ -9,9 +9,10 @@ from drive_couple.wires import bench
 from drive_couple.wires.extraction import (PATH_TABLE, WireCaps, read_ext2spice, read_table, spice_value,
                                            write_path_table, write_table)
 from drive_couple.wires.ladder import Node, pi_ladder, spice_subckt
-from drive_couple.wires.readback import (annotated_nets, delay_errors, elmore_ps, parse_annotation, parse_edges,
-                                         parse_report, pin_capacitance_ff, placements, readback_errors,
-                                         split_sections, structures_read, worst_delay, worst_error)
+from drive_couple.wires.readback import (annotated_nets, delay_errors, elmore_errors, elmore_ps, parse_annotation,
+                                         parse_edges, parse_elmore, parse_report, pin_capacitance_ff, placements,
+                                         readback_errors, split_sections, structures_read, victim_elmore,
+                                         worst_error, worst_row)
 from drive_couple.wires.sections import checked_lines, ladder_changes
 from drive_couple.wires.resistance import reference_temperature
 from drive_couple.wires.sweep import WireError, load_sweep
@@ -531,6 +532,15 @@ def bare_environment(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
+def test_bench_figures():
+    result = {"sections": 10, "ladder_change_pct": 0.0232, "readback_error_pct": 2.8e-5, "readback_elmore_pct": 5.1e-6,
+              "wire_delay_gap_pct": 2.73, "structures_read": 56, "path_pairs_read": 3, "liberty_misses": [],
+              "resistance_ohm_per_um": {"met1": 1.208, "met2": 1.208}}
+    names = [line.split(" = ")[0] for line in bench.figures(result)]
+    assert {"readback_elmore_pct", "wire_delay_gap_pct", "path_pairs_read"} <= set(names)
+    assert "readback_delay_pct" not in names
+
+
 def test_bench_without_corner(bare_environment, capsys):
     assert bench.main([]) == 2
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
@@ -697,12 +707,13 @@ def test_broken_annotation(broken):
 # OPENSTA OUTPUT SECTIONS
 
 def test_sections():
-    reports = split_sections("\n### annotation\nA\n### nets\nB\n### wire delays\nC\n")
-    assert reports == {"annotation": "A", "nets": "B", "wire delays": "C"}
+    reports = split_sections("\n### annotation\nA\n### nets\nB\n### wire delays\nC\n### elmore\nD\n")
+    assert reports == {"annotation": "A", "nets": "B", "wire delays": "C", "elmore": "D"}
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("### annotation\n### nets\n", "wire delays"),
+    ("### annotation\n### nets\n### elmore\n", "wire delays"),
+    ("### annotation\n### nets\n### wire delays\n", "elmore"),
     ("stray\n### annotation\n### nets\n### wire delays\n", "before any report"),
     ("### annotation\n### nets\n### nets\n### wire delays\n", "unexpected section"),
     ("### annotation\nWarning: read.spef line 3, pin a/Y not found.\n### nets\n### wire delays\n", "complained"),
@@ -743,6 +754,60 @@ def test_broken_edges(broken):
         parse_edges(change(EDGES_REPORT))
 
 
+# ELMORE CONSTANT REPORT
+
+ELMORE_REPORT = """\
+met1_l500_s0p14_victim_driver/Y -> met1_l500_s0p14_victim_receiver/A rise 3.7982e-11
+met1_l500_s0p14_victim_driver/Y -> met1_l500_s0p14_victim_receiver/A fall 3.79821e-11
+"""
+
+
+def test_parse_elmore():
+    assert parse_elmore(ELMORE_REPORT) == {EDGE_PINS + ("rise",): 3.7982e-11, EDGE_PINS + ("fall",): 3.79821e-11}
+
+
+def test_victim_elmore():
+    constants = victim_elmore(parse_elmore(ELMORE_REPORT), {"met1_l500_s0p14": placements("met1_l500_s0p14")["victim"]})
+    assert constants == {("met1_l500_s0p14", "rise"): pytest.approx(37.982, rel=1e-12, abs=0),
+                         ("met1_l500_s0p14", "fall"): pytest.approx(37.9821, rel=1e-12, abs=0)}
+
+
+BROKEN_ELMORE = {
+    "empty": (lambda text: text.replace(" 3.79821e-11", ""), "fall constant .* is empty"),
+    "empty with space": (lambda text: text.replace(" 3.79821e-11", " "), "fall constant .* is empty"),
+    "word": (lambda text: text.replace("3.79821e-11", "none"), "fall constant .* not a number"),
+    "nan": (lambda text: text.replace("3.79821e-11", "nan"), "fall constant .* not a number"),
+    "zero": (lambda text: text.replace("3.7982e-11", "0.0"), "rise constant .* not a positive number"),
+    "negative": (lambda text: text.replace("3.7982e-11", "-3.7982e-11"), "rise constant .* not a positive number"),
+    "rise twice": (lambda text: text + text.splitlines()[0] + "\n", "rise constant .* twice"),
+    "two values": (lambda text: text.replace("3.7982e-11", "3.7982e-11 3.7982e-11"), "line 1 not understood"),
+    "edge unknown": (lambda text: text.replace(" fall ", " both "), "line 2 not understood"),
+    "arrow dropped": (lambda text: text.replace("/Y -> ", "/Y "), "line 1 not understood"),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_ELMORE))
+def test_broken_elmore(broken):
+    change, reason = BROKEN_ELMORE[broken]
+    with pytest.raises(WireError, match=reason):
+        parse_elmore(change(ELMORE_REPORT))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_elmore_line_missing(edge):
+    text = "".join(line + "\n" for line in ELMORE_REPORT.splitlines() if f" {edge} " not in line)
+    with pytest.raises(WireError, match=f"no {edge} Elmore constant on the victim of met1_l500_s0p14"):
+        victim_elmore(parse_elmore(text), {"met1_l500_s0p14": placements("met1_l500_s0p14")["victim"]})
+
+
+def test_elmore_line_not_asked():
+    victims = {name: placements(name)["victim"] for name in ("met1_l500_s0p14", "met2_l500_s0p14")}
+    text = ELMORE_REPORT + ELMORE_REPORT.replace("met1_", "met2_")
+    assert len(victim_elmore(parse_elmore(text), victims)) == 4
+    with pytest.raises(WireError, match="met2_l500_s0p14_victim_driver/Y to met2_l500_s0p14_victim_receiver/A"):
+        victim_elmore(parse_elmore(text), {"met1_l500_s0p14": victims["met1_l500_s0p14"]})
+
+
 # ELMORE DELAY
 
 def test_elmore_by_hand():
@@ -771,6 +836,7 @@ DELAY_CAPS = {"met1_l500_s0p14": WireCaps("met1_l500_s0p14", 23.3, 23.3, 56.4),
 DELAY_OHMS = {"met1_l500_s0p14": {"victim": 850.8, "aggressor": 850.8},
               "met2_l500_s0p14": {"victim": 840.3, "aggressor": 840.3}}
 PIN_FF = {"rise": 4.700761, "fall": 4.700899}
+ELMORE_LIMIT_PCT = 0.1  # spec row readback_elmore_pct
 
 
 @pytest.fixture(scope="module")
@@ -792,15 +858,54 @@ def delay_rows(delay_lines, delays, pin_ff=PIN_FF):
     return delay_errors(delay_lines, DELAY_CAPS, DELAY_OHMS, pin_ff, delays)
 
 
+def elmore_rows(delay_lines, factors, pin_ff=PIN_FF):
+    constants = {key: low for key, (low, _) in scaled_delays(factors).items()}
+    return elmore_errors(delay_lines, DELAY_CAPS, DELAY_OHMS, pin_ff, constants)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("offset", [-0.1, 0.1])
-def test_delay_error_near_limit(delay_lines, sign, offset):
-    limit = spec_row("readback_delay_pct")["max"]
-    factor = 1 + sign * (limit + offset) / 100
-    name, error = worst_delay(delay_rows(delay_lines, scaled_delays({("met2_l500_s0p14", "fall"): factor})))
+@pytest.mark.parametrize("error_pct", [0.09, 0.11])
+def test_elmore_error_near_limit(delay_lines, sign, error_pct):
+    factor = 1 + sign * error_pct / 100
+    name, error = worst_row(elmore_rows(delay_lines, {("met2_l500_s0p14", "fall"): factor}))
     assert name == "met2_l500_s0p14/fall"
-    assert error == pytest.approx(limit + offset, rel=1e-9, abs=0)
-    assert (error > limit) == (offset > 0)
+    assert error == pytest.approx(error_pct, rel=1e-9, abs=0)
+    assert (error > ELMORE_LIMIT_PCT) == (error_pct > ELMORE_LIMIT_PCT)
+
+
+@pytest.mark.parametrize("line", ["met1_l500_s0p14", "met2_l500_s0p14"])
+def test_worst_elmore_edge_in_both_orders(delay_lines, line):
+    for heavy, light in (("rise", "fall"), ("fall", "rise")):
+        rows = elmore_rows(delay_lines, {(line, heavy): 1.0011, (line, light): 0.9991})
+        for ordered in (rows, dict(reversed(rows.items()))):
+            assert worst_row(ordered) == (f"{line}/{heavy}", pytest.approx(0.11, rel=1e-9, abs=0))
+
+
+@pytest.mark.parametrize("key", [("met1_l500_s0p14", "fall"), ("met2_l500_s0p14", "rise")])
+def test_elmore_missing(delay_lines, key):
+    constants = {key: low for key, (low, _) in scaled_delays({}).items()}
+    del constants[key]
+    with pytest.raises(WireError, match="/".join(key)):
+        elmore_errors(delay_lines, DELAY_CAPS, DELAY_OHMS, PIN_FF, constants)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), float("inf")])
+def test_elmore_not_positive(delay_lines, value):
+    constants = {key: low for key, (low, _) in scaled_delays({}).items()}
+    constants[("met1_l500_s0p14", "fall")] = value
+    with pytest.raises(WireError, match="met1_l500_s0p14/fall"):
+        elmore_errors(delay_lines, DELAY_CAPS, DELAY_OHMS, PIN_FF, constants)
+
+
+def test_elmore_without_pin_capacitance(delay_lines):
+    with pytest.raises(WireError, match="pin capacitance"):
+        elmore_rows(delay_lines, {}, {"fall": PIN_FF["fall"]})
+
+
+def test_delay_gap(delay_lines):
+    name, gap = worst_row(delay_rows(delay_lines, scaled_delays({("met2_l500_s0p14", "fall"): 1 - 0.0329})))
+    assert name == "met2_l500_s0p14/fall"
+    assert gap == pytest.approx(3.29, rel=1e-9, abs=0)
 
 
 def test_worst_delay_in_both_orders(delay_lines):
@@ -808,7 +913,7 @@ def test_worst_delay_in_both_orders(delay_lines):
     for heavy, light in ((first, second), (second, first)):
         rows = delay_rows(delay_lines, scaled_delays({heavy: 1.03, light: 0.99}))
         for ordered in (rows, dict(reversed(rows.items()))):
-            assert worst_delay(ordered) == ("/".join(heavy), pytest.approx(3.0, rel=1e-9, abs=0))
+            assert worst_row(ordered) == ("/".join(heavy), pytest.approx(3.0, rel=1e-9, abs=0))
 
 
 def test_delay_error_takes_farther_end(delay_lines):

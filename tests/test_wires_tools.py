@@ -11,7 +11,7 @@ from drive_couple.wires.extraction import (PATH_TABLE, WireCaps, extract_structu
                                            write_path_table, write_table)
 from drive_couple.wires.resistance import reference_temperature, resistance_job
 from drive_couple.wires.sweep import DRIVER, Layer, Structure, WireError, load_sweep
-from test_wires import read_spef, spec_row
+from test_wires import ELMORE_LIMIT_PCT, read_spef
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "wires" / "met1_l100_s0p14.spice"
@@ -196,23 +196,57 @@ def test_readback_of_missing_spef(sweep, monkeypatch, tmp_path):
     assert started == []
 
 
-# WIRE DELAY READ BACK
+# RESISTANCE READ BACK
 
-def delay_check(sweep, case_spef, folder, text):
+def case_rows(sweep, case_spef, folder, text):
+    """Elmore and wire delay rows of the case's victim read back from text, against the ladder of the
+    committed SPEF's resistance."""
     caps, committed = case_spef
     back = read_case(sweep, folder, text)
     ohms = {CASE_NAME: {"victim": sum(value for _, value in read_spef(committed)[1][f"{CASE_NAME}_victim"]["res"])}}
     pin_ff = readback.pin_capacitance_ff(LIBERTY, DRIVER, "A")
-    rows = readback.delay_errors([sweep.by_name()[CASE_NAME]], {CASE_NAME: caps}, ohms, pin_ff, back.delays)
-    return readback.worst_delay(rows)[1]
+    lines = [sweep.by_name()[CASE_NAME]]
+    return (readback.elmore_errors(lines, {CASE_NAME: caps}, ohms, pin_ff, back.elmore),
+            readback.delay_errors(lines, {CASE_NAME: caps}, ohms, pin_ff, back.delays))
 
 
-def test_wire_delay_of_case(sweep, case_spef, tmp_path):
-    assert delay_check(sweep, case_spef, tmp_path, case_spef[1]) < spec_row("readback_delay_pct")["max"]
+@pytest.fixture(scope="module")
+def case_read(sweep, case_spef, tmp_path_factory):
+    return case_rows(sweep, case_spef, tmp_path_factory.mktemp("case"), case_spef[1])
+
+
+def test_elmore_of_case(case_read):
+    elmore, _ = case_read
+    # OpenSTA 3.1.0, and the hand sums of resistance times downstream capacitance over the same SPEF
+    for edge, opensta, hand in (("rise", 1.5289580582514284, 1.52895808), ("fall", 1.5289783328320539, 1.52897838)):
+        row = elmore[f"{CASE_NAME}/{edge}"]
+        assert row["opensta_ps"] == pytest.approx(opensta, rel=1e-9, abs=0), edge
+        assert row["elmore_ps"] == pytest.approx(hand, rel=1e-8, abs=0), edge
+    name, error = readback.worst_row(elmore)
+    assert error < ELMORE_LIMIT_PCT, name
+
+
+def test_elmore_of_doubled_resistance(sweep, case_spef, tmp_path):
+    elmore, _ = case_rows(sweep, case_spef, tmp_path, scaled(case_spef[1], "*RES", 2))
+    name, error = readback.worst_row(elmore)
+    assert error == pytest.approx(100.0, rel=1e-4, abs=0), name
+    assert error > ELMORE_LIMIT_PCT
+
+
+def test_elmore_without_spef(sweep, tmp_path):
+    with pytest.raises(WireError, match=f"constant from {CASE_NAME}_victim_driver/Y .* not a positive number"):
+        read_case(sweep, tmp_path)
+
+
+def test_wire_delay_of_case(case_read):
+    _, delays = case_read
+    for name, row in delays.items():
+        assert row["opensta_ps"] < row["elmore_ps"], name
 
 
 def test_wire_delay_of_doubled_resistance(sweep, case_spef, tmp_path):
-    assert delay_check(sweep, case_spef, tmp_path, scaled(case_spef[1], "*RES", 2)) > 50
+    _, delays = case_rows(sweep, case_spef, tmp_path, scaled(case_spef[1], "*RES", 2))
+    assert readback.worst_row(delays)[1] > 50
 
 
 # MAGIC

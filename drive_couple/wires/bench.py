@@ -92,8 +92,10 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
     errors = readback.readback_errors(expected, back.wires)
     worst_net, worst_error = readback.worst_error(errors)
     pin_ff = readback.pin_capacitance_ff(liberty, DRIVER, "A")
+    elmore = readback.elmore_errors(checked, caps, ohms, pin_ff, back.elmore)
+    worst_elmore, worst_elmore_error = readback.worst_row(elmore)
     wire_delays = readback.delay_errors(checked, caps, ohms, pin_ff, back.delays)
-    worst_delay, worst_delay_error = readback.worst_delay(wire_delays)
+    worst_delay, worst_delay_gap = readback.worst_row(wire_delays)
 
     per_um = {}
     for structure in checked:
@@ -109,9 +111,12 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
         "readback_worst_net": worst_net,
         "readback_errors_pct": errors,
         "reported_ff": back.wires,
-        "readback_delay_pct": worst_delay_error,
-        "readback_delay_worst": worst_delay,
-        "readback_delays": wire_delays,
+        "readback_elmore_pct": worst_elmore_error,
+        "readback_elmore_worst": worst_elmore,
+        "readback_elmores": elmore,
+        "wire_delay_gap_pct": worst_delay_gap,
+        "wire_delay_gap_worst": worst_delay,
+        "wire_delays": wire_delays,
         "receiver_pin_ff": pin_ff,
         "structures_read": read,
         "path_pairs_read": path_read,
@@ -129,8 +134,8 @@ def run_bench(corner, out, table="build/wires/table.csv", sweep_path="config/wir
 def figures(result):
     lines = [figure_line("ladder_sections", result["sections"])]
     lines += [figure_line(key, result[key])
-              for key in ("ladder_change_pct", "readback_error_pct", "readback_delay_pct", "structures_read",
-                          "path_pairs_read")]
+              for key in ("ladder_change_pct", "readback_error_pct", "readback_elmore_pct", "wire_delay_gap_pct",
+                          "structures_read", "path_pairs_read")]
     lines.append(figure_line("liberty_misses", len(result["liberty_misses"])))
     for layer, value in sorted(result["resistance_ohm_per_um"].items()):
         lines.append(figure_line(f"{layer}_resistance_ohm_per_um", value))

@@ -30,13 +30,14 @@ KNOWN_LINES = [re.compile(pattern) for pattern in (
 )]
 COMPLAINT = tools.COMPLAINT
 
-SECTIONS = ("annotation", "nets", "wire delays")  # as sta/readback.tcl heads its reports
+SECTIONS = ("annotation", "nets", "wire delays", "elmore")  # as sta/readback.tcl heads its reports
 FOUND_LINE = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 DRIVER_LINE = re.compile(r"^ (\S+)$")
 LOAD_LINE = re.compile(r"^  (\S+)$")
 EDGE_HEAD = re.compile(r"^(\S+) -> (\S+) wire$")
 EDGE_LINE = re.compile(rf"^  ([\^v]) -> ([\^v]) ({NUMBER}):({NUMBER})$")
 EDGE_SIGNS = {"^": "rise", "v": "fall"}
+ELMORE_LINE = re.compile(r"^(\S+) -> (\S+) (rise|fall)(?: (\S*))?$")
 
 
 @dataclass
@@ -44,6 +45,7 @@ class Readback:
     wires: dict  # net: (least, greatest) wire capacitance in fF
     annotated: set  # nets whose driver OpenSTA annotated in full
     delays: dict  # (structure, edge at the receiver input): (least, greatest) victim wire delay in ps
+    elmore: dict  # (structure, edge at the receiver input): OpenSTA's victim Elmore constant in ps
 
 
 def pin_path(pin):
@@ -177,6 +179,49 @@ def parse_edges(text):
     return delays
 
 
+def parse_elmore(text):
+    """OpenSTA's Elmore constant in seconds at the load pin, by (driver pin, load pin, edge), from the
+    lines that sta/readback.tcl prints with sta::find_elmore. A garbled or doubled line, an empty
+    result and a value that is not a positive number fail."""
+    constants = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        found = ELMORE_LINE.match(line)
+        if not found:
+            if line.strip():
+                raise WireError(f"Elmore line {number} not understood: {line!r}")
+            continue
+        driver, load, edge, value = found.groups()
+        where = f"Elmore line {number}: the {edge} constant from {driver} to {load}"
+        if (driver, load, edge) in constants:
+            raise WireError(f"{where} is reported twice")
+        if not value:
+            raise WireError(f"{where} is empty")
+        if not re.fullmatch(NUMBER, value):
+            raise WireError(f"{where} is not a number: {value!r}")
+        # OpenSTA returns 0 where the net has no parasitics
+        if not float(value) > 0:
+            raise WireError(f"{where} is {value}, not a positive number")
+        constants[(driver, load, edge)] = float(value)
+    return constants
+
+
+def victim_elmore(constants, victims):
+    """The Elmore constant in ps of each victim and edge; a victim or edge that OpenSTA did not
+    report and a constant that no victim asked for fail."""
+    left = dict(constants)
+    elmore = {}
+    for structure, placement in victims.items():
+        for edge in EDGES:
+            found = left.pop((pin_path(placement.driver), pin_path(placement.load), edge), None)
+            if found is None:
+                raise WireError(f"OpenSTA reported no {edge} Elmore constant on the victim of {structure}")
+            elmore[(structure, edge)] = found * 1e12
+    if left:
+        driver, load, edge = sorted(left)[0]
+        raise WireError(f"OpenSTA reported a {edge} Elmore constant from {driver} to {load}, which is no checked victim")
+    return elmore
+
+
 def readback_errors(expected, reported):
     """Error of each net's reported wire capacitance against the expected one, in percent,
     taking whichever end of the reported range lies farther off."""
@@ -205,7 +250,8 @@ def worst_error(errors):
 
 def read_back(liberty, spef_files, structures, folder, lines, input_slew_ns, seconds=STA_SECONDS):
     """Runs OpenSTA on the read-back design with every SPEF file and reads back the wire
-    capacitance of each net, the nets annotated and the victim wire delay of the structures named in lines."""
+    capacitance of each net, the nets annotated, and the victim wire delay and Elmore constant of the
+    structures named in lines."""
     folder = Path(folder)
     liberty = Path(liberty)
     if not liberty.is_file():
@@ -224,7 +270,7 @@ def read_back(liberty, spef_files, structures, folder, lines, input_slew_ns, sec
         ("top", TOP),
         ("spef_files", tools.tcl_list(spef_files)),
         ("nets", "[list " + " ".join(nets) + "]"),
-        ("delay_pins", "[list " + " ".join(pins) + "]"),
+        ("victim_pins", "[list " + " ".join(pins) + "]"),
         ("input_transition_ps", f"{input_slew_ns * 1e3:.9g}"),
     ], SCRIPT, folder, "readback", seconds, liberty, WireError)
     reports = split_sections(output)
@@ -236,7 +282,7 @@ def read_back(liberty, spef_files, structures, folder, lines, input_slew_ns, sec
             raise WireError(f"OpenSTA reported no wire delay on the victim of {structure}")
         delays.update({(structure, edge): found[edge] for edge in EDGES})
     return Readback(parse_report(reports["nets"]), annotated_nets(structures, *parse_annotation(reports["annotation"])),
-                    delays)
+                    delays, victim_elmore(parse_elmore(reports["elmore"]), victims))
 
 
 # ELMORE DELAY
@@ -247,31 +293,56 @@ def elmore_ps(ohms, wire_ff, pin_ff):
     return ohms * (wire_ff / 2 + pin_ff) * 1e-3
 
 
-def delay_errors(lines, caps, ohms, pin_ff, delays):
-    """OpenSTA's victim wire delay of each line and edge against the Elmore delay of its ladder
-    into the receiver's pin capacitance of that edge, with the error in percent of the Elmore delay,
-    taking whichever end of the reported range lies farther off."""
-    rows = {}
+def ladder_elmore(lines, caps, ohms, pin_ff):
+    """Elmore constant in ps of each line's victim ladder into the receiver's pin capacitance of
+    each edge, from the wire table and the measured resistance, by (line, edge)."""
+    constants = {}
     for structure in lines:
         for edge in EDGES:
             name = f"{structure.name}/{edge}"
-            if (structure.name, edge) not in delays:
-                raise WireError(f"{name}: OpenSTA reported no wire delay")
             if edge not in pin_ff:
                 raise WireError(f"{name}: no receiver pin capacitance")
             elmore = elmore_ps(ohms[structure.name]["victim"], caps[structure.name].total_ff("victim"), pin_ff[edge])
             if not (math.isfinite(elmore) and elmore > 0):
                 raise WireError(f"{name}: Elmore delay {elmore} ps is not a positive number")
-            ends = delays[(structure.name, edge)]
-            if not all(math.isfinite(end) and end > 0 for end in ends):
-                raise WireError(f"{name}: OpenSTA wire delay {ends} ps is not a positive number")
-            farther = max(ends, key=lambda end: abs(end - elmore))
-            rows[name] = {"opensta_ps": farther, "elmore_ps": elmore,
-                          "error_pct": abs(farther - elmore) / elmore * 100.0}
+            constants[(structure.name, edge)] = elmore
+    return constants
+
+
+def elmore_errors(lines, caps, ohms, pin_ff, reported):
+    """OpenSTA's Elmore constant at the receiver pin of each line and edge against that of the
+    ladder, with the error in percent of the ladder's."""
+    rows = {}
+    for (structure, edge), elmore in ladder_elmore(lines, caps, ohms, pin_ff).items():
+        name = f"{structure}/{edge}"
+        if (structure, edge) not in reported:
+            raise WireError(f"{name}: OpenSTA reported no Elmore constant")
+        value = reported[(structure, edge)]
+        if not (math.isfinite(value) and value > 0):
+            raise WireError(f"{name}: OpenSTA Elmore constant {value} ps is not a positive number")
+        rows[name] = {"opensta_ps": value, "elmore_ps": elmore, "error_pct": abs(value - elmore) / elmore * 100.0}
     return rows
 
 
-def worst_delay(rows):
+def delay_errors(lines, caps, ohms, pin_ff, delays):
+    """OpenSTA's victim wire delay of each line and edge against the Elmore delay of its ladder
+    into the receiver's pin capacitance of that edge, with the gap in percent of the Elmore delay,
+    taking whichever end of the reported range lies farther off."""
+    rows = {}
+    for (structure, edge), elmore in ladder_elmore(lines, caps, ohms, pin_ff).items():
+        name = f"{structure}/{edge}"
+        if (structure, edge) not in delays:
+            raise WireError(f"{name}: OpenSTA reported no wire delay")
+        ends = delays[(structure, edge)]
+        if not all(math.isfinite(end) and end > 0 for end in ends):
+            raise WireError(f"{name}: OpenSTA wire delay {ends} ps is not a positive number")
+        farther = max(ends, key=lambda end: abs(end - elmore))
+        rows[name] = {"opensta_ps": farther, "elmore_ps": elmore,
+                      "error_pct": abs(farther - elmore) / elmore * 100.0}
+    return rows
+
+
+def worst_row(rows):
     name = worst({name: row["error_pct"] for name, row in rows.items()}, "max")
     return name, rows[name]["error_pct"]
 

@@ -86,14 +86,25 @@ def write(out, table="build/wires/table.csv", sweep_path="config/wires.toml", be
 
     lines += ["", "## Ladder and read-back", "",
               "| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | "
-              "worst wire delay error (%) | at | structures read | path pairs read |",
+              "worst Elmore error (%) | at | structures read | path pairs read |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, result in corners.items():
         lines.append(f"| {corner} | {result['sections']} | {result['ladder_change_pct']:.4f} | "
                      f"{result['ladder_change_worst']} | {result['readback_error_pct']:.2e} | "
-                     f"{result['readback_worst_net']} | {result['readback_delay_pct']:.2f} | "
-                     f"{result['readback_delay_worst']} | {result['structures_read']} | "
+                     f"{result['readback_worst_net']} | {result['readback_elmore_pct']:.2e} | "
+                     f"{result['readback_elmore_worst']} | {result['structures_read']} | "
                      f"{result['path_pairs_read']} |")
+
+    lines += ["", "## Wire delay", "",
+              "OpenSTA's wire delay (`report_edges`, `dmp_ceff_elmore`) from the inv_2 driver pin to the receiver "
+              "pin of each checked line, and its gap to the Elmore constant of the ladder. The gap is printed "
+              "for information and is not gated.", "",
+              "| corner | line | receiver input | OpenSTA (ps) | Elmore (ps) | gap (%) |", "|---|---|---|---|---|---|"]
+    for corner, result in corners.items():
+        for name, row in result["wire_delays"].items():
+            line, edge = name.split("/")
+            lines.append(f"| {corner} | {line} | {edge} | {row['opensta_ps']:.3f} | {row['elmore_ps']:.3f} | "
+                         f"{row['error_pct']:.2f} |")
 
     bench_cpu = sum(result["cpu_seconds"] for result in corners.values())
     lines += ["", "## Cost", "",
