@@ -152,18 +152,56 @@ SPEF and read-back
 
 The read-back design holds the 56 structures and the three path pairs, with inv_2 driving each line into an inv_2. OpenSTA reads the corner's written Liberty, the netlist and every SPEF file, and ``report_net`` gives the wire capacitance of each of the 118 nets in fF (``set_cmd_units -capacitance fF``, 8 digits). On some nets it prints a range whose ends differ in the last digits, and the error takes the end farther from Magic's value. Any warning or error, and any line of the report that our parser does not know, fails the bench.
 
-The bench prints ``readback_error_pct`` (the worst net), ``readback_delay_pct`` (the worst line and edge, see below), ``ladder_change_pct`` (the worst line and edge), ``structures_read``, ``path_pairs_read`` and ``ladder_sections``, and the project's spec rows bound the first four at 1%, 2%, 0.5% and 56. A structure counts in ``structures_read`` only when OpenSTA annotated both of its nets. The bench reads this from ``report_parasitic_annotation -report_unannotated``, which must list every input port and receiver output of the design (they carry no parasitics) and neither driver of the pair. A read-back without SPEF counts no structure. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 131a48d the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
+The bench prints ``readback_error_pct`` (the worst net), ``readback_elmore_pct`` (the worst line and edge, see below), ``ladder_change_pct`` (the worst line and edge), ``structures_read``, ``path_pairs_read``, ``wire_delay_gap_pct`` and ``ladder_sections``. The project's spec rows bound the first five at 1%, 0.1%, 0.5%, 56 and 3, and ``wire_delay_gap_pct`` is printed for information only. A structure counts in ``structures_read`` only when OpenSTA annotated both of its nets. The bench reads this from ``report_parasitic_annotation -report_unannotated``, which must list every input port and receiver output of the design (they carry no parasitics) and neither driver of the pair. A read-back without SPEF counts no structure. The planted fault ``tests/faults/spef_pf_as_ff.patch`` writes each coupling capacitance in pF under the FF unit and must fail the read-back row. In the 2-core ``.ci/run`` of source 131a48d the worst read-back error was 3.5e-5% or less at every corner and the worst ladder change 0.027% (at 150 C, met2 500 um at 0.14 um, rising input), and the fault read 73.2% on the net where the coupling is the largest share of the capacitance (the victim of the met2 pair of 500 um at 0.14 um).
 
 The ladders and SPEF of a corner are written into the bench's own run folder (``$SIGNOFF_DIR`` under signoff, ``build/wires/CORNER`` when the bench runs by hand). The bench uses inv_2 from the corner's written library, so a corner whose library has left inv_2 out cannot be read back. This case is not handled yet and stands in ``signoff/pending`` as ``unbuilt:wires:withdrawn_cell``.
 
 Resistance read-back
 --------------------
 
-The capacitance rows do not see the resistance, so the bench also compares OpenSTA's wire delay with the Elmore delay of the ladder. The comparison runs on the lines of the ladder check (500 um at 0.14 um on met1 and met2). OpenSTA reports the delay of the victim net from the inv_2 driver pin Y to the receiver pin A with ``report_edges``, for a rising and a falling receiver input (``report_dcalc`` prints nothing for a net arc in OpenSTA 3.1.0). Every input port of the read-back design ramps with the ladder check's input slew of 80 ps, so that the driver ramps are defined.
+The capacitance rows do not see the resistance, so the bench also reads back OpenSTA's Elmore time constant at the receiver pin. The comparison runs on the lines of the ladder check (500 um at 0.14 um on met1 and met2). Once the delays are calculated (``sta::find_delays``), ``sta/readback.tcl`` calls ``sta::find_elmore`` from the inv_2 driver pin Y to the receiver pin A of each victim, for a rising and a falling receiver input, and prints one line for each line and edge. The command takes pin objects (``get_pins``), not names, and returns seconds whatever the command units. In OpenSTA 3.1.0 it returns 0 before the delays are calculated and on a net without parasitics. A missing, doubled or garbled line fails the bench, and so does an empty, non-numeric or non-positive value.
 
-For a uniform pi ladder of K sections the Elmore delay to the far end is R C / 2 + R Cpin at any K. R is the victim's measured resistance at the corner, C its ground plus coupling capacitance (OpenSTA grounds the coupling capacitance at factor 1), and Cpin the receiver's ``rise_capacitance`` or ``fall_capacitance`` of pin A in the corner's Liberty (``capacitance`` where the edge has none). A unit test sums resistor times downstream capacitance over the ladder that the bench writes at K = 1, 3 and 10 and gets the same value. The error is \|OpenSTA - Elmore\| / Elmore, and the spec row ``readback_delay_pct`` allows 2% on the worst line and edge. On the committed SPEF of the 100 um met1 pair at 0.14 um (``tests/test_wires_tools.py``, 25 C sample Liberty) the error is 0.32%, and 99.4% once every ``*RES`` value is doubled. A trial bench run at tt_150C_1v80 on source 9fc62cc, with the change in its working tree and the SPEF writer's resistances multiplied by 1000 in memory, gave 69,562%.
+For a uniform pi ladder of K sections the Elmore constant at the far end is R C / 2 + R Cpin at any K. R is the victim's measured resistance at the corner, C its ground plus coupling capacitance from the wire table (OpenSTA grounds the coupling capacitance at factor 1), and Cpin the receiver's ``rise_capacitance`` or ``fall_capacitance`` of pin A in the corner's Liberty (``capacitance`` where the edge has none). A unit test sums resistor times downstream capacitance over the ladder that the bench writes at K = 1, 3 and 10 and gets the same value. The error is \|OpenSTA - ladder\| / ladder, and the spec row ``readback_elmore_pct`` allows 0.1% on the worst line and edge.
 
-OpenSTA's wire delay lies below the Elmore delay. Its default delay calculator, ``dmp_ceff_elmore``, reduces each driver's network to a pi model and keeps the Elmore time constant of each load pin. In trial runs on source 9fc62cc with the change in its working tree, OpenSTA's debug output gave 38 and 36.7 ps for the two receiver pins at 150 C, the same as our Elmore delays to the digits it prints, so the resistance and capacitance come back as written. The driver is modelled as a saturated voltage ramp behind a resistance Rd, fitted to the Liberty tables at an effective capacitance (the method of "Performance Computation for Precharacterized CMOS Gates with RC Loads"), and the driver pin waveform is the response of that source into the pi model. The load pin waveform is the driver pin waveform through a single pole at the Elmore time constant, and the wire delay is the time between the two 50% crossings. A single pole delays a straight ramp that is long against its time constant by that time constant. The driver pin waveform is still steepening when it crosses 50%, because its load has not yet caught up with the source ramp, so the pole delays it by less. The falling output of inv_2 has the lower Rd and the shorter ramp, bends faster and comes out further below the Elmore delay.
+OpenSTA keeps parasitics in single precision, so 0.1% leaves at least three decades for rounding. A 1% error in the receiver's capacitance moves the figure of the 500 um met1 line by about 0.1%, because Cpin is about a tenth of C / 2 + Cpin there.
+
+On the committed SPEF of the 100 um met1 pair at 0.14 um with the 25 C sample Liberty (``tests/test_wires_tools.py``), OpenSTA 3.1.0 gives 1.5289581 ps for a rising and 1.5289783 ps for a falling receiver input. The sums over the same SPEF give 1.52895808 and 1.52897838 ps, an error of 2.8e-6% or less. With every ``*RES`` value doubled the error is 100%. A 2-core bench run at tt_025C_1v80 of source bc453bd with the committed 25 C sample Liberty gave these constants:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Receiver input
+     - OpenSTA (ps)
+     - Ladder (ps)
+     - Error (%)
+   * - met1 500 um at 0.14 um
+     - rise
+     - 26.8386
+     - 26.8386
+     - 1.8e-6
+   * - met1 500 um at 0.14 um
+     - fall
+     - 26.8387
+     - 26.8387
+     - 5.1e-6
+   * - met2 500 um at 0.14 um
+     - rise
+     - 26.2605
+     - 26.2605
+     - 2.9e-6
+   * - met2 500 um at 0.14 um
+     - fall
+     - 26.2606
+     - 26.2606
+     - 3.5e-7
+
+Wire delay
+----------
+
+OpenSTA's wire delay from the driver pin to the receiver pin (``report_edges``) stays in the bench's result, in ``reports/wires.md`` and among the printed figures as ``wire_delay_gap_pct``, its worst gap to the ladder's Elmore constant over the lines and edges. It is not gated, because it measures OpenSTA's delay calculator rather than the resistance. The default calculator, ``dmp_ceff_elmore``, passes the driver pin waveform, a ramp behind a drive resistance, through one pole at the Elmore constant, so the wire delay falls 0.6% to 3.3% short of the Elmore constant, most on the falling edge of inv_2 (2-core ``.ci/run`` of source 9d8b103, ``reports/wires.md``). On the committed case above the gap is 0.13% rising and 0.32% falling.
+
+The calculator reduces each driver's network to a pi model and keeps the Elmore time constant of each load pin. In trial runs on source 9fc62cc with the change in its working tree, OpenSTA's debug output gave 38 and 36.7 ps for the two receiver pins at 150 C, the same as our Elmore constants to the digits it prints, so the resistance and capacitance come back as written. The driver is modelled as a saturated voltage ramp behind a resistance Rd, fitted to the Liberty tables at an effective capacitance (the method of "Performance Computation for Precharacterized CMOS Gates with RC Loads"), and the driver pin waveform is the response of that source into the pi model. The load pin waveform is the driver pin waveform through a single pole at the Elmore time constant, and the wire delay is the time between the two 50% crossings. A single pole delays a straight ramp that is long against its time constant by that time constant. The driver pin waveform is still steepening when it crosses 50%, because its load has not yet caught up with the source ramp, so the pole delays it by less. The falling output of inv_2 has the lower Rd and the shorter ramp, bends faster and comes out further below the Elmore constant.
 
 We checked this with a trial script (not committed) on the same trial runs. It integrates the ramp, Rd, the pi model and the pole numerically, with the driver parameters that OpenSTA's ``dmp_ceff`` debug output gives for met1 at 150 C, and gets 36.71 ps falling and 37.46 ps rising, against OpenSTA's 36.71 and 37.47 ps. A plain ramp of the driver's Liberty slew (192 ps falling and 380 ps rising between 20% and 80%) through one pole of the Elmore time constant comes out only 0.54% (falling) and 0.01% (rising) below the Elmore delay, so the shape of the driver waveform and not its slew accounts for the gap.
 
@@ -176,7 +214,7 @@ The 2-core ``.ci/run`` of source 9d8b103 (``reports/wires.md``) gave these figur
      - Receiver input
      - OpenSTA (ps)
      - Elmore (ps)
-     - Error (%)
+     - Gap (%)
    * - met1 500 um at 0.14 um
      - rise
      - 37.466
@@ -198,7 +236,7 @@ The 2-core ``.ci/run`` of source 9d8b103 (``reports/wires.md``) gave these figur
      - 36.707
      - 3.29
 
-The same run at the other corners gave a worst error of 0.55, 0.79, 1.11 and 1.23% on the rising edge and 2.32, 2.73, 3.13 and 3.24% on the falling edge at -40, 25, 100 and 125 C. The falling edge misses the 2% row at every corner, so ``readback_delay_pct`` fails, and the miss stands in ``signoff/pending`` with its numbers until the next review of the specification settles the row's limit or its figure. The limit is not widened here, and no slower input ramp was tried to meet it. While the row stands there, a wrong ``*RES`` is printed but not gated.
+The same run at the other corners gave a worst gap of 0.55, 0.79, 1.11 and 1.23% on the rising edge and 2.32, 2.73, 3.13 and 3.24% on the falling edge at -40, 25, 100 and 125 C. That run still gated the gap at 2% as ``readback_delay_pct``, and the falling edge missed at every corner.
 
 Cost
 ----
