@@ -836,7 +836,7 @@ DELAY_CAPS = {"met1_l500_s0p14": WireCaps("met1_l500_s0p14", 23.3, 23.3, 56.4),
 DELAY_OHMS = {"met1_l500_s0p14": {"victim": 850.8, "aggressor": 850.8},
               "met2_l500_s0p14": {"victim": 840.3, "aggressor": 840.3}}
 PIN_FF = {"rise": 4.700761, "fall": 4.700899}
-ELMORE_LIMIT_PCT = 0.1  # spec row readback_elmore_pct
+ELMORE_LIMIT_PCT = spec_row("readback_elmore_pct")["max"]
 
 
 @pytest.fixture(scope="module")
