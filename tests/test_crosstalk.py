@@ -448,7 +448,8 @@ def test_a_quiet_run_and_its_broken_files(kit_setup):
 # REPORT
 
 def bench_result(limit_error=False):
-    search = {"delta_ps": 180.0, "skew_ps": 40.0, "runs": 22, "limit": 22, "several_crossings_ps": [45.0, 52.5]}
+    search = {"delta_ps": 180.0, "skew_ps": 40.0, "runs": 22, "limit": 22, "several_crossings_ps": [45.0, 52.5],
+              "receiver_delta_ps": 7.0, "aggressor_offset_ps": 204.0}
     searches = {key: dict(search) for key in ("rise_same", "rise_opposite", "fall_same", "fall_opposite")}
     if limit_error:
         searches["rise_same"] = {"victim": "rise", "switching": "same", "limit_error": "s1: at its limit"}
@@ -488,6 +489,8 @@ def test_report_names_the_extrapolated_corner_and_a_search_at_its_limit(tmp_path
     text = (tmp_path / "crosstalk.md").read_text()
     assert "| tt_150C_1v80 (extrapolates the device models) | s1 | rise |" in text
     assert "| at its limit | +180.0 / +40.0 / 22 of 22 |" in text
+    assert "| tt_025C_1v80 | s1 | fall | opposite | +40.0 | +204.0 | +7.0 | +180.0 |" in text
+    assert "| tt_025C_1v80 | s1 | rise | same | at its limit | | | |" in text
     assert "- tt_025C_1v80 s1: s1: at its limit" in text
     assert "| crosstalk bench, 5 corners (inside signoff run) | 440 | 5.00 | 8 |" in text
 

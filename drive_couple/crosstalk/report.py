@@ -38,6 +38,30 @@ def delta_lines(results):
     return lines + [""]
 
 
+def alignment_lines(results):
+    lines = ["## Alignment and the receiver input", "",
+             "The nominal skew places the aggressor's near-end edge as it would fall beside a quiet victim. The "
+             "measured offset is the aggressor's first 50% crossing at its line's near end less the quiet victim "
+             "edge at the receiver input, in the run at the chosen skew. The direction check reads the sign of the "
+             "change of the victim's 50% crossing at the receiver input against the quiet run, and the delta of "
+             "the span is the reported figure and the SDF's source.", "",
+             "| corner | path | victim | switching | nominal skew (ps) | measured offset (ps) | "
+             "receiver input change (ps) | span delta (ps) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for name, path in result["paths"].items():
+            for key in SEARCHES:
+                found = path["searches"][key]
+                edge, switching = key.split("_")
+                if "limit_error" in found:
+                    lines.append(f"| {corner_name(corner)} | {name} | {edge} | {switching} | at its limit | | | |")
+                    continue
+                lines.append(f"| {corner_name(corner)} | {name} | {edge} | {switching} | {found['skew_ps']:+.1f} | "
+                             f"{found['aggressor_offset_ps']:+.1f} | {found['receiver_delta_ps']:+.1f} | "
+                             f"{found['delta_ps']:+.1f} |")
+    return lines + [""]
+
+
 def glitch_lines(results):
     lines = ["## Glitch", "",
              "The signed peak at the receiver input, from the held level, with the aggressor's edge at its "
@@ -131,7 +155,7 @@ def write(out, bench_dir=BENCH_DIR, references_path=REFERENCES):
              "Written by `python3 -m drive_couple report` at the end of `make`, from the crosstalk bench that "
              "`signoff run` ran at each corner and from `make references`.", "",
              f"Run: source {source_revision()}.", ""]
-    lines += delta_lines(results) + glitch_lines(results) + check_lines(results)
+    lines += delta_lines(results) + alignment_lines(results) + glitch_lines(results) + check_lines(results)
     lines += reference_lines(references) + cost_lines(results, references)
     Path(out).write_text("\n".join(lines))
     return f"wrote {out}"
