@@ -49,10 +49,12 @@ def release_bench_lines(signoff_dir=RELEASE_SIGNOFF, png_dir=RELEASE_PNG, config
         lines = ["## Release paths", "",
                  f"From the crosstalk and path benches of `signoff run {config}` at each corner, on "
                  f"{', '.join(sorted({name for result in paths.values() for name in result['paths']}))}.", ""]
-        lines += demoted(crosstalk_report.delta_lines(crosstalk) + crosstalk_report.glitch_lines(crosstalk)
+        lines += demoted(crosstalk_report.delta_lines(crosstalk) + crosstalk_report.alignment_lines(crosstalk)
+                         + crosstalk_report.glitch_lines(crosstalk)
                          + crosstalk_report.check_lines(crosstalk))
         lines += demoted(paths_report.delay_lines(paths) + paths_report.delta_lines(paths)
                          + histograms.text_lines(paths, png_dir) + paths_report.check_lines(paths)
+                         + paths_report.alignment_lines(paths)
                          + paths_report.bracket_lines(paths))
         histograms.write_pngs(paths, png_dir)
         bench_cpu = {name: sum(result["cpu_seconds"] for result in results.values()) / 60

@@ -78,7 +78,8 @@ def test_worst_of_nothing_fails():
 # SDF INCREMENT AND COMPARISON
 
 def search(delta, delay=None):
-    return {"delta_ps": delta, "delay_ps": delay, "skew_ps": 10.0, "runs": 22}
+    return {"delta_ps": delta, "delay_ps": delay, "skew_ps": 10.0, "runs": 22, "receiver_delta_ps": delta,
+            "aggressor_offset_ps": 12.5}
 
 
 def net_result():
@@ -210,6 +211,8 @@ def test_report_lists_every_bracket_miss_and_flags_150_c(tmp_path):
     assert "20 of 20 evaluated path directions lie outside their bracket, and 0 could not be evaluated." in printed
     assert "| tt_150C_1v80 (extrapolates the device models) | s1 | rise | 700.0 | 660.0 | 690.0 | 720.0 |" in text
     assert "| tt_025C_1v80 | s1 | rise | opposite | 882.0 | 690.0 to 720.0 | 7.40 |" in text
+    assert "## Alignment and the receiver input on the whole path" in text
+    assert "| tt_025C_1v80 | s1 | rise | opposite | +10.0 | +12.5 | +182.0 | +182.0 |" in text
     assert "10.00 core-minutes over 5 corners (870 ngspice runs" in text
 
 

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from drive_couple import kit as kitlib
+from drive_couple.crosstalk import report as crosstalk_report
 from drive_couple.paths import histograms
 from drive_couple.reporting import ReportError, corner_name, load, source_revision
 
@@ -75,6 +76,14 @@ def check_lines(results):
     return lines + [""]
 
 
+def alignment_lines(results):
+    """The crosstalk report's alignment table for the searches on the whole path."""
+    whole = {corner: {"paths": {name: {"searches": path["whole"]["searches"]} for name, path in result["paths"].items()}}
+             for corner, result in results.items()}
+    lines = crosstalk_report.alignment_lines(whole)
+    return ["## Alignment and the receiver input on the whole path"] + lines[1:]
+
+
 def bracket_lines(results):
     lines = ["## Miller bracket", "",
              "Same switching is set against STA at Miller 0 to 1 and opposite switching against Miller 1 to 2. "
@@ -121,7 +130,7 @@ def write(out, bench_dir=BENCH_DIR, png_dir="build/reports"):
                  "`signoff run` ran at each corner.", "",
                  f"Run: source {source_revision()}.", ""]
         lines += delay_lines(results) + delta_lines(results) + histograms.text_lines(results, png_dir)
-        lines += check_lines(results) + bracket_lines(results) + cost_lines(results)
+        lines += check_lines(results) + alignment_lines(results) + bracket_lines(results) + cost_lines(results)
         figures = histograms.write_pngs(results, png_dir)
     except KeyError as error:
         raise ReportError(f"a path bench result lacks {error}") from None
