@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from drive_couple.crosstalk.search import SearchError, SearchLimitError, run_limit, search
@@ -67,6 +68,9 @@ def test_peak_found_within_resolution():
     assert calls[:2] == [9, 2] and set(calls[2:]) == {1}
     assert result.runs == sum(calls) == len(result.evaluations)
     assert [skew for skew, _ in result.evaluations[:9]] == pytest.approx([k * 100 * PS - 300 * PS for k in range(9)])
+    assert result.extensions == 0 and result.extension_runs == 0
+    assert result.base_runs == result.runs == 22
+    assert result.first_window == result.window
 
 
 def test_dip_found_within_resolution():
@@ -78,25 +82,30 @@ def test_dip_found_within_resolution():
 
 
 def test_peak_near_window_edges():
+    # the best coarse point is on the edge, so one extension puts it inside
     for center in (-297 * PS, 497 * PS):
         for sense, height in (("max", 20 * PS), ("min", -20 * PS)):
             result = search(batch(bump(center, height)), -300 * PS, 500 * PS, sense, POINT)
             assert abs(result.best_skew_s - center) < PS
-            assert result.at_window_edge
+            assert result.extensions == 1 and not result.at_window_edge
 
 
 def test_monotonic_delay_picks_window_end():
     result = search(batch(lambda skew: skew), 0.0, 400 * PS, "max", POINT)
-    assert result.best_skew_s == 400 * PS and result.at_window_edge
+    assert result.best_skew_s == 800 * PS and result.at_window_edge
+    assert result.extensions == 2 and result.window == (0.0, 800 * PS)
     result = search(batch(lambda skew: skew), 0.0, 400 * PS, "min", POINT)
-    assert result.best_skew_s == 0.0 and result.at_window_edge
+    assert result.best_skew_s == -400 * PS and result.at_window_edge
+    assert result.extensions == 2 and result.window == (-400 * PS, 400 * PS)
 
 
 def test_equal_values_keep_the_earlier():
+    # the first edge wins the tie against the points of its extension, so it ends inside
     for sense in ("max", "min"):
         result = search(batch(lambda skew: 90 * PS), -100 * PS, 100 * PS, sense, POINT)
         assert result.best_skew_s == -100 * PS
-        assert result.at_window_edge
+        assert result.extensions == 1 and result.window == (-200 * PS, 100 * PS)
+        assert not result.at_window_edge
 
 
 @pytest.mark.parametrize("sense, sign", [("max", 1.0), ("min", -1.0)])
@@ -112,6 +121,79 @@ def test_two_bumps_pick_the_larger(sense, sign, higher_first):
     assert result.best_value == pytest.approx(80 * PS + sign * 24 * PS, rel=1e-6)
 
 
+# WINDOW EXTENSIONS
+# The first window is 0 to 400 ps, so the coarse points are 50 ps apart and an extension adds 200 ps.
+
+SENSE_SIGNS = [("max", 1.0), ("min", -1.0)]
+
+
+@pytest.mark.parametrize("sense, sign", SENSE_SIGNS)
+@pytest.mark.parametrize("center, window", [(-30 * PS, (-200 * PS, 400 * PS)), (430 * PS, (0.0, 600 * PS))])
+def test_optimum_just_outside_needs_one_extension(sense, sign, center, window):
+    calls = []
+    result = search(batch(bump(center, sign * 20 * PS, width=100 * PS), calls), 0.0, 400 * PS, sense, POINT)
+    assert abs(result.best_skew_s - center) < PS
+    assert result.extensions == 1 and not result.at_window_edge
+    assert result.window == pytest.approx(window) and result.first_window == (0.0, 400 * PS)
+    assert calls[:2] == [9, 4]
+    assert result.extension_runs == 4 and result.base_runs == run_limit(400 * PS) == result.limit
+    assert result.runs == result.base_runs + result.extension_runs == sum(calls)
+    assert [skew for skew, _ in result.evaluations[9:13]] == pytest.approx(
+        [-200 * PS, -150 * PS, -100 * PS, -50 * PS] if center < 0 else [450 * PS, 500 * PS, 550 * PS, 600 * PS])
+
+
+@pytest.mark.parametrize("sense, sign", SENSE_SIGNS)
+@pytest.mark.parametrize("center, window", [(-230 * PS, (-400 * PS, 400 * PS)), (630 * PS, (0.0, 800 * PS))])
+def test_optimum_two_steps_out_needs_two_extensions(sense, sign, center, window):
+    calls = []
+    result = search(batch(bump(center, sign * 20 * PS, width=100 * PS), calls), 0.0, 400 * PS, sense, POINT)
+    assert abs(result.best_skew_s - center) < PS
+    assert result.extensions == 2 and not result.at_window_edge
+    assert result.window == pytest.approx(window)
+    assert calls[:3] == [9, 4, 4] and result.extension_runs == 8
+    assert result.base_runs == result.limit
+
+
+@pytest.mark.parametrize("sense, sign", SENSE_SIGNS)
+@pytest.mark.parametrize("center, edge, window", [(-480 * PS, -400 * PS, (-400 * PS, 400 * PS)),
+                                                  (880 * PS, 800 * PS, (0.0, 800 * PS))])
+def test_optimum_past_two_extensions_is_flagged(sense, sign, center, edge, window):
+    calls = []
+    result = search(batch(bump(center, sign * 20 * PS, width=100 * PS), calls), 0.0, 400 * PS, sense, POINT)
+    assert result.at_window_edge and result.extensions == 2
+    assert result.window == pytest.approx(window)
+    assert abs(result.best_skew_s - edge) < PS
+    assert calls[:3] == [9, 4, 4] and result.extension_runs == result.extension_limit == 8
+
+
+def nodes(values):
+    """A piecewise linear delay through (skew in ps, value in ps) pairs, flat past the ends."""
+    skews, delays = zip(*sorted(values.items()))
+    return lambda skew: float(np.interp(skew / PS, skews, delays)) * PS
+
+
+@pytest.mark.parametrize("sense, sign", SENSE_SIGNS)
+@pytest.mark.parametrize("outside, best, extensions", [(100.001, -50 * PS, 1), (99.999, 0.0, 1),
+                                                       (100.0, 0.0, 1)])
+def test_edge_against_its_extension_in_both_orders(sense, sign, outside, best, extensions):
+    # the edge at 0 is 100 ps, its new neighbour at -50 ps a hair better, a hair worse or equal
+    delay = nodes({-200: 90, -100: 90, -50: outside, 0: 100, 50: 95, 400: 60})
+    result = search(batch(lambda skew: sign * delay(skew)), 0.0, 400 * PS, sense, POINT)
+    assert result.extensions == extensions and not result.at_window_edge
+    assert result.best_skew_s == pytest.approx(best, abs=1e-3 * PS)
+    assert result.best_value == pytest.approx(sign * max(outside, 100.0) * PS)
+
+
+@pytest.mark.parametrize("sense, sign", SENSE_SIGNS)
+def test_equal_points_of_an_extension_keep_the_first_scanned(sense, sign):
+    # -200 to -50 ps tie above the edge, so the lowest, scanned first, becomes the new edge
+    delay = nodes({-400: 80, -250: 80, -200: 101, -50: 101, 0: 100, 400: 60})
+    result = search(batch(lambda skew: sign * delay(skew)), 0.0, 400 * PS, sense, POINT)
+    assert result.extensions == 2 and not result.at_window_edge
+    assert result.best_skew_s == pytest.approx(-200 * PS)
+    assert result.window == pytest.approx((-400 * PS, 400 * PS))
+
+
 # LIMIT
 
 
@@ -120,6 +202,7 @@ def test_default_limit_is_met_exactly(window):
     center = 0.37 * window
     result = search(batch(bump(center, 20 * PS, width=window / 4)), 0.0, window, "max", POINT)
     assert result.runs == result.limit == run_limit(window)
+    assert result.extensions == 0
     assert abs(result.best_skew_s - center) < PS
 
 
@@ -134,6 +217,29 @@ def test_limit_one_below_fails_and_exact_passes():
     result = search(evaluate, -300 * PS, 500 * PS, "max", POINT, limit=needed)
     assert result.runs == result.limit == needed
     assert abs(result.best_skew_s - 137.3 * PS) < PS
+
+
+@pytest.mark.parametrize("center", [-30 * PS, -230 * PS, -480 * PS])
+def test_extension_runs_are_not_counted_against_the_limit(center):
+    evaluate = batch(bump(center, 20 * PS, width=100 * PS))
+    needed = search(evaluate, 0.0, 400 * PS, "max", POINT).base_runs
+    assert needed <= run_limit(400 * PS)
+    with pytest.raises(SearchLimitError) as caught:
+        search(evaluate, 0.0, 400 * PS, "max", POINT, limit=needed - 1)
+    assert str(needed - 1) in str(caught.value)
+    result = search(evaluate, 0.0, 400 * PS, "max", POINT, limit=needed)
+    assert result.base_runs == result.limit == needed
+    assert result.runs == needed + result.extension_runs > needed
+
+
+def test_a_third_extension_would_pass_the_extension_cap(monkeypatch):
+    from drive_couple.crosstalk import search as module
+    monkeypatch.setattr(module, "EXTENSIONS", 3)
+    calls = []
+    with pytest.raises(SearchLimitError) as caught:
+        search(batch(lambda skew: skew, calls), 0.0, 400 * PS, "max", POINT)
+    assert POINT in str(caught.value) and "8 extension runs" in str(caught.value)
+    assert calls == [9, 4, 4]
 
 
 def test_limit_below_coarse_scan_fails_before_running():

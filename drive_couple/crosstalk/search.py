@@ -4,6 +4,9 @@ from dataclasses import dataclass
 GOLDEN = (1.0 + math.sqrt(5.0)) / 2.0
 COARSE_POINTS = 9
 RUN_CAP = 30
+EXTENSIONS = 2  # each adds half the first window on the side of the best coarse point
+EXTENSION_POINTS = 4  # half a window at the coarse spacing
+EXTENSION_RUN_CAP = 8  # kept apart from the limit of the coarse scan and golden section
 SENSES = ("max", "min")
 
 
@@ -19,12 +22,17 @@ class SearchLimitError(SearchError):
 class SearchResult:
     best_skew_s: float
     best_value: float
-    runs: int
-    limit: int
-    window: tuple[float, float]
+    runs: int  # every evaluation
+    limit: int  # of base_runs
+    window: tuple[float, float]  # after the extensions
     bracket: tuple[float, float]
     evaluations: tuple[tuple[float, float], ...]
-    at_window_edge: bool
+    at_window_edge: bool  # still on an edge after the last extension
+    first_window: tuple[float, float]
+    extensions: int
+    base_runs: int  # first coarse scan and golden section, against limit
+    extension_runs: int  # against extension_limit
+    extension_limit: int
 
 
 def finite_number(name, value):
@@ -64,16 +72,20 @@ def search(evaluate, start_s, stop_s, sense, point, limit=None, resolution_s=1e-
         raise SearchError(f"{point}: run limit must be a whole count of at least 1, not {limit!r}")
 
     evaluations = []
+    counts = {"base": 0, "extension": 0}
+    limits = {"base": limit, "extension": EXTENSION_RUN_CAP}
 
     def better(value, other):
         return value > other if sense == "max" else value < other
 
-    def run(skews, low, high):
-        if len(evaluations) + len(skews) > limit:
+    def run(skews, low, high, part="base"):
+        if counts[part] + len(skews) > limits[part]:
+            runs = "runs" if part == "base" else "extension runs"
             raise SearchLimitError(
-                f"{point}: skew search would pass its limit of {limit} runs"
+                f"{point}: skew search would pass its limit of {limits[part]} {runs}"
                 f" with the bracket still {high - low:.6g} s wide"
             )
+        counts[part] += len(skews)
         returned = evaluate(list(skews))
         try:
             values = list(returned)
@@ -93,16 +105,40 @@ def search(evaluate, start_s, stop_s, sense, point, limit=None, resolution_s=1e-
             checked.append(value)
         return checked
 
+    def scan(skews, low, high, part="base"):
+        coarse.extend(zip(skews, run(skews, low, high, part)))
+
+    def best_coarse():
+        chosen = coarse[0]
+        for skew, value in coarse[1:]:
+            if better(value, chosen[1]):
+                chosen = (skew, value)
+        return chosen[0]
+
     # COARSE SCAN
-    step = (stop_s - start_s) / (COARSE_POINTS - 1)
-    coarse = [start_s + k * step for k in range(COARSE_POINTS - 1)] + [stop_s]
-    values = run(coarse, start_s, stop_s)
-    chosen = 0
-    for index, value in enumerate(values):
-        if better(value, values[chosen]):
-            chosen = index
-    low = coarse[max(chosen - 1, 0)]
-    high = coarse[min(chosen + 1, COARSE_POINTS - 1)]
+    width = stop_s - start_s
+    step = width / (COARSE_POINTS - 1)
+    coarse = []
+    scan([start_s + k * step for k in range(COARSE_POINTS - 1)] + [stop_s], start_s, stop_s)
+
+    # WINDOW EXTENSIONS
+    # A new point must beat the best so far, so on equal values the one scanned first is kept.
+    low, high = start_s, stop_s
+    extensions = 0
+    while best_coarse() in (low, high) and extensions < EXTENSIONS:
+        if best_coarse() == low:
+            low -= width / 2
+            scan([low + k * step for k in range(EXTENSION_POINTS)], low, high, "extension")
+        else:
+            skews = [high + k * step for k in range(1, EXTENSION_POINTS)] + [high + width / 2]
+            high = skews[-1]
+            scan(skews, low, high, "extension")
+        extensions += 1
+    window = (low, high)
+    grid = sorted(skew for skew, _ in coarse)
+    chosen = grid.index(best_coarse())
+    low = grid[max(chosen - 1, 0)]
+    high = grid[min(chosen + 1, len(grid) - 1)]
 
     # GOLDEN SECTION
     if high - low >= resolution_s:
@@ -132,8 +168,13 @@ def search(evaluate, start_s, stop_s, sense, point, limit=None, resolution_s=1e-
         best_value=best_value,
         runs=len(evaluations),
         limit=limit,
-        window=(start_s, stop_s),
+        window=window,
         bracket=(low, high),
         evaluations=tuple(evaluations),
-        at_window_edge=chosen in (0, COARSE_POINTS - 1),
+        at_window_edge=chosen in (0, len(grid) - 1),
+        first_window=(start_s, stop_s),
+        extensions=extensions,
+        base_runs=counts["base"],
+        extension_runs=counts["extension"],
+        extension_limit=limits["extension"],
     )
