@@ -39,7 +39,8 @@ signoff: check wires pending
 	$(STEP) signoff -- signoff run $(CONFIG)
 
 # The crosstalk bench's second references at 25 C: the exhaustive 1 ps skew sweep
-# against the search, and the glitch against a single pole. A miss fails make.
+# against the search, 5 ps sweeps over the other three searches' windows, and the
+# glitch against a single pole. A miss fails make.
 references: check wires
 	$(STEP) references -- $(PYTHON) -m drive_couple.crosstalk.references
 

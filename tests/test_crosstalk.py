@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -310,6 +311,118 @@ def test_sweep_worst_of_nothing_fails():
         references.worst([], "max")
 
 
+def test_search_window_sweeps_step_five_ps():
+    assert references.EDGE_SWEEP_STEP == 5e-12
+    skews = references.sweep_skews((-400e-12, 875e-12), references.EDGE_SWEEP_STEP)
+    assert len(skews) == 256 and skews[0] == -400e-12 and skews[-1] == pytest.approx(875e-12)
+    assert skews[1] - skews[0] == pytest.approx(5e-12)
+    skews = references.sweep_skews((-402.5e-12, 10e-12), references.EDGE_SWEEP_STEP)
+    assert len(skews) == 83 and skews[-1] == pytest.approx(7.5e-12)
+    with pytest.raises(references.ReferenceError):
+        references.sweep_skews((10e-12, 10e-12), references.EDGE_SWEEP_STEP)
+
+
+@pytest.mark.parametrize("sense, sweep, at_limit, past_limit, better", [
+    ("max", 55.0, 54.5, 54.49, 55.2),  # opposite switching, the sweep's largest delta
+    ("min", -54.5, -54.0, -53.99, -54.7),  # same switching, the sweep's smallest delta
+])
+def test_search_may_fall_short_of_its_sweep_by_the_limit(sense, sweep, at_limit, past_limit, better):
+    limit = references.SWEEP_LIMIT_PS
+    assert references.shortfall_ps(at_limit, sweep, sense) == limit
+    assert references.shortfall_ps(past_limit, sweep, sense) > limit
+    assert references.shortfall_ps(better, sweep, sense) == 0.0
+    assert references.shortfall_ps(sweep, sweep, sense) == 0.0
+
+
+def test_shortfall_of_garbled_figures_fails():
+    for search_ps, sweep_ps, sense in ((54.0, 55.0, "worst"), (float("nan"), 55.0, "max"),
+                                       (54.0, float("inf"), "min"), (None, 55.0, "max")):
+        with pytest.raises(references.ReferenceError):
+            references.shortfall_ps(search_ps, sweep_ps, sense)
+
+
+def test_search_window_comes_from_the_bench_search():
+    found = {"victim": "rise", "switching": "same", "window_ps": [-400.0, 875.0], "extensions": 1}
+    window, extensions = references.search_window(found)
+    assert window == pytest.approx([-400e-12, 875e-12]) and extensions == 1
+    for key, value in (("window_ps", None), ("window_ps", [875.0, -400.0]), ("window_ps", [-400.0]),
+                       ("window_ps", [-400.0, float("nan")]), ("extensions", None), ("extensions", 3),
+                       ("extensions", True)):
+        garbled = {**found, key: value}
+        if value is None:
+            del garbled[key]
+        with pytest.raises(references.ReferenceError, match="victim rise same"):
+            references.search_window(garbled)
+
+
+class TimedPool(FakePool):
+    """A fake pool whose runs take a second of CPU each."""
+
+    cpu = 0.0
+
+    def run(self, jobs):
+        outcomes = super().run(jobs)
+        for outcome in outcomes:
+            outcome.seconds = 1.0
+        self.cpu += len(outcomes)
+        return outcomes
+
+
+def quiet_delay(skew):
+    return 450e-12 + 180e-12 - ((skew - 40e-12) * 1e9) ** 2 * 1e-12
+
+
+@pytest.mark.parametrize("found_delta, passed", [(180.0, True), (179.6, True), (179.4, False), (181.0, True)])
+def test_sweep_over_a_search_window(paths, monkeypatch, found_delta, passed):
+    def fake_search(setup, quiet, aggressor, switching, pool):
+        pool.cpu += 23.0
+        return {"victim": quiet.edge, "switching": switching, "delta_ps": found_delta, "skew_ps": 40.0,
+                "runs": 23, "window_ps": [-400.0, 875.0], "extensions": 1, "at_window_edge": False}
+
+    monkeypatch.setattr(references.bench, "skew_search", fake_search)
+    pool = TimedPool(quiet_delay, RISE, FALL)
+    row = references.sweep_over_search_window(fake_setup(paths), quiet_rise(),
+                                              {"fall": held("fall"), "rise": held("rise")}, pool, "opposite")
+    assert row["sweep_runs"] == 256 == pool.runs and row["sweep_cpu_seconds"] == 256.0
+    assert row["search_runs"] == 23 and row["search_cpu_seconds"] == 23.0
+    assert row["window_ps"] == pytest.approx([-400.0, 875.0]) and row["first_window_ps"] == pytest.approx(
+        [-400.0, 450.0])
+    assert row["sweep_delta_ps"] == pytest.approx(180.0) and row["sweep_skew_ps"] == pytest.approx(40.0)
+    assert row["shortfall_ps"] == pytest.approx(max(180.0 - found_delta, 0.0))
+    assert row["passed"] is passed
+
+
+def test_sweep_over_the_window_of_the_bench_search(paths):
+    # The bench's own search, so the result must carry its final window and extensions.
+    delay = lambda skew: 450e-12 + 2e-12 * math.exp(-((skew - 500e-12) / 100e-12) ** 2)
+    pool = TimedPool(delay, RISE, FALL)
+    row = references.sweep_over_search_window(fake_setup(paths), quiet_rise(),
+                                              {"fall": held("fall"), "rise": held("rise")}, pool, "opposite")
+    assert row["extensions"] == 1 and row["window_ps"] == pytest.approx([-400.0, 875.0])
+    assert row["sweep_skew_ps"] == pytest.approx(500.0) and row["passed"]
+
+
+def reference_miss(monkeypatch, capsys, key):
+    result = reference_result()
+    result["edge_sweeps"][key].update(shortfall_ps=0.51, passed=False)
+    result["passed"] = False
+    monkeypatch.setattr(references.bench, "check_inputs", lambda *arguments: None)
+    monkeypatch.setattr(references.commands, "present", lambda *arguments: None)
+    monkeypatch.setattr(references, "run", lambda *arguments, **options: result)
+    code = references.main([])
+    return code, capsys.readouterr()
+
+
+@pytest.mark.parametrize("key", ["rise_same", "rise_opposite", "fall_same"])
+def test_a_search_window_sweep_miss_fails_the_command(monkeypatch, capsys, key):
+    code, output = reference_miss(monkeypatch, capsys, key)
+    assert code == 1 and "missed its limit" in output.err
+    victim, switching = key.split("_")
+    failed = [line for line in output.out.splitlines() if line.endswith("FAIL")]
+    assert len(failed) == 1 and f"victim {victim} {switching}: sweep of 256 skews 5 ps apart" in failed[0]
+    assert "short by 0.510 ps against 0.5 ps" in failed[0]
+
+
 # ONE RUN IN NGSPICE
 
 @pytest.fixture(scope="module")
@@ -431,15 +544,25 @@ def bench_result(limit_error=False):
             "cpu_seconds": 60.0, "runs": 88}
 
 
+def edge_sweep_row(victim, switching):
+    return {"victim": victim, "switching": switching, "first_window_ps": [-400.0, 450.0],
+            "window_ps": [-400.0, 875.0], "extensions": 1, "at_window_edge": False, "step_ps": 5.0,
+            "sweep_runs": 256, "sweep_cpu_seconds": 200.0, "sweep_delta_ps": -54.6, "sweep_skew_ps": 460.0,
+            "search_delta_ps": -54.594, "search_skew_ps": 462.3, "search_runs": 26, "search_cpu_seconds": 20.0,
+            "shortfall_ps": 0.006, "limit_ps": 0.5, "passed": True}
+
+
 def reference_result():
     row = {"glitch_mv": -530.0, "reference_mv": -600.0, "error": -0.11, "same_sign": True, "holding_ohm": 4175.0,
            "ramp_ps": 78.7, "coupling_ff": 11.28, "ground_ff": 11.96, "limit": 0.3, "passed": True}
-    return {"corner": "tt_025C_1v80", "path": "s1", "runs": 323, "cpu_seconds": 260.0,
+    return {"corner": "tt_025C_1v80", "path": "s1", "runs": 1170, "cpu_seconds": 900.0,
             "sweep": {"victim": "fall", "switching": "opposite", "sweep_runs": 297, "sweep_cpu_seconds": 250.0,
                       "sweep_delta_ps": 55.548, "sweep_skew_ps": -52.7, "search_delta_ps": 55.55,
                       "search_skew_ps": -54.1, "search_runs": 19, "difference_ps": 0.002, "limit_ps": 0.5,
                       "passed": True},
-            "glitch": {"high": row, "low": row}}
+            "edge_sweeps": {f"{victim}_{switching}": edge_sweep_row(victim, switching)
+                            for victim, switching in (("rise", "same"), ("rise", "opposite"), ("fall", "same"))},
+            "glitch": {"high": row, "low": row}, "passed": True}
 
 
 def write_results(folder, limit_error=False, corners=None):
@@ -460,6 +583,26 @@ def test_report_names_the_extrapolated_corner_and_a_search_at_its_limit(tmp_path
     assert "| at its limit | +180.0 / +40.0 / 22 of 22 |" in text
     assert "- tt_025C_1v80 s1: s1: at its limit" in text
     assert "| crosstalk bench, 5 corners (inside signoff run) | 440 | 5.00 | 8 |" in text
+    assert ("| rise | opposite | -400.0 to +875.0 | 1 | -54.600 | +460.0 | 256 | -54.594 | +462.3 | 26 | "
+            "200 and 20 | 0.006 | pass |") in text
+    assert "| sweeps over the other three search windows (ngspice) | 768 | 10.00 | |" in text
+    assert "The references' 105 other runs" in text
+
+
+def test_report_fails_without_the_search_window_sweeps(tmp_path):
+    import json
+    from drive_couple.crosstalk import report
+    from drive_couple.reporting import ReportError
+    write_results(tmp_path)
+    older = reference_result()
+    del older["edge_sweeps"]["fall_same"]
+    (tmp_path / "references.json").write_text(json.dumps(older))
+    with pytest.raises(ReportError, match="no sweep over the search window of fall_same"):
+        report.write(tmp_path / "crosstalk.md", tmp_path, tmp_path / "references.json")
+    del older["edge_sweeps"]
+    (tmp_path / "references.json").write_text(json.dumps(older))
+    with pytest.raises(ReportError, match="rise_same, rise_opposite, fall_same"):
+        report.write(tmp_path / "crosstalk.md", tmp_path, tmp_path / "references.json")
 
 
 def test_report_fails_on_a_missing_corner_or_a_garbled_file(tmp_path):

@@ -11,8 +11,8 @@ from drive_couple import commands
 from drive_couple.benches import corner_header, cpu_seconds
 from drive_couple.cells.characterize import DECKS
 from drive_couple.cells.flow import timing_library
-from drive_couple.crosstalk import bench, glitch, netlist, stimulus
-from drive_couple.crosstalk.paths import load_paths
+from drive_couple.crosstalk import bench, glitch, netlist, search, stimulus
+from drive_couple.crosstalk.paths import EDGES, load_paths
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Job, Pool
 from drive_couple.wires.readback import pin_capacitance_ff
@@ -22,6 +22,8 @@ SWEEP_EDGE = "fall"  # s1 falling has the narrower window, about 280 skews
 SWEEP_SWITCHING = "opposite"
 SWEEP_STEP = 1e-12
 SWEEP_LIMIT_PS = 0.5  # worst delta of the sweep against the search's
+EDGE_SWEEPS = (("rise", "same"), ("rise", "opposite"), ("fall", "same"))
+EDGE_SWEEP_STEP = 5e-12
 GLITCH_LIMIT = 0.30  # signed glitch against the single-pole ramp response
 TEST_CURRENT = 1e-6
 
@@ -52,12 +54,17 @@ def worst(values, sense):
     return chosen
 
 
-def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHING):
+def swept_deltas(setup, quiet, aggressor, pool, switching, skews):
+    """The delta at each skew, and the runs' outcomes."""
     alignment = bench.Alignment(setup, quiet, aggressor, switching)
     tag = f"{setup.path.name}_{quiet.edge}_{switching}_sweep"
-    skews = sweep_skews(quiet.window_s)
     outcomes = pool.run([alignment.job(f"{tag}_{number}", skew) for number, skew in enumerate(skews)])
-    swept = [(skew, outcome.value.delay_s - quiet.delay_s) for skew, outcome in zip(skews, outcomes)]
+    return [(skew, outcome.value.delay_s - quiet.delay_s) for skew, outcome in zip(skews, outcomes)], outcomes
+
+
+def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHING):
+    skews = sweep_skews(quiet.window_s)
+    swept, outcomes = swept_deltas(setup, quiet, aggressor, pool, switching, skews)
     sweep_skew, sweep_delta = worst(swept, bench.SENSE[switching])
     found = bench.skew_search(setup, quiet, aggressor, switching, pool)
     difference = found["delta_ps"] - sweep_delta * 1e12
@@ -75,6 +82,65 @@ def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHIN
         "difference_ps": difference,
         "limit_ps": SWEEP_LIMIT_PS,
         "passed": abs(difference) <= SWEEP_LIMIT_PS,
+        "swept_ps": [[skew * 1e12, delta * 1e12] for skew, delta in swept],
+    }
+
+
+# SEARCH WINDOW SWEEPS
+
+def shortfall_ps(search_ps, sweep_ps, sense):
+    """How far the search's delta falls short of the sweep's worst, zero where it is as bad or worse."""
+    if sense not in ("max", "min"):
+        raise ReferenceError(f"sense must be max or min, not {sense!r}")
+    for name, value in (("search", search_ps), ("sweep", sweep_ps)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReferenceError(f"the {name} delta {value!r} is not a finite number")
+    short = sweep_ps - search_ps if sense == "max" else search_ps - sweep_ps
+    return max(short, 0.0)
+
+
+def search_window(found):
+    """The skew window in seconds that a bench search finally used, and its count of extensions."""
+    window, extensions = found.get("window_ps"), found.get("extensions")
+    case = f"the search of victim {found.get('victim')} {found.get('switching')}"
+    if not (isinstance(window, list) and len(window) == 2
+            and all(isinstance(bound, (int, float)) and math.isfinite(bound) for bound in window)
+            and window[1] > window[0]):
+        raise ReferenceError(f"{case} gives its window as {window!r}, not two rising skews in ps")
+    if isinstance(extensions, bool) or extensions not in range(search.EXTENSIONS + 1):
+        raise ReferenceError(f"{case} gives its extensions as {extensions!r}, not 0 to {search.EXTENSIONS}")
+    return [bound * 1e-12 for bound in window], extensions
+
+
+def sweep_over_search_window(setup, quiet, aggressor, pool, switching):
+    sense = bench.SENSE[switching]
+    cpu = pool.cpu
+    found = bench.skew_search(setup, quiet, aggressor, switching, pool)
+    search_cpu = pool.cpu - cpu
+    window, extensions = search_window(found)
+    skews = sweep_skews(window, EDGE_SWEEP_STEP)
+    swept, outcomes = swept_deltas(setup, quiet, aggressor, pool, switching, skews)
+    sweep_skew, sweep_delta = worst(swept, sense)
+    shortfall = shortfall_ps(found["delta_ps"], sweep_delta * 1e12, sense)
+    return {
+        "victim": quiet.edge,
+        "switching": switching,
+        "first_window_ps": [bound * 1e12 for bound in quiet.window_s],
+        "window_ps": [bound * 1e12 for bound in window],
+        "extensions": extensions,
+        "at_window_edge": found["at_window_edge"],
+        "step_ps": EDGE_SWEEP_STEP * 1e12,
+        "sweep_runs": len(skews),
+        "sweep_cpu_seconds": sum(outcome.seconds for outcome in outcomes),
+        "sweep_delta_ps": sweep_delta * 1e12,
+        "sweep_skew_ps": sweep_skew * 1e12,
+        "search_delta_ps": found["delta_ps"],
+        "search_skew_ps": found["skew_ps"],
+        "search_runs": found["runs"],
+        "search_cpu_seconds": search_cpu,
+        "shortfall_ps": shortfall,
+        "limit_ps": SWEEP_LIMIT_PS,
+        "passed": shortfall <= SWEEP_LIMIT_PS,
         "swept_ps": [[skew * 1e12, delta * 1e12] for skew, delta in swept],
     }
 
@@ -167,21 +233,27 @@ def run(out, paths_path="config/paths.toml", cells_path="config/cells.toml", ext
     try:
         setup, wire, _ = bench.prepare(path, CORNER, out, header, pool, extracted, table, sweep_path)
         transitions = bench.input_transitions(setup, pool)
-        jobs = [bench.quiet_job(setup, SWEEP_EDGE, transitions[SWEEP_EDGE])]
+        jobs = [bench.quiet_job(setup, edge, transitions[edge]) for edge in EDGES]
         jobs += [bench.glitch_job(setup, held) for held in bench.HELD]
-        quiet, *held_runs = (outcome.value for outcome in pool.run(jobs))
-        holds = dict(zip(bench.HELD, held_runs))
+        outcomes = [outcome.value for outcome in pool.run(jobs)]
+        quiet = dict(zip(EDGES, outcomes[:len(EDGES)]))
+        holds = dict(zip(bench.HELD, outcomes[len(EDGES):]))
         aggressor = {hold.aggressor_edge: hold for hold in holds.values()}
         glitches = glitch_against_pole(setup, wire, holds, pool, liberty, out)
-        swept = sweep_against_search(setup, quiet, aggressor, pool)
+        swept = sweep_against_search(setup, quiet[SWEEP_EDGE], aggressor, pool)
+        edge_sweeps = {f"{edge}_{switching}": sweep_over_search_window(setup, quiet[edge], aggressor, pool,
+                                                                       switching)
+                       for edge, switching in EDGE_SWEEPS}
     finally:
         pool.close()
     result = {
         "corner": CORNER,
         "path": path.name,
         "sweep": swept,
+        "edge_sweeps": edge_sweeps,
         "glitch": glitches,
-        "passed": swept["passed"] and all(row["passed"] for row in glitches.values()),
+        "passed": (swept["passed"] and all(row["passed"] for row in edge_sweeps.values())
+                   and all(row["passed"] for row in glitches.values())),
         "runs": pool.runs,
         "ngspice_cpu_seconds": pool.cpu,
         "cpu_seconds": cpu_seconds() - cpu,
@@ -198,6 +270,15 @@ def lines(result):
             f"search {swept['search_delta_ps']:.3f} ps at {swept['search_skew_ps']:.1f} ps in "
             f"{swept['search_runs']} runs, difference {swept['difference_ps']:+.3f} ps against "
             f"{swept['limit_ps']} ps: {'pass' if swept['passed'] else 'FAIL'}"]
+    for row in result["edge_sweeps"].values():
+        low, high = row["window_ps"]
+        text.append(f"{result['path']} {result['corner']} victim {row['victim']} {row['switching']}: sweep of "
+                    f"{row['sweep_runs']} skews {row['step_ps']:g} ps apart from {low:+.1f} to {high:+.1f} ps "
+                    f"(after {row['extensions']} of {search.EXTENSIONS} extensions) {row['sweep_delta_ps']:.3f} ps at "
+                    f"{row['sweep_skew_ps']:.1f} ps, search {row['search_delta_ps']:.3f} ps at "
+                    f"{row['search_skew_ps']:.1f} ps in {row['search_runs']} runs, short by "
+                    f"{row['shortfall_ps']:.3f} ps against {row['limit_ps']} ps: "
+                    f"{'pass' if row['passed'] else 'FAIL'}")
     for held, row in result["glitch"].items():
         text.append(f"{result['path']} {result['corner']} held {held}: glitch {row['glitch_mv']:+.1f} mV, "
                     f"single pole {row['reference_mv']:+.1f} mV (Rh {row['holding_ohm']:.0f} ohm, tr "
@@ -210,8 +291,8 @@ def lines(result):
 def main(argv=None):
     parser = commands.Parser(prog="python3 -m drive_couple.crosstalk.references", command="references",
                              description="the crosstalk bench's second references at 25 C: the exhaustive "
-                                         "1 ps skew sweep against the search, and the glitch against a "
-                                         "single pole")
+                                         "1 ps skew sweep against the search, 5 ps sweeps over the other "
+                                         "searches' windows, and the glitch against a single pole")
     parser.add_argument("--out", default="build/crosstalk/references")
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--extracted", default="build/extracted")

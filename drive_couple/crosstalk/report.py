@@ -8,6 +8,7 @@ REFERENCES = "build/crosstalk/references/references.json"
 TARGET_CORE_MINUTES = 8  # the plan's CI budget for the bench at five corners
 SWEEP_TARGET_CORE_MINUTES = 4
 SEARCHES = ("rise_same", "rise_opposite", "fall_same", "fall_opposite")
+EDGE_SWEEPS = ("rise_same", "rise_opposite", "fall_same")
 
 
 def search_cell(found):
@@ -75,7 +76,7 @@ def check_lines(results):
 def reference_lines(references):
     swept = references["sweep"]
     lines = ["## Second references", "",
-             f"Both run at {references['corner']} on {references['path']}.", "",
+             f"All run at {references['corner']} on {references['path']}.", "",
              f"The exhaustive sweep ran {swept['sweep_runs']} skews 1 ps apart over the window of victim "
              f"{swept['victim']}, {swept['switching']} switching.", "",
              "| | delta (ps) | skew (ps) | runs |", "|---|---|---|---|",
@@ -84,14 +85,15 @@ def reference_lines(references):
              f"| adaptive search | {swept['search_delta_ps']:+.3f} | {swept['search_skew_ps']:+.1f} | "
              f"{swept['search_runs']} |", "",
              f"The search differs from the sweep by {swept['difference_ps']:+.3f} ps against the limit of "
-             f"{swept['limit_ps']:g} ps: {'pass' if swept['passed'] else 'FAIL'}.", "",
-             "The glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), "
-             "tau = Rh (Cc + Cg). Rh comes from a DC run of the holding driver with 1 uA drawn from its output, "
-             "tr from the aggressor's 20% to 80% time at its line's near end as a full ramp, Cc from Magic, and "
-             "Cg from Magic's ground capacitance of the victim line and the receiver's pin capacitance in the "
-             "corner's library. The driver's own output capacitance is not in Cg.", "",
-             "| held | glitch (mV) | single pole (mV) | error | Rh (ohm) | tr (ps) | Cc (fF) | Cg (fF) | result |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"{swept['limit_ps']:g} ps: {'pass' if swept['passed'] else 'FAIL'}.", ""]
+    lines += edge_sweep_lines(references["edge_sweeps"])
+    lines += ["The glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), "
+              "tau = Rh (Cc + Cg). Rh comes from a DC run of the holding driver with 1 uA drawn from its output, "
+              "tr from the aggressor's 20% to 80% time at its line's near end as a full ramp, Cc from Magic, and "
+              "Cg from Magic's ground capacitance of the victim line and the receiver's pin capacitance in the "
+              "corner's library. The driver's own output capacitance is not in Cg.", "",
+              "| held | glitch (mV) | single pole (mV) | error | Rh (ohm) | tr (ps) | Cc (fF) | Cg (fF) | result |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for held, row in references["glitch"].items():
         result = "pass" if row["passed"] else ("FAIL, wrong sign" if not row["same_sign"] else "FAIL")
         lines.append(f"| {held} | {row['glitch_mv']:+.1f} | {row['reference_mv']:+.1f} | {row['error'] * 100:+.1f}% | "
@@ -100,20 +102,43 @@ def reference_lines(references):
     return lines + [f"", f"The limit is {references['glitch']['high']['limit'] * 100:.0f}% with the right sign.", ""]
 
 
+def edge_sweep_lines(edge_sweeps):
+    rows = [edge_sweeps[key] for key in EDGE_SWEEPS]
+    lines = [f"The other three searches are set against sweeps {rows[0]['step_ps']:g} ps apart over the window "
+             "each search finally used, its extensions included. A search may go past its sweep's worst delta, "
+             f"but it must not fall short of it by more than {rows[0]['limit_ps']:g} ps.", "",
+             "| victim | switching | window (ps) | extensions | sweep (ps) | sweep skew (ps) | sweep runs | "
+             "search (ps) | search skew (ps) | search runs | CPU, sweep and search (s) | short by (ps) | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        low, high = row["window_ps"]
+        edge = ", still at its edge" if row["at_window_edge"] else ""
+        lines.append(f"| {row['victim']} | {row['switching']} | {low:+.1f} to {high:+.1f} | "
+                     f"{row['extensions']}{edge} | {row['sweep_delta_ps']:+.3f} | {row['sweep_skew_ps']:+.1f} | "
+                     f"{row['sweep_runs']} | {row['search_delta_ps']:+.3f} | {row['search_skew_ps']:+.1f} | "
+                     f"{row['search_runs']} | {row['sweep_cpu_seconds']:.0f} and {row['search_cpu_seconds']:.0f} | "
+                     f"{row['shortfall_ps']:.3f} | {'pass' if row['passed'] else 'FAIL'} |")
+    return lines + [""]
+
+
 def cost_lines(results, references):
     bench_cpu = sum(result["cpu_seconds"] for result in results.values()) / 60
     bench_runs = sum(result["runs"] for result in results.values())
     swept = references["sweep"]
-    other_runs = references["runs"] - swept["sweep_runs"]
+    edge_sweeps = [references["edge_sweeps"][key] for key in EDGE_SWEEPS]
+    edge_runs = sum(row["sweep_runs"] for row in edge_sweeps)
+    edge_cpu = sum(row["sweep_cpu_seconds"] for row in edge_sweeps)
+    other_runs = references["runs"] - swept["sweep_runs"] - edge_runs
     return ["## Cost", "",
             "| part | runs | CPU (core-min) | plan (core-min) |", "|---|---|---|---|",
             f"| crosstalk bench, {len(results)} corners (inside signoff run) | {bench_runs} | {bench_cpu:.2f} | "
             f"{TARGET_CORE_MINUTES} |",
             f"| exhaustive sweep at {references['corner']} (ngspice) | {swept['sweep_runs']} | "
             f"{swept['sweep_cpu_seconds'] / 60:.2f} | {SWEEP_TARGET_CORE_MINUTES} |",
-            f"| all of make references, the sweep included | {references['runs']} | "
+            f"| sweeps over the other three search windows (ngspice) | {edge_runs} | {edge_cpu / 60:.2f} | |",
+            f"| all of make references, the sweeps included | {references['runs']} | "
             f"{references['cpu_seconds'] / 60:.2f} | |", "",
-            f"The references' {other_runs} other runs are the quiet, glitch, holding and search runs that the sweep "
+            f"The references' {other_runs} other runs are the quiet, glitch, holding and search runs that the sweeps "
             "and the glitch are set against. CPU time is the bench's own and its ngspice runs', measured in the run "
             "named above.", ""]
 
@@ -122,6 +147,9 @@ def write(out, bench_dir=BENCH_DIR, references_path=REFERENCES):
     results = {corner: load(Path(bench_dir) / corner / "crosstalk.json", f"crosstalk bench at {corner}")
                for corner in kitlib.CORNERS}
     references = load(references_path, "crosstalk references")
+    missing = [key for key in EDGE_SWEEPS if key not in references.get("edge_sweeps", {})]
+    if missing:
+        raise ReportError(f"{references_path}: no sweep over the search window of {', '.join(missing)}")
     for corner, result in results.items():
         for name, path in result["paths"].items():
             missing = [key for key in SEARCHES if key not in path["searches"]]
