@@ -289,6 +289,19 @@ def test_the_sign_rule_reads_the_receiver_input_not_the_span(paths, span_ps, rec
         assert "negative" in found["direction_errors"][0]
 
 
+@pytest.mark.parametrize("peak_ps, extensions, at_edge", [(40.0, 0, False), (500.0, 1, False), (-900.0, 2, False),
+                                                          (2000.0, 2, True)])
+def test_bench_search_extends_its_window_toward_an_optimum_outside(paths, peak_ps, extensions, at_edge):
+    # the window is -400 to +450 ps, so each extension adds 425 ps on one side
+    pool = FakePool(lambda skew: 450e-12 + 180e-12 - ((skew - peak_ps * 1e-12) * 1e9) ** 2 * 1e-13, RISE, FALL)
+    found = bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
+                              "opposite", pool)
+    assert (found["extensions"], found["at_window_edge"]) == (extensions, at_edge)
+    if not at_edge:
+        assert found["skew_ps"] == pytest.approx(peak_ps, abs=1.0)
+    assert found["runs"] == found["base_runs"] + found["extension_runs"] == pool.runs
+
+
 def test_bench_search_counts_a_swapped_aggressor(paths):
     pool = FakePool(lambda skew: 450e-12 + 180e-12 - ((skew - 40e-12) * 1e9) ** 2 * 1e-12, RISE, RISE)
     found = bench.skew_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
@@ -304,7 +317,7 @@ def test_bench_search_one_run_short_names_the_point(paths):
 
 
 def test_figures_leave_out_a_search_at_its_limit():
-    result = {"direction_errors": 0, "searches_at_limit": 1, "paths": {"s1": {
+    result = {"direction_errors": 0, "searches_at_limit": 1, "searches_at_window_edge": 0, "paths": {"s1": {
         "quiet": {"rise": {"delay_ps": 450.0, "window_ps": [-400.0, 450.0]}},
         "searches": {"rise_same": {"limit_error": "s1: limit"},
                      "rise_opposite": {"delta_ps": 180.0, "skew_ps": 40.0, "runs": 22}},
@@ -562,7 +575,8 @@ def test_a_quiet_run_and_its_broken_files(kit_setup):
 
 def bench_result(limit_error=False):
     search = {"delta_ps": 180.0, "skew_ps": 40.0, "runs": 22, "limit": 22, "several_crossings_ps": [45.0, 52.5],
-              "receiver_delta_ps": 7.0, "aggressor_offset_ps": 204.0}
+              "receiver_delta_ps": 7.0, "aggressor_offset_ps": 204.0, "base_runs": 22, "extension_runs": 0,
+              "extensions": 0, "window_ps": [-400.0, 450.0], "at_window_edge": False}
     searches = {key: dict(search) for key in ("rise_same", "rise_opposite", "fall_same", "fall_opposite")}
     if limit_error:
         searches["rise_same"] = {"victim": "rise", "switching": "same", "limit_error": "s1: at its limit"}
@@ -571,6 +585,7 @@ def bench_result(limit_error=False):
     return {"paths": {"s1": {"quiet": {"rise": quiet, "fall": quiet}, "searches": searches,
                              "glitch": {"high": held, "low": held}, "direction_errors": 0,
                              "searches_at_limit": int(limit_error), "direction_messages": [],
+                             "searches_at_window_edge": 0, "window_edge_messages": [],
                              "limit_messages": ["s1: at its limit"] if limit_error else []}},
             "cpu_seconds": 60.0, "runs": 88}
 

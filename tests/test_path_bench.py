@@ -126,7 +126,7 @@ def whole_result(limit=False):
              "searches": {"rise_same": search(-148.0, 552.0), "rise_opposite": search(182.0, 882.0),
                           "fall_same": search(-54.0, 566.0), "fall_opposite": search(57.0, 677.0)},
              "glitch": {"high": {"glitch_mv": -520.0}, "low": {"glitch_mv": 181.0}},
-             "direction_errors": 0, "searches_at_limit": int(limit)}
+             "direction_errors": 0, "searches_at_limit": int(limit), "searches_at_window_edge": 0}
     if limit:
         whole["searches"]["fall_same"] = {"limit_error": "at its limit"}
     return whole

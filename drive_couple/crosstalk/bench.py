@@ -296,7 +296,10 @@ class Alignment:
         aggressor_pct = setup.thresholds.input_pct(self.aggressor_in_edge) / 100
         self.victim_crossing = self.victim_ramp * in_pct  # after the victim ramp starts
         self.aggressor_lead = self.aggressor.aggressor_delay_s + self.aggressor_ramp * aggressor_pct
-        earliest = self.victim_crossing + quiet.receiver_50_s + quiet.window_s[0] - self.aggressor_lead
+        # room for the search's extensions below the window, so that every aggressor ramp starts after 0
+        low, high = quiet.window_s
+        lowest = low - search.EXTENSIONS * (high - low) / 2
+        earliest = self.victim_crossing + quiet.receiver_50_s + lowest - self.aggressor_lead
         self.victim_start = START + max(0.0, -earliest)
 
     def aggressor_start(self, skew):
@@ -364,6 +367,10 @@ def skew_search(setup, quiet, aggressor, switching, pool, limit=None, span=None)
         "aggressor_offsets_ps": [[skew * 1e12, run.aggressor_offset_s * 1e12] for skew, run in sorted(runs.items())],
         "runs": found.runs,
         "limit": found.limit,
+        "base_runs": found.base_runs,
+        "extension_runs": found.extension_runs,
+        "extensions": found.extensions,
+        "window_ps": [bound * 1e12 for bound in found.window],
         "at_window_edge": found.at_window_edge,
         "receiver_crossings": chosen.receiver_crossings,
         "direction_errors": errors,
@@ -432,6 +439,9 @@ def coupled_runs(setup, pool, span, transitions, limit=None):
                 at_limit.append(found["limit_error"])
 
     errors = [f"{key}: {message}" for key, found in searches.items() for message in found.get("direction_errors", [])]
+    at_edge = [f"{key}: best skew {found['skew_ps']:+.1f} ps still on an edge of the window "
+               f"{found['window_ps'][0]:+.1f} to {found['window_ps'][1]:+.1f} ps after {found['extensions']} extensions"
+               for key, found in searches.items() if found.get("at_window_edge")]
     return {
         "quiet": {edge: {"delay_ps": value.delay_s * 1e12, "receiver_50_ps": value.receiver_50_s * 1e12,
                          "slew_ps": value.slew_s * 1e12, "window_ps": [bound * 1e12 for bound in value.window_s],
@@ -445,6 +455,8 @@ def coupled_runs(setup, pool, span, transitions, limit=None):
         "direction_messages": errors,
         "searches_at_limit": len(at_limit),
         "limit_messages": at_limit,
+        "searches_at_window_edge": len(at_edge),
+        "window_edge_messages": at_edge,
     }
 
 
@@ -485,6 +497,7 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
         "paths": results,
         "direction_errors": sum(value["direction_errors"] for value in results.values()),
         "searches_at_limit": sum(value["searches_at_limit"] for value in results.values()),
+        "searches_at_window_edge": sum(value["searches_at_window_edge"] for value in results.values()),
         "runs": pool.runs,
         "retries": pool.retries,
         "ngspice_cpu_seconds": pool.cpu,
@@ -499,7 +512,8 @@ def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/ce
 
 
 def figures(result):
-    lines = [figure_line(key, result[key]) for key in ("direction_errors", "searches_at_limit")]
+    lines = [figure_line(key, result[key]) for key in ("direction_errors", "searches_at_limit",
+                                                         "searches_at_window_edge")]
     for name, value in result["paths"].items():
         for edge, quiet in value["quiet"].items():
             lines.append(figure_line(f"{name}_quiet_delay_{edge}_ps", quiet["delay_ps"]))
@@ -532,7 +546,7 @@ def check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs="ci"
 
 def notes(result):
     return [f"{name}: {message}" for name, value in result["paths"].items()
-            for message in value["limit_messages"] + value["direction_messages"]]
+            for message in value["limit_messages"] + value["direction_messages"] + value["window_edge_messages"]]
 
 
 def path_inputs(parser):

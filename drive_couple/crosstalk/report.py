@@ -14,7 +14,10 @@ EDGE_SWEEPS = ("rise_same", "rise_opposite", "fall_same")
 def search_cell(found):
     if "limit_error" in found:
         return "at its limit"
-    return f"{found['delta_ps']:+.1f} / {found['skew_ps']:+.1f} / {found['runs']} of {found['limit']}"
+    text = f"{found['delta_ps']:+.1f} / {found['skew_ps']:+.1f} / {found['base_runs']} of {found['limit']}"
+    if found["extensions"]:
+        text += f" + {found['extension_runs']} in {found['extensions']} extensions"
+    return text
 
 
 def crossing_text(skews):
@@ -26,7 +29,8 @@ def crossing_text(skews):
 def delta_lines(results):
     lines = ["## Delta delay", "",
              "Each cell gives the delta (ps), the skew of the aggressor edge at its line's near end from the "
-             "quiet victim edge at the receiver input (ps), and the runs the search took of its limit.", "",
+             "quiet victim edge at the receiver input (ps), and the runs of the coarse scan and golden section "
+             "against their limit, with the runs of any window extension after them.", "",
              "| corner | path | victim | quiet delay (ps) | window (ps) | same switching | opposite switching |",
              "|---|---|---|---|---|---|---|"]
     for corner, result in results.items():
@@ -82,18 +86,19 @@ def check_lines(results):
              "Runs of each search whose coupled edge crossed 50% at the receiver input more than once. The "
              "opposite-switching delay takes the last crossing in the final direction and same switching the "
              "first.", "",
-             "| corner | path | direction errors | searches at their limit | several crossings, rise opposite | "
-             "several crossings, fall opposite |",
-             "|---|---|---|---|---|---|"]
+             "| corner | path | direction errors | searches at their limit | searches at a window edge | "
+             "several crossings, rise opposite | several crossings, fall opposite |",
+             "|---|---|---|---|---|---|---|"]
     for corner, result in results.items():
         for name, path in result["paths"].items():
             crossings = [crossing_text(path["searches"][key].get("several_crossings_ps", []))
                          for key in ("rise_opposite", "fall_opposite")]
             lines.append(f"| {corner_name(corner)} | {name} | {path['direction_errors']} | "
-                         f"{path['searches_at_limit']} | {crossings[0]} | {crossings[1]} |")
+                         f"{path['searches_at_limit']} | {path['searches_at_window_edge']} | {crossings[0]} | "
+                         f"{crossings[1]} |")
     messages = [f"- {corner} {name}: {message}" for corner, result in results.items()
                 for name, path in result["paths"].items()
-                for message in path["direction_messages"] + path["limit_messages"]]
+                for message in path["direction_messages"] + path["limit_messages"] + path["window_edge_messages"]]
     return lines + [""] + (messages + [""] if messages else [])
 
 

@@ -192,6 +192,7 @@ def summarize(path, rows, net, whole, readback):
                            if not case["inside_bracket"]],
         "direction_errors": whole["direction_errors"],
         "searches_at_limit": whole["searches_at_limit"],
+        "searches_at_window_edge": whole["searches_at_window_edge"],
     }
     for switching in SWITCHINGS:
         if errors[switching]:
@@ -265,7 +266,7 @@ def path_bench(setup, ladders, liberty, folder, pool, cells_dir="build/cells"):
 
 FIGURES = ("quiet_error_pct", "opposite_error_pct", "same_error_pct", "delta_class_share", "glitch_difference_mv",
            "miller_readback_pct", "bracket_unevaluated", "direction_errors", "searches_at_limit",
-           "sdf_increment_error_ps")
+           "searches_at_window_edge", "sdf_increment_error_ps")
 
 
 def run_bench(corner, out, paths_path="config/paths.toml", cells_path="config/cells.toml",
@@ -332,7 +333,8 @@ def check_inputs(corner, liberty, paths_path, cells_path, extracted, table, swee
 
 def notes(result):
     lines = [f"{name}: {message}" for name, value in result["paths"].items() for part in ("net", "whole")
-             for message in value[part]["limit_messages"] + value[part]["direction_messages"]]
+             for message in value[part]["limit_messages"] + value[part]["direction_messages"]
+             + value[part]["window_edge_messages"]]
     lines += [f"timed from the characterized table in place of the library's, for {miss}"
               for miss in result["liberty_misses"]]
     if result.get("missing"):
