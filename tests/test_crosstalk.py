@@ -445,6 +445,16 @@ def test_sweep_over_the_window_of_the_bench_search(paths):
     assert row["sweep_skew_ps"] == pytest.approx(500.0) and row["passed"]
 
 
+def test_one_ps_sweep_covers_the_extended_window_of_its_search(paths):
+    delay = lambda skew: 450e-12 + 2e-12 * math.exp(-((skew - 500e-12) / 100e-12) ** 2)
+    pool = TimedPool(delay, RISE, FALL)
+    row = references.sweep_against_search(fake_setup(paths), quiet_rise(), {"fall": held("fall"), "rise": held("rise")},
+                                          pool, "opposite")
+    assert row["extensions"] == 1 and row["window_ps"] == pytest.approx([-400.0, 875.0])
+    assert row["sweep_runs"] == 1276 and row["sweep_skew_ps"] == pytest.approx(500.0)
+    assert row["passed"]
+
+
 def reference_miss(monkeypatch, capsys, key):
     result = reference_result()
     result["edge_sweeps"][key].update(shortfall_ps=0.51, passed=False)

@@ -63,15 +63,18 @@ def swept_deltas(setup, quiet, aggressor, pool, switching, skews):
 
 
 def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHING):
-    skews = sweep_skews(quiet.window_s)
+    found = bench.skew_search(setup, quiet, aggressor, switching, pool)
+    window, extensions = search_window(found)
+    skews = sweep_skews(window)
     swept, outcomes = swept_deltas(setup, quiet, aggressor, pool, switching, skews)
     sweep_skew, sweep_delta = worst(swept, bench.SENSE[switching])
-    found = bench.skew_search(setup, quiet, aggressor, switching, pool)
     difference = found["delta_ps"] - sweep_delta * 1e12
     return {
         "victim": quiet.edge,
         "switching": switching,
-        "window_ps": [bound * 1e12 for bound in quiet.window_s],
+        "first_window_ps": [bound * 1e12 for bound in quiet.window_s],
+        "window_ps": [bound * 1e12 for bound in window],
+        "extensions": extensions,
         "sweep_runs": len(skews),
         "sweep_cpu_seconds": sum(outcome.seconds for outcome in outcomes),
         "sweep_delta_ps": sweep_delta * 1e12,
