@@ -18,8 +18,8 @@ def setting(value, variable, fallback=None):
     return value or os.environ.get(variable) or fallback
 
 
-def corner_header(corner, out, header, error_type):
-    """signoff's corner header when it runs a bench, else the kit's written here."""
+def check_header(corner, header, error_type=commands.MissingInput):
+    """signoff's corner and its header, where it gives one, against the corner run."""
     temp, vdd = kitlib.CORNERS[corner]
     for variable, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
         given = os.environ.get(variable)
@@ -31,11 +31,18 @@ def corner_header(corner, out, header, error_type):
             raise error_type(f"{variable} = {given} is not a number") from None
         if number != value:
             raise error_type(f"{variable} = {given} disagrees with corner {corner} ({value:g})")
+    if header is not None and not Path(header).is_file():
+        raise error_type(f"{header}: the corner header is missing; signoff run writes it, and the bench "
+                         "writes its own where SIGNOFF_HEADER is unset")
+
+
+def corner_header(corner, out, header, error_type):
+    """signoff's corner header when it runs a bench, else the kit's written here."""
+    check_header(corner, header, error_type)
     if header is None:
+        temp, vdd = kitlib.CORNERS[corner]
         header = Path(out) / "header.spice"
         header.write_text(kitlib.corner_header(corner, temp, vdd))
-    if not Path(header).is_file():
-        raise error_type(f"{header}: the corner header is missing")
     return Path(header).resolve()
 
 
@@ -71,7 +78,7 @@ def serve(name, arguments, folder, run, lines, check, errors, notes=None):
         result = run(corner, out)
     except commands.UnknownName as error:
         return commands.fail(name, error, commands.WRONG_ARGUMENT)
-    except errors as error:
+    except (commands.MissingInput, *errors) as error:
         return commands.fail(name, error)
     for note in notes(result) if notes else []:
         print(f"{name}: {note}", file=sys.stderr)

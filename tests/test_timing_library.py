@@ -85,3 +85,34 @@ def test_missing_or_garbled_inputs_fail(corner_without_inv2, tmp_path):
         timing_library(liberty, CORNER, [INV2], cells, tmp_path / "t.lib")
     with pytest.raises(CharacterizationError, match="Liberty library is missing"):
         timing_library(tmp_path / "nokit.lib", CORNER, [INV2], cells, tmp_path / "t.lib")
+
+
+def test_the_check_reads_every_table_where_the_library_holds_every_cell(tmp_path):
+    from drive_couple.cells.flow import timing_inputs
+    shutil.copy(LIBERTY, tmp_path / LIBERTY.name)
+    (tmp_path / "misses.txt").write_text("")
+    with pytest.raises(CharacterizationError, match=f"{INV2}.json: missing, so {INV2} cannot be timed"):
+        timing_inputs(tmp_path / LIBERTY.name, CORNER, [INV2], tmp_path / "cells")
+    (tmp_path / "cells" / CORNER).mkdir(parents=True)
+    shutil.copy(CASE, tmp_path / "cells" / CORNER / f"{INV2}.json")
+    timing_inputs(tmp_path / LIBERTY.name, CORNER, [INV2], tmp_path / "cells")
+    (tmp_path / "cells" / "tt_100C_1v80").mkdir()
+    shutil.copy(CASE, tmp_path / "cells" / "tt_100C_1v80" / f"{INV2}.json")
+    with pytest.raises(CharacterizationError, match=f"holds no result of {INV2} at tt_100C_1v80"):
+        timing_inputs(tmp_path / LIBERTY.name, "tt_100C_1v80", [INV2], tmp_path / "cells")
+    (tmp_path / "cells" / CORNER / f"{INV2}.json").write_text('{"groups": [')
+    with pytest.raises(CharacterizationError, match="not readable as JSON"):
+        timing_inputs(tmp_path / LIBERTY.name, CORNER, [INV2], tmp_path / "cells")
+
+
+def test_a_table_outside_the_make_sample_says_so(bench_inputs):
+    from drive_couple.cells.flow import table_hint
+    assert table_hint("build/cells", INV2) == "; run make characterize first"
+    assert table_hint("build/cells", "sky130_fd_sc_hd__buf_4") == (
+        "; make characterize does not characterize it, as config/sample.toml does not name it")
+    assert table_hint("build/release/cells", "sky130_fd_sc_hd__buf_4") == "; run make release-characterize first"
+    assert table_hint(bench_inputs.root / "build" / "cells", "sky130_fd_sc_hd__buf_4").endswith(
+        f"as {bench_inputs.root}/config/sample.toml does not name it")
+    (bench_inputs.config / "sample.toml").write_text("cells = [\n")
+    assert table_hint("build/cells", INV2).startswith(
+        "; make characterize characterizes the cells of config/sample.toml, which cannot be read")

@@ -8,6 +8,7 @@ from dataclasses import asdict
 from datetime import datetime, timezone
 from pathlib import Path
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.commands import UnknownName
 from drive_couple.cells.characterize import (
@@ -20,6 +21,7 @@ from drive_couple.reporting import source_revision
 from drive_couple.spice.runner import Pool, clean
 
 REFERENCE_CORNER = "tt_025C_1v80"  # the kit header that gives thresholds and units
+MAKE_SAMPLES = {"characterize": "config/sample.toml", "release-characterize": "config/release.toml"}
 
 
 def read_toml(path, what):
@@ -297,10 +299,16 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
 LIBRARY_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.MULTILINE)
 
 
+def misses_path(liberty):
+    """The list of arcs that the libraries beside liberty leave out."""
+    return Path(liberty).with_name("misses.txt")
+
+
 def library_cells(liberty):
     path = Path(liberty)
     if not path.is_file():
-        raise CharacterizationError(f"{path}: the Liberty library is missing")
+        raise CharacterizationError(f"{path}: the Liberty library is missing"
+                                    f"{commands.step_hint('lib', path.parent)}")
     return set(LIBRARY_CELL.findall(path.read_text()))
 
 
@@ -308,7 +316,8 @@ def left_out_arcs(misses, corner, names):
     """The arcs that the written library of the corner left out, of the cells named, from its misses.txt."""
     path = Path(misses)
     if not path.is_file():
-        raise CharacterizationError(f"{path}: the list of arcs left out of the libraries is missing")
+        raise CharacterizationError(f"{path}: the list of arcs left out of the libraries is missing"
+                                    f"{commands.step_hint('lib', path.parent)}")
     found = []
     for line in path.read_text().splitlines():
         key = line.split()[0] if line.strip() else ""
@@ -320,23 +329,56 @@ def left_out_arcs(misses, corner, names):
     return found
 
 
+def table_hint(cells_dir, name):
+    """The step that writes the characterized tables of a cell into cells_dir. A make target
+    characterizes the cells of its sample alone."""
+    made = commands.made_by("cells", cells_dir)
+    if made and made[0] in MAKE_SAMPLES:
+        target, root = made
+        sample = root / MAKE_SAMPLES[target]
+        try:
+            cells = load_sample(sample)["cells"]
+        except CharacterizationError as error:
+            return f"; make {target} characterizes the cells of {sample}, which cannot be read ({error})"
+        if name not in cells:
+            return f"; make {target} does not characterize it, as {sample} does not name it"
+    return commands.step_hint("cells", cells_dir)
+
+
+def cell_result(cells_dir, corner, name):
+    """The characterized tables of one cell at one corner, as the characterizer wrote them."""
+    path = Path(cells_dir) / corner / f"{name}.json"
+    if not path.is_file():
+        raise CharacterizationError(f"{path}: missing, so {name} cannot be timed at {corner}"
+                                    f"{table_hint(cells_dir, name)}")
+    result = read_result(path, f"result of {name} at {corner}")
+    if not isinstance(result, dict) or (result.get("cell"), result.get("corner")) != (name, corner):
+        raise CharacterizationError(f"{path}: holds no result of {name} at {corner}")
+    return result
+
+
+def timing_inputs(liberty, corner, names, cells_dir):
+    """Reads every file that timing_library may read for these cells at the corner: the library, its
+    misses.txt and each cell's characterized tables."""
+    library_cells(liberty)
+    kitlib.read_liberty_header(liberty)
+    left_out_arcs(misses_path(liberty), corner, names)
+    for name in sorted(set(names)):
+        cell_result(cells_dir, corner, name)
+
+
 def timing_library(liberty, corner, names, cells_dir, target):
     """The library that the benches time these cells with at the corner: the written one, or, where
     it leaves out one of the cells or an arc of one, a library of just these cells with every arc,
     written from their characterized tables in cells_dir. Returns the library and what it stands in for."""
     names = sorted(set(names))
     withdrawn = [f"cell:{name}/{corner}" for name in names if name not in library_cells(liberty)]
-    withdrawn += left_out_arcs(Path(liberty).with_name("misses.txt"), corner, names)
+    withdrawn += left_out_arcs(misses_path(liberty), corner, names)
     if not withdrawn:
         return Path(liberty), []
     paths = kitlib.kit_paths("sky130hd")
     header = kitlib.read_liberty_header(paths.liberty(REFERENCE_CORNER))
-    cells = []
-    for name in names:
-        path = Path(cells_dir) / corner / f"{name}.json"
-        if not path.is_file():
-            raise CharacterizationError(f"{path}: missing, so {name} cannot be timed at {corner}")
-        cells.append(read_result(path, f"result of {name} at {corner}"))
+    cells = [cell_result(cells_dir, corner, name) for name in names]
     temp, vdd = kitlib.CORNERS[corner]
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.wires.sweep import ROLES, WireError
 
@@ -247,7 +248,7 @@ def checked_rows(path, what, fields, expected):
     """Rows of a table as (line number, item, layer, numbers), every name of expected exactly once."""
     path = Path(path)
     if not path.is_file():
-        raise WireError(f"{path}: the {what} is missing; run the wires extraction first")
+        raise WireError(f"{path}: the {what} is missing{commands.step_hint('wires', path.parent)}")
     rows, seen = [], set()
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
