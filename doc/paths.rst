@@ -84,6 +84,13 @@ A cell left out of a library
 
 The written library of a corner leaves out a cell or an arc whose table misses its limit. The wires and path benches (and the glitch reference of the crosstalk bench) then time the cells they need from a library of just those cells with every arc, written from their characterized tables in ``build/cells`` (``timing_library`` in ``drive_couple/cells/flow.py``). Every row still prints at every corner, and the bench prints ``liberty_misses`` and names each miss on standard error. The shipped library still leaves the cell out. ``tests/test_timing_library.py`` times inv_2 through such a library on a 25 C library that lacks it, and the arrival equals that of the written library of the same run.
 
+Inputs
+------
+
+Each bench reads every input before its first ngspice run. The crosstalk and path benches read the path configuration, the netlist of every cell of their paths (the stages, the receivers, the aggressor driver and the aggressor receiver), the wire, path pair and line tables, and signoff's corner header where it hands one. Each path's circuit is built on the ports of those netlists. The path bench, the wires bench and the second references also read the corner's library, the ``misses.txt`` beside it and the characterized table of every cell they may time. A table is read even where the library holds the cell, because a stand-in library takes the tables of all the cells it times. The crosstalk bench times nothing in OpenSTA, so it reads no library and no table.
+
+A missing or garbled input stops the bench with one line on standard error that names the file and the step that writes it. The step fits the folder given: ``make extract`` for ``build/extracted``, ``make release-characterize`` for ``build/release/cells``, and the command with ``--out`` for a folder that make does not write. Where a table is missing from ``build/cells`` for a cell outside ``config/sample.toml``, such as buf_4, the aggressor driver of p2, p4 and p6, the message says so, because ``make characterize`` would not write it.
+
 Release paths
 -------------
 

@@ -149,6 +149,14 @@ def test_missing_table_fails(tmp_path, capsys):
     assert not (out / "analytic.json").exists()
 
 
+def test_missing_table_names_the_step_that_writes_it(bench_inputs, capsys):
+    bench_inputs.table.unlink()
+    assert bench.main(["--config", str(CONFIG)]) == 1
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].startswith("analytic: error: build/wires/table.csv: the wire table is missing")
+    assert error[0].endswith("; run make wires first")
+
+
 def test_missing_kit_file_fails(tmp_path, capsys):
     config = tmp_path / "analytic.toml"
     config.write_text(CONFIG.read_text().replace("sky130A.tech", "missing.tech"))

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from drive_couple import commands
 from drive_couple.cells import flow
 from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.commands import UnknownName
@@ -39,6 +40,32 @@ def error_line(result, status, command, *inputs):
     for text in inputs:
         assert str(text) in lines[0], lines[0]
     return lines[0]
+
+
+# STEP HINTS
+
+@pytest.mark.parametrize("kind, folder, hint", [
+    ("extracted", "build/extracted", "; run make extract first"),
+    ("extracted", "build/release/extracted", "; run make release-extract first"),
+    ("cells", "/work/project/build/cells", "; run make characterize first"),
+    ("cells", "build/release/cells", "; run make release-characterize first"),
+    ("lib", "build/lib", "; run make liberty first"),
+    ("lib", "../project/build/release/lib", "; run make release-liberty first"),
+    ("wires", "build/wires", "; run make wires first"),
+    ("cells", "release/cells", "; run python3 -m drive_couple characterize --out release/cells first"),
+    ("lib", "lib", "; run python3 -m drive_couple liberty --out lib first"),
+    ("wires", "build/wires/old", "; run python3 -m drive_couple wires --out build/wires/old first"),
+    ("extracted", "cells", "; run signoff extract CONFIG CELL --to cells first"),
+])
+def test_step_hint_fits_the_folder(kind, folder, hint):
+    assert commands.step_hint(kind, folder) == hint
+
+
+def test_made_by_gives_the_root_that_make_runs_in():
+    assert commands.made_by("cells", "/work/project/build/release/cells") == ("release-characterize",
+                                                                              Path("/work/project"))
+    assert commands.made_by("cells", "build/cells") == ("characterize", Path("."))
+    assert commands.made_by("cells", "build/lib") is None
 
 
 # PYTHON3 -M DRIVE_COUPLE
@@ -199,7 +226,7 @@ def test_crosstalk_bench_missing_paths(tmp_path):
 def test_crosstalk_bench_before_extraction(tmp_path):
     result = run("drive_couple.crosstalk.bench", "--corner", "tt_025C_1v80", "--paths", PATHS, "--cells", CELLS,
                  "--sweep", SWEEP, cwd=tmp_path)
-    error_line(result, 1, "crosstalk", "build/extracted", "signoff extract")
+    error_line(result, 1, "crosstalk", "build/extracted", "run make extract first")
     assert list(tmp_path.iterdir()) == []
 
 
@@ -222,8 +249,9 @@ def ci_netlists(tmp_path):
     """Stand-ins for the four cells of the CI sample, which the release paths do not stop at."""
     extracted = tmp_path / "extracted"
     extracted.mkdir()
-    for cell in ("inv_2", "nand2_1", "a21oi_2", "buf_8"):
-        (extracted / f"sky130_fd_sc_hd__{cell}.spice").write_text("")
+    for cell, ports in (("inv_2", "A VGND VNB VPB VPWR Y"), ("nand2_1", "A B VGND VNB VPB VPWR Y"),
+                        ("a21oi_2", "A1 A2 B1 VGND VNB VPB VPWR Y"), ("buf_8", "A VGND VNB VPB VPWR X")):
+        (extracted / f"sky130_fd_sc_hd__{cell}.spice").write_text(f".subckt sky130_fd_sc_hd__{cell} {ports}\n.ends\n")
     return extracted
 
 

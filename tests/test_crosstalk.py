@@ -498,3 +498,113 @@ def test_a_coupled_net_inside_the_path_takes_its_input_ramp_from_the_quiet_path(
     assert set(transitions) == {"rise", "fall"}
     assert all(0.005 < value < 0.08 for value in transitions.values()), transitions
     assert pool.runs == 2
+
+
+# INPUTS BEFORE ANY RUN
+
+ROLES = ["stage", "receiver", "aggressor driver", "aggressor receiver"]
+
+
+def one_error(capsys, command, *texts):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"{command}: error: "), lines
+    for text in texts:
+        assert str(text) in lines[0], lines[0]
+
+
+def test_the_cells_of_a_path_are_its_stages_receivers_and_aggressor_cells(bench_inputs):
+    path = load_paths("config/paths.toml", "config/cells.toml")["x"]
+    assert path.cells() == sorted({*bench_inputs.roles.values(), BUF8})
+    assert set(load_paths(PATHS, CELLS)["p2"].cells()) == {
+        A21OI, "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__xnor3_1", "sky130_fd_sc_hd__fa_2",
+        "sky130_fd_sc_hd__o2bb2ai_4", BUF8, "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_4",
+        "sky130_fd_sc_hd__nand2_1"}
+
+
+def test_complete_inputs_pass_the_check_and_reach_the_first_run(bench_inputs, no_runs):
+    chosen = bench.check_inputs("tt_025C_1v80", "config/paths.toml", "config/cells.toml", "build/extracted",
+                                "build/wires/table.csv", "config/wires.toml")
+    assert [path.name for path in chosen] == ["x"]
+    references.check_inputs("config/paths.toml", "config/cells.toml", "build/extracted", "build/wires/table.csv",
+                            "config/wires.toml")
+    with pytest.raises(AssertionError, match="a run started"):
+        bench.main(["--corner", "tt_025C_1v80"])
+    with pytest.raises(AssertionError, match="a run started"):
+        references.main([])
+
+
+@pytest.mark.parametrize("role", ROLES)
+def test_bench_without_the_netlist_of_a_cell_stops_before_any_run(bench_inputs, no_runs, capsys, role):
+    missing = bench_inputs.extracted / f"{bench_inputs.roles[role]}.spice"
+    missing.unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "crosstalk", missing.relative_to(bench_inputs.root), "run make extract first")
+
+
+@pytest.mark.parametrize("name", ["table.csv", PATH_TABLE, "lines.csv"])
+def test_bench_without_a_wire_table_stops_before_any_run(bench_inputs, no_runs, capsys, name):
+    (bench_inputs.table.with_name(name)).unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "crosstalk", f"build/wires/{name}", "run make wires first")
+
+
+def test_bench_without_the_header_stops_before_any_run(bench_inputs, no_runs, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "absent_header.spice")
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "crosstalk", "absent_header.spice", "signoff run writes it")
+
+
+def test_bench_on_the_release_netlists_names_the_release_step(bench_inputs, no_runs, capsys):
+    import shutil
+    release = bench_inputs.build / "release" / "extracted"
+    shutil.copytree(bench_inputs.extracted, release)
+    (release / f"{bench_inputs.roles['aggressor driver']}.spice").unlink()
+    assert bench.main(["--corner", "tt_025C_1v80", "--extracted", "build/release/extracted"]) == 1
+    one_error(capsys, "crosstalk", "build/release/extracted/sky130_fd_sc_hd__buf_4.spice",
+              "run make release-extract first")
+
+
+@pytest.mark.parametrize("file, text, message", [
+    ("build/wires/table.csv", "structure,layer\n", "header"),
+    ("build/wires/lines.csv", "structure,layer,length_um,ground_ff\nmet1_l10,met1,10,nokit\n", "lines.csv"),
+    ("build/extracted/sky130_fd_sc_hd__nand2_1.spice", "* no subcircuit\n", "no subcircuit"),
+    ("build/extracted/sky130_fd_sc_hd__buf_4.spice", ".subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR Z\n",
+     "build/extracted: sky130_fd_sc_hd__buf_4: pins ['X'] are not ports"),
+    ("config/paths.toml", "[path.x\n", "paths.toml"),
+])
+def test_bench_with_a_garbled_input_stops_before_any_run(bench_inputs, no_runs, capsys, file, text, message):
+    (bench_inputs.root / file).write_text(text)
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "crosstalk", message)
+
+
+@pytest.mark.parametrize("role, step", [
+    ("stage", "run make characterize first"),
+    ("receiver", "run make characterize first"),
+    ("aggressor driver", "make characterize does not characterize it, as config/sample.toml does not name it"),
+    ("aggressor receiver", "run make characterize first"),
+])
+def test_references_without_the_table_of_a_cell_stop_before_any_run(bench_inputs, no_runs, capsys, role, step):
+    cell = bench_inputs.roles[role]
+    (bench_inputs.cells / f"{cell}.json").unlink()
+    assert references.main([]) == 1
+    one_error(capsys, "references", f"build/cells/tt_025C_1v80/{cell}.json", step)
+
+
+@pytest.mark.parametrize("role", ROLES)
+def test_references_without_the_netlist_of_a_cell_stop_before_any_run(bench_inputs, no_runs, capsys, role):
+    cell = bench_inputs.roles[role]
+    (bench_inputs.extracted / f"{cell}.spice").unlink()
+    assert references.main([]) == 1
+    one_error(capsys, "references", f"build/extracted/{cell}.spice", "run make extract first")
+
+
+@pytest.mark.parametrize("file, step", [
+    ("build/lib/drive_couple__tt_025C_1v80.lib", "run make liberty first"),
+    ("build/lib/misses.txt", "run make liberty first"),
+    ("build/wires/path_pairs.csv", "run make wires first"),
+])
+def test_references_without_an_input_stop_before_any_run(bench_inputs, no_runs, capsys, file, step):
+    (bench_inputs.root / file).unlink()
+    assert references.main([]) == 1
+    one_error(capsys, "references", file, step)

@@ -650,3 +650,36 @@ def test_main_exit_codes(monkeypatch, tmp_path, capsys):
     assert bench.main(["--corner", "nokit", "--out", str(tmp_path / "bench")]) == 2
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "bench").exists()
+
+
+# INPUTS BEFORE ANY RUN
+
+def one_error(capsys, command, *texts):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"{command}: error: "), lines
+    for text in texts:
+        assert str(text) in lines[0], lines[0]
+
+
+def test_complete_inputs_reach_the_first_run(bench_inputs, no_runs):
+    with pytest.raises(AssertionError, match="a run started"):
+        bench.main(["--corner", CORNER])
+
+
+@pytest.mark.parametrize("sample", ["ci", "release"])
+def test_without_the_wire_table_no_run_starts(bench_inputs, no_runs, capsys, sample):
+    bench_inputs.table.unlink()
+    assert bench.main(["--corner", CORNER, "--sample", sample]) == 1
+    one_error(capsys, "integrator", "build/wires/table.csv", "run make wires first")
+
+
+def test_without_the_header_no_run_starts(bench_inputs, no_runs, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "absent_header.spice")
+    assert bench.main(["--corner", CORNER]) == 1
+    one_error(capsys, "integrator", "absent_header.spice", "signoff run writes it")
+
+
+def test_a_garbled_wire_table_stops_the_bench_before_any_run(bench_inputs, no_runs, capsys):
+    bench_inputs.table.write_text(bench_inputs.table.read_text().replace("met1_l35_s0p14", "met1_l35_s0p99"))
+    assert bench.main(["--corner", CORNER]) == 1
+    one_error(capsys, "integrator", "build/wires/table.csv", "met1_l35_s0p99")

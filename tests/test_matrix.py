@@ -188,6 +188,20 @@ def test_bench_fails_on_a_failed_magic_run(monkeypatch, capsys, tmp_path):
     assert LAYOUT in message and "magic failed" in message
 
 
+@pytest.mark.parametrize("file, text", [("matrix.toml", "layers = [\n"), ("wires.toml", None)])
+def test_bench_reads_its_inputs_before_any_run(monkeypatch, capsys, tmp_path, no_runs, file, text):
+    def refuse(*arguments, **keywords):
+        raise AssertionError("Magic started before the inputs were read")
+
+    monkeypatch.setattr(lines, "extract_all", refuse)
+    config, sweep = met1_only(tmp_path), SWEEP
+    if text is None:
+        sweep = tmp_path / file
+    else:
+        config.write_text(text)
+    assert file in run_main(monkeypatch, capsys, tmp_path, config, sweep)
+
+
 # REAL RUN
 
 @pytest.fixture(scope="module")

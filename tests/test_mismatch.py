@@ -83,3 +83,36 @@ def test_main_with_an_unknown_corner(bare_environment, capsys, tmp_path):
     assert len(error) == 1
     assert "integrator_mismatch: error:" in error[0] and "nokit" in error[0]
     assert not (tmp_path / "bench").exists()
+
+
+# INPUTS BEFORE ANY RUN
+
+def one_error(capsys, *texts):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("integrator_mismatch: error: "), lines
+    for text in texts:
+        assert str(text) in lines[0], lines[0]
+
+
+def test_complete_inputs_reach_the_first_run(bench_inputs, no_runs):
+    with pytest.raises(AssertionError, match="a run started"):
+        mismatch.main(["--corner", "tt_025C_1v80"])
+
+
+def test_without_the_wire_table_no_run_starts(bench_inputs, no_runs, capsys):
+    bench_inputs.table.unlink()
+    assert mismatch.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "build/wires/table.csv", "run make wires first")
+
+
+def test_without_the_header_no_run_starts(bench_inputs, no_runs, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "absent_header.spice")
+    assert mismatch.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "absent_header.spice", "signoff run writes it")
+
+
+def test_a_mismatch_pair_outside_the_sweep_stops_the_bench_before_any_run(bench_inputs, no_runs, capsys):
+    settings = bench_inputs.config / "integrator.toml"
+    settings.write_text(settings.read_text().replace('structure = "met1_l35_s0p14"', 'structure = "met9_l35_s0p14"'))
+    assert mismatch.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "met9_l35_s0p14")

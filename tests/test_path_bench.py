@@ -271,3 +271,104 @@ def test_glitch_difference_just_inside_and_just_past_25_mv(s1, path_high, inside
     rows = bench.compare(s1, net_result(), whole, runs, bench.increments(s1, net_result()))
     summary = bench.summarize(s1, rows, net_result(), whole, {"worst_pct": 0.2})
     assert (summary["glitch_difference_mv"] <= 25.0) is inside
+
+
+# INPUTS BEFORE ANY RUN
+
+def one_error(capsys, *texts):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("paths: error: "), lines
+    for text in texts:
+        assert str(text) in lines[0], lines[0]
+
+
+def test_complete_inputs_pass_the_check_and_reach_the_first_run(bench_inputs, no_runs):
+    bench.check_inputs("tt_025C_1v80", None, "config/paths.toml", "config/cells.toml", "build/extracted",
+                       "build/wires/table.csv", "config/wires.toml")
+    with pytest.raises(AssertionError, match="a run started"):
+        bench.main(["--corner", "tt_025C_1v80"])
+
+
+@pytest.mark.parametrize("role", ["stage", "receiver", "aggressor driver", "aggressor receiver"])
+def test_without_the_netlist_of_a_cell_no_run_starts(bench_inputs, no_runs, capsys, role):
+    cell = bench_inputs.roles[role]
+    (bench_inputs.extracted / f"{cell}.spice").unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, f"build/extracted/{cell}.spice", "run make extract first")
+
+
+@pytest.mark.parametrize("role, step", [
+    ("stage", "run make characterize first"),
+    ("receiver", "run make characterize first"),
+    ("aggressor driver", "make characterize does not characterize it, as config/sample.toml does not name it"),
+    ("aggressor receiver", "run make characterize first"),
+])
+def test_without_the_characterized_table_of_a_cell_no_run_starts(bench_inputs, no_runs, capsys, role, step):
+    cell = bench_inputs.roles[role]
+    (bench_inputs.cells / f"{cell}.json").unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, f"build/cells/tt_025C_1v80/{cell}.json: missing, so {cell} cannot be timed", step)
+
+
+@pytest.mark.parametrize("file, step", [
+    ("build/lib/drive_couple__tt_025C_1v80.lib", "run make liberty first"),
+    ("build/lib/misses.txt", "run make liberty first"),
+    ("build/wires/table.csv", "run make wires first"),
+    ("build/wires/path_pairs.csv", "run make wires first"),
+    ("build/wires/lines.csv", "run make wires first"),
+])
+def test_without_an_input_no_run_starts(bench_inputs, no_runs, capsys, file, step):
+    (bench_inputs.root / file).unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, file, step)
+
+
+def test_without_the_header_no_run_starts(bench_inputs, no_runs, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "absent_header.spice")
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "absent_header.spice", "signoff run writes it")
+
+
+def test_the_release_folders_name_the_release_steps(bench_inputs, no_runs, capsys):
+    import shutil
+    release = bench_inputs.build / "release"
+    shutil.copytree(bench_inputs.build / "cells", release / "cells")
+    shutil.copytree(bench_inputs.build / "lib", release / "lib")
+    arguments = ["--corner", "tt_025C_1v80", "--liberty", "build/release/lib/drive_couple__tt_025C_1v80.lib",
+                 "--cells-dir", "build/release/cells"]
+    (release / "cells" / "tt_025C_1v80" / "sky130_fd_sc_hd__buf_4.json").unlink()
+    assert bench.main(arguments) == 1
+    one_error(capsys, "build/release/cells/tt_025C_1v80/sky130_fd_sc_hd__buf_4.json",
+              "run make release-characterize first")
+    (release / "lib" / "misses.txt").unlink()
+    assert bench.main(arguments) == 1
+    one_error(capsys, "build/release/lib/misses.txt", "run make release-liberty first")
+
+
+def test_a_folder_that_make_does_not_write_names_the_command(bench_inputs, no_runs, capsys):
+    assert bench.main(["--corner", "tt_025C_1v80", "--cells-dir", "elsewhere"]) == 1
+    one_error(capsys, "elsewhere/tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.json",
+              "run python3 -m drive_couple characterize --out elsewhere first")
+
+
+@pytest.mark.parametrize("file, text, message", [
+    ("build/cells/tt_025C_1v80/sky130_fd_sc_hd__buf_4.json", '{"cell": ', "not readable as JSON"),
+    ("build/cells/tt_025C_1v80/sky130_fd_sc_hd__buf_4.json",
+     '{"cell": "sky130_fd_sc_hd__buf_8", "corner": "tt_025C_1v80"}', "holds no result of sky130_fd_sc_hd__buf_4"),
+    ("build/lib/misses.txt", "left out: something\n", "not understood"),
+    ("build/lib/drive_couple__tt_025C_1v80.lib", "", "no library group"),
+])
+def test_a_garbled_input_stops_the_bench_before_any_run(bench_inputs, no_runs, capsys, file, text, message):
+    (bench_inputs.root / file).write_text(text)
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, file, message)
+
+
+def test_a_garbled_net_bench_of_this_signoff_run_stops_the_bench_before_any_run(bench_inputs, no_runs, capsys,
+                                                                                monkeypatch):
+    found = bench_inputs.root / "spec" / "crosstalk" / "tt_025C_1v80" / "crosstalk.json"
+    found.parent.mkdir(parents=True)
+    found.write_text('{"corner": ')
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_inputs.root / "spec" / "paths" / "tt_025C_1v80"))
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, found, "not readable")

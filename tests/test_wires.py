@@ -567,6 +567,60 @@ def test_bench_corner_disagrees(bare_environment, capsys, monkeypatch, tmp_path,
     assert variable in capsys.readouterr().err
 
 
+def one_error(capsys, *texts):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("wires: error: "), lines
+    for text in texts:
+        assert str(text) in lines[0], lines[0]
+
+
+def test_bench_with_complete_inputs_reaches_the_first_run(bench_inputs, no_runs):
+    bench.check_inputs("tt_025C_1v80", "build/wires/table.csv", "config/wires.toml", None, None, None,
+                       "build/cells")
+    with pytest.raises(AssertionError, match="a run started"):
+        bench.main(["--corner", "tt_025C_1v80"])
+
+
+@pytest.mark.parametrize("file, step", [
+    ("build/extracted/sky130_fd_sc_hd__inv_2.spice", "run make extract first"),
+    ("build/lib/drive_couple__tt_025C_1v80.lib", "run make liberty first"),
+    ("build/lib/misses.txt", "run make liberty first"),
+    ("build/cells/tt_025C_1v80/sky130_fd_sc_hd__inv_2.json", "run make characterize first"),
+    ("build/wires/table.csv", "run make wires first"),
+    ("build/wires/path_pairs.csv", "run make wires first"),
+])
+def test_bench_without_an_input_stops_before_any_run(bench_inputs, no_runs, capsys, file, step):
+    (bench_inputs.root / file).unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, file, step)
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_bench_without_the_file_that_signoff_hands_it_stops_before_any_run(bench_inputs, no_runs, capsys,
+                                                                           monkeypatch, variable):
+    monkeypatch.setenv(variable, "absent.spice")
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "absent.spice", "signoff run writes it")
+
+
+def test_bench_on_the_release_tables_names_the_release_step(bench_inputs, no_runs, capsys):
+    import shutil
+    release = bench_inputs.build / "release"
+    shutil.copytree(bench_inputs.build / "cells", release / "cells")
+    shutil.copytree(bench_inputs.build / "lib", release / "lib")
+    (release / "cells" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_2.json").unlink()
+    assert bench.main(["--corner", "tt_025C_1v80", "--liberty", "build/release/lib/drive_couple__tt_025C_1v80.lib",
+                       "--cells-dir", "build/release/cells"]) == 1
+    one_error(capsys, "build/release/cells/tt_025C_1v80/sky130_fd_sc_hd__inv_2.json",
+              "run make release-characterize first")
+
+
+def test_bench_with_a_netlist_without_the_driver_stops_before_any_run(bench_inputs, no_runs, capsys):
+    (bench_inputs.extracted / "sky130_fd_sc_hd__inv_2.spice").write_text("* nothing\n")
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "build/extracted/sky130_fd_sc_hd__inv_2.spice", "no subcircuit")
+
+
 # LADDER AND COUNT LIMITS
 
 def test_ladder_change_near_limit(longest):

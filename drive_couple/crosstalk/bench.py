@@ -11,7 +11,7 @@ import numpy as np
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
-from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
+from drive_couple.benches import check_header, corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.characterize import DECKS, CharacterizationError, subckt_ports
 from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
 from drive_couple.crosstalk import direction, glitch, netlist, search, stimulus
@@ -60,22 +60,28 @@ class Setup:
 
 # VIEWS AT THE CORNER
 
-def path_wires(path, corner, header, pool, table, sweep_path):
-    """The ladders of the path's coupled pair and of its other nets at this corner, from the wires stage,
-    and the figures they were built from. The pair is a structure of the sweep or one of its path pairs."""
-    sweep = load_sweep(sweep_path)
+def path_nets(path, sweep, sweep_path):
+    """The line pair of the path's coupled net, a structure of the sweep or one of its path pairs, and
+    the isolated line of its other nets."""
     structures = sweep.by_name(path_pairs=True)
     name = path.coupled.structure
     if name not in structures:
         raise CrosstalkError(f"{path.name}: the coupled pair {name} is neither a structure nor a [[pair]] "
                              f"of {sweep_path}")
-    structure = structures[name]
     lines = [line for line in sweep.lines
              if line.layer.name == path.net_layer and line.length_um == path.net_length_um]
     if not lines:
         raise CrosstalkError(f"{path.name}: no isolated {path.net_layer} line of {path.net_length_um:g} um "
                              f"in {sweep_path}")
-    line = lines[0]
+    return structures[name], lines[0]
+
+
+def path_wires(path, corner, header, pool, table, sweep_path):
+    """The ladders of the path's coupled pair and of its other nets at this corner, from the wires stage,
+    and the figures they were built from."""
+    sweep = load_sweep(sweep_path)
+    name = path.coupled.structure
+    structure, line = path_nets(path, sweep, sweep_path)
     caps = read_pair_tables(table, sweep)
     line_caps = read_line_table(Path(table).with_name("lines.csv"), sweep)
 
@@ -98,7 +104,7 @@ def views_at(path, corner, header, pool, extracted, table, sweep_path):
     for cell in path.cells():
         file = Path(extracted) / f"{cell}.spice"
         if not file.is_file():
-            raise CrosstalkError(f"{file}: the {cell} netlist is missing; run signoff extract first")
+            raise CrosstalkError(f"{file}: the {cell} netlist is missing{commands.step_hint('extracted', extracted)}")
         ports[cell] = subckt_ports(file, cell)
         includes.append(str(file.resolve()))
     views = netlist.Views(ports, tuple(includes), PAIR, LINE, spice_subckt(pair, PAIR) + line_subckt(single, LINE))
@@ -494,19 +500,41 @@ def figures(result):
     return lines
 
 
-def check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs="ci"):
-    """The paths, the netlists of their cells and the wire tables, read before any run."""
+def check_netlists(paths, extracted):
+    """The netlist of every cell of the paths, and each path's circuit on the ports of their subcircuits."""
+    hint = commands.step_hint("extracted", extracted)
+    if not Path(extracted).is_dir():
+        raise commands.MissingInput(f"{extracted}: the extracted netlists are missing{hint}")
+    cells = sorted({cell for path in paths for cell in path.cells()})
+    files = {cell: commands.present(Path(extracted) / f"{cell}.spice", f"{cell} netlist", hint) for cell in cells}
+    ports = {cell: subckt_ports(file, cell) for cell, file in files.items()}
+    for path in paths:
+        try:
+            netlist.circuit(path, netlist.Views(ports, (), PAIR, LINE, ""), 0, "0", "0")
+        except netlist.NetlistError as error:
+            raise CrosstalkError(f"{path.name} on the netlists in {extracted}: {error}") from None
+
+
+def check_paths(corner, paths, extracted, table, sweep_path, header=None):
+    """The netlists and wire tables of the paths, the corner header and the kit's thresholds, read
+    before any run."""
+    check_netlists(paths, extracted)
+    sweep = load_sweep(sweep_path)
+    for path in paths:
+        path_nets(path, sweep, sweep_path)
+    read_pair_tables(table, sweep)
+    read_line_table(Path(table).with_name("lines.csv"), sweep)
+    check_header(corner, header)
+    thresholds()
+
+
+def check_inputs(corner, paths_path, cells_path, extracted, table, sweep_path, runs="ci", header=None):
+    """The paths of the run and their inputs, read before any run. Returns the paths."""
     chosen = [path for path in load_paths(paths_path, cells_path).values() if path.runs == runs]
     if not chosen:
         raise CrosstalkError(f"{paths_path}: no path runs in {runs}")
-    if not Path(extracted).is_dir():
-        raise commands.MissingInput(f"{extracted}: the extracted netlists are missing; run signoff extract first")
-    for path in chosen:
-        for cell in path.cells():
-            commands.present(Path(extracted) / f"{cell}.spice", f"{cell} netlist", "; run signoff extract first")
-    sweep = load_sweep(sweep_path)
-    read_pair_tables(table, sweep)
-    read_line_table(Path(table).with_name("lines.csv"), sweep)
+    check_paths(corner, chosen, extracted, table, sweep_path, header)
+    return chosen
 
 
 def notes(result):
@@ -535,8 +563,8 @@ def main(argv=None):
     return serve("crosstalk", arguments, "crosstalk", lambda corner, out: run_bench(
         corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
         os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs), figures,
-        lambda corner: check_inputs(arguments.paths, arguments.cells, arguments.extracted, arguments.table,
-                                    arguments.sweep, arguments.runs),
+        lambda corner: check_inputs(corner, arguments.paths, arguments.cells, arguments.extracted, arguments.table,
+                                    arguments.sweep, arguments.runs, os.environ.get("SIGNOFF_HEADER")),
         (CrosstalkError, commands.MissingInput, *ERRORS), notes)
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from drive_couple import commands
 from drive_couple.benches import corner_header, cpu_seconds
 from drive_couple.cells.characterize import DECKS
-from drive_couple.cells.flow import timing_library
+from drive_couple.cells.flow import timing_inputs, timing_library
 from drive_couple.crosstalk import bench, glitch, netlist, stimulus
 from drive_couple.crosstalk.paths import load_paths
 from drive_couple.spice.measure import MeasurementError
@@ -151,17 +151,31 @@ def glitch_against_pole(setup, wire, holds, pool, liberty, folder, cells_dir="bu
 
 # RUN
 
+def reference_path(paths_path, cells_path):
+    """The first CI path, which the references run on."""
+    chosen = [path for path in load_paths(paths_path, cells_path).values() if path.runs == "ci"]
+    if not chosen:
+        raise ReferenceError(f"{paths_path}: no CI path")
+    return chosen[0]
+
+
+def check_inputs(paths_path, cells_path, extracted, table, sweep_path, liberty=None, cells_dir="build/cells"):
+    """The path's netlists and wire tables, the library with its misses.txt and the characterized
+    tables of every cell of the path, read before any run."""
+    path = reference_path(paths_path, cells_path)
+    bench.check_paths(CORNER, [path], extracted, table, sweep_path)
+    timing_inputs(liberty or f"build/lib/drive_couple__{CORNER}.lib", CORNER, path.cells(), cells_dir)
+
+
 def run(out, paths_path="config/paths.toml", cells_path="config/cells.toml", extracted="build/extracted",
-        table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None, workers=None):
+        table="build/wires/table.csv", sweep_path="config/wires.toml", liberty=None, workers=None,
+        cells_dir="build/cells"):
     started, cpu = time.monotonic(), cpu_seconds()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     header = corner_header(CORNER, out, None, ReferenceError)
     liberty = Path(liberty or f"build/lib/drive_couple__{CORNER}.lib")
-    chosen = [path for path in load_paths(paths_path, cells_path).values() if path.runs == "ci"]
-    if not chosen:
-        raise ReferenceError(f"{paths_path}: no CI path")
-    path = chosen[0]
+    path = reference_path(paths_path, cells_path)
 
     pool = Pool(out / "runs", workers)
     try:
@@ -172,7 +186,7 @@ def run(out, paths_path="config/paths.toml", cells_path="config/cells.toml", ext
         quiet, *held_runs = (outcome.value for outcome in pool.run(jobs))
         holds = dict(zip(bench.HELD, held_runs))
         aggressor = {hold.aggressor_edge: hold for hold in holds.values()}
-        glitches = glitch_against_pole(setup, wire, holds, pool, liberty, out)
+        glitches = glitch_against_pole(setup, wire, holds, pool, liberty, out, cells_dir)
         swept = sweep_against_search(setup, quiet, aggressor, pool)
     finally:
         pool.close()
@@ -217,15 +231,15 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--table", default="build/wires/table.csv")
     parser.add_argument("--liberty")
+    parser.add_argument("--cells-dir", default="build/cells", help="the characterized tables that stand in for "
+                                                                   "the receiver where the library leaves it out")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     try:
-        bench.check_inputs(arguments.paths, "config/cells.toml", arguments.extracted, arguments.table,
-                           "config/wires.toml")
-        commands.present(arguments.liberty or f"build/lib/drive_couple__{CORNER}.lib", "Liberty library",
-                         "; run make liberty first")
+        check_inputs(arguments.paths, "config/cells.toml", arguments.extracted, arguments.table, "config/wires.toml",
+                     arguments.liberty, arguments.cells_dir)
         result = run(arguments.out, arguments.paths, extracted=arguments.extracted, table=arguments.table,
-                     liberty=arguments.liberty, workers=arguments.workers)
+                     liberty=arguments.liberty, workers=arguments.workers, cells_dir=arguments.cells_dir)
     except (ReferenceError, bench.CrosstalkError, commands.MissingInput, *bench.ERRORS) as error:
         return commands.fail("references", error)
     print("\n".join(lines(result)))

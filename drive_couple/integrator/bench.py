@@ -6,7 +6,7 @@ from pathlib import Path
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
-from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
+from drive_couple.benches import check_header, corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.integrator import circuit, formula
 from drive_couple.integrator.circuit import IntegratorError
@@ -46,13 +46,17 @@ def sample_structures(settings, sample, sweep, caps):
     return release_structures(settings, sweep, caps) if sample == "release" else list(settings.sample)
 
 
-def line_points(settings, sweep, caps, names, corner, header, pool):
-    """The sample's line pairs as the wires stage writes them at this corner."""
+def sweep_structures(sweep, names):
     structures = sweep.by_name()
     unknown = [name for name in names if name not in structures]
     if unknown:
         raise IntegratorError(f"sample structures not in the wire sweep: {', '.join(unknown)}")
-    chosen = [structures[name] for name in names]
+    return [structures[name] for name in names]
+
+
+def line_points(settings, sweep, caps, names, corner, header, pool):
+    """The sample's line pairs as the wires stage writes them at this corner."""
+    chosen = sweep_structures(sweep, names)
     ohms = resistance.measure_lines(chosen, corner, header, kitlib.kit_paths("sky130hd").models, pool)
     points = []
     for structure in chosen:
@@ -207,13 +211,14 @@ def bench_parser(module, command, description, folder):
     return parser
 
 
-def check_inputs(arguments, points=None, sample="ci"):
-    """The settings, the points asked for and the wire table, read before any run. The release's
-    line pairs follow from the table, so it is read first there."""
+def check_inputs(corner, arguments, points=None, sample="ci", header=None):
+    """The settings, the points asked for, the wire table and the header, read before any run. The
+    release's line pairs follow from the table, so it is read first there."""
     settings = circuit.load_settings(arguments.settings)
     sweep = load_sweep(arguments.sweep)
     caps = read_table(arguments.table, sweep) if sample == "release" else None
     names = sample_structures(settings, sample, sweep, caps)
+    sweep_structures(sweep, names)
     if points:
         known = [circuit.ideal_point(settings, value).name for value in settings.ideal_ff] + names
         unknown = [name for name in points if name not in known]
@@ -221,6 +226,7 @@ def check_inputs(arguments, points=None, sample="ci"):
             raise commands.UnknownName(f"no point named {', '.join(unknown)}; the points are {', '.join(known)}")
     if caps is None:
         read_table(arguments.table, sweep)
+    check_header(corner, header)
 
 
 def main(argv=None):
@@ -236,7 +242,8 @@ def main(argv=None):
     return serve("integrator", arguments, "integrator", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
         arguments.workers, not arguments.without_dummy, arguments.point, arguments.sample), figures,
-        lambda corner: check_inputs(arguments, arguments.point, arguments.sample), ERRORS)
+        lambda corner: check_inputs(corner, arguments, arguments.point, arguments.sample,
+                                    os.environ.get("SIGNOFF_HEADER")), ERRORS)
 
 
 if __name__ == "__main__":

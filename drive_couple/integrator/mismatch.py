@@ -7,7 +7,8 @@ from pathlib import Path
 from drive_couple import kit as kitlib
 from drive_couple.benches import corner_header, cpu_seconds, figure_line, serve
 from drive_couple.integrator import circuit, formula
-from drive_couple.integrator.bench import ERRORS, bench_parser, check_inputs, evaluate, line_points, row_lines
+from drive_couple.integrator import bench as integrator
+from drive_couple.integrator.bench import ERRORS, bench_parser, evaluate, line_points, row_lines
 from drive_couple.integrator.circuit import IntegratorError
 from drive_couple.spice.runner import Pool
 from drive_couple.wires.extraction import read_table
@@ -81,13 +82,21 @@ def figures(result):
     return lines
 
 
+def check_inputs(corner, arguments, header=None):
+    """The integrator's inputs and the mismatch line pair, read before any run."""
+    integrator.check_inputs(corner, arguments, header=header)
+    settings = circuit.load_settings(arguments.settings)
+    integrator.sweep_structures(load_sweep(arguments.sweep), [settings.mismatch_structure])
+
+
 def main(argv=None):
     arguments = bench_parser("mismatch", "integrator_mismatch", "counter Ccp of the integrator with one switch "
                              "widened and no offset capacitor, against the direct charge at one corner",
                              "integrator_mismatch").parse_args(argv)
     return serve("integrator_mismatch", arguments, "integrator_mismatch", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.settings, os.environ.get("SIGNOFF_HEADER"),
-        arguments.workers), figures, lambda corner: check_inputs(arguments), ERRORS)
+        arguments.workers), figures, lambda corner: check_inputs(corner, arguments, os.environ.get("SIGNOFF_HEADER")),
+        ERRORS)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
-from drive_couple.cells.flow import timing_library
+from drive_couple.cells.flow import timing_inputs, timing_library
 from drive_couple.crosstalk import bench as crosstalk
 from drive_couple.crosstalk.paths import EDGES, load_paths
 from drive_couple.paths import timing, views
@@ -324,10 +324,17 @@ def figures(result):
     return lines
 
 
-def check_inputs(corner, liberty, paths_path, cells_path, extracted, table, sweep_path, runs="ci"):
-    commands.present(liberty or f"build/lib/drive_couple__{corner}.lib", "Liberty library",
-                     "; run make liberty first")
-    crosstalk.check_inputs(paths_path, cells_path, extracted, table, sweep_path, runs)
+def check_inputs(corner, liberty, paths_path, cells_path, extracted, table, sweep_path, runs="ci",
+                 cells_dir="build/cells", header=None):
+    """The inputs of the crosstalk bench, the library with its misses.txt and the characterized tables
+    of every cell of the paths, and the net bench of this signoff run where there is one, read before
+    any run."""
+    liberty = Path(liberty or f"build/lib/drive_couple__{corner}.lib")
+    commands.present(liberty, "Liberty library", commands.step_hint("lib", liberty.parent))
+    chosen = crosstalk.check_inputs(corner, paths_path, cells_path, extracted, table, sweep_path, runs, header)
+    timing_inputs(liberty, corner, [cell for path in chosen for cell in path.cells()], cells_dir)
+    for path in chosen:
+        finished_net_bench(corner, path.name)
 
 
 def notes(result):
@@ -354,7 +361,8 @@ def main(argv=None):
         corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
         arguments.liberty, os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs, arguments.cells_dir),
         figures, lambda corner: check_inputs(corner, arguments.liberty, arguments.paths, arguments.cells,
-                                             arguments.extracted, arguments.table, arguments.sweep, arguments.runs),
+                                             arguments.extracted, arguments.table, arguments.sweep, arguments.runs,
+                                             arguments.cells_dir, os.environ.get("SIGNOFF_HEADER")),
         (PathBenchError, *ERRORS), notes)
 
 

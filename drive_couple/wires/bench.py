@@ -6,9 +6,9 @@ from pathlib import Path
 
 from drive_couple import commands
 from drive_couple import kit as kitlib
-from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
-from drive_couple.cells.characterize import CharacterizationError
-from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from, timing_library
+from drive_couple.benches import check_header, corner_header, corner_parser, cpu_seconds, figure_line, serve
+from drive_couple.cells.characterize import CharacterizationError, subckt_ports
+from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from, timing_inputs, timing_library
 from drive_couple.kit import KitError
 from drive_couple.spef import spef_text
 from drive_couple.spice.measure import MeasurementError, worst
@@ -19,16 +19,21 @@ from drive_couple.wires.ladder import pi_ladder, spice_subckt
 from drive_couple.wires.sweep import DRIVER, ROLES, WireError, load_sweep
 
 ERRORS = (WireError, SimulationError, MeasurementError, KitError, CharacterizationError, OSError)
+EXTRACTED = Path("build/extracted")
+
+
+def driver_netlist(netlist):
+    """The inv_2 netlist that signoff hands the bench, else the one that signoff extract wrote."""
+    if netlist:
+        return commands.present(netlist, f"{DRIVER} netlist", "; signoff run writes it for the bench")
+    return commands.present(EXTRACTED / f"{DRIVER}.spice", f"{DRIVER} netlist",
+                            commands.step_hint("extracted", EXTRACTED))
 
 
 def corner_inputs(corner, out, header, netlist):
-    """The corner header and the inv_2 netlist, which signoff extract wrote when signoff does not
-    hand the bench its own."""
+    """The corner header and the inv_2 netlist."""
     header = corner_header(corner, out, header, WireError)
-    netlist = Path(netlist or f"build/extracted/{DRIVER}.spice")
-    if not netlist.is_file():
-        raise WireError(f"{netlist}: the {DRIVER} netlist is missing")
-    return header, netlist.resolve(), kitlib.CORNERS[corner][1]
+    return header, driver_netlist(netlist).resolve(), kitlib.CORNERS[corner][1]
 
 
 def counts_read(sweep, annotated):
@@ -142,6 +147,15 @@ def notes(result):
             for miss in result["liberty_misses"]]
 
 
+def check_inputs(corner, table, sweep_path, liberty, header, netlist, cells_dir):
+    """The wire tables, the header, the driver's netlist, and the library with its misses.txt and the
+    driver's characterized tables, read before any run."""
+    read_pair_tables(table, load_sweep(sweep_path))
+    check_header(corner, header)
+    subckt_ports(driver_netlist(netlist), DRIVER)
+    timing_inputs(liberty or f"build/lib/drive_couple__{corner}.lib", corner, [DRIVER], cells_dir)
+
+
 def main(argv=None):
     parser = corner_parser("python3 -m drive_couple.wires.bench", "wires",
                            "wire resistance, ladders, SPEF and OpenSTA read-back at one corner", "wires")
@@ -155,7 +169,9 @@ def main(argv=None):
     return serve("wires", arguments, "wires", lambda corner, out: run_bench(
         corner, out, arguments.table, arguments.sweep, arguments.liberty, os.environ.get("SIGNOFF_HEADER"),
         os.environ.get("SIGNOFF_NETLIST"), arguments.workers, arguments.cells_dir), figures,
-        lambda corner: read_pair_tables(arguments.table, load_sweep(arguments.sweep)), ERRORS, notes)
+        lambda corner: check_inputs(corner, arguments.table, arguments.sweep, arguments.liberty,
+                                    os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
+                                    arguments.cells_dir), ERRORS, notes)
 
 
 if __name__ == "__main__":
