@@ -20,7 +20,7 @@ Paths
    * - s1
      - CI
      - a21oi_2, buf_8, a21oi_2, buf_8, a21oi_2
-     - a21oi_2 (stage 1)
+     - a21oi_2 (stage 3)
      - met1, 100 um at 0.14 um
      - inv_2
    * - p1 to p6
@@ -42,7 +42,9 @@ The path writer
 The net bench
 -------------
 
-The victim driver is driven through its path arc by a ramp. Its transition is the path's input transition when the coupled net is the first stage's, as on s1, and otherwise the transition that a quiet run of the whole path gives at the driver's input. The delay runs from the 50% crossing of that ramp to the 50% crossing at the output of the stage after the receiver, so that the change in the receiver's output slew falls inside the measured delta. On s1 that stage is the second a21oi_2, with its real 10 um line and buf_8 after it.
+The victim driver is driven through its path arc by a ramp. Its transition is the path's input transition when the coupled net is the first stage's, and otherwise the transition that a quiet run of the whole path gives at the driver's input, as on s1. The delay runs from the 50% crossing of that ramp to the 50% crossing at the output of the stage after the receiver, so that the change in the receiver's output slew falls inside the measured delta. On s1 that stage is the last a21oi_2, which carries the path's 5 fF load.
+
+s1's coupled net is the output of its third stage (a21oi_2 driving buf_8), so that the net bench, which starts from an ideal ramp at the coupled driver's input, and the whole path, which has two real stages before it, are different circuits. With the coupled net on the first stage the two held decks differed only in their title line, and the glitch row of the path bench read exactly 0 whatever the glitch measurement did (finding D19 of ``doc/design_review.rst``).
 
 Each corner takes these runs:
 
@@ -55,30 +57,33 @@ The skew of a run is the time from the quiet victim edge's 50% crossing at the r
 Search and crossings
 --------------------
 
-The search scans 9 points evenly over the window, takes the bracket on either side of the best, and narrows it by golden section until it is narrower than 1 ps. Opposite switching maximizes the delay and same switching minimizes it. The run limit is 10 + ceil(ln(W/4 / 1 ps) / ln 1.618), at most 30, and a search that would need another run at its limit is an error naming the path, corner, victim edge and switching. With 9 coarse points, 2 initial golden points and one a step, a search needs exactly this count when the best coarse point lies inside the window, and fewer at its ends. The bench prints the count of searches that met this error as ``searches_at_limit``.
+The search scans 9 points evenly over the window W. Where the best coarse point lies on an edge of the window, it extends the window by W/2 on that side, scans the new part at the same spacing (4 points) and looks again, at most twice. It then takes the bracket on either side of the best coarse point and narrows it by golden section until it is narrower than 1 ps. Opposite switching maximizes the delay and same switching minimizes it. The run limit is 10 + ceil(ln(W/4 / 1 ps) / ln 1.618), at most 30, and a search that would need another run at its limit is an error naming the path, corner, victim edge and switching. With 9 coarse points, 2 initial golden points and one a step, a search needs exactly this count when the best coarse point lies inside the window, and fewer at its ends. The extensions add at most 8 runs, counted apart from that limit, and the report gives them after the runs of the scan and golden section. The bench prints the count of searches that met the limit's error as ``searches_at_limit``, and the count whose best coarse point still lay on an edge after two extensions as ``searches_at_window_edge``, both bound at 0. Every run is placed so that the aggressor's input ramp starts after time 0 even at the lowest skew that two extensions can reach.
 
 A coupled edge can cross 50% more than once when the aggressor arrives after the victim has passed its middle. Opposite switching takes the last crossing in the final direction and same switching the first, at the output after the receiver. The bench also counts the 50% crossings at the receiver input in every run and reports the skews where there was more than one.
 
 Direction check and planted fault
 ---------------------------------
 
-At the skew that each search chooses, the bench reads the victim edge at the receiver input and the aggressor edge at its line's near end from the raw file, from the first and last samples, and compares them with the run's label. A delta larger than 1 ps must also be negative for same switching and positive for opposite. Each mismatch counts in ``direction_errors``. The check has its own small function of the labels (``drive_couple/crosstalk/direction.py``) and does not use the stimulus code that places the aggressor (``drive_couple/crosstalk/stimulus.py``). The planted fault ``tests/faults/aggressor_polarity.patch`` swaps same and opposite in that stimulus and must fail the ``direction_errors`` row.
+At the skew that each search chooses, the bench reads the victim edge at the receiver input and the aggressor edge at its line's near end from the raw file, from the first and last samples, and compares them with the run's label. The change of the victim's 50% crossing at the receiver input against the quiet run (the last crossing for opposite switching and the first for same) must also be negative for same switching and positive for opposite where it exceeds 1 ps.
+
+The sign is read at the coupled net and not at the end of the span. Two stages later the delay can move the other way: on p6 at -40 C every opposite-switching run gave a span delay 2.1 to 8.5 ps below quiet, while the victim's crossing at the receiver input came up to 7.0 ps late, because the receiver inv_2 switches only when its input nears 9% of the supply and in the quiet run the held aggressor, dragged to -0.26 V by the falling victim, springs back and slows the victim's tail (finding D20). The span's delta stays the reported figure and the source of the SDF. The report gives both beside the nominal skew and the measured offset of the aggressor's first 50% crossing at its line's near end from the quiet victim edge at the receiver input, because a strongly coupled victim can drag a slow aggressor edge back across 50%. Each mismatch counts in ``direction_errors``. The check has its own small function of the labels (``drive_couple/crosstalk/direction.py``) and does not use the stimulus code that places the aggressor (``drive_couple/crosstalk/stimulus.py``). The planted fault ``tests/faults/aggressor_polarity.patch`` swaps same and opposite in that stimulus and must fail the ``direction_errors`` row.
 
 The glitch on a held victim is signed: negative when the victim is held high and the aggressor falls, positive when it is held low and the aggressor rises.
 
 Figures and rows
 ----------------
 
-The bench prints ``direction_errors`` and ``searches_at_limit``, which the spec rows of ``signoff/drive_couple.toml`` bound at 0, and for each path the quiet delay and window of each edge, the four deltas with their skews and run counts, and the two glitches. ``reports/crosstalk.md`` gives them per corner.
+The bench prints ``direction_errors``, ``searches_at_limit`` and ``searches_at_window_edge``, which the spec rows bound at 0, and for each path the quiet delay and window of each edge, the four deltas with their skews and run counts, and the two glitches. ``reports/crosstalk.md`` gives them per corner.
 
 The bench runs the CI paths by default, and p1 to p6 with ``--runs release``. ``signoff/drive_couple_release.toml`` runs it so with ``--extracted build/release/extracted``, on the release's own netlists, and with the same rows.
 
 Second references
 -----------------
 
-``make references`` runs both at 25 C on s1 and fails ``make`` when either misses.
+``make references`` runs these at 25 C on s1 and fails ``make`` when one misses.
 
-- The exhaustive sweep runs every skew of the victim falling window 1 ps apart with opposite switching, and its worst delta must agree with the adaptive search within 0.5 ps.
+- The exhaustive sweep runs every skew of the victim falling window, as the search finally used it, 1 ps apart with opposite switching, and its worst delta must agree with the adaptive search within 0.5 ps.
+- The other three edge and switching pairs (rise same, rise opposite, fall same) are swept 5 ps apart over the window that each search finally used, and the search must be no worse than the sweep's worst delta by more than 0.5 ps.
 - The glitch with the victim held high and held low must lie within 30% of the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), tau = Rh (Cc + Cg), and have its sign. Rh comes from a DC run of the holding driver with 1 uA drawn from its output, tr is the aggressor's 20% to 80% time at its line's near end taken as a full ramp, Cc is Magic's coupling and Cg is Magic's ground capacitance of the victim line plus the receiver's pin capacitance from the corner's library. The driver's own output capacitance is left out of Cg.
 
 Results on s1

@@ -459,7 +459,7 @@ def reference_miss(monkeypatch, capsys, key):
     result = reference_result()
     result["edge_sweeps"][key].update(shortfall_ps=0.51, passed=False)
     result["passed"] = False
-    monkeypatch.setattr(references.bench, "check_inputs", lambda *arguments: None)
+    monkeypatch.setattr(references, "check_inputs", lambda *arguments, **options: None)
     monkeypatch.setattr(references.commands, "present", lambda *arguments: None)
     monkeypatch.setattr(references, "run", lambda *arguments, **options: result)
     code = references.main([])
@@ -741,6 +741,18 @@ def test_bench_without_the_netlist_of_a_cell_stops_before_any_run(bench_inputs, 
     missing.unlink()
     assert bench.main(["--corner", "tt_025C_1v80"]) == 1
     one_error(capsys, "crosstalk", missing.relative_to(bench_inputs.root), "run make extract first")
+
+
+@pytest.mark.parametrize("role, step", [
+    ("stage", "run make characterize first"),
+    ("aggressor driver", "make characterize does not characterize it, as config/sample.toml does not name it"),
+    ("aggressor receiver", "run make characterize first"),
+])
+def test_bench_without_the_table_of_a_cell_stops_before_any_run(bench_inputs, no_runs, capsys, role, step):
+    cell = bench_inputs.roles[role]
+    (bench_inputs.cells / f"{cell}.json").unlink()
+    assert bench.main(["--corner", "tt_025C_1v80"]) == 1
+    one_error(capsys, "crosstalk", f"build/cells/tt_025C_1v80/{cell}.json", step)
 
 
 @pytest.mark.parametrize("name", ["table.csv", PATH_TABLE, "lines.csv"])

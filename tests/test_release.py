@@ -663,7 +663,7 @@ def test_lacking_a_release_miss_in_either_order():
 
 # THE RELEASE CONFIGURATION
 
-RELEASE_BENCHES = {"wires", "integrator", "integrator_mismatch", "crosstalk", "paths"}
+RELEASE_BENCHES = {"wires", "integrator", "integrator_mismatch", "crosstalk", "paths", "matrix", "analytic"}
 
 
 def configuration(name):
@@ -692,8 +692,9 @@ def test_release_benches_take_the_release_runs_and_inputs():
         words = commands[name]
         assert words[words.index("--runs") + 1] == "release"
         assert words[words.index("--extracted") + 1] == "build/release/extracted"
-    paths = commands["paths"]
-    assert paths[paths.index("--cells-dir") + 1] == "build/release/cells"
+    for name in ("crosstalk", "paths"):
+        words = commands[name]
+        assert words[words.index("--cells-dir") + 1] == "build/release/cells"
     for name in ("wires", "paths"):
         words = commands[name]
         assert words[words.index("--liberty") + 1] == "build/release/lib/drive_couple__$SIGNOFF_CORNER.lib"

@@ -7,8 +7,7 @@ from drive_couple import tools
 from drive_couple.kit import corner_header, kit_paths
 from drive_couple.spice.runner import Pool
 from drive_couple.wires import bench, readback
-from drive_couple.wires.extraction import (PATH_TABLE, WireCaps, extract_structure, read_ext2spice,
-                                           write_path_table, write_table)
+from drive_couple.wires.extraction import extract_structure, read_ext2spice
 from drive_couple.wires.resistance import reference_temperature, resistance_job
 from drive_couple.wires.sweep import DRIVER, Layer, Structure, WireError, load_sweep
 from test_wires import ELMORE_LIMIT_PCT, read_spef
@@ -288,28 +287,12 @@ def test_magic_unknown_layer_reason(unknown_layer):
 
 # BENCH ON A FAILED SIMULATION
 
-def test_bench_fails_with_ngspice(monkeypatch, capsys, tmp_path):
-    sweep_path = tmp_path / "wires.toml"
-    sweep_path.write_text((ROOT / "config" / "wires.toml").read_text()
-                          .replace('layers = ["met1", "met2"]', 'layers = ["met1"]')
-                          .replace("lengths_um = [10, 20, 35, 50, 100, 200, 500]", "lengths_um = [100]")
-                          .replace("spacings_um = [0.14, 0.28, 0.56, 1.12]", "spacings_um = [0.14]"))
-    table = tmp_path / "table.csv"
-    single = load_sweep(sweep_path)
-    caps = read_ext2spice(CASE, CASE_NAME)
-    write_table(table, single, {CASE_NAME: caps})
-    write_path_table(table.with_name(PATH_TABLE), single,
-                     {pair.name: WireCaps(pair.name, caps.victim_ground_ff, caps.aggressor_ground_ff,
-                                          caps.coupling_ff) for pair in single.path_pairs})
+def test_bench_fails_with_ngspice(bench_inputs, monkeypatch, capsys, tmp_path):
+    # every input is present, and the header names model files that do not exist, so ngspice fails
     header = tmp_path / "header.spice"
     header.write_text(".include /nonexistent/models.spice\n")
-    for variable in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(variable, raising=False)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE))
-    monkeypatch.chdir(ROOT)
-    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"), "--table", str(table),
-                       "--sweep", str(sweep_path), "--workers", "1"])
+    code = bench.main(["--corner", "tt_025C_1v80", "--out", str(tmp_path / "run"), "--workers", "1"])
     assert code == 1
     error = capsys.readouterr().err
     assert "wires: error:" in error and "wire_resistance_tt_025C_1v80" in error

@@ -13,7 +13,7 @@ from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.benches import check_header, corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.characterize import DECKS, CharacterizationError, subckt_ports
-from drive_couple.cells.flow import REFERENCE_CORNER, thresholds_from
+from drive_couple.cells.flow import REFERENCE_CORNER, cell_result, thresholds_from
 from drive_couple.crosstalk import direction, glitch, netlist, search, stimulus
 from drive_couple.crosstalk.paths import EDGES, RUNS, PathError, load_paths
 from drive_couple.kit import KitError
@@ -563,12 +563,17 @@ def check_paths(corner, paths, extracted, table, sweep_path, header=None):
     thresholds()
 
 
-def check_inputs(corner, paths_path, cells_path, extracted, table, sweep_path, runs="ci", header=None):
-    """The paths of the run and their inputs, read before any run. Returns the paths."""
+def check_inputs(corner, paths_path, cells_path, extracted, table, sweep_path, runs="ci", header=None,
+                 cells_dir=None):
+    """The paths of the run and their inputs, read before any run, and with cells_dir the characterized
+    tables of every cell of the paths at the corner, which the path bench times them from. Returns the paths."""
     chosen = [path for path in load_paths(paths_path, cells_path).values() if path.runs == runs]
     if not chosen:
         raise CrosstalkError(f"{paths_path}: no path runs in {runs}")
     check_paths(corner, chosen, extracted, table, sweep_path, header)
+    if cells_dir is not None:
+        for name in sorted({cell for path in chosen for cell in path.cells()}):
+            cell_result(cells_dir, corner, name)
     return chosen
 
 
@@ -593,13 +598,16 @@ def main(argv=None):
                            "delta delay and glitch of the coupled net of each path of a run at one corner, with the "
                            "adaptive skew search", "crosstalk")
     path_inputs(parser)
+    parser.add_argument("--cells-dir", default="build/cells", help="the characterized tables of the paths' cells, "
+                        "which the path bench times them from")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     return serve("crosstalk", arguments, "crosstalk", lambda corner, out: run_bench(
         corner, out, arguments.paths, arguments.cells, arguments.extracted, arguments.table, arguments.sweep,
         os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs), figures,
         lambda corner: check_inputs(corner, arguments.paths, arguments.cells, arguments.extracted, arguments.table,
-                                    arguments.sweep, arguments.runs, os.environ.get("SIGNOFF_HEADER")),
+                                    arguments.sweep, arguments.runs, os.environ.get("SIGNOFF_HEADER"),
+                                    arguments.cells_dir),
         (CrosstalkError, commands.MissingInput, *ERRORS), notes)
 
 

@@ -128,7 +128,7 @@ def reference_lines(references):
         lines.append(f"| {held} | {row['glitch_mv']:+.1f} | {row['reference_mv']:+.1f} | {row['error'] * 100:+.1f}% | "
                      f"{row['holding_ohm']:.0f} | {row['ramp_ps']:.1f} | {row['coupling_ff']:.3f} | "
                      f"{row['ground_ff']:.3f} | {result} |")
-    return lines + [f"", f"The limit is {references['glitch']['high']['limit'] * 100:.0f}% with the right sign.", ""]
+    return lines + ["", f"The limit is {references['glitch']['high']['limit'] * 100:.0f}% with the right sign.", ""]
 
 
 def edge_sweep_lines(edge_sweeps):

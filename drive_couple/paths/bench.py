@@ -5,7 +5,6 @@ import time
 from pathlib import Path
 
 from drive_couple import commands
-from drive_couple import kit as kitlib
 from drive_couple.benches import corner_header, corner_parser, cpu_seconds, figure_line, serve
 from drive_couple.cells.flow import timing_inputs, timing_library
 from drive_couple.crosstalk import bench as crosstalk

@@ -5,7 +5,7 @@ import numpy as np
 from drive_couple import kit as kitlib
 from drive_couple.reporting import ReportError, load, source_revision
 from drive_couple.wires.extraction import PATH_TABLE, read_path_table, read_table
-from drive_couple.wires.sweep import WireError, load_sweep
+from drive_couple.wires.sweep import load_sweep
 
 BENCH_DIR = "build/signoff/drive_couple/spec/wires"
 
