@@ -144,7 +144,7 @@ A review of the plan's changes after the first landing raised four more findings
 
 9. **A cell left out of a library stops the path benches.** A kit median miss at one corner would withdraw inv_2 there, and every crosstalk and path row at that corner would fail on a miss that should only be listed.
 
-   Outcome: built. The net bench reads no Liberty: it takes its input ramp from the path's input transition where the coupled net is the first stage's, as on s1, and otherwise from a quiet SPICE run of the path, which ``tests/test_crosstalk.py`` runs on s1 with its coupled net moved to the third stage. The wires and path benches and the crosstalk bench's glitch reference read which cells and arcs the corner's library holds, and time a missing one from its characterized table (D17).
+   Outcome: built. The net bench reads no Liberty: it takes its input ramp from the path's input transition where the coupled net is the first stage's, and otherwise from a quiet SPICE run of the path, as on s1 since its coupled net moved to the third stage (D19), which ``tests/test_crosstalk.py`` runs. The wires and path benches and the crosstalk bench's glitch reference read which cells and arcs the corner's library holds, and time a missing one from its characterized table (D17).
 
 Review of the built wires and integrator benches
 ------------------------------------------------
@@ -168,8 +168,8 @@ A review of the built wires and integrator benches ran held-out line pairs and c
    * - D11
      - Every ``*RES`` value of a SPEF multiplied by 1000 passed every wires row while OpenSTA's delay through a 500 um line went from 239 ps to 18,249 ps. A structure whose SPEF was not read still counted in ``structures_read``.
      - high
-     - OpenSTA's wire delay on the checked 500 um line of each layer must equal the Elmore delay of its ladder within 2% (row ``readback_delay_pct``), and a structure counts as read only when OpenSTA annotated both nets.
-     - ``tests/test_wires_tools.py`` reads a committed SPEF back in OpenSTA with its ``*RES`` values doubled (99.4% error) and with no SPEF (no structure read). The row misses on the falling edge at every corner (2.31 to 3.34% against 2% in the 2-core ``.ci/run`` of source 9d8b103, with the rising edge at 0.55 to 1.36%), because OpenSTA's default delay calculator puts its wire delay below the Elmore delay (``doc/wires.rst``, Resistance read-back). The miss stands in ``signoff/pending`` as ``drive_couple:spec:readback_delay_pct``, so a wrong ``*RES`` is printed but not gated until the row is settled.
+     - The wires bench reads the resistance back on the checked 500 um line of each layer, and a structure counts as read only when OpenSTA annotated both nets. The first row of the read-back compared OpenSTA's wire delay with the Elmore delay within 2% and missed on every falling edge; D18 replaces it.
+     - ``tests/test_wires_tools.py`` reads a committed SPEF back in OpenSTA with its ``*RES`` values doubled and with no SPEF (no structure read). The row that gates the resistance now is ``readback_elmore_pct`` (D18).
    * - D12
      - Nothing in the integrator's CI sample lay between 3.95 and 5.5 fF, where the count quantization is worst.
      - medium
@@ -200,3 +200,44 @@ A review of the built wires and integrator benches ran held-out line pairs and c
      - medium
      - A withdrawn cell's table stays in ``build/`` and the benches time it from there, so every row prints at every corner with the Liberty miss named beside it.
      - ``timing_library`` in ``drive_couple/cells/flow.py``, used by the wires and path benches. ``tests/test_timing_library.py`` takes inv_2 out of the 25 C library and times it from its characterized table, which gives the arrival of the written library, and shows that a left-out arc, a missing table, a missing list of left-out arcs and a garbled one are handled. No cell or arc was left out at any corner in the CI run, so the benches printed ``liberty_misses = 0``.
+
+Fourth review
+-------------
+
+A review of the built benches ran held-out paths and probes on copies of each bench, and found D18 to D22. D18 comes from the wires bench's read-back row, which had missed on the falling edge in every CI run since it landed. Each is built, with the test or run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D18
+     - OpenSTA's wire delay from the inv_2 driver pin to the receiver pin of the checked 500 um lines fell 2.3% (-40 C) to 3.3% (150 C) below the ladder's Elmore delay on the falling edge, against the row's 2%. ``dmp_ceff_elmore`` passes a driver waveform that is still steepening at 50% through one pole, so the row gated the delay calculator and not the resistance.
+     - high
+     - ``readback_elmore_pct`` compares OpenSTA's Elmore constant at the receiver pin (``sta::find_elmore`` after the delays are calculated, both edges) with the ladder's, from the wire table, the corner's resistance and the receiver's ``rise_capacitance`` or ``fall_capacitance``, within 0.1%. The wire delay is printed beside it as ``wire_delay_gap_pct`` and not gated. ``path_pairs_read`` gets a row of at least 3.
+     - ``tests/test_wires_tools.py`` reproduces OpenSTA's 1.5289580582514284e-12 s (rise) and 1.5289783328320539e-12 s (fall) on the committed 100 um met1 pair at 0.14 um with the 25 C sample library, against hand sums of 1.52895808e-12 and 1.52897838e-12 s, and reads the same SPEF with every ``*RES`` doubled (100% error) and with no SPEF. ``tests/test_wires.py`` puts errors of 0.09% and 0.11% on either side of the row, takes the worse edge with unequal values in both orders, and fails a missing, doubled, garbled, empty or zero ``find_elmore`` line. The row at every corner in CI (figures below).
+   * - D19
+     - s1's coupled net was the output of its first stage, so the net bench and the whole path simulated the same held deck, and ``glitch_difference_mv`` read exactly 0 at every corner. With the held-high glitch measured against ground the glitch moved from -532 mV to +1268 mV and the row still read 0.
+     - high
+     - s1's coupled net moves to the output of its third stage (a21oi_2 driving buf_8), with the same pair, aggressor driver and aggressor receiver, so that the two benches differ by two real stages.
+     - ``tests/test_crosstalk.py`` writes s1's circuit with the pair on ``n2`` and takes the coupled stage's input ramp from a quiet run of the path. The glitch and delta rows of s1 at every corner in CI (figures below).
+   * - D20
+     - On p6 at -40 C every opposite-switching run gave a span delay 2.1 to 8.5 ps below quiet, and the release failed ``direction_errors`` and ``path_direction_errors``. At the receiver input the same runs delay the victim's 50% crossing by up to 7.0 ps; the receiver inv_2 switches near 9% of the supply, and the quiet run's held aggressor, dragged to -0.26 V by the falling victim, springs back and slows the victim's tail.
+     - high
+     - The sign rule applies to the change of the victim's 50% crossing at the receiver input against the quiet run. The span delta stays the reported figure and the SDF's source. The reports give the nominal skew, the measured offset of the aggressor's first 50% crossing at its line's near end from the quiet victim edge, the receiver-input change and the span delta of each search.
+     - ``tests/test_crosstalk.py`` runs the bench's search on a run whose span delta (-2.1 ps) and receiver-input change (+7.0 ps) have opposite signs, which passes for opposite switching, and on the reverse, which fails. The release's crosstalk and path benches on p6 at every corner (``reports/release.md``).
+   * - D21
+     - With every search window halved, same switching on s1 moved from -54.644 to -54.594 ps with its best skew on the new window edge, and no row moved.
+     - medium
+     - A search whose best coarse point lies on a window edge extends its window by W/2 on that side and scans the new part, at most twice. A search still at an edge counts in ``searches_at_window_edge``, bound at 0 on the crosstalk and the path bench. ``make references`` also sweeps the other three edge and switching pairs of s1 at 25 C in 5 ps steps over each search's final window, and the search must be no worse than the sweep's best by more than 0.5 ps.
+     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` put an optimum just outside the first window on either side (one extension), two half-windows out (two) and beyond (flagged), and an optimum inside, which adds no run. The two rows at every corner in CI and the three sweeps in ``make references`` (figures below).
+   * - D22
+     - A path whose aggressor driver has no characterized table at the corner ran its SPICE decks and then stopped on "buf_4.json: missing". The path bench found a missing ``build/lib/misses.txt`` only after two deck groups.
+     - low
+     - Every bench reads, before any ngspice run, the extracted netlist and the characterized table of each cell of its paths (stages, receivers, aggressor driver and receiver) and every file it reads, and names the step that writes what is missing, by the folder it was given (``make characterize`` or ``make release-characterize``, say).
+     - One test for each missing input of each bench in ``tests/test_crosstalk.py``, ``tests/test_path_bench.py``, ``tests/test_wires.py``, ``tests/test_integrator.py``, ``tests/test_mismatch.py``, ``tests/test_matrix.py`` and ``tests/test_analytic.py``, with every pool and ngspice call made to fail the test, and one per bench with complete inputs that reaches its first run.
+
