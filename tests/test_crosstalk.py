@@ -328,6 +328,18 @@ def test_figures_leave_out_a_search_at_its_limit():
     assert not any("rise_same" in line for line in lines)
 
 
+@pytest.mark.parametrize("held", ["high", "low"])
+def test_the_net_bench_and_the_path_hold_s1_in_different_decks(paths, held):
+    setup = bench.Setup(paths["s1"], fake_views(paths["s1"].cells()), "tt_025C_1v80", Path("header.spice"), 1.8,
+                        bench.thresholds())
+    decks = [bench.glitch_job(setup, held, span).deck(0).splitlines()[1:]
+             for span in (bench.net_span(setup.path), bench.path_span(setup.path))]
+    assert decks[0] != decks[1]
+    # the net bench starts at the coupled driver, the whole path two stages before it
+    assert not any(line.startswith("xstage0 ") for line in decks[0])
+    assert any(line.startswith("xstage0 ") for line in decks[1])
+
+
 def test_settled_refuses_an_unfinished_edge():
     bench.settled(np.array([0.0, 1.75]), 1.8, 1.8, "out")
     with pytest.raises(MeasurementError, match="not settled"):
