@@ -37,7 +37,7 @@ Every net between two stages is an isolated 10 um met1 line. ``magic/line.tcl`` 
 The path writer
 ---------------
 
-``drive_couple/crosstalk/netlist.py`` writes the chain from a chosen stage to the last load. Every stage gets the supply on its power pins, its side inputs on the rails, and an output that the arc does not use left open. The coupled net is the wires stage's pi ladder of the pair at the corner, with its aggressor ends on the aggressor driver's output and the receiver's input, and every other net is the isolated line's ladder. Both ladders have the ten sections of the wires stage. The net bench starts the chain at the coupled stage, and the path bench will start it at the first stage, so both share one writer. The deck template is ``decks/crosstalk.sp``, and the corner header is signoff's ``$SIGNOFF_HEADER`` when signoff runs the bench.
+``drive_couple/crosstalk/netlist.py`` writes the chain from a chosen stage to the last load. Every stage gets the supply on its power pins, its side inputs on the rails, and an output that the arc does not use left open. The coupled net is the wires stage's pi ladder of the pair at the corner, with its aggressor ends on the aggressor driver's output and the receiver's input, and every other net is the isolated line's ladder. Both ladders have the ten sections of the wires stage. The net bench starts the chain at the coupled stage, and the path bench starts it at the first stage, so both share one writer. The deck template is ``decks/crosstalk.sp``, and the corner header is signoff's ``$SIGNOFF_HEADER`` when signoff runs the bench.
 
 The net bench
 -------------
@@ -89,7 +89,7 @@ Second references
 Results on s1
 -------------
 
-The 2-core ``.ci/run`` of source 0ec4d99 ran the bench at every corner in ``signoff run`` (``reports/crosstalk.md``). The window is three quiet slews of the victim at its receiver input, and each delta is at the skew that its search chose.
+The 2-core ``.ci/run`` of source ab4cccb ran the bench at every corner in ``signoff run`` (``reports/crosstalk.md``). The window is three quiet slews of the victim at its receiver input, and each delta is at the skew that its search chose.
 
 .. list-table::
    :header-rows: 1
@@ -103,81 +103,117 @@ The 2-core ``.ci/run`` of source 0ec4d99 ran the bench at every corner in ``sign
      - Glitch (mV)
    * - tt_n40C_1v80
      - rise
-     - 480.3
-     - 943
-     - -177.5
-     - +201.5
+     - 440.2
+     - 944
+     - -170.8
+     - +201.4
      - -565.2 held high
    * - tt_n40C_1v80
      - fall
-     - 380.4
-     - 244
-     - -47.6
-     - +47.0
+     - 332.4
+     - 237
+     - -47.0
+     - +44.7
      - +140.5 held low
    * - tt_025C_1v80
      - rise
-     - 455.3
+     - 418.5
      - 881
-     - -156.0
+     - -150.5
      - +180.9
      - -532.4 held high
    * - tt_025C_1v80
      - fall
-     - 380.4
-     - 296
-     - -54.6
-     - +55.6
+     - 335.5
+     - 293
+     - -53.9
+     - +54.1
      - +179.7 held low
    * - tt_100C_1v80
      - rise
-     - 435.9
+     - 402.9
      - 834
-     - -138.0
-     - +163.7
+     - -133.7
+     - +163.8
      - -498.4 held high
    * - tt_100C_1v80
      - fall
-     - 382.2
-     - 361
-     - -62.5
-     - +64.6
+     - 340.6
+     - 360
+     - -61.4
+     - +64.1
      - +221.2 held low
    * - tt_125C_1v80
      - rise
-     - 430.8
-     - 822
-     - -133.2
+     - 398.9
+     - 823
+     - -129.4
      - +159.1
      - -488.7 held high
    * - tt_125C_1v80
      - fall
-     - 382.9
+     - 341.8
      - 383
-     - -65.1
-     - +67.3
+     - -63.4
+     - +67.2
      - +233.3 held low
    * - tt_150C_1v80 (extrapolates the device models)
      - rise
-     - 426.5
-     - 812
-     - -129.0
+     - 396.1
+     - 813
+     - -125.6
      - +154.9
      - -479.5 held high
    * - tt_150C_1v80 (extrapolates the device models)
      - fall
-     - 383.8
-     - 405
-     - -67.5
-     - +70.1
+     - 343.8
+     - 406
+     - -65.9
+     - +70.0
      - +244.4 held low
 
-The rising victim (a21oi_2 pulling up through its PMOS stack) is slow, about 290 ps from 20% to 80% at 25 C, while the inv_2 aggressor falls in 47 ps, so the coupled edge of s1 moves by up to 200 ps. The quiet delay falls as the temperature rises, as the kit's own tables of these cells do at 1.8 V, and the rising window narrows with it.
+The rising victim (a21oi_2 pulling up through its PMOS stack) is slow, about 290 ps from 20% to 80% at 25 C, while the inv_2 aggressor falls in 47 ps, so the coupled edge of s1 moves by up to 201 ps. The rising victim's quiet delay falls as the temperature rises, from 440.2 ps at -40 C to 396.1 ps at 150 C, and its window narrows with it. The falling victim's quiet delay rises from 332.4 to 343.8 ps over the same corners, and its window widens from 237 to 406 ps.
 
-No run had a direction error and no search reached its limit. The rising searches took 22 runs of 22 at every corner and the falling ones 19 or 20. On a copy of source 060b7e3 with ``tests/faults/aggressor_polarity.patch`` the bench at 25 C counted 6 direction errors, and in the CI run signoff's faults check caught the patch on ``direction_errors`` with 5 or 6 errors at every corner.
+No run had a direction error and no search reached its limit. No search was left at a window edge (``searches_at_window_edge`` 0 at every corner), and none took an extension. The rising searches took 22 runs of 22 at every corner, and the falling ones 19 of 19 at -40 C and 25 C and 20 of 20 at the three hotter corners. On a copy of source 060b7e3 with ``tests/faults/aggressor_polarity.patch``, which still coupled s1 on its first stage, the bench at 25 C counted 6 direction errors. In the 2-core ``.ci/run`` of source ab4cccb signoff's faults check caught the patch on ``direction_errors`` with 5 errors at every corner (``reports/ci_sample.md``).
 
-The rising victim's coupled edge crossed 50% at the receiver input more than once in 2 to 5 runs of each opposite-switching search, all with the aggressor edge 40 to 143 ps after the quiet victim's 50% point. The worst skew lies just before them (38 to 41 ps), where the aggressor holds the victim back before it reaches 50%. The falling victim never crossed twice, and same switching never did.
+The rising victim's coupled edge crossed 50% at the receiver input more than once in 2 to 6 runs of its opposite-switching search (6 at -40 C, 2 at 150 C), all with the aggressor edge 39.6 to 142.8 ps after the quiet victim's 50% point. The worst skew lies before them (37.9 to 40.5 ps), where the aggressor holds the victim back before it reaches 50%. The falling victim never crossed twice.
 
-The second references passed in the same run. The sweep of 297 skews gave a worst opposite delta of 55.548 ps for the falling victim at 25 C, and the search 55.550 ps in 19 runs. The glitch held high was -532.4 mV against -598.5 mV for the single pole (Rh 4175 ohm, tr 78.7 ps), and held low +179.7 mV against +156.0 mV (Rh 1402 ohm, tr 181.8 ps), errors of -11.0% and +15.2% against 30%.
+The report's alignment table sets the receiver-input change, whose sign the direction check reads, beside the span delta. Each pair has the same sign at every corner. The span delta is larger in size than the receiver-input change by 8.5 to 21.9 ps for same switching and by 5.5 to 10.3 ps for the falling victim with opposite switching, and smaller by 3.0 to 3.9 ps for the rising victim with opposite switching. The difference is the change in delay of the receiver and the stage after it, which the shape of the coupled edge sets. The measured offset of the aggressor's first 50% crossing lies within 16.2 ps of the nominal skew, except for the falling victim with opposite switching. There the rising aggressor edge crossed 50% 24.2 ps (125 C) to 47.3 ps (-40 C) later than its nominal skew, at +19.0 ps against -28.3 ps at -40 C.
 
-The bench took 5.46 core-minutes over the five corners (446 runs) against the plan's 8, and the sweep 3.89 core-minutes of ngspice against its 4. The same sweep took 4.57 core-minutes in the 2-core ``.ci/run`` of source 812ad21 (``reports/crosstalk.md``), over its budget, with its 297 runs unchanged; the difference between the two runs is the machine's speed, and the sweep is not shortened to meet the budget, since its runs are the check.
+The second references passed in the same run (``reports/crosstalk.md``). The 1 ps sweep of 294 skews over the falling victim's window gave a worst opposite delta of 54.330 ps at -35.2 ps, and the search 54.122 ps at -31.3 ps in 19 runs, 0.208 ps below the sweep against 0.5 ps. The 5 ps sweeps ran over the final windows of the other three searches, none of which had taken an extension:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Victim
+     - Switching
+     - Window (ps)
+     - Sweep runs
+     - Sweep worst (ps)
+     - Search (ps)
+     - Search short by (ps)
+   * - rise
+     - same
+     - -414.1 to +467.2
+     - 177
+     - -150.456 at -169.1
+     - -150.460 at -168.5, 22 runs
+     - 0.000
+   * - rise
+     - opposite
+     - -414.1 to +467.2
+     - 177
+     - +180.911 at +40.9
+     - +180.922 at +39.8, 22 runs
+     - 0.000
+   * - fall
+     - same
+     - -141.2 to +152.0
+     - 59
+     - -53.942 at -51.2
+     - -53.866 at -61.2, 19 runs
+     - 0.077
+
+All three passed against 0.5 ps. The glitch held high was -532.4 mV against -598.6 mV for the single pole (Rh 4175 ohm, tr 78.7 ps), and held low +179.7 mV against +156.0 mV (Rh 1402 ohm, tr 181.8 ps), errors of -11.0% and +15.2% against 30%.
+
+The bench took 4.88 core-minutes over the five corners (456 runs) against the plan's 8, and the 1 ps sweep 3.17 core-minutes of ngspice (294 runs) against its 4. The three 5 ps sweeps took another 5.30 core-minutes (413 runs), for which the plan sets no figure, and the whole of ``make references`` 9.64 core-minutes (799 runs) with the quiet, glitch, holding and search runs that the sweeps and the glitch are set against. On the old s1 the 1 ps sweep took 4.57 core-minutes for 297 runs in the 2-core ``.ci/run`` of source 812ad21, over its budget. The sweep is not shortened to meet the budget, since its runs are the check.

@@ -219,12 +219,12 @@ A review of the built benches ran held-out paths and probes on copies of each be
      - OpenSTA's wire delay from the inv_2 driver pin to the receiver pin of the checked 500 um lines fell 2.3% (-40 C) to 3.3% (150 C) below the ladder's Elmore delay on the falling edge, against the row's 2%. ``dmp_ceff_elmore`` passes a driver waveform that is still steepening at 50% through one pole, so the row gated the delay calculator and not the resistance.
      - high
      - ``readback_elmore_pct`` compares OpenSTA's Elmore constant at the receiver pin (``sta::find_elmore`` after the delays are calculated, both edges) with the ladder's, from the wire table, the corner's resistance and the receiver's ``rise_capacitance`` or ``fall_capacitance``, within 0.1%. The wire delay is printed beside it as ``wire_delay_gap_pct`` and not gated. ``path_pairs_read`` gets a row of at least 3.
-     - ``tests/test_wires_tools.py`` reproduces OpenSTA's 1.5289580582514284e-12 s (rise) and 1.5289783328320539e-12 s (fall) on the committed 100 um met1 pair at 0.14 um with the 25 C sample library, against hand sums of 1.52895808e-12 and 1.52897838e-12 s, and reads the same SPEF with every ``*RES`` doubled (100% error) and with no SPEF. ``tests/test_wires.py`` puts errors of 0.09% and 0.11% on either side of the row, takes the worse edge with unequal values in both orders, and fails a missing, doubled, garbled, empty or zero ``find_elmore`` line. The row at every corner in CI (figures below).
+     - ``tests/test_wires_tools.py`` reproduces OpenSTA's 1.5289580582514284e-12 s (rise) and 1.5289783328320539e-12 s (fall) on the committed 100 um met1 pair at 0.14 um with the 25 C sample library, against hand sums of 1.52895808e-12 and 1.52897838e-12 s, and reads the same SPEF with every ``*RES`` doubled (100% error) and with no SPEF. ``tests/test_wires.py`` puts errors of 0.09% and 0.11% on either side of the row, takes the worse edge with unequal values in both orders, and fails a missing, doubled, garbled, empty or zero ``find_elmore`` line. In the 2-core ``.ci/run`` of source ab4cccb the worst ``readback_elmore_pct`` over the corners was 1.12e-5% (100 C), and ``path_pairs_read`` was 3 at every corner.
    * - D19
      - s1's coupled net was the output of its first stage, so the net bench and the whole path simulated the same held deck, and ``glitch_difference_mv`` read exactly 0 at every corner. With the held-high glitch measured against ground the glitch moved from -532 mV to +1268 mV and the row still read 0.
      - high
      - s1's coupled net moves to the output of its third stage (a21oi_2 driving buf_8), with the same pair, aggressor driver and aggressor receiver, so that the two benches differ by two real stages.
-     - ``tests/test_crosstalk.py`` writes s1's circuit with the pair on ``n2`` and takes the coupled stage's input ramp from a quiet run of the path. The glitch and delta rows of s1 at every corner in CI (figures below).
+     - ``tests/test_crosstalk.py`` writes s1's circuit with the pair on ``n2`` and takes the coupled stage's input ramp from a quiet run of the path. In the 2-core ``.ci/run`` of source ab4cccb ``glitch_difference_mv`` read 0.072 mV (-40 C) to 0.135 mV (150 C), where it was 0 before.
    * - D20
      - On p6 at -40 C every opposite-switching run gave a span delay 2.1 to 8.5 ps below quiet, and the release failed ``direction_errors`` and ``path_direction_errors``. At the receiver input the same runs delay the victim's 50% crossing by up to 7.0 ps; the receiver inv_2 switches near 9% of the supply, and the quiet run's held aggressor, dragged to -0.26 V by the falling victim, springs back and slows the victim's tail.
      - high
@@ -234,7 +234,7 @@ A review of the built benches ran held-out paths and probes on copies of each be
      - With every search window halved, same switching on s1 moved from -54.644 to -54.594 ps with its best skew on the new window edge, and no row moved.
      - medium
      - A search whose best coarse point lies on a window edge extends its window by W/2 on that side and scans the new part, at most twice. A search still at an edge counts in ``searches_at_window_edge``, bound at 0 on the crosstalk and the path bench. ``make references`` also sweeps the other three edge and switching pairs of s1 at 25 C in 5 ps steps over each search's final window, and the search must be no worse than the sweep's best by more than 0.5 ps.
-     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` put an optimum just outside the first window on either side (one extension), two half-windows out (two) and beyond (flagged), and an optimum inside, which adds no run. The two rows at every corner in CI and the three sweeps in ``make references`` (figures below).
+     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` put an optimum just outside the first window on either side (one extension), two half-windows out (two) and beyond (flagged), and an optimum inside, which adds no run. In the 2-core ``.ci/run`` of source ab4cccb both rows read 0 at every corner and no search took an extension. In ``make references`` the search came 0.208 ps below the 1 ps sweep, and 0.000, 0.000 and 0.077 ps short of the 5 ps sweeps of rise same, rise opposite and fall same, against 0.5 ps.
    * - D22
      - A path whose aggressor driver has no characterized table at the corner ran its SPICE decks and then stopped on "buf_4.json: missing". The path bench found a missing ``build/lib/misses.txt`` only after two deck groups.
      - low

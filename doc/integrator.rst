@@ -185,7 +185,7 @@ The cases run on met1 35 um at 0.14 um (3.95 fF) as the bench ``integrator_misma
 Results
 -------
 
-These are the figures of the integrator bench in the 2-core ``.ci/run`` of source 9d8b103 (``reports/integrator.md``). Its sign-off ended in SIGNOFF OPEN only on the wires row ``readback_delay_pct`` (``doc/wires.rst``), and every integrator row passed at every corner. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
+These are the figures of the integrator bench in the 2-core ``.ci/run`` of source 9d8b103, and the 2-core ``.ci/run`` of source ab4cccb gave the same figures in the point and mismatch tables below and with the Nc fault (``reports/integrator.md``). Every integrator row passed at every corner in both runs. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
 
 .. list-table::
    :header-rows: 1
@@ -378,4 +378,4 @@ The simulated circuit stays accurate outside the paper's range. Its upper end is
 Cost
 ~~~~
 
-In the same CI run the integrator bench took 7.19 core-minutes of ngspice CPU time at the five corners for 17,540 cycles (24.6 ms a cycle, including the charge and resistance runs), against the plan's 9, and the mismatch bench 1.57 core-minutes at two corners for 3933 cycles, against the plan's 4. A pass costs its own count of cycles, so a corner of the integrator bench costs about (N + Nc) summed over its six points, 3508 cycles. The first built bench, with five points, took 6.24 core-minutes in the CI run of source cd76ae1. The Nc fault ran the integrator bench again at the five corners inside signoff's faults check, which took 222 s in all with the pF fault, and it does not run the mismatch bench.
+In the CI run of source 9d8b103 the integrator bench took 7.19 core-minutes of ngspice CPU time at the five corners for 17,540 cycles (24.6 ms a cycle, including the charge and resistance runs), against the plan's 9, and the mismatch bench 1.57 core-minutes at two corners for 3933 cycles, against the plan's 4. A pass costs its own count of cycles, so a corner of the integrator bench costs about (N + Nc) summed over its six points, 3508 cycles. The first built bench, with five points, took 6.24 core-minutes in the CI run of source cd76ae1. The Nc fault ran the integrator bench again at the five corners inside signoff's faults check, which took 222 s in all with the pF fault, and it does not run the mismatch bench.

@@ -110,7 +110,7 @@ To read them: a path model that tracks SPICE puts every count in the two bins ar
 Results on s1
 -------------
 
-The 2-core ``.ci/run`` of source 812ad21 ran the bench at every corner in ``signoff run`` (``reports/paths.md``). Delays are from the path input to its output in ps, and errors are of the SPICE delay.
+The 2-core ``.ci/run`` of source ab4cccb ran the bench at every corner in ``signoff run`` (``reports/paths.md``). Delays are from the path input to its output in ps, and errors are of the SPICE delay.
 
 .. list-table::
    :header-rows: 1
@@ -124,42 +124,44 @@ The 2-core ``.ci/run`` of source 812ad21 ran the bench at every corner in ``sign
      - Opposite error
    * - tt_n40C_1v80
      - fall / rise
-     - 528.1 / 710.9
-     - 524.9 / 714.0
-     - -0.62% / +0.43%
-     - -0.69% / +0.59%
-     - -0.55% / +0.31%
+     - 610.7 / 627.8
+     - 606.1 / 633.1
+     - -0.76% / +0.84%
+     - -0.84% / +1.22%
+     - -0.74% / +0.63%
    * - tt_025C_1v80
      - fall / rise
-     - 533.4 / 676.2
-     - 530.0 / 678.3
-     - -0.65% / +0.31%
-     - -0.74% / +0.36%
-     - -0.60% / +0.21%
+     - 599.7 / 609.6
+     - 594.7 / 613.5
+     - -0.84% / +0.65%
+     - -0.87% / +0.90%
+     - -0.79% / +0.51%
    * - tt_100C_1v80
      - fall / rise
-     - 542.6 / 648.4
-     - 540.5 / 650.5
-     - -0.38% / +0.32%
-     - -0.44% / +0.38%
-     - -0.35% / +0.24%
+     - 591.4 / 599.0
+     - 588.3 / 602.8
+     - -0.52% / +0.62%
+     - -0.55% / +0.85%
+     - -0.49% / +0.50%
    * - tt_125C_1v80
      - fall / rise
-     - 545.8 / 640.8
-     - 544.5 / 642.9
-     - -0.23% / +0.34%
-     - -0.29% / +0.42%
-     - -0.21% / +0.27%
+     - 588.6 / 597.1
+     - 586.4 / 601.0
+     - -0.37% / +0.65%
+     - -0.35% / +0.86%
+     - -0.33% / +0.51%
    * - tt_150C_1v80 (extrapolates the device models)
      - fall / rise
-     - 549.3 / 634.1
-     - 548.6 / 636.4
-     - -0.12% / +0.36%
-     - -0.14% / +0.47%
-     - -0.11% / +0.29%
+     - 586.1 / 596.2
+     - 584.8 / 600.1
+     - -0.22% / +0.65%
+     - -0.19% / +0.86%
+     - -0.20% / +0.51%
 
-Every timed path lies within 0.75% of SPICE, far inside the 10% rows. The Liberty tables carry the cells and the ladders carry the wires, so STA at Miller 1 and SPICE with a held aggressor see the same circuit. With the SDF, STA follows SPICE with a switching neighbour as closely, because the net bench's delta is measured on the same chain past the receiver: on s1 the net bench and the path share every stage, and the SDF delta and the SPICE path delta differed by at most 0.044 of their 5% or 3 ps limit. The glitch of the net bench and of the path are equal on s1, for the same reason, and the rows' worst SPEF read-back error and SDF increment error were under 1e-4% and 1e-4 ps.
+Every timed path lies within 1.22% of SPICE, far inside the 10% rows. The worst is the rising victim with same switching at -40 C. The Liberty tables carry the cells and the ladders carry the wires, so STA at Miller 1 and SPICE with a held aggressor see the same circuit. With the SDF, STA follows SPICE with a switching neighbour nearly as closely. The net bench runs s1 from its third stage, with an ideal ramp at the coupled driver's input of the transition that the quiet path gives there, and the whole path adds its two real stages ahead of it. The SDF delta and the SPICE path delta still differed by at most 0.34 ps (the falling victim with same switching at 125 C), 0.109 of their 5% or 3 ps limit. No search on the whole path had a direction error, reached its limit or was left at a window edge.
 
-The Miller bracket does not hold for s1, as the plan expected. Opposite switching needs an effective Miller factor of 2.13 to 2.71 and same switching one of -0.47 to -0.03, because the inv_2 aggressor edge (47 ps falling at 25 C) is several times faster than the a21oi_2 victim's (about 290 ps rising). 19 of the 20 path directions lie outside their bracket, and the falling victim with same switching at -40 C lies just inside it. Grounded coupling at a Miller factor of 2 is therefore not a worst case for this path, and the SDF increments are what carry the neighbour into STA.
+The two benches no longer simulate one held deck, so ``glitch_difference_mv`` now compares two circuits (finding D19). The net bench's and the path's glitches differ by 0.1 mV or less in the report at every corner, and the bench printed differences of 0.072 mV at -40 C to 0.135 mV at 150 C, against 25 mV. The row read exactly 0 on the old s1, whose coupled net was the first stage's. With the victim held, the two stages ahead of the coupled driver only hold its input at a rail, so the difference is small. The worst SPEF read-back error was 9.1e-5% (100 C) and the worst SDF increment error 9.6e-5 ps (125 C).
 
-The bench took 5.69 core-minutes over the five corners against the plan's 11. It took the net bench that gives the SDF from the crosstalk bench of the same signoff run at all five corners, and runs it itself only where that result is not there yet.
+The Miller bracket does not hold for s1, as the plan expected. Opposite switching needs an effective Miller factor of 2.10 to 2.70, and same switching, where it misses, one of -0.44 to -0.06, because the inv_2 aggressor edge (47 ps falling at 25 C) is several times faster than the a21oi_2 victim's (about 290 ps rising). 18 of the 20 path directions lie outside their bracket, and the falling victim with same switching lies inside it at -40 C and 25 C. Grounded coupling at a Miller factor of 2 is therefore not a worst case for this path, and the SDF increments are what carry the neighbour into STA.
+
+The bench took 7.15 core-minutes over the five corners (446 ngspice runs) against the plan's 11. It took the net bench that gives the SDF from the crosstalk bench of the same signoff run at all five corners, and runs it itself only where that result is not there yet.
