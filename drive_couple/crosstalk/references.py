@@ -62,19 +62,24 @@ def swept_deltas(setup, quiet, aggressor, pool, switching, skews):
     return [(skew, outcome.value.delay_s - quiet.delay_s) for skew, outcome in zip(skews, outcomes)], outcomes
 
 
-def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHING):
+def search_and_sweep(setup, quiet, aggressor, pool, switching, step):
+    """The bench's search of one victim edge and switching, and a sweep at the step over the window
+    that the search finally used, with the worst of each."""
+    cpu = pool.cpu
     found = bench.skew_search(setup, quiet, aggressor, switching, pool)
+    search_cpu = pool.cpu - cpu
     window, extensions = search_window(found)
-    skews = sweep_skews(window)
+    skews = sweep_skews(window, step)
     swept, outcomes = swept_deltas(setup, quiet, aggressor, pool, switching, skews)
     sweep_skew, sweep_delta = worst(swept, bench.SENSE[switching])
-    difference = found["delta_ps"] - sweep_delta * 1e12
     return {
         "victim": quiet.edge,
         "switching": switching,
         "first_window_ps": [bound * 1e12 for bound in quiet.window_s],
         "window_ps": [bound * 1e12 for bound in window],
         "extensions": extensions,
+        "at_window_edge": found["at_window_edge"],
+        "step_ps": step * 1e12,
         "sweep_runs": len(skews),
         "sweep_cpu_seconds": sum(outcome.seconds for outcome in outcomes),
         "sweep_delta_ps": sweep_delta * 1e12,
@@ -82,11 +87,17 @@ def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHIN
         "search_delta_ps": found["delta_ps"],
         "search_skew_ps": found["skew_ps"],
         "search_runs": found["runs"],
-        "difference_ps": difference,
+        "search_cpu_seconds": search_cpu,
         "limit_ps": SWEEP_LIMIT_PS,
-        "passed": abs(difference) <= SWEEP_LIMIT_PS,
         "swept_ps": [[skew * 1e12, delta * 1e12] for skew, delta in swept],
     }
+
+
+def sweep_against_search(setup, quiet, aggressor, pool, switching=SWEEP_SWITCHING):
+    row = search_and_sweep(setup, quiet, aggressor, pool, switching, SWEEP_STEP)
+    row["difference_ps"] = row["search_delta_ps"] - row["sweep_delta_ps"]
+    row["passed"] = abs(row["difference_ps"]) <= SWEEP_LIMIT_PS
+    return row
 
 
 # SEARCH WINDOW SWEEPS
@@ -116,36 +127,10 @@ def search_window(found):
 
 
 def sweep_over_search_window(setup, quiet, aggressor, pool, switching):
-    sense = bench.SENSE[switching]
-    cpu = pool.cpu
-    found = bench.skew_search(setup, quiet, aggressor, switching, pool)
-    search_cpu = pool.cpu - cpu
-    window, extensions = search_window(found)
-    skews = sweep_skews(window, EDGE_SWEEP_STEP)
-    swept, outcomes = swept_deltas(setup, quiet, aggressor, pool, switching, skews)
-    sweep_skew, sweep_delta = worst(swept, sense)
-    shortfall = shortfall_ps(found["delta_ps"], sweep_delta * 1e12, sense)
-    return {
-        "victim": quiet.edge,
-        "switching": switching,
-        "first_window_ps": [bound * 1e12 for bound in quiet.window_s],
-        "window_ps": [bound * 1e12 for bound in window],
-        "extensions": extensions,
-        "at_window_edge": found["at_window_edge"],
-        "step_ps": EDGE_SWEEP_STEP * 1e12,
-        "sweep_runs": len(skews),
-        "sweep_cpu_seconds": sum(outcome.seconds for outcome in outcomes),
-        "sweep_delta_ps": sweep_delta * 1e12,
-        "sweep_skew_ps": sweep_skew * 1e12,
-        "search_delta_ps": found["delta_ps"],
-        "search_skew_ps": found["skew_ps"],
-        "search_runs": found["runs"],
-        "search_cpu_seconds": search_cpu,
-        "shortfall_ps": shortfall,
-        "limit_ps": SWEEP_LIMIT_PS,
-        "passed": shortfall <= SWEEP_LIMIT_PS,
-        "swept_ps": [[skew * 1e12, delta * 1e12] for skew, delta in swept],
-    }
+    row = search_and_sweep(setup, quiet, aggressor, pool, switching, EDGE_SWEEP_STEP)
+    row["shortfall_ps"] = shortfall_ps(row["search_delta_ps"], row["sweep_delta_ps"], bench.SENSE[switching])
+    row["passed"] = row["shortfall_ps"] <= SWEEP_LIMIT_PS
+    return row
 
 
 # GLITCH AGAINST A SINGLE POLE

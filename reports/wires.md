@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source 1e32b06, 56 structures on 2 cores.
+Run: source ab4cccb, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -43,19 +43,46 @@ Measured in ngspice on the kit's metal resistor models at the drawn width (met1 
 
 ## Ladder and read-back
 
-| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | worst wire delay error (%) | at | structures read | path pairs read |
+| corner | sections | worst ladder change (%) | at | worst read-back error (%) | net | worst Elmore error (%) | at | structures read | path pairs read |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 2.32 | met1_l500_s0p14/fall | 56 | 3 |
-| tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 2.73 | met2_l500_s0p14/fall | 56 | 3 |
-| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.13 | met1_l500_s0p14/fall | 56 | 3 |
-| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.24 | met1_l500_s0p14/fall | 56 | 3 |
-| tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 3.34 | met1_l500_s0p14/fall | 56 | 3 |
+| tt_n40C_1v80 | 10 | 0.0201 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 7.17e-06 | met1_l500_s0p14/rise | 56 | 3 |
+| tt_025C_1v80 | 10 | 0.0232 | met2_l500_s0p14/rise | 2.81e-05 | met2_l10_s1p12_victim | 5.08e-06 | met1_l500_s0p14/fall | 56 | 3 |
+| tt_100C_1v80 | 10 | 0.0263 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 1.12e-05 | met1_l500_s0p14/fall | 56 | 3 |
+| tt_125C_1v80 | 10 | 0.0264 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 4.74e-06 | met2_l500_s0p14/rise | 56 | 3 |
+| tt_150C_1v80 | 10 | 0.0275 | met2_l500_s0p14/rise | 2.98e-05 | met2_l10_s0p56_victim | 6.56e-06 | met1_l500_s0p14/rise | 56 | 3 |
+
+## Wire delay
+
+OpenSTA's wire delay (`report_edges`, `dmp_ceff_elmore`) from the inv_2 driver pin to the receiver pin of each checked line, and its gap to the Elmore constant of the ladder. The gap is printed for information and is not gated.
+
+| corner | line | receiver input | OpenSTA (ps) | Elmore (ps) | gap (%) |
+|---|---|---|---|---|---|
+| tt_n40C_1v80 | met1_l500_s0p14 | rise | 21.073 | 21.189 | 0.55 |
+| tt_n40C_1v80 | met1_l500_s0p14 | fall | 20.697 | 21.189 | 2.32 |
+| tt_n40C_1v80 | met2_l500_s0p14 | rise | 20.516 | 20.629 | 0.55 |
+| tt_n40C_1v80 | met2_l500_s0p14 | fall | 20.153 | 20.629 | 2.31 |
+| tt_025C_1v80 | met1_l500_s0p14 | rise | 26.627 | 26.839 | 0.79 |
+| tt_025C_1v80 | met1_l500_s0p14 | fall | 26.107 | 26.839 | 2.73 |
+| tt_025C_1v80 | met2_l500_s0p14 | rise | 26.053 | 26.261 | 0.79 |
+| tt_025C_1v80 | met2_l500_s0p14 | fall | 25.544 | 26.261 | 2.73 |
+| tt_100C_1v80 | met1_l500_s0p14 | rise | 33.101 | 33.474 | 1.11 |
+| tt_100C_1v80 | met1_l500_s0p14 | fall | 32.427 | 33.474 | 3.13 |
+| tt_100C_1v80 | met2_l500_s0p14 | rise | 32.222 | 32.583 | 1.11 |
+| tt_100C_1v80 | met2_l500_s0p14 | fall | 31.571 | 32.583 | 3.11 |
+| tt_125C_1v80 | met1_l500_s0p14 | rise | 35.276 | 35.717 | 1.23 |
+| tt_125C_1v80 | met1_l500_s0p14 | fall | 34.560 | 35.717 | 3.24 |
+| tt_125C_1v80 | met2_l500_s0p14 | rise | 34.229 | 34.652 | 1.22 |
+| tt_125C_1v80 | met2_l500_s0p14 | fall | 33.542 | 34.652 | 3.20 |
+| tt_150C_1v80 | met1_l500_s0p14 | rise | 37.459 | 37.974 | 1.36 |
+| tt_150C_1v80 | met1_l500_s0p14 | fall | 36.704 | 37.975 | 3.34 |
+| tt_150C_1v80 | met2_l500_s0p14 | rise | 36.210 | 36.700 | 1.34 |
+| tt_150C_1v80 | met2_l500_s0p14 | fall | 35.493 | 36.700 | 3.29 |
 
 ## Cost
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.46 | 0.85 |
-| wires bench, 5 corners (inside signoff run) | 0.28 | 0.21 |
+| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.48 | 0.89 |
+| wires bench, 5 corners (inside signoff run) | 0.32 | 0.22 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.84 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.88 core-minutes of its own CPU time.
