@@ -653,6 +653,8 @@ def test_report_names_the_extrapolated_corner_and_a_search_at_its_limit(tmp_path
     assert "| tt_025C_1v80 | s1 | rise | same | at its limit | | | |" in text
     assert "- tt_025C_1v80 s1: s1: at its limit" in text
     assert "| crosstalk bench, 5 corners (inside signoff run) | 440 | 5.00 | 8 |" in text
+    assert "| exhaustive sweep at tt_025C_1v80 (ngspice) | 297 | 4.17 | |" in text
+    assert "| all of make references, the sweeps included | 1170 | 15.00 | 4 |" in text
     assert ("| rise | opposite | -400.0 to +875.0 | 1 | -54.600 | +460.0 | 256 | -54.594 | +462.3 | 26 | "
             "200 and 20 | 0.006 | pass |") in text
     assert "| sweeps over the other three search windows (ngspice) | 768 | 10.00 | |" in text

@@ -244,26 +244,26 @@ def sample(tmp_path, steps):
     return build(tmp_path, run_record([A21OI], [ROOM]), results, signoff([arc(61.0, 60.0)]), steps)
 
 
-def test_write_at_20_core_minutes_meets_target(tmp_path):
+def test_write_at_12_core_minutes_meets_target(tmp_path):
     out = tmp_path / "reports" / "ci_sample.md"
-    text = report.write(out, **sample(tmp_path, ledger(1140.0, 60.0)))
+    text = report.write(out, **sample(tmp_path, ledger(660.0, 60.0)))
     assert out.read_text() == text
-    assert "took 20.00 core-minutes on 2 cores, against the plan's target of 20: it meets the target" in text
+    assert "took 12.00 core-minutes on 2 cores, against the plan's target of 12: it meets the target" in text
     assert "characterized on config/indexes.json." in text
     assert "2.500 s of ngspice CPU time per written point" in text
     assert "SIGNOFF PASS" in text
     assert "from source abc1234" in text
 
 
-def test_write_at_20_01_core_minutes_misses_target(tmp_path):
-    text = report.write(tmp_path / "ci_sample.md", **sample(tmp_path, ledger(1140.6, 60.0)))
+def test_write_at_12_01_core_minutes_misses_target(tmp_path):
+    text = report.write(tmp_path / "ci_sample.md", **sample(tmp_path, ledger(660.6, 60.0)))
     assert "it misses the target" in text
 
 
 def test_write_prints_core_minutes_above_target_when_it_misses(tmp_path):
-    # 20.01 core-minutes is printed to one decimal, as 20.0, beside "misses"
-    text = report.write(tmp_path / "ci_sample.md", **sample(tmp_path, ledger(1140.6, 60.0)))
-    assert "took 20.0 core-minutes" not in text
+    # 12.01 core-minutes is printed to one decimal, as 12.0, beside "misses"
+    text = report.write(tmp_path / "ci_sample.md", **sample(tmp_path, ledger(660.6, 60.0)))
+    assert "took 12.0 core-minutes" not in text
 
 
 def test_write_without_indexes_says_unnamed(tmp_path):

@@ -35,7 +35,7 @@ def worst_arcs(report):
 
 
 ONE_POINT_SECONDS = 0.34  # one a21oi_2 transient alone in a deck, the plan's measurement
-LIBERTY_TARGET_CORE_MINUTES = 20.0  # the plan's target for the sample's Liberty step on 2 cores
+LIBERTY_TARGET_CORE_MINUTES = 12.0  # the plan's target for the sample's Liberty step on 2 cores
 # The Liberty step of the last .ci/run that ran one deck a slew (source 6fc5ace, 2 cores), against
 # which the sessions are measured
 DECK_A_SLEW = {"source": "6fc5ace", "core_minutes": 14.25, "seconds_per_point": 0.199}

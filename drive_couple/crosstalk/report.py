@@ -6,7 +6,7 @@ from drive_couple.reporting import ReportError, corner_name, load, source_revisi
 BENCH_DIR = "build/signoff/drive_couple/spec/crosstalk"
 REFERENCES = "build/crosstalk/references/references.json"
 TARGET_CORE_MINUTES = 8  # the plan's CI budget for the bench at five corners
-SWEEP_TARGET_CORE_MINUTES = 4
+REFERENCES_TARGET_CORE_MINUTES = 4  # the plan's CI budget for the second references
 SEARCHES = ("rise_same", "rise_opposite", "fall_same", "fall_opposite")
 EDGE_SWEEPS = ("rise_same", "rise_opposite", "fall_same")
 
@@ -163,10 +163,10 @@ def cost_lines(results, references):
             f"| crosstalk bench, {len(results)} corners (inside signoff run) | {bench_runs} | {bench_cpu:.2f} | "
             f"{TARGET_CORE_MINUTES} |",
             f"| exhaustive sweep at {references['corner']} (ngspice) | {swept['sweep_runs']} | "
-            f"{swept['sweep_cpu_seconds'] / 60:.2f} | {SWEEP_TARGET_CORE_MINUTES} |",
+            f"{swept['sweep_cpu_seconds'] / 60:.2f} | |",
             f"| sweeps over the other three search windows (ngspice) | {edge_runs} | {edge_cpu / 60:.2f} | |",
             f"| all of make references, the sweeps included | {references['runs']} | "
-            f"{references['cpu_seconds'] / 60:.2f} | |", "",
+            f"{references['cpu_seconds'] / 60:.2f} | {REFERENCES_TARGET_CORE_MINUTES} |", "",
             f"The references' {other_runs} other runs are the quiet, glitch, holding and search runs that the sweeps "
             "and the glitch are set against. CPU time is the bench's own and its ngspice runs', measured in the run "
             "named above.", ""]
