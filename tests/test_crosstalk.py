@@ -340,6 +340,38 @@ def test_the_net_bench_and_the_path_hold_s1_in_different_decks(paths, held):
     assert any(line.startswith("xstage0 ") for line in decks[1])
 
 
+class FakePlot:
+    def __init__(self, time, waves):
+        self.time, self.waves = time, waves
+
+    def vector(self, name):
+        return self.time if name == "time" else self.waves[name]
+
+
+def test_a_receiver_input_pulled_across_before_the_victim_input_gives_a_negative_change(paths):
+    # p2 at -40 C: a same-switching aggressor pulled the receiver input below 50% 99 ps before the
+    # victim's input crossed, and it never came back above
+    setup = bench.Setup(paths["s1"], fake_views(paths["s1"].cells()), "tt_025C_1v80", Path("header.spice"), 1.8,
+                        bench.thresholds())
+    quiet = bench.Quiet("fall", 300e-12, 120e-12, 100e-12, (-150e-12, 150e-12), 0.1)
+    holds = {"fall": held("fall"), "rise": held("rise")}
+    job = bench.Alignment(setup, quiet, holds, "same").job("case", -300e-12)
+    time = np.linspace(0.0, 3e-9, 3001)
+
+    def step(at, rising):
+        wave = 1.8 / (1.0 + np.exp(-(time - at) / 10e-12))
+        return wave if rising else 1.8 - wave
+
+    waves = {"v(vin)": step(1.0e-9, True), "v(n2)": step(0.95e-9, False), "v(n2f)": step(0.95e-9, False),
+             "v(n4)": step(1.5e-9, True), "v(ain)": step(0.85e-9, True), "v(an)": step(0.9e-9, False),
+             "v(af)": step(0.9e-9, False)}
+    run = job.measure(FakePlot(time, waves))
+    assert run.receiver_50_s == pytest.approx(-50e-12, abs=1e-12)
+    assert bench.receiver_delta(quiet, run) == pytest.approx(-170e-12, abs=1e-12)
+    assert run.aggressor_offset_s == pytest.approx(-0.1e-9 - quiet.receiver_50_s, abs=1e-12)
+    assert run.delay_s == pytest.approx(0.5e-9, abs=1e-12)
+
+
 def test_settled_refuses_an_unfinished_edge():
     bench.settled(np.array([0.0, 1.75]), 1.8, 1.8, "out")
     with pytest.raises(MeasurementError, match="not settled"):

@@ -330,7 +330,9 @@ class Alignment:
             receiver = wave["receiver_input"]
             level = vdd * thresholds.output_pct(quiet.edge) / 100
             count = len(measure.crossings(time, receiver, level, quiet.edge))
-            t_receiver = measure.crossing(time, receiver, level, quiet.edge, which, start=t_in)
+            # A same-switching aggressor can pull the receiver input across 50% before the victim's input
+            # crosses, so its crossing is taken over the whole run.
+            t_receiver = measure.crossing(time, receiver, level, quiet.edge, which)
             t_aggressor = measure.crossing(time, wave["aggressor_near"],
                                            vdd * thresholds.output_pct(self.line_edge) / 100, self.line_edge)
             return SkewRun(skew, after - t_in, count, receiver, wave["aggressor_near"], t_receiver - t_in,
