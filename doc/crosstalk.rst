@@ -64,7 +64,7 @@ A coupled edge can cross 50% more than once when the aggressor arrives after the
 Direction check and planted fault
 ---------------------------------
 
-At the skew that each search chooses, the bench reads the victim edge at the receiver input and the aggressor edge at its line's near end from the raw file, from the first and last samples, and compares them with the run's label. The change of the victim's 50% crossing at the receiver input against the quiet run (the last crossing for opposite switching and the first for same) must also be negative for same switching and positive for opposite where it exceeds 1 ps.
+At the skew that each search chooses, the bench reads the victim edge at the receiver input and the aggressor edge at its line's near end from the raw file, from the first and last samples, and compares them with the run's label. The change of the victim's 50% crossing at the receiver input against the quiet run (the last crossing for opposite switching and the first for same, over the whole run, because a same-switching aggressor can pull the receiver input across 50% before the victim's input crosses) must also be negative for same switching and positive for opposite where it exceeds 1 ps.
 
 The sign is read at the coupled net and not at the end of the span. Two stages later the delay can move the other way: on p6 at -40 C every opposite-switching run gave a span delay 2.1 to 8.5 ps below quiet, while the victim's crossing at the receiver input came up to 7.0 ps late, because the receiver inv_2 switches only when its input nears 9% of the supply and in the quiet run the held aggressor, dragged to -0.26 V by the falling victim, springs back and slows the victim's tail (finding D20). The span's delta stays the reported figure and the source of the SDF. The report gives both beside the nominal skew and the measured offset of the aggressor's first 50% crossing at its line's near end from the quiet victim edge at the receiver input, because a strongly coupled victim can drag a slow aggressor edge back across 50%. Each mismatch counts in ``direction_errors``. The check has its own small function of the labels (``drive_couple/crosstalk/direction.py``) and does not use the stimulus code that places the aggressor (``drive_couple/crosstalk/stimulus.py``). The planted fault ``tests/faults/aggressor_polarity.patch`` swaps same and opposite in that stimulus and must fail the ``direction_errors`` row.
 
