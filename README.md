@@ -16,7 +16,7 @@ Both install the package and its Python dependencies (NumPy, SciPy, matplotlib, 
 
 `make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs and the paths' isolated line of `config/wires.toml` with Magic (`make wires`), prints the pending list and runs `signoff run signoff/drive_couple.toml`, which runs the wires, integrator, crosstalk and path benches at every corner, the matrix and analytic benches once, the integrator's mismatch cases at 25 C and 150 C, and the planted faults. `make references` then sets the crosstalk bench against its second references at 25 C (an exhaustive 1 ps skew sweep, 5 ps sweeps over the final windows of the other three skew searches, and a single-pole glitch), and fails `make` on a miss. It then writes `reports/ci_sample.md`, `reports/wires.md`, `reports/integrator.md`, `reports/crosstalk.md`, `reports/paths.md`, `reports/matrix.md` and `reports/analytic.md`, draws the path error histograms into `build/reports/`, and prints the paths outside their Miller bracket. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
 
-CI characterizes the sample at the grid points of `config/indexes.toml` alone, a generated file that `make release` writes. `make release` characterizes the nine cells of `config/release.toml` (the sample's four, mux2i_1, xnor3_1, fa_2, o2bb2ai_4 and buf_4) at the five corners, probing every midpoint and cell centre of every table and refining the index where a probe misses. It writes `build/release/lib/`, maps and reads each library as `make` does, writes the refined indexes over `config/indexes.toml`, and ends in `signoff run signoff/drive_couple_release.toml`, which runs the wires, integrator, mismatch, crosstalk and path benches at every corner and the matrix and analytic benches once, and `reports/release.md`. The characterization prints one line on standard error as each ngspice session or deck ends, with the count done, the count handed in so far and the core-minutes so far. The integrator, mismatch, crosstalk and path benches print the same lines, which signoff keeps in each bench's `command.log` under `build/signoff/drive_couple-release/spec/`. It fails when a committed index lacked points that the release needed; commit the new file then, and run CI again. Its characterization took 97 minutes on 6 workers in the release run of 2026-12-20 (`reports/release.md`) and is kept in `build/release/cells/run.json`, so a later `make release` (after a change to the pending list, say) starts from it.
+CI characterizes the sample at the grid points of `config/indexes.toml` alone, a generated file that `make release` writes. `make release` characterizes the nine cells of `config/release.toml` (the sample's four, mux2i_1, xnor3_1, fa_2, o2bb2ai_4 and buf_4) at the five corners, probing every midpoint and cell centre of every table and refining the index where a probe misses. It writes `build/release/lib/`, maps and reads each library as `make` does, writes the refined indexes over `config/indexes.toml`, and ends in `signoff run signoff/drive_couple_release.toml`, which runs the wires, integrator, mismatch, crosstalk and path benches at every corner and the matrix and analytic benches once, and `reports/release.md`. The characterization prints one line on standard error as each ngspice session or deck ends, with the count done, the count handed in so far and the core-minutes so far. The integrator, mismatch, crosstalk and path benches print the same lines, which signoff keeps in each bench's `command.log` under `build/signoff/drive_couple-release/spec/`. It fails when a committed index lacked points that the release needed; commit the new file then, and run CI again. Its characterization took 91.6 minutes on 6 workers in the release run of 2026-12-20 (characterization on source cc19ee2, `reports/release.md`) and is kept in `build/release/cells/run.json`, so a later `make release` (after a change to the pending list, say) starts from it.
 
 ## Tools
 
