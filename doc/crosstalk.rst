@@ -89,7 +89,7 @@ Second references
 Results on s1
 -------------
 
-The 2-core ``.ci/run`` of source ab4cccb ran the bench at every corner in ``signoff run`` (``reports/crosstalk.md``). The window is three quiet slews of the victim at its receiver input, and each delta is at the skew that its search chose.
+The 2-core ``.ci/run`` of source 4ca9e21 ran the bench at every corner in ``signoff run`` (``reports/crosstalk.md``). The window is three quiet slews of the victim at its receiver input, and each delta is at the skew that its search chose.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The 2-core ``.ci/run`` of source ab4cccb ran the bench at every corner in ``sign
 
 The rising victim (a21oi_2 pulling up through its PMOS stack) is slow, about 290 ps from 20% to 80% at 25 C, while the inv_2 aggressor falls in 47 ps, so the coupled edge of s1 moves by up to 201 ps. The rising victim's quiet delay falls as the temperature rises, from 440.2 ps at -40 C to 396.1 ps at 150 C, and its window narrows with it. The falling victim's quiet delay rises from 332.4 to 343.8 ps over the same corners, and its window widens from 237 to 406 ps.
 
-No run had a direction error and no search reached its limit. No search was left at a window edge (``searches_at_window_edge`` 0 at every corner), and none took an extension. The rising searches took 22 runs of 22 at every corner, and the falling ones 19 of 19 at -40 C and 25 C and 20 of 20 at the three hotter corners. On a copy of source 060b7e3 with ``tests/faults/aggressor_polarity.patch``, which still coupled s1 on its first stage, the bench at 25 C counted 6 direction errors. In the 2-core ``.ci/run`` of source ab4cccb signoff's faults check caught the patch on ``direction_errors`` with 5 errors at every corner (``reports/ci_sample.md``).
+No run had a direction error and no search reached its limit. No search was left at a window edge (``searches_at_window_edge`` 0 at every corner), and none took an extension. The rising searches took 22 runs of 22 at every corner, and the falling ones 19 of 19 at -40 C and 25 C and 20 of 20 at the three hotter corners. On a copy of source 060b7e3 with ``tests/faults/aggressor_polarity.patch``, which still coupled s1 on its first stage, the bench at 25 C counted 6 direction errors. In the 2-core ``.ci/run`` of source 4ca9e21 signoff's faults check caught the patch on ``direction_errors`` with 5 errors at every corner (``reports/ci_sample.md``).
 
 The rising victim's coupled edge crossed 50% at the receiver input more than once in 2 to 6 runs of its opposite-switching search (6 at -40 C, 2 at 150 C), all with the aggressor edge 39.6 to 142.8 ps after the quiet victim's 50% point. The worst skew lies before them (37.9 to 40.5 ps), where the aggressor holds the victim back before it reaches 50%. The falling victim never crossed twice.
 
@@ -216,4 +216,4 @@ The second references passed in the same run (``reports/crosstalk.md``). The 1 p
 
 All three passed against 0.5 ps. The glitch held high was -532.4 mV against -598.6 mV for the single pole (Rh 4175 ohm, tr 78.7 ps), and held low +179.7 mV against +156.0 mV (Rh 1402 ohm, tr 181.8 ps), errors of -11.0% and +15.2% against 30%.
 
-The bench took 4.88 core-minutes over the five corners (456 runs) against the plan's 8, and the 1 ps sweep 3.17 core-minutes of ngspice (294 runs) against its 4. The three 5 ps sweeps took another 5.30 core-minutes (413 runs), for which the plan sets no figure, and the whole of ``make references`` 9.64 core-minutes (799 runs) with the quiet, glitch, holding and search runs that the sweeps and the glitch are set against. On the old s1 the 1 ps sweep took 4.57 core-minutes for 297 runs in the 2-core ``.ci/run`` of source 812ad21, over its budget. The sweep is not shortened to meet the budget, since its runs are the check.
+The bench took 4.63 core-minutes over the five corners (456 runs) against the plan's 8. The 1 ps sweep took 3.60 core-minutes of ngspice (294 runs) and the three 5 ps sweeps 5.10 (413 runs), and the whole of ``make references`` took 9.91 core-minutes (799 runs) with the quiet, glitch, holding and search runs that the sweeps and the glitch are set against, against the plan's 4 for the second references. The sweeps are not shortened to meet the budget, since their runs are the check, and the miss stands in ``signoff/pending``.

@@ -185,7 +185,7 @@ The cases run on met1 35 um at 0.14 um (3.95 fF) as the bench ``integrator_misma
 Results
 -------
 
-These are the figures of the integrator bench in the 2-core ``.ci/run`` of source 9d8b103, and the 2-core ``.ci/run`` of source ab4cccb gave the same figures in the point and mismatch tables below and with the Nc fault (``reports/integrator.md``). Every integrator row passed at every corner in both runs. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
+These are the figures of the integrator bench in the 2-core ``.ci/run`` of source 9d8b103, and the 2-core ``.ci/run`` of source 4ca9e21 gave the same figures in the point and mismatch tables below and with the Nc fault (``reports/integrator.md``). Every integrator row passed at every corner in both runs. The counts were the same at all five corners, and so were the counter Ccp values. The charge Ccp moved by less than 0.1 aF between -40 C and 150 C. Temperature reaches the integrator only through the switches and the lines' resistance, and the switches on the two summing nodes are equal and carry the same charge. The 150 C corner extrapolates the device models and is flagged in the report.
 
 .. list-table::
    :header-rows: 1

@@ -85,7 +85,7 @@ Three release paths couple their nets on line pairs that the sweep does not hold
      - 18.4275
      - 45.1282
 
-The wires bench treats the path pairs like the sweep. It measures their resistance at the corner, writes their ladders and SPEF, and reads them back in OpenSTA in the same design, so their six nets count in ``readback_error_pct``. They are counted apart in ``path_pairs_read``, so that ``structures_read`` and its minimum of 56 still cover the sweep alone. The spec row ``path_pairs_read`` requires all three. The ladder check stays on the 500 um lines, which have the largest RC. The crosstalk and path benches look up the coupled pair of a path among the structures of the sweep and the path pairs. A wires bench run at tt_025C_1v80 on the same source and tables read back all three path pairs (``path_pairs_read`` 3, ``structures_read`` 56), with a worst error of 8.6e-6% on their nets (3.5e-5% over all 118 nets). The 2-core ``.ci/run`` of source ab4cccb read back all three at every corner (``reports/wires.md``).
+The wires bench treats the path pairs like the sweep. It measures their resistance at the corner, writes their ladders and SPEF, and reads them back in OpenSTA in the same design, so their six nets count in ``readback_error_pct``. They are counted apart in ``path_pairs_read``, so that ``structures_read`` and its minimum of 56 still cover the sweep alone. The spec row ``path_pairs_read`` requires all three. The ladder check stays on the 500 um lines, which have the largest RC. The crosstalk and path benches look up the coupled pair of a path among the structures of the sweep and the path pairs. A wires bench run at tt_025C_1v80 on the same source and tables read back all three path pairs (``path_pairs_read`` 3, ``structures_read`` 56), with a worst error of 8.6e-6% on their nets (3.5e-5% over all 118 nets). The 2-core ``.ci/run`` of source 4ca9e21 read back all three at every corner (``reports/wires.md``).
 
 Resistance at each corner
 -------------------------
@@ -196,7 +196,7 @@ On the committed SPEF of the 100 um met1 pair at 0.14 um with the 25 C sample Li
      - 26.2606
      - 3.5e-7
 
-In the 2-core ``.ci/run`` of source ab4cccb (``reports/wires.md``) the row ``readback_elmore_pct`` held at every corner against 0.1%, with ``path_pairs_read`` 3 and ``structures_read`` 56. Its worst line and edge were:
+In the 2-core ``.ci/run`` of source 4ca9e21 (``reports/wires.md``) the row ``readback_elmore_pct`` held at every corner against 0.1%, with ``path_pairs_read`` 3 and ``structures_read`` 56. Its worst line and edge were:
 
 .. list-table::
    :header-rows: 1
@@ -223,13 +223,13 @@ In the 2-core ``.ci/run`` of source ab4cccb (``reports/wires.md``) the row ``rea
 Wire delay
 ----------
 
-OpenSTA's wire delay from the driver pin to the receiver pin (``report_edges``) stays in the bench's result, in ``reports/wires.md`` and among the printed figures as ``wire_delay_gap_pct``, its worst gap to the ladder's Elmore constant over the lines and edges. It is not gated, because it measures OpenSTA's delay calculator rather than the resistance. The default calculator, ``dmp_ceff_elmore``, passes the driver pin waveform, a ramp behind a drive resistance, through one pole at the Elmore constant, so the wire delay falls 0.55% to 3.34% short of the Elmore constant, most on the falling edge of inv_2 (2-core ``.ci/run`` of source ab4cccb, ``reports/wires.md``). On the committed case above the gap is 0.13% rising and 0.32% falling.
+OpenSTA's wire delay from the driver pin to the receiver pin (``report_edges``) stays in the bench's result, in ``reports/wires.md`` and among the printed figures as ``wire_delay_gap_pct``, its worst gap to the ladder's Elmore constant over the lines and edges. It is not gated, because it measures OpenSTA's delay calculator rather than the resistance. The default calculator, ``dmp_ceff_elmore``, passes the driver pin waveform, a ramp behind a drive resistance, through one pole at the Elmore constant, so the wire delay falls 0.55% to 3.34% short of the Elmore constant, most on the falling edge of inv_2 (2-core ``.ci/run`` of source 4ca9e21, ``reports/wires.md``). On the committed case above the gap is 0.13% rising and 0.32% falling.
 
 The calculator reduces each driver's network to a pi model and keeps the Elmore time constant of each load pin. In trial runs on source 9fc62cc with the change in its working tree, OpenSTA's debug output gave 38 and 36.7 ps for the two receiver pins at 150 C, the same as our Elmore constants to the digits it prints, so the resistance and capacitance come back as written. The driver is modelled as a saturated voltage ramp behind a resistance Rd, fitted to the Liberty tables at an effective capacitance (the method of "Performance Computation for Precharacterized CMOS Gates with RC Loads"), and the driver pin waveform is the response of that source into the pi model. The load pin waveform is the driver pin waveform through a single pole at the Elmore time constant, and the wire delay is the time between the two 50% crossings. A single pole delays a straight ramp that is long against its time constant by that time constant. The driver pin waveform is still steepening when it crosses 50%, because its load has not yet caught up with the source ramp, so the pole delays it by less. The falling output of inv_2 has the lower Rd and the shorter ramp, bends faster and comes out further below the Elmore constant.
 
 We checked this with a trial script (not committed) on the same trial runs. It integrates the ramp, Rd, the pi model and the pole numerically, with the driver parameters that OpenSTA's ``dmp_ceff`` debug output gives for met1 at 150 C, and gets 36.71 ps falling and 37.46 ps rising, against OpenSTA's 36.71 and 37.47 ps. A plain ramp of the driver's Liberty slew (192 ps falling and 380 ps rising between 20% and 80%) through one pole of the Elmore time constant comes out only 0.54% (falling) and 0.01% (rising) below the Elmore delay, so the shape of the driver waveform and not its slew accounts for the gap.
 
-The 2-core ``.ci/run`` of source ab4cccb (``reports/wires.md``) gave these figures on the 500 um lines at 0.14 um, for a rising and a falling receiver input:
+The 2-core ``.ci/run`` of source 4ca9e21 (``reports/wires.md``) gave these figures on the 500 um lines at 0.14 um, for a rising and a falling receiver input:
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` from the analytic bench. No corner bears on it, and `signoff run` ran it in the folder of each corner (5 runs, whose figures agree within 1e-9, relative or in their own unit).
 
-Run: source ab4cccb.
+Run: source 4ca9e21.
 
 ## Stack
 

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the crosstalk bench that `signoff run` ran at each corner and from `make references`.
 
-Run: source ab4cccb.
+Run: source 4ca9e21.
 
 ## Delta delay
 
@@ -89,9 +89,9 @@ The other three searches are set against sweeps 5 ps apart over the window each 
 
 | victim | switching | window (ps) | extensions | sweep (ps) | sweep skew (ps) | sweep runs | search (ps) | search skew (ps) | search runs | CPU, sweep and search (s) | short by (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rise | same | -414.1 to +467.2 | 0 | -150.456 | -169.1 | 177 | -150.460 | -168.5 | 22 | 147 and 19 | 0.000 | pass |
-| rise | opposite | -414.1 to +467.2 | 0 | +180.911 | +40.9 | 177 | +180.922 | +39.8 | 22 | 146 and 16 | 0.000 | pass |
-| fall | same | -141.2 to +152.0 | 0 | -53.942 | -51.2 | 59 | -53.866 | -61.2 | 19 | 41 and 14 | 0.077 | pass |
+| rise | same | -414.1 to +467.2 | 0 | -150.456 | -169.1 | 177 | -150.460 | -168.5 | 22 | 121 and 18 | 0.000 | pass |
+| rise | opposite | -414.1 to +467.2 | 0 | +180.911 | +40.9 | 177 | +180.922 | +39.8 | 22 | 137 and 16 | 0.000 | pass |
+| fall | same | -141.2 to +152.0 | 0 | -53.942 | -51.2 | 59 | -53.866 | -61.2 | 19 | 48 and 16 | 0.077 | pass |
 
 The glitch is set against the single-pole ramp response Vdd Cc/(Cc+Cg) (tau/tr)(1 - exp(-tr/tau)), tau = Rh (Cc + Cg). Rh comes from a DC run of the holding driver with 1 uA drawn from its output, tr from the aggressor's 20% to 80% time at its line's near end as a full ramp, Cc from Magic, and Cg from Magic's ground capacitance of the victim line and the receiver's pin capacitance in the corner's library. The driver's own output capacitance is not in Cg.
 
@@ -106,9 +106,9 @@ The limit is 30% with the right sign.
 
 | part | runs | CPU (core-min) | plan (core-min) |
 |---|---|---|---|
-| crosstalk bench, 5 corners (inside signoff run) | 456 | 5.64 | 8 |
-| exhaustive sweep at tt_025C_1v80 (ngspice) | 294 | 3.42 | 4 |
-| sweeps over the other three search windows (ngspice) | 413 | 5.56 | |
-| all of make references, the sweeps included | 799 | 10.15 | |
+| crosstalk bench, 5 corners (inside signoff run) | 456 | 4.63 | 8 |
+| exhaustive sweep at tt_025C_1v80 (ngspice) | 294 | 3.60 | |
+| sweeps over the other three search windows (ngspice) | 413 | 5.10 | |
+| all of make references, the sweeps included | 799 | 9.91 | 4 |
 
 The references' 92 other runs are the quiet, glitch, holding and search runs that the sweeps and the glitch are set against. CPU time is the bench's own and its ngspice runs', measured in the run named above.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the integrator bench that `signoff run` ran at each corner.
 
-Run: source ab4cccb. Cf = 800 fF, Vref = 1 V, Vdd = 3.3 V, offset capacitor 0.49 fF, 20 ns clock. The usable range is 2 to 5.5 fF of charge Ccp, and the limit there is 3% or 0.1 fF, whichever is larger.
+Run: source 4ca9e21. Cf = 800 fF, Vref = 1 V, Vdd = 3.3 V, offset capacitor 0.49 fF, 20 ns clock. The usable range is 2 to 5.5 fF of charge Ccp, and the limit there is 3% or 0.1 fF, whichever is larger.
 
 Counts are given with the sign of their trip. Counter Ccp uses both counts at the centres of their last interval. The error is counter Ccp less charge Ccp (the capacitor's value for an ideal point), and the predicted error is (9) of Section V with the count quantization as its noise term. The excursion is the farthest either summing node lay from the common mode after the reset cycle, in the measurement and the calibration pass.
 
@@ -120,7 +120,7 @@ Worst share 0.365 (dummy_pfet). Every case tripped in both passes.
 
 | bench | corners | cycles | ngspice CPU (core-min) | ms a cycle | wall (min) |
 |---|---|---|---|---|---|
-| integrator | 5 | 17540 | 8.13 | 27.8 | 8.36 |
-| integrator_mismatch | 2 | 3933 | 1.73 | 26.3 | 1.67 |
+| integrator | 5 | 17540 | 6.10 | 20.9 | 6.04 |
+| integrator_mismatch | 2 | 3933 | 1.55 | 23.6 | 1.39 |
 
 The plan's targets are 9 core-minutes for the integrator bench and 4 for the mismatch cases. The cost per cycle includes the direct charge runs and the resistance runs.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` from the matrix bench. No corner bears on it, and `signoff run` ran it in the folder of each corner (5 runs, whose figures agree within 1e-9, relative or in their own unit).
 
-Run: source ab4cccb, bench result build/signoff/drive_couple/spec/matrix/tt_025C_1v80/matrix.json.
+Run: source 4ca9e21, bench result build/signoff/drive_couple/spec/matrix/tt_025C_1v80/matrix.json.
 
 Three parallel lines of minimum width (0.14 um), 100 um long and 0.14 um apart, are drawn and extracted in Magic on met1 and met2. The structures are those of Figure 2 in Section 2 of "A Method for On-Chip Interconnect Characterization", measured by charge in ngspice on Magic's own capacitor netlist.
 
@@ -58,8 +58,8 @@ Over the bench's 5 runs in signoff together.
 
 | part | runs | CPU (s) |
 |---|---|---|
-| Magic | 10 | 7.47 |
-| ngspice | 70 | 0.98 |
-| whole bench | | 8.71 |
+| Magic | 10 | 7.12 |
+| ngspice | 70 | 1.07 |
+| whole bench | | 8.48 |
 
-The bench took 6.7 s of wall time on 2 workers and 0.145 core-minutes, against the plan's 2 for the matrix and analytic benches together.
+The bench took 7.6 s of wall time on 2 workers and 0.141 core-minutes, against the plan's 2 for the matrix and analytic benches together.

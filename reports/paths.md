@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the path bench that `signoff run` ran at each corner.
 
-Run: source ab4cccb.
+Run: source 4ca9e21.
 
 ## Path delays
 
@@ -175,4 +175,4 @@ Same switching is set against STA at Miller 0 to 1 and opposite switching agains
 
 ## Cost
 
-The bench took 7.18 core-minutes over 5 corners (446 ngspice runs), against the plan's 11. The net bench that gives the SDF increments was taken from the crosstalk bench of the same signoff run for 5 of 5 paths at their corners and run by the path bench itself, at its own cost, for 0.
+The bench took 6.56 core-minutes over 5 corners (446 ngspice runs), against the plan's 11. The net bench that gives the SDF increments was taken from the crosstalk bench of the same signoff run for 5 of 5 paths at their corners and run by the path bench itself, at its own cost, for 0.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report` at the end of `make`, from the Magic extraction in `build/wires` and the wires bench that `signoff run` ran at each corner.
 
-Run: source ab4cccb, 56 structures on 2 cores.
+Run: source 4ca9e21, 56 structures on 2 cores.
 
 ## Capacitance per micrometre
 
@@ -82,7 +82,7 @@ OpenSTA's wire delay (`report_edges`, `dmp_ceff_elmore`) from the inv_2 driver p
 
 | part | wall (min) | CPU (core-min) |
 |---|---|---|
-| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.48 | 0.89 |
-| wires bench, 5 corners (inside signoff run) | 0.32 | 0.22 |
+| Magic extraction, 56 line pairs, 3 path pairs and 1 isolated line (make wires) | 0.41 | 0.77 |
+| wires bench, 5 corners (inside signoff run) | 0.17 | 0.14 |
 
-The plan's target for this step is 1 core-minute. Magic used 0.88 core-minutes of its own CPU time.
+The plan's target for this step is 1 core-minute. Magic used 0.76 core-minutes of its own CPU time.
