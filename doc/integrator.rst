@@ -104,7 +104,7 @@ The paper's offset aids the signal, and a large one would make N small and the q
 Quantization and the error of (9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One count is worth about 242.4 / N^2 fF. At 5.5 fF (N = 48, Nc = 500) the worst quantization error, with each true crossing at either end of its last interval, is 0.055 fF, against 0.14 fF for whole counts with the paper's Nc = 680. The bench prints the error predicted by (9) of Section V beside each measured error. In our form (9) reads Ccp D / (Vdd + D), where D is the difference of the per-cycle noise of the two passes referred to the line's swing. We set the noise to the count quantization, half a count in each pass with opposing signs, which gives D = (|q_N| / Ccp) / (2 (N - 1/2)) + (|e| / Ccp) / (2 (Nc - 1/2)), with q_N the charge of a measurement cycle.
+One count is worth about 242.4 / N^2 fF. At 5.5 fF (N = 48, Nc = 500) the worst quantization error, with each true crossing at either end of its last interval, is 0.055 fF, against 0.14 fF for whole counts with the paper's Nc = 680. The bench prints the error predicted by (9) of Section V beside each measured error. In our form (9) reads Ccp D / (Vdd + D), where D is the difference of the per-cycle noise of the two passes referred to the line's swing. We set the noise to the count quantization, half a count in each pass with opposing signs, which gives ``D = (|q_N| / Ccp) / (2 (N - 1/2)) + (|e| / Ccp) / (2 (Nc - 1/2))``, with q_N the charge of a measurement cycle.
 
 Direct charge reference
 -----------------------
