@@ -34,7 +34,7 @@ Findings
      - 56 arc-states, the full integrator sweep and six paths at five corners need about 346 core-minutes before faults. Faults that re-run release benches add 360 to 630 more, which is over 120 minutes on 8 cores.
      - high
      - The build of each fault selects the CI sample in its copy. The release is recounted at about 400 core-minutes (50 minutes on 8 cores).
-     - The timed ``make release`` run of 2026-12-20 (characterization on source 641a06f, sign-off on 1e32b06, ``reports/release.md``) took 775.0 core-minutes by its steps: 558.9 to characterize the nine cells with one ngspice session an arc state, and 215.9 for ``signoff run``, whose crosstalk, path, integrator and mismatch benches measured 75.1, 100.3, 29.6 and 4.8 core-minutes of their own at the five corners. It runs past the 400 of the plan, and ``budget:release:core_minutes`` records by how much and where.
+     - The timed ``make release`` run of 2026-12-20 (characterization on source cc19ee2, sign-off on 9afee49, ``reports/release.md``) took 764.1 core-minutes by its steps: 542.2 to characterize the nine cells with one ngspice session an arc state, and 221.7 for ``signoff run``, whose crosstalk, path, integrator and mismatch benches measured 73.1, 111.9, 26.0 and 4.4 core-minutes of their own at the five corners. It runs past the 400 of the plan, and ``budget:release:core_minutes`` records by how much and where.
    * - R5
      - On p1 with opposite switching the slew at the mux2i_1 input grows from about 240 ps to 440 to 500 ps. The mux2i_1 output transition grows by 41 to 45 ps and the xnor3_1 delay by 17 to 21 ps, none of which an SDF increment carries. The path delta then exceeds the SDF delta by more than 5% of a 150 to 200 ps delta.
      - high
@@ -123,7 +123,7 @@ A second review of the plan raised five cases, found by reading the plan and not
 
 5. **p5 and p6 have no receiver stages.** The net-bench delay ends at the output of the stage after the receiver (finding R5). On p6 the coupled net is driven by buf_8, the last cell of the path, and on p5 it feeds buf_8 with nothing after it, so neither path has the stages that delay needs.
 
-   Outcome: the case holds. Two fixed receiver stages (inv_2 into inv_2, the last loaded by 5 fF) follow buf_8 in the release chain of ``config/paths.toml``, which the Verilog, SPEF and SPICE views all write, and p5 and p6 are measured through them. In the release runs of 2026-12-20 (sign-off on 838e6bb and on 1e32b06) the path bench timed all six paths through them at the five corners, with STA within 2.97% of SPICE quiet, 2.41% with opposite and 2.68% with same switching (worst at -40 C, ``reports/release.md``).
+   Outcome: the case holds. Two fixed receiver stages (inv_2 into inv_2, the last loaded by 5 fF) follow buf_8 in the release chain of ``config/paths.toml``, which the Verilog, SPEF and SPICE views all write, and p5 and p6 are measured through them. In the release run of 2026-12-20 (sign-off on 9afee49, ``reports/release.md``), as in the earlier ones on 838e6bb and 1e32b06, the path bench timed all six paths through them at the five corners, with STA within 2.97% of SPICE quiet, 2.41% with opposite and 2.68% with same switching (worst at -40 C).
 
 Review of the plan's changes after the first landing
 ----------------------------------------------------
@@ -219,22 +219,22 @@ A review of the built benches ran held-out paths and probes on copies of each be
      - OpenSTA's wire delay from the inv_2 driver pin to the receiver pin of the checked 500 um lines fell 2.3% (-40 C) to 3.3% (150 C) below the ladder's Elmore delay on the falling edge, against the row's 2%. ``dmp_ceff_elmore`` passes a driver waveform that is still steepening at 50% through one pole, so the row gated the delay calculator and not the resistance.
      - high
      - ``readback_elmore_pct`` compares OpenSTA's Elmore constant at the receiver pin (``sta::find_elmore`` after the delays are calculated, both edges) with the ladder's, from the wire table, the corner's resistance and the receiver's ``rise_capacitance`` or ``fall_capacitance``, within 0.1%. The wire delay is printed beside it as ``wire_delay_gap_pct`` and not gated. ``path_pairs_read`` gets a row of at least 3.
-     - ``tests/test_wires_tools.py`` reproduces OpenSTA's 1.5289580582514284e-12 s (rise) and 1.5289783328320539e-12 s (fall) on the committed 100 um met1 pair at 0.14 um with the 25 C sample library, against hand sums of 1.52895808e-12 and 1.52897838e-12 s, and reads the same SPEF with every ``*RES`` doubled (100% error) and with no SPEF. ``tests/test_wires.py`` puts errors of 0.09% and 0.11% on either side of the row, takes the worse edge with unequal values in both orders, and fails a missing, doubled, garbled, empty or zero ``find_elmore`` line. In the 2-core ``.ci/run`` of source ab4cccb the worst ``readback_elmore_pct`` over the corners was 1.12e-5% (100 C), and ``path_pairs_read`` was 3 at every corner.
+     - ``tests/test_wires_tools.py`` reproduces OpenSTA's 1.5289580582514284e-12 s (rise) and 1.5289783328320539e-12 s (fall) on the committed 100 um met1 pair at 0.14 um with the 25 C sample library, against hand sums of 1.52895808e-12 and 1.52897838e-12 s, and reads the same SPEF with every ``*RES`` doubled (100% error) and with no SPEF. ``tests/test_wires.py`` puts errors of 0.09% and 0.11% on either side of the row, takes the worse edge with unequal values in both orders, and fails a missing, doubled, garbled, empty or zero ``find_elmore`` line. In the 2-core ``.ci/run`` of source 4ca9e21 the worst ``readback_elmore_pct`` over the corners was 1.12e-5% (100 C), and ``path_pairs_read`` was 3 at every corner.
    * - D19
      - s1's coupled net was the output of its first stage, so the net bench and the whole path simulated the same held deck, and ``glitch_difference_mv`` read exactly 0 at every corner. With the held-high glitch measured against ground the glitch moved from -532 mV to +1268 mV and the row still read 0.
      - high
      - s1's coupled net moves to the output of its third stage (a21oi_2 driving buf_8), with the same pair, aggressor driver and aggressor receiver, so that the two benches differ by two real stages.
-     - ``tests/test_crosstalk.py`` writes s1's circuit with the pair on ``n2`` and takes the coupled stage's input ramp from a quiet run of the path. In the 2-core ``.ci/run`` of source ab4cccb ``glitch_difference_mv`` read 0.072 mV (-40 C) to 0.135 mV (150 C), where it was 0 before.
+     - ``tests/test_crosstalk.py`` writes s1's circuit with the pair on ``n2`` and takes the coupled stage's input ramp from a quiet run of the path. In the 2-core ``.ci/run`` of source 4ca9e21 ``glitch_difference_mv`` read 0.072 mV (-40 C) to 0.135 mV (150 C), where it was 0 before.
    * - D20
      - On p6 at -40 C every opposite-switching run gave a span delay 2.1 to 8.5 ps below quiet, and the release failed ``direction_errors`` and ``path_direction_errors``. At the receiver input the same runs delay the victim's 50% crossing by up to 7.0 ps; the receiver inv_2 switches near 9% of the supply, and the quiet run's held aggressor, dragged to -0.26 V by the falling victim, springs back and slows the victim's tail.
      - high
      - The sign rule applies to the change of the victim's 50% crossing at the receiver input against the quiet run. The span delta stays the reported figure and the SDF's source. The reports give the nominal skew, the measured offset of the aggressor's first 50% crossing at its line's near end from the quiet victim edge, the receiver-input change and the span delta of each search.
-     - ``tests/test_crosstalk.py`` runs the bench's search on a run whose span delta (-2.1 ps) and receiver-input change (+7.0 ps) have opposite signs, which passes for opposite switching, and on the reverse, which fails. The release's crosstalk and path benches on p6 at every corner (``reports/release.md``).
+     - ``tests/test_crosstalk.py`` runs the bench's search on a run whose span delta (-2.1 ps) and receiver-input change (+7.0 ps) have opposite signs, which passes for opposite switching, and on the reverse, which fails. In the release run of 2026-12-20 (sign-off on source 9afee49, ``reports/release.md``) the crosstalk and path benches counted no direction error at any corner. On p6 at -40 C the falling victim with opposite switching gave a span delta of -2.1 ps in the net bench and -2.0 ps on the whole path, with its crossing at the receiver input 6.9 and 7.2 ps late.
    * - D21
      - With every search window halved, same switching on s1 moved from -54.644 to -54.594 ps with its best skew on the new window edge, and no row moved.
      - medium
      - A search whose best coarse point lies on a window edge extends its window by W/2 on that side and scans the new part, at most twice. A search still at an edge counts in ``searches_at_window_edge``, bound at 0 on the crosstalk and the path bench. ``make references`` also sweeps the other three edge and switching pairs of s1 at 25 C in 5 ps steps over each search's final window, and the search must be no worse than the sweep's best by more than 0.5 ps.
-     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` put an optimum just outside the first window on either side (one extension), two half-windows out (two) and beyond (flagged), and an optimum inside, which adds no run. In the 2-core ``.ci/run`` of source ab4cccb both rows read 0 at every corner and no search took an extension. In ``make references`` the search came 0.208 ps below the 1 ps sweep, and 0.000, 0.000 and 0.077 ps short of the 5 ps sweeps of rise same, rise opposite and fall same, against 0.5 ps.
+     - ``tests/test_search.py`` and ``tests/test_crosstalk.py`` put an optimum just outside the first window on either side (one extension), two half-windows out (two) and beyond (flagged), and an optimum inside, which adds no run. In the 2-core ``.ci/run`` of source 4ca9e21 both rows read 0 at every corner and no search took an extension. In ``make references`` the search came 0.208 ps below the 1 ps sweep, and 0.000, 0.000 and 0.077 ps short of the 5 ps sweeps of rise same, rise opposite and fall same, against 0.5 ps. In the release run (sign-off on source 9afee49) one search took an extension, the crosstalk bench's p3 falling victim with same switching at -40 C, and no search of either bench stayed at an edge.
    * - D22
      - A path whose aggressor driver has no characterized table at the corner ran its SPICE decks and then stopped on "buf_4.json: missing". The path bench found a missing ``build/lib/misses.txt`` only after two deck groups.
      - low

@@ -143,7 +143,7 @@ The release takes its line pairs from the wire table instead of a list (``--samp
 
 The bench fails before any run when a listed pair is not in the sweep or lies in the range by Magic's coupling, or when no pair lies in it. Gating follows the charge Ccp as in CI, so the outside pairs are listed with their counts and summing-node excursion and gate nothing.
 
-In the release runs of 2026-12-20 (sign-off on sources 838e6bb and 1e32b06, ``reports/release.md`` from the second) all 14 pairs lay in the range by their charge Ccp at every corner, with a worst share of 0.311 of the limit (met1 100 um at 0.56 um) and a worst summing-node excursion of 9.77 mV. The mismatch cases ran at all five corners with worst shares of 0.29 to 0.46. The bench took 29.6 core-minutes and the cases 4.8 in the second run.
+In the release run of 2026-12-20 (sign-off on source 9afee49, ``reports/release.md``) all 14 pairs lay in the range by their charge Ccp at every corner, with a worst share of 0.311 of the limit (met1 100 um at 0.56 um) and a worst summing-node excursion of 9.77 mV, as in the earlier release runs on sources 838e6bb and 1e32b06. The mismatch cases ran at all five corners with worst shares of 0.29 to 0.46. The bench took 26.1 core-minutes and the cases 4.4.
 
 The bench
 ---------

@@ -96,7 +96,7 @@ Release paths
 
 The bench runs the CI paths by default, and p1 to p6 with ``--runs release``. The release's inputs are given by options: ``--extracted`` for the netlists, ``--liberty`` for the corner's library and ``--cells-dir`` for the tables that stand in for a left-out cell. The ``paths`` bench of ``signoff/drive_couple_release.toml`` points them at ``build/release/extracted``, ``build/release/lib/drive_couple__$SIGNOFF_CORNER.lib`` and ``build/release/cells``, with the same rows as CI. Its net bench comes from the crosstalk bench of the same run, which also runs with ``--runs release``.
 
-In the release runs of 2026-12-20 (sign-off on sources 838e6bb and 1e32b06, which gave the same figures; ``reports/release.md`` is the second) every accuracy row of the bench held on p1 to p6 at all five corners. The worst errors of STA against SPICE came at -40 C: 2.97% quiet, 2.41% with opposite and 2.68% with same switching, against 10%. The worst delta class came to 0.395 of its limit and the worst glitch difference to 2.9 mV. 99 of the 120 path directions lay outside their Miller bracket. The one failed row was ``path_direction_errors`` at -40 C: on p6, a falling victim with opposite switching came out 2.0 to 8.6 ps faster than quiet at every skew of its search, as in the crosstalk bench, and the miss stands in ``signoff/pending``. The bench took 100.3 core-minutes over the five corners in the second run. For p1 at two corners and p2 at one it ran the net bench itself, because signoff started it before the crosstalk bench of that corner had written its result (p1 at four corners and p2 at three in the first, 126.3 core-minutes).
+In the release run of 2026-12-20 (characterization on source cc19ee2, sign-off on source 9afee49, ``reports/release.md``) every accuracy row of the bench held on p1 to p6 at all five corners. The worst errors of STA against SPICE came at -40 C: 2.97% quiet, 2.41% with opposite and 2.68% with same switching, against 10%. The worst delta class came to 0.395 of its limit and the worst glitch difference to 2.92 mV. 99 of the 120 path directions lay outside their Miller bracket. No path search had a direction error under the receiver-input sign rule. On p6 at -40 C the falling victim with opposite switching still came out 2.0 ps faster than quiet at the end of the path at its worst skew, while its crossing at the receiver input came 7.2 ps late, so the direction is right at the coupled net. No path search stayed at a window edge. The bench took 111.9 core-minutes over the five corners. For p1 at two corners and p2 at one it ran the net bench itself, because signoff started it before the crosstalk bench of that corner had written its result.
 
 Error histograms
 ----------------
@@ -110,7 +110,7 @@ To read them: a path model that tracks SPICE puts every count in the two bins ar
 Results on s1
 -------------
 
-The 2-core ``.ci/run`` of source ab4cccb ran the bench at every corner in ``signoff run`` (``reports/paths.md``). Delays are from the path input to its output in ps, and errors are of the SPICE delay.
+The 2-core ``.ci/run`` of source 4ca9e21 ran the bench at every corner in ``signoff run`` (``reports/paths.md``). Delays are from the path input to its output in ps, and errors are of the SPICE delay.
 
 .. list-table::
    :header-rows: 1
@@ -164,4 +164,4 @@ The two benches no longer simulate one held deck, so ``glitch_difference_mv`` no
 
 The Miller bracket does not hold for s1, as the plan expected. Opposite switching needs an effective Miller factor of 2.10 to 2.70, and same switching, where it misses, one of -0.44 to -0.06, because the inv_2 aggressor edge (47 ps falling at 25 C) is several times faster than the a21oi_2 victim's (about 290 ps rising). 18 of the 20 path directions lie outside their bracket, and the falling victim with same switching lies inside it at -40 C and 25 C. Grounded coupling at a Miller factor of 2 is therefore not a worst case for this path, and the SDF increments are what carry the neighbour into STA.
 
-The bench took 7.15 core-minutes over the five corners (446 ngspice runs) against the plan's 11. It took the net bench that gives the SDF from the crosstalk bench of the same signoff run at all five corners, and runs it itself only where that result is not there yet.
+The bench took 6.56 core-minutes over the five corners (446 ngspice runs) against the plan's 11. It took the net bench that gives the SDF from the crosstalk bench of the same signoff run at all five corners, and runs it itself only where that result is not there yet.

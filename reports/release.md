@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple report --release` at the end of `make release`, from the build of the run named below.
 
-Run: characterized 2026-12-20 16:29 UTC from source 641a06f, refined between grid points; sign-off and this report from source 838e6bb, on 6 cores.
+Run: characterized 2026-12-20 21:04 UTC from source cc19ee2, refined between grid points; sign-off and this report from source 9afee49, on 6 cores.
 
 Cells: sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor3_1, sky130_fd_sc_hd__fa_2, sky130_fd_sc_hd__o2bb2ai_4, sky130_fd_sc_hd__buf_4.
 
@@ -10,7 +10,7 @@ Corners: tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80, tt_150C_1v80. T
 
 ## Sign-off
 
-`signoff run signoff/drive_couple_release.toml` verdict: SIGNOFF FAIL.
+`signoff run signoff/drive_couple_release.toml` verdict: SIGNOFF PASS.
 
 | check | status |
 |---|---|
@@ -19,7 +19,7 @@ Corners: tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80, tt_150C_1v80. T
 | liberty | pass |
 | arcs | pass |
 | reference | pass |
-| spec | fail |
+| spec | pass |
 | rebuilt | n/a |
 | goals | n/a |
 | faults | n/a |
@@ -61,15 +61,15 @@ Over the 5 corners. A simulated point is one slew and load, grid points and prob
 
 | cell | arc states | ngspice runs | simulated points | written points | ngspice CPU (core-min) | s per written point |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | 5 | 21 | 2741 | 745 | 2.6 | 0.212 |
-| sky130_fd_sc_hd__nand2_1 | 10 | 23 | 2214 | 630 | 1.7 | 0.160 |
-| sky130_fd_sc_hd__a21oi_2 | 25 | 64 | 9571 | 2637 | 40.7 | 0.925 |
-| sky130_fd_sc_hd__buf_8 | 5 | 10 | 845 | 245 | 7.5 | 1.847 |
-| sky130_fd_sc_hd__mux2i_1 | 30 | 47 | 5762 | 1655 | 18.2 | 0.661 |
-| sky130_fd_sc_hd__xnor3_1 | 60 | 81 | 10648 | 3076 | 79.6 | 1.552 |
-| sky130_fd_sc_hd__fa_2 | 90 | 104 | 15460 | 4477 | 198.0 | 2.654 |
-| sky130_fd_sc_hd__o2bb2ai_4 | 60 | 113 | 13158 | 3744 | 204.9 | 3.284 |
-| sky130_fd_sc_hd__buf_4 | 5 | 10 | 845 | 245 | 2.5 | 0.622 |
+| sky130_fd_sc_hd__inv_2 | 5 | 21 | 2741 | 745 | 2.3 | 0.185 |
+| sky130_fd_sc_hd__nand2_1 | 10 | 23 | 2214 | 630 | 1.4 | 0.136 |
+| sky130_fd_sc_hd__a21oi_2 | 25 | 64 | 9571 | 2637 | 38.9 | 0.885 |
+| sky130_fd_sc_hd__buf_8 | 5 | 10 | 845 | 245 | 7.1 | 1.748 |
+| sky130_fd_sc_hd__mux2i_1 | 30 | 47 | 5762 | 1655 | 17.8 | 0.646 |
+| sky130_fd_sc_hd__xnor3_1 | 60 | 81 | 10648 | 3076 | 76.6 | 1.494 |
+| sky130_fd_sc_hd__fa_2 | 90 | 104 | 15460 | 4477 | 192.6 | 2.581 |
+| sky130_fd_sc_hd__o2bb2ai_4 | 60 | 113 | 13158 | 3744 | 200.2 | 3.209 |
+| sky130_fd_sc_hd__buf_4 | 5 | 10 | 845 | 245 | 2.4 | 0.578 |
 
 ## Release paths
 
@@ -77,7 +77,7 @@ From the crosstalk and path benches of `signoff run signoff/drive_couple_release
 
 ### Delta delay
 
-Each cell gives the delta (ps), the skew of the aggressor edge at its line's near end from the quiet victim edge at the receiver input (ps), and the runs the search took of its limit.
+Each cell gives the delta (ps), the skew of the aggressor edge at its line's near end from the quiet victim edge at the receiver input (ps), and the runs of the coarse scan and golden section against their limit, with the runs of any window extension after them.
 
 | corner | path | victim | quiet delay (ps) | window (ps) | same switching | opposite switching |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Each cell gives the delta (ps), the skew of the aggressor edge at its line's nea
 | tt_n40C_1v80 | p2 | rise | 1757.3 | -1213.3 to +1329.3 | -666.9 / -589.7 / 24 of 24 | +793.7 / +239.8 / 24 of 24 |
 | tt_n40C_1v80 | p2 | fall | 933.2 | -327.1 to +343.9 | -211.4 / -193.4 / 21 of 21 | +217.5 / +97.8 / 21 of 21 |
 | tt_n40C_1v80 | p3 | rise | 1095.2 | -820.6 to +898.4 | -346.7 / -312.2 / 23 of 23 | +432.5 / +114.9 / 23 of 23 |
-| tt_n40C_1v80 | p3 | fall | 1362.4 | -335.2 to +336.3 | -157.0 / -335.2 / 20 of 21 | +131.1 / -113.9 / 21 of 21 |
+| tt_n40C_1v80 | p3 | fall | 1362.4 | -335.2 to +336.3 | -157.2 / -344.3 / 21 of 21 + 4 in 1 extensions | +131.1 / -113.9 / 21 of 21 |
 | tt_n40C_1v80 | p4 | rise | 488.1 | -266.3 to +289.4 | -103.9 / -130.8 / 21 of 21 | +110.6 / +23.4 / 21 of 21 |
 | tt_n40C_1v80 | p4 | fall | 867.8 | -202.8 to +194.6 | -67.6 / -56.3 / 20 of 20 | +51.8 / +20.3 / 20 of 20 |
 | tt_n40C_1v80 | p5 | rise | 579.6 | -681.7 to +743.6 | -258.0 / -198.0 / 23 of 23 | +427.2 / +86.6 / 23 of 23 |
@@ -104,10 +104,10 @@ Each cell gives the delta (ps), the skew of the aggressor edge at its line's nea
 | tt_025C_1v80 | p5 | rise | 536.3 | -628.7 to +702.9 | -227.9 / -199.7 / 23 of 23 | +384.1 / +82.4 / 23 of 23 |
 | tt_025C_1v80 | p5 | fall | 330.2 | -170.9 to +191.5 | -82.8 / -110.6 / 20 of 20 | +59.7 / -46.9 / 20 of 20 |
 | tt_025C_1v80 | p6 | rise | 263.4 | -193.1 to +233.7 | -65.6 / -13.1 / 20 of 20 | +104.0 / -21.8 / 20 of 20 |
-| tt_025C_1v80 | p6 | fall | 256.9 | -104.9 to +120.6 | -52.3 / -48.9 / 19 of 19 | +3.6 / -52.1 / 19 of 19 |
+| tt_025C_1v80 | p6 | fall | 256.9 | -104.9 to +120.6 | -52.3 / -48.9 / 19 of 19 | +3.6 / -52.5 / 19 of 19 |
 | tt_100C_1v80 | p1 | rise | 737.8 | -307.2 to +349.9 | -131.8 / -152.9 / 21 of 21 | +161.0 / +34.2 / 21 of 21 |
 | tt_100C_1v80 | p1 | fall | 693.5 | -145.0 to +154.1 | -62.5 / -96.9 / 19 of 19 | +62.9 / -43.3 / 19 of 19 |
-| tt_100C_1v80 | p2 | rise | 1532.6 | -1041.0 to +1175.4 | -534.3 / -497.8 / 24 of 24 | +655.4 / +245.8 / 24 of 24 |
+| tt_100C_1v80 | p2 | rise | 1532.6 | -1041.0 to +1175.4 | -534.3 / -496.7 / 24 of 24 | +655.4 / +245.8 / 24 of 24 |
 | tt_100C_1v80 | p2 | fall | 1003.0 | -449.8 to +483.7 | -264.8 / -262.7 / 22 of 22 | +288.7 / +140.6 / 22 of 22 |
 | tt_100C_1v80 | p3 | rise | 1047.8 | -712.6 to +798.3 | -284.5 / -311.6 / 23 of 23 | +358.0 / +100.9 / 23 of 23 |
 | tt_100C_1v80 | p3 | fall | 1267.2 | -414.6 to +424.4 | -202.1 / -331.4 / 22 of 22 | +172.4 / -83.5 / 22 of 22 |
@@ -141,6 +141,133 @@ Each cell gives the delta (ps), the skew of the aggressor edge at its line's nea
 | tt_150C_1v80 (extrapolates the device models) | p5 | fall | 351.2 | -245.1 to +287.8 | -102.2 / -149.2 / 21 of 21 | +92.8 / -80.6 / 21 of 21 |
 | tt_150C_1v80 (extrapolates the device models) | p6 | rise | 256.9 | -188.9 to +241.9 | -58.0 / -39.2 / 20 of 20 | +83.0 / -37.7 / 20 of 20 |
 | tt_150C_1v80 (extrapolates the device models) | p6 | fall | 255.1 | -129.4 to +158.1 | -52.5 / -66.0 / 19 of 19 | +17.0 / -39.1 / 19 of 19 |
+
+### Alignment and the receiver input
+
+The nominal skew places the aggressor's near-end edge as it would fall beside a quiet victim. The measured offset is the aggressor's first 50% crossing at its line's near end less the quiet victim edge at the receiver input, in the run at the chosen skew. The direction check reads the sign of the change of the victim's 50% crossing at the receiver input against the quiet run, and the delta of the span is the reported figure and the SDF's source.
+
+| corner | path | victim | switching | nominal skew (ps) | measured offset (ps) | receiver input change (ps) | span delta (ps) |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | p1 | rise | same | -183.3 | -198.7 | -147.6 | -168.8 |
+| tt_n40C_1v80 | p1 | rise | opposite | +35.4 | +45.3 | +204.0 | +200.0 |
+| tt_n40C_1v80 | p1 | fall | same | -88.4 | -88.5 | -55.2 | -49.1 |
+| tt_n40C_1v80 | p1 | fall | opposite | -47.3 | -49.7 | +36.8 | +45.2 |
+| tt_n40C_1v80 | p2 | rise | same | -589.7 | -596.4 | -567.1 | -666.9 |
+| tt_n40C_1v80 | p2 | rise | opposite | +239.8 | +242.1 | +802.3 | +793.7 |
+| tt_n40C_1v80 | p2 | fall | same | -193.4 | -194.1 | -173.8 | -211.4 |
+| tt_n40C_1v80 | p2 | fall | opposite | +97.8 | +117.9 | +198.0 | +217.5 |
+| tt_n40C_1v80 | p3 | rise | same | -312.2 | -353.4 | -281.1 | -346.7 |
+| tt_n40C_1v80 | p3 | rise | opposite | +114.9 | +127.8 | +448.1 | +432.5 |
+| tt_n40C_1v80 | p3 | fall | same | -344.3 | -345.6 | -259.9 | -157.2 |
+| tt_n40C_1v80 | p3 | fall | opposite | -113.9 | -102.7 | +125.3 | +131.1 |
+| tt_n40C_1v80 | p4 | rise | same | -130.8 | -139.5 | -95.6 | -103.9 |
+| tt_n40C_1v80 | p4 | rise | opposite | +23.4 | +31.3 | +114.3 | +110.6 |
+| tt_n40C_1v80 | p4 | fall | same | -56.3 | -64.0 | -56.1 | -67.6 |
+| tt_n40C_1v80 | p4 | fall | opposite | +20.3 | +37.5 | +42.2 | +51.8 |
+| tt_n40C_1v80 | p5 | rise | same | -198.0 | -285.1 | -217.5 | -258.0 |
+| tt_n40C_1v80 | p5 | rise | opposite | +86.6 | +124.0 | +429.2 | +427.2 |
+| tt_n40C_1v80 | p5 | fall | same | -90.7 | -92.4 | -56.7 | -70.0 |
+| tt_n40C_1v80 | p5 | fall | opposite | -17.1 | +351.4 | +38.5 | +45.4 |
+| tt_n40C_1v80 | p6 | rise | same | +3.3 | -70.6 | -54.3 | -73.2 |
+| tt_n40C_1v80 | p6 | rise | opposite | -1.9 | +48.9 | +117.2 | +121.7 |
+| tt_n40C_1v80 | p6 | fall | same | -31.6 | -46.0 | -30.5 | -50.6 |
+| tt_n40C_1v80 | p6 | fall | opposite | -43.2 | -72.9 | +6.9 | -2.1 |
+| tt_025C_1v80 | p1 | rise | same | -167.7 | -179.2 | -130.5 | -148.6 |
+| tt_025C_1v80 | p1 | rise | opposite | +33.2 | +44.7 | +183.4 | +178.9 |
+| tt_025C_1v80 | p1 | fall | same | -90.0 | -90.7 | -57.6 | -55.7 |
+| tt_025C_1v80 | p1 | fall | opposite | -46.6 | -40.1 | +46.5 | +53.7 |
+| tt_025C_1v80 | p2 | rise | same | -539.7 | -543.5 | -512.9 | -592.5 |
+| tt_025C_1v80 | p2 | rise | opposite | +237.4 | +240.1 | +727.6 | +717.9 |
+| tt_025C_1v80 | p2 | fall | same | -226.2 | -226.6 | -202.3 | -237.8 |
+| tt_025C_1v80 | p2 | fall | opposite | +120.6 | +134.6 | +245.5 | +251.1 |
+| tt_025C_1v80 | p3 | rise | same | -307.5 | -337.2 | -261.1 | -312.2 |
+| tt_025C_1v80 | p3 | rise | opposite | +103.9 | +119.8 | +407.9 | +391.9 |
+| tt_025C_1v80 | p3 | fall | same | -323.2 | -324.7 | -235.5 | -180.4 |
+| tt_025C_1v80 | p3 | fall | opposite | -95.8 | -60.8 | +146.0 | +151.7 |
+| tt_025C_1v80 | p4 | rise | same | -124.8 | -132.3 | -89.3 | -95.0 |
+| tt_025C_1v80 | p4 | rise | opposite | +11.8 | +20.8 | +102.3 | +99.7 |
+| tt_025C_1v80 | p4 | fall | same | -81.9 | -88.5 | -72.8 | -73.5 |
+| tt_025C_1v80 | p4 | fall | opposite | +14.9 | +28.2 | +55.5 | +57.4 |
+| tt_025C_1v80 | p5 | rise | same | -199.7 | -264.7 | -195.3 | -227.9 |
+| tt_025C_1v80 | p5 | rise | opposite | +82.4 | +130.0 | +386.5 | +384.1 |
+| tt_025C_1v80 | p5 | fall | same | -110.6 | -111.9 | -66.5 | -82.8 |
+| tt_025C_1v80 | p5 | fall | opposite | -46.9 | +293.9 | +51.1 | +59.7 |
+| tt_025C_1v80 | p6 | rise | same | -13.1 | -68.7 | -48.4 | -65.6 |
+| tt_025C_1v80 | p6 | rise | opposite | -21.8 | +32.5 | +96.7 | +104.0 |
+| tt_025C_1v80 | p6 | fall | same | -48.9 | -58.2 | -34.8 | -52.3 |
+| tt_025C_1v80 | p6 | fall | opposite | -52.5 | -75.5 | +10.2 | +3.6 |
+| tt_100C_1v80 | p1 | rise | same | -152.9 | -161.3 | -115.5 | -131.8 |
+| tt_100C_1v80 | p1 | rise | opposite | +34.2 | +47.5 | +166.4 | +161.0 |
+| tt_100C_1v80 | p1 | fall | same | -96.9 | -97.9 | -61.7 | -62.5 |
+| tt_100C_1v80 | p1 | fall | opposite | -43.3 | -27.8 | +57.2 | +62.9 |
+| tt_100C_1v80 | p2 | rise | same | -496.7 | -499.1 | -466.5 | -534.3 |
+| tt_100C_1v80 | p2 | rise | opposite | +245.8 | +249.1 | +668.8 | +655.4 |
+| tt_100C_1v80 | p2 | fall | same | -262.7 | -262.8 | -233.6 | -264.8 |
+| tt_100C_1v80 | p2 | fall | opposite | +140.6 | +150.9 | +289.8 | +288.7 |
+| tt_100C_1v80 | p3 | rise | same | -311.6 | -331.4 | -246.9 | -284.5 |
+| tt_100C_1v80 | p3 | rise | opposite | +100.9 | +120.2 | +376.4 | +358.0 |
+| tt_100C_1v80 | p3 | fall | same | -331.4 | -333.0 | -232.5 | -202.1 |
+| tt_100C_1v80 | p3 | fall | opposite | -83.5 | -40.3 | +168.3 | +172.4 |
+| tt_100C_1v80 | p4 | rise | same | -124.8 | -131.0 | -85.7 | -88.3 |
+| tt_100C_1v80 | p4 | rise | opposite | +5.4 | +15.4 | +93.8 | +91.2 |
+| tt_100C_1v80 | p4 | fall | same | -109.9 | -115.4 | -90.2 | -80.4 |
+| tt_100C_1v80 | p4 | fall | opposite | -1.3 | +9.0 | +67.1 | +63.1 |
+| tt_100C_1v80 | p5 | rise | same | -201.6 | -247.9 | -175.9 | -203.8 |
+| tt_100C_1v80 | p5 | rise | opposite | +68.9 | +130.5 | +345.8 | +345.3 |
+| tt_100C_1v80 | p5 | fall | same | -134.9 | -135.7 | -77.7 | -95.1 |
+| tt_100C_1v80 | p5 | fall | opposite | -67.0 | +245.7 | +68.4 | +79.4 |
+| tt_100C_1v80 | p6 | rise | same | -28.2 | -68.8 | -44.4 | -59.9 |
+| tt_100C_1v80 | p6 | rise | opposite | -34.1 | +26.4 | +79.1 | +89.4 |
+| tt_100C_1v80 | p6 | fall | same | -59.4 | -66.3 | -37.0 | -52.6 |
+| tt_100C_1v80 | p6 | fall | opposite | -33.9 | +160.0 | +14.2 | +11.6 |
+| tt_125C_1v80 | p1 | rise | same | -147.5 | -155.2 | -111.1 | -127.3 |
+| tt_125C_1v80 | p1 | rise | opposite | +33.8 | +47.6 | +161.8 | +156.0 |
+| tt_125C_1v80 | p1 | fall | same | -99.3 | -100.5 | -63.2 | -64.7 |
+| tt_125C_1v80 | p1 | fall | opposite | -42.0 | -24.0 | +60.4 | +65.8 |
+| tt_125C_1v80 | p2 | rise | same | -486.7 | -488.7 | -455.0 | -519.9 |
+| tt_125C_1v80 | p2 | rise | opposite | +247.6 | +251.0 | +653.4 | +639.6 |
+| tt_125C_1v80 | p2 | fall | same | -274.9 | -274.9 | -243.6 | -273.0 |
+| tt_125C_1v80 | p2 | fall | opposite | +144.6 | +154.2 | +303.0 | +300.8 |
+| tt_125C_1v80 | p3 | rise | same | -311.9 | -329.6 | -243.2 | -277.6 |
+| tt_125C_1v80 | p3 | rise | opposite | +94.3 | +114.9 | +366.8 | +349.4 |
+| tt_125C_1v80 | p3 | fall | same | -335.4 | -337.0 | -232.4 | -207.5 |
+| tt_125C_1v80 | p3 | fall | opposite | -85.4 | -43.7 | +175.6 | +178.8 |
+| tt_125C_1v80 | p4 | rise | same | -118.2 | -125.0 | -83.8 | -86.7 |
+| tt_125C_1v80 | p4 | rise | opposite | +1.6 | +11.9 | +91.3 | +89.0 |
+| tt_125C_1v80 | p4 | fall | same | -118.2 | -123.4 | -94.6 | -82.2 |
+| tt_125C_1v80 | p4 | fall | opposite | -4.3 | +5.5 | +69.2 | +64.8 |
+| tt_125C_1v80 | p5 | rise | same | -201.2 | -243.1 | -170.5 | -197.7 |
+| tt_125C_1v80 | p5 | rise | opposite | +68.4 | +134.8 | +334.0 | +333.8 |
+| tt_125C_1v80 | p5 | fall | same | -143.2 | -143.8 | -81.2 | -98.8 |
+| tt_125C_1v80 | p5 | fall | opposite | -75.5 | +226.6 | +74.7 | +86.0 |
+| tt_125C_1v80 | p6 | rise | same | -36.1 | -70.8 | -43.8 | -58.8 |
+| tt_125C_1v80 | p6 | rise | opposite | -36.6 | +27.2 | +74.6 | +85.9 |
+| tt_125C_1v80 | p6 | fall | same | -61.8 | -68.4 | -37.6 | -52.6 |
+| tt_125C_1v80 | p6 | fall | opposite | -35.7 | +153.6 | +15.8 | +14.3 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | rise | same | -142.4 | -149.6 | -107.1 | -123.3 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | rise | opposite | +33.2 | +47.6 | +157.5 | +151.6 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | fall | same | -101.6 | -103.0 | -64.6 | -66.7 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | fall | opposite | -42.3 | -23.5 | +63.7 | +68.6 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | rise | same | -477.4 | -479.1 | -444.7 | -507.5 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | rise | opposite | +251.9 | +255.5 | +640.9 | +626.1 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | fall | same | -286.9 | -286.9 | -253.5 | -280.8 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | fall | opposite | +147.6 | +156.8 | +315.7 | +312.5 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | rise | same | -311.7 | -327.8 | -240.1 | -271.9 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | rise | opposite | +88.1 | +110.0 | +358.3 | +341.7 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | fall | same | -346.5 | -347.9 | -233.3 | -212.1 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | fall | opposite | -86.5 | -45.8 | +182.5 | +184.9 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | rise | same | -121.9 | -128.0 | -83.6 | -85.7 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | rise | opposite | +7.3 | +17.9 | +90.9 | +87.0 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | fall | same | -125.4 | -130.4 | -98.0 | -83.4 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | fall | opposite | -7.7 | +1.7 | +71.0 | +66.5 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | rise | same | -201.7 | -239.4 | -165.7 | -192.8 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | rise | opposite | +61.7 | +133.3 | +321.9 | +323.1 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | fall | same | -149.2 | -149.7 | -84.3 | -102.2 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | fall | opposite | -80.6 | +208.9 | +81.1 | +92.8 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | rise | same | -39.2 | -71.2 | -43.2 | -58.0 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | rise | opposite | -37.7 | +30.5 | +70.6 | +83.0 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | fall | same | -66.0 | -71.5 | -38.4 | -52.5 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | fall | opposite | -39.1 | +146.4 | +17.5 | +17.0 |
 
 ### Glitch
 
@@ -183,40 +310,38 @@ The signed peak at the receiver input, from the held level, with the aggressor's
 
 Runs of each search whose coupled edge crossed 50% at the receiver input more than once. The opposite-switching delay takes the last crossing in the final direction and same switching the first.
 
-| corner | path | direction errors | searches at their limit | several crossings, rise opposite | several crossings, fall opposite |
-|---|---|---|---|---|---|
-| tt_n40C_1v80 | p1 | 0 | 0 | 9, from +35.4 to +206.8 ps | none |
-| tt_n40C_1v80 | p2 | 0 | 0 | 19, from +58.0 to +1329.3 ps | 12, from +72.5 to +112.1 ps |
-| tt_n40C_1v80 | p3 | 0 | 0 | 14, from +89.6 to +468.7 ps | none |
-| tt_n40C_1v80 | p4 | 0 | 0 | 3, from +35.7 to +81.0 ps | none |
-| tt_n40C_1v80 | p5 | 0 | 0 | 14, from +73.0 to +387.3 ps | none |
-| tt_n40C_1v80 | p6 | 1 | 0 | none | none |
-| tt_025C_1v80 | p1 | 0 | 0 | 3, from +49.5 to +106.7 ps | none |
-| tt_025C_1v80 | p2 | 0 | 0 | 19, from +62.7 to +1241.4 ps | 13, from +87.5 to +163.1 ps |
-| tt_025C_1v80 | p3 | 0 | 0 | 13, from +87.7 to +240.3 ps | none |
-| tt_025C_1v80 | p4 | 0 | 0 | 1, from +45.9 to +45.9 ps | none |
-| tt_025C_1v80 | p5 | 0 | 0 | 12, from +76.4 to +203.5 ps | none |
-| tt_025C_1v80 | p6 | 0 | 0 | none | none |
-| tt_100C_1v80 | p1 | 0 | 0 | 3, from +49.9 to +103.5 ps | none |
-| tt_100C_1v80 | p2 | 0 | 0 | 19, from +67.2 to +1175.4 ps | 14, from +72.0 to +161.2 ps |
-| tt_100C_1v80 | p3 | 0 | 0 | 13, from +74.4 to +231.7 ps | none |
-| tt_100C_1v80 | p4 | 0 | 0 | none | none |
-| tt_100C_1v80 | p5 | 0 | 0 | 5, from +75.1 to +202.8 ps | none |
-| tt_100C_1v80 | p6 | 0 | 0 | none | none |
-| tt_125C_1v80 | p1 | 0 | 0 | 2, from +64.8 to +102.9 ps | none |
-| tt_125C_1v80 | p2 | 0 | 0 | 19, from +67.9 to +1158.0 ps | 15, from +76.7 to +264.0 ps |
-| tt_125C_1v80 | p3 | 0 | 0 | 13, from +74.7 to +229.8 ps | none |
-| tt_125C_1v80 | p4 | 0 | 0 | none | none |
-| tt_125C_1v80 | p5 | 0 | 0 | 3, from +83.7 to +203.3 ps | none |
-| tt_125C_1v80 | p6 | 0 | 0 | none | none |
-| tt_150C_1v80 (extrapolates the device models) | p1 | 0 | 0 | 2, from +64.9 to +102.5 ps | none |
-| tt_150C_1v80 (extrapolates the device models) | p2 | 0 | 0 | 19, from +68.1 to +1142.5 ps | 15, from +81.5 to +277.8 ps |
-| tt_150C_1v80 (extrapolates the device models) | p3 | 0 | 0 | 13, from +75.0 to +228.4 ps | none |
-| tt_150C_1v80 (extrapolates the device models) | p4 | 0 | 0 | none | none |
-| tt_150C_1v80 (extrapolates the device models) | p5 | 0 | 0 | 2, from +85.6 to +130.8 ps | none |
-| tt_150C_1v80 (extrapolates the device models) | p6 | 0 | 0 | none | none |
-
-- tt_n40C_1v80 p6: fall_opposite: delta -2.14583e-12 s is negative, opposite switching needs it positive
+| corner | path | direction errors | searches at their limit | searches at a window edge | several crossings, rise opposite | several crossings, fall opposite |
+|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | p1 | 0 | 0 | 0 | 9, from +35.4 to +206.8 ps | none |
+| tt_n40C_1v80 | p2 | 0 | 0 | 0 | 19, from +58.0 to +1329.3 ps | 12, from +72.5 to +112.1 ps |
+| tt_n40C_1v80 | p3 | 0 | 0 | 0 | 14, from +89.6 to +468.7 ps | none |
+| tt_n40C_1v80 | p4 | 0 | 0 | 0 | 3, from +35.7 to +81.0 ps | none |
+| tt_n40C_1v80 | p5 | 0 | 0 | 0 | 14, from +73.0 to +387.3 ps | none |
+| tt_n40C_1v80 | p6 | 0 | 0 | 0 | none | none |
+| tt_025C_1v80 | p1 | 0 | 0 | 0 | 3, from +49.5 to +106.7 ps | none |
+| tt_025C_1v80 | p2 | 0 | 0 | 0 | 19, from +62.7 to +1241.4 ps | 13, from +87.5 to +163.1 ps |
+| tt_025C_1v80 | p3 | 0 | 0 | 0 | 13, from +87.7 to +240.3 ps | none |
+| tt_025C_1v80 | p4 | 0 | 0 | 0 | 1, from +45.9 to +45.9 ps | none |
+| tt_025C_1v80 | p5 | 0 | 0 | 0 | 12, from +76.4 to +203.5 ps | none |
+| tt_025C_1v80 | p6 | 0 | 0 | 0 | none | none |
+| tt_100C_1v80 | p1 | 0 | 0 | 0 | 3, from +49.9 to +103.5 ps | none |
+| tt_100C_1v80 | p2 | 0 | 0 | 0 | 19, from +67.2 to +1175.4 ps | 14, from +72.0 to +161.2 ps |
+| tt_100C_1v80 | p3 | 0 | 0 | 0 | 13, from +74.4 to +231.7 ps | none |
+| tt_100C_1v80 | p4 | 0 | 0 | 0 | none | none |
+| tt_100C_1v80 | p5 | 0 | 0 | 0 | 5, from +75.1 to +202.8 ps | none |
+| tt_100C_1v80 | p6 | 0 | 0 | 0 | none | none |
+| tt_125C_1v80 | p1 | 0 | 0 | 0 | 2, from +64.8 to +102.9 ps | none |
+| tt_125C_1v80 | p2 | 0 | 0 | 0 | 19, from +67.9 to +1158.0 ps | 15, from +76.7 to +264.0 ps |
+| tt_125C_1v80 | p3 | 0 | 0 | 0 | 13, from +74.7 to +229.8 ps | none |
+| tt_125C_1v80 | p4 | 0 | 0 | 0 | none | none |
+| tt_125C_1v80 | p5 | 0 | 0 | 0 | 3, from +83.7 to +203.3 ps | none |
+| tt_125C_1v80 | p6 | 0 | 0 | 0 | none | none |
+| tt_150C_1v80 (extrapolates the device models) | p1 | 0 | 0 | 0 | 2, from +64.9 to +102.5 ps | none |
+| tt_150C_1v80 (extrapolates the device models) | p2 | 0 | 0 | 0 | 19, from +68.1 to +1142.5 ps | 15, from +81.5 to +277.8 ps |
+| tt_150C_1v80 (extrapolates the device models) | p3 | 0 | 0 | 0 | 13, from +75.0 to +228.4 ps | none |
+| tt_150C_1v80 (extrapolates the device models) | p4 | 0 | 0 | 0 | none | none |
+| tt_150C_1v80 (extrapolates the device models) | p5 | 0 | 0 | 0 | 2, from +85.6 to +130.8 ps | none |
+| tt_150C_1v80 (extrapolates the device models) | p6 | 0 | 0 | 0 | none | none |
 
 ### Path delays
 
@@ -226,9 +351,9 @@ Delays from the path input to its output in ps. STA runs at Miller 0, 1 and 2 wi
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_n40C_1v80 | p1 | fall | 1561.1 | 1523.7 | 1565.7 | 1608.7 | +0.29% | 1511.9 | 1502.1 | -0.65% | 1606.1 | 1610.9 | +0.30% |
 | tt_n40C_1v80 | p1 | rise | 1232.2 | 1109.7 | 1247.4 | 1376.0 | +1.23% | 1063.1 | 1068.5 | +0.51% | 1432.4 | 1447.4 | +1.04% |
-| tt_n40C_1v80 | p2 | rise | 2143.8 | 1682.1 | 2161.0 | 2597.9 | +0.80% | 1475.8 | 1480.7 | +0.33% | 2938.5 | 2954.8 | +0.56% |
+| tt_n40C_1v80 | p2 | rise | 2143.8 | 1682.1 | 2161.0 | 2597.9 | +0.80% | 1475.8 | 1480.7 | +0.33% | 2938.5 | 2954.8 | +0.55% |
 | tt_n40C_1v80 | p2 | fall | 1325.2 | 1117.1 | 1298.0 | 1479.1 | -2.05% | 1109.5 | 1079.8 | -2.68% | 1543.3 | 1515.5 | -1.80% |
-| tt_n40C_1v80 | p3 | fall | 1704.2 | 1595.1 | 1724.1 | 1844.9 | +1.17% | 1547.6 | 1551.8 | +0.27% | 1836.1 | 1855.2 | +1.04% |
+| tt_n40C_1v80 | p3 | fall | 1704.2 | 1595.1 | 1724.1 | 1844.9 | +1.17% | 1547.2 | 1551.6 | +0.29% | 1836.1 | 1855.2 | +1.04% |
 | tt_n40C_1v80 | p3 | rise | 1483.3 | 1222.7 | 1495.5 | 1754.7 | +0.82% | 1136.5 | 1142.6 | +0.53% | 1916.4 | 1928.0 | +0.61% |
 | tt_n40C_1v80 | p4 | fall | 1584.3 | 1534.4 | 1587.1 | 1630.6 | +0.18% | 1516.7 | 1504.4 | -0.81% | 1637.0 | 1639.0 | +0.12% |
 | tt_n40C_1v80 | p4 | rise | 1174.0 | 1094.3 | 1169.4 | 1237.4 | -0.39% | 1070.0 | 1060.1 | -0.93% | 1284.9 | 1280.0 | -0.38% |
@@ -244,7 +369,7 @@ Delays from the path input to its output in ps. STA runs at Miller 0, 1 and 2 wi
 | tt_025C_1v80 | p3 | rise | 1446.6 | 1210.0 | 1455.7 | 1688.6 | +0.63% | 1134.2 | 1136.9 | +0.24% | 1838.3 | 1847.7 | +0.51% |
 | tt_025C_1v80 | p4 | fall | 1526.1 | 1466.3 | 1521.6 | 1567.0 | -0.30% | 1452.4 | 1434.2 | -1.26% | 1583.6 | 1579.0 | -0.30% |
 | tt_025C_1v80 | p4 | rise | 1171.1 | 1094.8 | 1163.4 | 1225.0 | -0.66% | 1076.1 | 1062.0 | -1.31% | 1271.1 | 1263.0 | -0.63% |
-| tt_025C_1v80 | p5 | rise | 1703.5 | 1536.1 | 1751.7 | 1948.0 | +2.83% | 1476.3 | 1511.0 | +2.35% | 2088.1 | 2135.8 | +2.29% |
+| tt_025C_1v80 | p5 | rise | 1703.5 | 1536.1 | 1751.7 | 1948.0 | +2.83% | 1476.2 | 1511.0 | +2.36% | 2088.1 | 2135.8 | +2.29% |
 | tt_025C_1v80 | p5 | fall | 1190.5 | 1107.9 | 1213.3 | 1314.4 | +1.92% | 1107.1 | 1123.0 | +1.43% | 1249.7 | 1273.1 | +1.87% |
 | tt_025C_1v80 | p6 | rise | 1540.5 | 1474.8 | 1557.6 | 1630.6 | +1.11% | 1474.2 | 1479.0 | +0.32% | 1644.6 | 1661.6 | +1.04% |
 | tt_025C_1v80 | p6 | fall | 1153.6 | 1090.9 | 1147.5 | 1198.9 | -0.52% | 1101.0 | 1088.0 | -1.18% | 1157.3 | 1151.1 | -0.54% |
@@ -296,13 +421,13 @@ The SDF delta is the net bench's worst delta, and the path delta is the SPICE pa
 | tt_n40C_1v80 | p1 | sky130_fd_sc_hd__a21oi_2 A1, rise, same | -168.82 | -169.10 | 0.032 |
 | tt_n40C_1v80 | p1 | sky130_fd_sc_hd__a21oi_2 A1, rise, opposite | +200.01 | +200.25 | 0.024 |
 | tt_n40C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, same | -666.90 | -668.02 | 0.034 |
-| tt_n40C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, opposite | +793.75 | +794.65 | 0.023 |
+| tt_n40C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, opposite | +793.75 | +794.72 | 0.024 |
 | tt_n40C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, fall, same | -211.35 | -215.61 | 0.395 |
 | tt_n40C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, fall, opposite | +217.46 | +218.12 | 0.061 |
-| tt_n40C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, same | -157.03 | -156.56 | 0.060 |
+| tt_n40C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, same | -157.19 | -157.06 | 0.017 |
 | tt_n40C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, opposite | +131.07 | +131.89 | 0.123 |
 | tt_n40C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, same | -346.73 | -346.78 | 0.003 |
-| tt_n40C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, opposite | +432.48 | +433.10 | 0.029 |
+| tt_n40C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, opposite | +432.46 | +433.10 | 0.030 |
 | tt_n40C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, same | -67.64 | -67.58 | 0.019 |
 | tt_n40C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, opposite | +51.81 | +52.64 | 0.279 |
 | tt_n40C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, rise, same | -103.95 | -103.97 | 0.004 |
@@ -325,37 +450,37 @@ The SDF delta is the net bench's worst delta, and the path delta is the SPICE pa
 | tt_025C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, fall, opposite | +251.06 | +251.22 | 0.012 |
 | tt_025C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, same | -180.44 | -180.41 | 0.003 |
 | tt_025C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, opposite | +151.74 | +152.35 | 0.080 |
-| tt_025C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, same | -312.17 | -312.45 | 0.018 |
+| tt_025C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, same | -312.17 | -312.46 | 0.019 |
 | tt_025C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, opposite | +391.93 | +391.64 | 0.015 |
-| tt_025C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, same | -73.49 | -73.70 | 0.057 |
+| tt_025C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, same | -73.48 | -73.70 | 0.057 |
 | tt_025C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, opposite | +57.40 | +57.51 | 0.039 |
 | tt_025C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, rise, same | -94.97 | -95.01 | 0.009 |
 | tt_025C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, rise, opposite | +99.67 | +99.98 | 0.062 |
-| tt_025C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, rise, same | -227.86 | -227.29 | 0.050 |
+| tt_025C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, rise, same | -227.86 | -227.38 | 0.043 |
 | tt_025C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, rise, opposite | +384.11 | +384.52 | 0.021 |
 | tt_025C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, fall, same | -82.79 | -83.36 | 0.137 |
 | tt_025C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, fall, opposite | +59.74 | +59.27 | 0.155 |
 | tt_025C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, rise, same | -65.59 | -66.23 | 0.192 |
 | tt_025C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, rise, opposite | +104.02 | +104.08 | 0.011 |
 | tt_025C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, fall, same | -52.25 | -52.53 | 0.092 |
-| tt_025C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, fall, opposite | +3.56 | +3.79 | 0.079 |
+| tt_025C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, fall, opposite | +3.55 | +3.79 | 0.080 |
 | tt_100C_1v80 | p1 | sky130_fd_sc_hd__a21oi_2 A1, fall, same | -62.55 | -62.54 | 0.003 |
 | tt_100C_1v80 | p1 | sky130_fd_sc_hd__a21oi_2 A1, fall, opposite | +62.91 | +63.04 | 0.039 |
 | tt_100C_1v80 | p1 | sky130_fd_sc_hd__a21oi_2 A1, rise, same | -131.75 | -131.70 | 0.008 |
 | tt_100C_1v80 | p1 | sky130_fd_sc_hd__a21oi_2 A1, rise, opposite | +160.95 | +161.00 | 0.005 |
-| tt_100C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, same | -534.28 | -536.51 | 0.083 |
+| tt_100C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, same | -534.26 | -536.51 | 0.084 |
 | tt_100C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, opposite | +655.42 | +655.66 | 0.007 |
 | tt_100C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, fall, same | -264.79 | -269.74 | 0.367 |
 | tt_100C_1v80 | p2 | sky130_fd_sc_hd__mux2i_1 A0, fall, opposite | +288.72 | +288.63 | 0.006 |
 | tt_100C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, same | -202.11 | -202.12 | 0.001 |
 | tt_100C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, fall, opposite | +172.42 | +172.48 | 0.008 |
 | tt_100C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, same | -284.48 | -284.44 | 0.003 |
-| tt_100C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, opposite | +358.04 | +358.26 | 0.012 |
+| tt_100C_1v80 | p3 | sky130_fd_sc_hd__xnor3_1 A, rise, opposite | +358.04 | +358.25 | 0.012 |
 | tt_100C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, same | -80.38 | -80.43 | 0.013 |
 | tt_100C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, fall, opposite | +63.12 | +63.16 | 0.013 |
-| tt_100C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, rise, same | -88.28 | -88.63 | 0.081 |
+| tt_100C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, rise, same | -88.28 | -88.64 | 0.082 |
 | tt_100C_1v80 | p4 | sky130_fd_sc_hd__fa_2 A, rise, opposite | +91.17 | +91.05 | 0.027 |
-| tt_100C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, rise, same | -203.83 | -203.24 | 0.058 |
+| tt_100C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, rise, same | -203.83 | -203.26 | 0.056 |
 | tt_100C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, rise, opposite | +345.25 | +345.32 | 0.004 |
 | tt_100C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, fall, same | -95.06 | -95.57 | 0.107 |
 | tt_100C_1v80 | p5 | sky130_fd_sc_hd__o2bb2ai_4 B1, fall, opposite | +79.37 | +78.65 | 0.184 |
@@ -388,7 +513,7 @@ The SDF delta is the net bench's worst delta, and the path delta is the SPICE pa
 | tt_125C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, fall, same | -52.65 | -53.18 | 0.178 |
 | tt_125C_1v80 | p6 | sky130_fd_sc_hd__buf_8 A, fall, opposite | +14.28 | +14.52 | 0.078 |
 | tt_150C_1v80 (extrapolates the device models) | p1 | sky130_fd_sc_hd__a21oi_2 A1, fall, same | -66.68 | -66.77 | 0.027 |
-| tt_150C_1v80 (extrapolates the device models) | p1 | sky130_fd_sc_hd__a21oi_2 A1, fall, opposite | +68.56 | +68.60 | 0.010 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | sky130_fd_sc_hd__a21oi_2 A1, fall, opposite | +68.56 | +68.59 | 0.010 |
 | tt_150C_1v80 (extrapolates the device models) | p1 | sky130_fd_sc_hd__a21oi_2 A1, rise, same | -123.29 | -123.25 | 0.007 |
 | tt_150C_1v80 (extrapolates the device models) | p1 | sky130_fd_sc_hd__a21oi_2 A1, rise, opposite | +151.60 | +151.56 | 0.004 |
 | tt_150C_1v80 (extrapolates the device models) | p2 | sky130_fd_sc_hd__mux2i_1 A0, rise, same | -507.50 | -510.04 | 0.099 |
@@ -506,18 +631,18 @@ The errors of STA against ngspice over every path, victim edge and condition (qu
 |---|---|---|---|---|---|---|
 | tt_n40C_1v80 | p1 | -645.9 / +145.5 | -645.9 / +145.5 | 9.1e-05% (n2, coupling) | 7.1e-05 | none |
 | tt_n40C_1v80 | p2 | -990.8 / +539.1 | -989.9 / +536.3 | 9.1e-05% (n2, coupling) | 0.00011 | none |
-| tt_n40C_1v80 | p3 | -704.6 / +162.6 | -704.6 / +162.6 | 9.1e-05% (n3, coupling) | 3.1e-05 | none |
-| tt_n40C_1v80 | p4 | -483.4 / +134.2 | -483.4 / +134.2 | 9.1e-05% (n2, coupling) | 0.00011 | none |
+| tt_n40C_1v80 | p3 | -704.6 / +162.6 | -704.6 / +162.6 | 9.1e-05% (n3, coupling) | 8.4e-05 | none |
+| tt_n40C_1v80 | p4 | -483.4 / +134.2 | -483.4 / +134.2 | 9.1e-05% (n2, coupling) | 0.0001 | none |
 | tt_n40C_1v80 | p5 | -664.9 / +114.4 | -664.7 / +114.4 | 9.1e-05% (n2, coupling) | 0.00013 | none |
 | tt_n40C_1v80 | p6 | -467.7 / +114.2 | -467.7 / +114.2 | 9.1e-05% (n2, coupling) | 0.00016 | none |
 | tt_025C_1v80 | p1 | -602.0 / +187.9 | -602.0 / +187.9 | 3.5e-05% (n5, coupling) | 6e-05 | none |
-| tt_025C_1v80 | p2 | -956.8 / +620.2 | -955.6 / +617.3 | 3.5e-05% (n5, coupling) | 6.8e-05 | none |
+| tt_025C_1v80 | p2 | -956.8 / +620.2 | -955.6 / +617.3 | 3.5e-05% (n5, coupling) | 5.9e-05 | none |
 | tt_025C_1v80 | p3 | -662.4 / +211.8 | -662.4 / +211.8 | 3.5e-05% (n5, coupling) | 7.2e-05 | none |
-| tt_025C_1v80 | p4 | -457.5 / +170.2 | -457.5 / +170.2 | 3.5e-05% (n5, coupling) | 0.00012 | none |
+| tt_025C_1v80 | p4 | -457.5 / +170.2 | -457.5 / +170.2 | 3.5e-05% (n5, coupling) | 0.00016 | none |
 | tt_025C_1v80 | p5 | -608.5 / +152.9 | -608.3 / +152.8 | 3.5e-05% (n5, coupling) | 9.1e-05 | none |
 | tt_025C_1v80 | p6 | -448.6 / +152.8 | -448.6 / +152.8 | 3.5e-05% (n6, coupling) | 0.00021 | none |
 | tt_100C_1v80 | p1 | -561.2 / +234.7 | -561.2 / +234.7 | 9.1e-05% (n2, coupling) | 4.4e-05 | none |
-| tt_100C_1v80 | p2 | -918.8 / +680.0 | -917.5 / +677.3 | 9.1e-05% (n2, coupling) | 5e-05 | none |
+| tt_100C_1v80 | p2 | -918.8 / +680.0 | -917.5 / +677.3 | 9.1e-05% (n2, coupling) | 6e-05 | none |
 | tt_100C_1v80 | p3 | -619.6 / +265.6 | -619.6 / +265.6 | 9.1e-05% (n4, coupling) | 6.9e-05 | none |
 | tt_100C_1v80 | p4 | -431.7 / +206.6 | -431.7 / +206.6 | 9.1e-05% (n2, coupling) | 0.00013 | none |
 | tt_100C_1v80 | p5 | -560.1 / +198.3 | -559.9 / +198.2 | 9.1e-05% (n2, coupling) | 0.00013 | none |
@@ -528,12 +653,139 @@ The errors of STA against ngspice over every path, victim edge and condition (qu
 | tt_125C_1v80 | p4 | -423.5 / +217.0 | -423.5 / +217.0 | 9.1e-05% (n4, coupling) | 7.7e-05 | none |
 | tt_125C_1v80 | p5 | -546.8 / +213.0 | -546.6 / +212.9 | 1.4e-05% (n0, coupling) | 8.8e-05 | none |
 | tt_125C_1v80 | p6 | -428.3 / +211.0 | -428.3 / +211.0 | 9.1e-05% (n4, coupling) | 0.00016 | none |
-| tt_150C_1v80 (extrapolates the device models) | p1 | -537.5 / +261.5 | -537.5 / +261.5 | 9.1e-05% (n4, coupling) | 3.4e-05 | none |
+| tt_150C_1v80 (extrapolates the device models) | p1 | -537.5 / +261.5 | -537.5 / +261.5 | 9.1e-05% (n4, coupling) | 2e-05 | none |
 | tt_150C_1v80 (extrapolates the device models) | p2 | -898.3 / +706.2 | -896.9 / +703.8 | 9.1e-05% (n4, coupling) | 3.9e-05 | none |
 | tt_150C_1v80 (extrapolates the device models) | p3 | -595.2 / +296.8 | -595.2 / +296.8 | 9.1e-05% (n4, coupling) | 8.2e-05 | none |
-| tt_150C_1v80 (extrapolates the device models) | p4 | -415.9 / +226.5 | -415.9 / +226.5 | 9.1e-05% (n4, coupling) | 0.00011 | none |
+| tt_150C_1v80 (extrapolates the device models) | p4 | -415.9 / +226.5 | -415.9 / +226.5 | 9.1e-05% (n4, coupling) | 0.0001 | none |
 | tt_150C_1v80 (extrapolates the device models) | p5 | -534.6 / +227.2 | -534.4 / +227.2 | 1.4e-05% (n0, coupling) | 0.0001 | none |
 | tt_150C_1v80 (extrapolates the device models) | p6 | -424.3 / +224.4 | -424.3 / +224.4 | 9.1e-05% (n4, coupling) | 0.00014 | none |
+
+### Alignment and the receiver input on the whole path
+
+The nominal skew places the aggressor's near-end edge as it would fall beside a quiet victim. The measured offset is the aggressor's first 50% crossing at its line's near end less the quiet victim edge at the receiver input, in the run at the chosen skew. The direction check reads the sign of the change of the victim's 50% crossing at the receiver input against the quiet run, and the delta of the span is the reported figure and the SDF's source.
+
+| corner | path | victim | switching | nominal skew (ps) | measured offset (ps) | receiver input change (ps) | span delta (ps) |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | p1 | rise | same | -183.3 | -198.7 | -147.6 | -169.1 |
+| tt_n40C_1v80 | p1 | rise | opposite | +31.8 | +41.6 | +203.4 | +200.2 |
+| tt_n40C_1v80 | p1 | fall | same | -88.4 | -88.5 | -55.2 | -49.2 |
+| tt_n40C_1v80 | p1 | fall | opposite | -44.8 | -45.3 | +36.6 | +44.9 |
+| tt_n40C_1v80 | p2 | rise | same | -591.7 | -598.6 | -568.8 | -668.0 |
+| tt_n40C_1v80 | p2 | rise | opposite | +240.2 | +242.6 | +802.6 | +794.7 |
+| tt_n40C_1v80 | p2 | fall | same | -192.8 | -194.0 | -175.5 | -215.6 |
+| tt_n40C_1v80 | p2 | fall | opposite | +99.7 | +119.5 | +197.6 | +218.1 |
+| tt_n40C_1v80 | p3 | rise | same | -314.5 | -355.2 | -281.7 | -346.8 |
+| tt_n40C_1v80 | p3 | rise | opposite | +111.4 | +124.3 | +447.3 | +433.1 |
+| tt_n40C_1v80 | p3 | fall | same | -352.9 | -354.1 | -263.6 | -157.1 |
+| tt_n40C_1v80 | p3 | fall | opposite | -112.6 | -100.1 | +125.1 | +131.9 |
+| tt_n40C_1v80 | p4 | rise | same | -128.9 | -137.9 | -95.5 | -104.0 |
+| tt_n40C_1v80 | p4 | rise | opposite | +27.9 | +35.7 | +115.4 | +110.9 |
+| tt_n40C_1v80 | p4 | fall | same | -55.3 | -63.1 | -55.5 | -67.6 |
+| tt_n40C_1v80 | p4 | fall | opposite | +21.3 | +38.6 | +41.4 | +52.6 |
+| tt_n40C_1v80 | p5 | rise | same | -192.0 | -282.0 | -216.5 | -258.3 |
+| tt_n40C_1v80 | p5 | rise | opposite | +83.8 | +121.2 | +428.7 | +427.1 |
+| tt_n40C_1v80 | p5 | fall | same | -83.4 | -86.4 | -55.7 | -70.5 |
+| tt_n40C_1v80 | p5 | fall | opposite | -39.0 | +334.8 | +39.0 | +45.4 |
+| tt_n40C_1v80 | p6 | rise | same | -8.7 | -74.9 | -55.1 | -73.6 |
+| tt_n40C_1v80 | p6 | rise | opposite | -2.1 | +48.7 | +117.2 | +121.7 |
+| tt_n40C_1v80 | p6 | fall | same | -44.9 | -54.8 | -34.2 | -50.9 |
+| tt_n40C_1v80 | p6 | fall | opposite | -58.6 | -84.9 | +7.2 | -2.0 |
+| tt_025C_1v80 | p1 | rise | same | -167.7 | -179.2 | -130.5 | -148.7 |
+| tt_025C_1v80 | p1 | rise | opposite | +36.9 | +48.3 | +184.0 | +179.2 |
+| tt_025C_1v80 | p1 | fall | same | -90.0 | -90.7 | -57.6 | -55.1 |
+| tt_025C_1v80 | p1 | fall | opposite | -46.6 | -40.1 | +46.5 | +54.2 |
+| tt_025C_1v80 | p2 | rise | same | -541.1 | -545.0 | -514.1 | -593.9 |
+| tt_025C_1v80 | p2 | rise | opposite | +239.2 | +241.8 | +728.3 | +718.2 |
+| tt_025C_1v80 | p2 | fall | same | -228.8 | -229.3 | -206.7 | -242.1 |
+| tt_025C_1v80 | p2 | fall | opposite | +123.3 | +137.1 | +245.7 | +251.2 |
+| tt_025C_1v80 | p3 | rise | same | -312.5 | -341.0 | -262.3 | -312.5 |
+| tt_025C_1v80 | p3 | rise | opposite | +115.7 | +131.4 | +410.8 | +391.6 |
+| tt_025C_1v80 | p3 | fall | same | -327.2 | -328.7 | -237.1 | -180.4 |
+| tt_025C_1v80 | p3 | fall | opposite | -91.5 | -53.5 | +145.5 | +152.3 |
+| tt_025C_1v80 | p4 | rise | same | -131.2 | -138.2 | -90.6 | -95.0 |
+| tt_025C_1v80 | p4 | rise | opposite | +16.3 | +25.2 | +103.3 | +100.0 |
+| tt_025C_1v80 | p4 | fall | same | -70.9 | -78.2 | -66.2 | -73.7 |
+| tt_025C_1v80 | p4 | fall | opposite | +15.5 | +28.8 | +55.2 | +57.5 |
+| tt_025C_1v80 | p5 | rise | same | -205.5 | -267.8 | -195.1 | -227.4 |
+| tt_025C_1v80 | p5 | rise | opposite | +79.2 | +126.9 | +385.9 | +384.5 |
+| tt_025C_1v80 | p5 | fall | same | -110.3 | -111.6 | -67.6 | -83.4 |
+| tt_025C_1v80 | p5 | fall | opposite | -71.9 | -110.9 | +51.2 | +59.3 |
+| tt_025C_1v80 | p6 | rise | same | -21.3 | -72.3 | -49.4 | -66.2 |
+| tt_025C_1v80 | p6 | rise | opposite | -22.5 | +31.4 | +97.0 | +104.1 |
+| tt_025C_1v80 | p6 | fall | same | -50.5 | -59.5 | -35.5 | -52.5 |
+| tt_025C_1v80 | p6 | fall | opposite | -54.4 | -77.9 | +10.1 | +3.8 |
+| tt_100C_1v80 | p1 | rise | same | -152.9 | -161.3 | -115.5 | -131.7 |
+| tt_100C_1v80 | p1 | rise | opposite | +32.9 | +46.1 | +166.2 | +161.0 |
+| tt_100C_1v80 | p1 | fall | same | -98.8 | -99.7 | -62.1 | -62.5 |
+| tt_100C_1v80 | p1 | fall | opposite | -43.3 | -27.8 | +57.2 | +63.0 |
+| tt_100C_1v80 | p2 | rise | same | -499.4 | -501.7 | -469.1 | -536.5 |
+| tt_100C_1v80 | p2 | rise | opposite | +248.4 | +251.7 | +669.8 | +655.7 |
+| tt_100C_1v80 | p2 | fall | same | -263.7 | -264.0 | -236.8 | -269.7 |
+| tt_100C_1v80 | p2 | fall | opposite | +141.0 | +151.2 | +289.7 | +288.6 |
+| tt_100C_1v80 | p3 | rise | same | -310.9 | -330.8 | -246.8 | -284.4 |
+| tt_100C_1v80 | p3 | rise | opposite | +93.5 | +113.0 | +374.5 | +358.3 |
+| tt_100C_1v80 | p3 | fall | same | -339.5 | -340.9 | -233.9 | -202.1 |
+| tt_100C_1v80 | p3 | fall | opposite | -79.7 | -34.7 | +168.0 | +172.5 |
+| tt_100C_1v80 | p4 | rise | same | -124.6 | -131.0 | -85.8 | -88.6 |
+| tt_100C_1v80 | p4 | rise | opposite | +10.1 | +20.1 | +94.7 | +91.1 |
+| tt_100C_1v80 | p4 | fall | same | -109.0 | -114.5 | -89.7 | -80.4 |
+| tt_100C_1v80 | p4 | fall | opposite | +1.2 | +11.6 | +67.1 | +63.2 |
+| tt_100C_1v80 | p5 | rise | same | -201.1 | -247.7 | -175.2 | -203.3 |
+| tt_100C_1v80 | p5 | rise | opposite | +69.8 | +131.2 | +345.9 | +345.3 |
+| tt_100C_1v80 | p5 | fall | same | -137.9 | -138.5 | -79.3 | -95.6 |
+| tt_100C_1v80 | p5 | fall | opposite | -70.9 | +241.9 | +67.8 | +78.6 |
+| tt_100C_1v80 | p6 | rise | same | -26.5 | -69.3 | -45.5 | -60.8 |
+| tt_100C_1v80 | p6 | rise | opposite | -34.7 | +25.1 | +79.5 | +89.8 |
+| tt_100C_1v80 | p6 | fall | same | -60.5 | -67.6 | -37.8 | -53.1 |
+| tt_100C_1v80 | p6 | fall | opposite | -33.7 | +160.2 | +14.3 | +11.8 |
+| tt_125C_1v80 | p1 | rise | same | -147.5 | -155.2 | -111.1 | -127.4 |
+| tt_125C_1v80 | p1 | rise | opposite | +34.8 | +48.6 | +162.0 | +156.1 |
+| tt_125C_1v80 | p1 | fall | same | -99.3 | -100.5 | -63.2 | -64.6 |
+| tt_125C_1v80 | p1 | fall | opposite | -42.0 | -24.0 | +60.4 | +65.8 |
+| tt_125C_1v80 | p2 | rise | same | -488.8 | -490.8 | -457.6 | -522.1 |
+| tt_125C_1v80 | p2 | rise | opposite | +245.5 | +249.0 | +653.0 | +639.9 |
+| tt_125C_1v80 | p2 | fall | same | -276.5 | -276.6 | -247.4 | -278.0 |
+| tt_125C_1v80 | p2 | fall | opposite | +144.7 | +154.3 | +302.9 | +300.6 |
+| tt_125C_1v80 | p3 | rise | same | -310.8 | -328.7 | -243.0 | -277.8 |
+| tt_125C_1v80 | p3 | rise | opposite | +94.7 | +115.4 | +366.9 | +349.3 |
+| tt_125C_1v80 | p3 | fall | same | -339.2 | -340.7 | -233.1 | -207.6 |
+| tt_125C_1v80 | p3 | fall | opposite | -83.2 | -40.6 | +175.5 | +178.9 |
+| tt_125C_1v80 | p4 | rise | same | -122.7 | -129.0 | -84.7 | -87.2 |
+| tt_125C_1v80 | p4 | rise | opposite | +6.4 | +16.7 | +92.2 | +88.9 |
+| tt_125C_1v80 | p4 | fall | same | -117.6 | -122.8 | -94.3 | -82.2 |
+| tt_125C_1v80 | p4 | fall | opposite | -6.2 | +3.5 | +69.3 | +64.8 |
+| tt_125C_1v80 | p5 | rise | same | -199.8 | -242.3 | -169.8 | -197.3 |
+| tt_125C_1v80 | p5 | rise | opposite | +66.5 | +132.9 | +333.8 | +333.9 |
+| tt_125C_1v80 | p5 | fall | same | -141.0 | -141.6 | -81.8 | -99.1 |
+| tt_125C_1v80 | p5 | fall | opposite | -81.6 | +220.5 | +74.2 | +85.4 |
+| tt_125C_1v80 | p6 | rise | same | -38.9 | -73.1 | -45.1 | -59.8 |
+| tt_125C_1v80 | p6 | rise | opposite | -38.9 | +22.2 | +75.7 | +86.2 |
+| tt_125C_1v80 | p6 | fall | same | -63.4 | -69.9 | -38.4 | -53.2 |
+| tt_125C_1v80 | p6 | fall | opposite | -36.1 | +153.3 | +16.0 | +14.5 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | rise | same | -142.4 | -149.6 | -107.1 | -123.3 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | rise | opposite | +28.8 | +43.3 | +156.7 | +151.6 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | fall | same | -101.6 | -103.0 | -64.6 | -66.8 |
+| tt_150C_1v80 (extrapolates the device models) | p1 | fall | opposite | -42.0 | -23.0 | +63.7 | +68.6 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | rise | same | -479.7 | -481.5 | -447.7 | -510.0 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | rise | opposite | +247.5 | +251.2 | +639.6 | +626.2 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | fall | same | -288.3 | -288.2 | -257.2 | -285.7 |
+| tt_150C_1v80 (extrapolates the device models) | p2 | fall | opposite | +147.7 | +156.8 | +315.5 | +312.4 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | rise | same | -311.5 | -327.6 | -240.1 | -272.0 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | rise | opposite | +88.4 | +110.3 | +358.3 | +341.8 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | fall | same | -349.5 | -350.8 | -233.5 | -212.2 |
+| tt_150C_1v80 (extrapolates the device models) | p3 | fall | opposite | -86.6 | -45.8 | +182.5 | +185.0 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | rise | same | -121.1 | -127.5 | -83.9 | -85.9 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | rise | opposite | +3.7 | +14.2 | +90.2 | +87.1 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | fall | same | -119.8 | -125.1 | -95.2 | -83.5 |
+| tt_150C_1v80 (extrapolates the device models) | p4 | fall | opposite | -9.3 | +0.0 | +71.0 | +66.5 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | rise | same | -203.0 | -240.1 | -165.2 | -192.2 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | rise | opposite | +59.9 | +131.4 | +321.8 | +323.3 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | fall | same | -152.6 | -153.0 | -85.8 | -102.3 |
+| tt_150C_1v80 (extrapolates the device models) | p5 | fall | opposite | -78.7 | +210.0 | +80.2 | +92.2 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | rise | same | -41.6 | -73.4 | -44.5 | -59.0 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | rise | opposite | -37.9 | +29.9 | +71.2 | +83.4 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | fall | same | -66.5 | -72.4 | -39.0 | -53.0 |
+| tt_150C_1v80 (extrapolates the device models) | p6 | fall | opposite | -38.5 | +146.8 | +17.8 | +17.3 |
 
 ### Miller bracket
 
@@ -550,7 +802,7 @@ Same switching is set against STA at Miller 0 to 1 and opposite switching agains
 | tt_n40C_1v80 | p2 | rise | opposite | 2938.5 | 2161.0 to 2597.9 | 2.78 |
 | tt_n40C_1v80 | p2 | fall | same | 1109.5 | 1117.1 to 1298.0 | -0.04 |
 | tt_n40C_1v80 | p2 | fall | opposite | 1543.3 | 1298.0 to 1479.1 | 2.35 |
-| tt_n40C_1v80 | p3 | fall | same | 1547.6 | 1595.1 to 1724.1 | -0.37 |
+| tt_n40C_1v80 | p3 | fall | same | 1547.2 | 1595.1 to 1724.1 | -0.37 |
 | tt_n40C_1v80 | p3 | rise | same | 1136.5 | 1222.7 to 1495.5 | -0.32 |
 | tt_n40C_1v80 | p3 | rise | opposite | 1916.4 | 1495.5 to 1754.7 | 2.62 |
 | tt_n40C_1v80 | p4 | fall | same | 1516.7 | 1534.4 to 1587.1 | -0.33 |
@@ -577,7 +829,7 @@ Same switching is set against STA at Miller 0 to 1 and opposite switching agains
 | tt_025C_1v80 | p4 | fall | opposite | 1583.6 | 1521.6 to 1567.0 | 2.37 |
 | tt_025C_1v80 | p4 | rise | same | 1076.1 | 1094.8 to 1163.4 | -0.27 |
 | tt_025C_1v80 | p4 | rise | opposite | 1271.1 | 1163.4 to 1225.0 | 2.75 |
-| tt_025C_1v80 | p5 | rise | same | 1476.3 | 1536.1 to 1751.7 | -0.28 |
+| tt_025C_1v80 | p5 | rise | same | 1476.2 | 1536.1 to 1751.7 | -0.28 |
 | tt_025C_1v80 | p5 | rise | opposite | 2088.1 | 1751.7 to 1948.0 | 2.71 |
 | tt_025C_1v80 | p5 | fall | same | 1107.1 | 1107.9 to 1213.3 | -0.01 |
 | tt_025C_1v80 | p6 | rise | same | 1474.2 | 1474.8 to 1557.6 | -0.01 |
@@ -645,7 +897,7 @@ Same switching is set against STA at Miller 0 to 1 and opposite switching agains
 
 ### Path bench cost
 
-The crosstalk bench took 72.07 core-minutes and the path bench 126.30 over the 5 corners, measured inside the run.
+The crosstalk bench took 73.08 core-minutes and the path bench 111.88 over the 5 corners, measured inside the run.
 
 ## Integrator sweep
 
@@ -876,22 +1128,22 @@ Worst share 0.365 (dummy_pfet). Every case tripped in both passes.
 
 | bench | corners | cycles | ngspice CPU (core-min) | ms a cycle | wall (min) |
 |---|---|---|---|---|---|
-| integrator | 5 | 59868 | 25.06 | 25.1 | 19.42 |
-| integrator_mismatch | 5 | 9911 | 4.17 | 25.2 | 5.50 |
+| integrator | 5 | 59868 | 26.02 | 26.1 | 24.85 |
+| integrator_mismatch | 5 | 9911 | 4.39 | 26.6 | 4.87 |
 
 
 ## Steps
 
 | step | wall (min) | CPU (core-min) |
 |---|---|---|
-| extract | 0.07 | 0.19 |
-| characterize | 97.14 | 558.86 |
+| extract | 0.06 | 0.18 |
+| characterize | 91.58 | 542.20 |
 | liberty | 0.02 | 0.03 |
-| map | 0.03 | 0.03 |
+| map | 0.04 | 0.03 |
 | sta | 0.01 | 0.01 |
-| indexes | 0.01 | 0.03 |
-| signoff | 31.76 | 233.63 |
+| indexes | 0.01 | 0.02 |
+| signoff | 37.55 | 221.65 |
 
-Characterization ran ngspice 473 times, 428 of them sessions that each run every slew of one arc state at one corner, and the rest leakage decks and slews run again alone. It took 555.8 core-minutes of ngspice CPU time in 97.13 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 6 cores is 1.05.
-It wrote 17454 table points: 1.911 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
+Characterization ran ngspice 473 times, 428 of them sessions that each run every slew of one arc state at one corner, and the rest leakage decks and slews run again alone. It took 539.3 core-minutes of ngspice CPU time in 91.57 minutes of wall time. The ratio of wall time to the summed ngspice CPU time over 6 cores is 1.02.
+It wrote 17454 table points: 1.854 s of ngspice CPU time per written point, against 0.34 s for one a21oi_2 transient alone in a deck in the plan's measurement (a written point is one slew and load, with both input edges).
 Retried runs: 0.
