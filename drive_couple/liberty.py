@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 HEADER_ATTRIBUTES = (
@@ -16,6 +17,16 @@ SUPPLY_PINS = (
 EXTRAPOLATION_NOTE = (
     "This corner lies beyond the temperature range of the device models, "
     "so every table here extrapolates them."
+)
+IMMUNE_NOTE = (
+    "A noise immunity equal to the supply voltage marks a glitch as deep as the supply "
+    "that leaves the output short of half the supply."
+)
+HELD_LEVELS = {"high": "high", "low": "low"}  # held input level: Liberty group suffix
+NOISE_TEMPLATES = (
+    ("noise_lut_template", "noise", ("input_noise_width", "total_output_net_capacitance")),
+    ("propagation_lut_template", "propagation",
+     ("input_noise_width", "input_noise_height", "total_output_net_capacitance")),
 )
 
 
@@ -60,18 +71,29 @@ class Writer:
         self.depth -= 1
         self.line("}")
 
-    def table(self, kind, template, slews, loads, values):
-        if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
-            raise LibertyError(f"{kind}: table shape does not match its index")
+    def table(self, kind, template, indexes, values):
+        lines = table_rows(kind, indexes, values)
         self.open(f"{kind} ({template})")
-        self.line(f"index_1 ({row(slews)});")
-        self.line(f"index_2 ({row(loads)});")
+        for number_, index in enumerate(indexes, start=1):
+            self.line(f"index_{number_} ({row(index)});")
         self.line("values ( \\")
-        for number_, line in enumerate(values):
-            end = ", \\" if number_ + 1 < len(values) else " \\"
+        for number_, line in enumerate(lines):
+            end = ", \\" if number_ + 1 < len(lines) else " \\"
             self.line("  " + row(line) + end)
         self.line(");")
         self.close()
+
+
+def table_rows(kind, indexes, values):
+    """The rows of a table over its last index, index_1 varying slowest."""
+    try:
+        if len(values) != len(indexes[0]):
+            raise LibertyError(f"{kind}: table shape does not match its index")
+        if len(indexes) == 1:
+            return [list(values)]
+        return [line for part in values for line in table_rows(kind, indexes[1:], part)]
+    except TypeError:
+        raise LibertyError(f"{kind}: table shape does not match its index") from None
 
 
 def template_names(cells):
@@ -82,10 +104,96 @@ def template_names(cells):
     return sorted(shapes)
 
 
+# NOISE TABLES
+
+def rising_index(label, index):
+    try:
+        values = [float(value) for value in index]
+    except (TypeError, ValueError):
+        raise LibertyError(f"{label}: index is not a list of numbers") from None
+    if len(values) < 2 or not all(map(math.isfinite, values)):
+        raise LibertyError(f"{label}: index needs at least 2 finite points, not {index!r}")
+    if any(after <= before for before, after in zip(values, values[1:])):
+        raise LibertyError(f"{label}: index does not rise: {index!r}")
+    return values
+
+
+def table_values(kind, indexes, values, lowest):
+    rows = table_rows(kind, indexes, values)
+    for line in rows:
+        for value in line:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise LibertyError(f"{kind}: value {value!r} is not a finite number")
+            if value < lowest:
+                raise LibertyError(f"{kind}: value {value!r} is below {lowest}")
+    return values
+
+
+def immunity_values(kind, indexes, tables, supply):
+    immunity = table_values(kind, indexes, tables["immunity"], 0.0)
+    immune = table_rows(f"{kind} immune", indexes, tables["immune"])
+    for flags, line in zip(immune, table_rows(kind, indexes, immunity)):
+        for flag, value in zip(flags, line):
+            if not isinstance(flag, bool):
+                raise LibertyError(f"{kind}: immune flag {flag!r} is not true or false")
+            if flag and number(value) != number(supply):
+                raise LibertyError(f"{kind}: immune point has immunity {value!r} V, not the supply {supply} V")
+            if not flag and not 0.0 < float(number(value)) < float(number(supply)):
+                raise LibertyError(f"{kind}: immunity {value!r} V is not between 0 and the supply {supply} V")
+    return immunity
+
+
+def checked_noise(cell, entry, supply):
+    """The six noise tables of one receiver pin, as (group, template, indexes, values)."""
+    missing = [key for key in ("pin", "output", "when", "widths", "heights", "loads", *HELD_LEVELS)
+               if key not in entry]
+    missing += [f"{level} {key}" for level in HELD_LEVELS if level in entry
+                for key in ("height", "width", "immunity", "immune") if key not in entry[level]]
+    if missing:
+        raise LibertyError(f"{cell}: noise entry lacks {', '.join(missing)}")
+    label = f'{cell} {entry["pin"]} to {entry["output"]}'
+    widths, heights, loads = (rising_index(f"{label} {key}", entry[key]) for key in ("widths", "heights", "loads"))
+    noise = f"noise_{len(widths)}x{len(loads)}"
+    propagation = f"propagation_{len(widths)}x{len(heights)}x{len(loads)}"
+
+    tables = []
+    for level, suffix in HELD_LEVELS.items():
+        kind = f"noise_immunity_{suffix}"
+        tables.append((kind, noise, [widths, loads],
+                       immunity_values(f"{label} {kind}", [widths, loads], entry[level], supply)))
+    for figure in ("height", "width"):
+        for level, suffix in HELD_LEVELS.items():
+            kind = f"propagated_noise_{figure}_{suffix}"
+            tables.append((kind, propagation, [widths, heights, loads],
+                           table_values(f"{label} {kind}", [widths, heights, loads], entry[level][figure], 0.0)))
+    return {"pin": entry["pin"], "output": entry["output"], "when": entry["when"], "tables": tables}
+
+
+def matched_noise(cell, entries):
+    """Each written timing group's noise entry, by the group's id."""
+    matched = {}
+    for entry in entries:
+        label = f'{cell["cell"]}: noise of {entry["pin"]} to {entry["output"]}' + (
+            f' when "{entry["when"]}"' if entry["when"] else "")
+        groups = [group for group in cell["groups"] if (group["related_pin"], group["output"], group["when"]) == (
+            entry["pin"], entry["output"], entry["when"])]
+        written = [group for group in groups if not group.get("left_out")]
+        if len(written) != 1:
+            reason = "its arc is left out of the library" if groups and not written else (
+                f"{len(written)} timing groups match it, not exactly one")
+            raise LibertyError(f"{label}: {reason}")
+        if id(written[0]) in matched:
+            raise LibertyError(f"{label}: the timing group has noise tables already")
+        matched[id(written[0])] = entry
+    return matched
+
+
 def write_library(path, name, header, corner, cells, areas, provenance):
     """Writes one Liberty library for one corner from characterized cells."""
     if not cells:
         raise LibertyError(f"{name}: no cell to write")
+    noise = [[checked_noise(cell["cell"], entry, corner.voltage) for entry in cell.get("noise", [])]
+             for cell in cells]
     out = Writer()
     for text in provenance:
         out.line(f"/* {text} */")
@@ -138,9 +246,23 @@ def write_library(path, name, header, corner, cells, areas, provenance):
             out.line(f"index_1 ({row(range(1, slews + 1))});")
             out.line(f"index_2 ({row(range(1, loads + 1))});")
             out.close()
+    shapes = {template: [len(index) for index in indexes]
+              for entries in noise for entry in entries for _, template, indexes, _ in entry["tables"]}
+    for group, prefix, variables in NOISE_TEMPLATES:
+        for template in sorted(template for template in shapes if template.startswith(f"{prefix}_")):
+            out.open(f"{group} ({template})")
+            for number_, variable in enumerate(variables, start=1):
+                out.attribute(f"variable_{number_}", variable)
+            for number_, count in enumerate(shapes[template], start=1):
+                out.line(f"index_{number_} ({row(range(1, count + 1))});")
+            out.close()
 
-    for cell in cells:
-        write_cell(out, cell, areas[cell["cell"]])
+    noted = False
+    for cell, entries in zip(cells, noise):
+        if entries and not noted:
+            out.line(f"/* {IMMUNE_NOTE} */")
+            noted = True
+        write_cell(out, cell, areas[cell["cell"]], entries)
     out.close()
     text = "\n".join(out.lines) + "\n"
     with open(path, "w") as handle:
@@ -148,7 +270,8 @@ def write_library(path, name, header, corner, cells, areas, provenance):
     return text
 
 
-def write_cell(out, cell, area):
+def write_cell(out, cell, area, noise=()):
+    matched = matched_noise(cell, noise)
     out.open(f'cell ("{cell["cell"]}")')
     out.attribute("area", number(area))
     leakages = [entry["value"] for entry in cell["leakage"]]
@@ -180,11 +303,11 @@ def write_cell(out, cell, area):
         out.close()
 
     for output in cell["outputs"]:
-        write_output(out, output, [group for group in cell["groups"] if group["output"] == output["pin"]])
+        write_output(out, output, [group for group in cell["groups"] if group["output"] == output["pin"]], matched)
     out.close()
 
 
-def write_output(out, output, characterized):
+def write_output(out, output, characterized, noise):
     if not characterized:
         raise LibertyError(f'output {output["pin"]} has no characterized arc')
     groups = [group for group in characterized if not group.get("left_out")]
@@ -201,8 +324,8 @@ def write_output(out, output, characterized):
         out.attribute("related_pin", group["related_pin"], quoted=True)
         if group["when"]:
             out.attribute("when", group["when"], quoted=True)
-        out.table("rise_power", f"energy_{shape}", group["slews"], group["loads"], group["rise_power"])
-        out.table("fall_power", f"energy_{shape}", group["slews"], group["loads"], group["fall_power"])
+        out.table("rise_power", f"energy_{shape}", [group["slews"], group["loads"]], group["rise_power"])
+        out.table("fall_power", f"energy_{shape}", [group["slews"], group["loads"]], group["fall_power"])
         out.close()
     for group in groups:
         shape = f'{len(group["slews"])}x{len(group["loads"])}'
@@ -214,6 +337,9 @@ def write_output(out, output, characterized):
             out.attribute("when", group["when"], quoted=True)
             out.attribute("sdf_cond", group["sdf_cond"], quoted=True)
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            out.table(kind, f"delay_{shape}", group["slews"], group["loads"], group[kind])
+            out.table(kind, f"delay_{shape}", [group["slews"], group["loads"]], group[kind])
+        if id(group) in noise:
+            for kind, template, indexes, values in noise[id(group)]["tables"]:
+                out.table(kind, template, indexes, values)
         out.close()
     out.close()
