@@ -5,7 +5,7 @@ STEP := $(PYTHON) -m drive_couple.steps
 INSTALLED := build/.installed
 
 .PHONY: all extract characterize liberty check wires pending signoff references report sample test clean \
-	fault-nmos-length \
+	fault-nmos-length fault-noise-held noise-indexes \
 	release release-extract release-characterize release-liberty release-check release-indexes
 
 all: signoff references report
@@ -50,6 +50,17 @@ references: check wires
 fault-nmos-length:
 	$(PYTHON) -m drive_couple characterize --only-cell sky130_fd_sc_hd__a21oi_2 --only-corner tt_025C_1v80
 	$(PYTHON) -m drive_couple liberty
+
+# The noise-held fault's build in signoff's copy of the project: the libraries written
+# anew by the patched Liberty writer, from the characterized tables
+fault-noise-held:
+	$(PYTHON) -m drive_couple liberty
+
+# The noise indexes of the sample's receiver pins, refined on the noise grid of
+# config/noise.toml at every corner, written to config/noise_indexes.toml, which CI
+# characterizes the noise tables on. Run once when the receivers or the grid change.
+noise-indexes: extract
+	$(STEP) noise-indexes -- $(PYTHON) -m drive_couple noise-indexes
 
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \

@@ -37,6 +37,16 @@ def parser():
     refined.add_argument("--cells-dir", default="build/release/cells")
     refined.add_argument("--out", default="config/indexes.toml")
 
+    noise = chosen["noise-indexes"] = subcommands.add_parser(
+        "noise-indexes", help="refine the noise tables of the sample's receiver pins and write their indexes "
+                              "to the committed file")
+    noise.add_argument("--sample", default="config/sample.toml")
+    noise.add_argument("--cells", default="config/cells.toml")
+    noise.add_argument("--extracted", default="build/extracted")
+    noise.add_argument("--out", default="build/noise")
+    noise.add_argument("--indexes", default="config/noise_indexes.toml")
+    noise.add_argument("--workers", type=commands.workers)
+
     wires = chosen["wires"] = subcommands.add_parser(
         "wires", help="draw and extract every line pair of the sweep with Magic")
     wires.add_argument("--sweep", default="config/wires.toml")
@@ -98,6 +108,19 @@ def main(argv=None):
                   "release needs, so CI characterized on tables other than the release's; commit the new file",
                   file=sys.stderr)
             return 1
+    elif arguments.command == "noise-indexes":
+        try:
+            results, run = flow.noise_indexes(arguments.sample, arguments.cells, arguments.out, arguments.extracted,
+                                              arguments.indexes, arguments.workers)
+        except CELL_ERRORS as error:
+            return fail("noise-indexes", error)
+        print(f"wrote {arguments.indexes}: {run['runs']} ngspice runs, "
+              f"{run['ngspice_cpu_seconds'] / 60:.1f} core-minutes of ngspice")
+        for corner, cells in sorted(results.items()):
+            for cell, entries in sorted(cells.items()):
+                for entry in entries:
+                    print(f"  {corner} {cell} {entry['pin']}: {len(entry['widths'])} widths, "
+                          f"{len(entry['heights'])} heights, {len(entry['misses'])} probes past the limit")
     elif arguments.command == "wires":
         from drive_couple.wires import extraction, sweep
         try:

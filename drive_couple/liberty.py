@@ -144,25 +144,26 @@ def immunity_values(kind, indexes, tables, supply):
 
 
 def checked_noise(cell, entry, supply):
-    """The six noise tables of one receiver pin, as (group, template, indexes, values)."""
-    missing = [key for key in ("pin", "output", "when", "widths", "heights", "loads", *HELD_LEVELS)
-               if key not in entry]
+    """The six noise tables of one receiver pin, as (group, template, indexes, values). Each held level
+    has its own width and height index, and both share the loads."""
+    missing = [key for key in ("pin", "output", "when", "loads", *HELD_LEVELS) if key not in entry]
     missing += [f"{level} {key}" for level in HELD_LEVELS if level in entry
-                for key in ("height", "width", "immunity", "immune") if key not in entry[level]]
+                for key in ("widths", "heights", "height", "width", "immunity", "immune") if key not in entry[level]]
     if missing:
         raise LibertyError(f"{cell}: noise entry lacks {', '.join(missing)}")
     label = f'{cell} {entry["pin"]} to {entry["output"]}'
-    widths, heights, loads = (rising_index(f"{label} {key}", entry[key]) for key in ("widths", "heights", "loads"))
-    noise = f"noise_{len(widths)}x{len(loads)}"
-    propagation = f"propagation_{len(widths)}x{len(heights)}x{len(loads)}"
+    loads = rising_index(f"{label} loads", entry["loads"])
 
     tables = []
     for level, suffix in HELD_LEVELS.items():
+        widths, heights = (rising_index(f"{label} held {level} {key}", entry[level][key])
+                           for key in ("widths", "heights"))
+        noise = f"noise_{len(widths)}x{len(loads)}"
+        propagation = f"propagation_{len(widths)}x{len(heights)}x{len(loads)}"
         kind = f"noise_immunity_{suffix}"
         tables.append((kind, noise, [widths, loads],
                        immunity_values(f"{label} {kind}", [widths, loads], entry[level], supply)))
-    for figure in ("height", "width"):
-        for level, suffix in HELD_LEVELS.items():
+        for figure in ("height", "width"):
             kind = f"propagated_noise_{figure}_{suffix}"
             tables.append((kind, propagation, [widths, heights, loads],
                            table_values(f"{label} {kind}", [widths, heights, loads], entry[level][figure], 0.0)))

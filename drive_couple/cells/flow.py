@@ -15,6 +15,9 @@ from drive_couple.cells.characterize import (
 )
 from drive_couple.cells.characterize import POWER_PINS
 from drive_couple.cells import indexes
+from drive_couple.cells.characterize import Ledger
+from drive_couple.crosstalk.paths import PathError, load_paths
+from drive_couple.receivers import stage
 from drive_couple.liberty import Corner, write_library
 from drive_couple.reporting import source_revision
 from drive_couple.spice.runner import Pool, clean
@@ -168,9 +171,12 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
         (folder / f"{spec.name}.json").write_text(json.dumps(result, indent=1))
         return corner, spec.name
 
+    noise_tasks = receiver_tasks(sample, sample_path, specs, corners, netlists, out, refine=table is None)
     try:
-        with ThreadPoolExecutor(max_workers=len(tasks)) as outer:
+        with ThreadPoolExecutor(max_workers=len(tasks) + len(noise_tasks)) as outer:
+            noise_results = outer.map(lambda task: noise_one(task, pool), noise_tasks)
             list(outer.map(one, tasks))
+            write_noise(noise_results, out)
     finally:
         pool.close()
     summary = {
@@ -178,10 +184,89 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
         "ngspice_cpu_seconds": pool.cpu, "wall_seconds": time.monotonic() - started,
         "workers": pool.workers, "retries": pool.retries, "points": written_points(out, corners, names),
         "indexes": sample.get("indexes", "refined in this run"),
+        "noise_pins": len(noise_tasks), "noise_indexes": sample.get("noise_indexes", "refined in this run"),
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
     }
     (out / "run.json").write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def receiver_tasks(sample, sample_path, specs, corners, netlists, out, refine):
+    """One task for each receiver pin of the sample's cells at each corner: refined on the noise grid,
+    or at the committed noise indexes alone."""
+    pins = stage.sample_receivers(sample, sample_path, specs)
+    if not pins:
+        return []
+    if "noise" not in sample:
+        raise CharacterizationError(f"{sample_path}: names receivers but no noise grid")
+    grid = stage.load_grid(sample["noise"])
+    committed = None
+    if not refine:
+        if "noise_indexes" not in sample:
+            raise CharacterizationError(f"{sample_path}: names receivers and committed indexes but no noise_indexes")
+        committed = stage.read_indexes(sample["noise_indexes"])
+    tasks = []
+    for corner in corners:
+        temp, vdd = kitlib.CORNERS[corner]
+        folder = Path(out) / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        header_path = folder / "header.spice"
+        header_path.write_text(kitlib.corner_header(corner, temp, vdd))
+        for receiver, spec, when in pins:
+            index = None if committed is None else \
+                stage.pin_index(committed, corner, receiver.cell, receiver.pin, sample["noise_indexes"])
+            tasks.append((corner, receiver, spec, when, grid, header_path.resolve(), netlists[spec.name], vdd,
+                          index, folder))
+    return tasks
+
+
+def noise_one(task, pool):
+    corner, receiver, spec, when, grid, header_path, netlist, vdd, index, folder = task
+    ledger = Ledger(pool)
+    entry = stage.characterize_pin(spec, receiver, when, grid, corner, header_path, netlist, vdd, ledger, index)
+    entry["cost"] = {"runs": ledger.runs, "sessions": ledger.sessions, "ngspice_cpu_seconds": ledger.seconds}
+    return corner, folder, entry
+
+
+def write_noise(results, out):
+    """Each cell's receiver pins at each corner, in one file beside the cell's tables."""
+    grouped = {}
+    for corner, folder, entry in results:
+        grouped.setdefault((corner, folder, entry["cell"]), []).append(entry)
+    for (corner, folder, cell), entries in grouped.items():
+        stage.write_results(folder, cell, corner, entries,
+                            {"ngspice_cpu_seconds": sum(entry["cost"]["ngspice_cpu_seconds"] for entry in entries)})
+    return grouped
+
+
+def noise_indexes(sample_path, cells_path, out, extracted, index_out, workers=None):
+    """Refines the noise tables of the sample's receiver pins at its corners on the noise grid, and
+    writes their indexes to the committed file."""
+    sample = load_sample(sample_path)
+    specs = load_cells(cells_path, sample["cells"], extracted)
+    out = Path(out)
+    (out / "run.json").unlink(missing_ok=True)
+    clean(out / "runs")
+    netlists = {spec.name: prepare_netlist(spec, extracted, out) for spec in specs}
+    tasks = receiver_tasks(sample, sample_path, specs, sample["corners"], netlists, out, refine=True)
+    if not tasks:
+        raise CharacterizationError(f"{sample_path}: names no receivers")
+    pool = Pool(out / "runs", workers, progress="noise indexes")
+    started = time.monotonic()
+    try:
+        with ThreadPoolExecutor(max_workers=len(tasks)) as outer:
+            grouped = write_noise(list(outer.map(lambda task: noise_one(task, pool), tasks)), out)
+    finally:
+        pool.close()
+    run = {"date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
+           "runs": pool.processes, "sessions": pool.sessions, "ngspice_cpu_seconds": pool.cpu,
+           "wall_seconds": time.monotonic() - started, "workers": pool.workers}
+    results = {}
+    for (corner, _, cell), entries in grouped.items():
+        results.setdefault(corner, {})[cell] = entries
+    Path(index_out).write_text(stage.index_text(results, run))
+    (out / "run.json").write_text(json.dumps(run, indent=1))
+    return results, run
 
 
 def written_points(out, corners, names):
@@ -253,9 +338,16 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
     lib_dir.mkdir(parents=True, exist_ok=True)
     targets = [lib_dir / f"drive_couple__{corner}.lib" for corner in sample["corners"]] + [lib_dir / "misses.txt"]
     misses, unlisted, written = [], [], []
+    pins = receiver_pins(sample, sample_path)
     try:
         for corner, cells in results.items():
             temp, vdd = kitlib.CORNERS[corner]
+            for cell in cells:
+                if cell["cell"] in pins:
+                    cell["noise"], left_out = stage.entries_for_library(cells_dir, corner, cell["cell"],
+                                                                        pins[cell["cell"]])
+                    misses += left_out
+                    unlisted += [text for text in left_out if text.split()[0] not in listed]
             for name, cell in zip(sample["cells"], cells):
                 for group in cell["groups"]:
                     for miss in group["misses"]:
@@ -283,6 +375,8 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
         raise
     missed = {line.split()[0] for line in misses}
     scope = [f"arc:{cell}/{corner}/" for cell in sample["cells"] for corner in sample["corners"]]
+    scope += [stage.miss_key(cell, pin, corner) for cell, names in pins.items() for pin in names
+              for corner in sample["corners"]]
     stale = sorted(key for key in listed if key.startswith(tuple(scope)) and key not in missed)
     if stale:
         raise CharacterizationError(
@@ -291,6 +385,24 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
         raise CharacterizationError(
             "arcs left out of the library but not listed in " + str(pending_path) + ":\n" + "\n".join(unlisted))
     return written, misses
+
+
+def receiver_pins(sample, sample_path):
+    """Cell -> the receiver pins that the sample's libraries hold noise tables for."""
+    runs = sample.get("receivers")
+    if runs is None:
+        return {}
+    pins = {}
+    try:
+        found = stage.receivers(load_paths(), runs)
+    except PathError as error:
+        raise CharacterizationError(str(error)) from error
+    for receiver in found:
+        if receiver.cell not in sample["cells"]:
+            raise CharacterizationError(f"{sample_path}: the receiver {receiver.name} of the {runs} paths is not "
+                                        "a cell of the sample")
+        pins.setdefault(receiver.cell, []).append(receiver.pin)
+    return pins
 
 
 # TIMING LIBRARY OF THE BENCHES

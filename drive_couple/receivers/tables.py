@@ -22,6 +22,8 @@ LOAD_UNIT = (1.0, "pf")
 
 @dataclass
 class HeldLevel:
+    widths: list  # ns
+    heights: list  # V
     height: np.ndarray  # V, [width][height][load]
     width: np.ndarray  # ns, [width][height][load]
     immunity: np.ndarray  # V, [width][load]
@@ -29,8 +31,6 @@ class HeldLevel:
 
 @dataclass
 class NoiseTables:
-    widths: list  # ns
-    heights: list  # V
     loads: list  # pF
     high: HeldLevel  # input held high, glitch toward ground
     low: HeldLevel  # input held low, glitch toward the supply
@@ -274,8 +274,11 @@ def read_noise(liberty_path, cell, pin, output, when=""):
                   source)
 
     # tables
+    # each held level has its own width and height index, and all six tables share the loads
     tables, indexes = {}, {}
     for level in HELD_LEVELS:
+        for axis in ("widths", "heights"):
+            indexes.pop(axis, None)
         for name, kind, axes in ((f"noise_immunity_{level}", "noise_lut_template", ("widths", "loads")),
                                  (f"propagated_noise_height_{level}", "propagation_lut_template",
                                   ("widths", "heights", "loads")),
@@ -288,11 +291,13 @@ def read_noise(liberty_path, cell, pin, output, when=""):
                     raise NoiseTableError(f"{source}: {axis} index of {name} is {index}, but {first[0]} has "
                                           f"{first[1]}")
 
-    levels = {level: HeldLevel(height=tables[f"propagated_noise_height_{level}"],
+        tables[level] = (indexes["widths"][1], indexes["heights"][1])
+
+    levels = {level: HeldLevel(widths=tables[level][0], heights=tables[level][1],
+                               height=tables[f"propagated_noise_height_{level}"],
                                width=tables[f"propagated_noise_width_{level}"],
                                immunity=tables[f"noise_immunity_{level}"]) for level in HELD_LEVELS}
-    return NoiseTables(widths=indexes["widths"][1], heights=indexes["heights"][1], loads=indexes["loads"][1],
-                       **levels)
+    return NoiseTables(loads=indexes["loads"][1], **levels)
 
 
 # INTERPOLATION
