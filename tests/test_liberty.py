@@ -115,24 +115,27 @@ def test_missing_characterization_fails(tmp_path):
 
 WIDTHS = [0.05, 0.2, 0.6]
 HEIGHTS = [0.3, 0.9, 1.4, 1.8]
+LOW_WIDTHS = [0.04, 0.1, 0.3, 0.8]  # a held low index of its own
+LOW_HEIGHTS = [0.2, 0.7, 1.5]
 NOISE_LOADS = [0.002, 0.02]
 SUPPLY = 1.8
 
 
-def noise_level(offset):
+def noise_level(offset, widths=WIDTHS, heights=HEIGHTS):
     """Tables whose every point differs, in more digits than the library keeps."""
     spread = [[[math.sqrt(offset + 100 * i + 10 * j + k) / 7 for k in range(len(NOISE_LOADS))]
-               for j in range(len(HEIGHTS))] for i in range(len(WIDTHS))]
-    immune = [[i == 0 and k == 1 for k in range(len(NOISE_LOADS))] for i in range(len(WIDTHS))]
+               for j in range(len(heights))] for i in range(len(widths))]
+    immune = [[i == 0 and k == 1 for k in range(len(NOISE_LOADS))] for i in range(len(widths))]
     immunity = [[SUPPLY if immune[i][k] else 0.4 + math.sqrt(offset + 10 * i + k) / 30
-                 for k in range(len(NOISE_LOADS))] for i in range(len(WIDTHS))]
-    return {"height": spread, "width": [[[value / 3 for value in line] for line in plane] for plane in spread],
+                 for k in range(len(NOISE_LOADS))] for i in range(len(widths))]
+    return {"widths": list(widths), "heights": list(heights), "height": spread,
+            "width": [[[value / 3 for value in line] for line in plane] for plane in spread],
             "immunity": immunity, "immune": immune}
 
 
-def noise_entry(when=""):
-    return {"pin": "A", "output": "Y", "when": when, "widths": list(WIDTHS), "heights": list(HEIGHTS),
-            "loads": list(NOISE_LOADS), "high": noise_level(2), "low": noise_level(3)}
+def noise_entry(when="", low_index=(WIDTHS, HEIGHTS)):
+    return {"pin": "A", "output": "Y", "when": when, "loads": list(NOISE_LOADS), "high": noise_level(2),
+            "low": noise_level(3, *low_index)}
 
 
 def noisy_cell(entry, groups=None):
@@ -149,9 +152,9 @@ def write_noise(path, entry, groups=None):
 def test_noise_tables_follow_the_delay_tables(tmp_path):
     text = write_noise(tmp_path / "x.lib", noise_entry())
     timing = text[text.index("timing ()"):]
-    order = ["fall_transition (", "noise_immunity_high (noise_3x2)", "noise_immunity_low (noise_3x2)",
-             "propagated_noise_height_high (propagation_3x4x2)", "propagated_noise_height_low (",
-             "propagated_noise_width_high (", "propagated_noise_width_low ("]
+    order = ["fall_transition (", "noise_immunity_high (noise_3x2)", "propagated_noise_height_high (propagation_3x4x2)",
+             "propagated_noise_width_high (", "noise_immunity_low (noise_3x2)", "propagated_noise_height_low (",
+             "propagated_noise_width_low ("]
     assert [timing.index(name) for name in order] == sorted(timing.index(name) for name in order)
     assert "noise_lut_template (noise_3x2)" in text and "propagation_lut_template (propagation_3x4x2)" in text
     assert "variable_2 : input_noise_height;" in text
@@ -167,7 +170,7 @@ def test_a_library_without_noise_has_no_noise_templates(tmp_path):
 def test_noise_rows_run_over_the_loads(tmp_path):
     entry = noise_entry()
     text = write_noise(tmp_path / "x.lib", entry)
-    table = text[text.index("propagated_noise_height_high"):text.index("propagated_noise_height_low")]
+    table = text[text.index("propagated_noise_height_high"):text.index("propagated_noise_width_high")]
     rows = re.findall(r'"([^"]*)"', table.split("values")[1])
     assert len(rows) == len(WIDTHS) * len(HEIGHTS)
     assert rows[1] == ", ".join(f"{value:.7g}" for value in entry["high"]["height"][0][1])
@@ -188,23 +191,37 @@ def test_a_noise_table_of_the_wrong_shape_fails(tmp_path, level, key, change):
         write_noise(tmp_path / "x.lib", entry)
 
 
-@pytest.mark.parametrize("index, values", [
-    ("widths", [0.05, 0.05, 0.6]), ("heights", [0.3, 0.9, 1.8, 1.4]), ("loads", [0.02]),
+@pytest.mark.parametrize("level, index, values, complaint", [
+    ("high", "widths", [0.05, 0.05, 0.6], "held high widths"),
+    ("low", "heights", [0.3, 0.9, 1.8, 1.4], "held low heights"),
+    (None, "loads", [0.02], "loads"),
 ])
-def test_a_noise_index_that_does_not_rise_fails(tmp_path, index, values):
+def test_a_noise_index_that_does_not_rise_fails(tmp_path, level, index, values, complaint):
     entry = noise_entry()
-    entry[index] = values
-    with pytest.raises(LibertyError, match=index):
+    (entry if level is None else entry[level])[index] = values
+    with pytest.raises(LibertyError, match=complaint):
         write_noise(tmp_path / "x.lib", entry)
 
 
 def test_a_two_point_noise_index_is_written(tmp_path):
     entry = noise_entry()
-    entry["widths"] = WIDTHS[:2]
-    for level in ("high", "low"):
-        for key in ("height", "width", "immunity", "immune"):
-            entry[level][key] = entry[level][key][:2]
-    assert "noise_immunity_high (noise_2x2)" in write_noise(tmp_path / "x.lib", entry)
+    entry["high"]["widths"] = WIDTHS[:2]
+    for key in ("height", "width", "immunity", "immune"):
+        entry["high"][key] = entry["high"][key][:2]
+    text = write_noise(tmp_path / "x.lib", entry)
+    assert "noise_immunity_high (noise_2x2)" in text and "noise_immunity_low (noise_3x2)" in text
+
+
+def test_each_held_level_is_written_on_its_own_index(tmp_path):
+    text = write_noise(tmp_path / "x.lib", noise_entry(low_index=(LOW_WIDTHS, LOW_HEIGHTS)))
+    for template in ("noise_3x2", "noise_4x2", "propagation_3x4x2", "propagation_4x3x2"):
+        assert f"lut_template ({template})" in text
+    for name, index in (("noise_immunity_high (noise_3x2)", '("0.05, 0.2, 0.6");\n'),
+                        ("propagated_noise_width_high (propagation_3x4x2)", '("0.3, 0.9, 1.4, 1.8");\n'),
+                        ("noise_immunity_low (noise_4x2)", '("0.04, 0.1, 0.3, 0.8");\n'),
+                        ("propagated_noise_height_low (propagation_4x3x2)", '("0.2, 0.7, 1.5");\n')):
+        start = text.index(name)
+        assert index in text[start:text.index("}", start)]
 
 
 @pytest.mark.parametrize("immunity, immune, passes", [
@@ -240,10 +257,11 @@ def test_an_immune_flag_that_is_not_a_bool_fails(tmp_path):
         write_noise(tmp_path / "x.lib", entry)
 
 
-def test_a_noise_entry_without_a_table_fails(tmp_path):
+@pytest.mark.parametrize("level, key", [("low", "immune"), ("high", "widths"), ("low", "heights")])
+def test_a_noise_entry_without_a_table_or_index_fails(tmp_path, level, key):
     entry = noise_entry()
-    del entry["low"]["immune"]
-    with pytest.raises(LibertyError, match="low immune"):
+    del entry[level][key]
+    with pytest.raises(LibertyError, match=f"lacks {level} {key}"):
         write_noise(tmp_path / "x.lib", entry)
 
 

@@ -5,9 +5,12 @@ import numpy as np
 import pytest
 
 from drive_couple.receivers.tables import NoiseTableError, interpolate, parse_liberty, read_noise
-from test_liberty import CELL, HEIGHTS, NOISE_LOADS, SUPPLY, WIDTHS, group, noise_entry, write_noise  # writer fixtures
+from test_liberty import (  # writer fixtures
+    CELL, HEIGHTS, LOW_HEIGHTS, LOW_WIDTHS, NOISE_LOADS, SUPPLY, WIDTHS, group, noise_entry, write_noise,
+)
 
 LEVELS = ("high", "low")
+OWN_INDEXES = {"high": (WIDTHS, HEIGHTS), "low": (LOW_WIDTHS, LOW_HEIGHTS)}
 
 
 def seven_digits(values):
@@ -34,28 +37,31 @@ def table_text(text, name):
 
 # ROUND TRIP
 
-def test_written_noise_tables_read_back(written):
-    path, _ = written
-    entry = noise_entry()
+def test_written_noise_tables_read_back(tmp_path):
+    path = tmp_path / "own.lib"
+    entry = noise_entry(low_index=OWN_INDEXES["low"])
+    write_noise(path, entry)
     tables = read_noise(path, CELL, "A", "Y")
-    assert (tables.widths, tables.heights, tables.loads) == (WIDTHS, HEIGHTS, NOISE_LOADS)
-    for level in LEVELS:
+    assert tables.loads == NOISE_LOADS
+    for level, shape in zip(LEVELS, ((3, 4, 2), (4, 3, 2))):
         read = getattr(tables, level)
-        assert read.height.shape == read.width.shape == (3, 4, 2) and read.immunity.shape == (3, 2)
+        assert (read.widths, read.heights) == OWN_INDEXES[level]
+        assert read.height.shape == read.width.shape == shape and read.immunity.shape == shape[::2]
         np.testing.assert_array_equal(read.height, seven_digits(entry[level]["height"]))
         np.testing.assert_array_equal(read.width, seven_digits(entry[level]["width"]))
         np.testing.assert_array_equal(read.immunity, seven_digits(entry[level]["immunity"]))
     assert tables.high.immunity[0][1] == SUPPLY
-    assert not np.array_equal(tables.high.height, tables.low.height)
-    assert not np.array_equal(tables.high.immunity, tables.low.immunity)
+    assert not np.array_equal(tables.high.height[:3, :3], tables.low.height[:3, :3])
+    assert not np.array_equal(tables.high.immunity[:3], tables.low.immunity[:3])
 
 
 def test_swapped_levels_read_back_swapped(tmp_path):
-    entry, original = noise_entry(), noise_entry()
+    entry, original = (noise_entry(low_index=OWN_INDEXES["low"]) for _ in range(2))
     entry["high"], entry["low"] = entry["low"], entry["high"]
     write_noise(tmp_path / "swapped.lib", entry)
     swapped = read_noise(tmp_path / "swapped.lib", CELL, "A", "Y")
     for level, other in (("high", "low"), ("low", "high")):
+        assert (getattr(swapped, level).widths, getattr(swapped, level).heights) == OWN_INDEXES[other]
         for key in ("height", "width", "immunity"):
             np.testing.assert_array_equal(getattr(getattr(swapped, level), key), seven_digits(original[other][key]))
 
@@ -63,7 +69,7 @@ def test_swapped_levels_read_back_swapped(tmp_path):
 def test_noise_is_read_from_the_timing_group_of_its_when(tmp_path):
     path = tmp_path / "when.lib"
     write_noise(path, noise_entry(when="B"), [group(label="A0", when="!B"), group(label="A1", when="B")])
-    assert read_noise(path, CELL, "A", "Y", when="B").widths == WIDTHS
+    assert read_noise(path, CELL, "A", "Y", when="B").high.widths == WIDTHS
     with pytest.raises(NoiseTableError, match="table noise_immunity_high .* missing"):
         read_noise(path, CELL, "A", "Y", when="!B")
     with pytest.raises(NoiseTableError, match="timing group .* missing"):
@@ -147,6 +153,8 @@ def test_a_missing_values_attribute_fails(written, tmp_path):
      "loads index of propagated_noise_width_high is .* but noise_immunity_high has"),
     ("propagated_noise_width_low", 'index_2 ("0.3, 0.9, 1.4, 1.8")', 'index_2 ("0.3, 0.9, 1.4, 1.7")',
      "heights index of propagated_noise_width_low"),
+    ("propagated_noise_height_low", 'index_1 ("0.05, 0.2, 0.6")', 'index_1 ("0.05, 0.2, 0.7")',
+     "widths index of propagated_noise_height_low is .* but noise_immunity_low has"),
     ("noise_immunity_high", '  index_2 ("0.002, 0.02");\n', "", "index_2 of noise_immunity_high .* missing"),
     ("propagated_noise_height_low", 'index_3 ("0.002, 0.02");', 'index_3 ("0.002, 0.02"); index_4 ("1, 2");',
      "has index_4 beyond its 3 axes"),
@@ -286,14 +294,16 @@ def test_linear_interpolation_on_one_axis():
     assert interpolate([[0.1, 0.2]], [1.0, 3.0], (0.0,)) == pytest.approx(-1.0, rel=1e-12)
 
 
-def test_read_tables_play_back(written):
-    path, _ = written
-    tables = read_noise(path, CELL, "A", "Y")
-    axes = [tables.widths, tables.heights, tables.loads]
-    corner = interpolate(axes, tables.low.height, (WIDTHS[2], HEIGHTS[1], NOISE_LOADS[0]))
-    assert corner == tables.low.height[2][1][0]
-    middle = interpolate(axes, tables.high.width, ((WIDTHS[0] + WIDTHS[1]) / 2, HEIGHTS[3], NOISE_LOADS[1]))
+def test_read_tables_play_back_on_their_own_indexes(tmp_path):
+    write_noise(tmp_path / "own.lib", noise_entry(low_index=OWN_INDEXES["low"]))
+    tables = read_noise(tmp_path / "own.lib", CELL, "A", "Y")
+    high, low = ([level.widths, level.heights, tables.loads] for level in (tables.high, tables.low))
+    corner = interpolate(low, tables.low.height, (LOW_WIDTHS[3], LOW_HEIGHTS[1], NOISE_LOADS[0]))
+    assert corner == tables.low.height[3][1][0]
+    middle = interpolate(high, tables.high.width, ((WIDTHS[0] + WIDTHS[1]) / 2, HEIGHTS[3], NOISE_LOADS[1]))
     assert middle == pytest.approx((tables.high.width[0][3][1] + tables.high.width[1][3][1]) / 2, rel=1e-12)
+    last = interpolate(low, tables.low.width, ((LOW_WIDTHS[2] + LOW_WIDTHS[3]) / 2, LOW_HEIGHTS[2], NOISE_LOADS[0]))
+    assert last == pytest.approx((tables.low.width[2][2][0] + tables.low.width[3][2][0]) / 2, rel=1e-12)
 
 
 @pytest.mark.parametrize("axes, values, point, complaint", [
