@@ -65,7 +65,7 @@ noise-indexes: extract
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \
 		--crosstalk-out reports/crosstalk.md --paths-out reports/paths.md --matrix-out reports/matrix.md \
-		--analytic-out reports/analytic.md
+		--analytic-out reports/analytic.md --receivers-out reports/receivers.md
 
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the

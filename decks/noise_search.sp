@@ -12,6 +12,7 @@ vin in 0 pwl(${wave})
 x1 ${nodes} ${cell}
 cload out 0 ${load_ff}f
 .option reltol=1e-5 trtol=1 klu
+.save v(in) v(out)
 .control
 ${points}
 .endc

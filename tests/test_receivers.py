@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -140,6 +141,11 @@ def test_an_output_not_back_by_the_end_fails(held, tail, passes):
 def test_immunity_of_a_column(heights, peaks, expected):
     value, immune = noise.immunity(heights, peaks, VDD)
     assert (value, immune) == (pytest.approx(expected[0], rel=1e-12), expected[1])
+
+
+def test_a_nan_height_fails_the_immunity():
+    with pytest.raises(NoiseError, match="heights must rise"):
+        noise.immunity([0.4, math.nan], [0.5, 0.6], VDD)
 
 
 @pytest.mark.parametrize("heights, peaks, complaint", [
@@ -425,6 +431,13 @@ def test_bad_committed_indexes_fail(tmp_path, old, new, complaint):
         stage.read_indexes(written(tmp_path, INDEXES.replace(old, new)))
 
 
+def test_release_misses_that_are_no_list_fail(tmp_path):
+    text = re.sub(r"release_misses = \[.*?\n\]", "release_misses = 3", INDEXES, flags=re.DOTALL)
+    assert "release_misses = 3" in text
+    with pytest.raises(NoiseError, match="release_misses must be a list"):
+        stage.read_indexes(written(tmp_path, text))
+
+
 def test_missing_committed_indexes_fail(tmp_path):
     with pytest.raises(NoiseError, match="committed noise indexes is missing"):
         stage.read_indexes(tmp_path / "noise_indexes.toml")
@@ -465,6 +478,11 @@ def test_the_noise_grid_is_read(tmp_path):
     ("target_mv = 20", "target_mv = 25.001", "at most limit_mv"),
     ("target_mv = 20", "target_mv = 0", "target_mv must be positive"),
     ("most_points = 24", "most_points = [24", "not readable as TOML"),
+    ("most_points = 24", 'most_points = "x"', "most_points must be a whole number"),
+    ("most_points = 24", "most_points = 7", "most_points must be a whole number of at least 8"),
+    ("rounds = 12", "rounds = -1", "rounds must be a whole number"),
+    ("per_round = 3", "per_round = 0", "per_round must be a whole number of at least 1"),
+    ("target_mv = 20", 'target_mv = "20"', "target_mv must be a number"),
 ])
 def test_a_bad_noise_grid_fails(tmp_path, old, new, complaint):
     assert old in GRID
@@ -515,6 +533,8 @@ def test_a_pin_with_misses_is_left_out(tmp_path, order):
     ([pin_entry("A")], ["A"], '{"cell": "', "not readable as JSON"),
     ([pin_entry("A")], ["A"], json.dumps({"cell": NAND, "corner": "tt_100C_1v80", "receivers": []}),
      "holds no noise tables"),
+    ([pin_entry("A")], ["A"], json.dumps({"cell": NAND, "corner": CORNER}), "holds no noise tables"),
+    ([{key: value for key, value in pin_entry("A").items() if key != "misses"}], ["A"], None, "gives no pin or misses"),
 ])
 def test_bad_results_for_the_library_fail(tmp_path, entries, pins, text, complaint):
     folder = results_folder(tmp_path, entries, text=text)

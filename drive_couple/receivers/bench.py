@@ -1,6 +1,3 @@
-"""The receivers bench: the noise tables of each victim receiver of a run, as the written library
-holds them, played back in ngspice at one corner, with the DC second reference of the immunity."""
-
 import json
 import os
 import sys

@@ -1,6 +1,3 @@
-"""Noise tables of a receiver pin: the output's response to a triangular glitch on the input,
-held high and held low, over glitch width, glitch height and output load."""
-
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -252,7 +249,7 @@ def immunity(heights, peaks, vdd):
     never gets there (immune, written as the supply)."""
     heights = [0.0] + [float(value) for value in heights]
     peaks = [0.0] + [float(value) for value in peaks]
-    if any(b <= a for a, b in zip(heights[:-1], heights[1:])):
+    if not all(math.isfinite(value) for value in heights) or any(b <= a for a, b in zip(heights[:-1], heights[1:])):
         raise NoiseError(f"immunity: heights must rise: {heights[1:]}")
     if len(heights) != len(peaks) or not all(math.isfinite(value) for value in peaks):
         raise NoiseError(f"immunity: {len(peaks) - 1} finite peaks needed for {len(heights) - 1} heights")

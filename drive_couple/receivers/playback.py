@@ -1,6 +1,3 @@
-"""Playback of a receiver's written noise tables in ngspice: the propagated height at points between
-grid points on all three axes, and the immunity by a bisection on the input height."""
-
 import math
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,6 +1,3 @@
-"""Receiver noise tables in the Liberty stage: which pins of a sample get them, on what grid or
-committed index, and the results that the Liberty writer reads."""
-
 import json
 import math
 import tomllib
@@ -35,6 +32,10 @@ def positive_list(path, name, values):
 def load_grid(path):
     """The noise grid and refinement settings."""
     config = read_toml(path, "noise grid")
+    for name in ("target_mv", "limit_mv"):
+        value = config.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NoiseError(f"{path}: {name} must be a number, not {value!r}")
     try:
         grid = NoiseGrid(
             positive_list(path, "widths_ns", config["widths_ns"]),
@@ -46,6 +47,10 @@ def load_grid(path):
         raise NoiseError(f"{path}: the noise grid gives no {error.args[0]}") from None
     if grid.heights[-1] > 1:
         raise NoiseError(f"{path}: heights are shares of the supply and end above 1: {grid.heights}")
+    for name, least in (("most_points", max(len(grid.widths), len(grid.heights))), ("rounds", 0), ("per_round", 1)):
+        value = getattr(grid, name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise NoiseError(f"{path}: {name} must be a whole number of at least {least}, not {value!r}")
     if not 0 < grid.target <= grid.limit:
         raise NoiseError(f"{path}: target_mv must be positive and at most limit_mv")
     return grid
@@ -92,6 +97,8 @@ def read_indexes(path):
                     heights = positive_list(where, "heights", entry["heights"])
                     if heights[-1] > 1:
                         raise NoiseError(f"{where}: heights are shares of the supply and end above 1")
+                    if not isinstance(entry.get("release_misses", []), list):
+                        raise NoiseError(f"{where}: release_misses must be a list")
                     for miss in entry.get("release_misses", []):
                         if not isinstance(miss, dict) or not MISS_REQUIRED <= set(miss) <= MISS_FIELDS:
                             raise NoiseError(f"{where}: a release miss gives {miss!r}")
@@ -162,8 +169,12 @@ def read_results(cells_dir, corner, cell):
         found = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise NoiseError(f"{path}: not readable as JSON ({error})") from error
-    if not isinstance(found, dict) or (found.get("cell"), found.get("corner")) != (cell, corner):
+    if not isinstance(found, dict) or (found.get("cell"), found.get("corner")) != (cell, corner) \
+            or not isinstance(found.get("receivers"), list):
         raise NoiseError(f"{path}: holds no noise tables of {cell} at {corner}")
+    for entry in found["receivers"]:
+        if not isinstance(entry, dict) or not {"pin", "misses"} <= set(entry):
+            raise NoiseError(f"{path}: a receiver entry gives no pin or misses")
     return found
 
 
