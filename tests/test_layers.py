@@ -12,6 +12,7 @@ STAGES = (
     ("integrator",),
     ("crosstalk",),
     ("paths",),
+    ("receivers",),
     ("matrix",),
     ("analytic",),
     ("cli", "report", "checks", "pending", "steps", "__main__"),

@@ -11,8 +11,10 @@ import numpy as np
 import pytest
 
 from drive_couple.benches import figure_line
-from drive_couple.receivers import bench, noise, playback, stage
-from drive_couple.receivers.noise import NoiseData, NoiseError, NoiseGrid, Receiver
+from drive_couple.cells import noise
+from drive_couple.cells import receivers as stage
+from drive_couple.receivers import bench, playback
+from drive_couple.cells.noise import NoiseData, NoiseError, NoiseGrid, Receiver
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.raw import read_single
 from test_liberty import LOW_HEIGHTS, LOW_WIDTHS, noise_entry  # writer fixtures
@@ -301,7 +303,7 @@ def test_height_points_cover_every_interval_off_the_grid(axes):
 def test_immunity_points_cover_every_interval_off_the_grid():
     widths, loads = [0.05, 0.1, 0.2, 0.4], [0.002, 0.008, 0.032]
     points = playback.immunity_points(widths, loads)
-    assert len(points) == 3 * 2
+    assert len(points) == 3  # the longer axis sets the count
     assert {inside(width, widths) for width, _ in points} == {0, 1, 2}
     assert {inside(load, loads) for _, load in points} == {0, 1}
 
@@ -576,3 +578,38 @@ def test_noise_held_fault_writes_each_level_under_the_other_name(tmp_path):
         for key in ("height", "immunity"):
             expected = [float(f"{value:.7g}") for value in np.ravel(entry[other][key])]
             assert read[level][key] == expected
+
+
+# SAMPLE RECEIVERS
+
+def test_the_sample_names_the_receivers_that_the_ci_paths_end_on():
+    from drive_couple.cells.flow import load_sample
+    from drive_couple.crosstalk.paths import load_paths
+    sample = load_sample(ROOT / "config" / "sample.toml")
+    named = stage.sample_pins(sample, "config/sample.toml", ROOT / "config" / "cells.toml")
+    paths = load_paths(ROOT / "config" / "paths.toml", ROOT / "config" / "cells.toml")
+    assert named == bench.path_receivers(paths, "ci")
+
+
+RECEIVER = {"cell": BUF8, "pin": "A", "output": "X", "sides": {}, "paths": ["s1"]}
+
+
+@pytest.mark.parametrize("change, complaint", [
+    ({"pin": "B"}, "must be an input of"),
+    ({"output": "Y"}, "is not an output of"),
+    ({"sides": {"B": 1}}, "sides must tie the others"),
+    ({"paths": []}, "paths must name"),
+    ({"cell": NAND}, "is not a cell of the sample"),
+    ({"extra": 1}, "must give exactly"),
+])
+def test_a_bad_sample_receiver_fails(change, complaint):
+    sample = {"cells": [BUF8], "receiver": [{**RECEIVER, **change}]}
+    with pytest.raises(NoiseError, match=complaint):
+        stage.sample_pins(sample, "sample.toml", ROOT / "config" / "cells.toml")
+
+
+def test_a_receiver_whose_pin_does_not_move_its_output_fails():
+    sample = {"cells": [NAND], "receiver": [{"cell": NAND, "pin": "A", "output": "Y", "sides": {"B": 0},
+                                             "paths": ["p"]}]}
+    with pytest.raises(NoiseError, match="does not move"):
+        stage.sample_pins(sample, "sample.toml", ROOT / "config" / "cells.toml")

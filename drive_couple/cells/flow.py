@@ -16,8 +16,7 @@ from drive_couple.cells.characterize import (
 from drive_couple.cells.characterize import POWER_PINS
 from drive_couple.cells import indexes
 from drive_couple.cells.characterize import Ledger
-from drive_couple.crosstalk.paths import PathError, load_paths
-from drive_couple.receivers import stage
+from drive_couple.cells import receivers as stage
 from drive_couple.liberty import Corner, write_library
 from drive_couple.reporting import source_revision
 from drive_couple.spice.runner import Pool, clean
@@ -389,18 +388,8 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
 
 def receiver_pins(sample, sample_path):
     """Cell -> the receiver pins that the sample's libraries hold noise tables for."""
-    runs = sample.get("receivers")
-    if runs is None:
-        return {}
     pins = {}
-    try:
-        found = stage.receivers(load_paths(), runs)
-    except PathError as error:
-        raise CharacterizationError(str(error)) from error
-    for receiver in found:
-        if receiver.cell not in sample["cells"]:
-            raise CharacterizationError(f"{sample_path}: the receiver {receiver.name} of the {runs} paths is not "
-                                        "a cell of the sample")
+    for receiver in stage.sample_pins(sample, sample_path):
         pins.setdefault(receiver.cell, []).append(receiver.pin)
     return pins
 

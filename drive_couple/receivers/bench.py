@@ -14,7 +14,9 @@ from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.cells.flow import load_cells
 from drive_couple.crosstalk.paths import RUNS, PathError, load_paths
 from drive_couple.kit import KitError
-from drive_couple.receivers import noise, playback
+from drive_couple.cells import noise
+from drive_couple.cells import receivers as stage
+from drive_couple.receivers import playback
 from drive_couple.receivers.tables import NoiseTableError, interpolate, read_noise
 from drive_couple.spice import measure
 from drive_couple.spice.measure import MeasurementError
@@ -32,9 +34,27 @@ class ReceiverError(RuntimeError):
     pass
 
 
+def path_receivers(paths, runs):
+    """The victim receiver pins of the paths of a run: the stage after each coupled net."""
+    found = {}
+    for name in sorted(paths):
+        path = paths[name]
+        if path.runs != runs:
+            continue
+        stage_after = path.chain[path.coupled.stage + 1]
+        entry = (stage_after.cell, stage_after.arc, stage_after.output, stage_after.sides, stage_after.inverting)
+        found.setdefault(entry, []).append(name)
+    if not found:
+        raise ReceiverError(f"no path of the {runs} runs has a receiver")
+    return [noise.Receiver(*entry, tuple(names)) for entry, names in found.items()]
+
+
 def receivers_of(paths_path, cells_path, extracted, runs):
     """The receiver pins of the run's paths with the cell of each, read from its netlist."""
-    found = noise.receivers(load_paths(paths_path, cells_path), runs)
+    try:
+        found = path_receivers(load_paths(paths_path, cells_path), runs)
+    except PathError as error:
+        raise ReceiverError(str(error)) from error
     cells = sorted({receiver.cell for receiver in found})
     hint = commands.step_hint("extracted", extracted)
     if not Path(extracted).is_dir():
@@ -45,8 +65,10 @@ def receivers_of(paths_path, cells_path, extracted, runs):
     return [(receiver, specs[receiver.cell], noise.group_when(specs[receiver.cell], receiver)) for receiver in found]
 
 
-def check_inputs(corner, liberty, paths_path, cells_path, extracted, runs, header=None):
-    """Every receiver's netlist and noise tables in the written library, read before any run."""
+def check_inputs(corner, liberty, paths_path, cells_path, extracted, runs, header=None, noise_path="config/noise.toml"):
+    """Every receiver's netlist and noise tables in the written library and the noise grid, read before
+    any run."""
+    stage.load_grid(noise_path)
     liberty = liberty or f"build/lib/drive_couple__{corner}.lib"
     commands.present(liberty, "Liberty library", commands.step_hint("lib", Path(liberty).parent))
     found = receivers_of(paths_path, cells_path, extracted, runs)
@@ -102,11 +124,15 @@ def dc_level(sweep, wave, vdd, inverting):
 
 # CASES
 
-def height_cases(points, values, layout, vdd):
+def height_cases(points, values, layout, vdd, skip):
+    """Each point's error; ngspice bisected for the input height of the table's value only where its
+    largest output sample lay more than skip from that value, as the bench reads it here again."""
     cases = []
     for point, (first, last) in zip(points, layout):
         measured = values[first]
-        found = playback.bracket(values[first + 1], values[first + 2], point.target, vdd)
+        found = None
+        if abs(measured["largest"] - point.target) > skip:
+            found = playback.bracket(values[first + 1], values[first + 2], point.target, vdd)
         error, counted = playback.height_error(point.target, measured["height"], point.height, found)
         cases.append({
             "held": point.held, "width_ns": point.width, "height_v": point.height, "load_pf": point.load,
@@ -145,7 +171,7 @@ def reference_cases(values, layouts, dc, vdd):
 
 
 def run_bench(corner, out, liberty=None, paths_path="config/paths.toml", cells_path="config/cells.toml",
-              extracted="build/extracted", header=None, workers=None, runs="ci"):
+              extracted="build/extracted", header=None, workers=None, runs="ci", noise_path="config/noise.toml"):
     started, cpu = time.monotonic(), cpu_seconds()
     if corner not in kitlib.CORNERS:
         raise ReceiverError(f"corner {corner} is not one of the project's")
@@ -155,6 +181,7 @@ def run_bench(corner, out, liberty=None, paths_path="config/paths.toml", cells_p
     liberty = liberty or f"build/lib/drive_couple__{corner}.lib"
     header = corner_header(corner, out, header, ReceiverError)
     found = receivers_of(paths_path, cells_path, extracted, runs)
+    skip = stage.load_grid(noise_path).limit / 2
     pool = Pool(out / "runs", workers, progress=f"receivers {corner}")
     results = {}
     try:
@@ -168,7 +195,7 @@ def run_bench(corner, out, liberty=None, paths_path="config/paths.toml", cells_p
                                      ("reference", [playback.Point("immunity", held, REFERENCE_WIDTH, REFERENCE_LOAD,
                                                                    None, noise.HALF * vdd)])):
                     session, layout = playback.search_session(spec, receiver, held, points, header, netlist, vdd,
-                                                              f"{corner}_{kind}")
+                                                              f"{corner}_{kind}", skip)
                     jobs.append(session)
                     plans.append((held, kind, points, layout))
             jobs.append(dc_job(spec, receiver, header, netlist, vdd))
@@ -176,7 +203,7 @@ def run_bench(corner, out, liberty=None, paths_path="config/paths.toml", cells_p
             heights, immunities, reference_values, reference_layouts = [], [], {}, {}
             for (held, kind, points, layout), outcome in zip(plans, outcomes):
                 if kind == "height":
-                    heights += height_cases(points, outcome.value, layout, vdd)
+                    heights += height_cases(points, outcome.value, layout, vdd, skip)
                 elif kind == "immunity":
                     immunities += immunity_cases(points, outcome.value, layout, tables, vdd)
                 else:
@@ -237,13 +264,16 @@ def main(argv=None):
     parser.add_argument("--paths", default="config/paths.toml")
     parser.add_argument("--cells", default="config/cells.toml")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--noise", default="config/noise.toml", help="the noise grid, whose limit sets where the "
+                        "propagated-height playback bisects")
     parser.add_argument("--workers", type=commands.workers)
     arguments = parser.parse_args(argv)
     return serve("receivers", arguments, "receivers", lambda corner, out: run_bench(
         corner, out, arguments.liberty, arguments.paths, arguments.cells, arguments.extracted,
-        os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs), figures,
+        os.environ.get("SIGNOFF_HEADER"), arguments.workers, arguments.runs, arguments.noise), figures,
         lambda corner: check_inputs(corner, arguments.liberty, arguments.paths, arguments.cells,
-                                    arguments.extracted, arguments.runs, os.environ.get("SIGNOFF_HEADER")),
+                                    arguments.extracted, arguments.runs, os.environ.get("SIGNOFF_HEADER"),
+                                    arguments.noise),
         (ReceiverError, noise.NoiseError, *ERRORS), notes)
 
 

@@ -5,7 +5,7 @@ from string import Template
 
 import numpy as np
 
-from drive_couple.receivers.noise import (
+from drive_couple.cells.noise import (
     HALF, HELD, NoiseError, check_held, instance, measure_point, stop_time, time_step, triangle, wave_text,
 )
 from drive_couple.spice import measure
@@ -42,39 +42,45 @@ def height_points(widths, heights, loads):
 
 
 def immunity_points(widths, loads):
-    """Every pair of a width midpoint and a load midpoint."""
-    return [(width, load) for width in interval_midpoints(widths) for load in interval_midpoints(loads)]
+    """Points between grid points on both axes, at interval midpoints, stepping through the intervals
+    of each axis together so that every interval of both axes, the last included, holds a point."""
+    axes = [interval_midpoints(values) for values in (widths, loads)]
+    if any(not axis for axis in axes):
+        raise NoiseError("a noise table needs at least two points on each axis")
+    count = max(len(axis) for axis in axes)
+    return [tuple(axis[number % len(axis)] for axis in axes) for number in range(count)]
 
 
 def bracket_lines(point, receiver, vdd, parts, name, first_part):
-    """ngspice lines of one point's bisection and its two bracket runs."""
+    """ngspice lines of one point's bisection, which runs where the vector need is true, and its two
+    bracket runs. Vectors that outlive a transient live in the const plot, and a decision reaches it
+    as the text 0 or 1, so that no value is rounded on the way."""
     level = vdd if point.held == "high" else 0.0
     toward = "-" if point.held == "high" else "+"
     sign = "1" if receiver.output_level(point.held) == 0 else "-1"
     width = point.width * 1e-9
     start, peak_time, end = triangle(point.held, vdd, width, vdd)[1:]
     wave = f"0 {level:g} {start[0]:.12g} {level:g} {peak_time[0]:.12g} $&level {end[0]:.12g} {level:g}"
-    # vectors that outlive a transient live in the const plot, and a peak reaches it as text
     lines = [
         "setplot const",
-        "let lo = 0", f"let hi = {vdd:.9g}", f"let target = {point.target:.9g}", "let count = 0",
+        "let lo = 0", f"let hi = {vdd:.9g}", f"let target = {point.target:.12g}", "let count = 0",
+        "if need",
         f"while count lt {STEPS}",
         "let mid = (lo + hi) / 2",
         f"let level = {level:g} {toward} mid",
         f"alter @vin[pwl] = [ {wave} ]",
         "tran $&step $&stop",
-        f"let deviation = {sign} * (v(out) - v(out)[0])",
-        "let largest = vecmax(deviation)",
-        'set largest = "$&largest"',
+        f"let trip = vecmax({sign} * (v(out) - v(out)[0])) ge const.target",
+        'set trip = "$&trip"',
         "setplot const",
         "destroy all",
-        "let largest = $largest",
-        "if largest ge target",
+        "if $trip",
         "let hi = mid",
         "else",
         "let lo = mid",
         "end",
         "let count = count + 1",
+        "end",
         "end",
     ]
     for number, end_name in enumerate(("lo", "hi")):
@@ -90,12 +96,17 @@ def describe(point):
     return text + (f" height {point.height:.6g} V" if point.height is not None else "")
 
 
-def search_session(spec, receiver, held, points, header, netlist, vdd, stage):
-    """Every playback point of one held level in one ngspice session."""
+def search_session(spec, receiver, held, points, header, netlist, vdd, stage, skip=None):
+    """Every playback point of one held level in one ngspice session. A propagated-height point runs its
+    own glitch first, and bisects for the input height of the table's value only where ngspice's largest
+    output sample lies more than skip (V) from it; an immunity point always bisects."""
     check_held(held)
     if not points or any(point.held != held for point in points):
         raise NoiseError(f"{receiver.name} held {held}: a search session needs points of its held level")
+    if any(point.height is not None for point in points) and not (skip is not None and skip > 0):
+        raise NoiseError(f"{receiver.name} held {held}: propagated-height points need a positive skip")
     name = f"{receiver.cell}_{receiver.pin}_{held}_search_{stage}".replace(".", "p")
+    sign = "1" if receiver.output_level(held) == 0 else "-1"
     parts, lines, layout = [], [], []
     for point in points:
         width = point.width * 1e-9
@@ -105,8 +116,12 @@ def search_session(spec, receiver, held, points, header, netlist, vdd, stage):
         if point.height is not None:
             begin, finish = part_marks(first, stop="stop")
             lines += [begin, f"alter @vin[pwl] = [ {wave_text(triangle(held, point.height, width, vdd))} ]",
-                      "tran $&step $&stop", f"write {name}_p{first}.raw v(in) v(out)", finish]
+                      "tran $&step $&stop", f"write {name}_p{first}.raw v(in) v(out)", finish,
+                      f"let need = abs(vecmax({sign} * (v(out) - v(out)[0])) - {point.target:.12g}) gt {skip:.12g}",
+                      'set need = "$&need"', "setplot const", "destroy all", "let need = $need"]
             parts.append(Part(describe(point), f"{name}_p{first}.raw"))
+        else:
+            lines.append("let need = 1")
         lines += bracket_lines(point, receiver, vdd, parts, name, len(parts))
         layout.append((first, len(parts)))
 
@@ -123,12 +138,14 @@ def search_session(spec, receiver, held, points, header, netlist, vdd, stage):
     def read(number, plot):
         point, place = owner[number]
         if point.height is not None and place == 0:
-            return measure_point(plot, receiver, held, point.height, point.width * 1e-9, vdd)
+            value = measure_point(plot, receiver, held, point.height, point.width * 1e-9, vdd)
+            value["largest"] = bracket_end(plot, receiver, held, vdd)["peak"]
+            return value
         return bracket_end(plot, receiver, held, vdd)
 
     def retry(number):
-        raise SimulationError(f"{parts[number].point}: a part of a bisection is not run again alone, "
-                              "since its height comes from the steps before it")
+        raise SimulationError(f"{parts[number].point}: a part of a playback session is not run again alone, "
+                              "since a bisection's height comes from the steps before it")
 
     session = Session(name=name, point=f"{receiver.name} held {held}: {len(points)} playback points", deck=deck,
                       parts=parts, measure=read, retry=retry)

@@ -14,6 +14,7 @@ HELD = ("high", "low")
 START = 0.1e-9  # s, glitch start
 MAX_STEP = 10e-12  # s
 STEPS_PER_WIDTH = 10
+MOST_STEPS_PER_WIDTH = 200
 # s after the glitch, plus half its width: the output of buf_8 A was back within 1% of the supply
 # 390 ps after the glitch at most, in 3000 runs of a refinement at 25 C
 RECOVERY = 0.6e-9
@@ -53,21 +54,6 @@ def check_held(held):
         raise NoiseError(f"held must be one of {', '.join(HELD)}, not {held!r}")
 
 
-def receivers(paths, runs):
-    """The victim receiver pins of the paths of a run: the stage after each coupled net."""
-    found = {}
-    for name in sorted(paths):
-        path = paths[name]
-        if path.runs != runs:
-            continue
-        stage = path.chain[path.coupled.stage + 1]
-        entry = (stage.cell, stage.arc, stage.output, stage.sides, stage.inverting)
-        found.setdefault(entry, []).append(name)
-    if not found:
-        raise NoiseError(f"no path of the {runs} runs has a receiver")
-    return [Receiver(*entry, tuple(names)) for entry, names in found.items()]
-
-
 def group_when(spec, receiver):
     """The when of the timing group whose side state is the receiver's."""
     sides = dict(receiver.sides)
@@ -99,7 +85,8 @@ def wave_text(points):
 
 
 def time_step(width, divide=1.0):
-    return min(MAX_STEP, width / STEPS_PER_WIDTH) / divide
+    """The largest step: a tenth of the width up to 10 ps, and never more than 200 steps a width."""
+    return max(min(MAX_STEP, width / STEPS_PER_WIDTH), width / MOST_STEPS_PER_WIDTH) / divide
 
 
 def stop_time(width, stretch=1.0):

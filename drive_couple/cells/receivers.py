@@ -3,8 +3,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from drive_couple.crosstalk.paths import RUNS, PathError, load_paths
-from drive_couple.receivers.noise import HELD, NoiseError, NoiseGrid, characterize_receiver, group_when, receivers, result
+from drive_couple.cells.logic import LogicError, Parser, evaluate, pins_of
+from drive_couple.cells.noise import HELD, NoiseError, NoiseGrid, Receiver, characterize_receiver, group_when, result
 
 GENERATOR = "python3 -m drive_couple noise-indexes"
 MISS_FIELDS = {"kind", "held", "width", "height", "load", "table", "ngspice", "error"}
@@ -56,25 +56,52 @@ def load_grid(path):
     return grid
 
 
-def sample_receivers(sample, sample_path, specs, paths_path="config/paths.toml", cells_path="config/cells.toml"):
-    """The receivers of the sample's runs whose cell is characterized here, each with its cell and the
-    when of its timing group. A receiver whose cell the sample lacks fails."""
-    runs = sample.get("receivers")
-    if runs is None:
-        return []
-    if runs not in RUNS:
-        raise NoiseError(f"{sample_path}: receivers must name a run, one of {', '.join(RUNS)}, not {runs!r}")
-    try:
-        found = receivers(load_paths(paths_path, cells_path), runs)
-    except PathError as error:
-        raise NoiseError(str(error)) from error
-    missing = sorted({receiver.cell for receiver in found} - set(sample["cells"]))
-    if missing:
-        raise NoiseError(f"{sample_path}: the receivers of the {runs} paths need cells that the sample lacks: "
-                         + ", ".join(missing))
+RECEIVER_KEYS = {"cell", "pin", "output", "sides", "paths"}
+
+
+def sample_pins(sample, sample_path, cells_path="config/cells.toml"):
+    """The receiver pins that the sample names, each a cell's input to one output with the other inputs
+    at the levels of the paths that end on it."""
+    entries = sample.get("receiver", [])
+    if not isinstance(entries, list):
+        raise NoiseError(f"{sample_path}: receiver must be a list of [[receiver]] tables")
+    table = read_toml(cells_path, "cell table").get("cell", {})
+    pins = []
+    for number, entry in enumerate(entries, start=1):
+        where = f"{sample_path}: receiver {number}"
+        if not isinstance(entry, dict) or set(entry) != RECEIVER_KEYS:
+            raise NoiseError(f"{where} must give exactly {', '.join(sorted(RECEIVER_KEYS))}")
+        cell, pin, output, sides = entry["cell"], entry["pin"], entry["output"], entry["sides"]
+        if cell not in sample.get("cells", []):
+            raise NoiseError(f"{where}: {cell} is not a cell of the sample")
+        function = table.get(cell, {}).get("outputs", {}).get(output)
+        if function is None:
+            raise NoiseError(f"{where}: {output} is not an output of {cell} in {cells_path}")
+        try:
+            inputs = pins_of(Parser(function).parse())
+            tree = Parser(function).parse()
+        except LogicError as error:
+            raise NoiseError(f"{where}: {error}") from None
+        if not isinstance(sides, dict) or set(sides) != inputs - {pin} or pin not in inputs \
+                or any(level not in (0, 1) or isinstance(level, bool) for level in sides.values()):
+            raise NoiseError(f"{where}: {pin} must be an input of {cell} and sides must tie the others, "
+                             f"{sorted(inputs - {pin})}, to 0 or 1")
+        low, high = evaluate(tree, {**sides, pin: 0}), evaluate(tree, {**sides, pin: 1})
+        if low == high:
+            raise NoiseError(f"{where}: with sides {sides}, {pin} does not move {output} of {cell}")
+        names = entry["paths"]
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise NoiseError(f"{where}: paths must name the paths that end on the pin")
+        pins.append(Receiver(cell, pin, output, tuple(sides.items()), bool(low), tuple(names)))
+    return pins
+
+
+def sample_receivers(sample, sample_path, specs, cells_path="config/cells.toml"):
+    """The sample's receiver pins whose cell is characterized here, each with its cell and the when of
+    its timing group."""
     by_name = {spec.name: spec for spec in specs}
     return [(receiver, by_name[receiver.cell], group_when(by_name[receiver.cell], receiver))
-            for receiver in found if receiver.cell in by_name]
+            for receiver in sample_pins(sample, sample_path, cells_path) if receiver.cell in by_name]
 
 
 # COMMITTED INDEXES
