@@ -5,7 +5,7 @@ STEP := $(PYTHON) -m drive_couple.steps
 INSTALLED := build/.installed
 
 .PHONY: all extract characterize liberty check wires pending signoff references report sample test clean \
-	fault-nmos-length fault-noise-held noise-indexes \
+	fault-nmos-length noise-indexes receivers \
 	release release-extract release-characterize release-liberty release-check release-indexes
 
 all: signoff references report
@@ -51,21 +51,34 @@ fault-nmos-length:
 	$(PYTHON) -m drive_couple characterize --only-cell sky130_fd_sc_hd__a21oi_2 --only-corner tt_025C_1v80
 	$(PYTHON) -m drive_couple liberty
 
-# The noise-held fault's build in signoff's copy of the project: the libraries written
-# anew by the patched Liberty writer, from the characterized tables
-fault-noise-held:
-	$(PYTHON) -m drive_couple liberty
+# RECEIVER NOISE
+# Not in CI yet: doc/receivers.rst gives the reason. make noise-indexes refines the noise
+# tables of the receiver pins of config/receivers.toml on the noise grid of
+# config/noise.toml at every corner and writes their indexes to config/noise_indexes.toml.
+# make receivers characterizes them on those indexes, writes their libraries and plays
+# them back in ngspice at every corner, and writes reports/receivers.md.
+RECEIVERS := config/receivers.toml
+RECEIVERS_DIR := build/receivers
+CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_100C_1v80 tt_125C_1v80 tt_150C_1v80
 
-# The noise indexes of the sample's receiver pins, refined on the noise grid of
-# config/noise.toml at every corner, written to config/noise_indexes.toml, which CI
-# characterizes the noise tables on. Run once when the receivers or the grid change.
 noise-indexes: extract
-	$(STEP) noise-indexes -- $(PYTHON) -m drive_couple noise-indexes
+	$(STEP) noise-indexes -- $(PYTHON) -m drive_couple noise-indexes --sample $(RECEIVERS) --out $(RECEIVERS_DIR)/noise
+
+receivers: extract
+	$(STEP) receivers-characterize -- $(PYTHON) -m drive_couple characterize --sample $(RECEIVERS) \
+		--out $(RECEIVERS_DIR)/cells
+	$(STEP) receivers-liberty -- $(PYTHON) -m drive_couple liberty --sample $(RECEIVERS) \
+		--cells-dir $(RECEIVERS_DIR)/cells --out $(RECEIVERS_DIR)/lib
+	$(STEP) receivers-bench -- sh -c 'for corner in $(CORNERS); do $(PYTHON) -m drive_couple.receivers.bench \
+		--corner $$corner --liberty $(RECEIVERS_DIR)/lib/drive_couple__$$corner.lib \
+		--cells-dir $(RECEIVERS_DIR)/cells --out $(RECEIVERS_DIR)/bench/$$corner || exit 1; done'
+	$(PYTHON) -m drive_couple.receivers.report --out reports/receivers.md --bench-dir $(RECEIVERS_DIR)/bench \
+		--cells-dir $(RECEIVERS_DIR)/cells
 
 report:
 	$(PYTHON) -m drive_couple report --out reports/ci_sample.md --wires-out reports/wires.md --integrator-out reports/integrator.md \
 		--crosstalk-out reports/crosstalk.md --paths-out reports/paths.md --matrix-out reports/matrix.md \
-		--analytic-out reports/analytic.md --receivers-out reports/receivers.md
+		--analytic-out reports/analytic.md
 
 # THE RELEASE
 # The nine cells at the five corners, refined between grid points. It writes the

@@ -5,9 +5,10 @@ from pathlib import Path
 from drive_couple import commands
 
 # Accuracy gates never stand on the pending list: signoff's arcs and reference checks,
-# and the spec rows for Ccp, whole paths, delta delay and glitch.
+# and the spec rows for Ccp, whole paths, delta delay, glitch and the noise tables' playback.
 GATE_CHECKS = {"arcs", "reference"}
-GATE_ROWS = re.compile(r"(?i)ccp|whole_path|path_delay|(quiet|opposite|same)_error|delta|glitch|median|between|unseen")
+GATE_ROWS = re.compile(r"(?i)ccp|whole_path|path_delay|(quiet|opposite|same)_error|delta|glitch|median|between|unseen"
+                       r"|propagated|immunity")
 KEY = re.compile(r"^[A-Za-z0-9_.*/@&!=-]+(:[A-Za-z0-9_.*/@&!=-]+)+$")
 
 

@@ -14,7 +14,6 @@ from drive_couple.matrix import report as matrix_report
 from drive_couple.matrix.system import MatrixError
 from drive_couple.paths import histograms
 from drive_couple.paths import report as paths_report
-from drive_couple.receivers import report as receivers_report
 from drive_couple.reporting import ReportError, load
 from drive_couple.wires import report as wires_report
 from drive_couple.wires.extraction import read_table
@@ -80,7 +79,6 @@ def main(argv=None):
     parser.add_argument("--paths-out", default="reports/paths.md")
     parser.add_argument("--matrix-out", default="reports/matrix.md")
     parser.add_argument("--analytic-out", default="reports/analytic.md")
-    parser.add_argument("--receivers-out", default="reports/receivers.md")
     parser.add_argument("--release", action="store_true", help="write the release report to --out instead")
     arguments = parser.parse_args(argv)
     try:
@@ -94,7 +92,6 @@ def main(argv=None):
         print(paths_report.write(arguments.paths_out))
         print(matrix_report.write(arguments.matrix_out))
         print(analytic_report.write(arguments.analytic_out))
-        print(receivers_report.write(arguments.receivers_out))
     except (ReportError, WireError, IntegratorError, MatrixError, StackError, ValueError, OSError) as error:
         return commands.fail("report", error)
     except KeyError as error:

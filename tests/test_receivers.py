@@ -226,13 +226,13 @@ def test_a_bracket_wider_than_the_steps_fails(span, passes):
 
 # PLAYBACK ERRORS
 
-SPEC = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "drive_couple.toml").read_text())["spec"]}
+LIMIT_MV = tomllib.loads((ROOT / "config" / "noise.toml").read_text())["limit_mv"]
 
 
 def meets(row, error):
-    """The figure as the bench prints it, against its spec row's bar."""
+    """The figure as the bench prints it, against the playback limit."""
     printed = figure_line(row, 1e3 * error).split(" = ")[1]
-    return float(printed) <= SPEC[row]["max"]
+    return float(printed) <= LIMIT_MV
 
 
 @pytest.mark.parametrize("millivolts, passes", [(24.9, True), (25.1, False)])
@@ -389,6 +389,9 @@ def test_refine_stops_at_the_most_points(most_points, widths):
 # COMMITTED INDEXES
 
 INDEXES = f"""
+["{CORNER}"."{BUF8}".A]
+loads_ff = [2, 8, 32]
+
 ["{CORNER}"."{BUF8}".A.high]
 widths_ns = [0.05, 0.1, 0.4]
 heights = [0.2, 0.5, 1.0]
@@ -418,7 +421,9 @@ def test_committed_indexes_are_read(tmp_path):
 
 @pytest.mark.parametrize("old, new, complaint", [
     ("widths_ns = [0.05, 0.8]", "widths_ns = [0.05, 0.8", "not readable as TOML"),
-    (f'["{CORNER}"."{BUF8}".A.low]', "[other]", "must hold a table for each held level"),
+    (f'["{CORNER}"."{BUF8}".A.low]', "[other]", "must give loads_ff and a table for each held level"),
+    ("loads_ff = [2, 8, 32]", "loads = [2, 8, 32]", "must give loads_ff and a table for each held level"),
+    ("loads_ff = [2, 8, 32]", "loads_ff = [2, 32, 8]", "loads_ff must rise"),
     ("widths_ns = [0.05, 0.1, 0.4]", "widths_ns = [0.05, 0.4, 0.1]", "widths_ns must rise"),
     ("heights = [0.2, 0.5, 1.0]", "heights = [0.2]", "heights must rise over two or more"),
     ("heights = [0.1, 0.3, 0.6, 1.0]", "heights = [0.1, 0.3, 0.6, 1.001]", "end above 1"),
@@ -448,11 +453,12 @@ def test_missing_committed_indexes_fail(tmp_path):
 def test_a_written_index_reads_back(tmp_path):
     miss = {"kind": "immunity", "held": "low", "width": 0.3, "height": None, "load": 0.002, "table": 1.7,
             "ngspice": None, "error": 0.1}
-    entry = {"pin": "A", "vdd": VDD, "misses": [miss],
+    entry = {"pin": "A", "vdd": VDD, "misses": [miss], "loads": [0.002, 0.008],
              "high": {"widths": [0.05, 0.1], "heights": [0.36, 0.9, 1.8]},
              "low": {"widths": [0.05, 0.2, 0.8], "heights": [0.18, 1.8]}}
     text = stage.index_text({CORNER: {BUF8: [entry]}}, {"date": "2026-12-20", "source": "cc19ee2"})
     pin = stage.read_indexes(written(tmp_path, text))[CORNER][BUF8]["A"]
+    assert pin["loads_ff"] == pytest.approx([2, 8], rel=1e-12)
     assert pin["high"] == {"widths_ns": [0.05, 0.1], "heights": pytest.approx([0.2, 0.5, 1.0], rel=1e-12)}
     assert pin["low"]["release_misses"] == [{key: value for key, value in miss.items() if value is not None}]
 
@@ -582,11 +588,11 @@ def test_noise_held_fault_writes_each_level_under_the_other_name(tmp_path):
 
 # SAMPLE RECEIVERS
 
-def test_the_sample_names_the_receivers_that_the_ci_paths_end_on():
+def test_the_receivers_sample_names_the_receivers_that_the_ci_paths_end_on():
     from drive_couple.cells.flow import load_sample
     from drive_couple.crosstalk.paths import load_paths
-    sample = load_sample(ROOT / "config" / "sample.toml")
-    named = stage.sample_pins(sample, "config/sample.toml", ROOT / "config" / "cells.toml")
+    sample = load_sample(ROOT / "config" / "receivers.toml")
+    named = stage.sample_pins(sample, "config/receivers.toml", ROOT / "config" / "cells.toml")
     paths = load_paths(ROOT / "config" / "paths.toml", ROOT / "config" / "cells.toml")
     assert named == bench.path_receivers(paths, "ci")
 

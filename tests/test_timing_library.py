@@ -81,7 +81,7 @@ def test_missing_or_garbled_inputs_fail(corner_without_inv2, tmp_path):
     with pytest.raises(CharacterizationError, match="not understood"):
         timing_library(liberty, CORNER, [INV2], cells, tmp_path / "t.lib")
     (liberty.parent / "misses.txt").unlink()
-    with pytest.raises(CharacterizationError, match="misses.txt: the list of arcs left out"):
+    with pytest.raises(CharacterizationError, match="misses.txt: the list of arcs and noise tables left out"):
         timing_library(liberty, CORNER, [INV2], cells, tmp_path / "t.lib")
     with pytest.raises(CharacterizationError, match="Liberty library is missing"):
         timing_library(tmp_path / "nokit.lib", CORNER, [INV2], cells, tmp_path / "t.lib")
@@ -116,3 +116,16 @@ def test_a_table_outside_the_make_sample_says_so(bench_inputs):
     (bench_inputs.config / "sample.toml").write_text("cells = [\n")
     assert table_hint("build/cells", INV2).startswith(
         "; make characterize characterizes the cells of config/sample.toml, which cannot be read")
+
+
+def test_noise_lines_of_misses_are_read_apart_from_arcs(tmp_path):
+    from drive_couple.cells.flow import left_out_arcs, left_out_noise
+    misses = tmp_path / "misses.txt"
+    misses.write_text(f"noise:{INV2}/A/{CORNER} 2 probes past the limit\n"
+                      f"arc:{INV2}/{CORNER}/A/cell_rise table 1 ps against ngspice 2 ps\n")
+    assert left_out_arcs(misses, CORNER, [INV2]) == [f"arc:{INV2}/{CORNER}/A/cell_rise"]
+    assert left_out_noise(misses, CORNER, INV2, "A")
+    assert not left_out_noise(misses, "tt_100C_1v80", INV2, "A")
+    misses.write_text(f"noise:{INV2}/{CORNER} short of a pin\n")
+    with pytest.raises(CharacterizationError, match="not understood"):
+        left_out_noise(misses, CORNER, INV2, "A")

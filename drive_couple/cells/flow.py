@@ -341,10 +341,9 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
     try:
         for corner, cells in results.items():
             temp, vdd = kitlib.CORNERS[corner]
-            for cell in cells:
-                if cell["cell"] in pins:
-                    cell["noise"], left_out = stage.entries_for_library(cells_dir, corner, cell["cell"],
-                                                                        pins[cell["cell"]])
+            for name, cell in zip(sample["cells"], cells):
+                if name in pins:
+                    cell["noise"], left_out = stage.entries_for_library(cells_dir, corner, name, pins[name])
                     misses += left_out
                     unlisted += [text for text in left_out if text.split()[0] not in listed]
             for name, cell in zip(sample["cells"], cells):
@@ -412,21 +411,34 @@ def library_cells(liberty):
     return set(LIBRARY_CELL.findall(path.read_text()))
 
 
-def left_out_arcs(misses, corner, names):
-    """The arcs that the written library of the corner left out, of the cells named, from its misses.txt."""
+LEFT_OUT_PARTS = {"arc": 4, "noise": 3}  # arc:CELL/CORNER/LABEL/TABLE and noise:CELL/PIN/CORNER
+
+
+def left_out(misses, kind):
+    """Each key of one kind in a misses.txt, with its parts between the slashes."""
     path = Path(misses)
     if not path.is_file():
-        raise CharacterizationError(f"{path}: the list of arcs left out of the libraries is missing"
-                                    f"{commands.step_hint('lib', path.parent)}")
+        raise CharacterizationError(f"{path}: the list of arcs and noise tables left out of the libraries is "
+                                    f"missing{commands.step_hint('lib', path.parent)}")
     found = []
     for line in path.read_text().splitlines():
         key = line.split()[0] if line.strip() else ""
-        parts = key.removeprefix("arc:").split("/")
-        if not key.startswith("arc:") or len(parts) != 4:
+        name = key.split(":", 1)[0]
+        if name not in LEFT_OUT_PARTS or len(key.removeprefix(f"{name}:").split("/")) != LEFT_OUT_PARTS[name]:
             raise CharacterizationError(f"{path}: line not understood: {line!r}")
-        if parts[1] == corner and parts[0] in names:
-            found.append(key)
+        if name == kind:
+            found.append((key, key.removeprefix(f"{name}:").split("/")))
     return found
+
+
+def left_out_arcs(misses, corner, names):
+    """The arcs that the written library of the corner left out, of the cells named, from its misses.txt."""
+    return [key for key, parts in left_out(misses, "arc") if parts[1] == corner and parts[0] in names]
+
+
+def left_out_noise(misses, corner, cell, pin):
+    """Whether the written library of the corner left out the noise tables of a receiver pin."""
+    return any(parts == [cell, pin, corner] for _, parts in left_out(misses, "noise"))
 
 
 def table_hint(cells_dir, name):

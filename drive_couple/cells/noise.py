@@ -355,6 +355,30 @@ def probe_checks(data, held):
                 "width_interval": None, "height_interval": interval,
                 "table": table, "ngspice": true, "immune": immune, "error": abs(table - true),
             })
+    for number, load in enumerate(midpoints(data.loads)):
+        low_load, high_load = data.loads[number], data.loads[number + 1]
+        share = (load - low_load) / (high_load - low_load)
+        for width in widths:
+            for height in heights:
+                table = (1 - share) * data.peak(held, width, height, low_load) + \
+                    share * data.peak(held, width, height, high_load)
+                measured = data.peak(held, width, height, load)
+                found = input_height(dense_heights, data.column(held, width, load, dense_heights), table)
+                checks.append({
+                    "kind": "height", "held": held, "width": width, "height": height, "load": load,
+                    "width_interval": None, "height_interval": None, "load_interval": number,
+                    "table": table, "ngspice": measured, "input_height": found,
+                    "error": counted_error(table, measured, height, found),
+                })
+            low, _ = data.immunity_at(held, width, low_load)
+            high, _ = data.immunity_at(held, width, high_load)
+            true, immune = data.immunity_at(held, width, load, dense_heights)
+            table = (1 - share) * low + share * high
+            checks.append({
+                "kind": "immunity", "held": held, "width": width, "height": None, "load": load,
+                "width_interval": None, "height_interval": None, "load_interval": number,
+                "table": table, "ngspice": true, "immune": immune, "error": abs(table - true),
+            })
     return checks
 
 
@@ -406,11 +430,11 @@ def refine(data, held, checks, grid):
 
 def simulate(data, spec, wanted, header, netlist, stage, pool):
     """Runs, for each held level and width, one session of every (load, height) that it still lacks.
-    wanted: held -> (widths, heights)."""
+    wanted: held -> (widths, heights, loads)."""
     jobs = []
-    for held, (widths, heights) in wanted.items():
+    for held, (widths, heights, loads) in wanted.items():
         for width in widths:
-            runs = [(load, height) for load in data.loads for height in heights
+            runs = [(load, height) for load in loads for height in heights
                     if (held, width, height, load) not in data.points]
             if runs:
                 jobs.append(((held, width, runs),
@@ -423,7 +447,24 @@ def simulate(data, spec, wanted, header, netlist, stage, pool):
 
 def dense(data, held):
     return (sorted(set(data.widths[held]) | set(midpoints(data.widths[held]))),
-            sorted(set(data.heights[held]) | set(midpoints(data.heights[held]))))
+            sorted(set(data.heights[held]) | set(midpoints(data.heights[held]))),
+            sorted(set(data.loads) | set(midpoints(data.loads))))
+
+
+def refine_loads(data, checks, grid):
+    """Add the load midpoints of the intervals where a probe of either held level misses the target,
+    worst first, a few a round and up to the point count that an axis may have."""
+    mids, worst = midpoints(data.loads), {}
+    for check in checks:
+        if check.get("load_interval") is not None and check["error"] > grid.target:
+            point = mids[check["load_interval"]]
+            worst[point] = max(check["error"] / grid.target, worst.get(point, 0))
+    room = min(grid.most_points - len(data.loads), grid.per_round)
+    chosen = sorted(worst, key=lambda point: -worst[point])[:max(room, 0)]
+    loads = sorted(set(data.loads) | set(chosen))
+    changed = loads != data.loads
+    data.loads = loads
+    return changed
 
 
 def characterize_receiver(spec, receiver, grid, corner, header, netlist, vdd, pool, index=None):
@@ -435,8 +476,9 @@ def characterize_receiver(spec, receiver, grid, corner, header, netlist, vdd, po
         for held in HELD:
             data.widths[held] = [key(value) for value in index[held]["widths_ns"]]
             data.heights[held] = [key(share * vdd) for share in index[held]["heights"]]
-        simulate(data, spec, {held: (data.widths[held], data.heights[held]) for held in HELD}, header, netlist,
-                 f"{stage}_index", pool)
+        data.loads = [key(value / 1e3) for value in index["loads_ff"]]
+        simulate(data, spec, {held: (data.widths[held], data.heights[held], data.loads) for held in HELD}, header,
+                 netlist, f"{stage}_index", pool)
         data.misses = [miss for held in HELD for miss in index[held].get("release_misses", [])]
         return data
     open_levels = set(HELD)
@@ -449,8 +491,15 @@ def characterize_receiver(spec, receiver, grid, corner, header, netlist, vdd, po
                  f"{stage}_r{round_number}", pool)
         for held in sorted(open_levels):
             checks[held] = probe_checks(data, held)
-            if round_number == grid.rounds or not refine(data, held, checks[held], grid):
+        if round_number == grid.rounds:
+            break
+        # the loads are one index for both held levels, so a new load opens both again
+        loads_changed = refine_loads(data, checks["high"] + checks["low"], grid)
+        for held in sorted(open_levels):
+            if not refine(data, held, checks[held], grid):
                 open_levels.discard(held)
+        if loads_changed:
+            open_levels = set(HELD)
         if not open_levels:
             break
     data.probes = checks["high"] + checks["low"]

@@ -1,12 +1,14 @@
+import sys
 from pathlib import Path
 
+from drive_couple import commands
 from drive_couple import kit as kitlib
 from drive_couple.reporting import ReportError, corner_name, load, source_revision
 
-BENCH_DIR = "build/signoff/drive_couple/spec/receivers"
-CELLS_DIR = "build/cells"
+BENCH_DIR = "build/receivers/bench"
+CELLS_DIR = "build/receivers/cells"
+# the playback limit of the plan's section "Receiver noise", and the DC reference's
 SPEC_LIMITS = {"propagated_height_error_mv": 25, "immunity_error_mv": 25, "noise_reference_error_pct": 5}
-SIGNOFF_TARGET_CORE_MINUTES = 32  # the plan's CI budget for signoff run, which the bench shares
 KEYS = ("receivers", "propagated_height_error_mv", "immunity_error_mv", "noise_reference_error_pct",
         "height_points", "immunity_points", "ngspice_cpu_seconds", "cpu_seconds", "wall_seconds")
 
@@ -96,14 +98,13 @@ def reference_lines(found):
     return lines + [""]
 
 
-def cost_lines(found, costs):
+def cost_lines(found, costs, run):
     bench = sum(result["cpu_seconds"] for result in found.values()) / 60
     tables = sum(costs.values()) / 60
     return ["## Cost", "",
-            f"The noise tables took {tables:.2f} core-minutes of ngspice in the characterize step over the "
-            f"{len(found)} corners, part of the Liberty step's target of 12. The receivers bench took "
-            f"{bench:.2f} core-minutes inside signoff run, whose target is {SIGNOFF_TARGET_CORE_MINUTES}; the "
-            "planted fault runs it once more.", ""]
+            f"The noise tables took {tables:.2f} core-minutes of ngspice over the {len(found)} corners, in a "
+            f"characterize run of {run['ngspice_cpu_seconds'] / 60:.2f} core-minutes on {run['workers']} workers "
+            f"that also wrote the cells' delay tables. The receivers bench took {bench:.2f} core-minutes.", ""]
 
 
 def write(out, bench_dir=BENCH_DIR, cells_dir=CELLS_DIR):
@@ -112,12 +113,38 @@ def write(out, bench_dir=BENCH_DIR, cells_dir=CELLS_DIR):
     costs = noise_costs(cells_dir, found, cells)
     run = load(Path(cells_dir) / "run.json", "characterization run")
     lines = ["# Receiver noise report", "",
-             "Written by `python3 -m drive_couple report` at the end of `make`, from the build of the run named below.",
-             "", f"Run: characterized {run['date']} from source {run['source']}; sign-off and this report from "
-             f"source {source_revision()}.", ""]
+             "Written by `python3 -m drive_couple.receivers.report` at the end of `make receivers`, from the build of "
+             "the run named below. CI does not run it yet; doc/receivers.rst gives the reason.",
+             "", f"Run: characterized {run['date']} from source {run['source']} on the noise indexes "
+             f"{run.get('noise_indexes', 'named in its sample')}; the bench and this report from source "
+             f"{source_revision()}.", ""]
+    left_out = [f"{name} at {corner}" for corner, result in found.items()
+                for name, value in result["receivers"].items() if value["left_out_of_library"]]
+    if left_out:
+        lines += ["The written libraries leave out the noise tables of " + ", ".join(left_out) + " for their "
+                  "misses, which signoff/pending lists; the bench played back their characterized tables.", ""]
     try:
-        lines += summary_lines(found) + worst_lines(found) + reference_lines(found) + cost_lines(found, costs)
+        lines += summary_lines(found) + worst_lines(found) + reference_lines(found) + cost_lines(found, costs, run)
     except (KeyError, TypeError, ValueError) as error:
         raise ReportError(f"a receivers bench result cannot be read: {error}") from None
     Path(out).write_text("\n".join(lines))
     return f"wrote {out}"
+
+
+def main(argv=None):
+    parser = commands.Parser(prog="python3 -m drive_couple.receivers.report", command="receivers report")
+    parser.add_argument("--out", default="reports/receivers.md")
+    parser.add_argument("--bench-dir", default=BENCH_DIR)
+    parser.add_argument("--cells-dir", default=CELLS_DIR)
+    arguments = parser.parse_args(argv)
+    try:
+        print(write(arguments.out, arguments.bench_dir, arguments.cells_dir))
+    except (ReportError, OSError) as error:
+        return commands.fail("receivers report", error)
+    except KeyError as error:
+        return commands.fail("receivers report", f"a result the report reads gives no {error.args[0]!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
