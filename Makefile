@@ -59,7 +59,7 @@ fault-nmos-length:
 # them back in ngspice at every corner, and writes reports/receivers.md.
 RECEIVERS := config/receivers.toml
 RECEIVERS_DIR := build/receivers
-CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_100C_1v80 tt_125C_1v80 tt_150C_1v80
+RECEIVER_CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(RECEIVERS)', 'rb'))['corners']))")
 
 noise-indexes: extract
 	$(STEP) noise-indexes -- $(PYTHON) -m drive_couple noise-indexes --sample $(RECEIVERS) --out $(RECEIVERS_DIR)/noise
@@ -69,7 +69,7 @@ receivers: extract
 		--out $(RECEIVERS_DIR)/cells
 	$(STEP) receivers-liberty -- $(PYTHON) -m drive_couple liberty --sample $(RECEIVERS) \
 		--cells-dir $(RECEIVERS_DIR)/cells --out $(RECEIVERS_DIR)/lib
-	$(STEP) receivers-bench -- sh -c 'for corner in $(CORNERS); do $(PYTHON) -m drive_couple.receivers.bench \
+	$(STEP) receivers-bench -- sh -c 'for corner in $(RECEIVER_CORNERS); do $(PYTHON) -m drive_couple.receivers.bench \
 		--corner $$corner --liberty $(RECEIVERS_DIR)/lib/drive_couple__$$corner.lib \
 		--cells-dir $(RECEIVERS_DIR)/cells --out $(RECEIVERS_DIR)/bench/$$corner || exit 1; done'
 	$(PYTHON) -m drive_couple.receivers.report --out reports/receivers.md --bench-dir $(RECEIVERS_DIR)/bench \

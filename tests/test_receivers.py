@@ -471,26 +471,26 @@ GRID = (ROOT / "config" / "noise.toml").read_text()
 def test_the_noise_grid_is_read(tmp_path):
     grid = stage.load_grid(written(tmp_path, GRID, "noise.toml"))
     assert grid.loads == pytest.approx([0.002, 0.008, 0.032, 0.128], rel=1e-12)
-    assert (grid.target, grid.limit) == (0.020, 0.025)
-    equal = stage.load_grid(written(tmp_path, GRID.replace("target_mv = 20", "target_mv = 25"), "equal.toml"))
-    assert equal.target == equal.limit
+    assert (grid.target, grid.limit) == (0.025, 0.025)
+    inside = stage.load_grid(written(tmp_path, GRID.replace("target_mv = 25", "target_mv = 20"), "inside.toml"))
+    assert inside.target == 0.020
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("rounds = 12", "# rounds = 12", "gives no rounds"),
+    ("rounds = 16", "# rounds = 16", "gives no rounds"),
     ("loads_ff = [2, 8, 32, 128]", "# loads_ff", "gives no loads_ff"),
     ("loads_ff = [2, 8, 32, 128]", "loads_ff = [2, 8, 8, 128]", "loads_ff must rise"),
     ("widths_ns = [0.05, 0.1, 0.2, 0.4, 0.8]", 'widths_ns = "0.05"', "widths_ns must rise"),
     ("widths_ns = [0.05, 0.1, 0.2, 0.4, 0.8]", "widths_ns = [0.0, 0.1]", "widths_ns must rise"),
     ("0.8, 1.0]", "0.8, 1.01]", "end above 1"),
-    ("target_mv = 20", "target_mv = 25.001", "at most limit_mv"),
-    ("target_mv = 20", "target_mv = 0", "target_mv must be positive"),
+    ("target_mv = 25", "target_mv = 25.001", "at most limit_mv"),
+    ("target_mv = 25", "target_mv = 0", "target_mv must be positive"),
     ("most_points = 24", "most_points = [24", "not readable as TOML"),
     ("most_points = 24", 'most_points = "x"', "most_points must be a whole number"),
     ("most_points = 24", "most_points = 7", "most_points must be a whole number of at least 8"),
-    ("rounds = 12", "rounds = -1", "rounds must be a whole number"),
-    ("per_round = 3", "per_round = 0", "per_round must be a whole number of at least 1"),
-    ("target_mv = 20", 'target_mv = "20"', "target_mv must be a number"),
+    ("rounds = 16", "rounds = -1", "rounds must be a whole number"),
+    ("per_round = 2", "per_round = 0", "per_round must be a whole number of at least 1"),
+    ("target_mv = 25", 'target_mv = "25"', "target_mv must be a number"),
 ])
 def test_a_bad_noise_grid_fails(tmp_path, old, new, complaint):
     assert old in GRID
