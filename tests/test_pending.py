@@ -21,7 +21,8 @@ def test_project_list_reads_and_holds_no_gate():
     "drive_couple:spec:delta_per_class", "drive_couple:spec:whole_path_quiet",
     "drive_couple:spec:quiet_error_pct", "drive_couple:spec:opposite_error_pct", "drive_couple:spec:same_error_pct",
     "drive_couple-release:spec:glitch_difference_mv", "drive_couple_release:arcs",
-    "drive_couple-release:spec:delta_class_share",
+    "drive_couple-release:spec:delta_class_share", "drive_couple:spec:propagated_height_error_mv",
+    "drive_couple:spec:immunity_error_mv", "drive_couple-release:spec:propagated_height_error_mv",
 ])
 def test_accuracy_gate_rows_are_refused(tmp_path, key):
     path = write(tmp_path, f"{key}  a reason\n")
@@ -33,6 +34,7 @@ def test_accuracy_gate_rows_are_refused(tmp_path, key):
     "unbuilt:paths:p1", "drive_couple:liberty:sky130_fd_sc_hd__buf_8/tt_150C_1v80/present",
     "arc:sky130_fd_sc_hd__inv_2/tt_150C_1v80/A/cell_fall", "drive_couple:spec:direction_errors",
     "drive_couple-release:spec:readback_delay_pct", "other_project:arcs",
+    "noise:sky130_fd_sc_hd__buf_8/A/tt_025C_1v80",
 ])
 def test_other_rows_stand(tmp_path, key):
     path = write(tmp_path, f"# comment\n\n{key}  a reason\n")

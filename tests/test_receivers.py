@@ -6,14 +6,17 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from drive_couple.benches import figure_line
-from drive_couple.cells import noise
+from drive_couple.cells import flow, noise
 from drive_couple.cells import receivers as stage
 from drive_couple.receivers import bench, playback
+from drive_couple.receivers.tables import NoiseTableError, read_noise
+from drive_couple.cells.characterize import CharacterizationError
 from drive_couple.cells.noise import NoiseData, NoiseError, NoiseGrid, Receiver
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.raw import read_single
@@ -386,6 +389,99 @@ def test_refine_stops_at_the_most_points(most_points, widths):
     assert found == widths
 
 
+# LOAD REFINEMENT
+
+LOADS = [0.002, 0.008, 0.032, 0.128]  # midpoints 0.005, 0.02, 0.08
+
+
+def load_probe(error, interval):
+    return {"error": error, "width_interval": None, "height_interval": None, "load_interval": interval}
+
+
+def loads_refined(checks, per_round=3, most_points=24):
+    data = NoiseData(BUFFER, VDD, list(LOADS))
+    grid = NoiseGrid([], [], [], most_points, 12, per_round, 0.020, 0.025)
+    changed = noise.refine_loads(data, checks, grid)
+    return changed, data.loads
+
+
+def test_refine_loads_adds_only_the_intervals_past_the_target():
+    checks = [load_probe(0.020, 0), load_probe(0.0201, 1), load_probe(0.019, 2), load_probe(0.05, None),
+              probe(0.05, 0, 2)]
+    assert loads_refined(checks) == (True, [0.002, 0.008, 0.02, 0.032, 0.128])
+
+
+def test_refine_loads_leaves_loads_inside_the_target():
+    assert loads_refined([load_probe(0.020, 0), load_probe(0.001, 2), probe(0.05, 1, 1)]) == (False, LOADS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refine_loads_takes_the_worst_first_in_both_orders(order):
+    checks = [load_probe(0.025, 0), load_probe(0.03, 2), load_probe(0.021, 1)]
+    assert loads_refined(checks[::order], per_round=1) == (True, [0.002, 0.008, 0.032, 0.08, 0.128])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refine_loads_ranks_an_interval_by_its_worst_probe(order):
+    checks = [load_probe(0.022, 0), load_probe(0.05, 0), load_probe(0.04, 2)]
+    assert loads_refined(checks[::order], per_round=1) == (True, [0.002, 0.005, 0.008, 0.032, 0.128])
+
+
+@pytest.mark.parametrize("most_points, loads", [
+    (7, [0.002, 0.005, 0.008, 0.02, 0.032, 0.08, 0.128]), (6, [0.002, 0.005, 0.008, 0.032, 0.08, 0.128]),
+    (5, [0.002, 0.008, 0.032, 0.08, 0.128]), (4, LOADS), (3, LOADS),
+])
+def test_refine_loads_stops_at_the_most_points(most_points, loads):
+    checks = [load_probe(0.03, 0), load_probe(0.021, 1), load_probe(0.05, 2)]
+    assert loads_refined(checks, most_points=most_points)[1] == loads
+
+
+# LOAD PROBES
+
+def slope(load):
+    """Output peak per volt of input height: the midpoint load gives 0.45, not the 0.5 halfway."""
+    return {0.002: 0.6, 0.005: 0.45, 0.008: 0.4}[load]
+
+
+def load_probed():
+    """Probes of a grid of loads [2, 8] fF, simulated at every midpoint, whose output is shallow."""
+    data = NoiseData(BUFFER, VDD, [0.002, 0.008], {"high": [0.1, 0.2]}, {"high": [0.6, 1.8]})
+    widths, heights, loads = noise.dense(data, "high")
+    assert (widths, heights, loads) == ([0.1, 0.15, 0.2], [0.6, 1.2, 1.8], [0.002, 0.005, 0.008])
+    for width in widths:
+        for height in heights:
+            for load in loads:
+                data.points[("high", width, height, load)] = {"height": slope(load) * height + 0.1 * width,
+                                                              "width": 0.3}
+    return [check for check in noise.probe_checks(data, "high") if check.get("load_interval") is not None]
+
+
+def test_a_load_probe_is_the_linear_value_between_the_loads():
+    checks = load_probed()
+    heights = [check for check in checks if check["kind"] == "height"]
+    assert sorted((check["width"], check["height"]) for check in heights) == [(0.1, 0.6), (0.1, 1.8), (0.2, 0.6),
+                                                                               (0.2, 1.8)]
+    assert {(check["load"], check["load_interval"]) for check in checks} == {(0.005, 0)}
+    assert all(check["width_interval"] is None and check["height_interval"] is None for check in checks)
+
+    # width 0.2 ns, height 0.6 V: 0.38 V at 2 fF and 0.26 V at 8 fF, and ngspice 0.29 V at 5 fF
+    found = [check for check in heights if (check["width"], check["height"]) == (0.2, 0.6)][0]
+    assert found["table"] == pytest.approx(0.32, rel=1e-12)
+    assert found["ngspice"] == pytest.approx(0.29, rel=1e-12)
+    assert found["input_height"] == pytest.approx(0.6 + 0.6 * 0.03 / 0.27, rel=1e-9)
+    assert found["error"] == pytest.approx(0.03, rel=1e-9)  # at the output, 67 mV at the input
+
+
+@pytest.mark.parametrize("width, tripped", [(0.1, 0.6 + 1.2 * 0.53 / 0.72), (0.2, 0.6 + 1.2 * 0.52 / 0.72)])
+def test_a_load_probe_of_immunity_is_the_linear_value_between_the_loads(width, tripped):
+    # 2 fF trips at the height given, 8 fF and 5 fF never do
+    found = [check for check in load_probed() if check["kind"] == "immunity" and check["width"] == width]
+    assert len(found) == 1
+    assert found[0]["table"] == pytest.approx((tripped + VDD) / 2, rel=1e-9)
+    assert (found[0]["ngspice"], found[0]["immune"]) == (VDD, True)
+    assert found[0]["error"] == pytest.approx((VDD - tripped) / 2, rel=1e-9)
+
+
 # COMMITTED INDEXES
 
 INDEXES = f"""
@@ -461,6 +557,29 @@ def test_a_written_index_reads_back(tmp_path):
     assert pin["loads_ff"] == pytest.approx([2, 8], rel=1e-12)
     assert pin["high"] == {"widths_ns": [0.05, 0.1], "heights": pytest.approx([0.2, 0.5, 1.0], rel=1e-12)}
     assert pin["low"]["release_misses"] == [{key: value for key, value in miss.items() if value is not None}]
+
+
+class Sessions:
+    """A pool whose every run gives a small glitch."""
+    def run(self, jobs):
+        return [SimpleNamespace(value=[{"height": 0.1, "width": 0.3}] * len(job.parts)) for job in jobs]
+
+
+def test_a_committed_index_sets_the_loads_of_the_characterization(tmp_path):
+    loads = [0.002, 0.005, 0.008, 0.0125]  # refined midpoints, off the grid's loads
+    entry = {"pin": "A", "vdd": VDD, "misses": [], "loads": loads,
+             "high": {"widths": [0.05, 0.1], "heights": [0.36, 1.8]},
+             "low": {"widths": [0.05, 0.2, 0.8], "heights": [0.18, 0.9, 1.8]}}
+    text = stage.index_text({CORNER: {BUF8: [entry]}}, {"date": "2026-12-20", "source": "cc19ee2"})
+    assert "loads_ff = [2, 5, 8, 12.5]" in text
+    path = written(tmp_path, text)
+    index = stage.pin_index(stage.read_indexes(path), CORNER, BUF8, "A", path)
+    grid = NoiseGrid([0.05, 0.8], [0.5, 1.0], LOADS, 24, 12, 3, 0.020, 0.025)
+    data = noise.characterize_receiver(None, BUFFER, grid, CORNER, "header", "netlist", VDD, Sessions(), index)
+    assert data.loads == loads
+    for held, count in (("high", 2 * 2), ("low", 3 * 3)):
+        assert (data.widths[held], data.heights[held]) == (entry[held]["widths"], entry[held]["heights"])
+        assert sorted(key[3] for key in data.points if key[0] == held) == sorted(loads * count)
 
 
 # NOISE GRID
@@ -619,3 +738,153 @@ def test_a_receiver_whose_pin_does_not_move_its_output_fails():
                                              "paths": ["p"]}]}
     with pytest.raises(NoiseError, match="does not move"):
         stage.sample_pins(sample, "sample.toml", ROOT / "config" / "cells.toml")
+
+
+# WRITTEN LIBRARIES
+
+INV2 = "sky130_fd_sc_hd__inv_2"
+HOT = "tt_100C_1v80"
+INVERTER = Receiver(INV2, "A", "Y", (), True, ("x",))
+INV2_CASE = ROOT / "tests" / "cases" / "liberty" / f"{INV2}.tt_025C_1v80.json"
+RECEIVER_SAMPLE = f"""cells = ["{INV2}"]
+corners = ["{CORNER}", "{HOT}"]
+
+[[receiver]]
+cell = "{INV2}"
+pin = "A"
+output = "Y"
+sides = {{}}
+paths = ["x"]
+"""
+
+
+def inverter_noise(scale, misses=()):
+    """Noise tables of inv_2 A as the cells stage writes them, some points immune and some not."""
+    data = NoiseData(INVERTER, VDD, [0.002, 0.02], {"high": [0.1, 0.2], "low": [0.05, 0.3]},
+                     {"high": [0.9, 1.8], "low": [0.6, 1.8]})
+    for held, offset in (("high", 0.45), ("low", 0.57)):
+        for width in data.widths[held]:
+            for height in data.heights[held]:
+                for load in data.loads:
+                    data.points[(held, width, height, load)] = {
+                        "height": scale * height * (offset + width) / (1 + 10 * load),
+                        "width": 0.1 + width + 0.01 * height}
+    entry = noise.result(data, "", False)
+    entry["misses"] = list(misses)
+    return entry
+
+
+def receiver_run(tmp_path, monkeypatch, missing_at=(), pending=""):
+    """A finished characterization of inv_2 at two corners with the noise tables of its pin A, missing
+    at the corners named, and a sample that names the pin."""
+    monkeypatch.chdir(ROOT)  # the sample's receivers are checked against config/cells.toml
+    cells_dir = tmp_path / "cells"
+    case = json.loads(INV2_CASE.read_text())
+    entries = {}
+    for scale, corner in ((1.0, CORNER), (1.05, HOT)):
+        (cells_dir / corner).mkdir(parents=True)
+        (cells_dir / corner / f"{INV2}.json").write_text(json.dumps({**case, "corner": corner}))
+        entries[corner] = inverter_noise(scale, [HEIGHT_MISS, IMMUNITY_MISS] if corner in missing_at else [])
+        stage.write_results(cells_dir / corner, INV2, corner, [entries[corner]], {})
+    (cells_dir / "run.json").write_text(json.dumps({"date": "test", "source": "test"}))
+    sample = written(tmp_path, RECEIVER_SAMPLE, "sample.toml")
+    return SimpleNamespace(cells=cells_dir, sample=sample, pending=written(tmp_path, pending, "pending"),
+                           lib=tmp_path / "lib", entries=entries)
+
+
+def library(run, corner):
+    return run.lib / f"drive_couple__{corner}.lib"
+
+
+def same_tables(tables, entry):
+    assert tables.loads == pytest.approx(entry["loads"], rel=1e-6)
+    for held in noise.HELD:
+        level = getattr(tables, held)
+        assert (level.widths, level.heights) == (pytest.approx(entry[held]["widths"], rel=1e-6),
+                                                 pytest.approx(entry[held]["heights"], rel=1e-6))
+        for name in ("height", "width", "immunity"):
+            assert list(getattr(level, name).ravel()) == pytest.approx(list(np.ravel(entry[held][name])), rel=1e-6)
+    assert any(flag for held in noise.HELD for line in entry[held]["immune"] for flag in line)
+    assert not all(flag for held in noise.HELD for line in entry[held]["immune"] for flag in line)
+
+
+def test_a_receiver_pin_without_misses_is_written_into_each_library(tmp_path, monkeypatch):
+    run = receiver_run(tmp_path, monkeypatch)
+    written_libraries, misses = flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+    assert misses == [] and (run.lib / "misses.txt").read_text() == ""
+    for corner in (CORNER, HOT):
+        assert str(library(run, corner)) in written_libraries
+        same_tables(read_noise(library(run, corner), INV2, "A", "Y"), run.entries[corner])
+
+
+def test_a_receiver_pin_with_misses_is_left_out_and_must_be_listed(tmp_path, monkeypatch):
+    key = f"noise:{INV2}/A/{HOT}"
+    run = receiver_run(tmp_path, monkeypatch, missing_at=[HOT], pending="unbuilt:paths:p1  not built\n")
+    with pytest.raises(CharacterizationError, match=re.escape(f"not listed in {run.pending}:\n{key} 2 probes past")):
+        flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+
+    run.pending.write_text(f"{key}  worst immunity 100 mV\n")
+    _, misses = flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+    line = stage.miss_text(run.entries[HOT], HOT)
+    assert misses == [line] and (run.lib / "misses.txt").read_text() == line + "\n"
+    assert "noise_immunity" not in library(run, HOT).read_text()
+    with pytest.raises(NoiseTableError, match="table noise_immunity_high"):
+        read_noise(library(run, HOT), INV2, "A", "Y")
+    same_tables(read_noise(library(run, CORNER), INV2, "A", "Y"), run.entries[CORNER])
+    assert flow.left_out_noise(run.lib / "misses.txt", HOT, INV2, "A")
+    assert not flow.left_out_noise(run.lib / "misses.txt", CORNER, INV2, "A")
+
+
+def test_a_listed_receiver_pin_that_now_meets_its_limit_must_go(tmp_path, monkeypatch):
+    key = f"noise:{INV2}/A/{CORNER}"
+    run = receiver_run(tmp_path, monkeypatch, missing_at=[HOT],
+                       pending=f"{key}  an old miss\nnoise:{INV2}/A/{HOT}  a miss\n")
+    with pytest.raises(CharacterizationError, match=re.escape(f"remove them: {key}") + "$"):
+        flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+
+
+@pytest.mark.parametrize("corner", [CORNER, HOT])
+def test_missing_noise_results_fail_the_libraries(tmp_path, monkeypatch, corner):
+    run = receiver_run(tmp_path, monkeypatch)
+    (run.cells / corner / f"{INV2}.noise.json").unlink()
+    with pytest.raises(NoiseError, match=f"{corner}/{INV2}.noise.json: missing"):
+        flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+    assert not (run.lib / "misses.txt").exists()
+    assert not library(run, CORNER).exists() and not library(run, HOT).exists()
+
+
+# TABLES OF THE BENCH
+
+def test_the_bench_reads_the_written_tables_or_stands_in_for_left_out_ones(tmp_path, monkeypatch):
+    run = receiver_run(tmp_path, monkeypatch, missing_at=[HOT], pending=f"noise:{INV2}/A/{HOT}  a miss\n")
+    flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+
+    # the written library alone: its characterized tables are gone
+    (run.cells / CORNER / f"{INV2}.noise.json").unlink()
+    target = tmp_path / "stand_in" / "noise.lib"
+    tables, stands_in = bench.noise_tables(library(run, CORNER), CORNER, INVERTER, "", run.cells, target)
+    assert stands_in is False and not target.exists()
+    same_tables(tables, run.entries[CORNER])
+
+    tables, stands_in = bench.noise_tables(library(run, HOT), HOT, INVERTER, "", run.cells, target)
+    assert stands_in is True and target.is_file()
+    same_tables(tables, run.entries[HOT])
+    same_tables(read_noise(target, INV2, "A", "Y"), run.entries[HOT])
+    with pytest.raises(NoiseTableError):
+        read_noise(library(run, HOT), INV2, "A", "Y")
+
+
+@pytest.mark.parametrize("remove, complaint", [
+    ("noise", "noise.json: missing"), ("cell", f"{INV2}.json: missing"), ("pin", "no characterized noise tables"),
+])
+def test_a_left_out_pin_without_its_characterized_tables_fails_the_bench(tmp_path, monkeypatch, remove, complaint):
+    run = receiver_run(tmp_path, monkeypatch, missing_at=[HOT], pending=f"noise:{INV2}/A/{HOT}  a miss\n")
+    flow.write_liberty(run.cells, run.lib, run.sample, run.pending)
+    if remove == "noise":
+        (run.cells / HOT / f"{INV2}.noise.json").unlink()
+    elif remove == "cell":
+        (run.cells / HOT / f"{INV2}.json").unlink()
+    else:
+        stage.write_results(run.cells / HOT, INV2, HOT, [{**run.entries[HOT], "pin": "B"}], {})
+    with pytest.raises((CharacterizationError, bench.ReceiverError), match=complaint):
+        bench.noise_tables(library(run, HOT), HOT, INVERTER, "", run.cells, tmp_path / "noise.lib")
