@@ -58,6 +58,7 @@ def parser():
     liberty.add_argument("--cells-dir", default="build/cells")
     liberty.add_argument("--out", default="build/lib")
     liberty.add_argument("--pending", default="signoff/pending")
+    liberty.add_argument("--cells", default="config/cells.toml")
 
     # report parses its own options, which pass through unread here
     chosen["report"] = subcommands.add_parser(
@@ -134,7 +135,7 @@ def main(argv=None):
     elif arguments.command == "liberty":
         try:
             written, misses = flow.write_liberty(arguments.cells_dir, arguments.out, arguments.sample,
-                                                 arguments.pending)
+                                                 arguments.pending, arguments.cells)
         except CELL_ERRORS as error:
             return fail("liberty", error)
         for path in written:

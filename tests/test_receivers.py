@@ -142,6 +142,7 @@ def test_an_output_not_back_by_the_end_fails(held, tail, passes):
     ([0.4, 0.8], [0.5, HALF - 1e-9], (VDD, True)),  # never half the supply
     ([0.4, 0.8], [0.5, HALF], (0.8, False)),  # exactly half at the last point
     ([0.9, VDD - 1e-3], [0.2, HALF], (VDD - 1e-3, False)),  # trips just below the supply
+    ([0.9, VDD], [0.2, HALF], (VDD, True)),  # half the supply only at a glitch as deep as it
 ])
 def test_immunity_of_a_column(heights, peaks, expected):
     value, immune = noise.immunity(heights, peaks, VDD)

@@ -151,7 +151,9 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
     clean(out / "runs")
     netlists = {spec.name: prepare_netlist(spec, extracted, out) for spec in specs}
     pool = Pool(out / "runs", workers, progress="characterize")
-    started = time.monotonic()
+    # the source and date of the run are those it started from
+    started, source = time.monotonic(), source_revision()
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     tasks = []
     for corner in corners:
         temp, vdd = kitlib.CORNERS[corner]
@@ -170,7 +172,8 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
         (folder / f"{spec.name}.json").write_text(json.dumps(result, indent=1))
         return corner, spec.name
 
-    noise_tasks = receiver_tasks(sample, sample_path, specs, corners, netlists, out, refine=table is None)
+    noise_tasks = receiver_tasks(sample, sample_path, specs, corners, netlists, out, refine=table is None,
+                                 cells_path=cells_path)
     try:
         with ThreadPoolExecutor(max_workers=len(tasks) + len(noise_tasks)) as outer:
             noise_results = outer.map(lambda task: noise_one(task, pool), noise_tasks)
@@ -184,16 +187,16 @@ def characterize(sample_path, cells_path, out, extracted, workers=None, only_cel
         "workers": pool.workers, "retries": pool.retries, "points": written_points(out, corners, names),
         "indexes": sample.get("indexes", "refined in this run"),
         "noise_pins": len(noise_tasks), "noise_indexes": sample.get("noise_indexes", "refined in this run"),
-        "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
+        "date": date, "source": source,
     }
     (out / "run.json").write_text(json.dumps(summary, indent=1))
     return summary
 
 
-def receiver_tasks(sample, sample_path, specs, corners, netlists, out, refine):
+def receiver_tasks(sample, sample_path, specs, corners, netlists, out, refine, cells_path="config/cells.toml"):
     """One task for each receiver pin of the sample's cells at each corner: refined on the noise grid,
     or at the committed noise indexes alone."""
-    pins = stage.sample_receivers(sample, sample_path, specs)
+    pins = stage.sample_receivers(sample, sample_path, specs, cells_path)
     if not pins:
         return []
     if "noise" not in sample:
@@ -247,17 +250,19 @@ def noise_indexes(sample_path, cells_path, out, extracted, index_out, workers=No
     (out / "run.json").unlink(missing_ok=True)
     clean(out / "runs")
     netlists = {spec.name: prepare_netlist(spec, extracted, out) for spec in specs}
-    tasks = receiver_tasks(sample, sample_path, specs, sample["corners"], netlists, out, refine=True)
+    tasks = receiver_tasks(sample, sample_path, specs, sample["corners"], netlists, out, refine=True,
+                           cells_path=cells_path)
     if not tasks:
         raise CharacterizationError(f"{sample_path}: names no receivers")
     pool = Pool(out / "runs", workers, progress="noise indexes")
-    started = time.monotonic()
+    started, source = time.monotonic(), source_revision()
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
         with ThreadPoolExecutor(max_workers=len(tasks)) as outer:
             grouped = write_noise(list(outer.map(lambda task: noise_one(task, pool), tasks)), out)
     finally:
         pool.close()
-    run = {"date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "source": source_revision(),
+    run = {"date": date, "source": source,
            "runs": pool.processes, "sessions": pool.sessions, "ngspice_cpu_seconds": pool.cpu,
            "wall_seconds": time.monotonic() - started, "workers": pool.workers}
     results = {}
@@ -326,7 +331,7 @@ def characterized(cells_dir, sample):
     return run, results
 
 
-def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
+def write_liberty(cells_dir, lib_dir, sample_path, pending_path, cells_path="config/cells.toml"):
     sample = load_sample(sample_path)
     run, results = characterized(cells_dir, sample)
     listed = pending_keys(pending_path)
@@ -337,7 +342,7 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
     lib_dir.mkdir(parents=True, exist_ok=True)
     targets = [lib_dir / f"drive_couple__{corner}.lib" for corner in sample["corners"]] + [lib_dir / "misses.txt"]
     misses, unlisted, written = [], [], []
-    pins = receiver_pins(sample, sample_path)
+    pins = receiver_pins(sample, sample_path, cells_path)
     try:
         for corner, cells in results.items():
             temp, vdd = kitlib.CORNERS[corner]
@@ -378,17 +383,19 @@ def write_liberty(cells_dir, lib_dir, sample_path, pending_path):
     stale = sorted(key for key in listed if key.startswith(tuple(scope)) and key not in missed)
     if stale:
         raise CharacterizationError(
-            f"rows in {pending_path} name arcs that now meet their limit; remove them: " + ", ".join(stale))
+            f"rows in {pending_path} name arcs or noise tables that now meet their limit; remove them: "
+            + ", ".join(stale))
     if unlisted:
         raise CharacterizationError(
-            "arcs left out of the library but not listed in " + str(pending_path) + ":\n" + "\n".join(unlisted))
+            "arcs or noise tables left out of the library but not listed in " + str(pending_path) + ":\n"
+            + "\n".join(unlisted))
     return written, misses
 
 
-def receiver_pins(sample, sample_path):
+def receiver_pins(sample, sample_path, cells_path="config/cells.toml"):
     """Cell -> the receiver pins that the sample's libraries hold noise tables for."""
     pins = {}
-    for receiver in stage.sample_pins(sample, sample_path):
+    for receiver in stage.sample_pins(sample, sample_path, cells_path):
         pins.setdefault(receiver.cell, []).append(receiver.pin)
     return pins
 

@@ -245,7 +245,9 @@ def immunity(heights, peaks, vdd):
         if peaks[number] >= level:
             low, high = peaks[number - 1], peaks[number]
             share = (level - low) / (high - low)
-            return heights[number - 1] + share * (heights[number] - heights[number - 1]), False
+            found = heights[number - 1] + share * (heights[number] - heights[number - 1])
+            # a column that gets there only with a glitch as deep as the supply is written as immune
+            return (found, False) if found < vdd * (1 - 1e-9) else (vdd, True)
     return vdd, True
 
 
