@@ -59,20 +59,21 @@ fault-nmos-length:
 # them back in ngspice at every corner, and writes reports/receivers.md.
 RECEIVERS := config/receivers.toml
 RECEIVERS_DIR := build/receivers
+RECEIVERS_STEP := $(PYTHON) -m drive_couple.steps --ledger $(RECEIVERS_DIR)/steps.json
 RECEIVER_CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(RECEIVERS)', 'rb'))['corners']))")
 
 noise-indexes: extract
-	$(STEP) noise-indexes -- $(PYTHON) -m drive_couple noise-indexes --sample $(RECEIVERS) --out $(RECEIVERS_DIR)/noise
+	$(RECEIVERS_STEP) noise-indexes -- $(PYTHON) -m drive_couple noise-indexes --sample $(RECEIVERS) --out $(RECEIVERS_DIR)/noise
 
 receivers: extract
-	$(STEP) receivers-characterize -- $(PYTHON) -m drive_couple characterize --sample $(RECEIVERS) \
+	$(RECEIVERS_STEP) characterize -- $(PYTHON) -m drive_couple characterize --sample $(RECEIVERS) \
 		--out $(RECEIVERS_DIR)/cells
-	$(STEP) receivers-liberty -- $(PYTHON) -m drive_couple liberty --sample $(RECEIVERS) \
+	$(RECEIVERS_STEP) liberty -- $(PYTHON) -m drive_couple liberty --sample $(RECEIVERS) \
 		--cells-dir $(RECEIVERS_DIR)/cells --out $(RECEIVERS_DIR)/lib
-	$(STEP) receivers-bench -- sh -c 'for corner in $(RECEIVER_CORNERS); do $(PYTHON) -m drive_couple.receivers.bench \
+	$(RECEIVERS_STEP) bench -- sh -c 'for corner in $(RECEIVER_CORNERS); do $(PYTHON) -m drive_couple.receivers.bench \
 		--corner $$corner --liberty $(RECEIVERS_DIR)/lib/drive_couple__$$corner.lib \
 		--cells-dir $(RECEIVERS_DIR)/cells --out $(RECEIVERS_DIR)/bench/$$corner || exit 1; done'
-	$(PYTHON) -m drive_couple.receivers.report --out reports/receivers.md --bench-dir $(RECEIVERS_DIR)/bench \
+	$(PYTHON) -m drive_couple.receivers.report --out reports/receivers.md --sample $(RECEIVERS) --bench-dir $(RECEIVERS_DIR)/bench \
 		--cells-dir $(RECEIVERS_DIR)/cells
 
 report:

@@ -889,3 +889,58 @@ def test_a_left_out_pin_without_its_characterized_tables_fails_the_bench(tmp_pat
         stage.write_results(run.cells / HOT, INV2, HOT, [{**run.entries[HOT], "pin": "B"}], {})
     with pytest.raises((CharacterizationError, bench.ReceiverError), match=complaint):
         bench.noise_tables(library(run, HOT), HOT, INVERTER, "", run.cells, tmp_path / "noise.lib")
+
+
+# REPORT
+
+def bench_result(corner, left_out=False):
+    case = {"held": "high", "width_ns": 0.15, "height_v": 1.2, "load_pf": 0.005, "table_v": 0.4, "ngspice_v": 0.41,
+            "ngspice_width_ns": 0.1, "input_height_v": None, "error": 0.01, "counted_at": "output"}
+    immunity = {"held": "low", "width_ns": 0.3, "load_pf": 0.005, "table_v": 1.2, "ngspice_v": None, "immune": True,
+                "error": 0.6}
+    reference = [{"held": held, "width_ns": 10.0, "load_pf": 0.008, "immunity_v": 1.0, "dc_level_v": 0.8,
+                  "dc_height_v": 0.95, "error_pct": pct} for held, pct in (("high", 5.26), ("low", -6.0))]
+    receiver = {"cell": BUF8, "pin": "A", "output": "X", "when": "", "left_out_of_library": left_out,
+                "paths": ["s1"], "loads_pf": [0.002, 0.008], "widths_ns": {"high": [0.1, 0.2], "low": [0.1, 0.2, 0.4]},
+                "heights_v": {"high": [0.9, 1.8], "low": [0.9, 1.8]}, "immune_points": 3, "immunity_points_total": 10,
+                "height_cases": [case], "immunity_cases": [immunity], "reference": reference}
+    return {"corner": corner, "receivers": {f"{BUF8}/A": receiver}, "propagated_height_error_mv": 10.0,
+            "immunity_error_mv": 600.0, "noise_reference_error_pct": 6.0, "height_points": 1, "immunity_points": 1,
+            "ngspice_cpu_seconds": 60.0, "cpu_seconds": 66.0, "wall_seconds": 40.0}
+
+
+def report_inputs(tmp_path, corners):
+    from drive_couple.receivers import report
+    bench_dir, cells_dir = tmp_path / "bench", tmp_path / "cells"
+    for corner in corners:
+        (bench_dir / corner).mkdir(parents=True)
+        (bench_dir / corner / "receivers.json").write_text(json.dumps(bench_result(corner, corner == CORNER)))
+        (cells_dir / corner).mkdir(parents=True)
+        (cells_dir / corner / f"{BUF8}.noise.json").write_text(json.dumps(
+            {"cell": BUF8, "corner": corner, "receivers": [], "cost": {"ngspice_cpu_seconds": 120.0}}))
+    (cells_dir / "run.json").write_text(json.dumps({"date": "2026-12-21 01:00 UTC", "source": "abc1234",
+                                                    "ngspice_cpu_seconds": 300.0, "workers": 6,
+                                                    "noise_indexes": "config/noise_indexes.toml"}))
+    return report, bench_dir, cells_dir
+
+
+def test_the_report_gives_each_corner_its_worst_points(tmp_path):
+    report, bench_dir, cells_dir = report_inputs(tmp_path, [CORNER])
+    text_path = tmp_path / "receivers.md"
+    report.write(text_path, bench_dir, cells_dir, corners=[CORNER])
+    text = text_path.read_text()
+    assert "| 10.00 | output |" in text and "| 600.00 |" in text and "immune" in text
+    assert "+5.26 (high)" not in text and "-6.00 (low)" in text  # the larger share of either sign
+    assert f"{BUF8}/A at {CORNER}" in text and "2.00 core-minutes of ngspice" in text
+
+
+def test_a_report_without_a_corner_or_with_a_garbled_result_fails(tmp_path):
+    from drive_couple.reporting import ReportError
+    report, bench_dir, cells_dir = report_inputs(tmp_path, [CORNER])
+    with pytest.raises(ReportError, match="missing"):
+        report.write(tmp_path / "r.md", bench_dir, cells_dir, corners=[CORNER, "tt_100C_1v80"])
+    result = json.loads((bench_dir / CORNER / "receivers.json").read_text())
+    del result["immunity_error_mv"]
+    (bench_dir / CORNER / "receivers.json").write_text(json.dumps(result))
+    with pytest.raises(ReportError, match="gives no immunity_error_mv"):
+        report.write(tmp_path / "r.md", bench_dir, cells_dir, corners=[CORNER])

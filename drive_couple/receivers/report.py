@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 from drive_couple import commands
@@ -13,9 +14,9 @@ KEYS = ("receivers", "propagated_height_error_mv", "immunity_error_mv", "noise_r
         "height_points", "immunity_points", "ngspice_cpu_seconds", "cpu_seconds", "wall_seconds")
 
 
-def results(bench_dir=BENCH_DIR):
+def results(bench_dir=BENCH_DIR, corners=None):
     found = {}
-    for corner in kitlib.CORNERS:
+    for corner in corners or kitlib.CORNERS:
         path = Path(bench_dir) / corner / "receivers.json"
         result = load(path, f"receivers bench at {corner}")
         missing = [key for key in KEYS if key not in result]
@@ -107,8 +108,8 @@ def cost_lines(found, costs, run):
             f"that also wrote the cells' delay tables. The receivers bench took {bench:.2f} core-minutes.", ""]
 
 
-def write(out, bench_dir=BENCH_DIR, cells_dir=CELLS_DIR):
-    found = results(bench_dir)
+def write(out, bench_dir=BENCH_DIR, cells_dir=CELLS_DIR, corners=None):
+    found = results(bench_dir, corners)
     cells = sorted({value["cell"] for result in found.values() for value in result["receivers"].values()})
     costs = noise_costs(cells_dir, found, cells)
     run = load(Path(cells_dir) / "run.json", "characterization run")
@@ -136,10 +137,14 @@ def main(argv=None):
     parser.add_argument("--out", default="reports/receivers.md")
     parser.add_argument("--bench-dir", default=BENCH_DIR)
     parser.add_argument("--cells-dir", default=CELLS_DIR)
+    parser.add_argument("--sample", default="config/receivers.toml", help="the receiver sample, whose corners the "
+                        "report covers")
     arguments = parser.parse_args(argv)
     try:
-        print(write(arguments.out, arguments.bench_dir, arguments.cells_dir))
-    except (ReportError, OSError) as error:
+        with open(arguments.sample, "rb") as handle:
+            corners = tomllib.load(handle)["corners"]
+        print(write(arguments.out, arguments.bench_dir, arguments.cells_dir, corners))
+    except (ReportError, OSError, tomllib.TOMLDecodeError) as error:
         return commands.fail("receivers report", error)
     except KeyError as error:
         return commands.fail("receivers report", f"a result the report reads gives no {error.args[0]!r}")
