@@ -120,8 +120,10 @@ def main(argv=None):
         for corner, cells in sorted(results.items()):
             for cell, entries in sorted(cells.items()):
                 for entry in entries:
-                    print(f"  {corner} {cell} {entry['pin']}: {len(entry['widths'])} widths, "
-                          f"{len(entry['heights'])} heights, {len(entry['misses'])} probes past the limit")
+                    sizes = ", ".join(f"held {held} {len(entry[held]['widths'])} widths by {len(entry[held]['heights'])} "
+                                      "heights" for held in ("high", "low"))
+                    print(f"  {corner} {cell} {entry['pin']}: {len(entry['loads'])} loads, {sizes}, "
+                          f"{len(entry['misses'])} probes past the limit")
     elif arguments.command == "wires":
         from drive_couple.wires import extraction, sweep
         try:
@@ -140,7 +142,7 @@ def main(argv=None):
             return fail("liberty", error)
         for path in written:
             print(f"wrote {path}")
-        print(f"arcs left out: {len(misses)}")
+        print(f"arcs and noise tables left out: {len(misses)}")
         for line in misses:
             print("  " + line)
     return 0
