@@ -904,7 +904,7 @@ def bench_result(corner, left_out=False):
                 "paths": ["s1"], "loads_pf": [0.002, 0.008], "widths_ns": {"high": [0.1, 0.2], "low": [0.1, 0.2, 0.4]},
                 "heights_v": {"high": [0.9, 1.8], "low": [0.9, 1.8]}, "immune_points": 3, "immunity_points_total": 10,
                 "height_cases": [case], "immunity_cases": [immunity], "reference": reference}
-    return {"corner": corner, "receivers": {f"{BUF8}/A": receiver}, "propagated_height_error_mv": 10.0,
+    return {"corner": corner, "source": "abc1234", "receivers": {f"{BUF8}/A": receiver}, "propagated_height_error_mv": 10.0,
             "immunity_error_mv": 600.0, "noise_reference_error_pct": 6.0, "height_points": 1, "immunity_points": 1,
             "ngspice_cpu_seconds": 60.0, "cpu_seconds": 66.0, "wall_seconds": 40.0}
 

@@ -21,6 +21,7 @@ from drive_couple.cells import noise
 from drive_couple.cells import receivers as stage
 from drive_couple.receivers import playback
 from drive_couple.receivers.tables import NoiseTableError, interpolate, read_noise
+from drive_couple.reporting import source_revision
 from drive_couple.spice import measure
 from drive_couple.spice.measure import MeasurementError
 from drive_couple.spice.runner import Job, Pool, SimulationError
@@ -209,7 +210,7 @@ def reference_cases(values, layouts, dc, vdd):
 def run_bench(corner, out, liberty=None, paths_path="config/paths.toml", cells_path="config/cells.toml",
               extracted="build/extracted", header=None, workers=None, runs="ci", noise_path="config/noise.toml",
               cells_dir="build/cells"):
-    started, cpu = time.monotonic(), cpu_seconds()
+    started, cpu, source = time.monotonic(), cpu_seconds(), source_revision()
     if corner not in kitlib.CORNERS:
         raise ReceiverError(f"corner {corner} is not one of the project's")
     _, vdd = kitlib.CORNERS[corner]
@@ -266,7 +267,7 @@ def run_bench(corner, out, liberty=None, paths_path="config/paths.toml", cells_p
     immunity = [case for value in results.values() for case in value["immunity_cases"]]
     references = [case for value in results.values() for case in value["reference"]]
     result = {
-        "corner": corner, "vdd": vdd, "liberty": str(liberty), "receivers": results,
+        "corner": corner, "vdd": vdd, "liberty": str(liberty), "source": source, "receivers": results,
         "propagated_height_error_mv": 1e3 * playback.worst(every)["error"],
         "immunity_error_mv": 1e3 * playback.worst(immunity)["error"],
         "noise_reference_error_pct": max(abs(case["error_pct"]) for case in references),

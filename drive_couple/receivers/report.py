@@ -10,7 +10,7 @@ BENCH_DIR = "build/receivers/bench"
 CELLS_DIR = "build/receivers/cells"
 # the playback limit of the plan's section "Receiver noise", and the DC reference's
 SPEC_LIMITS = {"propagated_height_error_mv": 25, "immunity_error_mv": 25, "noise_reference_error_pct": 5}
-KEYS = ("receivers", "propagated_height_error_mv", "immunity_error_mv", "noise_reference_error_pct",
+KEYS = ("receivers", "source", "propagated_height_error_mv", "immunity_error_mv", "noise_reference_error_pct",
         "height_points", "immunity_points", "ngspice_cpu_seconds", "cpu_seconds", "wall_seconds")
 
 
@@ -44,8 +44,9 @@ def sizes(value):
 
 def summary_lines(found):
     lines = ["## Playback", "",
-             "Each row is one corner. Heights and immunities are from the written library's noise tables, "
-             "against ngspice with the same triangle. The propagated height's error is counted at the output, or, "
+             "Each row is one corner. Heights and immunities are from the noise tables that the bench read, the "
+             "written library's or, where the library leaves them out, the characterized ones, against ngspice "
+             "with the same triangle. The propagated height's error is counted at the output, or, "
              "where the output is steep, as the input height at which ngspice gives the table's value. "
              f"The limits are {SPEC_LIMITS['propagated_height_error_mv']} mV, "
              f"{SPEC_LIMITS['immunity_error_mv']} mV and {SPEC_LIMITS['noise_reference_error_pct']}% (the "
@@ -103,7 +104,8 @@ def cost_lines(found, costs, run):
     bench = sum(result["cpu_seconds"] for result in found.values()) / 60
     tables = sum(costs.values()) / 60
     return ["## Cost", "",
-            f"The noise tables took {tables:.2f} core-minutes of ngspice over the {len(found)} corners, in a "
+            f"The noise tables took {tables:.2f} core-minutes of ngspice over {len(found)} "
+            f"corner{'s' if len(found) != 1 else ''}, in a "
             f"characterize run of {run['ngspice_cpu_seconds'] / 60:.2f} core-minutes on {run['workers']} workers "
             f"that also wrote the cells' delay tables. The receivers bench took {bench:.2f} core-minutes.", ""]
 
@@ -117,7 +119,8 @@ def write(out, bench_dir=BENCH_DIR, cells_dir=CELLS_DIR, corners=None):
              "Written by `python3 -m drive_couple.receivers.report` at the end of `make receivers`, from the build of "
              "the run named below. CI does not run it yet; doc/receivers.rst gives the reason.",
              "", f"Run: characterized {run['date']} from source {run['source']} on the noise indexes "
-             f"{run.get('noise_indexes', 'named in its sample')}; the bench and this report from source "
+             f"{run.get('noise_indexes', 'named in its sample')}; the bench from source "
+             f"{', '.join(sorted({result['source'] for result in found.values()}))}; this report from source "
              f"{source_revision()}.", ""]
     left_out = [f"{name} at {corner}" for corner, result in found.items()
                 for name, value in result["receivers"].items() if value["left_out_of_library"]]
