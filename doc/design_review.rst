@@ -241,3 +241,48 @@ A review of the built benches ran held-out paths and probes on copies of each be
      - Every bench reads, before any ngspice run, the extracted netlist and the characterized table of each cell of its paths (stages, receivers, aggressor driver and receiver) and every file it reads, and names the step that writes what is missing, by the folder it was given (``make characterize`` or ``make release-characterize``, say).
      - One test for each missing input of each bench in ``tests/test_crosstalk.py``, ``tests/test_path_bench.py``, ``tests/test_wires.py``, ``tests/test_integrator.py``, ``tests/test_mismatch.py``, ``tests/test_matrix.py`` and ``tests/test_analytic.py``, with every pool and ngspice call made to fail the test, and one per bench with complete inputs that reaches its first run.
 
+
+Receiver noise build
+--------------------
+
+The receiver noise tables of D23 and D24 were built for s1's receiver (buf_8 A) and run outside CI at 25 C. Building them found R1 to R4. The refined tables still miss the playback limit, and characterizing them costs more than CI has room for, so neither the tables nor the receivers bench is in CI. ``doc/receivers.rst`` (Status) gives the runs, and ``signoff/pending`` keeps the noise tables unbuilt until a review decides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D23
+     - Narrow glitches into large loads never reach half the supply, so the 14-step bisection cannot decide.
+     - high
+     - An immune point is written as the supply and flagged, and its playback passes only if ngspice does not reach half the supply with a glitch as deep as it. A column that gets there only at a glitch as deep as the supply counts as immune.
+     - ``tests/test_receivers.py`` has an immune column, one that trips just below the supply and one that reaches half only at the supply, and the immunity errors of an immune point against a table at the supply (0) and below it (the shortfall). In ``make receivers`` of 2026-12-21 (source 3526bec) 162 of buf_8 A's 720 immunity points at 25 C were immune, and the worst immunity playback error was 10.98 mV. Not in CI.
+   * - D24
+     - Propagated height could not meet 25 mV between widths near the immunity contour.
+     - high
+     - Each held level's width and height index gain points where a probe misses, up to 24 each, and a steep output's error is counted at the input.
+     - Built, and not enough (R2). ``tests/test_receivers.py`` checks the refinement's choice and the error counted at the input. Not in CI.
+   * - R1
+     - With the loads fixed at 2, 8, 32 and 128 fF, the playback between loads missed by 80.7 mV (immunity) and 87.8 mV (propagated height) at 80 fF, on tables refined to 24 widths and heights (exploratory bench run of 2026-12-21 on the bench before source 0e6af8f).
+     - high
+     - The load index is refined like the width and height indexes, shared by both held levels. ``make noise-indexes`` grew it to 15 loads at 25 C.
+     - ``tests/test_receivers.py`` checks the load probes and the load refinement. In ``make receivers`` of 2026-12-21 the worst playback point between loads stayed inside 25 mV.
+   * - R2
+     - After refinement to the cap of 24 widths and 24 heights on each held level (and 15 loads), 78 of 67,200 probes of buf_8 A at 25 C lay past 25 mV, the worst 32.1 mV: held low, 0.09375 ns, 0.925 of the supply and 2 fF, where the table gives 1.733 V against 1.836 V (``make noise-indexes`` of 2026-12-21 on source cc63de0). The misses sit where the output saturates or leaves the rail, and past the rail by up to 81 mV, where the error counted at the input does not help.
+     - high
+     - None yet. The pin is left out of its library and listed in ``signoff/pending`` as the plan says. The playback's own points passed (R3's run), so the limit, the cap and the probe rule need a review's decision.
+     - ``make noise-indexes`` of 2026-12-21 (``config/noise_indexes.toml``, ``build/receivers/noise/run.json``).
+   * - R3
+     - Characterizing the refined tables (15 loads by 24 widths by 24 heights, both held levels, 17,280 points) took 19.81 core-minutes of ngspice at 25 C alone, about five times that over the five corners, where CI's whole 2-core ``.ci/run`` of source 4ca9e21 took 63.9 core-minutes in 33.9 minutes. The refinement of one pin at one corner took 136.0 core-minutes (28.6 minutes on 6 workers).
+     - high
+     - None yet. The tables and the bench run in ``make noise-indexes`` and ``make receivers`` and not in CI.
+     - ``make receivers`` of 2026-12-21 (``reports/receivers.md``).
+   * - R4
+     - The DC second reference missed its 5%: a 10 ns triangle into 8 fF gave an immunity 5.01% (held high) and 5.14% (held low) above the DC switching height of buf_8 A at 25 C. Longer glitches come closer, 3.1% and 3.2% at 20 ns and 1.9% at 40 ns (exploratory run of 2026-12-21 on the bench before source 0e6af8f), so the 10 ns glitch is too short for the extracted cell, not the immunity wrong.
+     - medium
+     - None yet. The reference keeps its 10 ns and 5% and stays a listed miss.
+     - ``make receivers`` of 2026-12-21 (``reports/receivers.md``, DC reference).
