@@ -88,12 +88,12 @@ We refined and played back buf_8 A at 25 C only. ``make noise-indexes`` of 2026-
 
 Both held levels reached the cap of 24 points on width and height, and 78 of the last round's 67,200 probes still lay past 25 mV: 62 propagated heights held low, 14 held high and 2 immunities held low. The worst was a propagated height held low at 0.09375 ns, 0.925 of the supply and 2 fF, where the table gives 1.733 V against 1.836 V in ngspice, 32.1 mV counted at the input. The misses sit where the output leaves its rail or saturates at the other, and there it overshoots the other rail by up to 81 mV, so the output is shallow and counting at the input does not help. By the plan's rule the pin is left out of its library, and ``signoff/pending`` lists it.
 
-``make receivers`` of 2026-12-21 (source 3526bec, ``reports/receivers.md``) characterized the tables on those indexes and played back the characterized tables, which the library leaves out:
+``make receivers`` of 2026-12-21 (``reports/receivers.md``) characterized the tables on those indexes from source 3526bec, and its bench, run again from source a176c3b, which changed only notes, played back the characterized tables, which the library leaves out:
 
 - 17,280 points in 48 sessions took 19.81 core-minutes of ngspice at 25 C.
 - The propagated height's worst playback point was 16.43 mV and the immunity's 10.98 mV, against 25 mV, on 46 and 46 points between grid points.
 - 162 of the 720 immunity points are immune.
 - The DC reference missed its 5%: the 10 ns immunity lay 5.01% (held high) and 5.14% (held low) above the DC switching height. It comes closer with longer glitches, 3.1% and 3.2% at 20 ns and 1.9% at 40 ns (exploratory run of 2026-12-21 on the bench before source 0e6af8f).
-- The bench took BENCH_MIN core-minutes.
+- The bench took 1.14 core-minutes.
 
 So the bench's own points pass at 25 C while the refinement's probes do not, and the tables of one corner cost more than a third of CI's whole run, where CI's 2-core ``.ci/run`` of source 4ca9e21 took 63.9 core-minutes in 33.9 minutes and must end within 60. Five corners would add about five times 19.81 core-minutes, and the refinement of the other four corners would take about 136 core-minutes each. We keep the tables, the bench, the fault and the report out of CI and out of ``signoff/drive_couple.toml`` until a review decides between the limit, the cap of 24 points, the probe rule and the corners that CI characterizes. Findings R1 to R4 of ``doc/design_review.rst`` hold these runs.

@@ -2,7 +2,7 @@
 
 Written by `python3 -m drive_couple.receivers.report` at the end of `make receivers`, from the build of the run named below. CI does not run it yet; doc/receivers.rst gives the reason.
 
-Run: characterized 2026-12-21 01:36 UTC from source 914800b on the noise indexes config/noise_indexes.toml; the bench and this report from source 914800b-dirty.
+Run: characterized 2026-12-21 01:41 UTC from source 3526bec on the noise indexes config/noise_indexes.toml; the bench from source a176c3b; this report from source a176c3b.
 
 The written libraries leave out the noise tables of sky130_fd_sc_hd__buf_8/A at tt_025C_1v80 for their misses, which signoff/pending lists; the bench played back their characterized tables.
 
@@ -34,4 +34,4 @@ The immunity of a 10 ns triangle into 8 fF, by bisection, against the input leve
 
 ## Cost
 
-The noise tables took 18.22 core-minutes of ngspice over 1 corner, in a characterize run of 18.48 core-minutes on 6 workers that also wrote the cells' delay tables. The receivers bench took 1.21 core-minutes.
+The noise tables took 19.81 core-minutes of ngspice over 1 corner, in a characterize run of 20.15 core-minutes on 6 workers that also wrote the cells' delay tables. The receivers bench took 1.14 core-minutes.
