@@ -260,7 +260,7 @@ The receiver noise tables of D23 and D24 were built for s1's receiver (buf_8 A) 
      - Narrow glitches into large loads never reach half the supply, so the 14-step bisection cannot decide.
      - high
      - An immune point is written as the supply and flagged, and its playback passes only if ngspice does not reach half the supply with a glitch as deep as it. A column that gets there only at a glitch as deep as the supply counts as immune.
-     - ``tests/test_receivers.py`` has an immune column, one that trips just below the supply and one that reaches half only at the supply, and the immunity errors of an immune point against a table at the supply (0) and below it (the shortfall). In ``make receivers`` of 2026-12-21 (source 3526bec) 162 of buf_8 A's 720 immunity points at 25 C were immune, and the worst immunity playback error was 10.98 mV. Not in CI.
+     - ``tests/test_receivers.py`` has an immune column, one that trips just below the supply and one that reaches half only at the supply, and the immunity errors of an immune point against a table at the supply (0) and below it (the shortfall). In ``make receivers`` of 2026-12-21 (characterized from source 3526bec, bench from a176c3b) 162 of buf_8 A's 720 immunity points at 25 C were immune, and the worst immunity playback error was 10.98 mV. Not in CI.
    * - D24
      - Propagated height could not meet 25 mV between widths near the immunity contour.
      - high
@@ -270,9 +270,9 @@ The receiver noise tables of D23 and D24 were built for s1's receiver (buf_8 A) 
      - With the loads fixed at 2, 8, 32 and 128 fF, the playback between loads missed by 80.7 mV (immunity) and 87.8 mV (propagated height) at 80 fF, on tables refined to 24 widths and heights (exploratory bench run of 2026-12-21 on the bench before source 0e6af8f).
      - high
      - The load index is refined like the width and height indexes, shared by both held levels. ``make noise-indexes`` grew it to 15 loads at 25 C.
-     - ``tests/test_receivers.py`` checks the load probes and the load refinement. In ``make receivers`` of 2026-12-21 the worst playback point between loads stayed inside 25 mV.
+     - ``tests/test_receivers.py`` checks the load probes and the load refinement. In ``make receivers`` of 2026-12-21 every playback point, each between grid loads, stayed inside 25 mV, at worst 16.43 mV (propagated height) and 10.98 mV (immunity).
    * - R2
-     - After refinement to the cap of 24 widths and 24 heights on each held level (and 15 loads), 78 of 67,200 probes of buf_8 A at 25 C lay past 25 mV, the worst 32.1 mV: held low, 0.09375 ns, 0.925 of the supply and 2 fF, where the table gives 1.733 V against 1.836 V (``make noise-indexes`` of 2026-12-21 on source cc63de0). The misses sit where the output saturates or leaves the rail, and past the rail by up to 81 mV, where the error counted at the input does not help.
+     - After refinement to the cap of 24 widths and 24 heights on each held level (and 15 loads), 78 of 67,200 probes of buf_8 A at 25 C lay past 25 mV, the worst 32.1 mV: held low, 0.09375 ns, 0.925 of the supply and 2 fF, where the table gives 1.733 V against 1.836 V (``make noise-indexes`` of 2026-12-21 on source cc63de0). The misses sit where the output leaves its rail or saturates at the other, which it overshoots by up to 81 mV. There the output is shallow, and counting the error at the input does not help.
      - high
      - None yet. The pin is left out of its library and listed in ``signoff/pending`` as the plan says. The playback's own points passed (R3's run), so the limit, the cap and the probe rule need a review's decision.
      - ``make noise-indexes`` of 2026-12-21 (``config/noise_indexes.toml``, ``build/receivers/noise/run.json``).
@@ -282,7 +282,7 @@ The receiver noise tables of D23 and D24 were built for s1's receiver (buf_8 A) 
      - None yet. The tables and the bench run in ``make noise-indexes`` and ``make receivers`` and not in CI.
      - ``make receivers`` of 2026-12-21 (``reports/receivers.md``).
    * - R4
-     - The DC second reference missed its 5%: a 10 ns triangle into 8 fF gave an immunity 5.01% (held high) and 5.14% (held low) above the DC switching height of buf_8 A at 25 C. Longer glitches come closer, 3.1% and 3.2% at 20 ns and 1.9% at 40 ns (exploratory run of 2026-12-21 on the bench before source 0e6af8f), so the 10 ns glitch is too short for the extracted cell, not the immunity wrong.
+     - The DC second reference missed its 5%: a 10 ns triangle into 8 fF gave an immunity 5.01% (held high) and 5.14% (held low) above the DC switching height of buf_8 A at 25 C. Longer glitches come closer, 3.1% and 3.2% at 20 ns and 1.9% at 40 ns (exploratory run of 2026-12-21 on the bench before source 0e6af8f), so the 10 ns glitch is too short for the extracted cell rather than the immunity wrong.
      - medium
      - None yet. The reference keeps its 10 ns and 5% and stays a listed miss.
      - ``make receivers`` of 2026-12-21 (``reports/receivers.md``, DC reference).

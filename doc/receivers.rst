@@ -10,7 +10,7 @@ Glitch and measurement
 
 The input glitch is a triangle from the held level with peak height h and equal rise and fall, each lasting w, so that w is its width at half height. It starts 0.1 ns into the run. The receiver's other inputs sit at the path's levels, and its output drives a capacitor C. Each run gives the output's peak deviation from its held level (the first sample, the DC operating point) and the output's width at half that peak. The peak is the vertex of the parabola through the three highest samples, and the input's own peak and width are read back from the raw file and must match the triangle's parameters within 0.1% of the supply and 1% of the width.
 
-The run lasts two widths of glitch and then 0.6 ns plus half a width. On buf_8 A at 25 C the output was back within 1% of the supply at most 390 ps after the glitch, in 3000 runs drawn from a refinement (exploratory run of 2026-12-21 on the characterizer before its first commit, 688b312). The output must be back below half its peak by the stop, and otherwise the run is repeated alone with a step five times smaller and three times the recovery. The step is at most a tenth of the width and at most 10 ps, and never finer than 200 steps a width. Against a 5 ps step, 10 ps moved a peak of 750 mV on the steep part of the response by 2.2 mV and 20 ps by 6.8 mV (exploratory runs of 2026-12-21 on session decks of that same characterizer).
+The run lasts two widths of glitch and then 0.6 ns plus half a width. On buf_8 A at 25 C the output was back within 1% of the supply at most 390 ps after the glitch, in 3000 runs drawn from a refinement (exploratory run of 2026-12-21 on the characterizer before its first commit, 688b312). The output must be back below half its peak by the stop, and otherwise the run is repeated alone with a step five times smaller and three times the recovery. The largest step is a tenth of the width, at most 10 ps, and never less than a two-hundredth of the width. Against a 5 ps step, 10 ps moved a peak of 750 mV on the steep part of the response by 2.2 mV and 20 ps by 6.8 mV (exploratory runs of 2026-12-21 on session decks of that same characterizer).
 
 One ngspice session covers one glitch width and held level, with every load and height of the table. The session alters the load capacitor and the input source between transients, and saves only the input and output, which took a session of 24 runs at 25 C from 2.24 to 1.51 s of CPU time (exploratory run of 2026-12-21). The arc sessions likewise hold every load of a state.
 
@@ -96,4 +96,4 @@ Both held levels reached the cap of 24 points on width and height, and 78 of the
 - The DC reference missed its 5%: the 10 ns immunity lay 5.01% (held high) and 5.14% (held low) above the DC switching height. It comes closer with longer glitches, 3.1% and 3.2% at 20 ns and 1.9% at 40 ns (exploratory run of 2026-12-21 on the bench before source 0e6af8f).
 - The bench took 1.14 core-minutes.
 
-So the bench's own points pass at 25 C while the refinement's probes do not, and the tables of one corner cost more than a third of CI's whole run, where CI's 2-core ``.ci/run`` of source 4ca9e21 took 63.9 core-minutes in 33.9 minutes and must end within 60. Five corners would add about five times 19.81 core-minutes, and the refinement of the other four corners would take about 136 core-minutes each. We keep the tables, the bench, the fault and the report out of CI and out of ``signoff/drive_couple.toml`` until a review decides between the limit, the cap of 24 points, the probe rule and the corners that CI characterizes. Findings R1 to R4 of ``doc/design_review.rst`` hold these runs.
+So the bench's own points pass at 25 C while the refinement's probes do not, and the tables of one corner cost nearly a third of CI's whole run, where CI's 2-core ``.ci/run`` of source 4ca9e21 took 63.9 core-minutes in 33.9 minutes and must end within 60. Five corners would add about five times 19.81 core-minutes, and the refinement of the other four corners would take about 136 core-minutes each. We keep the tables, the bench, the fault and the report out of CI and out of ``signoff/drive_couple.toml`` until a review decides between the limit, the cap of 24 points, the probe rule and the corners that CI characterizes. Findings R1 to R4 of ``doc/design_review.rst`` hold these runs.

@@ -14,7 +14,7 @@ make noise-indexes  # the receiver pins' noise tables refined on the noise grid,
 make receivers      # the receiver pins' noise tables on those indexes, written and played back in ngspice
 ```
 
-Both install the package and its Python dependencies (NumPy, SciPy, matplotlib, pytest) with pip on their first run.
+Each installs the package and its Python dependencies (NumPy, SciPy, matplotlib, pytest) with pip on its first run.
 
 `make` characterizes the CI sample afresh (sky130_fd_sc_hd__inv_2, nand2_1, a21oi_2 and buf_8 at tt_n40C_1v80, tt_025C_1v80, tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80), writes `build/lib/drive_couple__<corner>.lib`, maps a small design onto each library with Yosys, reads each into OpenSTA, extracts the 56 line pairs and the paths' isolated line of `config/wires.toml` with Magic (`make wires`), prints the pending list and runs `signoff run signoff/drive_couple.toml`, which runs the wires, integrator, crosstalk and path benches at every corner, the matrix and analytic benches once, the integrator's mismatch cases at 25 C and 150 C, and the planted faults. `make references` then sets the crosstalk bench against its second references at 25 C (an exhaustive 1 ps skew sweep, 5 ps sweeps over the final windows of the other three skew searches, and a single-pole glitch), and fails `make` on a miss. It then writes `reports/ci_sample.md`, `reports/wires.md`, `reports/integrator.md`, `reports/crosstalk.md`, `reports/paths.md`, `reports/matrix.md` and `reports/analytic.md`, draws the path error histograms into `build/reports/`, and prints the paths outside their Miller bracket. `make sample` copies the 25 C library over the committed sample in `lib/` after a change to the characterizer.
 
