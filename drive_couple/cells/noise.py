@@ -5,7 +5,7 @@ from string import Template
 
 import numpy as np
 
-from drive_couple.cells.characterize import CharacterizationError, instance_nodes, key
+from drive_couple.cells.characterize import CharacterizationError, instance_nodes, key, midpoints
 from drive_couple.spice import measure
 from drive_couple.spice.runner import Job, Part, Session, part_marks
 
@@ -264,10 +264,6 @@ def input_height(heights, peaks, target):
     return None
 
 
-def midpoints(values):
-    return [key((a + b) / 2) for a, b in zip(values[:-1], values[1:])]
-
-
 def between(values, point):
     """The interval of a rising list that holds point, and the share of the way along it."""
     number = int(np.clip(np.searchsorted(values, point) - 1, 0, len(values) - 2))
@@ -402,6 +398,14 @@ class NoiseGrid:
     limit: float  # V
 
 
+def grow(values, worst, grid):
+    """An index with the midpoints of worst (midpoint -> share of the target) added, worst first, a few a
+    round and up to the point count that an axis may have."""
+    room = min(grid.most_points - len(values), grid.per_round)
+    chosen = sorted(worst, key=lambda point: -worst[point])[:max(room, 0)]
+    return sorted(set(values) | set(chosen))
+
+
 def refine(data, held, checks, grid):
     """Add to one held level's indexes the width and height midpoints of the intervals where a probe
     misses the target, worst first, a few a round and up to the point count that an axis may have."""
@@ -419,12 +423,7 @@ def refine(data, held, checks, grid):
             point = height_mids[check["height_interval"]]
             height_worst[point] = max(ratio, height_worst.get(point, 0))
 
-    def grow(values, worst):
-        room = min(grid.most_points - len(values), grid.per_round)
-        chosen = sorted(worst, key=lambda point: -worst[point])[:max(room, 0)]
-        return sorted(set(values) | set(chosen))
-
-    new_widths, new_heights = grow(widths, width_worst), grow(heights, height_worst)
+    new_widths, new_heights = grow(widths, width_worst, grid), grow(heights, height_worst, grid)
     changed = new_widths != widths or new_heights != heights
     data.widths[held], data.heights[held] = new_widths, new_heights
     return changed
@@ -461,9 +460,7 @@ def refine_loads(data, checks, grid):
         if check.get("load_interval") is not None and check["error"] > grid.target:
             point = mids[check["load_interval"]]
             worst[point] = max(check["error"] / grid.target, worst.get(point, 0))
-    room = min(grid.most_points - len(data.loads), grid.per_round)
-    chosen = sorted(worst, key=lambda point: -worst[point])[:max(room, 0)]
-    loads = sorted(set(data.loads) | set(chosen))
+    loads = grow(data.loads, worst, grid)
     changed = loads != data.loads
     data.loads = loads
     return changed

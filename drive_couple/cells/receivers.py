@@ -3,6 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
+from drive_couple.cells.indexes import number_list
 from drive_couple.cells.logic import LogicError, Parser, evaluate, pins_of
 from drive_couple.cells.noise import HELD, NoiseError, NoiseGrid, Receiver, characterize_receiver, group_when, result
 
@@ -139,10 +140,6 @@ def pin_index(table, corner, cell, pin, path):
     if entry is None:
         raise NoiseError(f"{path}: no noise index for {cell} {pin} at {corner}; run make noise-indexes")
     return entry
-
-
-def number_list(values):
-    return "[" + ", ".join(f"{value:.12g}" for value in values) + "]"
 
 
 def index_text(results, run):
