@@ -16,7 +16,8 @@ MAX_STEP = 10e-12  # s
 STEPS_PER_WIDTH = 10
 MOST_STEPS_PER_WIDTH = 200
 # s after the glitch, plus half its width: the output of buf_8 A was back within 1% of the supply
-# 390 ps after the glitch at most, in 3000 runs of a refinement at 25 C
+# 390 ps after the glitch at most, in 3000 runs drawn from a refinement at 25 C (exploratory run of
+# 2026-12-21, doc/receivers.rst)
 RECOVERY = 0.6e-9
 SETTLE_BAND = 0.01  # share of the supply
 HELD_BAND = 0.1  # share of the supply within which the held output must sit
