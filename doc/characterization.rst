@@ -58,7 +58,7 @@ The release, with nine cells, has 58 arc states at each corner: 9 from the sampl
 Capacitance, energy and leakage
 -------------------------------
 
-Input pin capacitance is the charge through the input source over the whole edge divided by the swing. It is read at the grid slew nearest 0.1 ns and the lightest load, and the largest of the side states is written.
+Input pin capacitance is the charge through the input source over the whole edge divided by the swing. It is read at the grid slew nearest 0.1 ns and the lightest load, and the largest of the side states is written. A gate input is timed with this one number an edge, so a stage that drives gate inputs is timed slow on a falling output and fast on a rising one. The 10% limit on whole timed paths is shown on s1 and p1 to p6. A short path can miss it: inv_2 into nand2_1 A into four inv_2 inputs, with no wire, fails it on a falling output at every corner.
 
 Leakage is the DC supply power of each input state, each on its own supply in ``decks/leakage.sp``. The cell figure is the mean of the states.
 

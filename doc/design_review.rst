@@ -149,7 +149,7 @@ A review of the plan's changes after the first landing raised four more findings
 Review of the built wires and integrator benches
 ------------------------------------------------
 
-A review of the built wires and integrator benches ran held-out line pairs and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D17 are built. The release run that exercises the path pairs of D15 on p3 to p5 has not been made yet, and stands in ``signoff/pending`` with the release.
+A review of the built wires and integrator benches ran line pairs of its own and copies of both benches, and found D10 to D12. A review of the resulting changes to the plan found D13 to D17 by reading and hand calculation. D10 to D17 are built. The release run that exercises the path pairs of D15 on p3 to p5 has not been made yet, and stands in ``signoff/pending`` with the release.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ A review of the built wires and integrator benches ran held-out line pairs and c
 Fourth review
 -------------
 
-A review of the built benches ran held-out paths and probes on copies of each bench, and found D18 to D22. D18 comes from the wires bench's read-back row, which had missed on the falling edge in every CI run since it landed. Each is built, with the test or run below.
+A review of the built benches ran paths of its own and probes on copies of each bench, and found D18 to D22. D18 comes from the wires bench's read-back row, which had missed on the falling edge in every CI run since it landed. Each is built, with the test or run below.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +286,21 @@ The receiver noise tables of D23 and D24 were built for s1's receiver (buf_8 A) 
      - medium
      - None yet. The reference keeps its 10 ns and 5% and stays a listed miss.
      - ``make receivers`` of 2026-12-21 (``reports/receivers.md``, DC reference).
+
+Scope of the path limit
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D25
+     - inv_2 into nand2_1 A into four inv_2 inputs, with no wire, misses 10% on a falling output at every corner.
+     - medium
+     - The documents say that 10% is shown on s1 and p1 to p6.
+     - No bench times this path.

@@ -158,7 +158,7 @@ The 2-core ``.ci/run`` of source 4ca9e21 ran the bench at every corner in ``sign
      - -0.19% / +0.86%
      - -0.20% / +0.51%
 
-Every timed path lies within 1.22% of SPICE, far inside the 10% rows. The worst is the rising victim with same switching at -40 C. The Liberty tables carry the cells and the ladders carry the wires, so STA at Miller 1 and SPICE with a held aggressor see the same circuit. With the SDF, STA follows SPICE with a switching neighbour nearly as closely. The net bench runs s1 from its third stage, with an ideal ramp at the coupled driver's input of the transition that the quiet path gives there, and the whole path adds its two real stages ahead of it. The SDF delta and the SPICE path delta still differed by at most 0.34 ps (the falling victim with same switching at 125 C), 0.109 of their 5% or 3 ps limit. No search on the whole path had a direction error, reached its limit or was left at a window edge.
+Every direction of s1 lies within 1.22% of SPICE, far inside the 10% rows. The worst is the rising victim with same switching at -40 C. The Liberty tables carry the cells and the ladders carry the wires, so STA at Miller 1 and SPICE with a held aggressor see the same circuit. With the SDF, STA follows SPICE with a switching neighbour nearly as closely. The net bench runs s1 from its third stage, with an ideal ramp at the coupled driver's input of the transition that the quiet path gives there, and the whole path adds its two real stages ahead of it. The SDF delta and the SPICE path delta still differed by at most 0.34 ps (the falling victim with same switching at 125 C), 0.109 of their 5% or 3 ps limit. No search on the whole path had a direction error, reached its limit or was left at a window edge.
 
 The two benches no longer simulate one held deck, so ``glitch_difference_mv`` now compares two circuits (finding D19). The net bench's and the path's glitches differ by 0.1 mV or less in the report at every corner, and the bench printed differences of 0.072 mV at -40 C to 0.135 mV at 150 C, against 25 mV. The row read exactly 0 on the old s1, whose coupled net was the first stage's. With the victim held, the two stages ahead of the coupled driver only hold its input at a rail, so the difference is small. The worst SPEF read-back error was 9.1e-5% (100 C) and the worst SDF increment error 9.6e-5 ps (125 C).
 
